@@ -1,0 +1,55 @@
+* Tristate phase-frequency detector with delayed reset
+.subckt pfd vdd vss ref fb up upb dn dnb
+
+* ref flop, true single-phase with reset
+Nr1 ra ref vdd vdd pmos_lvt nfin=2 l=20n $ precharge stack
+Nr2 rx rst ra vdd pmos_lvt nfin=2 l=20n $ blocks precharge during reset
+Nr3 rx rst vss vss nmos_lvt nfin=2 l=20n $ reset pull-down
+Nr4 ry rx vdd vdd pmos_lvt nfin=2 l=20n $ restores ry after reset
+Nr5 ry ref rb vss nmos_lvt nfin=2 l=20n $ evaluate on the rising edge
+Nr6 rb rx vss vss nmos_lvt nfin=2 l=20n $ evaluate stack
+Nr7 ry ra2 vdd vdd pmos_lvt nfin=1 l=60n $ weak keeper, gives the idle state a unique operating point
+Cw_ra ra vss {cwire}
+Cw_rx rx vss {cwire}
+Cw_ry ry vss {cwire}
+Cw_rb rb vss {cwire}
+
+* up outputs, the pass gate matches the second inverter
+Nra1 ra2 ry vdd vdd pmos_lvt nfin=4 l=20n $ isolates ry from the switch load
+Nra2 ra2 ry vss vss nmos_lvt nfin=4 l=20n $ isolates ry from the switch load
+Nupbp upb ra2 vdd vdd pmos_lvt nfin=4 l=20n $ drives an 8-fin switch gate
+Nupbn upb ra2 vss vss nmos_lvt nfin=4 l=20n $ drives an 8-fin switch gate
+Nupp up vss ra2 vdd pmos_lvt nfin=4 l=20n $ delay match for up
+Nupn up vdd ra2 vss nmos_lvt nfin=4 l=20n $ delay match for up
+Cw_ra2 ra2 vss {cwire}
+
+* fb flop, same as ref
+Nf1 fa fb vdd vdd pmos_lvt nfin=2 l=20n $ precharge stack
+Nf2 fx rst fa vdd pmos_lvt nfin=2 l=20n $ blocks precharge during reset
+Nf3 fx rst vss vss nmos_lvt nfin=2 l=20n $ reset pull-down
+Nf4 fy fx vdd vdd pmos_lvt nfin=2 l=20n $ restores fy after reset
+Nf5 fy fb fbot vss nmos_lvt nfin=2 l=20n $ evaluate on the rising edge
+Nf6 fbot fx vss vss nmos_lvt nfin=2 l=20n $ evaluate stack
+Nf7 fy fa2 vdd vdd pmos_lvt nfin=1 l=60n $ weak keeper, as for ry
+Cw_fa fa vss {cwire}
+Cw_fx fx vss {cwire}
+Cw_fy fy vss {cwire}
+Cw_fbot fbot vss {cwire}
+
+* dn outputs
+Nfa1 fa2 fy vdd vdd pmos_lvt nfin=6 l=20n $ isolates fy from the switch load
+Nfa2 fa2 fy vss vss nmos_lvt nfin=6 l=20n $ isolates fy from the switch load
+Ndnbp dnb fa2 vdd vdd pmos_lvt nfin=4 l=20n $ drives an 8-fin switch gate
+Ndnbn dnb fa2 vss vss nmos_lvt nfin=4 l=20n $ drives an 8-fin switch gate
+Ndnp dn vss fa2 vdd pmos_lvt nfin=8 l=20n $ delay match for dn
+Ndnn dn vdd fa2 vss nmos_lvt nfin=8 l=20n $ delay match for dn
+Cw_fa2 fa2 vss {cwire}
+
+* reset when both are high, NOR of the low-true states
+Nrst1 rn1 ry vdd vdd pmos_lvt nfin=1 l=120n $ long and weak, sets the reset delay
+Nrst2 rst fy rn1 vdd pmos_lvt nfin=1 l=120n $ long and weak, sets the reset delay
+Nrst3 rst ry vss vss nmos_lvt nfin=1 l=20n $ clears the reset quickly
+Nrst4 rst fy vss vss nmos_lvt nfin=1 l=20n $ clears the reset quickly
+Cw_rn1 rn1 vss {cwire}
+Cw_rst rst vss {cwire}
+.ends

@@ -1,0 +1,36 @@
+* Fabric clock generator, analog core
+.subckt pll_core vdd vss ref en en_vco en_pump preset code5 code4 code3 code2 code1 code0
++ band3 band2 band1 band0 trim3 trim2 trim1 trim0 p4 p3 p2 p1 p0 clk_out div_clk near_low near_high above
+
+* bias and references
+xbias vdd vss en iref_pump ibias_vco ibias_amp bias
+xdac vdd vss en code5 code4 code3 code2 code1 code0 preset vctrl vc1 vref vlo vhi vdac
+xcomparator vdd vss ref en vctrl vlo vhi vref near_low near_high above window_comparator
+
+* detector, pump and filter
+xpfd vdd vss ref div_clk up upb dn dnb pfd
+xpump vdd vss en_pump up upb dn dnb trim3 trim2 trim1 trim0 iref_pump ibias_amp vctrl charge_pump
+xfilter vctrl vc1 vss loop_filter
+
+* oscillator and buffer
+xvco vdd vss en_vco vctrl ibias_vco band3 band2 band1 band0 ring vco
+xbuffer vdd vss ring clk_out vco_clk vco_buffer
+
+* divider and retimer
+xdivider vdd vss vco_clk p4 p3 p2 p1 p0 divided divider
+xretimer vdd vss vco_clk divided div_clk retimer
+
+Cw_iref iref_pump vss {cwire}
+Cw_ivco ibias_vco vss {cwire}
+Cw_iamp ibias_amp vss {cwire}
+Cw_vref vref vss {cwire}
+Cw_vlo vlo vss {cwire}
+Cw_vhi vhi vss {cwire}
+Cw_up up vss {cwire}
+Cw_upb upb vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_dnb dnb vss {cwire}
+Cw_ring ring vss {cwire}
+Cw_vcoclk vco_clk vss {cwire}
+Cw_divided divided vss {cwire}
+.ends
