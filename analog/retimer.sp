@@ -4,11 +4,11 @@ Nr1 ra clk vdd vdd pmos_lvt nfin=2 l=20n  $ series pair
 Nr2 rx d ra vdd pmos_lvt nfin=2 l=20n  $ series pair
 Nr3 rx d vss vss nmos_lvt nfin=2 l=20n  $ slow input
 Nr4 ry clk vdd vdd pmos_lvt nfin=2 l=20n  $ precharge
-Nr5 ry rx rb vss nmos_lvt nfin=3 l=20n  $ evaluate
-Nr6 rb clk vss vss nmos_lvt nfin=3 l=20n  $ evaluate
+Nr5 ry rx rb vss nmos_lvt nfin=4 l=20n  $ evaluate, must beat the output stack
+Nr6 rb clk vss vss nmos_lvt nfin=4 l=20n  $ evaluate, must beat the output stack
 Nr7 rn ry vdd vdd pmos_lvt nfin=3 l=20n  $ sharp edge on the clock
-Nr8 rn ry rc vss nmos_lvt nfin=3 l=20n  $ sharp edge on the clock
-Nr9 rc clk vss vss nmos_lvt nfin=3 l=20n  $ sharp edge on the clock
+Nr8 rn ry rc vss nmos_lvt nfin=2 l=20n  $ weaker than evaluate, limits the clock-edge dip
+Nr9 rc clk vss vss nmos_lvt nfin=2 l=20n  $ weaker than evaluate, limits the clock-edge dip
 
 * output buffer
 Nr10 rm rn vss vss nmos_lvt nfin=2 l=20n  $ isolates the dynamic node

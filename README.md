@@ -27,6 +27,34 @@ Per-Port Integration, Section 2).
                                              │ modulus, from the delta-sigma modulator on div_clk
 ```
 
+## Blocks
+
+Each leaf block is one subcircuit in `analog/`, written by hand with the reason for each size beside the device.
+Every local net carries `{cwire}`, every resistor `{R*rspread}` and every capacitor `{C*cspread}`.
+
+| Block | Ports | Design |
+|---|---|---|
+| `pfd` | vdd vss ref fb up upb dn dnb | two true single-phase flops with weak keepers and a delayed NOR reset |
+| `charge_pump` | vdd vss en up upb dn dnb trim3..trim0 iref iamp vctrl | steered source and sink, a dump node held at vctrl by a replica amplifier, a second replica loop that matches up and down, and a 4-bit geometric trim of 10% steps from 12 to 50 uA |
+| `loop_filter` | vctrl vc1 vss | R1 3.3 kohm, C1 50 pF, C2 2 pF |
+| `vdac` | vdd vss en code5..code0 preset vctrl vc1 vref vlo vhi | R-2R ladder of 220 ohm, ratiometric to VDD, with NMOS preset switches to vctrl and vc1 and a separate string for vlo and vhi |
+| `window_comparator` | vdd vss clk en vctrl vlo vhi vref near_low near_high above | three sense latches on the reference edge, each followed by a set-reset latch |
+| `bias` | vdd vss en iref_pump ibias_vco ibias_amp | beta multiplier with start-up, always on as the standby trickle, and a V/I amplifier that forces VDD/4 across 35 kohm for the pump reference |
+| `vco` | vdd vss en vctrl ibias band3..band0 ring | three current-starved stages, each band bit switching a current leg and a MOS capacitor |
+| `vco_buffer` | vdd vss in out div | inverter chain, `out` drives the 20 fF clock pin and `div` the divider and retimer |
+| `div23_tspc` | vdd vss clk p modin modout out | first 2/3 cell, true single-phase clocked |
+| `div23_cell` | vdd vss clk p ext modin modout out | static 2/3 cell with the range extension gate |
+| `retimer` | vdd vss clk d q | flop that retimes the divider output on the oscillator clock |
+
+Two ports differ from the first plan. The pump has `iamp`, the tail current of its replica amplifier, which the
+bias block already provided as `ibias_amp`. The static divider cells have `ext`, the extension input, without which
+the range extension can't be built.
+
+The parents `netlist/divider.sp` and `netlist/pll_core.sp` hold only instances. The modulator is
+`rtl/sigma_delta.sv`, a third-order single-loop modulator with error feedback of (1 - z^-1)^3 and a floor
+quantiser. In the closed-loop run it runs in Icarus through ngspice's d_cosim, on the retimed divider clock, and
+each bit of its output reaches the divider through an inverter sized like the kit's INVx1.
+
 ## Results
 
 Every figure below is from the schematic (no layout exists yet) and names the run that made it.
