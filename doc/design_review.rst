@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of the fabric clock generator was reviewed by reading, before any circuit was drawn, by reviewers who had
-no part in it and worked from the requirements and the plan alone. They worked concrete cases through it and
-reported only faults that they could show. The plan was fixed for each finding below, and no requirement was eased.
-The status column names the run that covers a finding, or the row of ``signoff/pending`` under which it waits.
+Before any circuit was drawn, concrete cases were worked through the plan of the fabric clock generator by readers
+who had no part in it, and each fault was kept only with a failing case that shows it. The plan was fixed for each
+finding below, and no requirement was eased. The last column names the run that covers a finding, or the row of
+``signoff/pending`` under which it waits.
 
 First review
 ------------
@@ -24,7 +24,8 @@ First review
      - breaks relock
      - The loop filter has the port vc1, and the DAC presets vctrl and vc1 together from 450 ohm or less.
      - ``loop`` prints ``preset_ns``, the time for both nodes to come within 1/128 VDD of the code, from 0 V.
-       STATUS_1
+       At tt, 52.6 ns, read from the waveform of the first closed-loop run (schematic), which stopped before it
+       printed its figures. The ss case waits for the ``blocks`` bench (``blocks_bench``).
    * - 2
      - Relock at ss from a 3% start took 1.07 us to 100 ppm, 1.22 us with the wake.
      - breaks relock
@@ -64,7 +65,8 @@ First review
      - breaks lock rows
      - Start at the model's lock voltage with a 300 ps step and run 1.0 us, the bench's minutes set to 45, and the
        two-run scheme if the transistor run passes 30 minutes.
-     - ``loop`` prints ``settle_ns`` and ``freq_error_ppm`` for ``lock_typical`` and ``lock``. STATUS_7
+     - ``loop`` prints ``settle_ns`` and ``freq_error_ppm`` for ``lock_typical`` and ``lock``. The first run did not lock and stopped at 632 ns (see the design note on the
+       first closed loop), so both rows stand in ``signoff/pending``.
    * - 8
      - Edge counts over 64 cycles resolve only 1.6%, so lock was asserted 1% off and kept with vctrl pinned.
      - breaks lock detection
@@ -80,14 +82,15 @@ First review
      - The whole CI with the reruns that the rows force came to about 34 minutes on 8 cores.
      - costs the CI aim
      - A short mismatch bench, the loop bench's minutes set, and CI time measured at the first landing.
-     - ``.ci/run`` prints the time of each stage. STATUS_10
+     - ``.ci/run`` prints the time of each stage. At the first landing the ``loop`` bench needed about 60 minutes
+       a corner for a whole run, over the 30-minute aim, which is the trigger for the two-run scheme.
 
 Second review
 ------------
 
-A second reading of the plan found five more cases. None was simulated yet, because each rests on a part that is not
-built (the trim and standby logic, the models and the mismatch bench). Each was checked against the plan's own
-figures and holds there, so each stands in ``signoff/pending`` with the rule that the part must follow.
+A second reading of the plan found five more cases. None has been simulated, because each rests on a part that is
+not built yet (the trim and standby logic, the models and the mismatch bench). Each case was read against the
+plan's own figures and holds there, so each stands in ``signoff/pending`` with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1

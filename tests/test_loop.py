@@ -89,3 +89,19 @@ def test_choose_band_refuses_a_bank_that_never_runs(monkeypatch):
 
     with pytest.raises(MeasureError):
         loop.choose_band(Corner(), None)
+
+
+class Hand:
+    header, netlist = "header.spice", "cells.spice"
+
+
+def test_bias_state_reads_the_bias_nodes_of_an_operating_point(monkeypatch):
+    log = "Node  Voltage\n----  -------\nvdd  0.7\nxbias.gate_n  0.261118\nxbias.mirror  2.6e-01\nibias_vco  0.29\n"
+    monkeypatch.setattr(loop.ngspice, "run", lambda deck, folder, name: log)
+    assert loop.bias_state(Hand(), None) == {"gate_n": 0.261118, "mirror": 0.26}
+
+
+def test_bias_state_refuses_a_log_without_bias_nodes(monkeypatch):
+    monkeypatch.setattr(loop.ngspice, "run", lambda deck, folder, name: "vdd 0.7\n")
+    with pytest.raises(loop.SimulationError):
+        loop.bias_state(Hand(), None)

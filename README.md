@@ -59,7 +59,45 @@ each bit of its output reaches the divider through an inverter sized like the ki
 
 Every figure below is from the schematic (no layout exists yet) and names the run that made it.
 
-RESULTS_TABLE
+The closed loop was run once on transistors, in the `loop` bench of a CI run on a clean clone at tt, on the
+schematic. It did not lock, so the rows `lock_typical`, `lock` and `analog_power` are not met yet. The design note
+on the first closed loop has the whole story. The figures that the run did give are these.
+
+| Figure | tt, `loop` bench, schematic |
+|---|---|
+| Band kept by the search at the preset voltage | 7 |
+| Oscillator gain at the lock voltage | 4.71 GHz/V |
+| Lock voltage, and the DAC code preset | 0.354 V, code 32 |
+| Preset of vctrl and vc1 from 0 V to 1/128 VDD | 52.6 ns |
+| First phase error after the loop closed | 339 ps |
+| Moduli that the modulator gave the divider | 10 to 14 |
+| Frequency error over 32 reference cycles | 8475 ppm slow at 130 ns, 189 ppm slow at 232 ns, 4825 ppm fast at 437 ns |
+| Stop | 632 ns of 1123 ns, on "Timestep too small" |
+
+The preset, the phase step, the moduli and the frequency errors were read from the run's waveforms with the
+bench's own measurement code after it stopped, because the bench prints its figures only at the end of a whole run.
+
+Block figures, from each block's own deck in `benches/blocks/` run by `make block-NAME CORNER=...` on the
+schematic:
+
+| Figure | tt | ss | ff | Deck |
+|---|---|---|---|---|
+| Oscillator lowest and highest frequency over 16 bands (GHz) | 2.42, 7.15 | 2.94, 6.69 | 1.99, 7.67 | `vco` |
+| Least overlap of adjacent bands (%) | 13.5 | 3.6 | 26.2 | `vco` |
+| Largest band step (%) | 7.9 | 6.2 | 9.9 | `vco` |
+| Least fine range over the window (%) | 21.7 | 9.6 | 37.2 | `vco` |
+| Oscillator gain near 3.75 GHz (GHz/V) | 4.0 | 2.1 | 5.9 | `vco` |
+| Pump current at trim code 8, up and down (uA) | 25.83, 25.86 | 25.66, 25.70 | 26.83, 26.87 | `pump` |
+| Pump up/down mismatch over the window, codes 0, 8, 15 (%) | 1.29, 0.53, 0.33 | 2.38, 1.27, 0.78 | 2.09, 0.83, 0.51 | `pump` |
+| Pump current at trim code 15 (uA), against 50.1 | 48.6 | 45.5 | 51.4 | `pump` |
+| Pump reference iref_pump (uA) | 4.97 | 3.95 | 6.51 | `bias` |
+| DAC preset of vctrl and vc1 from 0 V to 1/128 VDD (ns) | 51.9 | 78.8 | 32.5 | `vdac` |
+| Comparator decisions wrong out of 12 (5 and 50 mV steps) | 0 | 0 | 0 | `window_comparator` |
+
+The ss and ff columns are at the corners' own temperatures (110 and 0 C). The oscillator's gain is above the
+plan's 2.6 GHz/V, its band step at tt is above 6.6%, and its fine range at ss is below 18%. These are margins for
+the oscillator's next revision, and the rows that judge them (range, overlap, bandwidth) stand in
+`signoff/pending` until the oscillator bench and the model exist.
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
@@ -67,7 +105,8 @@ The rows that are not met yet, and the parts not built yet, are listed in `signo
 
 `make` runs the closed loop on transistors at the typical corner and writes `doc/plots/lock_tt.png`
 (`make CORNER=ss` for another corner). `make test` runs the unit tests and then `signoff run` on each
-configuration in `signoff/`, whole, which takes about 30 minutes on 8 cores.
+configuration in `signoff/`, whole. The closed-loop bench runs at the three corners side by side and needs about
+70 minutes on 8 cores, over the 30-minute aim for CI.
 
 The project needs ngspice (45, with d_cosim and Icarus), Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Python 3
 with numpy, scipy, control, matplotlib and pytest, and the `signoff` command, which is the project's sign-off. The

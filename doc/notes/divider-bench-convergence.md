@@ -15,12 +15,20 @@ Three things stopped the divider deck before it produced a figure.
 ## Cause
 
 The TSPC stages and the ratioed latches have nodes that float in DC, so there is no unique operating point. The
-timestep failure is numerical. The node that ngspice names is the clock buffer, and the waveforms just before it
-show only an ordinary swallow edge. A 2 ps maximum step runs through the same case.
+timestep failure is numerical and is not understood yet. The node that ngspice names is the first inverter of
+the bench's clock buffer, and the waveforms just before it show only an ordinary swallow edge. A 2 ps maximum step
+runs the whole deck through at tt. It does not always help. Short constant-word runs at ff stopped in the same way
+at 2 ps, and whether a run stops depends on the order of the nodes. A 1 kohm resistor in front of the clock buffer
+made it worse.
 
 ## Fix
 
 The deck ramps the supply from zero in 200 ps and skips the operating point (`uic`), resets the sequencer with a
-short pulse at the start, and runs with a 2 ps maximum step. Note that the closed-loop deck, planned at Tvco/50
-(about 5 ps), will meet the same timestep failure as soon as the first cell swallows, so it needs the same start
-and a step of 2 ps where the divider is present.
+short pulse at the start, and runs with a 2 ps maximum step. The word bridge has 50 ps edges and the INVx1-sized
+word inverters give the real edges. The comparisons in the control section use `gt` and `lt`, because a bare `>`
+in a `let` line is taken as output redirection. Note that the closed-loop deck, planned at Tvco/50
+(about 5 ps), is likely to meet the same timestep failure as soon as the first cell swallows.
+
+## Status
+
+The ff corner of the full deck has not been run because of this.

@@ -4,8 +4,9 @@
 
 Static ratios from 8 to 31 are right, and the word can change every cycle among 8 to 15. A change between a word
 below 16 and 16 itself gives wrong cycle lengths: in the logic model of the chain, every change from 8 to 15 into
-16 runs the 16 cycle as 8, and the cycle after it is then stretched. The transistor deck shows the same on the
-9 and 16 alternation (see the divider deck at tt).
+16 runs the 16 cycle as 8, and the cycle after it is then stretched. The transistor deck at tt shows the same. Every cycle
+that carries 16 after a word below 16 runs as 8, and a cycle whose next word crosses 16 runs 8 too long or too
+short (15 before 16 runs as 23, 31 before 9 runs as 15).
 
 ## Cause
 

@@ -21,4 +21,4 @@ Two things pulled `out` down while it should hold high.
 
 The extra PMOS was removed. The evaluate devices were made stronger (nfin 4 and a shared foot of nfin 6) and the
 output pull-down stack weaker (nfin 2), in the divider cell and in the retimer, which has the same output stage.
-The same word then counts 9 at ss, tt and ff from 3.0 to 6.7 GHz.
+The same word then counts 9 at ss and tt at 3.0 and 6.7 GHz, and at ff at 3.0 GHz, in a short constant-word run.
