@@ -24,8 +24,8 @@ First review
      - breaks relock
      - The loop filter has the port vc1, and the DAC presets vctrl and vc1 together from 450 ohm or less.
      - ``loop`` prints ``preset_ns``, the time for both nodes to come within 1/128 VDD of the code, from 0 V.
-       At tt, 52.6 ns, read from the waveform of the first closed-loop run (schematic), which stopped before it
-       printed its figures. The ss case waits for the ``blocks`` bench (``blocks_bench``).
+       Met in the first closed-loop runs (schematic): 75.4 ns at ss as printed by ``loop``, and 52.6 ns at tt, read
+       from the waveform of a run that stopped before it printed its figures.
    * - 2
      - Relock at ss from a 3% start took 1.07 us to 100 ppm, 1.22 us with the wake.
      - breaks relock
@@ -65,8 +65,8 @@ First review
      - breaks lock rows
      - Start at the model's lock voltage with a 300 ps step and run 1.0 us, the bench's minutes set to 45, and the
        two-run scheme if the transistor run passes 30 minutes.
-     - ``loop`` prints ``settle_ns`` and ``freq_error_ppm`` for ``lock_typical`` and ``lock``. The first run did not lock and stopped at 632 ns (see the design note on the
-       first closed loop), so both rows stand in ``signoff/pending``.
+     - ``loop`` prints ``settle_ns`` and ``freq_error_ppm`` for ``lock_typical`` and ``lock``. The first runs did not lock (6123 ppm at ss, and a stop at 632 ns at tt; see
+       the design note on the first closed loop), so both rows stand in ``signoff/pending``.
    * - 8
      - Edge counts over 64 cycles resolve only 1.6%, so lock was asserted 1% off and kept with vctrl pinned.
      - breaks lock detection
@@ -82,8 +82,9 @@ First review
      - The whole CI with the reruns that the rows force came to about 34 minutes on 8 cores.
      - costs the CI aim
      - A short mismatch bench, the loop bench's minutes set, and CI time measured at the first landing.
-     - ``.ci/run`` prints the time of each stage. At the first landing the ``loop`` bench needed about 60 minutes
-       a corner for a whole run, over the 30-minute aim, which is the trigger for the two-run scheme.
+     - ``.ci/run`` prints the time of each stage. The first whole CI took 3577 s, nearly all of it the ``loop``
+       bench (3199 s of CPU time for the transistor run at ss), over the 30-minute aim. That is the trigger for the
+       two-run scheme.
 
 Second review
 ------------

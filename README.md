@@ -59,23 +59,26 @@ each bit of its output reaches the divider through an inverter sized like the ki
 
 Every figure below is from the schematic (no layout exists yet) and names the run that made it.
 
-The closed loop was run once on transistors, in the `loop` bench of a CI run on a clean clone at tt, on the
-schematic. It did not lock, so the rows `lock_typical`, `lock` and `analog_power` are not met yet. The design note
-on the first closed loop has the whole story. The figures that the run did give are these.
+The closed loop was run on transistors in the `loop` bench of a CI run on a clean clone, on the schematic, at tt,
+ss and ff. It did not lock at any corner, so the rows `lock_typical`, `lock` and `analog_power` are not met yet. The
+design note on the first closed loop has the whole story. The figures that the runs gave are these.
 
-| Figure | tt, `loop` bench, schematic |
-|---|---|
-| Band kept by the search at the preset voltage | 7 |
-| Oscillator gain at the lock voltage | 4.71 GHz/V |
-| Lock voltage, and the DAC code preset | 0.354 V, code 32 |
-| Preset of vctrl and vc1 from 0 V to 1/128 VDD | 52.6 ns |
-| First phase error after the loop closed | 339 ps |
-| Moduli that the modulator gave the divider | 10 to 14 |
-| Frequency error over 32 reference cycles | 8475 ppm slow at 130 ns, 189 ppm slow at 232 ns, 4825 ppm fast at 437 ns |
-| Stop | 632 ns of 1123 ns, on "Timestep too small" |
+| Figure | tt | ss |
+|---|---|---|
+| Band kept by the search at the preset voltage | 7 | 4 |
+| Oscillator gain at the lock voltage (GHz/V) | 4.71 | 1.54 |
+| Lock voltage, and the DAC code preset | 0.354 V, code 32 | 0.319 V, code 31 |
+| Preset of vctrl and vc1 from 0 V to 1/128 VDD (ns) | 52.6 | 75.4 |
+| First phase error after the loop closed (ps) | 339 | 340 |
+| Moduli that the modulator gave the divider | 10 to 14 | 9 to 15 |
+| Frequency error over the last 64 reference cycles (ppm) | none, the run stopped at 632 of 1123 ns on "Timestep too small" | 6123 |
+| Analog power over the last 64 reference cycles (mW) | none | 1.09, not in lock |
+| Time of the transistor run (s) | about 2030 of wall time, to the stop | 3199 of CPU time |
 
-The preset, the phase step, the moduli and the frequency errors were read from the run's waveforms with the
-bench's own measurement code after it stopped, because the bench prints its figures only at the end of a whole run.
+At ff the band that the search keeps spans 3.757 to 5.202 GHz over the window, so the bench stops before the
+transistor run. The ss column is what the bench printed. The tt figures were read from the run's waveforms with
+the bench's own measurement code after it stopped, because the bench prints its figures only at the end of a whole
+run.
 
 Block figures, from each block's own deck in `benches/blocks/` run by `make block-NAME CORNER=...` on the
 schematic:
@@ -103,10 +106,11 @@ The rows that are not met yet, and the parts not built yet, are listed in `signo
 
 ## Running it
 
-`make` runs the closed loop on transistors at the typical corner and writes `doc/plots/lock_tt.png`
-(`make CORNER=ss` for another corner). `make test` runs the unit tests and then `signoff run` on each
+`make` runs the closed loop on transistors at the typical corner (`make CORNER=ss` for another corner) and, when
+the run reaches its stop time, writes the lock-transient plot `doc/plots/lock_tt.png`. No plot is committed yet,
+because no run has locked. `make test` runs the unit tests and then `signoff run` on each
 configuration in `signoff/`, whole. The closed-loop bench runs at the three corners side by side and needs about
-70 minutes on 8 cores, over the 30-minute aim for CI.
+an hour on 8 cores (3577 s for the first whole CI run), over the 30-minute aim for CI.
 
 The project needs ngspice (45, with d_cosim and Icarus), Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Python 3
 with numpy, scipy, control, matplotlib and pytest, and the `signoff` command, which is the project's sign-off. The
