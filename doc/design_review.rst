@@ -82,7 +82,7 @@ First review
      - The whole CI with the reruns that the rows force came to about 34 minutes on 8 cores.
      - costs the CI aim
      - A short mismatch bench, the loop bench's minutes set, and CI time measured at the first landing.
-     - ``.ci/run`` prints the time of each stage. The first whole CI took 3577 s, nearly all of it the ``loop``
+     - ``.ci/run`` prints the time of each stage. The first CI run that went to its end took 3577 s, nearly all of it the ``loop``
        bench (3199 s of CPU time for the transistor run at ss), over the 30-minute aim. That is the trigger for the
        two-run scheme.
 

@@ -59,8 +59,9 @@ each bit of its output reaches the divider through an inverter sized like the ki
 
 Every figure below is from the schematic (no layout exists yet) and names the run that made it.
 
-The closed loop was run on transistors in the `loop` bench of a CI run on a clean clone, on the schematic, at tt,
-ss and ff. It did not lock at any corner, so the rows `lock_typical`, `lock` and `analog_power` are not met yet. The
+The closed loop was run on transistors in the `loop` bench of two CI runs on clean clones, on the schematic, at
+tt, ss and ff. The two differ only in the bench's minutes. The tt column is from the first and the ss column from
+the second, and the second tt run stopped at the same point as the first. It did not lock at any corner, so the rows `lock_typical`, `lock` and `analog_power` are not met yet. The
 design note on the first closed loop has the whole story. The figures that the runs gave are these.
 
 | Figure | tt | ss |
@@ -110,7 +111,7 @@ The rows that are not met yet, and the parts not built yet, are listed in `signo
 the run reaches its stop time, writes the lock-transient plot `doc/plots/lock_tt.png`. No plot is committed yet,
 because no run has locked. `make test` runs the unit tests and then `signoff run` on each
 configuration in `signoff/`, whole. The closed-loop bench runs at the three corners side by side and needs about
-an hour on 8 cores (3577 s for the first whole CI run), over the 30-minute aim for CI.
+an hour on 8 cores (3577 s for the first CI run that went to its end), over the 30-minute aim for CI.
 
 The project needs ngspice (45, with d_cosim and Icarus), Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Python 3
 with numpy, scipy, control, matplotlib and pytest, and the `signoff` command, which is the project's sign-off. The

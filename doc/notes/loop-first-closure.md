@@ -1,8 +1,9 @@
 # First closed loop on transistors did not lock
 
-This is the first recorded attempt at the `lock_typical` row. It was made in the `loop` bench of a CI run on a
-clean clone, on the schematic, with every block as transistors and the modulator in Icarus. The tt run is described
-first, and the ss run of the same CI after it.
+This is the first recorded attempt at the `lock_typical` row. It was made in the `loop` bench of two CI runs on
+clean clones, on the schematic, with every block as transistors and the modulator in Icarus. The two runs differ
+only in the bench's minutes. The tt run below is from the first of them, and the second stopped at the same
+point. The ss run is from the second, because the first was ended before ss finished.
 
 ## What happened
 
@@ -26,13 +27,13 @@ error of 6123 ppm over the last 64 reference cycles, with no settling time, so i
 The start was 0.85% slow. Rounding the lock voltage of 0.354 V to code 32 (0.350 V) explains 0.5% at the measured
 gain, and the rest is a difference between the tuning runs and the loop deck that we have not traced. Between 232
 and 437 ns the frequency rose by about 5000 ppm while the mean vctrl rose by only 1.1 mV, which is about 1400 ppm at
-the measured gain. The rest comes from the
+the measured gain. We think the rest comes from the
 ripple on vctrl, which is large while the phase error is near a whole reference period, acting on a tuning curve
 that is convex and twice as steep as planned. We have not proven this, and the detector's behaviour near a full
 period of error with the modulator's dither of two oscillator periods still has to be looked at on its own.
 
-Two shorter runs by hand at tt (`python3 -m pllbench.loop` decks with up and dn saved, 140 ns after wake, the
-reference phase not aligned) show that the detector and pump act the right way. Started from code 34 the
+Two shorter runs by hand at tt (decks written by the bench's own deck writer with up and dn saved, 140 ns after
+wake, the reference phase not aligned) show that the detector and pump act the right way. Started from code 34 the
 oscillator ran 3.2% fast, the down pulses grew to 352 ps a cycle against 95 ps up, and vctrl fell from 0.392 to
 0.368 V. Started from code 30 the phase error built up to about 1.7 ns before the loop caught the frequency, and the
 up pulses then stayed near 1 to 1.6 ns a cycle for more than 100 ns while the oscillator already ran 0.8 to 1.1%
@@ -44,8 +45,8 @@ error grow near a whole reference period, and the first run shows the same thing
 1. Bring the oscillator's gain at lock to about 2.6 GHz/V and straighten its curve.
 2. Run the detector and pump with the divider and modulator for phase errors near a whole period.
 3. Fix the divider's fault at 16, which this run did not meet only by chance.
-4. Make the run robust. A chgtol of 1e-15 C carried the deck through 632 ns, not to the end, and 1e-16 C costs
-   about 1.9 times the CPU time.
+4. Make the run robust. A chgtol of 1e-15 C carried the tt deck through 632 ns, not to the end. On a 30 ns
+   piece of the deck 1e-16 C took 1.9 times the time points and 1.6 times the CPU time.
 
 ## Run time
 

@@ -13,7 +13,8 @@ reduced deck ran at a 5 ps step limit in 19 s, against 51 s with a 2 ps limit an
 The default chgtol of 1e-14 C is far above the charge on the small dynamic nodes of this kit, so the step control
 lets the step grow past what those nodes can bear. We did not find the exact mechanism inside the device model.
 
-On the closed-loop deck at tt, 20 ns with the oscillator running took 6983 time points at chgtol 1e-15, 12954 at
-1e-16, and failed within 0.4 ns of the oscillator start at the default. The configuration's spice options now carry
+On a 30 ns piece of the closed-loop deck at tt, the last 20 ns with the oscillator running, the run took 6983
+time points at chgtol 1e-15 and 12954 at 1e-16, and failed within 0.4 ns of the oscillator start at the default. The configuration's spice options now carry
 chgtol=1e-15 for every run, as the cheapest setting that held there, and hand runs take the same options. The
-reduced deck at ff still fails at 1e-16, so the fast corner may need a smaller value.
+reduced deck at ff still fails at 1e-16, so the fast corner may need a smaller value. The whole closed-loop run at
+tt still stopped at 632 ns with 1e-15, while the one at ss ran to its end, so this fix is not complete.

@@ -1,0 +1,12 @@
+# Loop bench stops at ff before the transistor run
+
+At ff the loop bench kept the band whose frequency at the preset voltage lies nearest 3.75 GHz, as the search
+does, and then found that this band spans 3.757 to 5.202 GHz over the control window. The target is just below the
+band, so the bench found no lock voltage and stopped before the transistor run.
+
+The cause is the search's rule applied alone. At ff the oscillator is faster and steeper, so the band nearest the
+target at the preset can still miss it inside the window. In the product the comparator would then flag the
+control voltage near a rail and the logic would rerun the search.
+
+Not fixed yet. The bench needs the same rerun, stepping to the neighbouring band when the kept band can't reach the
+target in the window, and the oscillator's band plan at ff needs more overlap below the preset.
