@@ -12,13 +12,9 @@ xpfd vdd vss ref div_clk up upb dn dnb pfd
 xpump vdd vss en_pump up upb dn dnb trim3 trim2 trim1 trim0 iref_pump ibias_amp vctrl charge_pump
 xfilter vctrl vc1 vss loop_filter
 
-* oscillator and buffer
-xvco vdd vss en_vco vctrl ibias_vco band3 band2 band1 band0 ring vco
-xbuffer vdd vss ring clk_out vco_clk vco_buffer
-
-* divider and retimer
-xdivider vdd vss vco_clk p4 p3 p2 p1 p0 divided divider
-xretimer vdd vss vco_clk divided div_clk retimer
+* oscillator with its loads, and the rest of the divider
+xoscillator vdd vss en_vco vctrl ibias_vco band3 band2 band1 band0 p0 divided clk_out fin1 div_clk oscillator_core
+xdivider vdd vss fin1 p4 p3 p2 p1 divided divider
 
 Cw_iref iref_pump vss {cwire}
 Cw_ivco ibias_vco vss {cwire}
@@ -30,7 +26,5 @@ Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_dnb dnb vss {cwire}
-Cw_ring ring vss {cwire}
-Cw_vcoclk vco_clk vss {cwire}
 Cw_divided divided vss {cwire}
 .ends

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice
+from . import corner as corners, measure, ngspice
 from .measure import MeasureError
 from .ngspice import SimulationError
 
@@ -38,46 +38,14 @@ TRIM_CODE = 8
 INVERTER = "nfin=3 l=20n"
 
 
-class Corner:
-    def __init__(self, header, netlist, folder, vdd, temp, name):
-        self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
-        self.vdd, self.temp, self.name = float(vdd), float(temp), name
-        self.divider = ROOT / "netlist" / "divider.sp"
-
-
-def corner_from_environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"not set: {', '.join(missing)} (run under signoff, or give --corner)")
-    return Corner(*(os.environ[name] for name in names))
-
-
 def corner_by_hand(name, standins=()):
-    """Header, netlist and folder for a run outside signoff, made as signoff makes them.
-
-    Blocks named in standins are taken from the behavioural stand-ins of benches/standins, which serve only to
-    close the loop while the transistor blocks come in one at a time."""
-    sys.path.insert(0, str(ROOT / "tools"))
-    import spice_header
-
-    entry = spice_header.corner(name)
+    """A corner made as signoff makes it. Blocks named in standins come from the behavioural stand-ins of
+    benches/standins, which serve only to close the loop while the transistor blocks come in one at a time."""
     folder = ROOT / "build" / "loop" / (name + "".join(f"-{block}" for block in sorted(standins)))
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "")
-    if not Path(pdk, "asap7").is_dir():
-        raise SystemExit("PDK_ROOT does not hold asap7")
-    (folder / "header.spice").write_text(spice_header.header(entry, pdk))
-    (folder / ".spiceinit").write_text(spice_header.spiceinit(pdk) + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     standin = ROOT / "benches" / "standins"
     cells = [standin / path.name if path.stem in standins else path for path in sorted((ROOT / "analog").glob("*.sp"))]
     cells += [standin / f"{block}.sp" for block in standins if block != "divider" and not (ROOT / "analog" / f"{block}.sp").exists()]
-    (folder / "cells.spice").write_text("".join(path.read_text() + "\n" for path in dict.fromkeys(cells)))
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    corner = Corner(folder / "header.spice", folder / "cells.spice", folder, entry["vdd"], entry["temp"], name)
-    if "divider" in standins:
-        corner.divider = standin / "divider.sp"
-    return corner
+    return corners.by_hand(name, folder, cells=list(dict.fromkeys(cells)))
 
 
 def preset_code(temp):
@@ -99,9 +67,7 @@ def tie(level):
 def tuning_deck(corner, band, vctrl):
     ties = " ".join(tie(bit) for bit in bits(band, 4))
     return f"""* oscillator tuning, band {band}, vctrl {vctrl:.4f} V
-.include {corner.header}
-.include {corner.netlist}
-vdda vdd 0 {{vdd}}
+{corner.includes()}vdda vdd 0 {{vdd}}
 vtie vdd_tie 0 {{vdd}}
 vcontrol vctrl 0 {vctrl:.6f}
 venable enable_in 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.22n 0)
@@ -111,16 +77,7 @@ Nen_n en enable_in 0 0 nmos_rvt {INVERTER}
 xbias vdd 0 vdd_tie iref_pump ibias_vco ibias_amp bias
 Nload_iref iref_pump iref_pump vdd vdd pmos_lvt nfin=4 l=40n
 Nload_iamp ibias_amp ibias_amp vdd vdd pmos_lvt nfin=4 l=40n
-xvco vdd 0 en vctrl ibias_vco {ties} ring vco
-xbuffer vdd 0 ring clk_out vco_clk vco_buffer
-cload clk_out 0 20f
-* divider and retimer clock inputs
-Nload1_p load1 vco_clk vdd vdd pmos_rvt nfin=4 l=20n
-Nload1_n load1 vco_clk 0 0 nmos_rvt nfin=4 l=20n
-Nload2_p load2 vco_clk vdd vdd pmos_rvt nfin=4 l=20n
-Nload2_n load2 vco_clk 0 0 nmos_rvt nfin=4 l=20n
-cnext1 load1 0 0.5f
-cnext2 load2 0 0.5f
+xoscillator vdd 0 en vctrl ibias_vco {ties} 0 0 clk_out fin1 div_clk oscillator_core
 .tran 1p 8n 0 2p
 .meas tran first when v(clk_out)={{vdd/2}} rise=4
 .meas tran last when v(clk_out)={{vdd/2}} rise=16
@@ -241,11 +198,7 @@ def loop_deck(corner, band, code, times, stop, reference_delay, record, bias):
     step = 1 / TARGET_HZ / BUS_STEPS
     pulse = f"pulse({vdd} 0 {reference_delay:.6e} {ramp:.3e} {ramp:.3e} {REFERENCE_PERIOD / 2 - ramp:.6e} {REFERENCE_PERIOD:.6e})"
     return f"""* fabric clock generator, closed loop at {corner.name}
-.include {corner.header}
-.include {corner.netlist}
-.include {corner.divider}
-.include {ROOT}/netlist/pll_core.sp
-
+{corner.includes()}
 * supplies ramp up from zero, since the run starts from power-up rather than from an operating point
 vdda vdda 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
 vddd vddd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
@@ -264,7 +217,6 @@ Cw_ref ref 0 {{cwire}}
 {control("en_pump", [(0, 0), (times["pump"], 1)])}
 
 xcore vdda 0 ref en en_vco en_pump preset {codes} {bands} {trims} p4 p3 p2 p1 p0 clk_out div_clk near_low near_high above pll_core
-cload clk_out 0 20f
 * logic inputs on the status outputs
 cnear_low near_low 0 0.5f
 cnear_high near_high 0 0.5f
@@ -346,7 +298,7 @@ def main():
     standins = [block for block in args.standin.split(",") if block]
     if not args.corner and (standins or args.after_close != RUN_AFTER_CLOSE):
         parser.error("--standin and --after-close serve runs by hand only")
-    corner = corner_by_hand(args.corner, standins) if args.corner else corner_from_environment()
+    corner = corner_by_hand(args.corner, standins) if args.corner else corners.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     tuning = corner.folder / "tuning"
 
