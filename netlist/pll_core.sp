@@ -1,6 +1,6 @@
 * Fabric clock generator, analog core
 .subckt pll_core vdd vss ref en en_vco en_pump preset code5 code4 code3 code2 code1 code0
-+ band3 band2 band1 band0 trim3 trim2 trim1 trim0 p4 p3 p2 p1 p0 clk_out div_clk near_low near_high above
++ band3 band2 band1 band0 trim3 trim2 trim1 trim0 p4 p3 p2 p1 p0 clk_out div_clk up dn near_low near_high above
 
 * bias and references
 xbias vdd vss en iref_pump ibias_vco ibias_amp bias

@@ -216,8 +216,10 @@ Cw_ref ref 0 {{cwire}}
 {control("en_vco", [(0, 0), (times["wake"], 1)])}
 {control("en_pump", [(0, 0), (times["pump"], 1)])}
 
-xcore vdda 0 ref en en_vco en_pump preset {codes} {bands} {trims} p4 p3 p2 p1 p0 clk_out div_clk near_low near_high above pll_core
+xcore vdda 0 ref en en_vco en_pump preset {codes} {bands} {trims} p4 p3 p2 p1 p0 clk_out div_clk up dn near_low near_high above pll_core
 * logic inputs on the status outputs
+cup up 0 0.5f
+cdn dn 0 0.5f
 cnear_low near_low 0 0.5f
 cnear_high near_high 0 0.5f
 cabove above 0 0.5f
