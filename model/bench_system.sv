@@ -1,0 +1,186 @@
+// pll_logic around the core model, driven through its register port, for the model's scenarios
+`timescale 1ps/1fs
+
+module bench_system;
+
+    localparam real REFERENCE_PERIOD = 3200.0;
+
+    localparam logic [4:0] CONTROL = 5'h00;
+    localparam logic [4:0] TEMPERATURE = 5'h02;
+    localparam logic [4:0] DRIFT = 5'h03;
+    localparam logic [4:0] SEED1 = 5'h04;
+    localparam logic [4:0] SEED2 = 5'h05;
+    localparam logic [4:0] SEED3 = 5'h06;
+    localparam logic [31:0] ENABLE = 32'h1;
+    localparam logic [31:0] SPREAD = 32'h2;
+
+    logic ref_clk = 1'b0;
+    logic rst_n;
+    logic standby = 1'b0;
+    logic [4:0] reg_addr = '0;
+    logic [31:0] reg_wdata = '0;
+    logic reg_we = 1'b0;
+    wire [31:0] reg_rdata;
+    wire lock, cal_fail, en, en_vco, en_pump, preset;
+    wire [5:0] code;
+    wire [3:0] band, trim;
+    wire [4:0] modulus;
+    wire div_clk, up, dn, near_low, near_high, above, clk_out;
+
+    pll_logic logic_under_test (
+        .ref_clk(ref_clk), .rst_n(rst_n), .standby(standby), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+        .reg_we(reg_we), .reg_rdata(reg_rdata), .lock(lock), .cal_fail(cal_fail), .en(en), .en_vco(en_vco),
+        .en_pump(en_pump), .preset(preset), .code(code), .band(band), .trim(trim), .modulus(modulus),
+        .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low), .near_high(near_high), .above(above)
+    );
+
+    pll_core_model core (
+        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset(preset), .code(code),
+        .band(band), .trim(trim), .p(modulus), .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low),
+        .near_high(near_high), .above(above), .clk_out(clk_out)
+    );
+
+    string scenario, edges_path, events_path, words_path;
+    real calibration_temperature, wake_temperature, lock_limit, after_lock, standby_time, spread_time;
+    int drift, seeded, edges_file, events_file, words_file;
+    bit spreading = 1'b0;
+    bit enabled = 1'b0;
+
+    function automatic real required_real(input string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "bench_system: no +%s", name);
+        return value;
+    endfunction
+
+    function automatic int required_int(input string name);
+        int value;
+        if (!$value$plusargs({name, "=%d"}, value)) $fatal(1, "bench_system: no +%s", name);
+        return value;
+    endfunction
+
+    task automatic event_line(input string name);
+        $fdisplay(events_file, "%s %.4f", name, $realtime);
+    endtask
+
+    task automatic finish(input string reason);
+        event_line(reason);
+        $fdisplay(events_file, "final_band %0d", band);
+        $fdisplay(events_file, "final_trim %0d", trim);
+        $fdisplay(events_file, "final_code %0d", code);
+        $fclose(events_file);
+        $fclose(edges_file);
+        if (words_file != 0) $fclose(words_file);
+        $display("bench_system: done");
+        $finish;
+    endtask
+
+    // Register writes land on the rising edge after the write strobe
+    task automatic write_register(input logic [4:0] address, input logic [31:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(posedge ref_clk);
+        #1.0 reg_we = 1'b0;
+    endtask
+
+    task automatic wait_lock(input string name);
+        real deadline;
+        deadline = $realtime + lock_limit;
+        while (lock !== 1'b1 && cal_fail !== 1'b1 && $realtime < deadline) @(posedge ref_clk);
+        if (cal_fail === 1'b1) finish("cal_fail");
+        if (lock !== 1'b1) finish("no_lock");
+        event_line(name);
+    endtask
+
+    initial begin
+        if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "bench_system: no +scenario");
+        if (!$value$plusargs("edges=%s", edges_path)) $fatal(1, "bench_system: no +edges");
+        if (!$value$plusargs("events=%s", events_path)) $fatal(1, "bench_system: no +events");
+        words_file = 0;
+        if ($value$plusargs("words=%s", words_path)) begin
+            words_file = $fopen(words_path, "w");
+            if (words_file == 0) $fatal(1, "bench_system: can't write %s", words_path);
+        end
+        calibration_temperature = required_real("calibration_temperature");
+        wake_temperature = required_real("wake_temperature");
+        lock_limit = required_real("lock_limit_ps");
+        after_lock = required_real("after_lock_ps");
+        standby_time = required_real("standby_ps");
+        spread_time = required_real("spread_ps");
+        drift = required_int("drift");
+        seeded = required_int("seeds");
+        edges_file = $fopen(edges_path, "w");
+        events_file = $fopen(events_path, "w");
+        if (edges_file == 0 || events_file == 0) $fatal(1, "bench_system: can't write the records");
+
+        rst_n = 1'b0;
+        wait (core.loaded);
+        core.set_temperature(calibration_temperature);
+        repeat (4) @(posedge ref_clk);
+        @(negedge ref_clk) rst_n = 1'b1;
+        repeat (4) @(posedge ref_clk);
+
+        // Registers, then power-up
+        write_register(TEMPERATURE, $rtoi(calibration_temperature));
+        write_register(DRIFT, drift & 8'hff);
+        if (seeded != 0) begin
+            write_register(SEED1, 32'h4b3a21);
+            write_register(SEED2, 32'h9e0c57);
+            write_register(SEED3, 32'h21f6d3);
+        end
+        write_register(CONTROL, ENABLE);
+        event_line("enable");
+        enabled = 1'b1;
+        wait_lock("lock");
+
+        if (scenario == "coldstart") begin
+            #(after_lock);
+            finish("end");
+        end
+
+        // Standby once settled, a stay in it at the wake temperature, then the wake
+        else if (scenario == "relock") begin
+            #(after_lock);
+            standby = 1'b1;
+            event_line("standby");
+            while (en !== 1'b0) @(posedge ref_clk);
+            event_line("off");
+            core.set_temperature(wake_temperature);
+            write_register(TEMPERATURE, $rtoi(wake_temperature));
+            #(standby_time);
+            @(negedge ref_clk) standby = 1'b0;
+            event_line("wake");
+            wait_lock("relock");
+            #(after_lock);
+            finish("end");
+        end
+
+        // Spread from lock, over one triangle and a little more
+        else if (scenario == "spread") begin
+            #(after_lock);
+            write_register(CONTROL, ENABLE | SPREAD);
+            event_line("spread");
+            spreading = 1'b1;
+            #(spread_time);
+            finish("end");
+        end
+
+        else $fatal(1, "bench_system: unknown scenario %s", scenario);
+    end
+
+    initial forever #(REFERENCE_PERIOD / 2.0) ref_clk = !ref_clk;
+
+    always @(posedge clk_out) $fdisplay(edges_file, "%.4f", $realtime);
+
+    // A trim is the divider at 8 under preset, which only a calibration does
+    always @(posedge (preset === 1'b1 && modulus === 5'd8)) event_line("trim");
+
+    always @(lock) if (lock === 1'b0 && enabled) event_line("unlock");
+
+    // The word that the modulator gets, for the programmed triangle
+    always @(posedge div_clk) if (spreading && words_file != 0)
+        $fdisplay(words_file, "%.4f %0d %0d", $realtime, logic_under_test.modulator.ratio_integer,
+                  logic_under_test.modulator.ratio_fraction);
+
+endmodule

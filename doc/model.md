@@ -1,0 +1,96 @@
+# Real-number model of the analog core
+
+`model/pll_core_model.sv` stands in for `pll_core` wherever a run is too long for transistors: the cold start,
+the relocks, the spread, and the logic's own bench. It has the core's pins, so `pll_logic` connects to it exactly
+as it connects to the transistors through d_cosim. The only difference is the reference pin, which is `ref_clk`
+because `ref` is a keyword of SystemVerilog.
+
+The model is event driven. Between two events the pump current and the DAC drive are constant, so the filter
+voltages follow a closed-form solution, and the ring's phase is the integral of its tuning curve along it. Edge
+times are solved from that integral, with no time step, and the time precision of 1 fs carries 0.1 ppm of
+frequency over well under a microsecond. Every value comes from a parameter file named by `+parameters=FILE`,
+so one build serves every corner.
+
+## Blocks and equations
+
+| Block | Model |
+|---|---|
+| Bias | ready `bias_ready_cold` after the first rise of en, `bias_ready_wake` after later ones, because the beta multiplier stays warm in standby. Without it the pump and the ring are off |
+| DAC | vref is code/64 VDD, vlo 20/64 VDD and vhi 44/64 VDD. With en and preset high, vctrl and vc1 each relax to vref with the time constant `dac_tau`, and the pump is ignored |
+| Window comparator | on the rising reference edge compares vctrl + `comparator_offset` with vlo, vhi and vref. The flags follow `comparator_delay` later, and are low while en is low |
+| Detector | tristate: the reference edge sets up, the feedback edge sets dn, and both clear `detector_overlap` after both are high. An edge that comes while both are high is lost. A positive `detector_offset` delays the feedback input, a negative one the reference |
+| Pump | with en_pump and the bias on, up sources Icp (1 + m/2) and dn sinks Icp (1 - m/2), where Icp is `pump_current` of the trim code times `detector_gain` and m is `pump_mismatch`. A switch conducts only once its pulse has lasted `dead_zone` |
+| Filter | R1 from vctrl to vc1, C1 on vc1, C2 on vctrl, all times `rspread` or `cspread`. With a pump current I, q = C1 vc1 + C2 vctrl grows as I t, and d = vctrl - vc1 relaxes to I R1 C1/(C1 + C2) with tau = R1 C1 C2/(C1 + C2) |
+| Oscillator | f = table(band, vctrl) (1 + `vco_tempco`(band) (T - `vco_temperature`)), linear between the points of `vco_vctrl` and beyond the ends, never below a tenth of the band's lowest point. en_vco starts it with its first rising edge `ring_start_delay` later |
+| Divider | counts rising oscillator edges. The word on p is read at the edge that ends a cycle, so a word set after a div_clk edge sets the cycle after the next one. The count restarts from the word on p when the ring starts |
+| Retimer | div_clk rises `retimer_delay` after the edge that ends a cycle, and falls after half the cycle's edges |
+
+Since the ring's frequency is linear in vctrl on each segment of the table and vctrl follows a + b t + c e^(-t/tau),
+the phase integral is exact within a segment. A cycle in which vctrl crosses a table point is off by at most a
+few tens of fs. The falling edge of clk_out is placed half a period after the rising one and is not used by the
+loop.
+
+## Parameters
+
+The file has one parameter a line, a name and its values in SI units, and `#` starts a comment. A missing or
+repeated name, an unknown name, a wrong count or a field that is not a whole number stops the run
+(`$fatal`), and `pllbench/model.py` reads files with the same rules.
+
+| Name | Values | Unit | From |
+|---|---|---|---|
+| vdd, temperature | 1 each | V, C | the corner |
+| rspread, cspread | 1 each | | the corner |
+| r1, c1, c2 | 1 each | ohm, F | `loop_filter`, before the spread |
+| bias_ready_cold, bias_ready_wake | 1 each | s | bias block run |
+| dac_tau | 1 | s | DAC preset run (the time from 0 V to within VDD/128 of code 32 is dac_tau ln 64) |
+| comparator_offset, comparator_delay | 1 each | V, s | comparator run |
+| detector_offset, detector_overlap, detector_gain, dead_zone | 1 each | s, s, , s | detector and pump run |
+| pump_current | 16, trim 0 to 15 | A | pump run |
+| pump_mismatch | 1 | | pump run, (up - down)/Icp |
+| retimer_delay, ring_start_delay | 1 each | s | divider and oscillator runs |
+| vco_temperature | 1 | C | temperature of the tuning table |
+| vco_tempco | 16, one a band | 1/C | oscillator run at both temperatures |
+| vco_vctrl | 7 to 32 | V | control voltages of the tuning table |
+| vco_band | band, then one frequency a point | Hz | oscillator run, all 16 bands |
+
+Until the block runs give them, `tests/cases/model_plan_tt.txt` and `model_plan_ss.txt` hold the plan's values
+and the first cut's figures, and their first line says which is which. `model_drift_15pct.txt` is the typical
+case with a drift of -15% from 0 to 110 C, which carries a part calibrated cold out of the window when hot.
+
+## Runs
+
+`pllbench/model.py` writes the parameter file, builds a bench with Icarus in the folder it is given, runs it and
+measures the figures from the model's oscillator edges. A run fails on any error line of the simulator, an
+unknown pin value that the model flags, a missing record or a bench that did not reach its end.
+
+| Function | Bench | What it gives |
+|---|---|---|
+| `run_pins` | `bench_pins.sv` | one block at a time with its pins driven, for the known-answer tests |
+| `run_from_state` | `bench_state.sv` | started in lock with the modulator (`rtl/sigma_delta.sv`, bench seeds, ratio 12.0) and a reference step, the phase error and vctrl of each reference cycle, for the comparison with the transistor runs |
+| `coldstart_us` | `bench_system.sv` | from the enable write to within 100 ppm |
+| `relock_us` | `bench_system.sv` | from the end of standby to within 100 ppm, the worse of the comparator offset in each direction |
+| `relock_search_us` | `bench_system.sv` | calibrated at 0 C, woken at 110 C, from the end of standby to within 100 ppm, and only if the search reran |
+| `spread` | `bench_system.sv` | depth and tracking error of the spread, in % of 3.75 GHz |
+
+Within 100 ppm means that the frequency averaged over 32 reference cycles before each oscillator edge stays
+within 100 ppm of 3.75 GHz from that edge to the end of the run (`settle_time` of `pllbench/measure.py`). Each run
+lasts 2 us after lock is asserted, so the figure has a settled record behind it.
+
+The system bench writes the registers as the product's set-up would: the temperature, the bench seeds
+(24'h4b3a21, 24'h9e0c57, 24'h21f6d3), and the drift coefficient that the parameters imply at 3.75 GHz, in 1/256
+of a code per degree. For the relock it enters standby 2 us after lock, stays there 1 us, and writes the wake
+temperature into the temperature register while it waits.
+
+The spread runs over one whole triangle of 8192 divider cycles from the spread write. The frequency in each
+window of 64 reference cycles is the slope of a least-squares line through its edges, and the programmed
+frequency is the reference times the mean of the ratio words that the modulator got in that window. The depth is
+how far the lowest window lies below 3.75 GHz, and the error the largest difference between the two. A window
+next to a vertex of the triangle reads it 32 cycles away, which lowers the depth by 0.004%.
+
+`run_from_state` starts the ring on the edge that ends a divider cycle, so that the first feedback edge comes
+`lead` after the first reference edge with no step. A positive step delays the reference from its first edge on,
+and the modulator leaves reset before the first feedback edge. vctrl and vc1 are read on each falling reference
+edge, when the cycle's pump pulses are over.
+
+By hand, `python3 -m pllbench.model --parameters FILE --folder build/NAME` runs the four scenarios and prints their
+figures as `name = number`.
