@@ -367,15 +367,11 @@ def test_a_wake_beyond_the_window_reruns_the_search(tmp_path):
     assert 2.0 < figure < 6.0
 
 
-@pytest.mark.xfail(reason="the logic closes the loop into a stale detector state (design note on the closing "
-                          "race), so the wake at 110 C reruns and fails", strict=False)
 def test_a_wake_inside_the_window_is_not_a_search(tmp_path):
     with pytest.raises(ModelError, match="without a new search"):
         model.relock_search_us(TYPICAL, tmp_path)
 
 
-@pytest.mark.xfail(reason="the logic closes the loop into a stale detector state (design note on the closing "
-                          "race), which at ss runs vctrl into the rail and sets cal_fail", strict=False)
 def test_a_relock_at_the_slow_corner_of_the_plan(tmp_path):
     assert model.relock_us(SLOW, tmp_path) < 1.0
 

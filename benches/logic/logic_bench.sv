@@ -1,0 +1,880 @@
+// Self-checking testbench: pll_logic closing its loops around the real-number model of the core.
+// One case a run (+case=NAME), the model's parameters from +parameters=FILE. Prints failures = N.
+`timescale 1ps/1fs
+
+module logic_bench;
+
+    localparam real REFERENCE_PERIOD = 3200.0;
+    localparam real TARGET_HZ = 3.75e9;
+    localparam real FRACTION_LSB = 1.0 / 16777216.0;
+    localparam real CASE_LIMIT = 100e6;
+
+    localparam logic [4:0] CONTROL = 5'h00;
+    localparam logic [4:0] TEMPERATURE = 5'h02;
+    localparam logic [4:0] DRIFT = 5'h03;
+    localparam logic [4:0] SEED1 = 5'h04;
+    localparam logic [4:0] SEED2 = 5'h05;
+    localparam logic [4:0] SEED3 = 5'h06;
+    localparam logic [4:0] STATUS = 5'h08;
+    localparam logic [4:0] TRIM_COUNTS = 5'h09;
+    localparam logic [4:0] STANDBY = 5'h0a;
+
+    localparam logic [31:0] ENABLE = 32'h1;
+    localparam logic [31:0] SPREAD = 32'h2;
+    localparam logic [31:0] START = 32'h8;
+
+    // Sequencer states, as numbered in the RTL
+    localparam int PRESET_STATE = 2;
+    localparam int SEARCH_COUNT_STATE = 4;
+    localparam int TRIM_COUNT_STATE = 6;
+    localparam int HOLD_STATE = 9;
+    localparam int CLOSE_STATE = 10;
+    localparam int RUN_STATE = 11;
+    localparam int STANDBY_STATE = 14;
+    localparam int FAIL_STATE = 16;
+
+    // Pins
+    logic ref_clk = 1'b0;
+    logic rst_n;
+    logic standby = 1'b0;
+    logic [4:0] reg_addr = '0;
+    logic [31:0] reg_wdata = '0;
+    logic reg_we = 1'b0;
+    wire [31:0] reg_rdata;
+    wire lock, cal_fail, en, en_vco, en_pump, preset;
+    wire [5:0] code;
+    wire [3:0] band, trim;
+    wire [4:0] modulus;
+    wire core_div_clk, up, dn, near_low, near_high, above, clk_out;
+    logic glitch = 1'b0;
+    logic divider_cut = 1'b0;
+    wire logic_div_clk = (core_div_clk && !divider_cut) || glitch;
+
+    pll_logic dut (
+        .ref_clk(ref_clk), .rst_n(rst_n), .standby(standby), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+        .reg_we(reg_we), .reg_rdata(reg_rdata), .lock(lock), .cal_fail(cal_fail), .en(en), .en_vco(en_vco),
+        .en_pump(en_pump), .preset(preset), .code(code), .band(band), .trim(trim), .modulus(modulus),
+        .div_clk(logic_div_clk), .up(up), .dn(dn), .near_low(near_low), .near_high(near_high), .above(above)
+    );
+
+    pll_core_model core (
+        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset(preset), .code(code),
+        .band(band), .trim(trim), .p(modulus), .div_clk(core_div_clk), .up(up), .dn(dn), .near_low(near_low),
+        .near_high(near_high), .above(above), .clk_out(clk_out)
+    );
+
+    string case_name;
+    int failures = 0;
+    real enabled_at = 0.0;
+
+    // Checks
+
+    task automatic check(input bit condition, input string what);
+        if (condition) $display("pass: %s", what);
+        else begin
+            $display("FAIL: %s", what);
+            failures += 1;
+        end
+    endtask
+
+    // Reference
+
+    initial begin
+        #1000.0;
+        forever #(REFERENCE_PERIOD / 2.0) ref_clk = !ref_clk;
+    end
+
+    // Register port, driven on the falling edge
+
+    task automatic write_register(input logic [4:0] address, input logic [31:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge ref_clk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [4:0] address, output logic [31:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        @(negedge ref_clk);
+        data = reg_rdata;
+    endtask
+
+    typedef struct packed {
+        bit lock;
+        bit cal_fail;
+        bit cal_valid;
+        bit rerun;
+        int band;
+        int trim;
+        int stored_code;
+        int code;
+        int state;
+    } status_t;
+
+    task automatic read_status(output status_t status);
+        logic [31:0] word;
+        read_register(STATUS, word);
+        status.lock = word[0];
+        status.cal_fail = word[1];
+        status.cal_valid = word[2];
+        status.rerun = word[3];
+        status.band = word[7:4];
+        status.trim = word[11:8];
+        status.stored_code = word[17:12];
+        status.code = word[23:18];
+        status.state = word[28:24];
+    endtask
+
+    // Monitors
+
+    int unknown_samples = 0;
+    int calibrations = 0;
+    int closes = 0;
+    int restarts = 0;
+    int lock_rises = 0;
+    int lock_falls = 0;
+    real last_lock_rise = -1.0;
+    real last_lock_fall = -1.0;
+    int range_errors = 0;
+    int moduli_off_twelve = 0;
+    int moduli_seen = 0;
+    bit watch_silent = 1'b0;
+    int last_state = 0;
+
+    // Each output on its own, because $isunknown of the whole concatenation reads wrong in Icarus
+    function automatic bit outputs_unknown();
+        return $isunknown(reg_rdata) || $isunknown(lock) || $isunknown(cal_fail) || $isunknown(en)
+               || $isunknown(en_vco) || $isunknown(en_pump) || $isunknown(preset) || $isunknown(code)
+               || $isunknown(band) || $isunknown(trim) || $isunknown(modulus);
+    endfunction
+
+    always @(posedge ref_clk) begin
+        if (rst_n === 1'b1 && outputs_unknown()) begin
+            if (unknown_samples == 0) $display("note: unknown output at %.1f ns", $realtime / 1000.0);
+            unknown_samples += 1;
+        end
+        if (dut.sequence_control.state == PRESET_STATE && last_state != PRESET_STATE) calibrations += 1;
+        if (dut.sequence_control.state == CLOSE_STATE && last_state != CLOSE_STATE) restarts += 1;
+        last_state = dut.sequence_control.state;
+    end
+
+    always @(posedge en_pump) closes += 1;
+
+    always @(lock) begin
+        if (lock === 1'b1) begin
+            lock_rises += 1;
+            last_lock_rise = $realtime;
+        end else if (lock === 1'b0 && lock_rises > 0) begin
+            lock_falls += 1;
+            last_lock_fall = $realtime;
+        end
+    end
+
+    // The modulator's own range, the same conditions as its assertions
+    always @(posedge logic_div_clk) begin
+        if (dut.modulator.rst_n === 1'b1) begin
+            if (!(dut.modulator.step_next >= -3 && dut.modulator.step_next <= 4)
+                || !(dut.modulator.modulus_next >= 8 && dut.modulator.modulus_next <= 16)
+                || !(dut.modulator.ratio_integer >= 11 && dut.modulator.ratio_integer <= 12)) begin
+                if (range_errors < 5)
+                    $display("note: modulator out of range at %.1f ns (step %0d, modulus %0d)", $realtime / 1000.0,
+                             dut.modulator.step_next, dut.modulator.modulus_next);
+                range_errors += 1;
+            end
+        end
+        if (watch_silent && dut.modulator.rst_n === 1'b1) begin
+            moduli_seen += 1;
+            if (modulus !== 5'd12) moduli_off_twelve += 1;
+        end
+    end
+
+    // Detector pulses over the first 16 reference cycles of each close. A pulse of half a period or more means a
+    // feedback edge paired with the wrong reference edge or closed far from it.
+    real up_rise = 0.0, dn_rise = 0.0;
+    real widest = 0.0;
+    bit watching_close = 1'b0;
+    real close_widths [$];
+    int close_steps [$];
+
+    always @(posedge up) up_rise = $realtime;
+    always @(posedge dn) dn_rise = $realtime;
+    always @(negedge up) if (watching_close && $realtime - up_rise > widest) widest = $realtime - up_rise;
+    always @(negedge dn) if (watching_close && $realtime - dn_rise > widest) widest = $realtime - dn_rise;
+
+    always @(posedge en_pump) begin
+        close_steps.push_back(dut.sequence_control.align_steps);
+        widest = 0.0;
+        watching_close = 1'b1;
+        repeat (16) @(posedge ref_clk);
+        watching_close = 1'b0;
+        close_widths.push_back(widest);
+    end
+
+    task automatic check_closes();
+        for (int index = 0; index < close_widths.size(); index += 1)
+            check(close_widths[index] < REFERENCE_PERIOD / 2.0,
+                  $sformatf("close %0d: widest detector pulse %.0f ps in 16 cycles, after %0d divider steps",
+                            index + 1, close_widths[index], close_steps[index]));
+    endtask
+
+    // Ring edges and divider edges, for frequencies between divider edges
+    int ring_edges = 0;
+    real divider_times [$];
+    int divider_edges [$];
+
+    always @(posedge clk_out) ring_edges += 1;
+
+    always @(posedge core_div_clk) begin
+        divider_times.push_back($realtime);
+        divider_edges.push_back(ring_edges);
+    end
+
+    // Ring frequency over the next count divider cycles
+    task automatic measure_frequency(input int count, output real hz);
+        real t0;
+        int e0;
+        @(posedge core_div_clk);
+        #1.0;
+        t0 = divider_times[$];
+        e0 = divider_edges[$];
+        repeat (count) @(posedge core_div_clk);
+        #1.0;
+        hz = (divider_edges[$] - e0) / ((divider_times[$] - t0) * 1e-12);
+    endtask
+
+    // Ring frequency over the last count divider cycles
+    function automatic real recent_frequency(input int count);
+        int last;
+        last = divider_times.size() - 1;
+        if (last < count) return 0.0;
+        return (divider_edges[last] - divider_edges[last - count])
+               / ((divider_times[last] - divider_times[last - count]) * 1e-12);
+    endfunction
+
+    function automatic real ppm(input real hz);
+        return (hz / TARGET_HZ - 1.0) * 1e6;
+    endfunction
+
+    // The model's ring, computed here from its own tables
+
+    function automatic real ring_hz(input int band_index, input real control, input real celsius);
+        int segment;
+        real low, high, frequency, floor;
+        segment = 0;
+        while (segment < core.points - 2 && control > core.vco_vctrl[segment + 1]) segment += 1;
+        low = core.vco_frequency[band_index][segment];
+        high = core.vco_frequency[band_index][segment + 1];
+        frequency = low + (control - core.vco_vctrl[segment]) * (high - low)
+                    / (core.vco_vctrl[segment + 1] - core.vco_vctrl[segment]);
+        frequency *= 1.0 + core.vco_tempco[band_index] * (celsius - core.vco_temperature);
+        floor = core.vco_floor[band_index];
+        return frequency > floor ? frequency : floor;
+    endfunction
+
+    function automatic int search_code(input int celsius);
+        if (celsius < 28) return 29;
+        if (celsius < 55) return 31;
+        if (celsius < 83) return 33;
+        return 35;
+    endfunction
+
+    // Divider edges that a 64-cycle search window counts for a band, at the preset voltage
+    function automatic real search_count(input int band_index, input int register_celsius, input real celsius);
+        return ring_hz(band_index, search_code(register_celsius) * core.vdd / 64.0, celsius) / 12.0
+               * 64.0 * REFERENCE_PERIOD * 1e-12;
+    endfunction
+
+    // The band nearest the target at the preset, or its neighbour when their counts are equally near within one
+    function automatic bit band_expected(input int found, input int register_celsius, input real celsius);
+        int best;
+        real distance, best_distance;
+        best = 0;
+        best_distance = 1e9;
+        for (int index = 0; index < 16; index += 1) begin
+            distance = search_count(index, register_celsius, celsius) - 64.0;
+            if (distance < 0.0) distance = -distance;
+            if (distance < best_distance) begin
+                best_distance = distance;
+                best = index;
+            end
+        end
+        if (found == best) return 1'b1;
+        if (found != best - 1 && found != best + 1) return 1'b0;
+        distance = search_count(found, register_celsius, celsius) - 64.0;
+        if (distance < 0.0) distance = -distance;
+        return distance - best_distance < 1.0;
+    endfunction
+
+    function automatic real trim_count(input int band_index, input int dac_code, input real celsius);
+        return ring_hz(band_index, dac_code * core.vdd / 64.0, celsius) / 8.0 * 256.0 * REFERENCE_PERIOD * 1e-12;
+    endfunction
+
+    function automatic int trim_formula(input int low, input int high, input int target);
+        real value;
+        int result;
+        value = $ln(real'(target) / real'(high - low)) / $ln(1.1);
+        result = 8 + $rtoi($floor(value + 0.5));
+        return result < 0 ? 0 : (result > 15 ? 15 : result);
+    endfunction
+
+    function automatic int code_formula(input int low, input int high);
+        int result;
+        result = $rtoi($floor(24.0 + 16.0 * (384.0 - low) / (high - low) + 0.5));
+        return result < 20 ? 20 : (result > 44 ? 44 : result);
+    endfunction
+
+    // Control voltage that moves the ring by a share of the target, from the local slope of its band
+    function automatic real control_step(input int band_index, input real control, input real share, input real celsius);
+        real slope;
+        slope = (ring_hz(band_index, control + 0.005, celsius) - ring_hz(band_index, control - 0.005, celsius)) / 0.01;
+        return share * TARGET_HZ / slope;
+    endfunction
+
+    // Drift register that compensates the model's tempco at the band's lock voltage (LSB 1/256 code per C)
+    function automatic int drift_register(input int band_index, input real control, input real celsius);
+        real codes_per_c;
+        codes_per_c = -control_step(band_index, control, core.vco_tempco[band_index], celsius) * 64.0 / core.vdd;
+        return $rtoi($floor(codes_per_c * 256.0 + 0.5));
+    endfunction
+
+    // Sequences
+
+    task automatic reset_logic();
+        rst_n = 1'b0;
+        repeat (4) @(posedge ref_clk);
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        repeat (4) @(posedge ref_clk);
+    endtask
+
+    task automatic start_up(input int celsius, input int drift, input bit seeds, input bit spread);
+        if (core.temperature != celsius) core.set_temperature(celsius);
+        reset_logic();
+        write_register(TEMPERATURE, celsius);
+        write_register(DRIFT, drift & 8'hff);
+        if (seeds) begin
+            write_register(SEED1, 32'h4b3a21);
+            write_register(SEED2, 32'h9e0c57);
+            write_register(SEED3, 32'h21f6d3);
+        end
+        write_register(CONTROL, spread ? (ENABLE | SPREAD) : ENABLE);
+        enabled_at = $realtime;
+    endtask
+
+    task automatic wait_lock(input real limit_ps, output bit locked);
+        real deadline;
+        deadline = $realtime + limit_ps;
+        while (lock !== 1'b1 && $realtime < deadline) @(posedge ref_clk);
+        locked = lock === 1'b1;
+    endtask
+
+    task automatic wait_state(input int state, input real limit_ps, output bit reached);
+        real deadline;
+        deadline = $realtime + limit_ps;
+        while (dut.sequence_control.state != state && $realtime < deadline) @(posedge ref_clk);
+        reached = dut.sequence_control.state == state;
+    endtask
+
+    // Band, counts, trim and code of the last calibration against the model's tables and the trim formula
+    task automatic check_calibration(input int register_celsius, input real celsius, input int count_shift);
+        status_t status;
+        logic [31:0] counts;
+        int low, high;
+        real expected_low, expected_high;
+        read_status(status);
+        read_register(TRIM_COUNTS, counts);
+        low = counts[11:0];
+        high = counts[23:12];
+        expected_low = trim_count(status.band, 24, celsius);
+        expected_high = trim_count(status.band, 40, celsius) + count_shift;
+        $display("calibration: band %0d, counts %0d and %0d (model %.1f and %.1f), trim %0d, code %0d",
+                 status.band, low, high, expected_low, expected_high, status.trim, status.code);
+        check(band_expected(status.band, register_celsius, celsius),
+              $sformatf("band %0d is the one nearest 3.75 GHz at preset code %0d", status.band,
+                        search_code(register_celsius)));
+        check(low - expected_low < 1.5 && expected_low - low < 1.5,
+              $sformatf("count at code 24 within 1.5 of the model's %.1f", expected_low));
+        check(high - expected_high < 1.5 && expected_high - high < 1.5,
+              $sformatf("count at code 40 within 1.5 of the model's %.1f", expected_high));
+        check(status.trim == trim_formula(low, high, 47),
+              $sformatf("trim %0d is the formula's %0d", status.trim, trim_formula(low, high, 47)));
+        check(dut.sequence_control.trim == status.trim && trim == status.trim, "trim register drives the pins");
+    endtask
+
+    task automatic check_preset_code();
+        logic [31:0] counts;
+        int low, high;
+        read_register(TRIM_COUNTS, counts);
+        low = counts[11:0];
+        high = counts[23:12];
+        check(dut.calculator.code == code_formula(low, high),
+              $sformatf("preset code %0d is the formula's %0d", dut.calculator.code, code_formula(low, high)));
+    endtask
+
+    task automatic check_frequency_at(input real when_ps, input real limit_ppm, input string what);
+        real hz;
+        if ($realtime < when_ps) #(when_ps - $realtime);
+        measure_frequency(64, hz);
+        check(ppm(hz) <= limit_ppm && ppm(hz) >= -limit_ppm,
+              $sformatf("%s: %.1f ppm over 64 divider cycles (limit %.0f)", what, ppm(hz), limit_ppm));
+    endtask
+
+    // Standby from lock: the code found by the approximation and the analog blocks off
+    task automatic enter_standby(output int stored);
+        status_t status;
+        real control, hold, sensed;
+        int expected;
+        bit reached;
+        core.sample(control, hold);
+        sensed = control + core.comparator_offset;
+        expected = $rtoi($ceil(sensed * 64.0 / core.vdd)) - 1;
+        standby = 1'b1;
+        wait_state(STANDBY_STATE, 1e6, reached);
+        check(reached, "standby reached within 1 us");
+        repeat (2) @(posedge ref_clk);
+        check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0 && preset === 1'b0,
+              "bias, oscillator, pump and preset off in standby");
+        read_status(status);
+        stored = status.stored_code;
+        check(status.cal_valid, "calibration valid after standby from lock");
+        check(status.stored_code >= expected - 1 && status.stored_code <= expected + 1,
+              $sformatf("stored code %0d within one of %0d, the code below vctrl %.4f V", status.stored_code,
+                        expected, control));
+    endtask
+
+    // Cases
+
+    task automatic cold_start();
+        bit locked;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, $sformatf("lock asserted %.2f us after enable (limit 8)", ($realtime - enabled_at) / 1e6));
+        check_calibration(25, 25.0, 0);
+        check_preset_code();
+        check_frequency_at(enabled_at + 5e6, 100.0, "cold start, 5 us after enable");
+        check(calibrations == 1 && closes == 1, $sformatf("one calibration and one close (%0d, %0d)",
+                                                          calibrations, closes));
+        check(!cal_fail && lock_falls == 0, "no cal_fail and no loss of lock");
+    endtask
+
+    task automatic cold_start_hot();
+        bit locked;
+        start_up(110, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, $sformatf("lock asserted %.2f us after enable (limit 8)", ($realtime - enabled_at) / 1e6));
+        check(dut.sequence_control.search_code == 6'd35, "search preset code 35 for 110 C");
+        check_calibration(110, 110.0, 0);
+        check_preset_code();
+        check_frequency_at(enabled_at + 5e6, 100.0, "cold start hot, 5 us after enable");
+        check(calibrations == 1 && !cal_fail, "one calibration and no cal_fail");
+    endtask
+
+    task automatic silent_seeds();
+        bit locked;
+        start_up(25, 0, 1'b0, 1'b0);
+        watch_silent = 1'b1;
+        wait_lock(8e6, locked);
+        check(locked, "lock asserted with the default seeds");
+        #2e6;
+        check(moduli_seen > 500 && moduli_off_twelve == 0,
+              $sformatf("modulus 12 on all %0d closed-loop divider cycles (%0d not)", moduli_seen, moduli_off_twelve));
+    endtask
+
+    task automatic relock();
+        bit locked;
+        int stored, calibrations_before;
+        real wake_at;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "lock before standby");
+        #1e6;
+        enter_standby(stored);
+        #2e6;
+        calibrations_before = calibrations;
+        standby = 1'b0;
+        wake_at = $realtime;
+        wait_lock(2e6, locked);
+        check(locked, $sformatf("lock %.3f us after wake", ($realtime - wake_at) / 1e6));
+        check(calibrations == calibrations_before, "no search on wake with the temperature unchanged");
+        check_frequency_at(wake_at + 1e6, 100.0, "relock, 1 us after wake");
+    endtask
+
+    task automatic relock_drift();
+        bit locked;
+        int stored, calibrations_before, coefficient;
+        real wake_at, control, hold;
+        status_t status;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "lock before standby");
+        #1e6;
+        read_status(status);
+        core.sample(control, hold);
+        coefficient = drift_register(status.band, control, 25.0);
+        write_register(DRIFT, coefficient & 8'hff);
+        enter_standby(stored);
+        core.set_temperature(85.0);
+        write_register(TEMPERATURE, 85);
+        #2e6;
+        calibrations_before = calibrations;
+        standby = 1'b0;
+        wake_at = $realtime;
+        repeat (8) @(posedge ref_clk);
+        check(dut.standby_control.wake_code == stored + $rtoi($floor(coefficient * 60.0 / 256.0 + 0.5)),
+              $sformatf("wake code %0d is the stored %0d plus %0d x 60 C / 256", dut.standby_control.wake_code,
+                        stored, coefficient));
+        wait_lock(2e6, locked);
+        check(locked, $sformatf("lock %.3f us after wake at 85 C", ($realtime - wake_at) / 1e6));
+        check(calibrations == calibrations_before, "no search on wake with the drift compensated");
+        check_frequency_at(wake_at + 1e6, 100.0, "relock after 60 C, 1 us after wake");
+    endtask
+
+    task automatic warmed_standby(input bit compensated);
+        bit locked, reached;
+        int stored, calibrations_before, closes_before, restarts_before, coefficient;
+        real wake_at, control, hold;
+        status_t status;
+        start_up(0, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "lock at 0 C");
+        #1e6;
+        read_status(status);
+        core.sample(control, hold);
+        coefficient = compensated ? drift_register(status.band, control, 0.0) : 0;
+        $display("drift register %0d", coefficient);
+        write_register(DRIFT, coefficient & 8'hff);
+        enter_standby(stored);
+        core.set_temperature(110.0);
+        write_register(TEMPERATURE, 110);
+        #2e6;
+        calibrations_before = calibrations;
+        closes_before = closes;
+        restarts_before = restarts;
+        standby = 1'b0;
+        wake_at = $realtime;
+        wait_state(PRESET_STATE, 2e6, reached);
+        check(reached, $sformatf("search reruns %.3f us after wake at 110 C", ($realtime - wake_at) / 1e6));
+        if (compensated)
+            check(restarts == restarts_before, "the wake code is outside the window, so the ring is not restarted on it");
+        else
+            check(restarts == restarts_before + 1 && closes == closes_before,
+                  "the ring restarted on the stored code, and the alignment failed before the pump came on");
+        check(dut.sequence_control.rerun, "rerun marked");
+        wait_lock(6e6, locked);
+        check(locked, $sformatf("lock %.3f us after wake", ($realtime - wake_at) / 1e6));
+        check(calibrations == calibrations_before + 1 && !cal_fail, "one rerun and no cal_fail");
+        check_calibration(110, 110.0, 0);
+        check_frequency_at(wake_at + 5e6, 100.0, "relock with search, 5 us after wake");
+    endtask
+
+    task automatic cannot_calibrate();
+        bit reached;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_state(FAIL_STATE, 20e6, reached);
+        repeat (2) @(posedge ref_clk);
+        check(reached && cal_fail, $sformatf("cal_fail %.2f us after enable", ($realtime - enabled_at) / 1e6));
+        check(calibrations == 2, $sformatf("the calibration ran twice (%0d)", calibrations));
+        #10e6;
+        check(calibrations == 2 && dut.sequence_control.state == FAIL_STATE, "no further rerun in 10 us");
+        check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0, "analog blocks off after cal_fail");
+        check(lock_rises == 0, "lock never asserted");
+    endtask
+
+    task automatic no_divider();
+        bit reached;
+        divider_cut = 1'b1;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_state(FAIL_STATE, 5e6, reached);
+        repeat (2) @(posedge ref_clk);
+        check(reached && cal_fail, $sformatf("cal_fail %.2f us after enable with no divider clock",
+                                             ($realtime - enabled_at) / 1e6));
+        #5e6;
+        check(calibrations == 1 && closes == 0, "no rerun and no close");
+        check(lock_rises == 0, "lock never asserted");
+    endtask
+
+    task automatic trim_count_off_by_one();
+        bit reached, locked;
+        logic [31:0] counts;
+        int low, high, preset_code;
+        status_t status;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_state(TRIM_COUNT_STATE, 5e6, reached);
+        while (reached && !dut.sequence_control.trim_high) begin
+            @(posedge ref_clk);
+            wait_state(TRIM_COUNT_STATE, 5e6, reached);
+        end
+        check(reached, "second trim count started");
+        repeat (100) @(posedge ref_clk);
+
+        // One extra edge into the logic between two divider edges
+        @(negedge core_div_clk);
+        #300.0 glitch = 1'b1;
+        #200.0 glitch = 1'b0;
+
+        wait_lock(8e6, locked);
+        check(locked, "lock after a count with one edge too many");
+        check_calibration(25, 25.0, 1);
+        read_register(TRIM_COUNTS, counts);
+        read_status(status);
+        low = counts[11:0];
+        high = counts[23:12];
+        preset_code = dut.calculator.code;
+        check(status.trim - trim_formula(low, high - 1, 47) <= 1 && trim_formula(low, high - 1, 47) - status.trim <= 1,
+              $sformatf("trim %0d within one step of the true count's %0d", status.trim,
+                        trim_formula(low, high - 1, 47)));
+        check(preset_code - code_formula(low, high - 1) <= 1 && code_formula(low, high - 1) - preset_code <= 1,
+              $sformatf("preset code %0d within one of the true count's %0d", preset_code,
+                        code_formula(low, high - 1)));
+    endtask
+
+    task automatic standby_in_calibration();
+        bit locked, reached;
+        int stored;
+        status_t status;
+        logic [31:0] standby_word;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "first lock");
+        #1e6;
+        enter_standby(stored);
+        standby = 1'b0;
+        wait_lock(2e6, locked);
+        check(locked, "lock after the wake");
+
+        // A new calibration, interrupted by standby during its search
+        write_register(CONTROL, ENABLE | START);
+        wait_state(SEARCH_COUNT_STATE, 2e6, reached);
+        check(reached, "search running again");
+        standby = 1'b1;
+        repeat (6) @(posedge ref_clk);
+        check(en === 1'b0 && en_vco === 1'b0 && preset === 1'b0, "analog blocks off within six cycles");
+        read_status(status);
+        check(!status.cal_valid, "calibration not valid after standby in the search");
+        read_register(STANDBY, standby_word);
+        check(status.stored_code == stored, "stored code kept from the last lock");
+        #1e6;
+        standby = 1'b0;
+        wait_state(PRESET_STATE, 1e6, reached);
+        check(reached && calibrations == 3, $sformatf("wake runs the whole calibration (%0d)", calibrations));
+        wait_lock(8e6, locked);
+        check(locked, "lock after the calibration");
+        check_calibration(25, 25.0, 0);
+    endtask
+
+    task automatic near_rail_running();
+        bit locked;
+        real flagged_at;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "first lock");
+        #1e6;
+        core.start_in_lock(0.15, 0.15);
+        flagged_at = $realtime;
+        repeat (16) @(posedge ref_clk);
+        check(lock === 1'b0, "lock dropped within 16 cycles of vctrl leaving the window");
+        wait_lock(8e6, locked);
+        check(locked && calibrations == 2, $sformatf("rerun and lock again %.2f us later",
+                                                      ($realtime - flagged_at) / 1e6));
+        repeat (2) @(posedge ref_clk);
+        check(!cal_fail && !dut.sequence_control.rerun, "no cal_fail, rerun mark cleared by lock");
+        check_calibration(25, 25.0, 0);
+    endtask
+
+    task automatic lock_from_one_percent();
+        bit locked;
+        real control, hold, step, error_at_lock;
+        int band_index;
+        start_up(25, 0, 1'b1, 1'b0);
+        @(posedge en_pump);
+        band_index = band;
+        core.sample(control, hold);
+        step = control_step(band_index, control, -0.01, 25.0);
+        core.start_in_lock(control + step, hold + step);
+        $display("loop closed 1%% slow: vctrl %.4f V moved by %.4f V", control, step);
+        wait_lock(6e6, locked);
+        error_at_lock = ppm(recent_frequency(64));
+        check(locked, "lock from 1% slow");
+        check(error_at_lock < 2000.0 && error_at_lock > -2000.0,
+              $sformatf("error over the 64 divider cycles before lock %.0f ppm (limit 2000)", error_at_lock));
+        check_frequency_at($realtime + 1e6, 100.0, "1 us after lock");
+    endtask
+
+    // The ring restarted half a DAC step fast, the plan's largest preset error, so that its first feedback edge
+    // comes early. Run hot, where the lock voltage sits high in the window and a wrong first pulse reaches vhi.
+    task automatic close_fast();
+        bit locked;
+        real control, hold, step;
+        start_up(110, 0, 1'b1, 1'b0);
+        wait (dut.sequence_control.state == HOLD_STATE);
+        @(posedge en_vco);
+        core.sample(control, hold);
+        step = control_step(band, control, 0.004, 110.0);
+        core.start_in_lock(control + step, hold + step);
+        $display("restarted 0.4%% fast: vctrl %.4f V moved by %.4f V", control, step);
+        wait_lock(6e6, locked);
+        check(locked, "lock after a restart 0.4% fast");
+        check(calibrations == 1 && !cal_fail, "no rerun and no cal_fail");
+        check_frequency_at($realtime + 1e6, 100.0, "1 us after lock");
+    endtask
+
+    bit pinning = 1'b0;
+    real pinned_control = 0.0;
+
+    always begin
+        wait (pinning);
+        while (pinning) begin
+            core.start_in_lock(pinned_control, pinned_control);
+            #100.0;
+        end
+    end
+
+    task automatic pinned_control_case(input bit after_lock);
+        bit locked;
+        real control, hold, pinned_at;
+        int calibrations_before;
+        start_up(25, 0, 1'b1, 1'b0);
+        if (after_lock) begin
+            wait_lock(8e6, locked);
+            check(locked, "lock before the control is pinned");
+            #1e6;
+        end else begin
+            @(posedge en_pump);
+        end
+        core.sample(control, hold);
+        pinned_control = control + control_step(band, control, -0.01, 25.0);
+        calibrations_before = calibrations;
+        pinned_at = $realtime;
+        pinning = 1'b1;
+        #1e6;
+        if (after_lock) check(lock === 1'b0, $sformatf("lock dropped %.3f us after vctrl was pinned 1%% slow",
+                                                        (last_lock_fall - pinned_at) / 1e6));
+        else check(lock_rises == 0, "lock not asserted with vctrl pinned 1% slow from the close");
+        #10e6;
+        check(lock === 1'b0 && last_lock_rise < pinned_at, "lock stays low while pinned, 11 us");
+        check(calibrations == calibrations_before && !cal_fail, "no rerun (the pinned control is inside the window)");
+        pinning = 1'b0;
+        wait_lock(6e6, locked);
+        check(locked, "lock once released");
+    endtask
+
+    task automatic spread();
+        bit locked;
+        real lock_at, hz, lowest, highest, depth;
+        int cycles;
+        start_up(25, 0, 1'b1, 1'b1);
+        fork
+            begin
+                wait_lock(8e6, locked);
+            end
+            begin
+                // No spread before lock
+                while (lock !== 1'b1) begin
+                    @(posedge core_div_clk);
+                    if (dut.spread_ratio !== {5'd12, 24'd0} && dut.div_closed) begin
+                        $display("note: ratio word %h before lock", dut.spread_ratio);
+                        failures += 1;
+                        break;
+                    end
+                end
+            end
+        join
+        check(locked, "lock with spread enabled");
+        lock_at = $realtime;
+
+        // Output over 1.25 periods of the triangle
+        lowest = 1e12;
+        highest = 0.0;
+        cycles = 0;
+        while (cycles < 10240) begin
+            measure_frequency(128, hz);
+            cycles += 128;
+            if (hz < lowest) lowest = hz;
+            if (hz > highest) highest = hz;
+        end
+        depth = (highest - lowest) / highest * 100.0;
+        check(depth >= 0.45 && depth <= 0.55, $sformatf("output spread %.4f%% over windows of 128 divider cycles", depth));
+        check(lock === 1'b1 && last_lock_fall < lock_at, "lock held through the spread");
+        check(range_errors == 0, $sformatf("modulator range held (%0d out)", range_errors));
+    endtask
+
+    // Profile extremes, and the divider cycles from its start to its low turn and back to 12.0
+    logic [28:0] profile_lowest = '1;
+    logic [28:0] profile_highest = '0;
+    int profile_cycles = 0;
+    int profile_low_turn = -1;
+    int profile_return = -1;
+
+    always @(posedge logic_div_clk) begin
+        if (dut.div_spread || profile_cycles > 0) begin
+            profile_cycles += 1;
+            if (dut.spread_ratio < profile_lowest) profile_lowest = dut.spread_ratio;
+            if (dut.spread_ratio > profile_highest) profile_highest = dut.spread_ratio;
+            if (dut.profile.phase == 13'd4096 && profile_low_turn < 0) profile_low_turn = profile_cycles;
+            if (dut.profile.phase == 13'd0 && profile_low_turn > 0 && profile_return < 0) profile_return = profile_cycles;
+        end
+    end
+
+    task automatic check_profile();
+        check(profile_lowest == {5'd12, 24'd0} - 29'(4096 * 246),
+              $sformatf("profile reaches 12 - 4096 x 246 LSB (%.6f)", profile_lowest * FRACTION_LSB));
+        check(profile_highest == {5'd12, 24'd0}, "profile returns to 12.0");
+        check(profile_low_turn > 0 && profile_return - profile_low_turn == 4096,
+              $sformatf("profile turns after 4096 divider cycles and is back at 12.0 4096 later (%0d, %0d)",
+                        profile_low_turn, profile_return - profile_low_turn));
+    endtask
+
+    initial begin
+        if (!$value$plusargs("case=%s", case_name)) begin
+            $display("error: no +case=NAME");
+            $fatal(1);
+        end
+        rst_n = 1'b0;
+        wait (core.loaded);
+        $display("case %s", case_name);
+        fork
+            begin
+                if (case_name == "cold_start") cold_start();
+                else if (case_name == "cold_start_hot") cold_start_hot();
+                else if (case_name == "silent_seeds") silent_seeds();
+                else if (case_name == "relock") relock();
+                else if (case_name == "relock_drift") relock_drift();
+                else if (case_name == "warmed_standby") warmed_standby(1'b0);
+                else if (case_name == "warmed_standby_compensated") warmed_standby(1'b1);
+                else if (case_name == "cannot_calibrate") cannot_calibrate();
+                else if (case_name == "no_divider") no_divider();
+                else if (case_name == "trim_count_off_by_one") trim_count_off_by_one();
+                else if (case_name == "standby_in_calibration") standby_in_calibration();
+                else if (case_name == "near_rail_running") near_rail_running();
+                else if (case_name == "lock_from_one_percent") lock_from_one_percent();
+                else if (case_name == "close_fast") close_fast();
+                else if (case_name == "restart_early") cold_start();
+                else if (case_name == "restart_late") cold_start();
+                else if (case_name == "pinned_in_lock") pinned_control_case(1'b1);
+                else if (case_name == "pinned_from_close") pinned_control_case(1'b0);
+                else if (case_name == "spread") begin
+                    spread();
+                    check_profile();
+                end else begin
+                    $display("error: unknown case %s", case_name);
+                    $fatal(1);
+                end
+            end
+            begin
+                #(CASE_LIMIT);
+                check(1'b0, $sformatf("case finished within %.0f us", CASE_LIMIT / 1e6));
+            end
+        join_any
+        disable fork;
+        // The slow ring of that case can't hold a phase, so its closes are not judged
+        if (case_name != "cannot_calibrate") check_closes();
+        check(unknown_samples == 0, $sformatf("no unknown output after reset (%0d samples)", unknown_samples));
+        check(range_errors == 0, $sformatf("modulator range held (%0d out)", range_errors));
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

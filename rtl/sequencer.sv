@@ -1,0 +1,493 @@
+// Start-up sequencer and standby control on ref_clk.
+// A calibration turns the bias on, presets the control voltage from the temperature register, searches the band
+// in four binary steps at a ratio of 12, trims the pump from two counts at a ratio of 8 and presets the
+// interpolated code. The loop then closes with the oscillator restarted on a reference edge and the divider
+// stepped until each feedback edge pairs with its own reference edge. Standby from lock stores the control code
+// for the wake, and a near-rail flag reruns the calibration once before it sets cal_fail and stops.
+`timescale 1ps/1fs
+
+module sequencer (
+    input  logic              clk,
+    input  logic              rst_n,
+
+    // registers
+    input  logic              enable,
+    input  logic              start,
+    input  logic              standby,
+    input  logic [7:0]        temperature,
+
+    // frequency counter
+    output logic              count_start,
+    output logic [8:0]        count_cycles,
+    input  logic              count_done,
+    input  logic [11:0]       count,
+
+    // trim calculator
+    output logic              calc_start,
+    input  logic              calc_done,
+    input  logic              calc_fail,
+    input  logic [3:0]        calc_trim,
+    input  logic [5:0]        calc_code,
+
+    // lock detector
+    input  logic              lock,
+    input  logic              near_rail,
+    input  logic              wide,
+
+    // standby controller
+    output logic              store_start,
+    input  logic              store_done,
+    input  logic [5:0]        store_trial,
+    output logic              commit,
+    output logic              clear_valid,
+    input  logic              cal_valid,
+    input  logic [5:0]        wake_code,
+    input  logic              wake_in_window,
+
+    // divider control word
+    output logic              closed,
+    output logic              restart,
+    output logic              ratio_eight,
+    input  logic              word_delivered,
+
+    // analog core
+    output logic              en,
+    output logic              en_vco,
+    output logic              en_pump,
+    output logic              preset,
+    output logic [5:0]        code,
+    output logic [3:0]        band,
+    output logic [3:0]        trim,
+
+    // status
+    output logic              cal_fail,
+    output logic              rerun,
+    output logic              pump_on,
+    output logic [4:0]        state_code,
+    output logic [11:0]       count_low,
+    output logic [11:0]       count_high
+);
+
+    localparam logic [7:0] BIAS_CYCLES = 8'd32;
+    localparam logic [7:0] PRESET_CYCLES = 8'd32;
+    localparam logic [7:0] SEARCH_GUARD_CYCLES = 8'd8;
+    localparam logic [7:0] TRIM_SETTLE_CYCLES = 8'd32;
+    localparam logic [7:0] APPROACH_CYCLES = 8'd32;
+    localparam logic [7:0] HOLD_CYCLES = 8'd2;
+    localparam logic [7:0] PARK_CYCLES = 8'd8;
+    localparam logic [7:0] WAKE_CHECK_CYCLES = 8'd2;
+    localparam logic [7:0] WAKE_CYCLES = 8'd32;
+    localparam logic [7:0] DELIVERY_LIMIT = 8'd255;
+    localparam logic [2:0] ALIGN_CYCLES = 3'd7;
+    localparam logic [4:0] ALIGN_STEPS = 5'd13;
+    localparam logic [8:0] SEARCH_WINDOW = 9'd64;
+    localparam logic [8:0] TRIM_WINDOW = 9'd256;
+    localparam logic [11:0] SEARCH_TARGET = 12'd64;
+    localparam logic [5:0] TRIM_CODE_LOW = 6'd24;
+    localparam logic [5:0] TRIM_CODE_HIGH = 6'd40;
+
+    typedef enum logic [4:0] {
+        IDLE = 5'd0,
+        BIAS = 5'd1,
+        PRESET = 5'd2,
+        SEARCH_GUARD = 5'd3,
+        SEARCH_COUNT = 5'd4,
+        TRIM_SETTLE = 5'd5,
+        TRIM_COUNT = 5'd6,
+        TRIM_CALC = 5'd7,
+        APPROACH = 5'd8,
+        HOLD = 5'd9,
+        CLOSE = 5'd10,
+        RUN = 5'd11,
+        STORE = 5'd12,
+        PARK = 5'd13,
+        STANDBY = 5'd14,
+        WAKE = 5'd15,
+        FAIL = 5'd16
+    } state_t;
+
+    state_t state;
+    logic [7:0] wait_count;
+    logic [5:0] search_code;
+    logic [3:0] search_mask;
+    logic [3:0] search_base;
+    logic search_extra;
+    logic below_valid, above_valid;
+    logic [3:0] below_band, above_band;
+    logic [11:0] below_count, above_count;
+    logic [3:0] best_band;
+    logic trim_high;
+    logic [2:0] align_count;
+    logic [4:0] align_steps;
+    logic wide_seen;
+    logic aligned;
+    logic misaligned;
+    logic recalibrate;
+    logic calibrating;
+    logic pump_request;
+
+    assign state_code = state;
+    assign pump_on = en_pump;
+
+    // Search preset from the temperature register, a quarter of 0 to 110 C each
+    always_comb begin
+        if (temperature < 8'd28) search_code = 6'd29;
+        else if (temperature < 8'd55) search_code = 6'd31;
+        else if (temperature < 8'd83) search_code = 6'd33;
+        else search_code = 6'd35;
+    end
+
+    // Nearest of the two candidates. With none below, band 0 was measured as an extra step.
+    always_comb begin
+        if (!below_valid) best_band = above_band;
+        else if (!above_valid) best_band = below_band;
+        else if (SEARCH_TARGET - below_count <= above_count - SEARCH_TARGET) best_band = below_band;
+        else best_band = above_band;
+    end
+
+    // The alignment ends at the last of its watched cycles. A divider still off after every step means an
+    // oscillator several percent off, which is handled as a near-rail flag.
+    assign aligned = state == CLOSE && word_delivered && align_count == ALIGN_CYCLES && !wide_seen && !wide;
+    assign misaligned = state == CLOSE && word_delivered && align_count == ALIGN_CYCLES && (wide_seen || wide)
+                        && align_steps == ALIGN_STEPS;
+    assign recalibrate = (state == RUN && near_rail) || misaligned;
+
+    assign calibrating = state == BIAS || state == PRESET || state == SEARCH_GUARD || state == SEARCH_COUNT
+                         || state == TRIM_SETTLE || state == TRIM_COUNT || state == TRIM_CALC
+                         || state == APPROACH || state == HOLD || state == CLOSE;
+
+    // The pump turns on at the falling reference edge, half a cycle after the request, where the detector of a
+    // loop near lock gives no pulse.
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) en_pump <= 1'b0;
+        else en_pump <= pump_request;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            wait_count <= '0;
+            en <= 1'b0;
+            en_vco <= 1'b0;
+            pump_request <= 1'b0;
+            preset <= 1'b0;
+            code <= 6'd32;
+            band <= 4'd8;
+            trim <= 4'd8;
+            closed <= 1'b0;
+            restart <= 1'b0;
+            ratio_eight <= 1'b0;
+            cal_fail <= 1'b0;
+            rerun <= 1'b0;
+            count_start <= 1'b0;
+            count_cycles <= SEARCH_WINDOW;
+            calc_start <= 1'b0;
+            store_start <= 1'b0;
+            commit <= 1'b0;
+            clear_valid <= 1'b0;
+            search_mask <= 4'b1000;
+            search_base <= '0;
+            search_extra <= 1'b0;
+            below_valid <= 1'b0;
+            above_valid <= 1'b0;
+            below_band <= '0;
+            above_band <= '0;
+            below_count <= '0;
+            above_count <= '0;
+            trim_high <= 1'b0;
+            align_count <= '0;
+            align_steps <= '0;
+            wide_seen <= 1'b0;
+            count_low <= '0;
+            count_high <= '0;
+        end else begin
+            count_start <= 1'b0;
+            calc_start <= 1'b0;
+            store_start <= 1'b0;
+            commit <= 1'b0;
+            clear_valid <= 1'b0;
+            wait_count <= wait_count == 8'hff ? wait_count : wait_count + 1'b1;
+
+            if (!enable && state != IDLE) begin
+                // Power down, codes kept but no longer valid
+                state <= IDLE;
+                en <= 1'b0;
+                en_vco <= 1'b0;
+                pump_request <= 1'b0;
+                preset <= 1'b0;
+                closed <= 1'b0;
+                cal_fail <= 1'b0;
+                rerun <= 1'b0;
+                clear_valid <= 1'b1;
+            end else if (start && state != IDLE) begin
+                // Calibration from the start, asked for through the control register
+                state <= BIAS;
+                wait_count <= '0;
+                en <= 1'b1;
+                en_vco <= 1'b0;
+                pump_request <= 1'b0;
+                preset <= 1'b0;
+                closed <= 1'b0;
+                cal_fail <= 1'b0;
+                rerun <= 1'b0;
+            end else if (standby && calibrating) begin
+                // Standby before lock: nothing is stored, and cal_valid stays as the last commit left it
+                state <= STANDBY;
+                en <= 1'b0;
+                en_vco <= 1'b0;
+                preset <= 1'b0;
+            end else if (recalibrate) begin
+                pump_request <= 1'b0;
+                closed <= 1'b0;
+                if (rerun) begin
+                    // a second flag before a lock since the last rerun
+                    state <= FAIL;
+                end else begin
+                    state <= PRESET;
+                    wait_count <= '0;
+                    rerun <= 1'b1;
+                    preset <= 1'b1;
+                    code <= search_code;
+                    band <= 4'd8;
+                    ratio_eight <= 1'b0;
+                    clear_valid <= 1'b1;
+                    search_mask <= 4'b1000;
+                    search_base <= '0;
+                    search_extra <= 1'b0;
+                    below_valid <= 1'b0;
+                    above_valid <= 1'b0;
+                end
+            end else begin
+                case (state)
+                    IDLE: if (enable) begin
+                        state <= BIAS;
+                        wait_count <= '0;
+                        en <= 1'b1;
+                        cal_fail <= 1'b0;
+                        rerun <= 1'b0;
+                    end
+
+                    BIAS: if (wait_count == BIAS_CYCLES - 1) begin
+                        state <= PRESET;
+                        wait_count <= '0;
+                        en_vco <= 1'b1;
+                        preset <= 1'b1;
+                        code <= search_code;
+                        band <= 4'd8;
+                        closed <= 1'b0;
+                        ratio_eight <= 1'b0;
+                        clear_valid <= 1'b1;
+                        search_mask <= 4'b1000;
+                        search_base <= '0;
+                        search_extra <= 1'b0;
+                        below_valid <= 1'b0;
+                        above_valid <= 1'b0;
+                    end
+
+                    PRESET: if (wait_count >= PRESET_CYCLES - 1 && word_delivered) begin
+                        state <= SEARCH_GUARD;
+                        wait_count <= '0;
+                    end else if (wait_count == DELIVERY_LIMIT) begin
+                        state <= FAIL;
+                    end
+
+                    SEARCH_GUARD: if (wait_count >= SEARCH_GUARD_CYCLES - 1 && word_delivered) begin
+                        state <= SEARCH_COUNT;
+                        count_start <= 1'b1;
+                        count_cycles <= SEARCH_WINDOW;
+                    end else if (wait_count == DELIVERY_LIMIT) begin
+                        state <= FAIL;
+                    end
+
+                    SEARCH_COUNT: if (count_done) begin
+                        if (count <= SEARCH_TARGET) begin
+                            below_valid <= 1'b1;
+                            below_band <= band;
+                            below_count <= count;
+                            search_base <= band;
+                        end else if (!above_valid || count < above_count) begin
+                            above_valid <= 1'b1;
+                            above_band <= band;
+                            above_count <= count;
+                        end
+                        wait_count <= '0;
+                        if (search_mask != 4'b0001) begin
+                            // next binary step
+                            state <= SEARCH_GUARD;
+                            search_mask <= search_mask >> 1;
+                            band <= (count <= SEARCH_TARGET ? band : search_base) | (search_mask >> 1);
+                        end else if (!search_extra && !below_valid && count > SEARCH_TARGET) begin
+                            // every step ran fast, so band 0 itself is measured
+                            state <= SEARCH_GUARD;
+                            search_extra <= 1'b1;
+                            band <= 4'd0;
+                        end else begin
+                            state <= TRIM_SETTLE;
+                            ratio_eight <= 1'b1;
+                            code <= TRIM_CODE_LOW;
+                            trim_high <= 1'b0;
+                            search_extra <= 1'b0;
+                        end
+                    end
+
+                    TRIM_SETTLE: begin
+                        // The band is chosen one cycle late, once the last search count is in
+                        if (wait_count == 8'd0 && !trim_high) band <= best_band;
+                        if (wait_count >= TRIM_SETTLE_CYCLES - 1 && word_delivered) begin
+                            state <= TRIM_COUNT;
+                            count_start <= 1'b1;
+                            count_cycles <= TRIM_WINDOW;
+                        end else if (wait_count == DELIVERY_LIMIT) begin
+                            state <= FAIL;
+                        end
+                    end
+
+                    TRIM_COUNT: if (count_done) begin
+                        wait_count <= '0;
+                        if (!trim_high) begin
+                            count_low <= count;
+                            code <= TRIM_CODE_HIGH;
+                            trim_high <= 1'b1;
+                            state <= TRIM_SETTLE;
+                        end else begin
+                            count_high <= count;
+                            calc_start <= 1'b1;
+                            state <= TRIM_CALC;
+                        end
+                    end
+
+                    TRIM_CALC: if (calc_done) begin
+                        wait_count <= '0;
+                        if (calc_fail) begin
+                            state <= FAIL;
+                        end else begin
+                            state <= APPROACH;
+                            trim <= calc_trim;
+                            code <= calc_code;
+                            ratio_eight <= 1'b0;
+                        end
+                    end
+
+                    APPROACH: if (wait_count >= APPROACH_CYCLES - 1 && word_delivered) begin
+                        state <= HOLD;
+                        wait_count <= '0;
+                        en_vco <= 1'b0;
+                    end else if (wait_count == DELIVERY_LIMIT) begin
+                        state <= FAIL;
+                    end
+
+                    HOLD: if (wait_count == HOLD_CYCLES - 1) begin
+                        state <= CLOSE;
+                        wait_count <= '0;
+                        en_vco <= 1'b1;
+                        preset <= 1'b0;
+                        closed <= 1'b1;
+                        restart <= !restart;
+                        align_count <= '0;
+                        align_steps <= 5'd1;
+                        wide_seen <= 1'b0;
+                    end
+
+                    // Alignment with the pump off. Each restart toggle lengthens one divider cycle by an oscillator
+                    // period. After it has arrived, the detector is watched for a few cycles: a wide pulse means
+                    // that the feedback edge is paired with the wrong reference edge or lags by half a period or
+                    // more, so the divider steps again. The restart delay of the ring then never matters.
+                    CLOSE: if (word_delivered) begin
+                        align_count <= align_count + 1'b1;
+                        if (align_count >= 3'd2 && wide) wide_seen <= 1'b1;
+                        if (aligned) begin
+                            state <= RUN;
+                            pump_request <= 1'b1;
+                        end else if (align_count == ALIGN_CYCLES) begin
+                            restart <= !restart;
+                            align_steps <= align_steps + 1'b1;
+                            align_count <= '0;
+                            wide_seen <= 1'b0;
+                            wait_count <= '0;
+                        end
+                    end else if (wait_count == DELIVERY_LIMIT) begin
+                        state <= FAIL;
+                    end
+
+                    RUN: begin
+                        if (lock) rerun <= 1'b0;
+                        if (standby) begin
+                            wait_count <= '0;
+                            if (lock) begin
+                                state <= STORE;
+                                store_start <= 1'b1;
+                            end else begin
+                                state <= PARK;
+                                pump_request <= 1'b0;
+                                closed <= 1'b0;
+                            end
+                        end
+                    end
+
+                    STORE: begin
+                        code <= store_trial;
+                        if (store_done) begin
+                            commit <= lock;
+                            state <= PARK;
+                            wait_count <= '0;
+                            pump_request <= 1'b0;
+                            closed <= 1'b0;
+                        end
+                    end
+
+                    PARK: if (wait_count == PARK_CYCLES - 1) begin
+                        state <= STANDBY;
+                        en <= 1'b0;
+                        en_vco <= 1'b0;
+                        preset <= 1'b0;
+                    end
+
+                    STANDBY: if (!standby) begin
+                        wait_count <= '0;
+                        en <= 1'b1;
+                        if (cal_valid) begin
+                            state <= WAKE;
+                        end else begin
+                            state <= BIAS;
+                            rerun <= 1'b0;
+                        end
+                    end
+
+                    WAKE: begin
+                        if (standby) begin
+                            state <= STANDBY;
+                            en <= 1'b0;
+                            preset <= 1'b0;
+                        end else if (wait_count == WAKE_CHECK_CYCLES) begin
+                            if (wake_in_window) begin
+                                preset <= 1'b1;
+                                code <= wake_code;
+                            end else begin
+                                // The drift takes the code out of the window: straight to the rerun
+                                state <= BIAS;
+                                wait_count <= '0;
+                                rerun <= 1'b1;
+                            end
+                        end else if (wait_count == WAKE_CYCLES - 1) begin
+                            state <= HOLD;
+                            wait_count <= '0;
+                        end
+                    end
+
+                    FAIL: begin
+                        cal_fail <= 1'b1;
+                        en <= 1'b0;
+                        en_vco <= 1'b0;
+                        pump_request <= 1'b0;
+                        preset <= 1'b0;
+                        closed <= 1'b0;
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,99 @@
+"""Reading the logic benches' output."""
+import pytest
+
+from pllbench import logic
+from pllbench.logic import LogicBenchError
+
+PASSING_CASE = """case cold_start
+pass: lock asserted 4.09 us after enable (limit 8)
+pass: trim 8 is the formula's 8
+failures = 0
+"""
+
+FAILING_CASE = """case relock
+pass: lock before standby
+FAIL: lock 2.002 us after wake
+FAIL: relock, 1 us after wake: -5231.0 ppm over 64 divider cycles (limit 100)
+pass: no search on wake with the temperature unchanged
+failures = 2
+"""
+
+
+def test_a_clean_case_has_no_failures():
+    assert logic.bench_failures(PASSING_CASE) == 0
+
+
+def test_failed_checks_are_counted():
+    assert logic.bench_failures(FAILING_CASE) == 2
+
+
+def test_each_assertion_error_adds_a_failure():
+    text = PASSING_CASE + ("ERROR: rtl/sigma_delta.sv:104: modulus 17 outside 8 to 16\n"
+                           "       Time: 1700000  Scope: logic_bench.dut.modulator\n"
+                           "ERROR: rtl/sigma_delta.sv:102: modulator step 5 outside -3 to +4\n")
+    assert logic.bench_failures(text) == 2
+
+
+def test_an_error_adds_to_failed_checks():
+    assert logic.bench_failures(FAILING_CASE + "FATAL: model/core_parameters.svh:148: no vdd\n") == 3
+
+
+@pytest.mark.parametrize("text", [
+    "case cold_start\npass: lock\n",                                   # no count
+    PASSING_CASE.replace("failures = 0", "failures = none"),          # garbled count
+    PASSING_CASE.replace("failures = 0", "failures = -1"),            # negative count
+    PASSING_CASE.replace("failures = 0", "failures = 1.5"),           # not whole
+    PASSING_CASE + "failures = 0\n",                                   # two counts
+    FAILING_CASE.replace("failures = 2", "failures = 1"),             # count against FAIL lines
+    FAILING_CASE.replace("failures = 2", "failures = 3"),
+    PASSING_CASE.replace("case cold_start\n", ""),                    # no case line
+    "",
+])
+def test_a_missing_or_garbled_case_output_is_refused(text):
+    with pytest.raises(LogicBenchError):
+        logic.bench_failures(text)
+
+
+def test_reset_test_count_is_read():
+    assert logic.reset_unknowns("samples = 64483\nreset_unknown_outputs = 0\n") == 0
+    assert logic.reset_unknowns("unknown output bits 0011\nsamples = 10\nreset_unknown_outputs = 8\n") == 8
+
+
+@pytest.mark.parametrize("text", [
+    "samples = 64483\n",
+    "reset_unknown_outputs = \n",
+    "reset_unknown_outputs = x\n",
+    "reset_unknown_outputs = 0\nreset_unknown_outputs = 0\n",
+    "ERROR: reset_test.sv:12: something\nreset_unknown_outputs = 0\n",
+    "VVP ERROR: %load/v error\nreset_unknown_outputs = 0\n",
+])
+def test_a_missing_or_garbled_reset_output_is_refused(text):
+    with pytest.raises(LogicBenchError):
+        logic.reset_unknowns(text)
+
+
+def test_error_lines_are_found_only_at_the_start_of_a_line():
+    text = "pass: no ERROR seen\nERROR: x\n  FATAL: y\nnote: Error free\nVVP ERROR: z\n"
+    assert logic.error_lines(text) == ["ERROR: x", "FATAL: y", "VVP ERROR: z"]
+
+
+def test_every_case_names_an_existing_parameter_file():
+    for name, source in logic.CASES:
+        assert source in logic.DERIVED or source.is_file(), name
+    assert len({name for name, _ in logic.CASES}) == len(logic.CASES)
+
+
+def test_a_build_that_fails_is_refused(tmp_path):
+    source = tmp_path / "broken.sv"
+    source.write_text("module broken(;\nendmodule\n")
+    with pytest.raises(LogicBenchError):
+        logic.build([source], "broken.vvp", tmp_path)
+
+
+def test_a_run_that_exits_non_zero_is_refused(tmp_path):
+    source = tmp_path / "stops.sv"
+    source.write_text("module stops;\ninitial begin\n$display(\"failures = 0\");\n$fatal(1, \"stopped\");\nend\n"
+                      "endmodule\n")
+    logic.build([source], "stops.vvp", tmp_path)
+    with pytest.raises(LogicBenchError):
+        logic.simulate("stops.vvp", {}, tmp_path, "stops.log")

@@ -51,5 +51,6 @@ divider cycle after the restart is one oscillator period longer. With the same c
 | Relock at ss, worse comparator offset (us) | cal_fail | 0.93 |
 
 Holding the detector in reset while en_pump is low would fix it as well, but it needs a port on `pfd` and
-`pll_core`. Until the logic changes, `tests/test_model.py` keeps the ss relock and the plain 110 C wake as
-expected failures.
+`pll_core`. The logic now lengthens one divider cycle to 13 at each close and keeps the pump off until a
+falling-edge sample of up and dn is clean (the design note on the restart pairing), and the ss relock and the plain
+110 C wake of `tests/test_model.py` pass with it.
