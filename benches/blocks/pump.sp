@@ -7,11 +7,8 @@ vdd_loop vdd_l 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 iref_up iref_u 0 5u
-iamp_up iamp_u 0 5u
 iref_dn iref_d 0 5u
-iamp_dn iamp_d 0 5u
 iref_loop iref_l 0 5u
-iamp_loop iamp_l 0 5u
 
 * trim code, 8 unless altered
 vt3 trim3 0 {vdd}
@@ -23,8 +20,8 @@ vt0 trim0 0 0
 vctrl vctrl 0 0.35
 vmeas_up vctrl vc_up 0
 vmeas_dn vctrl vc_dn 0
-xup vdd_s vss en vdd_s vss vss vdd_s trim3 trim2 trim1 trim0 iref_u iamp_u vc_up charge_pump
-xdn vdd_s vss en vss vdd_s vdd_s vss trim3 trim2 trim1 trim0 iref_d iamp_d vc_dn charge_pump
+xup vdd_s vss en vdd_s vss vss vdd_s trim3 trim2 trim1 trim0 iref_u 0 vc_up charge_pump
+xdn vdd_s vss en vss vdd_s vdd_s vss trim3 trim2 trim1 trim0 iref_d 0 vc_dn charge_pump
 
 * detector and pump on a held vctrl
 vref_src ref_in 0 pulse({vdd} 0 1n 18p 18p {tref/2-18p} {tref})
@@ -34,7 +31,7 @@ Nrefn ref ref_in vss vss nmos_lvt nfin=3 l=20n
 Nfbp fb fb_in vdd_l vdd_l pmos_lvt nfin=3 l=20n
 Nfbn fb fb_in vss vss nmos_lvt nfin=3 l=20n
 xpfd vdd_l vss ref fb up upb dn dnb pfd
-xcp vdd_l vss vdd_l up upb dn dnb trim3 trim2 trim1 trim0 iref_l iamp_l vc_loop charge_pump
+xcp vdd_l vss vdd_l up upb dn dnb trim3 trim2 trim1 trim0 iref_l 0 vc_loop charge_pump
 vhold vc_hold 0 0.35
 Rhold vc_hold vc_loop 100
 Chold vc_loop 0 2p
@@ -51,7 +48,6 @@ let window_step = (window_high-window_low)/40
 * its dynamic nodes make the operating point hard to find.
 alter vdd_loop dc=0
 alter iref_loop dc=0
-alter iamp_loop dc=0
 
 * Up and down current against vctrl at codes 0, 8 and 15
 foreach code 0 8 15
@@ -112,9 +108,7 @@ echo "trim_step_error_worst_pct = $&worst_step_pct"
 alter ven dc=0
 foreach bias 5u 0
   alter iref_up dc=$bias
-  alter iamp_up dc=$bias
   alter iref_dn dc=$bias
-  alter iamp_dn dc=$bias
   dc vctrl $&window_low $&window_high $&window_step
   let leak = 1e9*vecmax(abs(i(vmeas_up)) + abs(i(vmeas_dn)))
   let supply = -1e6*i(vdd_static)[20]
@@ -125,12 +119,9 @@ end
 * Swap over to the detector and pump, code 8
 alter vdd_static dc=0
 alter iref_up dc=0
-alter iamp_up dc=0
 alter iref_dn dc=0
-alter iamp_dn dc=0
 alter vdd_loop dc=vdd_now
 alter iref_loop dc=5u
-alter iamp_loop dc=5u
 alter vt3 dc=vdd_now
 alter vt2 dc=0
 alter vt1 dc=0
