@@ -81,7 +81,10 @@ Cvlo vlo vss {0.5p*cspread}
 Cw_string_foot string_foot vss {cwire}
 
 * preset switches
-* rvt gives the least leakage for a given on-resistance, which matters when vref sits near vss.
-Nset_vc1 vc1 preset vref vss nmos_rvt nfin=800 l=20n $ 38 ohm at mid rail, sets the preset time
-Nset_vctrl vctrl preset vref vss nmos_rvt nfin=64 l=20n $ charges C2 only
+* lvt, because at the top of the window an rvt switch has about 0.2 V of gate drive, and its preset to
+* code 40 took over 150 ns at ss and 0 C (blocks bench decks, schematic). Off with vref near vctrl, lvt
+* leaks about as little as rvt, but with vref near vss it leaks far more, so vref must stay near vctrl
+* while the loop runs.
+Nset_vc1 vc1 preset vref vss nmos_lvt nfin=800 l=20n $ sets the preset time
+Nset_vctrl vctrl preset vref vss nmos_lvt nfin=64 l=20n $ charges C2 only
 .ends

@@ -1,0 +1,423 @@
+import math
+
+import numpy as np
+import pytest
+
+from pllbench import blocks
+from pllbench.blocks import BenchError
+from pllbench.measure import MeasureError
+
+VDD = 0.7
+
+
+# Loop filter
+
+def admittance_table(r1, c1, c2):
+    frequency = np.geomspace(1e3, 1e10, 71)
+    return frequency, blocks.filter_admittance(r1, c1, c2, frequency)
+
+
+@pytest.mark.parametrize("values", [(3.3e3, 50e-12, 2e-12), (6.6e3, 25e-12, 4e-12), (3.96e3, 60e-12, 2.4e-12)])
+def test_filter_fit_returns_the_network(values):
+    fitted = blocks.fit_filter(*admittance_table(*values))
+    for got, want in zip(fitted, values):
+        assert abs(got / want - 1) < 1e-6
+
+
+def test_filter_fit_tells_c1_from_c2():
+    r1, c1, c2 = blocks.fit_filter(*admittance_table(3.3e3, 2e-12, 50e-12))
+    assert abs(c1 / 2e-12 - 1) < 1e-6 and abs(c2 / 50e-12 - 1) < 1e-6
+
+
+@pytest.mark.parametrize("garble", ["nan", "few", "capacitor", "resistor", "shape"])
+def test_filter_fit_refuses_garbled_tables(garble):
+    frequency, admittance = admittance_table(3.3e3, 50e-12, 2e-12)
+    if garble == "nan":
+        admittance[10] = complex(math.nan, 0)
+    elif garble == "few":
+        frequency, admittance = frequency[:4], admittance[:4]
+    elif garble == "capacitor":
+        admittance = 2j * np.pi * frequency * 52e-12
+    elif garble == "resistor":
+        admittance = np.full(frequency.size, 1 / 3.3e3, complex)
+    elif garble == "shape":
+        admittance = admittance[:-1]
+    with pytest.raises(MeasureError):
+        blocks.fit_filter(frequency, admittance)
+
+
+def test_filter_fit_refuses_a_third_order_network():
+    frequency, admittance = admittance_table(3.3e3, 50e-12, 2e-12)
+    admittance += 2j * np.pi * frequency * 1e-12 / (1 + 2j * np.pi * frequency * 10e3 * 1e-12)
+    with pytest.raises(MeasureError):
+        blocks.fit_filter(frequency, admittance)
+
+
+# DAC preset
+
+def preset_waves(steps, taus_vctrl, taus_vc1, starts, stop, start_level=0.0):
+    time = np.linspace(0, stop, 200001)
+    waves = []
+    for taus in (taus_vctrl, taus_vc1):
+        level = np.full(time.size, start_level)
+        origin = start_level
+        for start, (_, code), tau in zip(starts, steps, taus):
+            target = code / 64 * VDD
+            after = time >= start
+            level[after] = target + (origin - target) * np.exp(-(time[after] - start) / tau)
+            origin = target + (origin - target) * math.exp(-(starts[starts.index(start) + 1] - start) / tau) \
+                if start != starts[-1] else target
+        waves.append(level)
+    return time, waves[0], waves[1]
+
+
+def test_preset_time_of_an_exponential():
+    steps, starts = [(None, 32)], [2e-9]
+    time, vctrl, vc1 = preset_waves(steps, [10e-9], [20e-9], starts, 152e-9)
+    [result] = blocks.preset_figures(time, vctrl, vc1, VDD, starts, steps, 150e-9)
+    assert abs(result["settle"] - 20e-9 * math.log(64)) < 0.05e-9
+    assert abs(result["tau"] - 20e-9) < 0.02e-9
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_preset_time_takes_the_slower_node(swap):
+    steps, starts = [(None, 32), (32, 40)], [2e-9, 152e-9]
+    fast, slow = [8e-9, 8e-9], [12e-9, 15e-9]
+    time, vctrl, vc1 = preset_waves(steps, *((slow, fast) if swap else (fast, slow)), starts, 302e-9)
+    results = blocks.preset_figures(time, vctrl, vc1, VDD, starts, steps, 150e-9)
+    assert [result["code"] for result in results] == [32, 40]
+    assert abs(results[1]["tau"] - 15e-9) < 0.3e-9
+    assert abs(results[0]["tau"] - 12e-9) < 0.02e-9
+
+
+def test_preset_that_never_arrives_fails():
+    steps, starts = [(None, 32)], [2e-9]
+    time, vctrl, vc1 = preset_waves(steps, [10e-9], [60e-9], starts, 152e-9)
+    with pytest.raises(MeasureError):
+        blocks.preset_figures(time, vctrl, vc1, VDD, starts, steps, 150e-9)
+
+
+def test_preset_step_below_the_tolerance_fails():
+    steps, starts = [(32, 32)], [2e-9]
+    time = np.linspace(0, 152e-9, 1001)
+    level = np.full(time.size, 0.35)
+    with pytest.raises(MeasureError):
+        blocks.preset_figures(time, level, level, VDD, starts, steps, 150e-9)
+
+
+# DAC levels
+
+def staircase(levels, slot=blocks.LEVEL_SLOT):
+    time = np.linspace(0, 64 * slot, 64 * 40 + 1)
+    index = np.minimum((time / slot).astype(int), 63)
+    return time, np.asarray(levels)[index]
+
+
+def test_levels_are_read_at_the_end_of_each_slot():
+    want = np.arange(64) / 64 * VDD + 1e-3 * np.sin(np.arange(64))
+    time, vref = staircase(want)
+    flat = np.full(time.size, 1.0)
+    power = np.linspace(1e-4, 2e-4, time.size)
+    result = blocks.dac_levels(time, vref, 0.21875 * flat, 0.48125 * flat, power)
+    assert np.max(np.abs(result["levels"] - want)) < 1e-12
+    assert result["vlo"] == pytest.approx(0.21875) and result["vhi"] == pytest.approx(0.48125)
+    assert result["power"][-1] > result["power"][0]
+
+
+@pytest.mark.parametrize("garble", ["falling", "short", "moving_vlo"])
+def test_levels_refuse_garbled_records(garble):
+    want = np.arange(64) / 64 * VDD
+    if garble == "falling":
+        want = want.copy()
+        want[40], want[41] = want[41], want[40]
+    time, vref = staircase(want)
+    vlo = np.full(time.size, 0.21875)
+    if garble == "short":
+        time, vref, vlo = time[:-100], vref[:-100], vlo[:-100]
+    if garble == "moving_vlo":
+        vlo = vlo + 0.01 * time / time[-1]
+    with pytest.raises(MeasureError):
+        blocks.dac_levels(time, vref, vlo, np.full(time.size, 0.48125), np.zeros(time.size))
+
+
+# Comparator
+
+def test_offset_is_the_midpoint_of_the_change():
+    difference = np.arange(-7, 8, 2) * 1e-3
+    decision = difference > 2e-3
+    assert blocks.latch_offset(difference, decision, "above") == pytest.approx(2e-3)
+    assert blocks.latch_offset(difference, decision, "near_high") == pytest.approx(2e-3)
+
+
+def test_near_low_reads_high_below_its_threshold():
+    difference = np.arange(-7, 8, 2) * 1e-3
+    decision = difference < -4e-3
+    assert blocks.latch_offset(difference, decision, "near_low") == pytest.approx(-4e-3)
+
+
+@pytest.mark.parametrize("decision", [[0] * 8, [1] * 8, [0, 0, 1, 0, 1, 1, 1, 1], [1, 1, 1, 1, 0, 0, 0, 0]])
+def test_offset_refuses_a_ramp_without_one_clean_change(decision):
+    with pytest.raises(MeasureError):
+        blocks.latch_offset(np.arange(-7, 8, 2) * 1e-3, np.array(decision, bool), "above")
+
+
+def comparator_waves(offsets, flip=None, period=3.2e-9, first=1.6e-9, delay=100e-12):
+    """Ideal waveforms of the comparator bench: the schedule of the bench, outputs that change delay after each
+    clock edge, each latch deciding with its own offset."""
+    levels = {"vlo": 0.21875, "vref": 0.35, "vhi": 0.48125}
+    dac = {"levels": np.arange(64) / 64 * VDD, "vlo": levels["vlo"], "vhi": levels["vhi"]}
+    schedule = blocks.comparator_schedule(dac)
+    stop = first + schedule.size * period + period / 2
+    time = np.arange(0, stop, 2e-12)
+    cycle = np.floor((time - first) / period).astype(int)
+    phase = time - first - cycle * period
+    clock = np.where((cycle >= 0) & (phase < period / 2), VDD, 0.0)
+    held = np.clip(np.floor((time - first + period / 4) / period).astype(int), 0, schedule.size - 1)
+    waves = {"time": time, "v(clk)": clock, "v(vctrl)": schedule[held]}
+    for name, value in levels.items():
+        waves[f"v({name})"] = np.full(time.size, value)
+    decided = np.maximum(np.floor((time - first - delay) / period).astype(int), -1)
+    for output, reference in blocks.LATCHES:
+        difference = schedule - levels[reference]
+        high = difference < offsets[output] if output == "near_low" else difference > offsets[output]
+        if flip and flip[0] == output:
+            high[flip[1]] = not high[flip[1]]
+        level = np.where(decided >= 0, high[np.clip(decided, 0, schedule.size - 1)], False)
+        waves[f"v({output})"] = np.where(level, VDD, 0.0)
+    # edges of a few picoseconds so that crossings interpolate
+    for name in list(waves):
+        if name != "time":
+            waves[name] = np.convolve(waves[name], np.ones(5) / 5, mode="same")
+    return waves
+
+
+def test_comparator_figures_of_ideal_latches():
+    offsets = {"near_low": -2e-3, "above": 0.0, "near_high": 4e-3}
+    waves = comparator_waves(offsets)
+    found, wrong, judged = blocks.comparator_figures(blocks.comparator_decisions(waves, VDD), blocks.RAMP_MV.size)
+    assert found["near_low"] == pytest.approx(-2e-3, abs=1e-6)
+    assert found["above"] == pytest.approx(0.0, abs=1e-6)
+    assert found["near_high"] == pytest.approx(4e-3, abs=1e-6)
+    assert wrong == 0
+    assert judged == 3 * 3 * blocks.RAMP_MV.size - 3 * np.sum(np.abs(blocks.RAMP_MV) < blocks.DECISION_MARGIN_MV)
+    assert blocks.comparator_delay(waves, VDD) == pytest.approx(100e-12, abs=3e-12)
+
+
+@pytest.mark.parametrize("output, index", [("above", 2), ("near_high", 12)])
+def test_a_wrong_clear_decision_is_counted(output, index):
+    offsets = {"near_low": 0.0, "above": 0.0, "near_high": 0.0}
+    waves = comparator_waves(offsets, flip=(output, index))
+    _, wrong, _ = blocks.comparator_figures(blocks.comparator_decisions(waves, VDD), blocks.RAMP_MV.size)
+    assert wrong == 1
+
+
+def test_an_output_between_the_rails_fails():
+    waves = comparator_waves({"near_low": 0.0, "above": 0.0, "near_high": 0.0})
+    waves["v(above)"] = np.full(waves["time"].size, VDD / 2)
+    with pytest.raises(MeasureError):
+        blocks.comparator_decisions(waves, VDD)
+
+
+def test_too_few_decisions_fail():
+    waves = comparator_waves({"near_low": 0.0, "above": 0.0, "near_high": 0.0})
+    decisions = blocks.comparator_decisions(waves, VDD)
+    short = {name: (difference[:10], decision[:10]) for name, (difference, decision) in decisions.items()}
+    with pytest.raises(MeasureError):
+        blocks.comparator_figures(short, blocks.RAMP_MV.size)
+
+
+# Bias
+
+def bias_wave(tau, final=10e-6, wake=20e-9, stop=420e-9, ripple=0.0):
+    time = np.arange(0, stop + 1e-13, 0.2e-9)
+    current = np.where(time > wake, final * (1 - np.exp(-(time - wake) / tau)), 0.0)
+    current = current * (1 + ripple * (-1) ** np.arange(time.size))
+    return time, current
+
+
+@pytest.mark.parametrize("ripple", [0.0, 0.02])
+def test_bias_ready_time_of_an_exponential(ripple):
+    time, slow = bias_wave(10e-9, ripple=ripple)
+    _, fast = bias_wave(5e-9, final=5e-6, ripple=ripple)
+    results = blocks.bias_figures(time, {"ibias_vco": slow, "iref_pump": fast}, 20e-9, 420e-9)
+    assert results["ibias_vco"]["final"] == pytest.approx(10e-6, rel=1e-3)
+    assert results["ibias_vco"]["ready"] == pytest.approx(10e-9 * math.log(100), abs=1.5e-9)
+    assert results["iref_pump"]["ready"] == pytest.approx(5e-9 * math.log(100), abs=1.5e-9)
+
+
+def test_bias_that_has_not_settled_fails():
+    time, current = bias_wave(100e-9)
+    with pytest.raises(MeasureError):
+        blocks.bias_figures(time, {"ibias_vco": current}, 20e-9, 420e-9)
+
+
+def test_bias_without_current_fails():
+    time, current = bias_wave(10e-9, final=0.0)
+    with pytest.raises(MeasureError):
+        blocks.bias_figures(time, {"ibias_vco": current}, 20e-9, 420e-9)
+
+
+# Printing
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_a_figure_that_is_not_a_number_is_refused(value):
+    with pytest.raises(BenchError):
+        blocks.figure("preset_ns", value)
+
+
+def test_a_figure_is_printed_as_name_and_number(capsys):
+    blocks.figure("preset_ns", 51.7148)
+    assert capsys.readouterr().out == "preset_ns = 51.7148\n"
+
+
+# Detector and pump
+
+def pump_tables(mismatch=0.02, scale=None, swap=False):
+    scale = scale or {"low": 0.98, "centre": 1.0, "high": 1.03}
+    currents = {}
+    for name, fraction in blocks.POINT_FRACTIONS.items():
+        for code in range(16):
+            nominal = 12 * 1.1 ** code * scale[name]
+            up, down = nominal * (1 + mismatch / 2), nominal * (1 - mismatch / 2)
+            if swap:
+                up, down = down, up
+            currents[("up", round(fraction, 6), code)] = up
+            currents[("dn", round(fraction, 6), code)] = down
+    summary = {"icp_effective_ua": 1.05 * 12 * 1.1 ** 8, "offset_ps": 4.0, "dead_zone_ps": 0.0,
+               "reset_overlap_ps": 60.0}
+    return summary, currents
+
+
+def test_pump_fit_scales_the_static_currents_by_the_characteristic():
+    per_point, fitted = blocks.pump_fit(*pump_tables())
+    assert fitted["detector_gain"] == pytest.approx(1.05)
+    assert per_point["centre"][8] == pytest.approx(1.05 * 12 * 1.1 ** 8 * 1e-6)
+    assert per_point["high"][15] == pytest.approx(1.05 * 1.03 * 12 * 1.1 ** 15 * 1e-6)
+    assert per_point["low"][0] == pytest.approx(1.05 * 0.98 * 12e-6)
+    assert fitted["pump_current"][3] == pytest.approx(12 * 1.1 ** 3 * 1e-6)
+    assert fitted["pump_mismatch"] == pytest.approx(0.02)
+    assert fitted["detector_overlap"] == pytest.approx(60e-12)
+    assert fitted["detector_offset"] == pytest.approx(-4e-12 - 0.02 * 60e-12)
+
+
+def test_pump_fit_keeps_the_sign_of_the_mismatch():
+    _, fitted = blocks.pump_fit(*pump_tables(swap=True))
+    assert fitted["pump_mismatch"] == pytest.approx(-0.02)
+    assert fitted["detector_offset"] == pytest.approx(-4e-12 + 0.02 * 60e-12)
+
+
+@pytest.mark.parametrize("garble", ["missing", "negative", "nan", "summary", "factor"])
+def test_pump_fit_refuses_garbled_tables(garble):
+    summary, currents = pump_tables()
+    if garble == "missing":
+        del currents[("dn", round(44 / 64, 6), 15)]
+    elif garble == "negative":
+        currents[("up", round(20 / 64, 6), 4)] = -1.0
+    elif garble == "nan":
+        currents[("up", round(32 / 64, 6), 8)] = math.nan
+    elif garble == "summary":
+        del summary["offset_ps"]
+    elif garble == "factor":
+        summary["icp_effective_ua"] *= 3
+    with pytest.raises(MeasureError):
+        blocks.pump_fit(summary, currents)
+
+
+# Ring start and retimer
+
+def start_waves(enable_at=0.5e-9, first=0.58e-9, period=0.25e-9, clock_to_q=13e-12, stop=5e-9):
+    time = np.arange(0, stop, 1e-12)
+    enable = (1 - np.clip((time - 0.2e-9) / 20e-12 + 0.5, 0, 1) + np.clip((time - enable_at) / 20e-12 + 0.5, 0, 1)) * VDD
+    phase = (time - first) / period
+    clock = np.where((time >= first) & ((phase % 1) < 0.5), VDD, 0.0)
+    clock = np.convolve(clock, np.ones(5) / 5, mode="same")
+    edges = first + period * np.array([7, 13, 19])
+    divided = np.zeros(time.size)
+    for index, edge in enumerate(edges):
+        divided[(time >= edge + clock_to_q) & (time < edge + clock_to_q + 3 * period)] = VDD
+    divided = np.convolve(divided, np.ones(5) / 5, mode="same")
+    return {"time": time, "v(en)": enable, "v(xoscillator.vco_clk)": clock, "v(div_clk)": divided}
+
+
+def test_start_and_retimer_delays():
+    start, delay = blocks.start_figures(start_waves(), VDD)
+    assert start == pytest.approx(80e-12, abs=2e-12)
+    assert delay == pytest.approx(13e-12, abs=2e-12)
+
+
+def test_an_enable_that_only_rises_fails():
+    waves = start_waves()
+    waves["v(en)"] = np.clip((waves["time"] - 0.5e-9) / 20e-12 + 0.5, 0, 1) * VDD
+    with pytest.raises(MeasureError):
+        blocks.start_figures(waves, VDD)
+
+
+def test_a_ring_that_does_not_start_fails():
+    waves = start_waves()
+    waves["v(xoscillator.vco_clk)"] = np.zeros(waves["time"].size)
+    with pytest.raises(MeasureError):
+        blocks.start_figures(waves, VDD)
+
+
+def test_a_retimer_that_does_not_follow_fails():
+    waves = start_waves()
+    waves["v(div_clk)"] = np.zeros(waves["time"].size)
+    with pytest.raises(MeasureError):
+        blocks.start_figures(waves, VDD)
+
+
+# Temperature
+
+def test_drift_per_degree():
+    assert blocks.tempco([4.0e9, 3.0e9], [3.8e9, 3.0e9], 25, 110)[0] == pytest.approx(-0.05 / 85)
+    assert blocks.tempco([3.8e9], [4.0e9], 110, 0)[0] == pytest.approx((4.0 / 3.8 - 1) / -110)
+
+
+@pytest.mark.parametrize("there, temp", [([math.nan], 110), ([3.8e9], 25), ([0.0], 110)])
+def test_drift_refuses_what_it_can_not_read(there, temp):
+    with pytest.raises(MeasureError):
+        blocks.tempco([4.0e9], there, 25, temp)
+
+
+def test_far_end_of_the_temperature_range():
+    assert blocks.other_temperature(25) == 110
+    assert blocks.other_temperature(110) == 0
+    assert blocks.other_temperature(0) == 110
+
+
+# Model parameters
+
+def parameters_of(params):
+    corner = blocks.corners.Corner("h", "n", ".", 0.665, 110, "ss", params)
+    dac = {"steps": [{"tau": 20e-9}, {"tau": 25e-9}]}
+    bias = {"wake": {"a": {"ready": 30e-9}, "b": {"ready": 40e-9}},
+            "power_up": {"a": {"ready": 500e-9}, "b": {"ready": 800e-9}}}
+    offsets = {"near_low": 0.5e-3, "above": -1.5e-3, "near_high": 1.0e-3}
+    ring = {"retimer_delay": 13e-12, "start_delay": 60e-12, "tempco": np.zeros(16), "controls": np.arange(7) * 0.05,
+            "table": np.ones((16, 7))}
+    return blocks.model_parameters(corner, (3.96e3, 60e-12, 2.4e-12), dac, (offsets, 120e-12), bias,
+                                   {"detector_gain": 1.0}, ring)
+
+
+def test_model_parameters_take_out_the_spread_and_flip_the_offset():
+    parameters = parameters_of({"rspread": 1.2, "cspread": 1.2})
+    assert parameters["r1"] == pytest.approx(3.3e3)
+    assert parameters["c1"] == pytest.approx(50e-12)
+    assert parameters["c2"] == pytest.approx(2e-12)
+    assert parameters["comparator_offset"] == pytest.approx(1.5e-3)
+    assert parameters["dac_tau"] == pytest.approx(25e-9)
+    assert parameters["bias_ready_wake"] == pytest.approx(40e-9)
+    assert parameters["bias_ready_cold"] == pytest.approx(800e-9)
+    assert sorted(parameters["vco_band"]) == list(range(16))
+
+
+def test_model_parameters_need_the_spread():
+    with pytest.raises(BenchError):
+        parameters_of({"rspread": 1.2})
+
+
+def test_a_missing_sibling_module_is_reported():
+    with pytest.raises(BenchError):
+        blocks.sibling("no_such_bench", "grid")
+    with pytest.raises(BenchError):
+        blocks.sibling("measure", "no_such_function")
