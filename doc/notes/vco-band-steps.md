@@ -26,3 +26,6 @@ from 24 to 27 fins and bit 1 lowered to 5 fins to make the MSB step even. With t
 testbench (`benches/blocks/vco.sp`, tt, schematic) gives a span of 2.96 : 1 and a least overlap of 13.5%. The
 largest step is still 7.9% (band 14 to 15), because bit 0 acts more strongly and bit 1 more weakly in the top
 bands than in the bottom ones.
+
+This was the first cut's bank and its three-point deck. The bank that replaced it, and the oscillator bench that
+replaced the deck, are in the design note on the linear control path.
