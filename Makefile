@@ -3,20 +3,25 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop build test signoff clean
+.PHONY: all loop loop-transistors build test signoff clean
 
 all: loop
 
-# Closed loop on transistors at one corner, with its lock-transient plot
+# Settling run of the closed loop at one corner, with its lock-transient plot
 loop: build
-	$(PYTHON) -m pllbench.loop --corner $(CORNER)
-	$(PYTHON) -m pllbench.plot_lock build/loop/$(CORNER)/lock.npz doc/plots/lock_$(CORNER).png
+	$(PYTHON) -m pllbench.loop --corner $(CORNER) --run settling
+	$(PYTHON) -m pllbench.plot_lock build/loop/$(CORNER)/lock.npz doc/plots/lock_$(CORNER).png \
+		"Settling run at $(CORNER), schematic, behavioural oscillator and divider"
+
+# Whole transistor loop of 1.2 us from the preset, outside CI (about four CPU hours a corner)
+loop-transistors: build
+	$(PYTHON) -m pllbench.loop --corner $(CORNER) --run whole
 
 build: build/rtl/modulator.vvp
 
-build/rtl/modulator.vvp: rtl/sigma_delta.sv benches/cosim/modulator_cosim.sv
+build/rtl/modulator.vvp: $(wildcard rtl/*.sv) benches/cosim/modulator_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ benches/cosim/modulator_cosim.sv rtl/sigma_delta.sv
+	iverilog -g2012 -Wall -y rtl -Y .sv -o $@ benches/cosim/modulator_cosim.sv
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -1,12 +1,6 @@
-"""The closed loop on transistors at one corner.
-
-We first tune the oscillator on its own (the band that the search would keep at the preset voltage, then frequency
-against control voltage on that band), preset the control voltage to the lock code through the DAC, and close the
-loop with a 300 ps phase step. The figures are printed as 'name = number'.
-"""
+"""The closed loop at one corner: the settling run and the transistor runs, printed as 'name = number'."""
 import argparse
 import math
-import os
 import re
 import resource
 import subprocess
@@ -15,43 +9,42 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corners, measure, ngspice
+from . import corner as corners, measure, model, ngspice, oscillator
 from .measure import MeasureError
 from .ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "benches" / "cosim"
 REFERENCE_HZ = 312.5e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 RATIO = 12
 TARGET_HZ = RATIO * REFERENCE_HZ
-WINDOW = (20 / 64, 44 / 64)
 TUNING_POINTS = 7
-PHASE_STEP = 300e-12
-WAKE = 120e-9
-SUPPLY_RAMP = 1e-9
-RUN_AFTER_CLOSE = 1.0e-6
-FINAL_CYCLES = 64
-SETTLE_PPM = 100
-SETTLE_CYCLES = 32
-BUS_STEPS = 50
 TRIM_CODE = 8
 INVERTER = "nfin=3 l=20n"
 
+PHASE_STEP = 300e-12
+WAKE = 120e-9
+SUPPLY_RAMP = 1e-9
+SETTLING_AFTER_CLOSE = 1.2e-6
+FINAL_CYCLES = 64
+SETTLE_PPM = 100
+SETTLE_CYCLES = 32
+OSCILLATOR_STEPS = 50
 
-def corner_by_hand(name, standins=()):
-    """A corner made as signoff makes it. Blocks named in standins come from the behavioural stand-ins of
-    benches/standins, which serve only to close the loop while the transistor blocks come in one at a time."""
-    folder = ROOT / "build" / "loop" / (name + "".join(f"-{block}" for block in sorted(standins)))
-    standin = ROOT / "benches" / "standins"
-    cells = [standin / path.name if path.stem in standins else path for path in sorted((ROOT / "analog").glob("*.sp"))]
-    cells += [standin / f"{block}.sp" for block in standins if block != "divider" and not (ROOT / "analog" / f"{block}.sp").exists()]
-    return corners.by_hand(name, folder, cells=list(dict.fromkeys(cells)))
+TRANSISTOR_STEPS = (-100e-12, 0.0, 100e-12)
+TRANSISTOR_CYCLES = 10
+LOCKED_WAKE = 1.5e-9
+CORRECTION_FLOOR = 20e-6
+
+EDGE = 20e-12
+BRIDGE_DELAY = 1e-12
+IDLE_HZ = 1e6
+WHOLE_SEGMENT = 100e-9
 
 
-def preset_code(temp):
-    """DAC code of the search's preset voltage, from the temperature register (four bands over 0 to 110 C)."""
-    quarter = min(3, max(0, int(temp // 27.5)))
-    return 29 + 2 * quarter
+def corner_by_hand(name):
+    return corners.by_hand(name, ROOT / "build" / "loop" / name)
 
 
 def bits(value, width):
@@ -62,83 +55,27 @@ def tie(level):
     return "vdd_tie" if level else "0"
 
 
-# Oscillator tuning
-
-def tuning_deck(corner, band, vctrl):
-    ties = " ".join(tie(bit) for bit in bits(band, 4))
-    return f"""* oscillator tuning, band {band}, vctrl {vctrl:.4f} V
-{corner.includes()}vdda vdd 0 {{vdd}}
-vtie vdd_tie 0 {{vdd}}
-vcontrol vctrl 0 {vctrl:.6f}
-venable enable_in 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.22n 0)
-Cw_en en 0 {{cwire}}
-Nen_p en enable_in vdd vdd pmos_rvt {INVERTER}
-Nen_n en enable_in 0 0 nmos_rvt {INVERTER}
-xbias vdd 0 vdd_tie iref_pump ibias_vco ibias_amp bias
-Nload_iref iref_pump iref_pump vdd vdd pmos_lvt nfin=4 l=40n
-Nload_iamp ibias_amp ibias_amp vdd vdd pmos_lvt nfin=4 l=40n
-xoscillator vdd 0 en vctrl ibias_vco {ties} 0 0 clk_out fin1 div_clk oscillator_core
-.tran 1p 8n 0 2p
-.meas tran first when v(clk_out)={{vdd/2}} rise=4
-.meas tran last when v(clk_out)={{vdd/2}} rise=16
-.end
-"""
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
 
 
-def oscillator_frequency(corner, band, vctrl, folder):
-    """Frequency at one band and control voltage, or nan where the ring does not run."""
-    name = f"tune_b{band:02d}_{vctrl * 1e3:.0f}mv"
-    text = ngspice.run(tuning_deck(corner, band, vctrl), folder, name)
-    try:
-        first, last = ngspice.measured(text, "first", "last")
-    except SimulationError:
-        return math.nan
-    return 12 / (last - first)
+# Behavioural oscillator
 
-
-def choose_band(corner, folder):
-    """The band that the search keeps: four binary steps at the preset voltage, then the nearer neighbour."""
-    preset = preset_code(corner.temp) / 64 * corner.vdd
-    seen = {}
-
-    def at(band):
-        if band not in seen:
-            seen[band] = oscillator_frequency(corner, band, preset, folder)
-        return seen[band]
-
-    band = 0
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        if not at(trial) > TARGET_HZ:
-            band = trial
-    candidates = [value for value in (band, band + 1) if value <= 15]
-    usable = [value for value in candidates if math.isfinite(at(value))]
-    if not usable:
-        raise MeasureError(f"no band runs at the preset voltage {preset:.3f} V")
-    return min(usable, key=lambda value: abs(at(value) - TARGET_HZ)), seen
-
-
-def tuning_curve(corner, band, folder):
-    controls = np.linspace(WINDOW[0], WINDOW[1], TUNING_POINTS) * corner.vdd
-    frequencies = np.array([oscillator_frequency(corner, band, vctrl, folder) for vctrl in controls])
-    return controls, frequencies
-
-
-def lock_voltage(controls, frequencies, target):
-    """Control voltage at which the curve meets the target, and the slope there."""
-    good = np.isfinite(frequencies)
-    controls, frequencies = controls[good], frequencies[good]
-    if controls.size < 2:
-        raise MeasureError("the tuning curve has fewer than two points")
-    if np.any(np.diff(frequencies) <= 0):
-        raise MeasureError("the tuning curve is not monotonic")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise MeasureError(f"the band spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz, "
-                           f"not {target / 1e9:.3f} GHz")
-    vlock = float(np.interp(target, frequencies, controls))
-    slopes = np.diff(frequencies) / np.diff(controls)
-    segment = min(int(np.searchsorted(frequencies, target)) - 1, slopes.size - 1)
-    return vlock, float(slopes[max(segment, 0)])
+def oscillator_table(controls, frequencies, lock=None):
+    """The d_osc table: the measured points, the point measured at the lock voltage when given (control,
+    frequency), and a guard point at -1 V where the disabled oscillator idles."""
+    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
+    if lock is not None:
+        # A tuning point near the lock voltage gives way to the point measured there with the divider attached
+        apart = np.abs(controls - lock[0]) > 0.25 * np.min(np.diff(controls))
+        controls, frequencies = controls[apart], frequencies[apart]
+        order = np.argsort(np.append(controls, lock[0]))
+        controls, frequencies = np.append(controls, lock[0])[order], np.append(frequencies, lock[1])[order]
+    if controls.size < TUNING_POINTS or not np.all(np.isfinite(frequencies)):
+        raise MeasureError(f"the tuning table needs {TUNING_POINTS} points with a running ring")
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0) or controls[0] <= -1:
+        raise MeasureError("the tuning table must rise with the control voltage")
+    return np.concatenate(([-1.0], controls)), np.concatenate(([IDLE_HZ], frequencies))
 
 
 # Bias at wake
@@ -159,7 +96,7 @@ Nload_iamp ibias_amp ibias_amp vdd vdd pmos_lvt nfin=4 l=40n
 
 def bias_state(corner, folder):
     """Voltages of the bias block's own nodes in steady state. The beta multiplier stays on in standby, so at wake
-    they are already there, and the run starts from them rather than from a cold start."""
+    they are already there, and the runs start from them rather than from a cold start."""
     text = ngspice.run(bias_deck(corner), folder, "bias_op")
     nodes = {name: float(value) for name, value in re.findall(r"(?m)^\s*xbias\.(\w+)\s+(-?[0-9.]+(?:e[-+]?\d+)?)\s*$", text)}
     if not nodes:
@@ -167,203 +104,793 @@ def bias_state(corner, folder):
     return nodes
 
 
-# Closed loop
-
-def loop_deck(corner, band, code, times, stop, reference_delay, record, bias):
-    """The whole transistor deck. The stimulus stands for the sequencer, which is not in this deck."""
-    vdd = corner.vdd
-    low = lambda level: 0.0 if level else vdd
-    ramp = 20e-12
-
-    def control(name, edges):
-        """PWL into a kit-sized inverter, so that the pin sees the level given at each time."""
-        start = edges[0][1]
-        points = [f"0 {low(start)}"]
-        level = start
-        for instant, new in edges[1:]:
-            if new != level and instant < stop:
-                points += [f"{instant:.6e} {low(level)}", f"{instant + ramp:.6e} {low(new)}"]
-                level = new
-        return (f"v{name}_in {name}_in 0 pwl({' '.join(points)})\n"
-                f"N{name}_p {name} {name}_in vddd vddd pmos_rvt {INVERTER}\n"
-                f"N{name}_n {name} {name}_in 0 0 nmos_rvt {INVERTER}\n"
-                f"Cw_{name} {name} 0 {{cwire}}\n")
-
-    program = "\n".join(f"N{bit}_p {bit} {bit}_n vddd vddd pmos_rvt {INVERTER}\n"
-                        f"N{bit}_n {bit} {bit}_n 0 0 nmos_rvt {INVERTER}\n"
-                        f"Cw_{bit} {bit} 0 {{cwire}}" for bit in ("p4", "p3", "p2", "p1", "p0"))
-    codes = " ".join(tie(bit) for bit in bits(code, 6))
+def oscillator_state_deck(corner, band, vctrl, nodeset):
     bands = " ".join(tie(bit) for bit in bits(band, 4))
-    trims = " ".join(tie(bit) for bit in bits(TRIM_CODE, 4))
-    step = 1 / TARGET_HZ / BUS_STEPS
-    pulse = f"pulse({vdd} 0 {reference_delay:.6e} {ramp:.3e} {ramp:.3e} {REFERENCE_PERIOD / 2 - ramp:.6e} {REFERENCE_PERIOD:.6e})"
-    return f"""* fabric clock generator, closed loop at {corner.name}
-{corner.includes()}
-* supplies ramp up from zero, since the run starts from power-up rather than from an operating point
-vdda vdda 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
-vddd vddd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
-vtie vdd_tie 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
+    return f"""* oscillator at vctrl {vctrl:.4f} V, band {band}, the ring held at its solution
+{corner.includes()}vdda vdd 0 {{vdd}}
+vtie vdd_tie 0 {{vdd}}
+vcontrol vctrl 0 {vctrl:.6f}
+xbias vdd 0 vdd_tie iref_pump ibias_vco ibias_amp bias
+Nload_iref iref_pump iref_pump vdd vdd pmos_lvt nfin=4 l=40n
+Nload_iamp ibias_amp ibias_amp vdd vdd pmos_lvt nfin=4 l=40n
+xoscillator vdd 0 vdd_tie vctrl ibias_vco {bands} 0 0 clk_out fin1 div_clk oscillator_core
+.nodeset {nodeset}
+.ic v(xoscillator.ring)=0
+.tran 1p 2p 0 1p
+.print tran v(vctrl)
+.end
+"""
 
-* reference through a kit-sized inverter
-vreference ref_in 0 {pulse}
-Nref_p ref ref_in vddd vddd pmos_rvt {INVERTER}
+
+def oscillator_state(corner, band, vctrl, folder):
+    """Voltages of the ring's own nodes at its operating point for vctrl, found with the ring node held low as
+    the oscillator bench does. The control path stays on while the ring is off, so at wake it is already there,
+    and the runs start from it. The ring's stages follow the enable within picoseconds."""
+    nodeset = oscillator.bias_nodes(corner, folder)
+    text = ngspice.run(oscillator_state_deck(corner, band, vctrl, nodeset), folder, "oscillator_op")
+    nodes = {name: float(value) for name, value in
+             re.findall(r"(?m)^\s*xoscillator\.xvco\.(\w+)\s+(-?[0-9.]+(?:e[-+]?\d+)?)\s*$", text)}
+    if not nodes:
+        raise SimulationError("the oscillator's operating point printed no node of the ring")
+    return nodes
+
+
+def state_lines(prefix, nodes):
+    return f".ic {' '.join(f'v({prefix}.{name})={value:.6g}' for name, value in sorted(nodes.items()))}\n"
+
+
+# Divider delay and the bridges, from a short run at the lock voltage
+
+def delay_deck(corner, band, vctrl, record, events, bias, ring):
+    """oscillator_core and the transistor divider at a fixed word of 12, beside the reference inverter and the
+    divider's bridge and inverter, each into a detector as in the loop."""
+    bands = " ".join(tie(bit) for bit in bits(band, 4))
+    program = " ".join(tie(bit) for bit in bits(RATIO, 5))
+    p4, p3, p2, p1, p0 = program.split()
+    vdd = corner.vdd
+    return f"""* divider and retimer delay, band {band}, vctrl {vctrl:.4f} V
+{corner.includes()}vdda vdd 0 {{vdd}}
+vtie vdd_tie 0 {{vdd}}
+{supply_state(vdd, ("vdd", "vdd_tie"))}.ic v(vctrl)={vctrl:.6f}
+vcontrol vctrl 0 {vctrl:.6f}
+venable enable_in 0 pwl(0 {{vdd}} 1.2n {{vdd}} 1.22n 0)
+Cw_en en 0 {{cwire}}
+Nen_p en enable_in vdd vdd pmos_rvt {INVERTER}
+Nen_n en enable_in 0 0 nmos_rvt {INVERTER}
+xbias vdd 0 vdd_tie iref_pump ibias_vco ibias_amp bias
+Nload_iref iref_pump iref_pump vdd vdd pmos_lvt nfin=4 l=40n
+Nload_iamp ibias_amp ibias_amp vdd vdd pmos_lvt nfin=4 l=40n
+{state_lines("xbias", bias)}{state_lines("xoscillator.xvco", ring)}xoscillator vdd 0 en vctrl ibias_vco {bands} {p0} divided clk_out fin1 div_clk oscillator_core
+xdivider vdd 0 fin1 {p4} {p3} {p2} {p1} divided divider
+Cw_divided divided 0 {{cwire}}
+xload vdd 0 0 div_clk load_up load_upb load_dn load_dnb pfd
+
+* reference inverter into a detector
+vreference ref_in 0 pulse({vdd} 0 2n {EDGE:.3e} {EDGE:.3e} {REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})
+Nref_p ref ref_in vdd vdd pmos_rvt {INVERTER}
 Nref_n ref ref_in 0 0 nmos_rvt {INVERTER}
 Cw_ref ref 0 {{cwire}}
 
-* sequencer outputs
-{control("en", [(0, 1)])}
-{control("preset", [(0, 1), (times["wake"], 0)])}
-{control("en_vco", [(0, 0), (times["wake"], 1)])}
-{control("en_pump", [(0, 0), (times["pump"], 1)])}
+* divider bridge and inverter into the same detector, from events at known times
+asource [fb_event] fb_source
+.model fb_source d_source input_file="{events}"
+abridge [fb_event] [fb_in] fb_bridge
+.model fb_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE:.3e} t_fall={EDGE:.3e}
+Nfb_p fb fb_in vdd vdd pmos_rvt {INVERTER}
+Nfb_n fb fb_in 0 0 nmos_rvt {INVERTER}
+Cw_fb fb 0 {{cwire}}
+xpfd vdd 0 ref fb up upb dn dnb pfd
 
-xcore vdda 0 ref en en_vco en_pump preset {codes} {bands} {trims} p4 p3 p2 p1 p0 clk_out div_clk up dn near_low near_high above pll_core
-* logic inputs on the status outputs
-cup up 0 0.5f
-cdn dn 0 0.5f
-cnear_low near_low 0 0.5f
-cnear_high near_high 0 0.5f
-cabove above 0 0.5f
-
-* modulator in Icarus, its reset released before the oscillator starts
-vreset reset_in 0 pwl(0 0 {times["reset"]:.6e} 0 {times["reset"] + ramp:.6e} {{vdd}})
-abridge_in [div_clk reset_in] [div_clk_d reset_d] bridge_in
-.model bridge_in adc_bridge in_low={{vdd*0.45}} in_high={{vdd*0.55}} rise_delay=5p fall_delay=5p
-amodulator [reset_d div_clk_d] [p4_d p3_d p2_d p1_d p0_d] modulator
-.model modulator d_cosim simulation="ivlng" sim_args=["./modulator.vvp"] delay=20p
-abridge_out [p4_d p3_d p2_d p1_d p0_d] [p4_n p3_n p2_n p1_n p0_n] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p
-{program}
-
-.ic v(xcore.vctrl)=0 v(xcore.vc1)=0
-.ic {" ".join(f"v(xcore.xbias.{name})={value:.6g}" for name, value in sorted(bias.items()))}
-.save v(clk_out) v(ref) v(div_clk) v(xcore.vctrl) v(xcore.vc1) i(vdda) v(p4) v(p3) v(p2) v(p1) v(p0) v(en_pump)
-.tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
+.tran 1p 9n 0 2p uic
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata {record} v(clk_out) v(ref) v(div_clk) v(xcore.vctrl) v(xcore.vc1) i(vdda) v(p4) v(p3) v(p2) v(p1) v(p0) v(en_pump)
+wrdata {record} v(clk_out) v(div_clk) v(ref) v(fb)
 .endc
 .end
 """
 
 
-WAVES = ["time", "v(clk_out)", "v(ref)", "v(div_clk)", "v(xcore.vctrl)", "v(xcore.vc1)", "i(vdda)",
-         "v(p4)", "v(p3)", "v(p2)", "v(p1)", "v(p0)", "v(en_pump)"]
+FB_EVENTS = (3.0e-9, 3.5e-9, 5.0e-9, 5.5e-9)
 
 
-def build_modulator(folder):
-    sources = [ROOT / "benches" / "cosim" / "modulator_cosim.sv", ROOT / "rtl" / "sigma_delta.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "modulator.vvp"), *map(str, sources)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
+def divider_delay(corner, band, vctrl, bias, folder):
+    """Delay from an oscillator edge to the divider clock, the bridge's own delay to the detector, the reference
+    inverter's delay, and the ring's frequency at vctrl."""
+    events = folder / "fb_events.txt"
+    folder.mkdir(parents=True, exist_ok=True)
+    events.write_text("0 1s\n" + "".join(f"{instant:.6e} {state}\n" for instant, state in zip(FB_EVENTS, ("0s", "1s") * 2)))
+    record = "delay.txt"
+    ring = oscillator_state(corner, band, vctrl, folder)
+    ngspice.run(delay_deck(corner, band, vctrl, record, events.name, bias, ring), folder, "delay")
+    waves = measure.read_table(folder / record, ["time", "v(clk_out)", "v(div_clk)", "v(ref)", "v(fb)"])
+    if waves["time"][-1] < 9e-9 * (1 - 1e-6):
+        raise SimulationError(f"the delay run stopped at {waves['time'][-1] * 1e9:.3f} ns of 9 ns")
+    half = corner.vdd / 2
+    vco = measure.crossings(waves["time"], waves["v(clk_out)"], half)
+    divided = measure.crossings(waves["time"], waves["v(div_clk)"], half)
+    divided = divided[divided > 4e-9]
+    if divided.size < 2:
+        raise MeasureError("the divider gave fewer than two edges in the delay run")
+    counts = measure.edges_per_cycle(vco, divided)
+    if np.any(counts != RATIO):
+        raise MeasureError(f"the divider counted {list(counts)} oscillator edges at a word of {RATIO}")
+    # The divider clock can rise with the oscillator edge itself, a picosecond before or after it, so the delay
+    # is taken from the nearest edge and counted from the edge before when it comes out negative.
+    period = 1 / measure.fitted_frequency(vco, 4e-9, waves["time"][-1])
+    nearest = vco[np.argmin(np.abs(vco[None, :] - divided[:, None]), axis=1)]
+    offset = float(np.median(divided - nearest))
+    delay = offset if offset >= 1e-12 else offset + period
+    fb = measure.crossings(waves["time"], waves["v(fb)"], half)
+    reference = measure.crossings(waves["time"], waves["v(ref)"], half)
+    bridge = fb[fb > 1e-9][:2] - np.array(FB_EVENTS[::2])
+    reference = reference[reference > 2e-9]
+    inverter = reference[:2] - (2e-9 + EDGE / 2 + np.arange(2) * REFERENCE_PERIOD)
+    if bridge.size < 2 or inverter.size < 2:
+        raise MeasureError("the delay run lacks the bridge or reference edges")
+    return {"divider": delay, "bridge": float(bridge.mean()), "reference": float(inverter.mean()),
+            "frequency": 1 / period}
+
+
+# Co-simulated logic
+
+def build_logic(folder):
+    """The two d_cosim images and the modulator's own sequence bench, compiled from the sources."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, top in (("modulator", "modulator_cosim"), ("divider", "divider_cosim"), ("sequence", "sigma_delta_sequence")):
+        # The modulator's own submodules come from rtl/, one module a file
+        done = subprocess.run(["iverilog", "-g2012", "-y", str(ROOT / "rtl"), "-Y", ".sv", "-o",
+                               str(folder / f"{name}.vvp"), str(COSIM / f"{top}.sv")], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise SimulationError(f"iverilog failed on {top}: {done.stderr.strip()}")
+
+
+def reference_moduli(folder, count):
+    """The modulator's own sequence for the benches' seeds: the reset value, then the modulus after each clock."""
+    done = subprocess.run(["vvp", "-n", str(Path(folder).resolve() / "sequence.vvp"), f"+cycles{count}"], capture_output=True,
+                          text=True, cwd=folder)
+    if done.returncode != 0 or "error" in done.stdout.lower():
+        raise SimulationError(f"the modulator's sequence bench failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    values = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith(("reset ", "modulus "))]
+    if len(values) != count + 1:
+        raise SimulationError(f"the modulator's sequence bench gave {len(values)} values, not {count + 1}")
+    return np.array(values)
 
 
 def modulator_faults(text):
     return [line.strip() for line in text.split("\n") if "outside" in line and ("ERROR" in line or "Error" in line)]
 
 
-def run_loop(corner, band, code, times, stop, reference_delay, name, bias):
-    deck = loop_deck(corner, band, code, times, stop, reference_delay, f"{name}.txt", bias)
-    text = ngspice.run(deck, corner.folder, name)
+def check_modulator(events, divider_edges, reference_of):
+    """Modulator clock events against the divider's edges, and its moduli against the RTL's own sequence.
+
+    Returns the moduli it set, the reset value first. Each divider edge after the reset's release must clock
+    the modulator exactly once, and the words must be the RTL's, in order. Events and edges are counted up to
+    half way between the last two divider edges, where neither can be in flight."""
+    resets = events["reset"]
+    if resets.shape[0] != 1:
+        raise MeasureError(f"the modulator's reset was released {resets.shape[0]} times, not once")
+    released = resets[0, 0]
+    clocks = events["clock"]
+    clocks = clocks[clocks[:, 0] > released]
+    edges = np.asarray(divider_edges)
+    edges = edges[edges > released]
+    if edges.size < 2:
+        raise MeasureError(f"only {edges.size} divider edges after the modulator's reset")
+    after = (edges[-2] + edges[-1]) / 2
+    edges = edges[edges < after]
+    counted = clocks[clocks[:, 0] < after]
+    if counted.shape[0] != edges.size:
+        raise MeasureError(f"the modulator was clocked {counted.shape[0]} times in {edges.size} divider cycles")
+    if np.any(clocks[:, 1] != 1):
+        raise MeasureError("the modulator was clocked while held in reset")
+    seen = np.concatenate(([resets[0, 1]], clocks[:, 2])).astype(int)
+    wrong = measure.mismatches(seen, reference_of(seen.size - 1))
+    if wrong.size:
+        raise MeasureError(f"the modulator's word {wrong[0]} was {seen[wrong[0]]}, the RTL's own is "
+                           f"{reference_of(seen.size - 1)[wrong[0]]} ({wrong.size} of {seen.size} differ)")
+    return seen
+
+
+# Stimulus shared by the decks
+
+def control(name, edges, vdd, stop, supply="vddd"):
+    """PWL into a kit-sized inverter, so that the pin sees the level given at each time."""
+    low = lambda level: 0.0 if level else vdd
+    level = edges[0][1]
+    points = [f"0 {low(level)}"]
+    for instant, new in edges[1:]:
+        if new != level and instant < stop:
+            points += [f"{instant:.6e} {low(level)}", f"{instant + EDGE:.6e} {low(new)}"]
+            level = new
+    return (f"v{name}_in {name}_in 0 pwl({' '.join(points)})\n"
+            f"N{name}_p {name} {name}_in {supply} {supply} pmos_rvt {INVERTER}\n"
+            f"N{name}_n {name} {name}_in 0 0 nmos_rvt {INVERTER}\n"
+            f"Cw_{name} {name} 0 {{cwire}}\n")
+
+
+def reference_source(vdd, delay):
+    pulse = f"pulse({vdd} 0 {delay:.6e} {EDGE:.3e} {EDGE:.3e} {REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})"
+    return (f"vreference ref_in 0 {pulse}\n"
+            f"Nref_p ref ref_in vddd vddd pmos_rvt {INVERTER}\n"
+            f"Nref_n ref ref_in 0 0 nmos_rvt {INVERTER}\n"
+            f"Cw_ref ref 0 {{cwire}}\n")
+
+
+def reference_delay(edge, inverter):
+    """Pulse delay that puts a reference edge, after its inverter, at the given time."""
+    return (edge - inverter - EDGE / 2) % REFERENCE_PERIOD
+
+
+SUPPLIES = f"""vdda vdda 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
+vddd vddd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
+vtie vdd_tie 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
+"""
+
+# The ring's control path has capacitors to vdd. With uic, ngspice takes a node without an initial value as 0 V
+# when it sets a capacitor's initial charge, supply nodes too, so decks that start the ring's nodes at their
+# operating point hold the supplies constant and give them their initial value as well.
+STEADY_SUPPLIES = """vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vtie vdd_tie 0 {vdd}
+"""
+
+
+def supply_state(vdd, nodes=("vdda", "vddd", "vdd_tie")):
+    return f".ic {' '.join(f'v({node})={vdd:.6g}' for node in nodes)}\n"
+
+STATUS_LOADS = """* logic inputs on the status outputs
+cup up 0 0.5f
+cdn dn 0 0.5f
+cnear_low near_low 0 0.5f
+cnear_high near_high 0 0.5f
+cabove above 0 0.5f
+"""
+
+
+def pin_words(code, band):
+    return (" ".join(tie(bit) for bit in bits(code, 6)), " ".join(tie(bit) for bit in bits(band, 4)),
+            " ".join(tie(bit) for bit in bits(TRIM_CODE, 4)))
+
+
+def pump_dump_node(netlist):
+    """True when the pump's subcircuit in the cell netlist has a dump node, which sits at vctrl in lock."""
+    text = Path(netlist).read_text().lower()
+    start = text.find(".subckt charge_pump")
+    if start < 0:
+        raise MeasureError(f"no charge_pump in {netlist}")
+    body = text[start:text.find(".ends", start)]
+    return any("dump" in line.split()[1:5] for line in body.splitlines() if line[:1] == "n")
+
+
+def initial_state(state, bias, netlist):
+    """Filter nodes at the lock voltage, and the pump's dump node with them, the bias at its operating point and
+    the ring's control path at its own for that voltage (state["ring"])."""
+    dump = f" v(xcore.xpump.dump)={state['vctrl']:.6g}" if pump_dump_node(netlist) else ""
+    return (f".ic v(xcore.vctrl)={state['vctrl']:.6g} v(xcore.vc1)={state['vc1']:.6g}{dump}\n"
+            + state_lines("xcore.xbias", bias) + state_lines("xcore.xoscillator.xvco", state["ring"]))
+
+
+def transient(stop, record, vectors, segment=None):
+    """The transient and its record. With a segment (s) the record is rewritten each segment, so that a run of
+    hours leaves what it reached if it is ended."""
+    step = 1 / TARGET_HZ / OSCILLATOR_STEPS
+    write = f"wrdata {record} {' '.join(vectors)}"
+    run = ["run", write]
+    if segment:
+        marks = np.arange(segment, stop, segment)
+        run = [f"stop when time > {marks[0]:.6e}", "run", write]
+        for mark in marks[1:]:
+            run += ["delete all", f"stop when time > {mark:.6e}", "resume", write]
+        run += ["delete all", "resume", write] if marks.size else []
+    lines = "\n".join(run)
+    return f""".save {' '.join(vectors)}
+.tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+{lines}
+.endc
+.end
+"""
+
+
+# Settling run
+
+def settling_parent(source=ROOT / "netlist" / "pll_core.sp"):
+    """pll_core without its oscillator and divider, which the settling run models, with every other block and
+    wire as pll_core has them. The bias output for the oscillator is loaded by a receiver like the ring's."""
+    logical = []
+    for line in Path(source).read_text().splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+    removed, kept = [], []
+    for line in logical:
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in ("oscillator_core", "divider"):
+            removed.append(words)
+        else:
+            kept.append(line)
+    if len(removed) != 2:
+        raise MeasureError(f"pll_core holds {len(removed)} oscillator and divider instances, not 2")
+    header = next((line for line in kept if line.lower().startswith(".subckt pll_core")), None)
+    if header is None:
+        raise MeasureError("no .subckt pll_core in the core netlist")
+    ports = set(header.split()[2:])
+    used = set()
+    for line in kept:
+        words = line.split()
+        if words and words[0][0] in "xXnNrR":
+            used.update(words[1:])
+    dropped = {net for words in removed for net in words[1:-1]} - used - ports
+    body = [line for line in kept
+            if not (line.split() and line.split()[0][0] in "cC" and line.split()[1] in dropped)]
+    body = [line.replace("pll_core", "settling_core", 1) if line is header else line for line in body]
+    end = max(index for index, line in enumerate(body) if line.strip().lower() == ".ends")
+    load = "Nload_ivco ibias_vco ibias_vco vdd vdd pmos_lvt nfin=10 l=40n $ stands for the ring's bias receiver"
+    return "\n".join(["* generated by pllbench/loop.py from netlist/pll_core.sp: the core without its oscillator "
+                      "and divider", *body[:end], load, *body[end:]]) + "\n"
+
+
+SETTLING_WAVES = ["time", "v(ref)", "v(div_clk)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(up)", "v(dn)"]
+
+
+def settling_deck(corner, band, code, table, times, stop, delays, record, log):
+    vdd = corner.vdd
+    codes, bands, trims = pin_words(code, band)
+    controls, frequencies = table
+    program = " ".join(["0"] * 5)
+    cosim_delay = max(delays["divider"] - delays["bridge"], 1e-12)
+    return f"""* fabric clock generator, settling run at {corner.name}
+{corner.includes()}.include settling_core.sp
+{SUPPLIES}
+* reference through a kit-sized inverter
+{reference_source(vdd, times["reference"])}
+* sequencer outputs
+{control("en", [(0, 1)], vdd, stop)}
+{control("preset", [(0, 1), (times["wake"], 0)], vdd, stop)}
+{control("en_pump", [(0, 0), (times["pump"], 1)], vdd, stop)}
+
+xcore vdda 0 ref en 0 en_pump preset {codes} {bands} {trims} {program} clk_out div_clk up dn near_low near_high above settling_core
+Cw_clk_out clk_out 0 {{cwire}}
+{STATUS_LOADS}
+* behavioural oscillator, idle at -1 V until wake, then on vctrl
+vgate oscillator_gate 0 pwl(0 0 {times["wake"]:.6e} 0 {times["wake"] + 1e-12:.6e} 1)
+bcontrol oscillator_control 0 v = v(xcore.vctrl)*v(oscillator_gate) + v(oscillator_gate) - 1
+aoscillator oscillator_control oscillator ring_model
+.model ring_model d_osc cntl_array=[{" ".join(f"{value:.6f}" for value in controls)}]
++ freq_array=[{" ".join(f"{value:.6e}" for value in frequencies)}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13
+
+* behavioural divider and modulator; the d_cosim delay is the retimer's, less the bridge and inverter below
+vrun run_in 0 pwl(0 0 {times["run"]:.6e} 0 {times["run"] + EDGE:.6e} {{vdd}})
+abridge_run [run_in] [run] run_bridge
+.model run_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_DELAY:.1e} fall_delay={BRIDGE_DELAY:.1e}
+adivider [run oscillator] [div_clk_n] divider_model
+.model divider_model d_cosim simulation="ivlng" sim_args=["./divider.vvp" "+log{log}"] delay={cosim_delay:.6e}
+abridge_div [div_clk_n] [div_clk_b] div_bridge
+.model div_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE:.3e} t_fall={EDGE:.3e}
+Ndiv_p div_clk div_clk_b vddd vddd pmos_rvt {INVERTER}
+Ndiv_n div_clk div_clk_b 0 0 nmos_rvt {INVERTER}
+Cw_div_clk div_clk 0 {{cwire}}
+
+.ic v(xcore.vctrl)=0 v(xcore.vc1)=0
+.ic {" ".join(f"v(xcore.xbias.{name})={value:.6g}" for name, value in sorted(times["bias"].items()))}
+{transient(stop, record, SETTLING_WAVES[1:] + ["i(vdda)"])}"""
+
+
+def settling_run(corner, band, code, table, delays, bias, after_close):
+    """The settling run, and the figures it gives."""
+    folder = corner.folder
+    (folder / "settling_core.sp").write_text(settling_parent())
+    vdd = corner.vdd
+    controls, frequencies = table
+    start = float(np.interp(code / 64 * vdd, controls, frequencies))
+    first = WAKE + RATIO / start + delays["divider"]
+    close = first + RATIO / start - PHASE_STEP
+    times = {"wake": WAKE, "run": WAKE - 1e-9, "pump": first + 0.25 * (close - first), "bias": bias,
+             "reference": reference_delay(close, delays["reference"])}
+    stop = close + after_close
+    log = "settling_events.txt"
+    deck = settling_deck(corner, band, code, table, times, stop, delays, "settling.txt", log)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = ngspice.run(deck, folder, "settling")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     if faults := modulator_faults(text):
         raise SimulationError(f"modulator assertion: {faults[0]}")
-    waves = measure.read_table(corner.folder / f"{name}.txt", WAVES)
+    waves = measure.read_table(folder / "settling.txt", SETTLING_WAVES + ["i(vdda)"])
+    end = waves["time"][-1]
+    if end < stop * (1 - 1e-6):
+        raise SimulationError(f"the settling run stopped at {end * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    events = measure.read_events(folder / log)
+    vco = events["osc"][:, 0]
+    if vco.size == 0 or vco[-1] < end - 2 / TARGET_HZ:
+        raise MeasureError("the oscillator's edge log ends before the run")
+
+    time = waves["time"]
+    fb = measure.crossings(time, waves["v(div_clk)"], vdd / 2)
+    reference = measure.crossings(time, waves["v(ref)"], vdd / 2)
+    closing = reference[reference > times["pump"]][0]
+
+    # Divider and modulator against the RTL
+    sequence = reference_moduli(folder, events["clock"].shape[0] + 2)
+    check_modulator(events, fb, lambda count: sequence[:count + 1])
+    lengths = events["div"][:, 1].astype(int)
+    expected = np.concatenate(([RATIO], sequence[:lengths.size - 1]))
+    wrong = measure.mismatches(lengths, expected)
+    if wrong.size:
+        raise MeasureError(f"divider cycle {wrong[0]} counted {lengths[wrong[0]]}, the modulator set {expected[wrong[0]]}")
+    divider_edges = events["div"][:, 0]
+    counted = measure.edges_per_cycle(vco, divider_edges)
+    if np.any(counted != lengths[1:]):
+        raise MeasureError("the oscillator's edge log and the divider's lengths disagree")
+
+    final = end - FINAL_CYCLES * REFERENCE_PERIOD
+    preset = max(measure.preset_time(time[time <= WAKE], waves[node][time <= WAKE], code / 64 * vdd, vdd / 128, 0)
+                 for node in ("v(xcore.vctrl)", "v(xcore.vc1)"))
+    frequency = measure.fitted_frequency(vco, final, end)
+    errors = measure.phase_errors(reference, fb, closing - REFERENCE_PERIOD / 4, 1)
+    in_loop = lengths[2:]
+    results = {
+        "freq_error_ppm": abs(measure.offset_ppm(frequency, TARGET_HZ)),
+        "freq_offset_ppm": measure.offset_ppm(frequency, TARGET_HZ),
+        "settle_ns": measure.fitted_settle_time(vco, closing, TARGET_HZ, SETTLE_PPM, SETTLE_CYCLES * REFERENCE_PERIOD) * 1e9,
+        "preset_ns": preset * 1e9,
+        "phase_step_ps": errors[0] * 1e12,
+        "modulus_min": in_loop.min(),
+        "modulus_max": in_loop.max(),
+        "vlock_settled_v": measure.average(time, waves["v(xcore.vctrl)"], final, end),
+        "vc1_settled_v": measure.average(time, waves["v(xcore.vc1)"], final, end),
+        "stop_ns": end * 1e9,
+        "cpu_s": cpu,
+    }
+    np.savez_compressed(folder / "lock.npz", time=time[::8], vctrl=waves["v(xcore.vctrl)"][::8],
+                        vc1=waves["v(xcore.vc1)"][::8], edges=vco, closing=closing, wake=WAKE, target=TARGET_HZ)
+    write_cycles(folder / "settling_cycles.txt", waves, reference, fb, vco, divider_edges, lengths, closing, vdd)
+    return results
+
+
+def write_cycles(path, waves, reference, fb, vco, divider_edges, lengths, start, vdd):
+    """Cycle-by-cycle reading of a loop run: phase error, up and down widths, oscillator edges in the divider
+    cycle and the filter nodes at each reference edge. Written for reading, never judged."""
+    time = waves["time"]
+    chosen = reference[(reference >= start - REFERENCE_PERIOD / 4) & (reference < time[-1] - REFERENCE_PERIOD)]
+    windows = np.concatenate((chosen - REFERENCE_PERIOD / 2, [chosen[-1] + REFERENCE_PERIOD / 2])) if chosen.size else []
+    up = high_time(time, waves["v(up)"], vdd / 2, windows)
+    dn = high_time(time, waves["v(dn)"], vdd / 2, windows)
+    vctrl = measure.sample_at(time, waves["v(xcore.vctrl)"], chosen)
+    vc1 = measure.sample_at(time, waves["v(xcore.vc1)"], chosen)
+    lines = ["# ref_ns phase_error_ps up_ps dn_ps osc_edges modulus vctrl_mv vc1_mv"]
+    for index, edge in enumerate(chosen):
+        near = fb[np.argmin(np.abs(fb - edge))] if fb.size else math.nan
+        cycle = np.searchsorted(divider_edges, edge) if divider_edges is not None else -1
+        count, length = -1, -1
+        if divider_edges is not None and 0 < cycle < divider_edges.size:
+            count = int(np.sum((vco > divider_edges[cycle - 1]) & (vco <= divider_edges[cycle])))
+            length = int(lengths[cycle])
+        lines.append(f"{edge * 1e9:.4f} {(near - edge) * 1e12:.2f} {up[index] * 1e12:.1f} {dn[index] * 1e12:.1f} "
+                     f"{count} {length} {vctrl[index] * 1e3:.3f} {vc1[index] * 1e3:.3f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def high_time(time, wave, level, windows):
+    """Time spent above level within each window [windows[k], windows[k + 1])."""
+    if len(windows) < 2:
+        return np.array([])
+    rises = measure.crossings(time, wave, level)
+    falls = measure.crossings(time, wave, level, rising=False)
+    marks = np.concatenate(([time[0]], np.sort(np.concatenate((rises, falls))), [time[-1]]))
+    high = np.zeros(marks.size - 1, bool)
+    high[0] = wave[0] >= level
+    for index in range(1, high.size):
+        high[index] = not high[index - 1]
+    starts, stops = marks[:-1][high], marks[1:][high]
+    windows = np.asarray(windows)
+    result = []
+    for left, right in zip(windows[:-1], windows[1:]):
+        result.append(float(np.sum(np.clip(np.minimum(stops, right) - np.maximum(starts, left), 0, None))))
+    return np.array(result)
+
+
+# Transistor runs
+
+CORE_WAVES = ["time", "v(clk_out)", "v(ref)", "v(div_clk)", "v(xcore.vctrl)", "v(xcore.vc1)", "i(vdda)",
+              "v(p4)", "v(p3)", "v(p2)", "v(p1)", "v(p0)", "v(up)", "v(dn)"]
+
+
+def core_deck(corner, band, code, state, times, stop, record, log, segment=None):
+    """The whole pll_core deck. The stimulus stands for the sequencer, which is not in this deck."""
+    vdd = corner.vdd
+    codes, bands, trims = pin_words(code, band)
+    program = "\n".join(f"N{bit}_p {bit} {bit}_n vddd vddd pmos_rvt {INVERTER}\n"
+                        f"N{bit}_n {bit} {bit}_n 0 0 nmos_rvt {INVERTER}\n"
+                        f"Cw_{bit} {bit} 0 {{cwire}}" for bit in ("p4", "p3", "p2", "p1", "p0"))
+    preset = [(0, 1), (times["wake"], 0)] if times["preset"] else [(0, 0)]
+    return f"""* fabric clock generator, whole transistor loop at {corner.name}
+{corner.includes()}
+{STEADY_SUPPLIES}
+* reference through a kit-sized inverter
+{reference_source(vdd, times["reference"])}
+* sequencer outputs
+{control("en", [(0, 1)], vdd, stop)}
+{control("preset", preset, vdd, stop)}
+{control("en_vco", [(0, 0), (times["wake"], 1)], vdd, stop)}
+{control("en_pump", [(0, 0), (times["pump"], 1)], vdd, stop)}
+
+xcore vdda 0 ref en en_vco en_pump preset {codes} {bands} {trims} p4 p3 p2 p1 p0 clk_out div_clk up dn near_low near_high above pll_core
+{STATUS_LOADS}
+* modulator in Icarus, its reset released before the oscillator starts
+vreset reset_in 0 pwl(0 0 {times["reset"]:.6e} 0 {times["reset"] + EDGE:.6e} {{vdd}})
+abridge_in [div_clk reset_in] [div_clk_d reset_d] bridge_in
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_DELAY:.1e} fall_delay={BRIDGE_DELAY:.1e}
+amodulator [reset_d div_clk_d] [p4_d p3_d p2_d p1_d p0_d] modulator
+.model modulator d_cosim simulation="ivlng" sim_args=["./modulator.vvp" "+log{log}"] delay=20p
+abridge_out [p4_d p3_d p2_d p1_d p0_d] [p4_n p3_n p2_n p1_n p0_n] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE:.3e} t_fall={EDGE:.3e}
+{program}
+
+{supply_state(vdd)}{initial_state(state, times["bias"], corner.netlist)}{transient(stop, record, CORE_WAVES[1:], segment)}"""
+
+
+def run_core(corner, band, code, state, times, stop, name, segment=None):
+    log = f"{name}_events.txt"
+    deck = core_deck(corner, band, code, state, times, stop, f"{name}.txt", log, segment)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = ngspice.run(deck, corner.folder, name)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    if faults := modulator_faults(text):
+        raise SimulationError(f"modulator assertion: {faults[0]}")
+    waves = measure.read_table(corner.folder / f"{name}.txt", CORE_WAVES)
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{name} stopped at {waves['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
-    return waves
+    return waves, measure.read_events(corner.folder / log), cpu
 
 
-def moduli(waves, fb_edges, vdd, start):
-    """The modulus on the program pins, sampled half way through each divider cycle after start."""
-    instants = np.array([edge for edge in fb_edges[:-1] if edge > start]) + REFERENCE_PERIOD / 2
-    instants = instants[instants < waves["time"][-1]]
+def pin_moduli(waves, fb_edges, vdd):
+    """The word on the program pins, sampled half way through each divider cycle (fb_edges[k], fb_edges[k + 1])."""
+    fb_edges = np.asarray(fb_edges, float)
+    instants = (fb_edges[:-1] + fb_edges[1:]) / 2
     if instants.size == 0:
-        raise MeasureError("no divider cycle after the loop closed")
+        raise MeasureError("no whole divider cycle to read the program pins in")
     weights = {"v(p4)": 16, "v(p3)": 8, "v(p2)": 4, "v(p1)": 2, "v(p0)": 1}
     return sum(weight * (measure.sample_at(waves["time"], waves[name], instants) > vdd / 2)
-               for name, weight in weights.items())
+               for name, weight in weights.items()).astype(int)
 
 
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+def core_counts(waves, events, vdd, sequence, after):
+    """Divider cycles of one transistor run, from the first that starts at or after `after`, whose oscillator
+    count differs from the word that the modulator set one cycle before, checked after the modulator's sequence
+    and its pins. Returns (miscounted, cycles, words). The cycle that the ring's start cuts short is left out
+    by the caller's `after`, because the divider's first edge comes from its start-up state."""
+    time = waves["time"]
+    fb = measure.crossings(time, waves["v(div_clk)"], vdd / 2)
+    vco = measure.crossings(time, waves["v(clk_out)"], vdd / 2)
+    check_modulator(events, fb, lambda count: sequence[:count + 1])
+    released = events["reset"][0, 0]
+    fb = fb[fb > released]
+    if fb.size < 3:
+        raise MeasureError(f"only {fb.size} divider edges after the modulator's reset")
+    words = pin_moduli(waves, np.concatenate(([released], fb)), vdd)
+    wrong = measure.mismatches(words, sequence[:words.size])
+    if wrong.size:
+        raise MeasureError(f"the program pins held {words[wrong[0]]} in divider cycle {wrong[0]}, "
+                           f"the modulator set {sequence[wrong[0]]}")
+    counts = measure.edges_per_cycle(vco, fb)
+    judged = fb[:-1] >= after
+    if not np.any(judged):
+        raise MeasureError("no divider cycle to count after the first comparison")
+    return int(np.sum(counts[judged] != words[:counts.size][judged])), int(np.sum(judged)), words
+
+
+def transistor_runs(corner, band, code, state, bias, sequence):
+    """Three runs of the whole core, started in lock, with the reference leading by each of TRANSISTOR_STEPS."""
+    vdd = corner.vdd
+    times = {"wake": LOCKED_WAKE, "reset": LOCKED_WAKE - 0.5e-9, "pump": 10.0, "preset": False, "bias": bias,
+             "reference": 0.5e-9}
+    probe_stop = LOCKED_WAKE + 2 * REFERENCE_PERIOD
+    probe, _, probe_cpu = run_core(corner, band, code, state, times, probe_stop, "probe")
+    fb = measure.crossings(probe["time"], probe["v(div_clk)"], vdd / 2)
+    fb = fb[fb > LOCKED_WAKE]
+    reference = measure.crossings(probe["time"], probe["v(ref)"], vdd / 2)
+    if fb.size < 2 or reference.size < 1:
+        raise MeasureError("the divider gave fewer than two edges after wake")
+    inverter = reference[0] - (0.5e-9 + EDGE / 2)
+    comparison = fb[1]
+    times["pump"] = fb[0] + 0.25 * (comparison - fb[0])
+    stop = comparison + (TRANSISTOR_CYCLES + 0.5) * REFERENCE_PERIOD
+
+    # pll_core at the settling run's lock voltage, pump off
+    vco = measure.crossings(probe["time"], probe["v(clk_out)"], vdd / 2)
+    ring = measure.fitted_frequency(vco, fb[0], probe["time"][-1])
+    held = measure.average(probe["time"], probe["v(xcore.vctrl)"], fb[0], probe["time"][-1])
+
+    runs, cpu = {}, probe_cpu
+    for step in TRANSISTOR_STEPS:
+        times["reference"] = reference_delay(comparison - step, inverter)
+        runs[step] = run_core(corner, band, code, state, times, stop, step_name(step))
+        cpu += runs[step][2]
+    results, response = judge_transistor_runs({step: run[:2] for step, run in runs.items()}, comparison, vdd, sequence)
+    results["core_ring_offset_ppm"] = measure.offset_ppm(ring, TARGET_HZ)
+    results["core_ring_vctrl_v"] = held
+    results["transistor_cpu_s"] = cpu
+    return results, response
+
+
+def step_name(step):
+    return f"step_{'m' if step < 0 else 'p'}{abs(step) * 1e12:.0f}ps"
+
+
+def judge_transistor_runs(runs, comparison, vdd, sequence):
+    """Figures of the three transistor runs: {step: (waves, events)}, the first comparison of the unstepped run."""
+    miscounted = cycles = 0
+    errors, level = {}, {}
+    for step, (waves, events) in runs.items():
+        wrong, total, _ = core_counts(waves, events, vdd, sequence, comparison - REFERENCE_PERIOD / 4)
+        miscounted += wrong
+        cycles += total
+        time = waves["time"]
+        edges = measure.crossings(time, waves["v(ref)"], vdd / 2)
+        fb = measure.crossings(time, waves["v(div_clk)"], vdd / 2)
+        errors[step] = measure.phase_errors(edges, fb, comparison - step - REFERENCE_PERIOD / 4, TRANSISTOR_CYCLES + 1)
+        level[step] = measure.average(time, waves["v(xcore.vctrl)"], time[-1] - REFERENCE_PERIOD, time[-1])
+
+    still = runs[0.0][0]
+    time = still["time"]
+    start = comparison - REFERENCE_PERIOD / 4
+    changes = {step: level[step] - level[0.0] for step in runs if step}
+    response = {step: errors[step] - errors[0.0] for step in runs if step}
+    results = {
+        "miscounted_cycles": miscounted,
+        "counted_cycles": cycles,
+        "wrong_sign_corrections": measure.wrong_sign_corrections(changes, CORRECTION_FLOOR),
+        "power_mw": -measure.average(time, still["i(vdda)"], start, time[-1]) * vdd * 1e3,
+        "transistor_stop_ns": min(waves["time"][-1] for waves, _ in runs.values()) * 1e9,
+        "lead_s": errors[0.0][0],
+    }
+    for step in changes:
+        tag = step_name(step)[5:]
+        results[f"vctrl_change_{tag}_uv"] = changes[step] * 1e6
+        results[f"phase_correction_{tag}"] = (response[step][0] - response[step][-1]) * 1e12
+    return results, response
+
+
+def compare_with_model(corner, band, state, lead, response):
+    """model_error_pct from the model run with the same seeds from the same state, or None while the blocks
+    bench gives the loop no model parameters. The model delays its reference by its step, so it takes each step
+    with the opposite sign."""
+    from . import blocks
+
+    fit = getattr(blocks, "loop_model_parameters", None)
+    if fit is None:
+        return None
+    parameters = fit(corner, corner.folder / "blocks")
+    folder = corner.folder / "model"
+
+    def errors(step, name):
+        run = model.run_from_state(parameters, state["vctrl"], state["vc1"], band, TRIM_CODE, step=-step, lead=lead,
+                                   cycles=TRANSISTOR_CYCLES, folder=folder, name=name)
+        return run["phase_error"]
+
+    still = errors(0.0, "still")
+    modelled = {step: errors(step, f"step_{'m' if step < 0 else 'p'}{abs(step) * 1e12:.0f}ps") - still
+                for step in response}
+    return measure.model_error_pct(modelled, response)
+
+
+# Whole transistor loop from the preset, outside CI
+
+def whole_run(corner, band, code, bias, sequence):
+    vdd = corner.vdd
+    state = {"vctrl": 0.0, "vc1": 0.0, "ring": oscillator_state(corner, band, 0.0, corner.folder)}
+    times = {"wake": WAKE, "reset": WAKE - 2e-9, "pump": 10.0, "preset": True, "bias": bias, "reference": 0.5e-9}
+    probe_stop = WAKE + 3 * REFERENCE_PERIOD + 2e-9
+    probe, _, _ = run_core(corner, band, code, state, times, probe_stop, "whole_probe")
+    fb = measure.crossings(probe["time"], probe["v(div_clk)"], vdd / 2)
+    fb = fb[fb > WAKE]
+    reference = measure.crossings(probe["time"], probe["v(ref)"], vdd / 2)
+    if fb.size < 2 or reference.size < 1:
+        raise MeasureError("the divider gave fewer than two edges after wake")
+    inverter = reference[0] - (0.5e-9 + EDGE / 2)
+    close = fb[1] - PHASE_STEP
+    times["pump"] = fb[0] + 0.25 * (close - fb[0])
+    times["reference"] = reference_delay(close, inverter)
+    stop = close + SETTLING_AFTER_CLOSE
+    waves, events, cpu = run_core(corner, band, code, state, times, stop, "whole", segment=WHOLE_SEGMENT)
+
+    time = waves["time"]
+    end = time[-1]
+    vco = measure.crossings(time, waves["v(clk_out)"], vdd / 2)
+    fb = measure.crossings(time, waves["v(div_clk)"], vdd / 2)
+    reference = measure.crossings(time, waves["v(ref)"], vdd / 2)
+    closing = reference[reference > times["pump"]][0]
+    final = end - FINAL_CYCLES * REFERENCE_PERIOD
+    wrong, cycles, words = core_counts(waves, events, vdd, sequence, closing - REFERENCE_PERIOD / 4)
+    errors = measure.phase_errors(reference, fb, closing - REFERENCE_PERIOD / 4, 1)
+    frequency = measure.fitted_frequency(vco, final, end)
+    preset = max(measure.preset_time(time[time <= WAKE], waves[node][time <= WAKE], code / 64 * vdd, vdd / 128, 0)
+                 for node in ("v(xcore.vctrl)", "v(xcore.vc1)"))
+    results = {
+        "freq_error_ppm": abs(measure.offset_ppm(frequency, TARGET_HZ)),
+        "freq_offset_ppm": measure.offset_ppm(frequency, TARGET_HZ),
+        "settle_ns": measure.fitted_settle_time(vco, closing, TARGET_HZ, SETTLE_PPM, SETTLE_CYCLES * REFERENCE_PERIOD) * 1e9,
+        "preset_ns": preset * 1e9,
+        "phase_step_ps": errors[0] * 1e12,
+        "miscounted_cycles": wrong,
+        "counted_cycles": cycles,
+        "modulus_min": words[2:].min(),
+        "modulus_max": words[2:].max(),
+        "power_mw": -measure.average(time, waves["i(vdda)"], final, end) * vdd * 1e3,
+        "stop_ns": end * 1e9,
+        "cpu_s": cpu,
+    }
+    np.savez_compressed(corner.folder / "whole_lock.npz", time=time[::8], vctrl=waves["v(xcore.vctrl)"][::8],
+                        vc1=waves["v(xcore.vc1)"][::8], edges=vco, closing=closing, wake=WAKE, target=TARGET_HZ)
+    return results
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
-    parser.add_argument("--standin", default="", help="blocks to take from benches/standins, by hand only")
-    parser.add_argument("--after-close", type=float, default=RUN_AFTER_CLOSE, help="run length after the loop closes, by hand only")
+    parser.add_argument("--run", choices=("both", "settling", "whole"), default="both",
+                        help="by hand only: the settling run alone, or the whole transistor loop from the preset")
     args = parser.parse_args()
-    standins = [block for block in args.standin.split(",") if block]
-    if not args.corner and (standins or args.after_close != RUN_AFTER_CLOSE):
-        parser.error("--standin and --after-close serve runs by hand only")
-    corner = corner_by_hand(args.corner, standins) if args.corner else corners.from_environment()
+    if not args.corner and args.run != "both":
+        parser.error("--run serves runs by hand only")
+    corner = corner_by_hand(args.corner) if args.corner else corners.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     tuning = corner.folder / "tuning"
 
     try:
-        band, searched = choose_band(corner, tuning)
-        controls, frequencies = tuning_curve(corner, band, tuning)
-        vlock, kvco = lock_voltage(controls, frequencies, TARGET_HZ)
+        band, _ = oscillator.choose_band(corner, tuning)
+        controls, frequencies = oscillator.tuning_curve(corner, band, tuning)
+        first_guess, kvco = oscillator.lock_voltage(controls, frequencies, TARGET_HZ)
+        build_logic(corner.folder)
+        bias = bias_state(corner, corner.folder)
+        sequence = reference_moduli(corner.folder, 4096)
+
+        # The table is linear between its points, so the ring is measured once more at the first guess
+        delays = divider_delay(corner, band, first_guess, bias, corner.folder / "delay")
+        controls, frequencies = oscillator_table(controls, frequencies, (first_guess, delays["frequency"]))
+        vlock, kvco = oscillator.lock_voltage(controls[1:], frequencies[1:], TARGET_HZ)
         code = int(round(vlock / corner.vdd * 64))
         figure("band", band)
         figure("kvco_ghz_per_v", kvco / 1e9)
         figure("vlock_v", vlock)
         figure("dac_code", code)
-        figure("band_low_ghz", np.nanmin(frequencies) / 1e9)
-        figure("band_high_ghz", np.nanmax(frequencies) / 1e9)
+        figure("band_low_ghz", frequencies[1:].min() / 1e9)
+        figure("band_high_ghz", frequencies[1:].max() / 1e9)
+        figure("divider_delay_ps", delays["divider"] * 1e12)
+        figure("table_error_ppm", measure.offset_ppm(delays["frequency"], TARGET_HZ))
 
-        build_modulator(corner.folder)
-        bias = bias_state(corner, corner.folder)
-        times = {"reset": WAKE - 2e-9, "wake": WAKE}
+        if args.run == "whole":
+            for name, value in whole_run(corner, band, code, bias, sequence).items():
+                figure(name, value)
+            return 0
 
-        # Short run with the pump off, for the divider's first edges and the reference inverter's delay
-        times["pump"] = 10.0
-        probe_stop = WAKE + 3 * REFERENCE_PERIOD + 2e-9
-        probe = run_loop(corner, band, code, times, probe_stop, 0.5e-9, "probe", bias)
-        fb = measure.crossings(probe["time"], probe["v(div_clk)"], corner.vdd / 2)
-        fb = fb[fb > WAKE]
-        reference = measure.crossings(probe["time"], probe["v(ref)"], corner.vdd / 2)
-        if fb.size < 2 or reference.size < 1:
-            raise MeasureError("the divider gave fewer than two edges after wake")
-        inverter_delay = reference[0] - (0.5e-9 + 10e-12)
-        close = fb[1] - PHASE_STEP
-        times["pump"] = fb[0] + 0.25 * (close - fb[0])
-        delay = (close - inverter_delay - 10e-12) % REFERENCE_PERIOD
-        stop = close + args.after_close
+        settled = settling_run(corner, band, code, (controls, frequencies), delays, bias, SETTLING_AFTER_CLOSE)
+        for name, value in settled.items():
+            figure(name, value)
+        if args.run == "settling":
+            return 0
 
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        waves = run_loop(corner, band, code, times, stop, delay, "loop", bias)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-
-        time = waves["time"]
-        vco = measure.crossings(time, waves["v(clk_out)"], corner.vdd / 2)
-        fb = measure.crossings(time, waves["v(div_clk)"], corner.vdd / 2)
-        reference = measure.crossings(time, waves["v(ref)"], corner.vdd / 2)
-        closing = reference[reference > times["pump"]][0]
-        first_fb = fb[fb > times["pump"]][0]
-        end = time[-1]
-        final = end - FINAL_CYCLES * REFERENCE_PERIOD
-
-        preset = max(measure.preset_time(time[time <= WAKE], waves[node][time <= WAKE], code / 64 * corner.vdd,
-                                         corner.vdd / 128, 0) for node in ("v(xcore.vctrl)", "v(xcore.vc1)"))
-        seen = moduli(waves, fb, corner.vdd, closing)
-
-        figure("phase_step_ps", (first_fb - closing) * 1e12)
-        figure("preset_ns", preset * 1e9)
-        figure("settle_ns", measure.settle_time(vco, closing, TARGET_HZ, SETTLE_PPM, SETTLE_CYCLES * REFERENCE_PERIOD) * 1e9)
-        figure("freq_error_ppm", measure.ppm(measure.frequency(vco, final, end), TARGET_HZ))
-        figure("power_mw", -measure.average(time, waves["i(vdda)"], final, end) * corner.vdd * 1e3)
-        figure("modulus_min", seen.min())
-        figure("modulus_max", seen.max())
-        figure("stop_ns", end * 1e9)
-        figure("cpu_s", cpu)
-        np.savez_compressed(corner.folder / "lock.npz", time=time[::4], vctrl=waves["v(xcore.vctrl)"][::4],
-                            vc1=waves["v(xcore.vc1)"][::4], edges=vco, closing=closing, wake=WAKE, target=TARGET_HZ)
-    except (MeasureError, SimulationError) as error:
+        state = {"vctrl": settled["vlock_settled_v"], "vc1": settled["vc1_settled_v"]}
+        state["ring"] = oscillator_state(corner, band, state["vctrl"], corner.folder)
+        results, response = transistor_runs(corner, band, code, state, bias, sequence)
+        lead = results.pop("lead_s")
+        for name, value in results.items():
+            figure(name, value)
+        agreement = compare_with_model(corner, band, state, lead, response)
+        if agreement is None:
+            print("model_error_pct not printed: the model gives no phase step response yet", file=sys.stderr)
+        else:
+            figure("model_error_pct", agreement)
+    except (MeasureError, SimulationError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -69,6 +69,26 @@ def ppm(value, target):
     return abs(value / target - 1) * 1e6
 
 
+def window_frequencies(edges, window):
+    """Frequency at each edge from a least-squares line through the edges of the window before it (nan until a
+    whole window has passed), so that the modulator's wander of the edges averages out."""
+    edges = np.asarray(edges, float)
+    if edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("a frequency track needs three or more increasing edge times")
+    first = np.searchsorted(edges, edges - window)
+    count = np.arange(1, edges.size + 1, dtype=float)
+    time = edges - edges[0]
+    sums = [np.concatenate(([0.0], np.cumsum(values))) for values in (np.ones_like(time), count, count * count,
+                                                                          time, count * time)]
+    end = np.arange(edges.size) + 1
+    n, k, kk, t, kt = (total[end] - total[first] for total in sums)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        period = (n * kt - k * t) / (n * kk - k * k)
+        frequency = 1 / period
+    frequency[(edges - edges[0] < window) | (n < 3)] = math.nan
+    return frequency
+
+
 def settle_time(edges, start, target, tolerance_ppm, window):
     """Time after start from which the frequency, averaged over the window before each edge, stays in tolerance.
 
@@ -83,7 +103,23 @@ def settle_time(edges, start, target, tolerance_ppm, window):
     span = edges - edges[first]
     with np.errstate(divide="ignore", invalid="ignore"):
         error = np.abs(count / span / target - 1) * 1e6
-    outside = np.nonzero(full & ~(error <= tolerance_ppm))[0]
+    return _settled(edges, start, full & ~(error <= tolerance_ppm))
+
+
+def fitted_settle_time(edges, start, target, tolerance_ppm, window):
+    """As settle_time, with the frequency of each window from a least-squares line through its edges, which
+    holds against the modulator's wander where a first-to-last average does not."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges >= start]
+    if edges.size < 3 or edges[-1] - edges[0] < 2 * window:
+        raise MeasureError("too few edges after the start for a settling time")
+    error = np.abs(window_frequencies(edges, window) / target - 1) * 1e6
+    full = edges - edges[0] >= window
+    return _settled(edges, start, full & ~(error <= tolerance_ppm))
+
+
+def _settled(edges, start, outside):
+    outside = np.nonzero(outside)[0]
     if outside.size == 0:
         return 0.0
     if outside[-1] == edges.size - 1:
@@ -130,3 +166,129 @@ def sample_at(time, value, instants):
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise MeasureError("an instant lies outside the record")
     return np.interp(instants, time, np.asarray(value, float))
+
+
+def fitted_frequency(edges, start, stop):
+    """Frequency from the slope of a least-squares line through the edges in [start, stop] against their count.
+
+    Every edge counts, so a deterministic wander of the edges (the modulator's, through the control voltage)
+    averages out, where a first-to-last frequency would take the wander of two edges at full weight."""
+    edges = np.asarray(edges, float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"only {inside.size} edges between {start:.4g} s and {stop:.4g} s")
+    if np.any(np.diff(inside) <= 0):
+        raise MeasureError("edge times do not increase")
+    count = np.arange(inside.size) - (inside.size - 1) / 2
+    period = np.sum(count * (inside - inside.mean())) / np.sum(count * count)
+    return 1 / period
+
+
+def offset_ppm(value, target):
+    """Signed distance of value from target in parts per million."""
+    if not target:
+        raise MeasureError("the target is zero")
+    return (value / target - 1) * 1e6
+
+
+def phase_errors(reference, feedback, start, count):
+    """Feedback edge minus reference edge for the first count reference edges from start on, each paired with the
+    nearest feedback edge. A pair further apart than a third of the reference period is refused."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    chosen = reference[reference >= start][:count]
+    if chosen.size < count:
+        raise MeasureError(f"only {chosen.size} reference edges after {start:.4g} s, {count} wanted")
+    if feedback.size == 0 or reference.size < 2:
+        raise MeasureError("no feedback edge or too few reference edges")
+    period = float(np.median(np.diff(reference)))
+    index = np.clip(np.searchsorted(feedback, chosen), 1, max(feedback.size - 1, 1))
+    before, after = feedback[index - 1], feedback[np.minimum(index, feedback.size - 1)]
+    nearest = np.where(np.abs(after - chosen) < np.abs(chosen - before), after, before)
+    errors = nearest - chosen
+    if np.any(np.abs(errors) > period / 3):
+        worst = errors[np.argmax(np.abs(errors))]
+        raise MeasureError(f"a feedback edge lies {worst * 1e12:.0f} ps from its reference edge")
+    return errors
+
+
+def edges_per_cycle(edges, boundaries):
+    """Number of edges in each interval (boundaries[k], boundaries[k + 1]]."""
+    boundaries = np.asarray(boundaries, float)
+    if boundaries.size < 2 or np.any(np.diff(boundaries) <= 0):
+        raise MeasureError("cycle boundaries must be two or more increasing times")
+    return np.diff(np.searchsorted(np.asarray(edges, float), boundaries, side="right"))
+
+
+def mismatches(seen, expected):
+    """Positions at which two sequences of whole numbers differ; both must have the same length."""
+    seen, expected = np.asarray(seen), np.asarray(expected)
+    if seen.shape != expected.shape or seen.ndim != 1:
+        raise MeasureError(f"sequences of {seen.size} and {expected.size} values can't be compared")
+    return np.nonzero(seen != expected)[0]
+
+
+def wrong_sign_corrections(changes, floor):
+    """Stepped runs whose control voltage, against the run with no step, moves the wrong way or less than floor.
+
+    changes maps each reference phase step (s, positive when the reference leads) to the change of the control
+    voltage that it caused (V). A leading reference gives up pulses, so the control voltage must rise."""
+    if not changes:
+        raise MeasureError("no stepped run to judge")
+    wrong = 0
+    for step, change in changes.items():
+        if step == 0 or not math.isfinite(step) or not math.isfinite(change):
+            raise MeasureError(f"can't judge a step of {step} s with a change of {change} V")
+        if math.copysign(1, step) * change <= floor:
+            wrong += 1
+    return wrong
+
+
+def model_error_pct(model, transistors):
+    """Largest difference between model and transistors of the stepped-minus-unstepped phase error, cycle by
+    cycle, as a share of the correction that the transistors made over the same cycles; worst over the steps.
+
+    Both map each step to the phase error difference at each comparison after the step (s)."""
+    if not transistors or set(model) != set(transistors):
+        raise MeasureError("model and transistors must cover the same steps")
+    worst = 0.0
+    for step, measured in transistors.items():
+        measured, modelled = np.asarray(measured, float), np.asarray(model[step], float)
+        if measured.shape != modelled.shape or measured.size < 2:
+            raise MeasureError(f"step {step}: {modelled.size} model cycles against {measured.size}")
+        if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+            raise MeasureError(f"step {step}: a phase error is not a number")
+        correction = abs(measured[0] - measured[-1])
+        if correction < 1e-3 * abs(measured[0]) or correction == 0:
+            raise MeasureError(f"step {step}: the transistors made no correction to compare against")
+        worst = max(worst, float(np.max(np.abs(modelled - measured))) / correction * 100)
+    return worst
+
+
+EVENT_FIELDS = {"reset": 2, "osc": 1, "div": 2, "clock": 3}
+
+
+def read_events(path):
+    """Events that the co-simulated logic logged: {kind: array of rows}, times in seconds.
+
+    Lines are 'reset T MODULUS', 'osc T', 'div T LENGTH' and 'clock T RUN MODULUS', T in ps."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = {kind: [] for kind in EVENT_FIELDS}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        kind = words[0]
+        if kind not in EVENT_FIELDS or len(words) != EVENT_FIELDS[kind] + 1:
+            raise MeasureError(f"{path}:{number}: unreadable event '{line}'")
+        try:
+            values = [float(words[1]) * 1e-12] + [int(word) for word in words[2:]]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable event '{line}'") from None
+        if not math.isfinite(values[0]):
+            raise MeasureError(f"{path}:{number}: unreadable event '{line}'")
+        rows[kind].append(values)
+    if not any(rows.values()):
+        raise MeasureError(f"{path} holds no event")
+    return {kind: np.array(found, float).reshape(-1, EVENT_FIELDS[kind]) for kind, found in rows.items()}

@@ -7,92 +7,16 @@ from pllbench import loop
 from pllbench.measure import MeasureError
 
 
-def test_lock_voltage_on_a_straight_tuning_curve():
-    controls = np.linspace(0.2, 0.5, 7)
-    frequencies = 3.75e9 + 2.6e9 * (controls - 0.33)
-    vlock, slope = loop.lock_voltage(controls, frequencies, 3.75e9)
-    assert vlock == pytest.approx(0.33, abs=1e-9)
-    assert slope == pytest.approx(2.6e9, rel=1e-9)
-
-
-def test_lock_voltage_takes_the_local_slope_of_a_bent_curve():
-    controls = np.array([0.2, 0.3, 0.4, 0.5])
-    frequencies = np.array([3.0e9, 3.5e9, 4.0e9, 4.2e9])
-    vlock, slope = loop.lock_voltage(controls, frequencies, 3.75e9)
-    assert vlock == pytest.approx(0.35, abs=1e-9)
-    assert slope == pytest.approx(5e9, rel=1e-9)
-    vlock, slope = loop.lock_voltage(controls, frequencies, 4.1e9)
-    assert vlock == pytest.approx(0.45, abs=1e-9)
-    assert slope == pytest.approx(2e9, rel=1e-9)
-
-
-def test_lock_voltage_skips_points_where_the_ring_stopped():
-    controls = np.linspace(0.2, 0.5, 4)
-    frequencies = np.array([math.nan, 3.5e9, 4.0e9, 4.5e9])
-    vlock, _ = loop.lock_voltage(controls, frequencies, 3.75e9)
-    assert vlock == pytest.approx(0.35, abs=1e-9)
-
-
-@pytest.mark.parametrize("frequencies", [[3.0e9, 3.2e9, 3.4e9, 3.6e9], [3.9e9, 4.0e9, 4.1e9, 4.2e9],
-                                         [3.0e9, 4.0e9, 3.8e9, 4.2e9], [math.nan, math.nan, math.nan, 4.0e9]])
-def test_lock_voltage_refuses_a_band_that_can_not_lock(frequencies):
-    with pytest.raises(MeasureError):
-        loop.lock_voltage(np.linspace(0.2, 0.5, 4), np.array(frequencies), 3.75e9)
-
-
-def test_lock_voltage_falls_with_a_decreasing_tuning_law_refused():
-    controls = np.linspace(0.2, 0.5, 4)
-    with pytest.raises(MeasureError):
-        loop.lock_voltage(controls, np.array([4.5e9, 4.0e9, 3.5e9, 3.0e9]), 3.75e9)
-
-
-def test_preset_code_follows_the_temperature_register():
-    assert [loop.preset_code(temp) for temp in (0, 25, 27.4, 27.6, 60, 85, 110)] == [29, 29, 29, 31, 33, 35, 35]
-
-
 def test_bits_are_most_significant_first():
     assert loop.bits(12, 5) == [0, 1, 1, 0, 0]
     assert loop.bits(32, 6) == [1, 0, 0, 0, 0, 0]
 
 
-def test_moduli_read_the_program_pins_mid_cycle():
-    period = loop.REFERENCE_PERIOD
-    time = np.linspace(0, 10 * period, 10001)
-    words = [12, 9, 16, 13, 11, 12, 10, 14, 15, 12]
-    index = np.minimum((time // period).astype(int), 9)
-    waves = {"time": time}
-    for name, weight in (("v(p4)", 16), ("v(p3)", 8), ("v(p2)", 4), ("v(p1)", 2), ("v(p0)", 1)):
-        waves[name] = np.array([0.7 if words[k] & weight else 0.0 for k in index])
-    edges = np.arange(10) * period + 1e-12
-    seen = loop.moduli(waves, edges, 0.7, -1)
-    assert list(seen) == words[:9]
-    assert loop.moduli(waves, edges, 0.7, 4.5 * period).min() == 10
-
-
-def test_choose_band_keeps_the_nearer_neighbour(monkeypatch):
-    table = {band: 3.2e9 * 1.06 ** band for band in range(16)}
-    monkeypatch.setattr(loop, "oscillator_frequency", lambda corner, band, vctrl, folder: table[band])
-
-    class Corner:
-        temp, vdd = 25, 0.7
-
-    band, seen = loop.choose_band(Corner(), None)
-    assert band == min(range(16), key=lambda b: abs(table[b] - 3.75e9))
-    assert len(seen) <= 5
-
-
-def test_choose_band_refuses_a_bank_that_never_runs(monkeypatch):
-    monkeypatch.setattr(loop, "oscillator_frequency", lambda corner, band, vctrl, folder: math.nan)
-
-    class Corner:
-        temp, vdd = 25, 0.7
-
-    with pytest.raises(MeasureError):
-        loop.choose_band(Corner(), None)
-
-
 class Hand:
     header, netlist = "header.spice", "cells.spice"
+
+    def includes(self):
+        return ".include header.spice\n.include cells.spice\n"
 
 
 def test_bias_state_reads_the_bias_nodes_of_an_operating_point(monkeypatch):
@@ -105,3 +29,224 @@ def test_bias_state_refuses_a_log_without_bias_nodes(monkeypatch):
     monkeypatch.setattr(loop.ngspice, "run", lambda deck, folder, name: "vdd 0.7\n")
     with pytest.raises(loop.SimulationError):
         loop.bias_state(Hand(), None)
+
+
+def program_waves(words, period, samples=20001):
+    time = np.linspace(0, len(words) * period, samples)
+    index = np.minimum((time // period).astype(int), len(words) - 1)
+    waves = {"time": time}
+    for name, weight in (("v(p4)", 16), ("v(p3)", 8), ("v(p2)", 4), ("v(p1)", 2), ("v(p0)", 1)):
+        waves[name] = np.array([0.7 if words[k] & weight else 0.0 for k in index])
+    return waves
+
+
+def test_pin_moduli_read_the_program_pins_mid_cycle():
+    period = loop.REFERENCE_PERIOD
+    words = [12, 9, 16, 13, 11, 12, 10, 14, 15, 12]
+    waves = program_waves(words, period)
+    edges = np.arange(10) * period + 1e-12
+    assert list(loop.pin_moduli(waves, edges, 0.7)) == words[:9]
+
+
+def test_pin_moduli_refuse_a_single_edge():
+    with pytest.raises(MeasureError):
+        loop.pin_moduli(program_waves([12, 12], 3.2e-9), [1e-9], 0.7)
+
+
+# tuning table
+
+def test_oscillator_table_adds_the_guard_and_the_lock_point():
+    controls = np.linspace(0.2, 0.5, 7)
+    frequencies = 3.4e9 + 2.7e9 * (controls - 0.2)
+    table_controls, table_frequencies = loop.oscillator_table(controls, frequencies, (0.33, 3.76e9))
+    assert table_controls[0] == -1 and table_frequencies[0] == loop.IDLE_HZ
+    assert list(table_controls[1:]) == sorted(list(controls) + [0.33])
+    assert table_frequencies[list(table_controls).index(0.33)] == 3.76e9
+
+
+def test_oscillator_table_replaces_a_point_near_the_lock_voltage():
+    controls = np.linspace(0.2, 0.5, 7)
+    frequencies = 3.4e9 + 2.7e9 * (controls - 0.2)
+    table_controls, table_frequencies = loop.oscillator_table(controls, frequencies, (0.2510, 3.5e9))
+    assert table_controls.size == 8 and table_controls[2] == 0.2510 and table_frequencies[2] == 3.5e9
+    table_controls, _ = loop.oscillator_table(controls, frequencies, (0.2360, 3.5e9))
+    assert table_controls.size == 9
+
+
+@pytest.mark.parametrize("frequencies", [[3.4e9, 3.5e9, math.nan, 3.7e9, 3.8e9, 3.9e9, 4.0e9],
+                                         [3.4e9, 3.5e9, 3.6e9, 3.55e9, 3.8e9, 3.9e9, 4.0e9],
+                                         [3.4e9, 3.5e9, 3.6e9]])
+def test_oscillator_table_refuses_a_short_stopped_or_folded_curve(frequencies):
+    with pytest.raises(MeasureError):
+        loop.oscillator_table(np.linspace(0.2, 0.5, len(frequencies)), np.array(frequencies))
+
+
+# settling run parent
+
+def test_settling_parent_keeps_every_block_but_the_oscillator_and_divider():
+    text = loop.settling_parent()
+    instances = [line.split() for line in text.splitlines() if line[:1] in ("x", "X")]
+    cells = [words[-1] for words in instances]
+    assert "oscillator_core" not in cells and "divider" not in cells
+    for block in ("bias", "vdac", "window_comparator", "pfd", "charge_pump", "loop_filter"):
+        assert block in cells
+    assert ".subckt settling_core" in text and "Cw_divided" not in text and "Cw_vref" in text
+    assert "Nload_ivco ibias_vco ibias_vco vdd vdd" in text
+    assert text.splitlines()[0].startswith("* generated by pllbench/loop.py")
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    core = (loop.ROOT / "netlist" / "pll_core.sp").read_text().replace("\n+", " ")
+    assert header.split()[2:] == next(line for line in core.splitlines() if line.startswith(".subckt")).split()[2:]
+
+
+def test_settling_parent_refuses_a_core_without_its_divider():
+    case = loop.ROOT / "tests" / "cases" / "core_without_divider.sp"
+    with pytest.raises(MeasureError):
+        loop.settling_parent(case)
+
+
+# modulator against the divider
+
+SEQUENCE = np.array([12, 11, 12, 12, 12, 13, 11, 12, 12, 13, 10, 14, 11])
+
+
+def modulator_events(clock_times, words, released=1e-9, run=1):
+    return {"reset": np.array([[released, 12]]), "osc": np.zeros((0, 1)), "div": np.zeros((0, 2)),
+            "clock": np.array([[instant, run, word] for instant, word in zip(clock_times, words)]).reshape(-1, 3)}
+
+
+def test_check_modulator_passes_one_clock_a_cycle_in_the_rtl_order():
+    edges = 2e-9 + np.arange(12) * 3.2e-9
+    events = modulator_events(edges + 1e-12, SEQUENCE[1:13])
+    assert list(loop.check_modulator(events, edges, lambda count: SEQUENCE[:count + 1])) == list(SEQUENCE[:13])
+
+
+def test_check_modulator_refuses_a_clock_that_counts_twice():
+    edges = 2e-9 + np.arange(12) * 3.2e-9
+    doubled = np.sort(np.concatenate((edges, edges[::2] + 0.2e-9)))
+    events = modulator_events(doubled, np.resize(SEQUENCE[1:], doubled.size))
+    with pytest.raises(MeasureError):
+        loop.check_modulator(events, edges, lambda count: np.resize(SEQUENCE, count + 1))
+
+
+def test_check_modulator_refuses_words_out_of_the_rtl_order():
+    edges = 2e-9 + np.arange(12) * 3.2e-9
+    swapped = SEQUENCE[1:13].copy()
+    swapped[[4, 5]] = swapped[[5, 4]]
+    with pytest.raises(MeasureError):
+        loop.check_modulator(modulator_events(edges + 1e-12, swapped), edges, lambda count: SEQUENCE[:count + 1])
+
+
+def test_check_modulator_refuses_a_clock_in_reset_or_a_second_reset():
+    edges = 2e-9 + np.arange(12) * 3.2e-9
+    with pytest.raises(MeasureError):
+        loop.check_modulator(modulator_events(edges + 1e-12, SEQUENCE[1:13], run=0), edges,
+                             lambda count: SEQUENCE[:count + 1])
+    events = modulator_events(edges + 1e-12, SEQUENCE[1:13])
+    events["reset"] = np.array([[1e-9, 12], [5e-9, 12]])
+    with pytest.raises(MeasureError):
+        loop.check_modulator(events, edges, lambda count: SEQUENCE[:count + 1])
+
+
+# oscillator counts on the transistor runs
+
+def core_waves(lengths, sequence, period=1 / 3.75e9, vdd=0.7):
+    """clk_out, div_clk and the program pins of a divider whose cycle after its edge k holds lengths[k]
+    oscillator periods, the pins holding sequence[0] before the first edge and sequence[k + 1] after edge k."""
+    step = period / 20
+    fb = np.concatenate(([0], np.cumsum(lengths))) * period + 1e-9 + 40e-12
+    time = np.arange(0, fb[-1] + 2 * period, step)
+    clock = np.where(((time - 1e-9 + step / 2) % period) < period / 2, vdd, 0.0)
+    divided = np.zeros_like(time)
+    for edge in fb:
+        divided[(time >= edge) & (time < edge + period * 3)] = vdd
+    index = np.searchsorted(fb, time, side="right")
+    waves = {"time": time, "v(clk_out)": clock, "v(div_clk)": divided}
+    for name, weight in (("v(p4)", 16), ("v(p3)", 8), ("v(p2)", 4), ("v(p1)", 2), ("v(p0)", 1)):
+        waves[name] = np.where(np.asarray(sequence)[index] & weight, vdd, 0.0)
+    return waves, fb
+
+
+CORE_SEQUENCE = np.array([12, 11, 12, 13, 10, 14, 12, 11, 12, 12, 13, 11])
+
+
+def test_core_counts_take_the_word_set_one_cycle_before():
+    waves, fb = core_waves(CORE_SEQUENCE[:9], CORE_SEQUENCE)
+    events = modulator_events(fb + 1e-12, CORE_SEQUENCE[1:fb.size + 1], released=0.5e-9)
+    wrong, cycles, seen = loop.core_counts(waves, events, 0.7, CORE_SEQUENCE, 0)
+    assert (wrong, cycles) == (0, fb.size - 1)
+    assert list(seen) == list(CORE_SEQUENCE[:fb.size])
+
+
+def test_core_counts_leave_out_the_cycles_before_the_given_time():
+    start = CORE_SEQUENCE[:9].copy()
+    start[0] += 1
+    waves, fb = core_waves(start, CORE_SEQUENCE)
+    events = modulator_events(fb + 1e-12, CORE_SEQUENCE[1:fb.size + 1], released=0.5e-9)
+    assert loop.core_counts(waves, events, 0.7, CORE_SEQUENCE, 0)[0] == 1
+    assert loop.core_counts(waves, events, 0.7, CORE_SEQUENCE, fb[1] - 50e-12)[:2] == (0, fb.size - 2)
+
+
+def test_core_counts_find_a_cycle_one_edge_short_or_a_word_late():
+    short = CORE_SEQUENCE[:9].copy()
+    short[5] -= 1
+    waves, fb = core_waves(short, CORE_SEQUENCE)
+    events = modulator_events(fb + 1e-12, CORE_SEQUENCE[1:fb.size + 1], released=0.5e-9)
+    assert loop.core_counts(waves, events, 0.7, CORE_SEQUENCE, 0)[0] == 1
+    late = np.concatenate(([12], CORE_SEQUENCE[:8]))
+    waves, fb = core_waves(late, CORE_SEQUENCE)
+    events = modulator_events(fb + 1e-12, CORE_SEQUENCE[1:fb.size + 1], released=0.5e-9)
+    assert loop.core_counts(waves, events, 0.7, CORE_SEQUENCE, 0)[0] >= 5
+
+
+# stimulus
+
+def test_reference_delay_puts_the_edge_where_asked():
+    delay = loop.reference_delay(100.7e-9, 6e-12)
+    assert 0 <= delay < loop.REFERENCE_PERIOD
+    assert (100.7e-9 - (delay + loop.EDGE / 2 + 6e-12)) / loop.REFERENCE_PERIOD == pytest.approx(
+        round((100.7e-9 - (delay + loop.EDGE / 2 + 6e-12)) / loop.REFERENCE_PERIOD), abs=1e-9)
+
+
+def test_high_time_of_pulses_in_each_window():
+    time = np.linspace(0, 10e-9, 100001)
+    wave = np.where(((time % 2e-9) >= 0.5e-9) & ((time % 2e-9) < 0.8e-9), 0.7, 0.0)
+    widths = loop.high_time(time, wave, 0.35, [0, 2e-9, 4e-9, 6e-9])
+    assert np.allclose(widths, 0.3e-9, atol=2e-13)
+
+
+def test_pump_dump_node_is_found_in_the_pump_alone(tmp_path):
+    with_dump = tmp_path / "with.sp"
+    with_dump.write_text(".subckt charge_pump vdd vss en vctrl\nNqs dump qo vdd vdd pmos_lvt nfin=4 l=20n\n.ends\n"
+                         ".subckt other a b\nNx dump a b b nmos_lvt nfin=1 l=20n\n.ends\n")
+    without = tmp_path / "without.sp"
+    without.write_text(".subckt other a b\nNx dump a b b nmos_lvt nfin=1 l=20n\n.ends\n"
+                       ".subckt charge_pump vdd vss en vctrl\nNq vctrl qo vdd vdd pmos_lvt nfin=4 l=20n\n.ends\n")
+    assert loop.pump_dump_node(with_dump) and not loop.pump_dump_node(without)
+    no_pump = tmp_path / "none.sp"
+    no_pump.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(MeasureError):
+        loop.pump_dump_node(no_pump)
+
+
+def test_oscillator_state_reads_the_ring_nodes(monkeypatch):
+    log = "xoscillator.xvco.oc  0.466452\nxoscillator.xvco.nref 2.8e-02\nxoscillator.xbuffer.x1 0.7\nxbias.gate_n 0.26\n"
+    monkeypatch.setattr(loop.ngspice, "run", lambda deck, folder, name: log)
+    monkeypatch.setattr(loop.oscillator, "bias_nodes", lambda corner, folder: "v(xbias.gate_n)=0.26")
+    assert loop.oscillator_state(Hand(), 6, 0.33, None) == {"oc": 0.466452, "nref": 0.028}
+    monkeypatch.setattr(loop.ngspice, "run", lambda deck, folder, name: "xbias.gate_n 0.26\n")
+    with pytest.raises(loop.SimulationError):
+        loop.oscillator_state(Hand(), 6, 0.33, None)
+
+
+def test_a_segmented_transient_rewrites_its_record_after_each_segment():
+    lines = loop.transient(350e-9, "w.txt", ["v(a)"], 100e-9).splitlines()
+    assert lines.count("wrdata w.txt v(a)") == 4
+    assert [line for line in lines if line.startswith("stop when")] == [
+        "stop when time > 1.000000e-07", "stop when time > 2.000000e-07", "stop when time > 3.000000e-07"]
+    assert lines.count("resume") == 3 and lines.count("run") == 1
+    plain = loop.transient(350e-9, "w.txt", ["v(a)"]).splitlines()
+    assert plain.count("wrdata w.txt v(a)") == 1 and "resume" not in plain
+
+
+def test_supply_state_gives_every_supply_its_level():
+    assert loop.supply_state(0.665) == ".ic v(vdda)=0.665 v(vddd)=0.665 v(vdd_tie)=0.665\n"

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from pllbench import measure
 from pllbench.measure import MeasureError
@@ -93,17 +94,9 @@ def test_settle_time_after_a_frequency_step():
 
 
 def test_settle_time_takes_the_later_of_two_excursions_in_either_order():
-    def profile(first, second):
-        def f(t):
-            if 100e-9 <= t < 150e-9:
-                return TARGET * (1 + first)
-            if 400e-9 <= t < 450e-9:
-                return TARGET * (1 + second)
-            return TARGET
-        return f
     window = 50e-9
-    late_small = measure.settle_time(edges_of(profile(2000e-6, 400e-6), 0, 1e-6), 0, TARGET, 100, window)
-    late_large = measure.settle_time(edges_of(profile(400e-6, 2000e-6), 0, 1e-6), 0, TARGET, 100, window)
+    late_small = measure.settle_time(edges_of(excursions(2000e-6, 400e-6), 0, 1e-6), 0, TARGET, 100, window)
+    late_large = measure.settle_time(edges_of(excursions(400e-6, 2000e-6), 0, 1e-6), 0, TARGET, 100, window)
     assert late_small == pytest.approx(450e-9 + window * 0.75, abs=1e-9)
     assert late_large == pytest.approx(450e-9 + window * 0.95, abs=1e-9)
 
@@ -116,6 +109,79 @@ def test_settle_time_counts_from_the_start_given():
 def test_settle_time_is_nan_when_the_frequency_never_settles():
     edges = edges_of(lambda t: TARGET * (1 + 300e-6), 0, 1e-6)
     assert math.isnan(measure.settle_time(edges, 0, TARGET, 100, 100e-9))
+
+
+def excursions(first, second):
+    def f(t):
+        if 100e-9 <= t < 150e-9:
+            return TARGET * (1 + first)
+        if 400e-9 <= t < 450e-9:
+            return TARGET * (1 + second)
+        return TARGET
+    return f
+
+
+def fitted_settle_fraction(ratio):
+    """Share u of a window still before a frequency step of size 1 at which a least-squares line through the
+    window's edges reads ratio of the step: the fit of a phase with a kink at u has the slope 3u^2 - 2u^3."""
+    return brentq(lambda u: 3 * u * u - 2 * u ** 3 - ratio, 0, 1)
+
+
+def slow_settle_time(edges, start, tolerance_ppm, window):
+    """The fitted settling time by a straight fit of every window, as a reference."""
+    edges = edges[edges >= start]
+    last_outside = None
+    for index, edge in enumerate(edges):
+        if edge - edges[0] < window:
+            continue
+        inside = edges[(edges >= edge - window) & (edges <= edge)]
+        frequency = 1 / np.polyfit(np.arange(inside.size), inside - inside[0], 1)[0]
+        if abs(frequency / TARGET - 1) * 1e6 > tolerance_ppm:
+            last_outside = index
+    return 0.0 if last_outside is None else edges[last_outside + 1] - start
+
+
+def test_fitted_settle_time_after_a_frequency_step_of_either_sign():
+    for offset in (500e-6, -500e-6):
+        edges = edges_of(lambda t: TARGET * (1 + offset) if t < 200e-9 else TARGET, 0, 1e-6)
+        found = measure.fitted_settle_time(edges, 0, TARGET, 100, 100e-9)
+        assert found == pytest.approx(200e-9 + (1 - fitted_settle_fraction(0.2)) * 100e-9, abs=1e-9)
+
+
+def test_fitted_settle_time_takes_the_later_of_two_excursions_in_either_order():
+    window = 50e-9
+    found = []
+    for first, second in ((2000e-6, 400e-6), (400e-6, 2000e-6)):
+        edges = edges_of(excursions(first, second), 0, 0.7e-6)
+        found.append(measure.fitted_settle_time(edges, 0, TARGET, 100, window))
+        assert found[-1] > 450e-9
+        assert found[-1] == pytest.approx(slow_settle_time(edges, 0, 100, window), abs=1e-12)
+    assert found[1] > found[0]
+
+
+def test_fitted_settle_time_counts_from_the_start_and_tells_no_settling():
+    edges = edges_of(lambda t: TARGET * (1 - 500e-6) if t < 300e-9 else TARGET, 0, 1e-6)
+    expected = 300e-9 + (1 - fitted_settle_fraction(0.2)) * 100e-9 - 100e-9
+    assert measure.fitted_settle_time(edges, 100e-9, TARGET, 100, 100e-9) == pytest.approx(expected, abs=1e-9)
+    edges = edges_of(lambda t: TARGET * (1 + 300e-6), 0, 1e-6)
+    assert math.isnan(measure.fitted_settle_time(edges, 0, TARGET, 100, 100e-9))
+
+
+def test_fitted_settle_time_ignores_the_modulator_wander_where_first_to_last_does_not():
+    edges = np.concatenate([dithered_edges(0.0, 20.0, 64) + cycle * 64 / 312.5e6 for cycle in range(4)])
+    window = 32 / 312.5e6
+    assert measure.fitted_settle_time(edges, 0, TARGET, 100, window) == 0.0
+    assert measure.settle_time(edges, 0, TARGET, 100, window) > 0.5e-6
+
+
+def test_window_frequencies_read_a_step_and_refuse_disordered_edges():
+    edges = edges_of(lambda t: TARGET * (1 + 500e-6) if t < 200e-9 else TARGET, 0, 500e-9)
+    track = measure.window_frequencies(edges, 100e-9)
+    assert np.all(np.isnan(track[edges < 100e-9]))
+    assert track[np.searchsorted(edges, 190e-9)] / TARGET - 1 == pytest.approx(500e-6, abs=1e-6)
+    assert track[-1] / TARGET - 1 == pytest.approx(0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        measure.window_frequencies(np.array([1e-9, 3e-9, 2e-9]), 1e-9)
 
 
 # preset
@@ -171,3 +237,182 @@ def test_read_table_refuses_a_missing_file_or_column(tmp_path):
     path.write_text("time v(clk)\n0 0.1\n")
     with pytest.raises(MeasureError):
         measure.read_table(path, ["time", "v(vctrl)"])
+
+
+# least-squares frequency
+
+# The modulator's first 64 words with the benches' seeds, from rtl/sigma_delta.sv in Icarus
+RTL_MODULI = [11, 12, 12, 12, 13, 11, 12, 12, 13, 10, 14, 11, 12, 12, 13, 11, 12, 12, 12, 13, 10, 14, 11, 13, 10, 14,
+              11, 12, 12, 12, 13, 11, 12, 12, 12, 13, 11, 12, 12, 12, 13, 10, 14, 11, 13, 10, 14, 11, 12, 12, 13, 10,
+              14, 11, 12, 13, 10, 14, 11, 12, 13, 10, 14, 11]
+
+
+def dithered_edges(offset_ppm, wander_ps, cycles=64):
+    """Oscillator edges over the given reference cycles at TARGET(1 + offset), each moved by the modulator's
+    wander: the running sum of its steps (from the RTL's own sequence), wander_ps for each oscillator period."""
+    period = 1 / (TARGET * (1 + offset_ppm * 1e-6))
+    steps = np.array(RTL_MODULI[:cycles]) - 12
+    wander = np.repeat(np.cumsum(steps), 12)[:cycles * 12] * wander_ps * 1e-12
+    return 1e-6 + np.arange(cycles * 12) * period + wander
+
+
+@pytest.mark.parametrize("offset", [15.0, -15.0, 40.0])
+def test_fitted_frequency_reads_a_dithered_clock(offset):
+    edges = dithered_edges(offset, 2.0)
+    found = measure.offset_ppm(measure.fitted_frequency(edges, 0, 1), TARGET)
+    assert found == pytest.approx(offset, abs=2.0)
+
+
+def test_fitted_frequency_beats_first_to_last_on_the_same_wander():
+    edges = dithered_edges(0.0, 2.0)
+    fitted, first_to_last = [], []
+    for end in range(40, 64):
+        window = edges[:end * 12]
+        fitted.append(abs(measure.offset_ppm(measure.fitted_frequency(window, 0, 1), TARGET)))
+        first_to_last.append(abs(measure.offset_ppm(measure.frequency(window, 0, 1), TARGET)))
+    assert max(fitted) < 2 and max(first_to_last) > 3 * max(fitted)
+
+
+def test_fitted_frequency_keeps_to_its_window():
+    slow = 1e-6 + np.arange(600) / (TARGET * 0.99)
+    fast = slow[-1] + np.arange(1, 601) / TARGET
+    edges = np.concatenate((slow, fast))
+    assert measure.offset_ppm(measure.fitted_frequency(edges, fast[0], fast[-1]), TARGET) == pytest.approx(0, abs=0.01)
+    assert measure.offset_ppm(measure.fitted_frequency(edges, 0, slow[-1]), TARGET) == pytest.approx(-10000, rel=1e-4)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9], [1e-9, 3e-9, 2e-9, 4e-9]])
+def test_fitted_frequency_refuses_too_few_or_unordered_edges(edges):
+    with pytest.raises(MeasureError):
+        measure.fitted_frequency(np.array(edges), 0, 1)
+
+
+def test_offset_ppm_keeps_its_sign():
+    assert measure.offset_ppm(TARGET * (1 - 35e-6), TARGET) == pytest.approx(-35, rel=1e-6)
+    assert measure.offset_ppm(TARGET * (1 + 20e-6), TARGET) == pytest.approx(20, rel=1e-6)
+
+
+# phase errors
+
+def test_phase_errors_are_feedback_minus_reference():
+    reference = np.arange(20) * 3.2e-9
+    feedback = reference + np.where(np.arange(20) < 10, 300e-12, -120e-12)
+    errors = measure.phase_errors(reference, feedback, 5 * 3.2e-9 - 0.1e-9, 8)
+    assert np.allclose(errors, [300e-12] * 5 + [-120e-12] * 3, atol=1e-15)
+
+
+def test_phase_errors_pair_the_nearest_feedback_edge():
+    reference = np.arange(10) * 3.2e-9
+    feedback = np.sort(np.concatenate((reference[1:] - 50e-12, [0.5e-12])))
+    errors = measure.phase_errors(reference, feedback, 0, 4)
+    assert np.allclose(errors, [0.5e-12, -50e-12, -50e-12, -50e-12], atol=1e-15)
+
+
+def test_phase_errors_refuse_a_cycle_slip_or_too_few_edges():
+    reference = np.arange(10) * 3.2e-9
+    with pytest.raises(MeasureError):
+        measure.phase_errors(reference, reference + 1.5e-9, 0, 4)
+    with pytest.raises(MeasureError):
+        measure.phase_errors(reference, reference, 5e-9, 20)
+
+
+# counts and sequences
+
+def test_edges_per_cycle_counts_each_interval_closed_on_the_right():
+    edges = np.arange(1, 40) * 1.0
+    assert list(measure.edges_per_cycle(edges, [0.5, 12.0, 21.5, 30.0])) == [12, 9, 9]
+
+
+def test_edges_per_cycle_refuses_unordered_boundaries():
+    with pytest.raises(MeasureError):
+        measure.edges_per_cycle(np.arange(10.0), [5.0, 2.0, 8.0])
+
+
+def test_mismatches_find_each_differing_place_and_refuse_unequal_lengths():
+    assert list(measure.mismatches([12, 11, 13, 12], [12, 13, 11, 12])) == [1, 2]
+    assert measure.mismatches([12, 11], [12, 11]).size == 0
+    with pytest.raises(MeasureError):
+        measure.mismatches([12, 11, 13], [12, 11])
+
+
+# sign of the correction
+
+def test_wrong_sign_corrections_follow_the_step():
+    assert measure.wrong_sign_corrections({100e-12: 300e-6, -100e-12: -280e-6}, 20e-6) == 0
+    assert measure.wrong_sign_corrections({100e-12: -300e-6, -100e-12: -280e-6}, 20e-6) == 1
+    assert measure.wrong_sign_corrections({-100e-12: -280e-6, 100e-12: -300e-6}, 20e-6) == 1
+    assert measure.wrong_sign_corrections({100e-12: -300e-6, -100e-12: 280e-6}, 20e-6) == 2
+
+
+def test_a_correction_below_the_floor_counts_as_wrong():
+    assert measure.wrong_sign_corrections({100e-12: 5e-6, -100e-12: -280e-6}, 20e-6) == 1
+
+
+@pytest.mark.parametrize("changes", [{}, {0.0: 1e-3}, {100e-12: math.nan}])
+def test_wrong_sign_corrections_refuse_what_they_cannot_judge(changes):
+    with pytest.raises(MeasureError):
+        measure.wrong_sign_corrections(changes, 20e-6)
+
+
+# model against transistors
+
+def response(step, rate, cycles=11):
+    return step * np.exp(-rate * np.arange(cycles))
+
+
+def test_model_error_is_the_largest_difference_over_the_correction():
+    transistors = {100e-12: response(100e-12, 0.05), -100e-12: response(-100e-12, 0.05)}
+    model = {step: values + np.where(np.arange(11) == 4, 3e-12, 0) for step, values in transistors.items()}
+    correction = 100e-12 * (1 - math.exp(-0.5))
+    assert measure.model_error_pct(model, transistors) == pytest.approx(3e-12 / correction * 100, rel=1e-9)
+
+
+def test_model_error_takes_the_worse_step_in_either_order():
+    transistors = {100e-12: response(100e-12, 0.05), -100e-12: response(-100e-12, 0.05)}
+    small, large = 1e-12, 6e-12
+    first = {100e-12: transistors[100e-12] + small, -100e-12: transistors[-100e-12] - large}
+    second = {100e-12: transistors[100e-12] + large, -100e-12: transistors[-100e-12] - small}
+    expected = large / (100e-12 * (1 - math.exp(-0.5))) * 100
+    assert measure.model_error_pct(first, transistors) == pytest.approx(expected, rel=1e-9)
+    assert measure.model_error_pct(second, transistors) == pytest.approx(expected, rel=1e-9)
+
+
+def test_model_error_tells_a_model_twice_as_fast():
+    transistors = {100e-12: response(100e-12, 0.05)}
+    assert measure.model_error_pct({100e-12: response(100e-12, 0.10)}, transistors) > 50
+
+
+@pytest.mark.parametrize("model", [{}, {100e-12: response(100e-12, 0.05)[:5]}, {100e-12: np.full(11, math.nan)}])
+def test_model_error_refuses_missing_or_garbled_runs(model):
+    with pytest.raises(MeasureError):
+        measure.model_error_pct(model, {100e-12: response(100e-12, 0.05)})
+
+
+def test_model_error_refuses_a_transistor_run_without_correction():
+    with pytest.raises(MeasureError):
+        measure.model_error_pct({100e-12: np.full(11, 100e-12)}, {100e-12: np.full(11, 100e-12)})
+
+
+# event logs of the co-simulated logic
+
+def test_read_events_in_seconds(tmp_path):
+    path = tmp_path / "events.txt"
+    path.write_text("reset 9014.250 12\nosc 10266.766\ndiv 13200.099 12\nclock 13200.100 1 11\n")
+    events = measure.read_events(path)
+    assert events["reset"].tolist() == [[pytest.approx(9014.25e-12), 12]]
+    assert events["osc"][:, 0] == pytest.approx([10266.766e-12])
+    assert events["clock"].tolist() == [[pytest.approx(13200.100e-12), 1, 11]]
+    assert events["div"].shape == (1, 2)
+
+
+@pytest.mark.parametrize("text", ["", "osc\n", "clock 1.0 1 x\n", "div 1.0\n", "tick 1.0\n", "osc nan\n"])
+def test_read_events_refuses_a_garbled_log(tmp_path, text):
+    path = tmp_path / "events.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_events(path)
+
+
+def test_read_events_refuses_a_missing_log(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_events(tmp_path / "none.txt")
