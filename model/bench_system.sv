@@ -11,6 +11,8 @@ module bench_system;
     localparam logic [4:0] SEED1 = 5'h04;
     localparam logic [4:0] SEED2 = 5'h05;
     localparam logic [4:0] SEED3 = 5'h06;
+    localparam logic [4:0] STATUS = 5'h08;
+    localparam logic [4:0] STANDBY = 5'h0a;
     localparam logic [31:0] ENABLE = 32'h1;
     localparam logic [31:0] SPREAD = 32'h2;
 
@@ -24,6 +26,7 @@ module bench_system;
     wire lock, cal_fail, en, en_vco, en_pump, preset;
     wire [5:0] code;
     wire [3:0] band, trim;
+    logic [3:0] core_trim;
     wire [4:0] modulus;
     wire div_clk, up, dn, near_low, near_high, above, clk_out;
 
@@ -36,13 +39,15 @@ module bench_system;
 
     pll_core_model core (
         .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset(preset), .code(code),
-        .band(band), .trim(trim), .p(modulus), .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low),
+        .band(band), .trim(core_trim), .p(modulus), .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low),
         .near_high(near_high), .above(above), .clk_out(clk_out)
     );
 
     string scenario, edges_path, events_path, words_path;
-    real calibration_temperature, wake_temperature, lock_limit, after_lock, standby_time, spread_time;
-    int drift, seeded, edges_file, events_file, words_file;
+    real calibration_temperature, wake_temperature, lock_limit, after_lock, in_lock, standby_time, spread_time;
+    int drift, seeded, cases, gear_steps, edges_file, events_file, words_file;
+    real gear_time, gear_resistance;
+    bit gear_on = 1'b0;
     bit spreading = 1'b0;
     bit enabled = 1'b0;
 
@@ -60,6 +65,10 @@ module bench_system;
 
     task automatic event_line(input string name);
         $fdisplay(events_file, "%s %.4f", name, $realtime);
+    endtask
+
+    task automatic value_line(input string name, input int value);
+        $fdisplay(events_file, "%s %0d", name, value);
     endtask
 
     task automatic finish(input string reason);
@@ -84,6 +93,14 @@ module bench_system;
         #1.0 reg_we = 1'b0;
     endtask
 
+    // rdata follows the address on the next rising edge
+    task automatic read_register(input logic [4:0] address, output logic [31:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        @(posedge ref_clk);
+        #1.0 data = reg_rdata;
+    endtask
+
     task automatic wait_lock(input string name);
         real deadline;
         deadline = $realtime + lock_limit;
@@ -91,6 +108,24 @@ module bench_system;
         if (cal_fail === 1'b1) finish("cal_fail");
         if (lock !== 1'b1) finish("no_lock");
         event_line(name);
+        value_line({name, "_band"}, band);
+        value_line({name, "_trim"}, trim);
+    endtask
+
+    // Gear shift after the wake: the pump's trim raised and R1 scaled from the first turn-on of the pump
+    always_comb core_trim = gear_on ? 4'(trim + gear_steps > 15 ? 15 : trim + gear_steps) : trim;
+
+    task automatic gear_shift();
+        if (gear_time > 0.0) begin
+            @(posedge en_pump);
+            gear_on = 1'b1;
+            core.scale_resistance(gear_resistance);
+            event_line("gear");
+            #(gear_time);
+            gear_on = 1'b0;
+            core.scale_resistance(1.0);
+            event_line("gear_end");
+        end
     endtask
 
     initial begin
@@ -110,6 +145,11 @@ module bench_system;
         spread_time = required_real("spread_ps");
         drift = required_int("drift");
         seeded = required_int("seeds");
+        cases = required_int("cases");
+        in_lock = required_real("in_lock_ps");
+        gear_time = required_real("gear_ps");
+        gear_steps = required_int("gear_steps");
+        gear_resistance = required_real("gear_resistance");
         edges_file = $fopen(edges_path, "w");
         events_file = $fopen(events_path, "w");
         if (edges_file == 0 || events_file == 0) $fatal(1, "bench_system: can't write the records");
@@ -139,26 +179,54 @@ module bench_system;
             finish("end");
         end
 
-        // Standby once settled, a stay in it at the wake temperature, then the wake
+        // Standby and wake once for each case: the case's comparator offset, a time in lock, or the way to the
+        // bottom of the spread triangle, standby, a stay in it at the wake temperature, then the wake
         else if (scenario == "relock") begin
-            #(after_lock);
-            standby = 1'b1;
-            event_line("standby");
-            while (en !== 1'b0) @(posedge ref_clk);
-            event_line("off");
-            core.set_temperature(wake_temperature);
-            write_register(TEMPERATURE, $rtoi(wake_temperature));
-            #(standby_time);
-            @(negedge ref_clk) standby = 1'b0;
-            event_line("wake");
-            wait_lock("relock");
-            #(after_lock);
+            logic [31:0] status, standby_word;
+            real control, hold;
+            for (int index = 0; index < cases; index += 1) begin
+                core.comparator_offset = required_real($sformatf("offset_%0d", index));
+                value_line("case_index", index);
+                #(in_lock);
+                if (required_int($sformatf("spread_%0d", index)) != 0) begin
+                    write_register(CONTROL, ENABLE | SPREAD);
+                    event_line("spread");
+                    wait (logic_under_test.profile.phase == 13'd4096);
+                    event_line("bottom");
+                end
+                @(negedge ref_clk);
+                core.sample(control, hold);
+                $fdisplay(events_file, "standby_vctrl_volts %.9f", control);
+                standby = 1'b1;
+                event_line("standby");
+                while (en !== 1'b0) @(posedge ref_clk);
+                event_line("off");
+                core.set_temperature(wake_temperature);
+                write_register(TEMPERATURE, $rtoi(wake_temperature));
+                // The spread is cleared in standby, so that the wake is judged against the unspread frequency
+                write_register(CONTROL, ENABLE);
+                #(standby_time);
+                read_register(STATUS, status);
+                read_register(STANDBY, standby_word);
+                value_line("stored_valid", status[2]);
+                value_line("stored_code", status[17:12]);
+                value_line("wake_code", standby_word[13:8]);
+                value_line("wake_in_window", standby_word[14]);
+                @(negedge ref_clk) standby = 1'b0;
+                event_line("wake");
+                fork
+                    gear_shift();
+                join_none
+                wait_lock("relock");
+                #(after_lock);
+                event_line("case_end");
+            end
             finish("end");
         end
 
         // Spread from lock, over one triangle and a little more
         else if (scenario == "spread") begin
-            #(after_lock);
+            #(in_lock);
             write_register(CONTROL, ENABLE | SPREAD);
             event_line("spread");
             spreading = 1'b1;
@@ -177,6 +245,8 @@ module bench_system;
     always @(posedge (preset === 1'b1 && modulus === 5'd8)) event_line("trim");
 
     always @(lock) if (lock === 1'b0 && enabled) event_line("unlock");
+
+    always @(posedge en_pump) event_line("pump_on");
 
     // The word that the modulator gets, for the programmed triangle
     always @(posedge div_clk) if (spreading && words_file != 0)

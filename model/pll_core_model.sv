@@ -76,6 +76,9 @@ module pll_core_model (
     real hold_a = 0.0;
     real hold_c = 0.0;
 
+    // A bench can scale R1 while the model runs, for a gear shift
+    real resistance_scale = 1.0;
+
     task plan_filter();
         real resistance, c_hold, c_ripple, c_total, settled;
         if (preset_on) begin
@@ -86,7 +89,7 @@ module pll_core_model (
             ctrl_c = v_ctrl - preset_target;
             hold_c = v_c1 - preset_target;
         end else begin
-            resistance = r1 * rspread;
+            resistance = r1 * rspread * resistance_scale;
             c_hold = c1 * cspread;
             c_ripple = c2 * cspread;
             c_total = c_hold + c_ripple;
@@ -368,6 +371,12 @@ module pll_core_model (
         warm = 1'b1;
         if (en === 1'b1) ready = 1'b1;
         set_nodes(control, hold);
+    endtask
+
+    task automatic scale_resistance(input real factor);
+        advance();
+        resistance_scale = factor;
+        changed();
     endtask
 
     task automatic set_temperature(input real celsius);

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import corner as corners, linear, measure, ngspice
+from . import corner as corners, linear, measure, model, ngspice
 from .linear import LinearModelError
 from .measure import MeasureError
 from .ngspice import SimulationError
@@ -126,8 +126,8 @@ def fit_filter(frequency, admittance):
     r1 = 1 / (omega[corner_index] * c1)
 
     def error(logs):
-        model = filter_admittance(*np.exp(logs), frequency)
-        relative = (model - admittance) / np.abs(admittance)
+        fitted = filter_admittance(*np.exp(logs), frequency)
+        relative = (fitted - admittance) / np.abs(admittance)
         return np.concatenate([relative.real, relative.imag])
 
     result = least_squares(error, np.log([r1, c1, c2]), xtol=1e-14, ftol=1e-14, gtol=1e-14)
@@ -501,16 +501,44 @@ def measure_bias(corner):
 CENTRE = 32 / 64
 POINT_FRACTIONS = {"low": 20 / 64, "centre": 32 / 64, "high": 44 / 64}
 
+# The characteristic's points for the model: the gain and offset come from a line through the points within
+# 1.5 ns, the dead zone from the points 20 ps apart at zero, and the reset overlap from those within 0.2 ns. The
+# points at 1 ns keep the line wide enough where the wander puts a 1.5 ns point's mean just outside the span. Two
+# cycles a point are enough, because the schedule centres the modulator's wander on each point's own cycles.
+PUMP_PHASES_PS = (-1500, -1000, -100, -20, 0, 20, 100, 1000, 1500)
+PUMP_CYCLES = 2
 
-def pump_fit(summary, currents):
+
+def trims_in_use(controls, table, trim_levels):
+    """The trim code that the logic gives each band in the output range, from the tuning grid as linear.over_bands
+    reads it. A band that the linear model can't judge is left to it to report, and with no band at all the
+    edges are measured at trim 8."""
+    trims = set()
+    for frequencies in np.asarray(table, float):
+        if not np.all(np.isfinite(frequencies)):
+            continue
+        if not (frequencies.min() <= linear.OUTPUT_RANGE_HZ[1] and frequencies.max() >= linear.OUTPUT_RANGE_HZ[0]):
+            continue
+        try:
+            counts = [linear.counter_reading(float(np.interp(level, controls, frequencies))) for level in trim_levels]
+            trims.add(linear.trim_code(*counts))
+        except LinearModelError:
+            continue
+    return sorted(trims) or [8]
+
+
+def pump_fit(summary, currents, edge_codes=tuple(range(16))):
     """Pump current per trim code at each window point for the linear model, and the model's detector and pump
     parameters.
 
     summary is the characteristic at trim 8 and the window centre (gain as an effective current, offset, dead
-    zone and reset overlap); currents holds the static current of each side, window point and code (uA). The
-    characteristic sets the scale and the static currents the ratios between codes and points."""
-    wanted = [(side, round(fraction, 6), code) for side in ("up", "dn") for fraction in POINT_FRACTIONS.values()
-              for code in range(16)]
+    zone and reset overlap); currents holds the static current of each side (uA) at every code at the centre, and
+    at edge_codes at the window's edges. The characteristic sets the scale and the static currents the ratios
+    between codes and points. At the edges a code outside edge_codes takes its centre current, and
+    checked_rows refuses a linear model that used one."""
+    wanted = [(side, round(CENTRE, 6), code) for side in ("up", "dn") for code in range(16)]
+    wanted += [(side, round(fraction, 6), code) for side in ("up", "dn") for name, fraction in POINT_FRACTIONS.items()
+               if name != "centre" for code in edge_codes]
     missing = [key for key in wanted if key not in currents]
     if missing:
         raise MeasureError(f"the pump's static currents lack {len(missing)} entries, {missing[0]} the first")
@@ -522,7 +550,7 @@ def pump_fit(summary, currents):
         raise MeasureError("the pump characteristic lacks one of " + ", ".join(names))
 
     def mean(fraction, code):
-        key = round(fraction, 6)
+        key = round(fraction if code in edge_codes else CENTRE, 6)
         return 0.5 * (values[("up", key, code)] + values[("dn", key, code)])
 
     gain = summary["icp_effective_ua"] / mean(CENTRE, 8)
@@ -531,15 +559,25 @@ def pump_fit(summary, currents):
     per_point = {name: np.array([mean(fraction, code) for code in range(16)]) * gain * 1e-6
                  for name, fraction in POINT_FRACTIONS.items()}
     key = round(CENTRE, 6)
-    mismatch = (values[("up", key, 8)] - values[("dn", key, 8)]) / mean(CENTRE, 8)
+    centre = 0.5 * (values[("up", key, 8)] + values[("dn", key, 8)])
+    mismatch = (values[("up", key, 8)] - values[("dn", key, 8)]) / centre
     overlap = summary["reset_overlap_ps"] * 1e-12
     # The model makes an offset of its own from mismatch during the overlap, so that part is taken out. A
     # positive detector_offset delays the model's feedback input, which moves the zero the other way.
     offset = -summary["offset_ps"] * 1e-12 - mismatch * overlap
-    model = {"pump_current": [mean(CENTRE, code) * 1e-6 for code in range(16)], "detector_gain": gain,
-             "pump_mismatch": mismatch, "detector_overlap": overlap, "dead_zone": summary["dead_zone_ps"] * 1e-12,
-             "detector_offset": offset}
-    return per_point, model
+    fitted = {"pump_current": [0.5 * (values[("up", key, code)] + values[("dn", key, code)]) * 1e-6
+                              for code in range(16)],
+             "detector_gain": gain, "pump_mismatch": mismatch, "detector_overlap": overlap,
+             "dead_zone": summary["dead_zone_ps"] * 1e-12, "detector_offset": offset}
+    return per_point, fitted
+
+
+def checked_rows(rows, edge_codes):
+    """The linear model's rows, each of which must use a trim whose currents were measured at every point."""
+    stray = sorted({row["trim"] for row in rows} - set(edge_codes))
+    if stray:
+        raise MeasureError(f"the linear model used trim {stray[0]}, which was not measured at the window's edges")
+    return rows
 
 
 # Oscillator start and retimer
@@ -656,9 +694,6 @@ def model_parameters(corner, filter_values, dac, comparator, bias, pump, ring):
 
 # Bench
 
-SCENARIOS = ["coldstart_us", "relock_us", "relock_search_us", "spread"]
-
-
 def sibling(name, function):
     """A function of another bench's module, which must be there for the figures that need it."""
     import importlib
@@ -726,9 +761,16 @@ def own_blocks(corner):
     return (r1, c1, c2), dac, (offsets, delay), bias
 
 
-def detector_and_pump(corner):
-    summary = sibling("pump", "summary")(sibling("pump", "characteristic")(corner))
-    per_point, fitted = pump_fit(summary, sibling("pump", "static_currents")(corner))
+def detector_and_pump(corner, edge_codes):
+    """The characteristic at the model's points, every trim code at the window centre, and the codes that the
+    bands use at the window's edges."""
+    summary = sibling("pump", "summary")(sibling("pump", "characteristic")(corner, phases=PUMP_PHASES_PS,
+                                                                             cycles=PUMP_CYCLES))
+    static = sibling("pump", "static_currents")
+    currents = static(corner, "static_centre", points=(CENTRE,), codes=tuple(range(16)))
+    currents.update(static(corner, "static_edges", points=(POINT_FRACTIONS["low"], POINT_FRACTIONS["high"]),
+                           codes=tuple(edge_codes)))
+    per_point, fitted = pump_fit(summary, currents, edge_codes)
     figure("icp_trim8_ua", per_point["centre"][8] * 1e6)
     figure("detector_gain", fitted["detector_gain"])
     figure("detector_offset_ps", fitted["detector_offset"] * 1e12)
@@ -736,12 +778,16 @@ def detector_and_pump(corner):
     return per_point, fitted
 
 
-def loop_figures(controls, table, dac, currents, filter_values):
+def trim_levels(dac):
+    return [dac["levels"][code] for code in linear.TRIM_CODES]
+
+
+def loop_figures(controls, table, dac, currents, filter_values, edge_codes):
     """Bandwidth and phase margin of every band in range, at the window thresholds and the centre, with the
     logic's trim. Each band's trim is printed as a comment line."""
-    trim_levels = [dac["levels"][code] for code in linear.TRIM_CODES]
     points = {"low": dac["vlo"], "centre": dac["levels"][32], "high": dac["vhi"]}
-    rows = linear.over_bands(controls, table, trim_levels, currents, *filter_values, points)
+    rows = checked_rows(linear.over_bands(controls, table, trim_levels(dac), currents, *filter_values, points),
+                        edge_codes)
     for band in sorted({row["band"] for row in rows}):
         mine = [row for row in rows if row["band"] == band]
         print(f"# band {band}: counts {mine[0]['count24']} and {mine[0]['count40']}, trim {mine[0]['trim']}, "
@@ -764,7 +810,7 @@ def ring_parameters(corner, controls, table, folder, nodeset):
     temp = other_temperature(corner.temp)
     there = [ring_frequency(corner, index, centre, folder, nodeset, temp) for index in range(16)]
     coefficients = tempco(middle, there, corner.temp, temp)
-    figure("drift_max_pct", np.max(np.abs(coefficients)) * 110 * 100)
+    figure("oscillator_drift_pct", model.drift_pct(coefficients))
     return {"start_delay": start, "retimer_delay": retimer, "tempco": coefficients, "controls": controls,
             "table": table}
 
@@ -772,24 +818,39 @@ def ring_parameters(corner, controls, table, folder, nodeset):
 def scenarios(parameters, folder):
     """Each of the model's scenarios in turn. A scenario that fails is reported and the next one still runs.
     Returns the number that failed."""
-    from . import model
     folder.mkdir(parents=True, exist_ok=True)
     path = model.write_parameters(parameters, folder / "model_parameters.txt",
                                   "Generated by pllbench/blocks.py from the block runs of this corner.")
     failed = 0
-    for name in SCENARIOS:
+    for name, scenario in model.SCENARIOS.items():
         try:
-            value = model.FIGURES[name](path, folder)
+            figures, notes = scenario(path, folder)
         except model.ModelError as error:
             print(f"blocks bench: the model's {name} failed: {error}", file=sys.stderr, flush=True)
             failed += 1
             continue
-        if name == "spread":
-            figure("spread_depth_pct", value[0])
-            figure("spread_error_pct", value[1])
-        else:
-            figure(name, value)
+        for note in notes:
+            print(f"# {note}", flush=True)
+        for key, value in figures.items():
+            figure(key, value)
     return failed
+
+
+class Clock:
+    """CPU time of the simulations, printed as a comment line after each step."""
+
+    def __init__(self):
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def step(self, name):
+        now = self.now()
+        print(f"# CPU time of {name}: {now - self.last:.1f} s", flush=True)
+        self.last = now
 
 
 def main():
@@ -797,36 +858,44 @@ def main():
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--temp", type=float, help="by hand only")
     parser.add_argument("--vdd", type=float, help="by hand only")
+    parser.add_argument("--folder", type=Path, help="by hand only: the run folder, build/blocks/CORNER by default")
     args = parser.parse_args()
-    if not args.corner and (args.temp is not None or args.vdd is not None):
-        parser.error("--temp and --vdd serve runs by hand only")
+    if not args.corner and (args.temp is not None or args.vdd is not None or args.folder is not None):
+        parser.error("--temp, --vdd and --folder serve runs by hand only")
     if args.corner:
         tag = args.corner + (f"_t{args.temp:g}" if args.temp is not None else "") + (f"_v{args.vdd:g}" if args.vdd is not None else "")
-        corner = corners.by_hand(args.corner, ROOT / "build" / "blocks" / tag, temp=args.temp, vdd=args.vdd)
+        folder = (args.folder or ROOT / "build" / "blocks" / tag).resolve()
+        corner = corners.by_hand(args.corner, folder, temp=args.temp, vdd=args.vdd)
     else:
         corner = corners.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
 
-    from .model import ModelError
-    failures = (MeasureError, SimulationError, LinearModelError, BenchError, ModelError)
+    failures = (MeasureError, SimulationError, LinearModelError, BenchError, model.ModelError)
     failed = 0
+    clock = Clock()
     try:
         filter_values, dac, comparator, bias = own_blocks(corner)
-        currents, fitted = detector_and_pump(corner)
+        clock.step("the filter, DAC, comparator and bias")
         controls, table, nodeset = tuning_grid(corner, corner.folder / "oscillator")
+        clock.step("the tuning grid")
+        edge_codes = trims_in_use(controls, table, trim_levels(dac))
+        currents, fitted = detector_and_pump(corner, edge_codes)
+        clock.step("the detector and pump")
         # the linear model and the ring's own figures do not depend on each other
         try:
-            loop_figures(controls, table, dac, currents, filter_values)
+            loop_figures(controls, table, dac, currents, filter_values, edge_codes)
         except failures as error:
             print(f"blocks bench: the linear model failed: {error}", file=sys.stderr, flush=True)
             failed += 1
         ring = ring_parameters(corner, controls, table, corner.folder / "oscillator", nodeset)
+        clock.step("the ring's start and drift")
         failed += scenarios(model_parameters(corner, filter_values, dac, comparator, bias, fitted, ring),
                             corner.folder / "model")
+        clock.step("the model's scenarios")
     except failures as error:
         print(f"blocks bench failed: {error}", file=sys.stderr, flush=True)
         failed += 1
-    print(f"# CPU time of the simulations: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f} s", flush=True)
+    print(f"# CPU time of the simulations: {Clock.now():.1f} s", flush=True)
     return 1 if failed else 0
 
 

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from . import measure
 from .measure import MeasureError
@@ -242,9 +243,14 @@ def read_numbers(path, columns, header=False):
     return np.array(rows)
 
 
+# Event lines that carry a whole number or a voltage, by the end of their name; every other line is a time in ps
+COUNT_SUFFIXES = ("_band", "_trim", "_code", "_valid", "_window")
+VOLT_SUFFIX = "_volts"
+
+
 def read_events(path):
-    """Events of the system bench, each name with its times in order (s), and the band, trim and code at the
-    end (final_band, final_trim, final_code)."""
+    """Events of the system bench, each name with its values in order: times in s, and whole numbers (band,
+    trim, codes and flags) or voltages for the names that end in one of COUNT_SUFFIXES or VOLT_SUFFIX."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} is missing")
@@ -253,25 +259,34 @@ def read_events(path):
         fields = line.split()
         if len(fields) != 2:
             raise ModelError(f"{path}:{number}: unreadable event '{line}'")
+        name = fields[0]
         value = _number(fields[1], f"{path}:{number}")
-        events.setdefault(fields[0], []).append(value if fields[0].startswith("final_") else value * 1e-12)
+        if name.endswith(COUNT_SUFFIXES):
+            if value != int(value):
+                raise ModelError(f"{path}:{number}: {name} is not a whole number")
+            value = int(value)
+        elif not name.endswith(VOLT_SUFFIX):
+            value *= 1e-12
+        events.setdefault(name, []).append(value)
     return events
 
 
 # Measurements
 
 def settle_us(edges, start, target=TARGET_HZ):
-    """Time in us from start (s) to the edge from which the frequency averaged over 32 reference cycles stays
-    within 100 ppm of the target to the end of the record, as measure.settle_time defines it."""
+    """Time in us from start (s) to the edge from which the frequency over the 32 reference cycles before each
+    edge, the slope of a least-squares line through them (measure.fitted_settle_time), stays within 100 ppm of the
+    target to the end of the record."""
     edges = np.asarray(edges, float)
     if edges.size < 3 or np.any(np.diff(edges) <= 0):
         raise ModelError("the oscillator edges are too few or not in order")
+    window = SETTLE_CYCLES * REFERENCE_PERIOD
     try:
-        settle = measure.settle_time(edges, start, target, SETTLE_PPM, SETTLE_CYCLES * REFERENCE_PERIOD)
+        settle = measure.fitted_settle_time(edges, start, target, SETTLE_PPM, window)
     except MeasureError as error:
         raise ModelError(str(error)) from None
     if math.isnan(settle):
-        last = measure.frequency(edges, edges[-1] - SETTLE_CYCLES * REFERENCE_PERIOD, edges[-1])
+        last = measure.fitted_frequency(edges, edges[-1] - window, edges[-1])
         raise ModelError(f"the oscillator never stayed within {SETTLE_PPM} ppm (last window "
                          f"{(last / target - 1) * 1e6:.0f} ppm)")
     return settle * 1e6
@@ -383,8 +398,22 @@ def run_from_state(parameters, vctrl, vc1, band, trim, step=0.0, lead=0.0, cycle
 
 LOCK_LIMIT = 15e-6
 AFTER_LOCK = 2e-6
+IN_LOCK = 0.5e-6
 STANDBY = 1e-6
 SPREAD_CYCLES = 8192
+
+# Worst stored-code error on a relock: the comparator's offset at its 3-sigma budget, either way, with standby
+# entered in lock at 12.0 or at the bottom of the spread triangle. Each case is (offset sign, spread at standby).
+RELOCK_OFFSET = 20e-3
+RELOCK_CASES = {"plus": (1, False), "minus": (-1, False), "plus_spread": (1, True), "minus_spread": (-1, True)}
+
+# Relock with search: calibrated cold, woken hot, with the drift enlarged until the band kept cold needs this many
+# DAC codes above vhi at the wake temperature
+SEARCH_CALIBRATION = 0.0
+SEARCH_WAKE = 110.0
+SEARCH_CODES_ABOVE = 2
+WINDOW_CODES = (20, 44)
+TEMPCO_LIMIT = 0.005
 
 
 def drift_register(parameters, temperature):
@@ -404,21 +433,40 @@ def drift_register(parameters, temperature):
     return int(np.clip(round(float(np.median(coefficients)) * 256), -128, 127))
 
 
-def run_system(parameters, folder, scenario, calibration_temperature, wake_temperature, drift=0, seeded=True,
-               name=None):
-    """One run of the logic around the model. Returns the oscillator edges (s), the events (s) and, for the
+def drift_pct(tempco, span=SEARCH_WAKE - SEARCH_CALIBRATION):
+    """Largest frequency drift over the bands across the temperature span, in %, from the coefficients per C."""
+    tempco = np.asarray(tempco, float)
+    if tempco.size == 0 or not np.all(np.isfinite(tempco)):
+        raise ModelError("the drift needs a finite coefficient for every band")
+    return float(np.max(np.abs(tempco)) * span * 100)
+
+
+def run_system(parameters, folder, scenario, calibration_temperature, wake_temperature, drift=0, seeded=False,
+               cases=None, gear=None, name=None):
+    """One run of the logic around the model, with the product's zero seeds unless seeded.
+
+    A relock runs one standby and wake for each of cases, a list of (comparator offset V, standby at the bottom
+    of the spread triangle), by default one with the parameters' offset in lock at 12.0. gear (time s, trim steps,
+    R1 factor) shifts the loop's gear after each wake. Returns the oscillator edges (s), the events and, for the
     spread, the ratio words given to the modulator."""
     folder = Path(folder).resolve()
     name = name or scenario
     parameters, path = prepare(parameters, folder, f"{name}_parameters.txt", f"parameters of the {name} run")
     image = build("system", folder)
+    gear_time, gear_steps, gear_resistance = gear or (0.0, 0, 1.0)
+    cases = [(parameters["comparator_offset"], False)] if cases is None else list(cases)
     plusargs = {
         "parameters": path, "scenario": scenario, "edges": folder / f"{name}_edges.txt",
         "events": folder / f"{name}_events.txt", "calibration_temperature": f"{calibration_temperature:.3f}",
         "wake_temperature": f"{wake_temperature:.3f}", "lock_limit_ps": f"{LOCK_LIMIT * 1e12:.1f}",
-        "after_lock_ps": f"{AFTER_LOCK * 1e12:.1f}", "standby_ps": f"{STANDBY * 1e12:.1f}",
+        "after_lock_ps": f"{AFTER_LOCK * 1e12:.1f}", "in_lock_ps": f"{IN_LOCK * 1e12:.1f}",
+        "standby_ps": f"{STANDBY * 1e12:.1f}",
         "spread_ps": f"{(SPREAD_CYCLES + 256) * REFERENCE_PERIOD * 1e12:.1f}", "drift": int(drift),
-        "seeds": int(bool(seeded))}
+        "seeds": int(bool(seeded)), "cases": len(cases), "gear_ps": f"{gear_time * 1e12:.1f}",
+        "gear_steps": int(gear_steps), "gear_resistance": f"{gear_resistance:.6f}"}
+    for index, (offset, spread_standby) in enumerate(cases):
+        plusargs[f"offset_{index}"] = f"{offset:.9f}"
+        plusargs[f"spread_{index}"] = int(bool(spread_standby))
     if scenario == "spread":
         plusargs["words"] = folder / f"{name}_words.txt"
     simulate(image, plusargs, folder, name)
@@ -433,6 +481,28 @@ def run_system(parameters, folder, scenario, calibration_temperature, wake_tempe
     return edges, events, words
 
 
+def wakes(edges, events, count, name):
+    """Each wake of a relock run: its events (the k-th of each standby and wake name, and the first pump turn-on
+    after it), whether a calibration ran in it, and the oscillator edges from the wake to the case's end."""
+    per_case = ("wake", "case_end", "stored_valid", "stored_code", "wake_code", "standby_vctrl_volts", "relock_band")
+    missing = [key for key in per_case if len(events.get(key, [])) < count]
+    missing += [] if events.get("lock_band") else ["lock_band"]
+    if missing:
+        raise ModelError(f"{name}: the run gave fewer than {count} of {', '.join(missing)}")
+    found = []
+    for index in range(count):
+        case = {key: events[key][index] for key in per_case}
+        wake, end = case["wake"], case["case_end"]
+        closed = [time for time in events.get("pump_on", []) if wake < time < end]
+        if not closed:
+            raise ModelError(f"{name}: the pump never turned on after wake {index + 1}")
+        case["pump_on"] = closed[0]
+        case["searched"] = any(wake < time < end for time in events.get("trim", []))
+        case["edges"] = edges[edges <= end]
+        found.append(case)
+    return found
+
+
 def coldstart_us(parameters, folder):
     """Power-up with band search and pump trim, from the enable write to within 100 ppm (us)."""
     edges, events, _ = run_system(parameters, folder, "coldstart", _temperature(parameters),
@@ -440,43 +510,179 @@ def coldstart_us(parameters, folder):
     return settle_us(edges, events["enable"][0])
 
 
+def lock_voltage(parameters, band, temperature):
+    """The control voltage at which a band runs at 3.75 GHz in the model, beyond the table's ends too, and
+    +inf or -inf for a band that stays below or above 3.75 GHz from -VDD to 2 VDD."""
+    vdd = parameters["vdd"]
+    low, high = -vdd, 2 * vdd
+    error = lambda control: frequency(parameters, band, control, temperature) - TARGET_HZ
+    if error(high) < 0:
+        return math.inf
+    if error(low) > 0:
+        return -math.inf
+    return brentq(error, low, high, xtol=1e-9)
+
+
+def relock_cases(parameters, folder, gear=None):
+    """Wakes from standby on retained codes, one for each of RELOCK_CASES in a single run. For each, the settling
+    time (us) from the end of standby to within 100 ppm, the stored and wake codes, when the pump turned on, and
+    the frequency error at the wake code."""
+    parameters = _as_dictionary(parameters)
+    temperature = parameters["temperature"]
+    vdd = parameters["vdd"]
+    cases = [(sign * RELOCK_OFFSET, spread_standby) for sign, spread_standby in RELOCK_CASES.values()]
+    edges, events, _ = run_system(parameters, folder, "relock", temperature, temperature,
+                                  drift_register(parameters, temperature), cases=cases, gear=gear)
+    found = wakes(edges, events, len(cases), "relock")
+    band = events["lock_band"][0]
+    results = {}
+    for label, case in zip(RELOCK_CASES, found):
+        if case["stored_valid"] != 1:
+            raise ModelError(f"relock {label}: no code was stored at standby entry")
+        if case["searched"]:
+            raise ModelError(f"relock {label}: the wake reran the search")
+        results[label] = {
+            "relock_us": settle_us(case["edges"], case["wake"]), "stored_code": case["stored_code"],
+            "wake_code": case["wake_code"], "pump_on_us": (case["pump_on"] - case["wake"]) * 1e6,
+            "standby_vctrl": case["standby_vctrl_volts"], "lock_vctrl": lock_voltage(parameters, band, temperature),
+            "start_error_pct": (frequency(parameters, band, case["wake_code"] / 64 * vdd, temperature)
+                                / TARGET_HZ - 1) * 100}
+    return results
+
+
 def relock_us(parameters, folder):
-    """Wake from standby on retained codes to within 100 ppm (us). The stored code carries the comparator's
-    offset, so the wake runs with the offset in each direction and the worse figure is returned."""
+    """The worst of the relock cases (us)."""
+    return max(case["relock_us"] for case in relock_cases(parameters, folder).values())
+
+
+def search_preset_code(temperature):
+    """The DAC code at which the logic searches the band, one for each quarter of 0 to 110 C."""
+    for limit, code in ((28, 29), (55, 31), (83, 33)):
+        if int(temperature) < limit:
+            return code
+    return 35
+
+
+def kept_band(parameters, temperature):
+    """The band that the logic's search keeps at the preset for this temperature, taking the frequencies for the
+    counts: four binary steps from band 8, a bit kept while the band is not above 3.75 GHz, then the nearer of
+    the last band kept and the slowest band that ran fast (the lower on a tie), with band 0 measured as a fifth
+    step if every step ran fast."""
+    preset = search_preset_code(temperature) / 64 * parameters["vdd"]
+    at = lambda band: frequency(parameters, band, preset, temperature)
+    below = above = None
+    base, mask, band = 0, 8, 8
+    trials = [8]
+    while True:
+        value = at(band)
+        if value <= TARGET_HZ:
+            below, base = band, band
+        elif above is None or value < at(above):
+            above = band
+        if mask > 1:
+            band = (band if value <= TARGET_HZ else base) | (mask >> 1)
+            mask >>= 1
+        elif below is None and 0 not in trials:
+            band = 0
+        else:
+            break
+        trials.append(band)
+    if below is None:
+        return above
+    if above is None:
+        return below
+    return below if TARGET_HZ - at(below) <= at(above) - TARGET_HZ else above
+
+
+def scaled_drift(parameters, scale):
+    tempco = [scale * value for value in parameters["vco_tempco"]]
+    if max(abs(value) for value in tempco) >= TEMPCO_LIMIT:
+        raise ModelError(f"a drift {scale:.3g} times the measured one passes the model's limit of "
+                         f"{TEMPCO_LIMIT} per C")
+    return dict(parameters, vco_tempco=tempco)
+
+
+def needed_code(parameters, band=None):
+    """The control voltage, in DAC codes, at which the band kept at the calibration temperature (or the given one)
+    runs at 3.75 GHz at the wake temperature."""
+    if band is None:
+        band = kept_band(parameters, SEARCH_CALIBRATION)
+    return lock_voltage(parameters, band, SEARCH_WAKE) / parameters["vdd"] * 64
+
+
+def search_scale(parameters, codes_above=SEARCH_CODES_ABOVE):
+    """The least factor on the measured drift for which the band kept at the calibration temperature needs
+    codes_above DAC codes above vhi at the wake temperature. The code needed only rises with the factor, because
+    a larger drift slows the band when hot and, where the table lies between the two temperatures, also moves
+    the search to a lower band when cold."""
+    target = WINDOW_CODES[1] + codes_above
+    reached = lambda scale: needed_code(scaled_drift(parameters, scale)) >= target
+
+    if reached(1.0):
+        return 1.0
+    largest = 0.999 * TEMPCO_LIMIT / max(abs(value) for value in parameters["vco_tempco"])
+    if not largest > 1 or not reached(largest):
+        raise ModelError(f"no drift within the model's limit takes the band kept at {SEARCH_CALIBRATION:g} C "
+                         f"{codes_above} codes above vhi at {SEARCH_WAKE:g} C; the case is built for a ring that "
+                         "slows as it heats")
+    low, high = 1.0, largest
+    while high - low > 1e-6 * high:
+        middle = 0.5 * (low + high)
+        low, high = (low, middle) if reached(middle) else (middle, high)
+    return high
+
+
+def relock_search_cases(parameters, folder, attempts=4, bump=1.03):
+    """Calibrated at 0 C and woken at 110 C, with the drift enlarged by search_scale. The wake runs once with the
+    drift register that the enlarged drift implies and once with the one that the measured drift implies. Each
+    must rerun the search, at once where the wake code leaves the window, or after the close where the ring is too
+    far off to align or reaches the rail, and each gives the time (us) from the end of standby to within 100 ppm.
+
+    The band is predicted from the model's table at the preset. Where the run's counts keep a band that needs
+    fewer codes, the drift is raised by the factor bump and the case run again."""
     parameters = _as_dictionary(parameters)
-    results = []
-    for sign, label in ((1, "plus"), (-1, "minus")):
-        case = dict(parameters, comparator_offset=sign * abs(parameters["comparator_offset"]))
-        temperature = _temperature(case)
-        edges, events, _ = run_system(case, folder, "relock", temperature, temperature,
-                                      drift_register(case, temperature), name=f"relock_{label}")
-        results.append(settle_us(edges, events["wake"][0]))
-    return max(results)
+    target = WINDOW_CODES[1] + SEARCH_CODES_ABOVE
+    scale = search_scale(parameters)
+    for _ in range(attempts):
+        case = scaled_drift(parameters, scale)
+        registers = {"matched": drift_register(case, SEARCH_CALIBRATION),
+                     "measured": drift_register(parameters, SEARCH_CALIBRATION)}
+        results, short = {}, False
+        for label, register in registers.items():
+            name = f"relock_search_{label}"
+            edges, events, _ = run_system(case, folder, "relock", SEARCH_CALIBRATION, SEARCH_WAKE, register,
+                                          name=name)
+            [woken] = wakes(edges, events, 1, name)
+            band = events["lock_band"][0]
+            if not needed_code(case, band) >= target:
+                short = True
+                break
+            if not woken["searched"]:
+                raise ModelError(f"{name}: woken at {SEARCH_WAKE:g} C after calibration at "
+                                 f"{SEARCH_CALIBRATION:g} C, the loop closed on its retained codes without a new "
+                                 "search")
+            results[label] = {"relock_search_us": settle_us(woken["edges"], woken["wake"]),
+                              "drift_register": register, "wake_code": woken["wake_code"],
+                              "relock_band": woken["relock_band"]}
+        if not short:
+            return {"scale": scale, "band": band, "needed_code": needed_code(case, band),
+                    "drift_pct": drift_pct(case["vco_tempco"]), "cases": results}
+        scale *= bump
+    raise ModelError(f"after {attempts} runs the band kept at {SEARCH_CALIBRATION:g} C still needs fewer than "
+                     f"{target} codes at {SEARCH_WAKE:g} C")
 
 
-def searched_after(events, time):
-    """Whether a calibration ran after the given time: its trim sets the divider to 8 under preset."""
-    return any(start > time for start in events.get("trim", []))
-
-
-def relock_search_us(parameters, folder, calibration_temperature=0.0, wake_temperature=110.0):
-    """Wake after the die moved from the calibration to the wake temperature in standby, to within 100 ppm (us).
-    The figure stands only for a wake that reran the search, which is checked."""
-    parameters = _as_dictionary(parameters)
-    edges, events, _ = run_system(parameters, folder, "relock", calibration_temperature, wake_temperature,
-                                  drift_register(parameters, calibration_temperature), name="relock_search")
-    wake = events["wake"][0]
-    if not searched_after(events, wake):
-        raise ModelError(f"woken at {wake_temperature:g} C after calibration at {calibration_temperature:g} C, "
-                         "the loop closed on its retained codes without a new search")
-    return settle_us(edges, wake)
+def relock_search_us(parameters, folder):
+    """The worse of the two wakes of relock_search_cases (us)."""
+    found = relock_search_cases(parameters, folder)
+    return max(case["relock_search_us"] for case in found["cases"].values())
 
 
 def spread(parameters, folder):
-    """Spread started in lock: the depth below 3.75 GHz and the largest departure from the programmed triangle,
-    both in % of 3.75 GHz, over one whole triangle."""
+    """Spread started in lock, with the bench seeds: the depth below 3.75 GHz and the largest departure from the
+    programmed triangle, both in % of 3.75 GHz, over one whole triangle."""
     temperature = _temperature(parameters)
-    edges, events, words = run_system(parameters, folder, "spread", temperature, temperature)
+    edges, events, words = run_system(parameters, folder, "spread", temperature, temperature, seeded=True)
     start = events["spread"][0]
     return spread_figures(edges, words[:, 0] * 1e-12, words[:, 1] + words[:, 2] / 2 ** 24, start,
                           start + SPREAD_CYCLES * REFERENCE_PERIOD)
@@ -493,12 +699,42 @@ def _temperature(parameters):
     return _as_dictionary(parameters)["temperature"]
 
 
-FIGURES = {
-    "coldstart_us": lambda parameters, folder: coldstart_us(parameters, folder / "coldstart"),
-    "relock_us": lambda parameters, folder: relock_us(parameters, folder / "relock"),
-    "relock_search_us": lambda parameters, folder: relock_search_us(parameters, folder / "relock_search"),
-    "spread": lambda parameters, folder: spread(parameters, folder / "spread"),
-}
+# Scenarios as the benches print them: each gives its figures and comment lines
+
+def coldstart_scenario(parameters, folder):
+    return {"coldstart_us": coldstart_us(parameters, folder / "coldstart")}, []
+
+
+def relock_scenario(parameters, folder):
+    cases = relock_cases(parameters, folder / "relock")
+    worst = max(cases, key=lambda label: cases[label]["relock_us"])
+    notes = [f"relock {label}: offset {RELOCK_OFFSET * 1e3 * RELOCK_CASES[label][0]:+.0f} mV, "
+             f"{'spread bottom' if RELOCK_CASES[label][1] else 'unspread'}, vctrl {case['standby_vctrl']:.4f} V at "
+             f"standby against {case['lock_vctrl']:.4f} V in lock, stored code {case['stored_code']}, wake code "
+             f"{case['wake_code']}, start {case['start_error_pct']:+.2f}%, pump on at {case['pump_on_us']:.3f} us, "
+             f"{case['relock_us']:.3f} us"
+             for label, case in cases.items()]
+    return {"relock_us": cases[worst]["relock_us"], "relock_start_error_pct": cases[worst]["start_error_pct"]}, notes
+
+
+def relock_search_scenario(parameters, folder):
+    found = relock_search_cases(parameters, folder / "relock_search")
+    notes = [f"relock with search: measured drift times {found['scale']:.3f}, band {found['band']} kept at "
+             f"{SEARCH_CALIBRATION:g} C needs code {found['needed_code']:.2f} at {SEARCH_WAKE:g} C"]
+    notes += [f"relock with search, {label} drift register {case['drift_register']}: wake code "
+              f"{case['wake_code']}, band {case['relock_band']} after the rerun, {case['relock_search_us']:.3f} us"
+              for label, case in found["cases"].items()]
+    return {"relock_search_us": max(case["relock_search_us"] for case in found["cases"].values()),
+            "relock_search_drift_pct": found["drift_pct"]}, notes
+
+
+def spread_scenario(parameters, folder):
+    depth, error = spread(parameters, folder / "spread")
+    return {"spread_depth_pct": depth, "spread_error_pct": error}, []
+
+
+SCENARIOS = {"coldstart": coldstart_scenario, "relock": relock_scenario, "relock_search": relock_search_scenario,
+             "spread": spread_scenario}
 
 
 def main(arguments=None):
@@ -508,30 +744,29 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Run the model's scenarios with the logic and print their figures")
     parser.add_argument("--parameters", required=True, type=Path, help="parameter file of the model")
     parser.add_argument("--folder", required=True, type=Path, help="run folder")
-    parser.add_argument("--only", default=",".join(FIGURES), help="comma-separated scenarios")
+    parser.add_argument("--only", default=",".join(SCENARIOS), help="comma-separated scenarios")
     args = parser.parse_args(arguments)
     wanted = [name for name in args.only.split(",") if name]
-    unknown = [name for name in wanted if name not in FIGURES]
+    unknown = [name for name in wanted if name not in SCENARIOS]
     if unknown:
         parser.error(f"unknown scenario {', '.join(unknown)}")
-    failed = False
-    parameters = None
     try:
         parameters = read_parameters(args.parameters)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    failed = False
     for name in wanted:
         try:
-            value = FIGURES[name](parameters, args.folder)
+            figures, notes = SCENARIOS[name](parameters, args.folder)
         except ModelError as error:
             print(f"model: {name}: {error}", file=sys.stderr)
             failed = True
             continue
-        if name == "spread":
-            print(f"spread_depth_pct = {value[0]:.6g}\nspread_error_pct = {value[1]:.6g}", flush=True)
-        else:
-            print(f"{name} = {value:.6g}", flush=True)
+        for note in notes:
+            print(f"# {note}", flush=True)
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}", flush=True)
     return 1 if failed else 0
 
 

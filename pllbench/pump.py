@@ -531,12 +531,15 @@ def summary(points):
     }
 
 
-def static_currents(corner, name="static"):
-    """{(side, point, code): current in uA, positive both ways} at every code, at the window's edges and middle.
+def static_currents(corner, name="static", points=(MIDDLE, WINDOW[0], WINDOW[1]), codes=tuple(range(16))):
+    """{(side, point, code): current in uA, positive both ways} at the given codes and window points, by default
+    every code at the window's edges and middle.
 
     Each setting is held for one segment of a transient, and its current is the settled mean at the segment's
     end."""
-    segments = static_schedule()
+    if not points or not codes or any(not 0 <= code <= 15 for code in codes):
+        raise MeasureError("the static currents need one or more window points and trim codes from 0 to 15")
+    segments = static_schedule(tuple(points), tuple(codes))
     stop = segments[-1][3] + segments[-1][4] + EDGE
     ngspice.run(static_deck(corner, segments, stop, f"{name}.txt"), corner.folder, name)
     waves = record_of(corner, name, ["time", "i(vmeter)"], stop)

@@ -323,6 +323,61 @@ def test_pump_fit_refuses_garbled_tables(garble):
         blocks.pump_fit(summary, currents)
 
 
+def test_pump_fit_takes_the_edges_at_their_codes_and_the_centre_elsewhere():
+    summary, currents = pump_tables()
+    for key in [key for key in currents if key[1] != round(32 / 64, 6) and key[2] not in (6, 7)]:
+        del currents[key]
+    per_point, fitted = blocks.pump_fit(summary, currents, edge_codes=(6, 7))
+    assert per_point["low"][6] == pytest.approx(1.05 * 0.98 * 12 * 1.1 ** 6 * 1e-6)
+    assert per_point["high"][7] == pytest.approx(1.05 * 1.03 * 12 * 1.1 ** 7 * 1e-6)
+    assert per_point["high"][12] == pytest.approx(per_point["centre"][12])
+    assert fitted["pump_current"][12] == pytest.approx(12 * 1.1 ** 12 * 1e-6)
+
+
+def test_pump_fit_refuses_an_edge_code_that_was_not_measured():
+    summary, currents = pump_tables()
+    del currents[("up", round(20 / 64, 6), 7)]
+    with pytest.raises(MeasureError):
+        blocks.pump_fit(summary, currents, edge_codes=(6, 7))
+
+
+@pytest.mark.parametrize("trims", [(6, 9), (9, 6)])
+def test_rows_with_a_trim_not_measured_at_the_edges_are_refused(trims):
+    rows = [{"band": band, "trim": trim} for band, trim in enumerate(trims)]
+    assert blocks.checked_rows(rows, (6, 9)) == rows
+    with pytest.raises(MeasureError):
+        blocks.checked_rows(rows, (6,))
+    with pytest.raises(MeasureError):
+        blocks.checked_rows(rows, (9,))
+
+
+def trim_grid(gains):
+    """Bands of a constant gain each, 3.75 GHz at 0.35 V, over the window at 0.7 V."""
+    controls = np.linspace(20 / 64, 44 / 64, 7) * VDD
+    return controls, np.array([3.75e9 + gain * (controls - 0.35) for gain in gains])
+
+
+def test_trims_follow_the_gain_of_each_band():
+    # At ratio 8 over 256 cycles a gain G gives a count difference of G x 0.175 V x 256 / 2.5 GHz: 2.6 GHz/V
+    # reads 46 or 47 (trim 8), 3.4 GHz/V reads 60 or 61 (trim 5) and 2.0 GHz/V reads 35 or 36 (trim 11)
+    controls, table = trim_grid([2.6e9, 3.4e9, 2.0e9])
+    levels = [24 / 64 * VDD, 40 / 64 * VDD]
+    assert blocks.trims_in_use(controls, table, levels) == [5, 8, 11]
+
+
+def test_trims_leave_out_bands_outside_the_range_or_that_stop():
+    controls, table = trim_grid([2.6e9, 3.4e9, 2.0e9])
+    table[1] *= 2
+    levels = [24 / 64 * VDD, 40 / 64 * VDD]
+    assert blocks.trims_in_use(controls, table, levels) == [8, 11]
+    table[2][3] = math.nan
+    assert blocks.trims_in_use(controls, table, levels) == [8]
+    table[0] = table[0][::-1]
+    assert blocks.trims_in_use(controls, table, levels) == [8]
+    table[0] *= 3
+    assert blocks.trims_in_use(controls, table, levels) == [8]
+
+
 # Ring start and retimer
 
 def start_waves(enable_at=0.5e-9, first=0.58e-9, period=0.25e-9, clock_to_q=13e-12, stop=5e-9):

@@ -241,17 +241,40 @@ def clock(frequency_of_time, start, stop):
     return np.array(edges)
 
 
+def least_squares_share(after):
+    """The share of a frequency step that a least-squares line through a window's edges reads, with the given
+    share of the window after the step: 12 cov(k, max(0, k - b)) for k uniform on 0 to 1 and b = 1 - after."""
+    before = 1 - after
+    return 12 * (1 / 3 - before / 2 + before ** 3 / 6 - after ** 2 / 4)
+
+
 @pytest.mark.parametrize("offset_ppm", [500, -500])
 def test_the_settling_time_of_a_frequency_step(offset_ppm):
     window = 32 * REFERENCE
     edges = clock(lambda time: 3.75e9 * (1 + offset_ppm * 1e-6 * (time < 1e-6)), 0, 3e-6)
-    # The window average is inside 100 ppm once four fifths of it lie after the step
-    assert model.settle_us(edges, 0.2e-6) == pytest.approx(0.8 + 0.8 * window * 1e6, abs=0.001)
+    # Inside 100 ppm once the line reads four fifths of the step, with 71.3% of the window after it; a
+    # first-to-last average would need 80% of the window after it
+    after = brentq(lambda share: least_squares_share(share) - 0.8, 0, 1)
+    assert after == pytest.approx(0.7129, abs=1e-4)
+    assert model.settle_us(edges, 0.2e-6) == pytest.approx(0.8 + after * window * 1e6, abs=0.001)
+
+
+def test_the_settling_time_holds_against_a_wander_of_the_edges():
+    # Every fourth edge 100 ps late: a first-to-last average over a window reads up to 1000 ppm, the line 23 ppm
+    edges = clock(lambda time: 3.75e9, 0, 2e-6)
+    edges[3::4] += 100e-12
+    assert model.settle_us(edges, 0) == 0.0
 
 
 def test_a_clock_that_never_settles_fails():
     edges = clock(lambda time: 3.75e9 * 1.001, 0, 1e-6)
     with pytest.raises(ModelError, match="never"):
+        model.settle_us(edges, 0)
+
+
+def test_a_record_too_short_to_settle_fails():
+    edges = clock(lambda time: 3.75e9, 0, 0.15e-6)
+    with pytest.raises(ModelError):
         model.settle_us(edges, 0)
 
 
@@ -315,17 +338,59 @@ def test_garbled_events_fail(tmp_path):
     path.write_text("enable 100.0\nlock\n")
     with pytest.raises(ModelError):
         model.read_events(path)
+    path.write_text("stored_code 31.5\n")
+    with pytest.raises(ModelError, match="whole number"):
+        model.read_events(path)
+    path.write_text("standby_vctrl_volts 0.3x\n")
+    with pytest.raises(ModelError):
+        model.read_events(path)
     with pytest.raises(ModelError):
         model.read_events(tmp_path / "none.txt")
 
 
-def test_a_search_counts_only_after_the_wake(tmp_path):
+def test_events_carry_times_counts_and_voltages(tmp_path):
     path = tmp_path / "events.txt"
-    path.write_text("enable 100.0\ntrim 1000.0\nwake 5000.0\nfinal_trim 9\n")
+    path.write_text("lock 2000.0\nlock_band 7\nstored_code 31\nstandby_vctrl_volts 0.3456\nlock 5000.0\n")
     events = model.read_events(path)
-    assert events["final_trim"] == [9]
-    assert not model.searched_after(events, events["wake"][0])
-    assert model.searched_after(events, 500e-12)
+    assert events["lock"] == pytest.approx([2e-9, 5e-9])
+    assert events["lock_band"] == [7] and isinstance(events["lock_band"][0], int)
+    assert events["stored_code"] == [31]
+    assert events["standby_vctrl_volts"] == [0.3456]
+
+
+def relock_events(count=2, searched=(), stored=1):
+    """Events of a relock run with count wakes, 10 us apart, each of which may run a calibration."""
+    events = {"lock_band": [7], "trim": [0.5e-6], "pump_on": [0.9e-6]}
+    for index in range(count):
+        start = 10e-6 * (index + 1)
+        for key, value in (("wake", start), ("case_end", start + 3e-6), ("stored_valid", stored),
+                           ("stored_code", 31 + index), ("wake_code", 31 + index), ("standby_vctrl_volts", 0.34),
+                           ("relock_band", 7), ("pump_on", start + 0.16e-6)):
+            events.setdefault(key, []).append(value)
+        if index in searched:
+            events["trim"].append(start + 0.4e-6)
+    return events
+
+
+def test_each_wake_takes_its_own_events_and_edges():
+    edges = np.arange(0.5e-9, 30e-6, 1e-9)
+    first, second = model.wakes(edges, relock_events(searched=(1,)), 2, "relock")
+    assert first["pump_on"] == pytest.approx(10.16e-6) and second["pump_on"] == pytest.approx(20.16e-6)
+    assert first["stored_code"] == 31 and second["wake_code"] == 32
+    assert not first["searched"] and second["searched"]
+    assert first["edges"][-1] == pytest.approx(13e-6 - 0.5e-9, abs=1e-15)
+    assert second["edges"][-1] == pytest.approx(23e-6 - 0.5e-9, abs=1e-15)
+
+
+def test_a_relock_run_short_of_a_wake_fails():
+    events = relock_events()
+    del events["case_end"][1]
+    with pytest.raises(ModelError, match="fewer than 2"):
+        model.wakes(np.arange(0, 30e-6, 1e-9), events, 2, "relock")
+    events = relock_events()
+    events["pump_on"] = [0.9e-6, 10.16e-6]
+    with pytest.raises(ModelError, match="never turned on"):
+        model.wakes(np.arange(0, 30e-6, 1e-9), events, 2, "relock")
 
 
 # Scenarios with the logic
@@ -337,18 +402,127 @@ def test_the_drift_register_holds_the_drift_in_codes_per_degree(typical):
     assert model.drift_register(dict(typical, vco_tempco=[0.0006] * 16), 25.0) < 0
 
 
-@pytest.mark.parametrize("figures", [(0.4, 0.9), (0.9, 0.4)])
-def test_the_relock_is_the_worse_of_the_two_offsets(tmp_path, typical, monkeypatch, figures):
-    offsets = []
+def test_the_drift_in_percent_is_the_largest_over_the_bands():
+    tempco = [-2e-4] * 16
+    tempco[5] = -5e-4
+    assert model.drift_pct(tempco) == pytest.approx(5.5)
+    tempco[5], tempco[9] = 3e-4, -4e-4
+    assert model.drift_pct(tempco) == pytest.approx(4.4)
+    with pytest.raises(ModelError):
+        model.drift_pct([math.nan] * 16)
 
-    def run(parameters, folder, scenario, calibration, wake, drift, name):
-        offsets.append(parameters["comparator_offset"])
-        return np.array([len(offsets)]), {"wake": [0.0]}, None
+
+@pytest.mark.parametrize("temperature, code", [(0, 29), (27, 29), (28, 31), (54, 31), (55, 33), (82, 33), (83, 35),
+                                               (110, 35)])
+def test_the_search_preset_follows_the_temperature_quarters(temperature, code):
+    assert model.search_preset_code(temperature) == code
+
+
+def test_the_search_keeps_the_plans_band(typical):
+    # The logic's own example: 66, 51, 58 and 62 counts in bands 8, 4, 6 and 7, band 7 kept
+    assert model.kept_band(typical, 25.0) == 7
+
+
+def ladder(nearest_below):
+    """A table whose band 7 is 1% slow at code 29 and whose band 8 is 1.5% fast, or the other way round."""
+    parameters = model.read_parameters(TYPICAL)
+    preset = 29 / 64 * parameters["vdd"]
+    slow, fast = (0.99, 1.015) if nearest_below else (0.985, 1.01)
+    bands = {}
+    for band in range(16):
+        level = 3.75e9 * (slow if band <= 7 else fast) * 1.066 ** (band - (7 if band <= 7 else 8))
+        bands[band] = [level * (1 + 0.7 * (control - preset)) for control in parameters["vco_vctrl"]]
+    return dict(parameters, vco_band=bands)
+
+
+@pytest.mark.parametrize("nearest_below, band", [(True, 7), (False, 8)])
+def test_the_search_keeps_the_nearer_neighbour_in_either_order(nearest_below, band):
+    assert model.kept_band(ladder(nearest_below), 25.0) == band
+
+
+@pytest.mark.parametrize("factor, band", [(2.0, 0), (0.5, 15)])
+def test_the_search_ends_at_the_bottom_or_top_band(typical, factor, band):
+    scaled = {key: [value * factor for value in row] for key, row in typical["vco_band"].items()}
+    assert model.kept_band(dict(typical, vco_band=scaled), 25.0) == band
+
+
+def test_the_lock_voltage_of_a_linear_band(typical):
+    table = typical["vco_band"][7]
+    points = typical["vco_vctrl"]
+    gain = (table[-1] - table[0]) / (points[-1] - points[0])
+    linear = dict(typical, vco_band={**typical["vco_band"], 7: [table[0] + gain * (point - points[0])
+                                                                 for point in points]})
+    expected = points[0] + (3.75e9 - table[0]) / gain
+    assert model.lock_voltage(linear, 7, 25.0) == pytest.approx(expected, abs=1e-8)
+    # 2% slower when hot: the band needs more control voltage
+    assert model.lock_voltage(linear, 7, 25.0 + 0.02 / 6e-2 * 110) > expected + 0.02 * 3.75e9 / gain * 0.99
+    far = {**typical["vco_band"], 0: [value * 0.2 for value in typical["vco_band"][0]],
+           15: [value * 3 for value in typical["vco_band"][15]]}
+    assert model.lock_voltage(dict(typical, vco_band=far), 0, 25.0) == math.inf
+    assert model.lock_voltage(dict(typical, vco_band=far), 15, 25.0) == -math.inf
+
+
+def test_the_search_case_enlarges_the_drift_until_two_codes_above_vhi(typical):
+    # With the table at 0 C the cold search keeps band 7 whatever the drift, so the case is exact
+    cold = dict(typical, vco_temperature=0.0)
+    scale = model.search_scale(cold)
+    band = model.kept_band(cold, 0.0)
+    case = model.scaled_drift(cold, scale)
+    assert model.kept_band(case, 0.0) == band
+    control = 46 / 64 * typical["vdd"]
+    expected = (3.75e9 / model.frequency(cold, band, control, 0.0) - 1) / (typical["vco_tempco"][band] * 110)
+    assert scale == pytest.approx(expected, rel=1e-5)
+    assert model.needed_code(case) == pytest.approx(46.0, abs=1e-3)
+    assert model.drift_pct(case["vco_tempco"]) == pytest.approx(scale * 6.0, rel=1e-9)
+
+
+def test_the_search_case_keeps_a_drift_that_already_forces_the_search():
+    drifting = model.read_parameters(DRIFTING)
+    assert model.needed_code(drifting) > 46
+    assert model.search_scale(drifting) == 1.0
+
+
+def test_the_search_case_needs_a_ring_that_slows_when_hot(typical):
+    with pytest.raises(ModelError, match="slows"):
+        model.search_scale(dict(typical, vco_tempco=[3e-4] * 16))
+
+
+def relock_stub(monkeypatch, figures, searched=(), stored=1):
+    """run_system and settle_us replaced: the run returns its cases' events, and each wake's settling time is
+    read from figures by the wake it starts from."""
+    runs = []
+
+    def run(parameters, folder, scenario, calibration, wake, drift, cases=None, gear=None, name=None):
+        runs.append(cases)
+        return np.arange(0, 60e-6, 1e-9), relock_events(len(cases), searched, stored), None
 
     monkeypatch.setattr(model, "run_system", run)
-    monkeypatch.setattr(model, "settle_us", lambda edges, start: figures[int(edges[0]) - 1])
-    assert model.relock_us(dict(typical, comparator_offset=-0.004), tmp_path) == 0.9
-    assert offsets == [0.004, -0.004]
+    monkeypatch.setattr(model, "settle_us", lambda edges, start: figures[round(start / 10e-6) - 1])
+    return runs
+
+
+@pytest.mark.parametrize("figures, worst", [((0.4, 0.9, 0.5, 0.6), 0.9), ((0.9, 0.4, 0.6, 0.95), 0.95)])
+def test_the_relock_is_the_worst_of_its_cases(tmp_path, typical, monkeypatch, figures, worst):
+    runs = relock_stub(monkeypatch, figures)
+    assert model.relock_us(dict(typical, comparator_offset=-0.004), tmp_path) == worst
+    assert runs == [[(0.02, False), (-0.02, False), (0.02, True), (-0.02, True)]]
+
+
+def test_a_relock_that_searches_or_stored_nothing_fails(tmp_path, typical, monkeypatch):
+    relock_stub(monkeypatch, (0.5,) * 4, searched=(1,))
+    with pytest.raises(ModelError, match="reran the search"):
+        model.relock_us(typical, tmp_path)
+    relock_stub(monkeypatch, (0.5,) * 4, stored=0)
+    with pytest.raises(ModelError, match="no code was stored"):
+        model.relock_us(typical, tmp_path)
+
+
+def test_the_relock_case_reports_its_start_and_pump(tmp_path, typical, monkeypatch):
+    relock_stub(monkeypatch, (0.5,) * 4)
+    cases = model.relock_cases(typical, tmp_path)
+    assert cases["plus"]["pump_on_us"] == pytest.approx(0.16)
+    assert cases["minus"]["start_error_pct"] == pytest.approx(
+        (model.frequency(typical, 7, 32 / 64 * typical["vdd"]) / 3.75e9 - 1) * 100)
 
 
 def test_the_logic_must_be_there(tmp_path, monkeypatch):
@@ -362,18 +536,55 @@ def test_a_cold_start_searches_trims_and_settles(tmp_path, typical):
     assert 3.0 < figure < 5.0
 
 
+@pytest.mark.xfail(strict=True, reason="the logic starts its band search on a divider word that needed no "
+                   "delivery, before the ring runs, so a bias slower than the search preset gives a wrong band "
+                   "and a rerun (design note on the search before the ring runs)")
+def test_a_slow_bias_does_not_spoil_the_band_search(tmp_path, typical):
+    edges, events, _ = model.run_system(dict(typical, bias_ready_cold=600e-9), tmp_path, "coldstart", 25.0, 25.0)
+    assert len(events["trim"]) == 1
+    assert events["lock_band"] == [7]
+
+
 def test_a_wake_beyond_the_window_reruns_the_search(tmp_path):
     figure = model.relock_search_us(DRIFTING, tmp_path)
     assert 2.0 < figure < 6.0
 
 
-def test_a_wake_inside_the_window_is_not_a_search(tmp_path):
+def test_the_search_case_of_the_typical_plan_reruns_the_search(tmp_path, typical):
+    found = model.relock_search_cases(typical, tmp_path)
+    assert found["scale"] > 1.5
+    assert found["needed_code"] >= 46
+    assert set(found["cases"]) == {"matched", "measured"}
+    assert all(2.0 < case["relock_search_us"] < 6.0 for case in found["cases"].values())
+
+
+def test_a_wake_on_retained_codes_is_not_a_search(tmp_path, typical, monkeypatch):
+    def run(parameters, folder, scenario, calibration, wake, drift, cases=None, gear=None, name=None):
+        return np.arange(0, 20e-6, 1e-9), relock_events(1), None
+
+    monkeypatch.setattr(model, "run_system", run)
+    monkeypatch.setattr(model, "needed_code", lambda parameters, band=None: 46.0)
     with pytest.raises(ModelError, match="without a new search"):
-        model.relock_search_us(TYPICAL, tmp_path)
+        model.relock_search_us(typical, tmp_path)
+
+
+@pytest.mark.parametrize("figures", [(3.7, 4.2), (4.2, 3.7)])
+def test_the_relock_with_search_is_the_slower_wake(tmp_path, typical, monkeypatch, figures):
+    cases = {label: {"relock_search_us": value} for label, value in zip(("matched", "measured"), figures)}
+    monkeypatch.setattr(model, "relock_search_cases", lambda parameters, folder: {"cases": cases})
+    assert model.relock_search_us(typical, tmp_path) == 4.2
 
 
 def test_a_relock_at_the_slow_corner_of_the_plan(tmp_path):
     assert model.relock_us(SLOW, tmp_path) < 1.0
+
+
+def test_a_gear_shift_runs_for_its_time_after_the_pump_turns_on(tmp_path, typical):
+    _, events, _ = model.run_system(typical, tmp_path, "relock", 25.0, 25.0, gear=(300e-9, 7, 0.5))
+    wake = events["wake"][0]
+    pump = [time for time in events["pump_on"] if time > wake][0]
+    assert events["gear"][0] == pytest.approx(pump, abs=1e-15)
+    assert events["gear_end"][0] - events["gear"][0] == pytest.approx(300e-9, abs=1e-15)
 
 
 def test_spread_in_lock_follows_the_programmed_triangle(tmp_path, typical):

@@ -295,6 +295,24 @@ def test_departure_without_samples_in_the_windows_fails():
         pump.largest_departure([0, 1e-9], [0, 0], [0, 0], [(2e-9, 3e-9)])
 
 
+def test_a_static_schedule_of_fewer_points_and_codes():
+    segments = pump.static_schedule(points=(20 / 64, 44 / 64), codes=(6, 7, 9))
+    assert [(side, round(point * 64), code) for side, point, code, _, _ in segments] == [
+        ("up", 20, 6), ("up", 20, 7), ("up", 20, 9), ("up", 44, 9), ("up", 44, 7), ("up", 44, 6),
+        ("dn", 20, 6), ("dn", 20, 7), ("dn", 20, 9), ("dn", 44, 9), ("dn", 44, 7), ("dn", 44, 6)]
+    lengths = [length for *_, length in segments]
+    assert lengths == [pump.GROUP_SEGMENT, pump.SEGMENT, pump.SEGMENT] * 4
+    starts = [start for _, _, _, start, _ in segments]
+    assert np.allclose(np.diff(starts), lengths[:-1])
+
+
+@pytest.mark.parametrize("points, codes", [((), (8,)), ((0.5,), ()), ((0.5,), (8, 16))])
+def test_static_currents_refuse_an_empty_or_wrong_choice(points, codes):
+    corner = SimpleNamespace(name="nokit", vdd=0.7, folder=Path("unused"))
+    with pytest.raises(MeasureError):
+        pump.static_currents(corner, points=points, codes=codes)
+
+
 def test_settled_mean_of_a_steady_current():
     time = np.linspace(0, 10e-9, 1001)
     assert pump.settled_mean(time, np.full(time.size, 25e-6), 10e-9) == pytest.approx(25e-6, rel=1e-12)

@@ -20,7 +20,7 @@ so one build serves every corner.
 | Window comparator | on the rising reference edge compares vctrl + `comparator_offset` with vlo, vhi and vref. The flags follow `comparator_delay` later, and are low while en is low |
 | Detector | tristate: the reference edge sets up, the feedback edge sets dn, and both clear `detector_overlap` after both are high. An edge that comes while both are high is lost. A positive `detector_offset` delays the feedback input, a negative one the reference |
 | Pump | with en_pump and the bias on, up sources Icp (1 + m/2) and dn sinks Icp (1 - m/2), where Icp is `pump_current` of the trim code times `detector_gain` and m is `pump_mismatch`. A switch conducts only once its pulse has lasted `dead_zone` |
-| Filter | R1 from vctrl to vc1, C1 on vc1, C2 on vctrl, all times `rspread` or `cspread`. With a pump current I, q = C1 vc1 + C2 vctrl grows as I t, and d = vctrl - vc1 relaxes to I R1 C1/(C1 + C2) with tau = R1 C1 C2/(C1 + C2) |
+| Filter | R1 from vctrl to vc1, C1 on vc1, C2 on vctrl, all times `rspread` or `cspread`. With a pump current I, q = C1 vc1 + C2 vctrl grows as I t, and d = vctrl - vc1 relaxes to I R1 C1/(C1 + C2) with tau = R1 C1 C2/(C1 + C2). A bench can scale R1 during a run (`scale_resistance`) |
 | Oscillator | f = table(band, vctrl) (1 + `vco_tempco`(band) (T - `vco_temperature`)), linear between the points of `vco_vctrl` and beyond the ends, never below a tenth of the band's lowest point. en_vco starts it with its first rising edge `ring_start_delay` later |
 | Divider | counts rising oscillator edges. The word on p is read at the edge that ends a cycle, so a word set after a div_clk edge sets the cycle after the next one. The count restarts from the word on p when the ring starts |
 | Retimer | div_clk rises `retimer_delay` after the edge that ends a cycle, and falls after half the cycle's edges |
@@ -68,18 +68,37 @@ unknown pin value that the model flags, a missing record or a bench that did not
 | `run_pins` | `bench_pins.sv` | one block at a time with its pins driven, for the known-answer tests |
 | `run_from_state` | `bench_state.sv` | started in lock with the modulator (`rtl/sigma_delta.sv`, bench seeds, ratio 12.0) and a reference step, the phase error and vctrl of each reference cycle, for the comparison with the transistor runs |
 | `coldstart_us` | `bench_system.sv` | from the enable write to within 100 ppm |
-| `relock_us` | `bench_system.sv` | from the end of standby to within 100 ppm, the worse of the comparator offset in each direction |
-| `relock_search_us` | `bench_system.sv` | calibrated at 0 C, woken at 110 C, from the end of standby to within 100 ppm, and only if the search reran |
+| `relock_us` | `bench_system.sv` | from the end of standby to within 100 ppm, the worst of four wakes on the worst stored code |
+| `relock_search_us` | `bench_system.sv` | calibrated at 0 C, woken at 110 C with a drift that forces the search, from the end of standby to within 100 ppm |
 | `spread` | `bench_system.sv` | depth and tracking error of the spread, in % of 3.75 GHz |
 
-Within 100 ppm means that the frequency averaged over 32 reference cycles before each oscillator edge stays
-within 100 ppm of 3.75 GHz from that edge to the end of the run (`settle_time` of `pllbench/measure.py`). Each run
-lasts 2 us after lock is asserted, so the figure has a settled record behind it.
+Within 100 ppm means that the frequency over the 32 reference cycles before each oscillator edge, the slope of a
+least-squares line through their edges, stays within 100 ppm of 3.75 GHz from that edge to the end of the record
+(`fitted_settle_time` of `pllbench/measure.py`, the rule of the loop bench). A first-to-last average would take
+the wander of two edges at full weight (design note on settling at the fast corner). Each record lasts 2 us after
+lock is asserted, so the figure has a settled record behind it.
 
-The system bench writes the registers as the product's set-up would: the temperature, the bench seeds
-(24'h4b3a21, 24'h9e0c57, 24'h21f6d3), and the drift coefficient that the parameters imply at 3.75 GHz, in 1/256
-of a code per degree. For the relock it enters standby 2 us after lock, stays there 1 us, and writes the wake
-temperature into the temperature register while it waits.
+The system bench writes the registers as the product's set-up would: the temperature and the drift coefficient
+that the parameters imply at 3.75 GHz, in 1/256 of a code per degree. The seeds keep their reset value of zero, so
+the modulator is silent at 12.0 as in the product. Only the spread loads the bench seeds (24'h4b3a21, 24'h9e0c57,
+24'h21f6d3), because its fraction moves the modulator anyway.
+
+A relock run enters standby 0.5 us after lock, stays there 1 us, writes the wake temperature into the
+temperature register while it waits, and wakes. It can do that several times in one run, each time with its own
+comparator offset, and each figure is read from its wake to 2 us after the lock that follows. `relock_us` wakes
+four times on the worst code that standby can store (case S5 of the design review's second reading): the
+comparator's offset at its 3-sigma budget of +20 and -20 mV, each with standby entered in lock at 12.0 and at the
+bottom of the spread triangle. The logic's own six-step search stores the code, so its truncation of up to one
+code is in every case. The spread is cleared during standby, so that each wake is judged against 3.75 GHz. The
+bench prints each wake as a comment line with its stored code, the frequency error at the wake code and when the
+pump turned on, and `relock_start_error_pct` for the worst one.
+
+The measured drift keeps a part calibrated at 0 C inside the window at 110 C, which is what the temperature-aware
+preset is for, so `relock_search_us` enlarges the drift of every band by the least factor for which the band kept
+at 0 C needs two DAC codes above vhi at 110 C, found from the fitted table. The bench prints that drift as
+`relock_search_drift_pct` beside the measured `oscillator_drift_pct`. The case wakes once with the drift register
+of the enlarged drift and once with that of the measured drift, each must rerun the search, and the figure is the
+slower (design note on the relock with search).
 
 The spread runs over one whole triangle of 8192 divider cycles from the spread write. The frequency in each
 window of 64 reference cycles is the slope of a least-squares line through its edges, and the programmed
@@ -87,10 +106,33 @@ frequency is the reference times the mean of the ratio words that the modulator 
 how far the lowest window lies below 3.75 GHz, and the error the largest difference between the two. A window
 next to a vertex of the triangle reads it 32 cycles away, which lowers the depth by 0.004%.
 
+For a gear shift, `run_system` and `relock_cases` take `gear` (time, trim steps, R1 factor): after each wake the
+bench raises the trim that reaches the model's pump and scales R1 from the first turn-on of the pump for that
+time. The logic does not do this, and the bench figures never use it.
+
 `run_from_state` starts the ring on the edge that ends a divider cycle, so that the first feedback edge comes
 `lead` after the first reference edge with no step. A positive step delays the reference from its first edge on,
 and the modulator leaves reset before the first feedback edge. vctrl and vc1 are read on each falling reference
 edge, when the cycle's pump pulses are over.
 
 By hand, `python3 -m pllbench.model --parameters FILE --folder build/NAME` runs the four scenarios and prints their
-figures as `name = number`.
+figures as `name = number`, with the comment lines that the blocks bench prints.
+
+## Figures at the corners
+
+From the model with the parameters that the blocks bench fitted to the schematic at each corner, tt under
+`signoff sim` and ss and ff run by hand:
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| Cold start (us) | 3.69 | 3.72 | 3.64 | 5 |
+| Relock, worst stored code (us) | 0.721 | 0.990 | 1.207 | 1 |
+| Frequency error at that wake code (%) | -2.47 | -2.20 | +1.10 | |
+| Relock with search (us) | 4.15 | 4.29 | 4.23 | 5 |
+| Drift of the search case against the measured drift (%) | 16.5, 3.06 | 17.1, 4.95 | 27.5, 1.80 | |
+| Spread depth (%) | 0.4996 | 0.4997 | 0.4992 | 0.45 to 0.55 |
+| Spread tracking error (%) | 0.0023 | 0.0024 | 0.0019 | 0.05 |
+
+The relock misses at ff, where the wake starts 1.1% fast and the close's alignment can't follow the ring, and ss
+keeps only 1% margin. The design note on the relock with the worst stored code has the reading, the gear shift
+and the comparator offset calibration that would mend it.
