@@ -15,6 +15,7 @@ module bench_system;
     localparam logic [4:0] STANDBY = 5'h0a;
     localparam logic [31:0] ENABLE = 32'h1;
     localparam logic [31:0] SPREAD = 32'h2;
+    localparam logic [31:0] START = 32'h8;
 
     logic ref_clk = 1'b0;
     logic rst_n;
@@ -169,6 +170,8 @@ module bench_system;
             write_register(SEED2, 32'h9e0c57);
             write_register(SEED3, 32'h21f6d3);
         end
+        // A relock case's comparator offset is in place before the calibration, which reads it
+        if (scenario == "relock") core.comparator_offset = required_real("offset_0");
         write_register(CONTROL, ENABLE);
         event_line("enable");
         enabled = 1'b1;
@@ -179,14 +182,22 @@ module bench_system;
             finish("end");
         end
 
-        // Standby and wake once for each case: the case's comparator offset, a time in lock, or the way to the
-        // bottom of the spread triangle, standby, a stay in it at the wake temperature, then the wake
+        // Standby and wake once for each case: a calibration with the case's comparator offset, a time in lock,
+        // or the way to the bottom of the spread triangle, standby, a stay in it at the wake temperature, then
+        // the wake
         else if (scenario == "relock") begin
             logic [31:0] status, standby_word;
             real control, hold;
             for (int index = 0; index < cases; index += 1) begin
-                core.comparator_offset = required_real($sformatf("offset_%0d", index));
+                if (index > 0) begin
+                    core.comparator_offset = required_real($sformatf("offset_%0d", index));
+                    write_register(CONTROL, ENABLE | START);
+                    while (lock !== 1'b0) @(posedge ref_clk);
+                    wait_lock("calibrated");
+                end
                 value_line("case_index", index);
+                read_register(STANDBY, standby_word);
+                value_line("offset_code", $signed(standby_word[18:16]));
                 #(in_lock);
                 if (required_int($sformatf("spread_%0d", index)) != 0) begin
                     write_register(CONTROL, ENABLE | SPREAD);

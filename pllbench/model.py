@@ -402,10 +402,18 @@ IN_LOCK = 0.5e-6
 STANDBY = 1e-6
 SPREAD_CYCLES = 8192
 
-# Worst stored-code error on a relock: the comparator's offset at its 3-sigma budget, either way, with standby
-# entered in lock at 12.0 or at the bottom of the spread triangle. Each case is (offset sign, spread at standby).
+# Worst stored code on a relock. Each calibration reads the comparator's offset in whole codes and standby stores
+# its search result less that, so the stored code is one of the two codes either side of vctrl at standby, and
+# which one depends on the offset's fraction of a code. The cases take the offset at its 3-sigma budget of 20 mV
+# either way, and within the budget's last code placed so that the code lands on the far side of vctrl: above it
+# in lock at 12.0, below it at the bottom of the spread triangle. Each case is (offset sign, spread at standby,
+# side of vctrl for the stored code or None).
 RELOCK_OFFSET = 20e-3
-RELOCK_CASES = {"plus": (1, False), "minus": (-1, False), "plus_spread": (1, True), "minus_spread": (-1, True)}
+RELOCK_CASES = {"plus": (1, False, None), "minus": (-1, False, None), "plus_spread": (1, True, None),
+                "minus_spread": (-1, True, None), "above": (1, False, "above"),
+                "below_spread": (-1, True, "below")}
+RELOCK_SIDE_MARGIN = 0.15
+SPREAD_BOTTOM = RATIO - 4096 * 246 / 2 ** 24
 
 # Relock with search: calibrated cold, woken hot, with the drift enlarged until the band kept cold needs this many
 # DAC codes above vhi at the wake temperature
@@ -484,7 +492,8 @@ def run_system(parameters, folder, scenario, calibration_temperature, wake_tempe
 def wakes(edges, events, count, name):
     """Each wake of a relock run: its events (the k-th of each standby and wake name, and the first pump turn-on
     after it), whether a calibration ran in it, and the oscillator edges from the wake to the case's end."""
-    per_case = ("wake", "case_end", "stored_valid", "stored_code", "wake_code", "standby_vctrl_volts", "relock_band")
+    per_case = ("wake", "case_end", "offset_code", "stored_valid", "stored_code", "wake_code", "standby_vctrl_volts",
+                "relock_band")
     missing = [key for key in per_case if len(events.get(key, [])) < count]
     missing += [] if events.get("lock_band") else ["lock_band"]
     if missing:
@@ -510,12 +519,12 @@ def coldstart_us(parameters, folder):
     return settle_us(edges, events["enable"][0])
 
 
-def lock_voltage(parameters, band, temperature):
-    """The control voltage at which a band runs at 3.75 GHz in the model, beyond the table's ends too, and
-    +inf or -inf for a band that stays below or above 3.75 GHz from -VDD to 2 VDD."""
+def lock_voltage(parameters, band, temperature, target=TARGET_HZ):
+    """The control voltage at which a band runs at the target (3.75 GHz) in the model, beyond the table's ends
+    too, and +inf or -inf for a band that stays below or above it from -VDD to 2 VDD."""
     vdd = parameters["vdd"]
     low, high = -vdd, 2 * vdd
-    error = lambda control: frequency(parameters, band, control, temperature) - TARGET_HZ
+    error = lambda control: frequency(parameters, band, control, temperature) - target
     if error(high) < 0:
         return math.inf
     if error(low) > 0:
@@ -523,26 +532,67 @@ def lock_voltage(parameters, band, temperature):
     return brentq(error, low, high, xtol=1e-9)
 
 
+def placed_offset(vdd, control, side, sign, budget=RELOCK_OFFSET, margin=RELOCK_SIDE_MARGIN):
+    """A comparator offset (V) within the budget and in its last code on the side of sign, for which the stored
+    code lands on the given side ("above" or "below") of the standby control voltage.
+
+    With an offset of o codes the walk at the preset code K reads ceil(o) - 1, and standby at x codes stores
+    ceil(x + o) - 1 less that, which is ceil(x - h) for h = ceil(o) - o. That falls as h grows. It is the code
+    above x when h lies below the fraction g of x, so for that side h is put margin codes below g, or at g/2
+    where g leaves less room. The lowest code comes with h near 1, which is where it is put for the side below,
+    margin codes short of 1."""
+    if side not in ("above", "below") or sign not in (1, -1):
+        raise ModelError(f"no offset placement for side {side} and sign {sign}")
+    step = vdd / 64
+    codes = control / step
+    fraction = codes - math.floor(codes)
+    if side == "above":
+        shortfall = fraction - margin if fraction > 2 * margin else fraction / 2
+    else:
+        shortfall = 1 - margin
+    limit = budget / step
+    whole = math.floor(limit + shortfall) if sign > 0 else math.ceil(-limit + shortfall)
+    return (whole - shortfall) * step
+
+
 def relock_cases(parameters, folder, gear=None):
-    """Wakes from standby on retained codes, one for each of RELOCK_CASES in a single run. For each, the settling
-    time (us) from the end of standby to within 100 ppm, the stored and wake codes, when the pump turned on, and
-    the frequency error at the wake code."""
+    """Wakes from standby on retained codes, one for each of RELOCK_CASES in a single run, each after its own
+    calibration. For each, the settling time (us) from the end of standby to within 100 ppm, the offset and the
+    offset code that the logic read, the stored and wake codes, when the pump turned on, and the frequency error
+    at the wake code. The offsets placed for a side are worked out from the band that the search is expected to
+    keep, and a case whose code does not land on its side fails."""
     parameters = _as_dictionary(parameters)
     temperature = parameters["temperature"]
     vdd = parameters["vdd"]
-    cases = [(sign * RELOCK_OFFSET, spread_standby) for sign, spread_standby in RELOCK_CASES.values()]
+    expected_band = kept_band(parameters, temperature)
+    cases = []
+    for sign, spread_standby, side in RELOCK_CASES.values():
+        offset = sign * RELOCK_OFFSET
+        if side is not None:
+            target = TARGET_HZ * (SPREAD_BOTTOM / RATIO if spread_standby else 1)
+            control = lock_voltage(parameters, expected_band, temperature, target)
+            if not math.isfinite(control):
+                raise ModelError(f"band {expected_band} does not reach {target / 1e9:.4f} GHz")
+            offset = placed_offset(vdd, control, side, sign)
+        cases.append((offset, spread_standby))
     edges, events, _ = run_system(parameters, folder, "relock", temperature, temperature,
                                   drift_register(parameters, temperature), cases=cases, gear=gear)
     found = wakes(edges, events, len(cases), "relock")
     band = events["lock_band"][0]
     results = {}
-    for label, case in zip(RELOCK_CASES, found):
+    for (label, (_, spread_standby, side)), (offset, _), case in zip(RELOCK_CASES.items(), cases, found):
         if case["stored_valid"] != 1:
             raise ModelError(f"relock {label}: no code was stored at standby entry")
         if case["searched"]:
             raise ModelError(f"relock {label}: the wake reran the search")
+        below = math.floor(case["standby_vctrl_volts"] / vdd * 64)
+        if (side == "above" and case["stored_code"] <= below) or (side == "below" and case["stored_code"] > below):
+            raise ModelError(f"relock {label}: stored code {case['stored_code']} for vctrl "
+                             f"{case['standby_vctrl_volts']:.4f} V at standby is not the code {side} it (offset "
+                             f"{offset * 1e3:+.2f} mV, band {band}, {expected_band} expected)")
         results[label] = {
-            "relock_us": settle_us(case["edges"], case["wake"]), "stored_code": case["stored_code"],
+            "relock_us": settle_us(case["edges"], case["wake"]), "offset": offset,
+            "offset_code": case["offset_code"], "spread": spread_standby, "stored_code": case["stored_code"],
             "wake_code": case["wake_code"], "pump_on_us": (case["pump_on"] - case["wake"]) * 1e6,
             "standby_vctrl": case["standby_vctrl_volts"], "lock_vctrl": lock_voltage(parameters, band, temperature),
             "start_error_pct": (frequency(parameters, band, case["wake_code"] / 64 * vdd, temperature)
@@ -708,8 +758,8 @@ def coldstart_scenario(parameters, folder):
 def relock_scenario(parameters, folder):
     cases = relock_cases(parameters, folder / "relock")
     worst = max(cases, key=lambda label: cases[label]["relock_us"])
-    notes = [f"relock {label}: offset {RELOCK_OFFSET * 1e3 * RELOCK_CASES[label][0]:+.0f} mV, "
-             f"{'spread bottom' if RELOCK_CASES[label][1] else 'unspread'}, vctrl {case['standby_vctrl']:.4f} V at "
+    notes = [f"relock {label}: offset {case['offset'] * 1e3:+.1f} mV read as {case['offset_code']:+d} codes, "
+             f"{'spread bottom' if case['spread'] else 'unspread'}, vctrl {case['standby_vctrl']:.4f} V at "
              f"standby against {case['lock_vctrl']:.4f} V in lock, stored code {case['stored_code']}, wake code "
              f"{case['wake_code']}, start {case['start_error_pct']:+.2f}%, pump on at {case['pump_on_us']:.3f} us, "
              f"{case['relock_us']:.3f} us"

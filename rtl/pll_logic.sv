@@ -76,6 +76,8 @@ module pll_logic (
     logic [7:0] stored_temperature;
     logic [5:0] wake_code;
     logic wake_in_window;
+    logic signed [2:0] comparator_offset;
+    logic offset_limited;
     logic [4:0] state_code;
     logic [11:0] count_low, count_high;
 
@@ -110,7 +112,9 @@ module pll_logic (
         .count_high(count_high),
         .stored_temperature(stored_temperature),
         .wake_code(wake_code),
-        .wake_in_window(wake_in_window)
+        .wake_in_window(wake_in_window),
+        .comparator_offset(comparator_offset),
+        .offset_limited(offset_limited)
     );
 
     // Divider edges
@@ -176,19 +180,26 @@ module pll_logic (
 
     // Standby
     logic store_start, store_done, commit, clear_valid;
-    logic [5:0] store_trial;
+    logic offset_start, offset_walk, offset_done;
+    logic [5:0] trial_code;
 
     standby_controller standby_control (
         .clk(ref_clk),
         .rst_n(ref_rst_n),
         .start(store_start),
+        .offset_start(offset_start),
+        .offset_walk(offset_walk),
+        .code(code),
         .above(above_sync),
         .commit(commit),
         .clear_valid(clear_valid),
         .temperature(temperature),
         .drift(drift),
         .done(store_done),
-        .trial(store_trial),
+        .offset_done(offset_done),
+        .trial(trial_code),
+        .offset(comparator_offset),
+        .offset_limited(offset_limited),
         .stored_code(stored_code),
         .stored_temperature(stored_temperature),
         .cal_valid(cal_valid),
@@ -220,7 +231,10 @@ module pll_logic (
         .wide(wide),
         .store_start(store_start),
         .store_done(store_done),
-        .store_trial(store_trial),
+        .offset_start(offset_start),
+        .offset_walk(offset_walk),
+        .offset_done(offset_done),
+        .trial_code(trial_code),
         .commit(commit),
         .clear_valid(clear_valid),
         .cal_valid(cal_valid),

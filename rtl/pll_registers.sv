@@ -36,7 +36,9 @@ module pll_registers (
     input  logic [11:0]       count_high,
     input  logic [7:0]        stored_temperature,
     input  logic [5:0]        wake_code,
-    input  logic              wake_in_window
+    input  logic              wake_in_window,
+    input  logic signed [2:0] comparator_offset,
+    input  logic              offset_limited
 );
 
     localparam logic [4:0] CONTROL = 5'h00;
@@ -106,7 +108,8 @@ module pll_registers (
                 TRIM_TARGET: rdata <= {24'd0, trim_target};
                 STATUS:      rdata <= {3'd0, state, code, stored_code, trim, band, rerun, cal_valid, cal_fail, lock};
                 TRIM_COUNTS: rdata <= {8'd0, count_high, count_low};
-                STANDBY:     rdata <= {17'd0, wake_in_window, wake_code, stored_temperature};
+                STANDBY:     rdata <= {12'd0, offset_limited, comparator_offset, 1'b0, wake_in_window, wake_code,
+                                       stored_temperature};
                 default:     rdata <= '0;
             endcase
         end

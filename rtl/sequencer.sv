@@ -1,7 +1,8 @@
 // Start-up sequencer and standby control on ref_clk.
 // A calibration turns the bias on, presets the control voltage from the temperature register, searches the band
 // in four binary steps at a ratio of 12, trims the pump from two counts at a ratio of 8 and presets the
-// interpolated code. The loop then closes with the oscillator restarted on a reference edge and the divider
+// interpolated code, and with the loop open the comparator's offset is read against that code. The loop then
+// closes with the oscillator restarted on a reference edge and the divider
 // stepped until each feedback edge pairs with its own reference edge. Standby from lock stores the control code
 // for the wake, and a near-rail flag reruns the calibration once before it sets cal_fail and stops.
 `timescale 1ps/1fs
@@ -37,7 +38,10 @@ module sequencer (
     // standby controller
     output logic              store_start,
     input  logic              store_done,
-    input  logic [5:0]        store_trial,
+    output logic              offset_start,
+    output logic              offset_walk,
+    input  logic              offset_done,
+    input  logic [5:0]        trial_code,
     output logic              commit,
     output logic              clear_valid,
     input  logic              cal_valid,
@@ -72,7 +76,9 @@ module sequencer (
     localparam logic [7:0] PRESET_CYCLES = 8'd32;
     localparam logic [7:0] SEARCH_GUARD_CYCLES = 8'd8;
     localparam logic [7:0] TRIM_SETTLE_CYCLES = 8'd32;
-    localparam logic [7:0] APPROACH_CYCLES = 8'd32;
+    // Long enough for the preset from code 40 to settle within 0.03 code at the slow corner, because the offset
+    // walk reads the comparator against it
+    localparam logic [7:0] APPROACH_CYCLES = 8'd48;
     localparam logic [7:0] HOLD_CYCLES = 8'd2;
     localparam logic [7:0] PARK_CYCLES = 8'd8;
     localparam logic [7:0] WAKE_CHECK_CYCLES = 8'd2;
@@ -103,7 +109,8 @@ module sequencer (
         PARK = 5'd13,
         STANDBY = 5'd14,
         WAKE = 5'd15,
-        FAIL = 5'd16
+        FAIL = 5'd16,
+        OFFSET = 5'd17
     } state_t;
 
     state_t state;
@@ -127,6 +134,7 @@ module sequencer (
     logic pump_request;
 
     assign state_code = state;
+    assign offset_walk = state == OFFSET;
     assign pump_on = en_pump;
 
     // Search preset from the temperature register, a quarter of 0 to 110 C each
@@ -154,7 +162,7 @@ module sequencer (
 
     assign calibrating = state == BIAS || state == PRESET || state == SEARCH_GUARD || state == SEARCH_COUNT
                          || state == TRIM_SETTLE || state == TRIM_COUNT || state == TRIM_CALC
-                         || state == APPROACH || state == HOLD || state == CLOSE;
+                         || state == APPROACH || state == OFFSET || state == HOLD || state == CLOSE;
 
     // The pump turns on at the falling reference edge, half a cycle after the request, where the detector of a
     // loop near lock gives no pulse.
@@ -184,6 +192,7 @@ module sequencer (
             count_cycles <= SEARCH_WINDOW;
             calc_start <= 1'b0;
             store_start <= 1'b0;
+            offset_start <= 1'b0;
             commit <= 1'b0;
             clear_valid <= 1'b0;
             search_mask <= 4'b1000;
@@ -205,6 +214,7 @@ module sequencer (
             count_start <= 1'b0;
             calc_start <= 1'b0;
             store_start <= 1'b0;
+            offset_start <= 1'b0;
             commit <= 1'b0;
             clear_valid <= 1'b0;
             wait_count <= wait_count == 8'hff ? wait_count : wait_count + 1'b1;
@@ -275,6 +285,10 @@ module sequencer (
                         preset <= 1'b1;
                         code <= search_code;
                         band <= 4'd8;
+                        // A new restart makes the preset wait for the divider's acknowledge, which only a
+                        // running ring can give. Without it a word that needs no delivery lets the search count
+                        // before the first ring edge.
+                        restart <= !restart;
                         closed <= 1'b0;
                         ratio_eight <= 1'b0;
                         clear_valid <= 1'b1;
@@ -370,11 +384,23 @@ module sequencer (
                     end
 
                     APPROACH: if (wait_count >= APPROACH_CYCLES - 1 && word_delivered) begin
-                        state <= HOLD;
-                        wait_count <= '0;
-                        en_vco <= 1'b0;
+                        state <= OFFSET;
+                        preset <= 1'b0;
+                        offset_start <= 1'b1;
                     end else if (wait_count == DELIVERY_LIMIT) begin
                         state <= FAIL;
+                    end
+
+                    // The filter holds the preset code while the DAC walks its tap. The preset is restored for
+                    // the hold, so that the close starts from the code whatever the filter leaked meanwhile.
+                    OFFSET: begin
+                        if (!offset_start) code <= trial_code;
+                        if (offset_done) begin
+                            state <= HOLD;
+                            wait_count <= '0;
+                            en_vco <= 1'b0;
+                            preset <= 1'b1;
+                        end
                     end
 
                     HOLD: if (wait_count == HOLD_CYCLES - 1) begin
@@ -426,7 +452,7 @@ module sequencer (
                     end
 
                     STORE: begin
-                        code <= store_trial;
+                        code <= trial_code;
                         if (store_done) begin
                             commit <= lock;
                             state <= PARK;

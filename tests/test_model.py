@@ -364,7 +364,8 @@ def relock_events(count=2, searched=(), stored=1):
     for index in range(count):
         start = 10e-6 * (index + 1)
         for key, value in (("wake", start), ("case_end", start + 3e-6), ("stored_valid", stored),
-                           ("stored_code", 31 + index), ("wake_code", 31 + index), ("standby_vctrl_volts", 0.34),
+                           ("stored_code", 31 + index), ("wake_code", 31 + index), ("offset_code", index - 1),
+                           ("standby_vctrl_volts", 0.34),
                            ("relock_band", 7), ("pump_on", start + 0.16e-6)):
             events.setdefault(key, []).append(value)
         if index in searched:
@@ -494,31 +495,38 @@ def relock_stub(monkeypatch, figures, searched=(), stored=1):
 
     def run(parameters, folder, scenario, calibration, wake, drift, cases=None, gear=None, name=None):
         runs.append(cases)
-        return np.arange(0, 60e-6, 1e-9), relock_events(len(cases), searched, stored), None
+        events = relock_events(len(cases), searched, stored)
+        # Stored codes alternate above and below the standby vctrl of 0.34 V (code 31.09), so that the cases
+        # placed on a side find their code there
+        events["stored_code"] = [32 if index % 2 == 0 else 31 for index in range(len(cases))]
+        return np.arange(0, 90e-6, 1e-9), events, None
 
     monkeypatch.setattr(model, "run_system", run)
     monkeypatch.setattr(model, "settle_us", lambda edges, start: figures[round(start / 10e-6) - 1])
     return runs
 
 
-@pytest.mark.parametrize("figures, worst", [((0.4, 0.9, 0.5, 0.6), 0.9), ((0.9, 0.4, 0.6, 0.95), 0.95)])
+@pytest.mark.parametrize("figures, worst", [((0.4, 0.9, 0.5, 0.6, 0.3, 0.2), 0.9),
+                                            ((0.9, 0.4, 0.6, 0.5, 0.3, 0.95), 0.95)])
 def test_the_relock_is_the_worst_of_its_cases(tmp_path, typical, monkeypatch, figures, worst):
     runs = relock_stub(monkeypatch, figures)
     assert model.relock_us(dict(typical, comparator_offset=-0.004), tmp_path) == worst
-    assert runs == [[(0.02, False), (-0.02, False), (0.02, True), (-0.02, True)]]
+    assert len(runs) == 1 and runs[0][:4] == [(0.02, False), (-0.02, False), (0.02, True), (-0.02, True)]
+    (above, above_spread), (below, below_spread) = runs[0][4:]
+    assert 0 < above <= 0.02 and not above_spread and -0.02 <= below < 0 and below_spread
 
 
 def test_a_relock_that_searches_or_stored_nothing_fails(tmp_path, typical, monkeypatch):
-    relock_stub(monkeypatch, (0.5,) * 4, searched=(1,))
+    relock_stub(monkeypatch, (0.5,) * 6, searched=(1,))
     with pytest.raises(ModelError, match="reran the search"):
         model.relock_us(typical, tmp_path)
-    relock_stub(monkeypatch, (0.5,) * 4, stored=0)
+    relock_stub(monkeypatch, (0.5,) * 6, stored=0)
     with pytest.raises(ModelError, match="no code was stored"):
         model.relock_us(typical, tmp_path)
 
 
 def test_the_relock_case_reports_its_start_and_pump(tmp_path, typical, monkeypatch):
-    relock_stub(monkeypatch, (0.5,) * 4)
+    relock_stub(monkeypatch, (0.5,) * 6)
     cases = model.relock_cases(typical, tmp_path)
     assert cases["plus"]["pump_on_us"] == pytest.approx(0.16)
     assert cases["minus"]["start_error_pct"] == pytest.approx(
@@ -536,9 +544,6 @@ def test_a_cold_start_searches_trims_and_settles(tmp_path, typical):
     assert 3.0 < figure < 5.0
 
 
-@pytest.mark.xfail(strict=True, reason="the logic starts its band search on a divider word that needed no "
-                   "delivery, before the ring runs, so a bias slower than the search preset gives a wrong band "
-                   "and a rerun (design note on the search before the ring runs)")
 def test_a_slow_bias_does_not_spoil_the_band_search(tmp_path, typical):
     edges, events, _ = model.run_system(dict(typical, bias_ready_cold=600e-9), tmp_path, "coldstart", 25.0, 25.0)
     assert len(events["trim"]) == 1
@@ -591,3 +596,18 @@ def test_spread_in_lock_follows_the_programmed_triangle(tmp_path, typical):
     depth, error = model.spread(typical, tmp_path)
     assert 0.45 < depth < 0.55
     assert error < 0.05
+
+
+def test_an_offset_placed_for_a_side_lands_its_code_there():
+    # VDD 0.7 V gives 10.9375 mV a code and a 20 mV budget of 1.83 codes; vctrl at 31.5 codes
+    step = 0.7 / 64
+    above = model.placed_offset(0.7, 31.5 * step, "above", 1)
+    below = model.placed_offset(0.7, 31.5 * step, "below", -1)
+    assert above / step == pytest.approx(1.65) and below / step == pytest.approx(-0.85)
+    for offset, side in ((above, "above"), (below, "below")):
+        codes = offset / step
+        stored = math.ceil(31.5 - (math.ceil(codes) - codes))
+        assert (stored > 31.5) == (side == "above")
+    assert abs(model.placed_offset(0.7, 31.05 * step, "above", -1)) <= 0.02
+    with pytest.raises(ModelError):
+        model.placed_offset(0.7, 0.34, "middle", 1)

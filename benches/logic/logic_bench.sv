@@ -32,6 +32,10 @@ module logic_bench;
     localparam int RUN_STATE = 11;
     localparam int STANDBY_STATE = 14;
     localparam int FAIL_STATE = 16;
+    localparam int OFFSET_STATE = 17;
+
+    // Comparator offset of the offset cases
+    localparam real OFFSET_BUDGET = 0.020;
 
     // Pins
     logic ref_clk = 1'b0;
@@ -128,6 +132,14 @@ module logic_bench;
         status.state = word[28:24];
     endtask
 
+    // Offset of the comparator in codes, as the logic measured it, and whether the walk reached its end
+    task automatic read_offset(output int offset, output bit limited);
+        logic [31:0] word;
+        read_register(STANDBY, word);
+        offset = $signed(word[18:16]);
+        limited = word[19];
+    endtask
+
     // Monitors
 
     int unknown_samples = 0;
@@ -143,6 +155,10 @@ module logic_bench;
     int moduli_seen = 0;
     bit watch_silent = 1'b0;
     int last_state = 0;
+    int walk_base = 0;
+    real walk_control = 0.0;
+    int walk_cycles = 0;
+    int walks = 0;
 
     // Each output on its own, because $isunknown of the whole concatenation reads wrong in Icarus
     function automatic bit outputs_unknown();
@@ -158,10 +174,21 @@ module logic_bench;
         end
         if (dut.sequence_control.state == PRESET_STATE && last_state != PRESET_STATE) calibrations += 1;
         if (dut.sequence_control.state == CLOSE_STATE && last_state != CLOSE_STATE) restarts += 1;
+        if (dut.sequence_control.state == OFFSET_STATE) walk_cycles = last_state == OFFSET_STATE ? walk_cycles + 1 : 1;
         last_state = dut.sequence_control.state;
     end
 
     always @(posedge en_pump) closes += 1;
+
+    // Each offset walk: the code it started from and vctrl while it ran
+    always @(posedge ref_clk) begin
+        real hold;
+        if (dut.standby_control.offset_done === 1'b1) begin
+            walk_base = dut.standby_control.base;
+            core.sample(walk_control, hold);
+            walks += 1;
+        end
+    end
 
     always @(lock) begin
         if (lock === 1'b1) begin
@@ -422,15 +449,31 @@ module logic_bench;
               $sformatf("%s: %.1f ppm over 64 divider cycles (limit %.0f)", what, ppm(hz), limit_ppm));
     endtask
 
-    // Standby from lock: the code found by the approximation and the analog blocks off
+    // The offset that the last walk read, against the model's comparator at the held vctrl
+    task automatic check_offset();
+        int offset, expected;
+        bit limited;
+        read_offset(offset, limited);
+        expected = $rtoi($ceil((walk_control + core.comparator_offset) * 64.0 / core.vdd)) - 1 - walk_base;
+        check(walks > 0 && !limited == (expected > -4 && expected < 3),
+              $sformatf("offset walk from code %0d ended within its range, or at its end for an offset beyond it",
+                        walk_base));
+        if (expected > 3) expected = 3;
+        if (expected < -3) expected = -3;
+        check(offset == expected, $sformatf("comparator offset %0d codes, the model's %0d (%.1f mV), walk of %0d cycles",
+                                            offset, expected, core.comparator_offset * 1e3, walk_cycles));
+    endtask
+
+    // Standby from lock: the code found by the approximation less the offset, and the analog blocks off
     task automatic enter_standby(output int stored);
         status_t status;
-        real control, hold, sensed;
-        int expected;
-        bit reached;
+        real control, hold, sensed, residual;
+        int expected, offset;
+        bit reached, limited;
+        read_offset(offset, limited);
         core.sample(control, hold);
         sensed = control + core.comparator_offset;
-        expected = $rtoi($ceil(sensed * 64.0 / core.vdd)) - 1;
+        expected = $rtoi($ceil(sensed * 64.0 / core.vdd)) - 1 - offset;
         standby = 1'b1;
         wait_state(STANDBY_STATE, 1e6, reached);
         check(reached, "standby reached within 1 us");
@@ -439,10 +482,13 @@ module logic_bench;
               "bias, oscillator, pump and preset off in standby");
         read_status(status);
         stored = status.stored_code;
+        residual = stored - control * 64.0 / core.vdd;
         check(status.cal_valid, "calibration valid after standby from lock");
         check(status.stored_code >= expected - 1 && status.stored_code <= expected + 1,
-              $sformatf("stored code %0d within one of %0d, the code below vctrl %.4f V", status.stored_code,
-                        expected, control));
+              $sformatf("stored code %0d within one of %0d, the code below vctrl %.4f V and the offset, less %0d",
+                        status.stored_code, expected, control, offset));
+        check(residual > -1.0 && residual < 1.0,
+              $sformatf("stored code %0d within one code of vctrl (%+.2f codes)", stored, residual));
     endtask
 
     // Cases
@@ -454,6 +500,7 @@ module logic_bench;
         check(locked, $sformatf("lock asserted %.2f us after enable (limit 8)", ($realtime - enabled_at) / 1e6));
         check_calibration(25, 25.0, 0);
         check_preset_code();
+        check_offset();
         check_frequency_at(enabled_at + 5e6, 100.0, "cold start, 5 us after enable");
         check(calibrations == 1 && closes == 1, $sformatf("one calibration and one close (%0d, %0d)",
                                                           calibrations, closes));
@@ -490,6 +537,7 @@ module logic_bench;
         start_up(25, 0, 1'b1, 1'b0);
         wait_lock(8e6, locked);
         check(locked, "lock before standby");
+        check_offset();
         #1e6;
         enter_standby(stored);
         #2e6;
@@ -500,6 +548,23 @@ module logic_bench;
         check(locked, $sformatf("lock %.3f us after wake", ($realtime - wake_at) / 1e6));
         check(calibrations == calibrations_before, "no search on wake with the temperature unchanged");
         check_frequency_at(wake_at + 1e6, 100.0, "relock, 1 us after wake");
+    endtask
+
+    // Offsets beyond the walk's three codes either way: the walk stops at its end and says so
+    task automatic offset_beyond();
+        bit locked, reached;
+        core.comparator_offset = 3.0 * OFFSET_BUDGET;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "lock with the offset at three times its budget");
+        check_offset();
+        core.comparator_offset = -3.0 * OFFSET_BUDGET;
+        write_register(CONTROL, ENABLE | START);
+        wait_state(PRESET_STATE, 2e6, reached);
+        wait_lock(8e6, locked);
+        check(reached && locked, "lock after a calibration with the offset at minus three times its budget");
+        check(walks == 2, $sformatf("two offset walks (%0d)", walks));
+        check_offset();
     endtask
 
     task automatic relock_drift();
@@ -841,6 +906,13 @@ module logic_bench;
                 else if (case_name == "cold_start_hot") cold_start_hot();
                 else if (case_name == "silent_seeds") silent_seeds();
                 else if (case_name == "relock") relock();
+                else if (case_name == "offset_plus") begin
+                    core.comparator_offset = OFFSET_BUDGET;
+                    relock();
+                end else if (case_name == "offset_minus") begin
+                    core.comparator_offset = -OFFSET_BUDGET;
+                    relock();
+                end else if (case_name == "offset_beyond") offset_beyond();
                 else if (case_name == "relock_drift") relock_drift();
                 else if (case_name == "warmed_standby") warmed_standby(1'b0);
                 else if (case_name == "warmed_standby_compensated") warmed_standby(1'b1);

@@ -70,6 +70,8 @@ and unused addresses read 0.
 | 0x0a | STANDBY | 7:0 | temperature stored with the code | 0 | RO |
 | | | 13:8 | wake code | 32 | RO |
 | | | 14 | wake code inside the window (20 to 44) | 0 | RO |
+| | | 18:16 | comparator offset read by the last calibration, signed, in DAC codes | 0 | RO |
+| | | 19 | the offset walk reached its end (three codes), so the offset may be larger | 0 | RO |
 
 The product's set-up writes TEMPERATURE, DRIFT and, if it wants them, the seeds and RATIO, and then sets enable.
 The seeds must only change while the loop is open, because the modulator keeps its states XORed with them. The
@@ -82,7 +84,7 @@ benches load 0x4b3a21, 0x9e0c57 and 0x21f6d3, so that the divider steps through 
 | PRESET | 2 | APPROACH | 8 | STANDBY | 14 |
 | SEARCH_GUARD | 3 | HOLD | 9 | WAKE | 15 |
 | SEARCH_COUNT | 4 | CLOSE | 10 | FAIL | 16 |
-| TRIM_SETTLE | 5 | RUN | 11 | | |
+| TRIM_SETTLE | 5 | RUN | 11 | OFFSET | 17 |
 
 ## Cold start
 
@@ -97,7 +99,8 @@ bias that takes longer than the 100 ns allowed for it only delays the search. If
 | Band search, four steps | 1, 1, 1 | 12 | 4 x (8 + 64) |
 | Trim at code 24, then 40 | 1, 1, 1 | 8 | 2 x (32 + 256) |
 | Trim arithmetic | 1, 1, 1 | 8 | 26 |
-| Preset the interpolated code | 1, 1, 1 | 12 | 32 and the acknowledge |
+| Preset the interpolated code | 1, 1, 1 | 12 | 48 and the acknowledge |
+| Comparator offset walk, filter holding the code | 1, 1, 0 | 12 | 8 a step, 18 to 34 |
 | Hold, then restart on a reference edge | 1, 0 then 1, 1 then 0 | 12 | 2 |
 | Alignment, pump on | 1, 1, 0 | 13 once, then the modulator | about 13 |
 
@@ -119,6 +122,17 @@ rounding halves up. `trim_calculator` needs neither a logarithm nor a divider. T
 from 0 to 14 for which TRIM_TARGET is at least delta times 1.1^(t - 7.5), held to 16 fraction bits, and the code
 is 20 plus the number of codes k from 20 to 43 for which 32 (384 - count at 24) is at least (2k - 47) delta.
 A delta of zero or less means an oscillator that does not tune, and sets cal_fail.
+
+## Comparator offset
+
+The stored code of standby comes from the comparator, so its offset would move every wake code. Each calibration
+therefore reads the offset against the filter itself. After the preset of the interpolated code K the preset
+switches open, the filter holds K, and the DAC tap walks one code every eight cycles from K: up while `above`
+stays high, down while it stays low. A step reads `above` as high if any of its last three samples is. The walk
+ends where `above` changes, and the highest code R at which it is still high gives the offset R - K in codes,
+0 for a comparator without offset. It stops at three codes either way and then sets the STANDBY bit 19. The
+preset is then restored to K for the hold, so that the close starts from K whatever the filter leaked. Standby
+stores its own search result less this offset.
 
 ## Closing the loop
 
@@ -156,7 +170,8 @@ feedback of (1 - z^-1)^3 and a floor quantiser, so its step lies between -3 and 
 ## Standby and wake
 
 Standby from lock first runs a six-step search of the DAC code against `above` with the loop still closed, eight
-cycles a step, and keeps the largest code whose tap lies below vctrl. The code is stored with the temperature
+cycles a step, and keeps the largest code whose tap lies below vctrl as the comparator sees it, reading each step
+as the offset walk does. That code less the calibration's offset is stored with the temperature
 register, and cal_valid set, only if lock still holds at the end. The pump is then turned off, the word for an open
 loop is sent while the ring still runs, and after eight cycles en and en_vco fall. Standby asked for while the
 logic is calibrating or closing turns everything off at once and stores nothing. Every calibration clears
@@ -204,28 +219,30 @@ run folder, runs every case and prints `failures` (failed checks plus any error 
 `reset_unknown_outputs`.
 
 The results below are from the model with the parameter files of `tests/cases` (the plan's values) and files
-derived from them in the run folder, in one run of `python3 -m pllbench.logic`. The reset test found 0 unknown
-output bits.
+derived from them in the run folder, in one run of the `logic` bench under `signoff sim` (the case logs of its run
+folder). The reset test found 0 unknown output bits.
 
 | Case | Parameters | What it shows | Result |
 |---|---|---|---|
-| cold_start | tt | lock, band, counts, trim and code as expected, 100 ppm at 5 us | lock at 4.11 us, band 7, trim 8, code 33, 29.7 ppm at 5 us |
-| cold_start_hot | ss, register 110 C | search preset 35, the same checks | lock at 4.11 us, band 7, trim 9, code 39, 27.8 ppm |
+| cold_start | tt | lock, band, counts, trim, code and offset as expected, 100 ppm at 5 us | lock at 4.22 us, band 7, trim 8, code 33, offset 0, 21.3 ppm at 5 us |
+| cold_start_hot | ss, register 110 C | search preset 35, the same checks | lock at 4.22 us, band 7, trim 9, code 39, 21.2 ppm |
 | silent_seeds | tt, seeds 0 | modulus 12 on every closed-loop cycle | 889 cycles, none other |
-| relock | tt | stored code, core off in standby, no search on wake, 100 ppm 1 us after wake | code 33, lock 0.98 us after wake, -15 ppm |
-| relock_drift | tt, 25 to 85 C | wake code with the drift coefficient, no search | 33 + 4 = 37, lock 0.98 us after wake, -15 ppm |
-| warmed_standby | drift -15%, 0 to 110 C, DRIFT 0 | close on the stored code fails to align, one rerun, lock | rerun 0.68 us, lock 4.65 us after wake, band 9 |
-| warmed_standby_compensated | drift -15%, DRIFT 44 | wake code outside the window, rerun without a close | rerun 0.12 us, lock 4.09 us after wake |
-| cannot_calibrate | every band at half speed | cal_fail after one rerun, nothing more in 10 us | cal_fail at 7.17 us, two calibrations |
+| relock | tt | stored code, core off in standby, no search on wake, 100 ppm 1 us after wake | code 33, lock 0.984 us after wake, -15.0 ppm |
+| offset_plus, offset_minus | tt, comparator offset +20 and -20 mV | the walk reads the offset, and the stored code is still the one below vctrl | +1 and -2 codes read, code 33 stored both times (vctrl at 33.04 codes) |
+| offset_beyond | tt, offset +60 and -60 mV | the walk stops at its end and the loop still locks | +3 and -3 codes, lock both times |
+| relock_drift | tt, 25 to 85 C | wake code with the drift coefficient, no search | 33 + 4 = 37, lock 0.984 us after wake, -15.0 ppm |
+| warmed_standby | drift -15%, 0 to 110 C, DRIFT 0 | close on the stored code fails to align, one rerun, lock | rerun 0.683 us, lock 4.757 us after wake |
+| warmed_standby_compensated | drift -15%, DRIFT 44 | wake code outside the window, rerun without a close | rerun 0.123 us, lock 4.197 us after wake, band 9 |
+| cannot_calibrate | every band at half speed | cal_fail after one rerun, nothing more in 10 us | cal_fail at 7.38 us, two calibrations |
 | no_divider | tt, no div_clk | cal_fail, no rerun | cal_fail at 0.93 us |
 | trim_count_off_by_one | tt, one extra edge at code 40 | trim and code within one of the true count's, lock | trim 8 (8), code 32 (33) |
 | standby_in_calibration | tt | cal_valid cleared, stored code kept, whole calibration on wake | as expected, lock |
-| near_rail_running | tt, vctrl forced to 0.15 V | lock drops, one rerun, lock | lock again 3.99 us later |
+| near_rail_running | tt, vctrl forced to 0.15 V | lock drops, one rerun, lock | lock again 4.10 us later |
 | lock_from_one_percent | tt, 1% slow at pump on | lock only once the frequency is right | -9 ppm over 64 cycles before lock |
-| close_fast | ss, 0.4% fast at restart | clean close high in the window | lock, no rerun |
-| restart_early, restart_late | tt, first ring edge at once or 1.5 ns late | alignment whatever the restart delay | widest pulses 567 and 1472 ps |
-| pinned_in_lock, pinned_from_close | tt, vctrl held 1% slow | lock drops or never asserts, no rerun | dropped 0.17 us after pinning, never asserted |
+| close_fast | ss, 0.4% fast at restart | clean close high in the window | lock, no rerun, 14.4 ppm 1 us after lock |
+| restart_early, restart_late | tt, first ring edge at once or 1.5 ns late | alignment whatever the restart delay | widest pulses 566 and 1473 ps |
+| pinned_in_lock, pinned_from_close | tt, vctrl held 1% slow | lock drops or never asserts, no rerun | dropped 0.174 us after pinning, never asserted |
 | spread | tt, spread on | depth, triangle, lock held, modulator range | 11.93994 reached, 4096 cycles a half, 0.491% on the output |
 
-Every case passed (failures = 0). The widest detector pulse over the first 16 cycles of a close was 203 to
-1472 ps.
+Every case passed (failures = 0). The widest detector pulse over the first 16 cycles of a close was 204 to
+1473 ps.

@@ -38,6 +38,6 @@ it can only do once the ring runs. One line in `rtl/sequencer.sv` (`restart <= !
 start took 3.83 us at tt, 4.37 us at ss and 4.11 us at ff, with one calibration each.
 
 The bias block has since been changed, and the blocks bench now measures it ready 42, 59 and 26 ns after enable
-at tt, ss and ff, inside the 204 ns, so the current figures do not show the hazard. It stays in the logic until the
-fix lands. `tests/test_model.py` keeps it as an expected failure (a cold start with the bias ready after 600 ns
-must keep band 7 with one calibration).
+at tt, ss and ff, inside the 204 ns, so the current figures do not show the hazard. The restart toggle is now in
+`rtl/sequencer.sv`, and the case that `tests/test_model.py` kept as an expected failure (a cold start with the
+bias ready after 600 ns must keep band 7 with one calibration) passes as an ordinary test.
