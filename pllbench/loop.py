@@ -1,10 +1,13 @@
 """The closed loop at one corner: the settling run and the transistor runs, printed as 'name = number'."""
 import argparse
 import math
+import os
 import re
 import resource
 import subprocess
 import sys
+import time as clock
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +34,10 @@ FINAL_CYCLES = 64
 SETTLE_PPM = 100
 SETTLE_CYCLES = 32
 OSCILLATOR_STEPS = 50
+# d_osc queues each edge at the time its phase predicts, so the step cap bounds only its phase integration and
+# the transistor blocks' waveforms. A fiftieth of the reference period moved no figure against a fiftieth of the
+# oscillator period (design note on the loop bench's run time).
+SETTLING_STEP = REFERENCE_PERIOD / 50
 
 TRANSISTOR_STEPS = (-100e-12, 0.0, 100e-12)
 TRANSISTOR_CYCLES = 10
@@ -43,10 +50,6 @@ IDLE_HZ = 1e6
 WHOLE_SEGMENT = 100e-9
 
 
-def corner_by_hand(name):
-    return corners.by_hand(name, ROOT / "build" / "loop" / name)
-
-
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
@@ -57,6 +60,31 @@ def tie(level):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+# Runs side by side
+
+MAX_WORKERS = 3
+
+
+def workers():
+    """Simulations the bench runs at once: the cores this process may use, at most MAX_WORKERS."""
+    return max(1, min(MAX_WORKERS, len(os.sched_getaffinity(0))))
+
+
+def side_by_side(jobs, count=None):
+    """Results of (function, arguments) jobs in the order given, each in a process of its own when more than one
+    core may be used. A job that raises makes the whole call raise, after the others have ended."""
+    count = min(count or workers(), len(jobs))
+    if count <= 1:
+        return [function(*arguments) for function, arguments in jobs]
+    with ProcessPoolExecutor(count) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        done = [(future.exception(), future) for future in futures]
+    for error, _ in done:
+        if error is not None:
+            raise error
+    return [future.result() for _, future in done]
 
 
 # Behavioural oscillator
@@ -324,6 +352,15 @@ def reference_delay(edge, inverter):
     return (edge - inverter - EDGE / 2) % REFERENCE_PERIOD
 
 
+def first_reference_delay(edge, inverter):
+    """Pulse delay that makes the given time the first reference edge after its inverter, with the reference low
+    before it, so that the detector holds no up pulse from an earlier edge."""
+    delay = edge - inverter - EDGE / 2
+    if delay <= 0:
+        raise MeasureError(f"a first reference edge at {edge * 1e9:.3f} ns comes before the source can start")
+    return delay
+
+
 SUPPLIES = f"""vdda vdda 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
 vddd vddd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
 vtie vdd_tie 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
@@ -373,10 +410,9 @@ def initial_state(state, bias, netlist):
             + state_lines("xcore.xbias", bias) + state_lines("xcore.xoscillator.xvco", state["ring"]))
 
 
-def transient(stop, record, vectors, segment=None):
-    """The transient and its record. With a segment (s) the record is rewritten each segment, so that a run of
-    hours leaves what it reached if it is ended."""
-    step = 1 / TARGET_HZ / OSCILLATOR_STEPS
+def transient(stop, record, vectors, segment=None, step=1 / TARGET_HZ / OSCILLATOR_STEPS):
+    """The transient and its record, with the time step capped at step. With a segment (s) the record is rewritten
+    each segment, so that a run of hours leaves what it reached if it is ended."""
     write = f"wrdata {record} {' '.join(vectors)}"
     run = ["run", write]
     if segment:
@@ -440,7 +476,7 @@ def settling_parent(source=ROOT / "netlist" / "pll_core.sp"):
 SETTLING_WAVES = ["time", "v(ref)", "v(div_clk)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(up)", "v(dn)"]
 
 
-def settling_deck(corner, band, code, table, times, stop, delays, record, log):
+def settling_deck(corner, band, code, table, times, stop, delays, record, log, step=SETTLING_STEP):
     vdd = corner.vdd
     codes, bands, trims = pin_words(code, band)
     controls, frequencies = table
@@ -481,10 +517,10 @@ Cw_div_clk div_clk 0 {{cwire}}
 
 .ic v(xcore.vctrl)=0 v(xcore.vc1)=0
 .ic {" ".join(f"v(xcore.xbias.{name})={value:.6g}" for name, value in sorted(times["bias"].items()))}
-{transient(stop, record, SETTLING_WAVES[1:] + ["i(vdda)"])}"""
+{transient(stop, record, SETTLING_WAVES[1:] + ["i(vdda)"], step=step)}"""
 
 
-def settling_run(corner, band, code, table, delays, bias, after_close):
+def settling_run(corner, band, code, table, delays, bias, after_close, step=SETTLING_STEP):
     """The settling run, and the figures it gives."""
     folder = corner.folder
     (folder / "settling_core.sp").write_text(settling_parent())
@@ -497,7 +533,7 @@ def settling_run(corner, band, code, table, delays, bias, after_close):
              "reference": reference_delay(close, delays["reference"])}
     stop = close + after_close
     log = "settling_events.txt"
-    deck = settling_deck(corner, band, code, table, times, stop, delays, "settling.txt", log)
+    deck = settling_deck(corner, band, code, table, times, stop, delays, "settling.txt", log, step)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     text = ngspice.run(deck, folder, "settling")
@@ -710,11 +746,13 @@ def transistor_runs(corner, band, code, state, bias, sequence):
     ring = measure.fitted_frequency(vco, fb[0], probe["time"][-1])
     held = measure.average(probe["time"], probe["v(xcore.vctrl)"], fb[0], probe["time"][-1])
 
-    runs, cpu = {}, probe_cpu
-    for step in TRANSISTOR_STEPS:
-        times["reference"] = reference_delay(comparison - step, inverter)
-        runs[step] = run_core(corner, band, code, state, times, stop, step_name(step))
-        cpu += runs[step][2]
+    # The reference's first edge is the one compared: the retimer's first output after the wake can be a runt that
+    # the detector does not see, and an earlier reference edge would then leave up high until the pump turns on
+    jobs = [(run_core, (corner, band, code, state,
+                        dict(times, reference=first_reference_delay(comparison - step, inverter)),
+                        stop, step_name(step))) for step in TRANSISTOR_STEPS]
+    runs = dict(zip(TRANSISTOR_STEPS, side_by_side(jobs)))
+    cpu = probe_cpu + sum(run[2] for run in runs.values())
     results, response = judge_transistor_runs({step: run[:2] for step, run in runs.items()}, comparison, vdd, sequence)
     results["core_ring_offset_ppm"] = measure.offset_ppm(ring, TARGET_HZ)
     results["core_ring_vctrl_v"] = held
@@ -760,27 +798,114 @@ def judge_transistor_runs(runs, comparison, vdd, sequence):
     return results, response
 
 
-def compare_with_model(corner, band, state, lead, response):
-    """model_error_pct from the model run with the same seeds from the same state, or None while the blocks
-    bench gives the loop no model parameters. The model delays its reference by its step, so it takes each step
-    with the opposite sign."""
-    from . import blocks
+# The model against the transistor runs
 
-    fit = getattr(blocks, "loop_model_parameters", None)
-    if fit is None:
-        return None
-    parameters = fit(corner, corner.folder / "blocks")
-    folder = corner.folder / "model"
+# Parameters that a model run started in lock never reads: the bias is ready and the ring running from the start,
+# the DAC and the comparator stay idle, and the band, the trim and the temperature do not move
+IDLE_PARAMETERS = {"bias_ready_cold": 0.0, "bias_ready_wake": 0.0, "dac_tau": 10e-9, "comparator_offset": 0.0,
+                   "comparator_delay": 0.0, "ring_start_delay": 0.0}
+TRIM_RATIO = 1.1
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
+
+def filter_values(netlist):
+    """R1, C1 and C2 of loop_filter before the corner's spread, as the cell netlist writes them."""
+    text = Path(netlist).read_text().lower()
+    start = text.find(".subckt loop_filter")
+    if start < 0:
+        raise MeasureError(f"no loop_filter in {netlist}")
+    values = {}
+    for line in text[start:text.find(".ends", start)].splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0] not in ("r1", "c1", "c2"):
+            continue
+        spread = "rspread" if words[0] == "r1" else "cspread"
+        found = re.fullmatch(r"\{(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[fpnumkg]?)\*" + spread + r"\}", words[-1])
+        if len(words) != 4 or not found or words[0] in values:
+            raise MeasureError(f"loop_filter: can't read '{line.strip()}'")
+        values[words[0]] = float(found.group(1)) * SCALE[found.group(2)]
+    if len(values) != 3:
+        raise MeasureError(f"loop_filter lacks {', '.join(sorted({'r1', 'c1', 'c2'} - set(values)))}")
+    return values["r1"], values["c1"], values["c2"]
+
+
+def pump_for_model(corner, vctrl):
+    """Detector and pump at the loop's trim for the model: the blocks bench's characteristic, which holds vc1 at
+    the window centre, and each side's static current there and at the lock voltage."""
+    from . import blocks, pump
+
+    folder = corner.folder / "pump"
+    folder.mkdir(parents=True, exist_ok=True)
+    here = corners.Corner(corner.header, corner.netlist, folder, corner.vdd, corner.temp, corner.name, corner.params)
+    summary = pump.summary(pump.characteristic(here, phases=blocks.PUMP_PHASES_PS, cycles=blocks.PUMP_CYCLES))
+    lock = round(vctrl / corner.vdd, 6)
+    currents = pump.static_currents(here, "static", points=(pump.MIDDLE, lock), codes=(TRIM_CODE,))
+    return pump_parameters(summary, currents, pump.MIDDLE, lock)
+
+
+def pump_parameters(summary, currents, centre, lock):
+    """The model's detector and pump at the loop's trim. currents maps (side, point, trim) to each side's static
+    current in uA at the window centre and the lock voltage (fractions of VDD), and summary is the characteristic.
+    As in the blocks bench, the characteristic's effective current over the static one at the centre is the
+    detector's gain, and the model's own offset from mismatch during the reset overlap is taken out."""
+    def side(name, point):
+        key = (name, round(point, 6), TRIM_CODE)
+        if key not in currents or not math.isfinite(currents[key]) or currents[key] <= 0:
+            raise MeasureError(f"no positive {name} current at trim {TRIM_CODE}, {point * 64:.2f}/64 VDD")
+        return currents[key] * 1e-6
+
+    names = ["icp_effective_ua", "offset_ps", "dead_zone_ps", "reset_overlap_ps"]
+    if any(name not in summary or not math.isfinite(summary[name]) for name in names):
+        raise MeasureError("the pump characteristic lacks one of " + ", ".join(names))
+    gain = summary["icp_effective_ua"] * 1e-6 / ((side("up", centre) + side("dn", centre)) / 2)
+    if not 0.5 < gain < 2:
+        raise MeasureError(f"the characteristic's current is {gain:.3g} times the static one at trim {TRIM_CODE}")
+    up, down = side("up", lock), side("dn", lock)
+    current = (up + down) / 2
+    mismatch = (up - down) / current
+    overlap = summary["reset_overlap_ps"] * 1e-12
+    return {"pump_current": current, "detector_gain": gain, "pump_mismatch": mismatch, "detector_overlap": overlap,
+            "dead_zone": max(summary["dead_zone_ps"], 0.0) * 1e-12,
+            "detector_offset": -summary["offset_ps"] * 1e-12 - mismatch * overlap}
+
+
+def model_parameters(corner, table, retimer_delay, pump_values, filter_nominal):
+    """The model's parameters for the ten cycles in lock: the kept band's table (every band gets it, because the
+    band never changes), the pump at the loop's trim (the other trims scaled from it by the trim's ratio), the
+    filter's nominal values with the corner's spread, and the retimer delay fitted for the settling run."""
+    controls, frequencies = (np.asarray(values, float) for values in table)
+    running = controls > -1
+    missing = [name for name in ("rspread", "cspread") if name not in corner.params]
+    if missing:
+        raise MeasureError(f"the corner gives no {', '.join(missing)}")
+    r1, c1, c2 = filter_nominal
+    values = dict(pump_values)
+    current = values.pop("pump_current")
+    parameters = {
+        "vdd": corner.vdd, "temperature": corner.temp, "rspread": corner.params["rspread"],
+        "cspread": corner.params["cspread"], "r1": r1, "c1": c1, "c2": c2, **IDLE_PARAMETERS, **values,
+        "retimer_delay": retimer_delay, "vco_temperature": corner.temp, "vco_tempco": [0.0] * 16,
+        "pump_current": [current * TRIM_RATIO ** (code - TRIM_CODE) for code in range(16)],
+        "vco_vctrl": list(controls[running]), "vco_band": {band: list(frequencies[running]) for band in range(16)}}
+    try:
+        model.check_parameters(parameters, "the loop's model parameters")
+    except model.ModelError as error:
+        raise MeasureError(str(error)) from None
+    return parameters
+
+
+def compare_with_model(parameters, band, state, lead, response, folder):
+    """model_error_pct, and the model's stepped-minus-unstepped phase error of each step, from the model run with
+    the same seeds from the same state. The model delays its reference by its step, where a positive step of the
+    transistor runs makes the reference lead, so it takes each step with the opposite sign."""
     def errors(step, name):
         run = model.run_from_state(parameters, state["vctrl"], state["vc1"], band, TRIM_CODE, step=-step, lead=lead,
                                    cycles=TRANSISTOR_CYCLES, folder=folder, name=name)
         return run["phase_error"]
 
     still = errors(0.0, "still")
-    modelled = {step: errors(step, f"step_{'m' if step < 0 else 'p'}{abs(step) * 1e12:.0f}ps") - still
-                for step in response}
-    return measure.model_error_pct(modelled, response)
+    modelled = {step: errors(step, step_name(step)) - still for step in response}
+    return measure.model_error_pct(modelled, response), modelled
 
 
 # Whole transistor loop from the preset, outside CI
@@ -799,7 +924,7 @@ def whole_run(corner, band, code, bias, sequence):
     inverter = reference[0] - (0.5e-9 + EDGE / 2)
     close = fb[1] - PHASE_STEP
     times["pump"] = fb[0] + 0.25 * (close - fb[0])
-    times["reference"] = reference_delay(close, inverter)
+    times["reference"] = first_reference_delay(close, inverter)
     stop = close + SETTLING_AFTER_CLOSE
     waves, events, cpu = run_core(corner, band, code, state, times, stop, "whole", segment=WHOLE_SEGMENT)
 
@@ -834,17 +959,27 @@ def whole_run(corner, band, code, bias, sequence):
     return results
 
 
+def cpu_time():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--run", choices=("both", "settling", "whole"), default="both",
                         help="by hand only: the settling run alone, or the whole transistor loop from the preset")
+    parser.add_argument("--folder", type=Path, help="by hand only: the run folder, build/loop/CORNER by default")
     args = parser.parse_args()
-    if not args.corner and args.run != "both":
-        parser.error("--run serves runs by hand only")
-    corner = corner_by_hand(args.corner) if args.corner else corners.from_environment()
+    if not args.corner and (args.run != "both" or args.folder):
+        parser.error("--run and --folder serve runs by hand only")
+    if args.corner:
+        corner = corners.by_hand(args.corner, (args.folder or ROOT / "build" / "loop" / args.corner).resolve())
+    else:
+        corner = corners.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     tuning = corner.folder / "tuning"
+    started = clock.time()
 
     try:
         band, _ = oscillator.choose_band(corner, tuning)
@@ -873,7 +1008,11 @@ def main():
                 figure(name, value)
             return 0
 
-        settled = settling_run(corner, band, code, (controls, frequencies), delays, bias, SETTLING_AFTER_CLOSE)
+        # The pump's figures for the model do not depend on the settling run, so they are measured beside it
+        jobs = [(settling_run, (corner, band, code, (controls, frequencies), delays, bias, SETTLING_AFTER_CLOSE))]
+        if args.run == "both":
+            jobs.append((pump_for_model, (corner, vlock)))
+        settled, *pump_values = side_by_side(jobs)
         for name, value in settled.items():
             figure(name, value)
         if args.run == "settling":
@@ -885,14 +1024,22 @@ def main():
         lead = results.pop("lead_s")
         for name, value in results.items():
             figure(name, value)
-        agreement = compare_with_model(corner, band, state, lead, response)
-        if agreement is None:
-            print("model_error_pct not printed: the model gives no phase step response yet", file=sys.stderr)
-        else:
-            figure("model_error_pct", agreement)
+
+        parameters = model_parameters(corner, (controls, frequencies), delays["divider"], pump_values[0],
+                                      filter_values(corner.netlist))
+        figure("model_detector_gain", parameters["detector_gain"])
+        figure("model_icp_ua", parameters["pump_current"][TRIM_CODE] * parameters["detector_gain"] * 1e6)
+        figure("model_overlap_ps", parameters["detector_overlap"] * 1e12)
+        agreement, modelled = compare_with_model(parameters, band, state, lead, response, corner.folder / "model")
+        for step, values in modelled.items():
+            figure(f"model_correction_{step_name(step)[5:]}", (values[0] - values[-1]) * 1e12)
+        figure("model_error_pct", agreement)
     except (MeasureError, SimulationError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        print(f"# loop bench: {cpu_time():.0f} s of CPU time in simulations, {clock.time() - started:.0f} s of wall "
+              f"time, {workers()} at once", flush=True)
     return 0
 
 

@@ -28,7 +28,7 @@ def run(deck, folder, name):
         raise SimulationError(f"ngspice exited with {done.returncode} on {folder / name}.sp; see {log}")
     found = FAILURE.search(text)
     if found:
-        line = text[found.start():].split("\n")[0].strip()
+        line = text[found.start():].lstrip().split("\n")[0].strip()
         raise SimulationError(f"ngspice printed '{line}' on {folder / name}.sp; see {log}")
     return text
 

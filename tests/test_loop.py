@@ -207,6 +207,14 @@ def test_reference_delay_puts_the_edge_where_asked():
         round((100.7e-9 - (delay + loop.EDGE / 2 + 6e-12)) / loop.REFERENCE_PERIOD), abs=1e-9)
 
 
+def test_the_first_reference_edge_is_the_one_asked_for():
+    delay = loop.first_reference_delay(4.06e-9, 6e-12)
+    assert delay + loop.EDGE / 2 + 6e-12 == pytest.approx(4.06e-9, abs=1e-18)
+    assert delay > loop.REFERENCE_PERIOD
+    with pytest.raises(MeasureError):
+        loop.first_reference_delay(5e-12, 6e-12)
+
+
 def test_high_time_of_pulses_in_each_window():
     time = np.linspace(0, 10e-9, 100001)
     wave = np.where(((time % 2e-9) >= 0.5e-9) & ((time % 2e-9) < 0.8e-9), 0.7, 0.0)
@@ -250,3 +258,135 @@ def test_a_segmented_transient_rewrites_its_record_after_each_segment():
 
 def test_supply_state_gives_every_supply_its_level():
     assert loop.supply_state(0.665) == ".ic v(vdda)=0.665 v(vddd)=0.665 v(vdd_tie)=0.665\n"
+
+
+# runs side by side
+
+def test_workers_follow_the_cores_allowed_up_to_three(monkeypatch):
+    for cores, expected in ((1, 1), (2, 2), (3, 3), (8, 3)):
+        monkeypatch.setattr(loop.os, "sched_getaffinity", lambda pid, cores=cores: set(range(cores)))
+        assert loop.workers() == expected
+
+
+def slow_square(value, delay):
+    import time
+    time.sleep(delay)
+    return value * value
+
+
+def failing(value):
+    raise MeasureError(f"job {value} failed")
+
+
+def test_side_by_side_keeps_the_order_of_the_jobs():
+    jobs = [(slow_square, (value, delay)) for value, delay in ((2, 0.3), (3, 0.0), (4, 0.1))]
+    assert loop.side_by_side(jobs, count=3) == [4, 9, 16]
+    assert loop.side_by_side(jobs, count=1) == [4, 9, 16]
+
+
+def test_side_by_side_raises_when_a_job_fails():
+    with pytest.raises(MeasureError, match="job 5"):
+        loop.side_by_side([(slow_square, (2, 0.0)), (failing, (5,))], count=2)
+
+
+# the model's parameters
+
+def test_filter_values_read_the_nominal_values():
+    assert loop.filter_values(loop.ROOT / "analog" / "loop_filter.sp") == (3300.0, 50e-12, 2e-12)
+
+
+@pytest.mark.parametrize("body", ["R1 vctrl vc1 {3.3k*rspread}\nC1 vc1 vss {50p*cspread}\n",
+                                  "R1 vctrl vc1 {3.3k*cspread}\nC1 vc1 vss {50p*cspread}\nC2 vctrl vss {2p*cspread}\n",
+                                  "R1 vctrl vc1 3.3k\nC1 vc1 vss {50p*cspread}\nC2 vctrl vss {2p*cspread}\n"])
+def test_filter_values_refuse_a_missing_or_unspread_element(tmp_path, body):
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt loop_filter vctrl vc1 vss\n{body}.ends\n")
+    with pytest.raises(MeasureError):
+        loop.filter_values(path)
+
+
+def test_filter_values_take_the_suffixes(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt loop_filter vctrl vc1 vss\nR1 vctrl vc1 {0.0033meg*rspread} $ zero\n"
+                    "C1 vc1 vss {0.05n*cspread}\nC2 vctrl vss {2000f*cspread}\n.ends\n")
+    assert loop.filter_values(path) == pytest.approx((3300.0, 50e-12, 2e-12))
+
+
+SUMMARY = {"icp_effective_ua": 27.5, "offset_ps": 5.0, "dead_zone_ps": 0.0, "reset_overlap_ps": 60.0}
+
+
+def pump_currents(up, down, centre=(25.0, 25.0)):
+    return {("up", 0.5, 8): centre[0], ("dn", 0.5, 8): centre[1], ("up", 0.4375, 8): up, ("dn", 0.4375, 8): down}
+
+
+def test_pump_parameters_known_answer():
+    found = loop.pump_parameters(SUMMARY, pump_currents(26.0, 24.0), 0.5, 0.4375)
+    assert found["detector_gain"] == pytest.approx(1.1)
+    assert found["pump_current"] == pytest.approx(25e-6)
+    assert found["pump_mismatch"] == pytest.approx(0.08)
+    assert found["detector_overlap"] == pytest.approx(60e-12)
+    assert found["detector_offset"] == pytest.approx(-5e-12 - 0.08 * 60e-12)
+
+
+def test_pump_parameters_tell_the_sides_apart():
+    assert loop.pump_parameters(SUMMARY, pump_currents(24.0, 26.0), 0.5, 0.4375)["pump_mismatch"] == pytest.approx(-0.08)
+
+
+@pytest.mark.parametrize("currents", [pump_currents(26.0, math.nan), pump_currents(26.0, 0.0),
+                                      {("up", 0.5, 8): 25.0, ("dn", 0.5, 8): 25.0}, pump_currents(26.0, 24.0, (60, 60))])
+def test_pump_parameters_refuse_missing_or_implausible_currents(currents):
+    with pytest.raises(MeasureError):
+        loop.pump_parameters(SUMMARY, currents, 0.5, 0.4375)
+
+
+def test_pump_parameters_refuse_a_short_summary():
+    with pytest.raises(MeasureError):
+        loop.pump_parameters({"icp_effective_ua": 27.5}, pump_currents(26.0, 24.0), 0.5, 0.4375)
+
+
+class Spread(Hand):
+    vdd, temp, params = 0.7, 25.0, {"rspread": 1.2, "cspread": 0.8, "cwire": 0.15e-15}
+
+
+PUMP = {"pump_current": 25e-6, "detector_gain": 1.1, "pump_mismatch": 0.01, "detector_overlap": 60e-12,
+        "dead_zone": 0.0, "detector_offset": -2e-12}
+
+
+def band_table():
+    controls = np.linspace(0.21875, 0.48125, 7)
+    return loop.oscillator_table(controls, 3.4e9 + 2.7e9 * (controls - 0.2))
+
+
+def test_model_parameters_carry_the_loop_figures():
+    parameters = loop.model_parameters(Spread(), band_table(), 266e-12, PUMP, (3300.0, 50e-12, 2e-12))
+    assert parameters["vco_vctrl"] == pytest.approx(list(np.linspace(0.21875, 0.48125, 7)))
+    assert all(row == parameters["vco_band"][7] for row in parameters["vco_band"].values())
+    assert parameters["pump_current"][8] == pytest.approx(25e-6)
+    assert parameters["pump_current"][9] == pytest.approx(27.5e-6)
+    assert (parameters["r1"], parameters["rspread"], parameters["cspread"]) == (3300.0, 1.2, 0.8)
+    assert parameters["retimer_delay"] == 266e-12 and parameters["detector_gain"] == 1.1
+
+
+def test_model_parameters_refuse_a_corner_without_spread():
+    corner = Spread()
+    corner.params = {"rspread": 1.0}
+    with pytest.raises(MeasureError):
+        loop.model_parameters(corner, band_table(), 266e-12, PUMP, (3300.0, 50e-12, 2e-12))
+
+
+def test_compare_with_model_turns_the_step_round(monkeypatch):
+    lead, rate = 3e-12, 0.05
+    cycles = np.arange(loop.TRANSISTOR_CYCLES + 1)
+
+    def run_from_state(parameters, vctrl, vc1, band, trim, step, lead, cycles, folder, name):
+        # the model delays its reference by step, which takes the same amount off the phase error
+        return {"phase_error": lead - step * np.exp(-rate * np.arange(cycles + 1))}
+
+    monkeypatch.setattr(loop.model, "run_from_state", run_from_state)
+    response = {step: step * np.exp(-rate * cycles) for step in (-100e-12, 100e-12)}
+    error, modelled = loop.compare_with_model({}, 7, {"vctrl": 0.3, "vc1": 0.3}, lead, response, None)
+    assert error == pytest.approx(0, abs=1e-9)
+    assert modelled[100e-12][0] == pytest.approx(100e-12)
+    monkeypatch.setattr(loop.model, "run_from_state", lambda *args, **kwargs: {
+        "phase_error": kwargs["lead"] - kwargs["step"] * np.exp(-2 * rate * cycles)})
+    assert loop.compare_with_model({}, 7, {"vctrl": 0.3, "vc1": 0.3}, lead, response, None)[0] > 30

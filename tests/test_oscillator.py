@@ -252,6 +252,9 @@ def test_a_measure_without_edges_does_not_fail_the_run_but_other_errors_do():
     assert oscillator.failure(point_log((None, None, oscillator.STOP))) is None
     assert oscillator.failure("Error: no such vector v(clk_out)\n") == "Error: no such vector v(clk_out)"
     assert oscillator.failure("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    # an error after a blank line, as ngspice prints a failed operating point of a transient
+    assert oscillator.failure("stop_1 = 6.8E-10\n\n  \nError: Transient op failed, timestep too small\n") == \
+        "Error: Transient op failed, timestep too small"
 
 
 def test_bias_nodes_become_a_nodeset(monkeypatch):

@@ -29,7 +29,27 @@ At tt the bench comes to 42 CPU minutes: about 2 for the band search and tuning 
 22 for the settling run and 18 for the transistor runs. That is over the 40 minutes that its entry may ask for,
 before the model's comparison adds anything.
 
-The step cap of the behavioural oscillator is the one large lever. `d_osc` integrates its phase as the frequency
-at the end of each step times the step, so by that estimate its edges would move by about half the step times the
-change of frequency across a ripple of vctrl, some 20 fs at a 10 ps step in lock. That is an estimate only. We
-have not run the comparison on this deck, and the cap stays at a fiftieth of the period.
+The step cap of the behavioural oscillator is the one large lever. `d_osc` queues each edge at the time its phase
+predicts, so the cap bounds only its phase integration and the waveforms of the transistor blocks around it.
+
+## Step cap compared
+
+The settling run at tt (schematic, band 7, DAC code 28) was made by hand five times from the same deck with only
+the step cap changed, and each run's per-cycle record (phase error, up and down widths, oscillator edges, modulus,
+vctrl and vc1 on each of 374 reference cycles) was compared with the run at a fiftieth of the oscillator period:
+
+| Step cap | Largest phase difference | vctrl, vc1 | `freq_error_ppm` | `settle_ns` | CPU time (s) |
+|---|---|---|---|---|---|
+| 5.33 ps (Tvco/50) | | | -0.091 | 422.87 | 1179 |
+| 10 ps | 0.16 ps | 4 uV, 1 uV | -0.292 | 422.87 | 1000 |
+| 20 ps | 0.20 ps | 4 uV, 1 uV | -0.009 | 422.87 | 710 |
+| 32 ps | 0.17 ps | 6 uV, 2 uV | -0.050 | 422.87 | 632 |
+| 64 ps (Tref/50) | 0.25 ps | 13 uV, 4 uV | +0.157 | 423.14 | 572 |
+
+No run differed in any modulus or oscillator edge count, and `preset_ns` agreed to 1 ps. The settling run
+therefore runs at a fiftieth of the reference period, 64 ps. The transistor runs keep a fiftieth of the
+oscillator period, because there the ring itself is transistors. The same comparison at ff was started at 5.33
+and 64 ps and not finished, so it rests on tt alone.
+
+With that cap the bench at tt under `signoff sim` took 633 s of CPU time for the settling run, and the whole bench
+2056 s of CPU time and 1319 s of wall time with three simulations at once.
