@@ -35,9 +35,12 @@ SETTLE_PPM = 100
 SETTLE_CYCLES = 32
 OSCILLATOR_STEPS = 50
 # d_osc queues each edge at the time its phase predicts, so the step cap bounds only its phase integration and
-# the transistor blocks' waveforms. A fiftieth of the reference period moved no figure against a fiftieth of the
-# oscillator period (design note on the loop bench's run time).
-SETTLING_STEP = REFERENCE_PERIOD / 50
+# the transistor blocks' waveforms. Caps up to a fiftieth of the reference period moved no figure against a
+# fiftieth of the oscillator period (design note on the loop bench's run time). A hundredth is the first cap; a
+# run that stops with a time step too small is made again once at a fiftieth of the oscillator period (design
+# note on the settling run's stop at ss).
+SETTLING_STEPS = (REFERENCE_PERIOD / 100, 1 / TARGET_HZ / OSCILLATOR_STEPS)
+TIME_STEP_STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 TRANSISTOR_STEPS = (-100e-12, 0.0, 100e-12)
 TRANSISTOR_CYCLES = 10
@@ -476,7 +479,7 @@ def settling_parent(source=ROOT / "netlist" / "pll_core.sp"):
 SETTLING_WAVES = ["time", "v(ref)", "v(div_clk)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(up)", "v(dn)"]
 
 
-def settling_deck(corner, band, code, table, times, stop, delays, record, log, step=SETTLING_STEP):
+def settling_deck(corner, band, code, table, times, stop, delays, record, log, step=SETTLING_STEPS[0]):
     vdd = corner.vdd
     codes, bands, trims = pin_words(code, band)
     controls, frequencies = table
@@ -520,7 +523,7 @@ Cw_div_clk div_clk 0 {{cwire}}
 {transient(stop, record, SETTLING_WAVES[1:] + ["i(vdda)"], step=step)}"""
 
 
-def settling_run(corner, band, code, table, delays, bias, after_close, step=SETTLING_STEP):
+def settling_run(corner, band, code, table, delays, bias, after_close, steps=SETTLING_STEPS):
     """The settling run, and the figures it gives."""
     folder = corner.folder
     (folder / "settling_core.sp").write_text(settling_parent())
@@ -533,10 +536,20 @@ def settling_run(corner, band, code, table, delays, bias, after_close, step=SETT
              "reference": reference_delay(close, delays["reference"])}
     stop = close + after_close
     log = "settling_events.txt"
-    deck = settling_deck(corner, band, code, table, times, stop, delays, "settling.txt", log, step)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    text = ngspice.run(deck, folder, "settling")
+    for index, step in enumerate(steps):
+        deck = settling_deck(corner, band, code, table, times, stop, delays, "settling.txt", log, step)
+        try:
+            text = ngspice.run(deck, folder, "settling")
+            break
+        except SimulationError as error:
+            stopped = TIME_STEP_STOP.search((folder / "settling.log").read_text(errors="replace"))
+            if not stopped or index == len(steps) - 1:
+                raise
+            print(f"# the settling run stopped at {float(stopped.group(1)) * 1e9:.3f} ns with a time step too small "
+                  f"at a step cap of {step * 1e12:.2f} ps, and runs again at {steps[index + 1] * 1e12:.2f} ps",
+                  flush=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     if faults := modulator_faults(text):
         raise SimulationError(f"modulator assertion: {faults[0]}")
@@ -584,6 +597,7 @@ def settling_run(corner, band, code, table, delays, bias, after_close, step=SETT
         "vlock_settled_v": measure.average(time, waves["v(xcore.vctrl)"], final, end),
         "vc1_settled_v": measure.average(time, waves["v(xcore.vc1)"], final, end),
         "stop_ns": end * 1e9,
+        "step_cap_ps": step * 1e12,
         "cpu_s": cpu,
     }
     np.savez_compressed(folder / "lock.npz", time=time[::8], vctrl=waves["v(xcore.vctrl)"][::8],

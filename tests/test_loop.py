@@ -390,3 +390,10 @@ def test_compare_with_model_turns_the_step_round(monkeypatch):
     monkeypatch.setattr(loop.model, "run_from_state", lambda *args, **kwargs: {
         "phase_error": kwargs["lead"] - kwargs["step"] * np.exp(-2 * rate * cycles)})
     assert loop.compare_with_model({}, 7, {"vctrl": 0.3, "vc1": 0.3}, lead, response, None)[0] > 30
+
+
+def test_a_time_step_stop_is_read_with_its_time():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 6.12436e-09, timestep = 8e-23: trouble with node "ref"\n'
+    assert float(loop.TIME_STEP_STOP.search(log).group(1)) == pytest.approx(6.12436e-9)
+    assert loop.TIME_STEP_STOP.search("Error: no such vector ref_in\n") is None
+    assert loop.SETTLING_STEPS[0] > loop.SETTLING_STEPS[1]
