@@ -15,20 +15,21 @@ Three things stopped the divider deck before it produced a figure.
 ## Cause
 
 The TSPC stages and the ratioed latches have nodes that float in DC, so there is no unique operating point. The
-timestep failure is numerical and is not understood yet. The node that ngspice names is the first inverter of
-the bench's clock buffer, and the waveforms just before it show only an ordinary swallow edge. A 2 ps maximum step
-runs the whole deck through at tt. It does not always help. Short constant-word runs at ff stopped in the same way
-at 2 ps, and whether a run stops depends on the order of the nodes. A 1 kohm resistor in front of the clock buffer
-made it worse.
+timestep failures came from the charge tolerance, which was far above the charge on the kit's small dynamic nodes
+(the note "Transient runs stopped with a time step too small").
 
 ## Fix
 
-The deck ramps the supply from zero in 200 ps and skips the operating point (`uic`), resets the sequencer with a
-short pulse at the start, and runs with a 2 ps maximum step. The word bridge has 50 ps edges and the INVx1-sized
-word inverters give the real edges. The comparisons in the control section use `gt` and `lt`, because a bare `>`
-in a `let` line is taken as output redirection. Note that the closed-loop deck, planned at Tvco/50
-(about 5 ps), is likely to meet the same timestep failure as soon as the first cell swallows.
+The deck ramps the supply from zero in 200 ps and skips the operating point (`uic`), holds the sequencer in reset
+for the first 3 ns, and plays the first words from its reset state. The word bridge has 30 ps edges and the
+INVx1-sized word inverters give the real edges. The comparisons in the control section use `gt` and `lt`, because
+a bare `>` in a `let` line is taken as output redirection.
+
+With trap, trtol 1 and chgtol 1e-16 the deck runs without a maximum step. Its print step of 20 ps caps the time
+step at 20 ps, and a print step of 100 ps stopped a run at tt and 3.2 GHz with the transient aborted at 0.65 ns,
+during the supply ramp. The print step stays at 20 ps.
 
 ## Status
 
-The ff corner of the full deck has not been run because of this.
+The deck checks that each of its runs reaches its stop time. The runs read in the notes on late words and on the
+extension latch reached theirs; the whole deck with the final cells has not yet finished at ss or ff.

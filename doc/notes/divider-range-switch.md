@@ -2,31 +2,44 @@
 
 ## What failed
 
-Static ratios from 8 to 31 are right, and the word can change every cycle among 8 to 15. A change between a word
-below 16 and 16 itself gives wrong cycle lengths: in the logic model of the chain, every change from 8 to 15 into
-16 runs the 16 cycle as 8, and the cycle after it is then stretched. The transistor deck at tt shows the same. Every cycle
-that carries 16 after a word below 16 runs as 8, and a cycle whose next word crosses 16 runs 8 too long or too
-short (15 before 16 runs as 23, 31 before 9 runs as 15).
+Static ratios from 8 to 31 were right, and the word could change every cycle among 8 to 15. A change between a word
+below 16 and 16 itself gave wrong cycle lengths: in the logic model of the chain, every change from 8 to 15 into
+16 ran the 16 cycle as 8, and the cycle after it was then stretched. The transistor deck at tt showed the same. Every
+cycle that carried 16 after a word below 16 ran as 8, and a cycle whose next word crossed 16 ran 8 too long or too
+short (15 before 16 ran as 23, 31 before 9 ran as 15).
 
 ## Cause
 
-Two things go wrong when the chain grows from three cells to four.
+Two things went wrong when the chain grew from three cells to four.
 
-1. The last cell runs free while it is out of the chain. When p4 rises, its mod output can come in the first of
-   the two periods of the third cell instead of the second, so the cycle ends early.
-2. Bit p4 acts on the third cell's mod input directly, at the end of the cycle that is running. Every other bit is
-   latched by its cell at the end of a cycle and acts on the next one. So p4 takes effect one cycle before the
+1. The last cell ran free while it was out of the chain. When p4 rose, its mod output could come in the first of
+   the two periods of the third cell instead of the second, so the cycle ended early.
+2. Bit p4 acted on the third cell's mod input directly, at the end of the cycle that was running. Every other bit
+   is latched by its cell at the end of a cycle and acts on the next one. So p4 took effect one cycle before the
    rest of its word.
 
-## Fix found in the model
+## Fix
 
-Latch p4 in the same place and phase where the third cell latches p2 (clock low and its mod output high) and use
-the latched bit `e` twice: as the extension input of the third cell, and as the mod input of the last cell, which
-keeps the last cell's mod output low while it is out of the chain. In the logic model this gives the right length
-for every pair of words from 8 to 16 at 3.75 and 4.4 GHz, for word changes from 0.1 to 1.0 ns after the q edge,
-and for latch delays from 15 to 60 ps.
+The first fix found in the model (p4 latched in the third cell's phase, the latched bit as the last cell's mod
+input) was not enough. It left the phase of the free-running cell to chance, as the note on cells taken back into
+the chain describes. The chain now has these parts.
+
+| Instance | Cell | Role |
+|---|---|---|
+| `X1` | `div23_cell` | first static cell, p1, ext is run2 |
+| `X2` | `div_cell_run` | p2, ext is run3, held out of the chain while run2 is low |
+| `X3` | `div_cell_run` | p3, mod input tied high, held out of the chain while run3 is low |
+| `Xextend` | `div_extend` | run2 = p3 or p4 and run3 = p4, latched while fin2 and divided are high |
+
+Both extension bits are latched in one window at the end of each cycle, so they act on the same cycle as the rest
+of their word. A cell out of the chain is held with its output q low, and it comes back in with its first
+cycle's swallow taken from p. The same parts give the ratios 6 and 7 (note on ratios 6 and 7).
 
 ## Status
 
-Not in the transistors yet. The latch needs an output that the third cell cannot give with its present ports, so
-it has to be a small leaf of its own (about 12 devices) or `div23_cell` needs one more port.
+The divider deck (`make block-divider`, schematic) has four runs. At ss the run at 10 GHz (every static ratio from
+6 to 31 and every change among 6 to 16, words 0.1 ns after the divider edge) counted 0 of 202 cycles wrong, and
+the run at 4.4 GHz in the modulator's range, words 1.0 ns after the edge, 0 of 84. At ff the run at 10 GHz counted
+0 of 202 wrong. The runs at 3.2 GHz had not finished when this was written, so `divider_word_16` and
+`divider_range_6_7` stay in `signoff/pending` with these figures. In the `loop` bench's transistor runs at tt, ss
+and ff (moduli 9 to 15) every divider cycle counted its modulus, 0 of 30 wrong at each corner.
