@@ -40,6 +40,7 @@ OSCILLATOR_STEPS = 50
 # run that stops with a time step too small is made again once at a fiftieth of the oscillator period (design
 # note on the settling run's stop at ss).
 SETTLING_STEPS = (REFERENCE_PERIOD / 100, 1 / TARGET_HZ / OSCILLATOR_STEPS)
+SEEN_WITHIN = 200e-12
 TIME_STEP_STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 TRANSISTOR_STEPS = (-100e-12, 0.0, 100e-12)
@@ -342,9 +343,21 @@ def control(name, edges, vdd, stop, supply="vddd"):
             f"Cw_{name} {name} 0 {{cwire}}\n")
 
 
-def reference_source(vdd, delay):
-    pulse = f"pulse({vdd} 0 {delay:.6e} {EDGE:.3e} {EDGE:.3e} {REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})"
-    return (f"vreference ref_in 0 {pulse}\n"
+def reference_source(vdd, delay, paired=None):
+    """The reference through its kit-sized inverter: a pulse source whose falling edges, delay on, give the rising
+    edges of ref. With paired (s), a source in series adds one more pulse that falls at that time, before the
+    train starts."""
+    train = f"pulse({vdd} 0 {delay:.6e} {EDGE:.3e} {EDGE:.3e} {REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})"
+    if paired is None:
+        sources = f"vreference ref_in 0 {train}\n"
+    else:
+        width = min(REFERENCE_PERIOD / 4, (delay - paired) / 2)
+        if paired <= 0 or width < 2 * EDGE:
+            raise MeasureError(f"no room for a reference edge at {paired * 1e9:.3f} ns before the train")
+        early = (f"pwl(0 0 {paired:.6e} 0 {paired + EDGE:.6e} {-vdd} {paired + EDGE + width:.6e} {-vdd} "
+                 f"{paired + 2 * EDGE + width:.6e} 0)")
+        sources = f"vreference ref_in ref_train {early}\nvtrain ref_train 0 {train}\n"
+    return (sources +
             f"Nref_p ref ref_in vddd vddd pmos_rvt {INVERTER}\n"
             f"Nref_n ref ref_in 0 0 nmos_rvt {INVERTER}\n"
             f"Cw_ref ref 0 {{cwire}}\n")
@@ -353,6 +366,18 @@ def reference_source(vdd, delay):
 def reference_delay(edge, inverter):
     """Pulse delay that puts a reference edge, after its inverter, at the given time."""
     return (edge - inverter - EDGE / 2) % REFERENCE_PERIOD
+
+
+def paired_edge(probe, first, inverter, vdd):
+    """Source time for a reference edge that pairs with the divider's first edge after the wake, or None when
+    the detector does not see that edge. The first edge can be a runt of the retimer or a whole edge, and which
+    one it is changes with the corner; in the probe run, whose reference runs from before the wake, a seen edge
+    raises dn within a few tens of ps. A first edge that the detector sees and no reference edge pairs would leave
+    dn high until the compared reference edge (design note on a stale pulse at the start of the transistor runs)."""
+    rises = measure.crossings(probe["time"], probe["v(dn)"], vdd / 2)
+    if not np.any((rises > first) & (rises < first + SEEN_WITHIN)):
+        return None
+    return first - inverter - EDGE / 2
 
 
 def first_reference_delay(edge, inverter):
@@ -489,7 +514,7 @@ def settling_deck(corner, band, code, table, times, stop, delays, record, log, s
 {corner.includes()}.include settling_core.sp
 {SUPPLIES}
 * reference through a kit-sized inverter
-{reference_source(vdd, times["reference"])}
+{reference_source(vdd, times["reference"], times.get("paired"))}
 * sequencer outputs
 {control("en", [(0, 1)], vdd, stop)}
 {control("preset", [(0, 1), (times["wake"], 0)], vdd, stop)}
@@ -666,7 +691,7 @@ def core_deck(corner, band, code, state, times, stop, record, log, segment=None)
 {corner.includes()}
 {STEADY_SUPPLIES}
 * reference through a kit-sized inverter
-{reference_source(vdd, times["reference"])}
+{reference_source(vdd, times["reference"], times.get("paired"))}
 * sequencer outputs
 {control("en", [(0, 1)], vdd, stop)}
 {control("preset", preset, vdd, stop)}
@@ -753,6 +778,9 @@ def transistor_runs(corner, band, code, state, bias, sequence):
     inverter = reference[0] - (0.5e-9 + EDGE / 2)
     comparison = fb[1]
     times["pump"] = fb[0] + 0.25 * (comparison - fb[0])
+    times["paired"] = paired_edge(probe, fb[0], inverter, vdd)
+    print(f"# the detector {'sees' if times['paired'] is not None else 'does not see'} the divider's first edge "
+          f"after the wake, at {fb[0] * 1e9:.3f} ns", flush=True)
     stop = comparison + (TRANSISTOR_CYCLES + 0.5) * REFERENCE_PERIOD
 
     # pll_core at the settling run's lock voltage, pump off
@@ -760,8 +788,8 @@ def transistor_runs(corner, band, code, state, bias, sequence):
     ring = measure.fitted_frequency(vco, fb[0], probe["time"][-1])
     held = measure.average(probe["time"], probe["v(xcore.vctrl)"], fb[0], probe["time"][-1])
 
-    # The reference's first edge is the one compared: the retimer's first output after the wake can be a runt that
-    # the detector does not see, and an earlier reference edge would then leave up high until the pump turns on
+    # The reference's train starts at the compared edge, with one more edge paired with the divider's first edge
+    # when the detector sees it, so that the detector holds no pulse when the pump turns on
     jobs = [(run_core, (corner, band, code, state,
                         dict(times, reference=first_reference_delay(comparison - step, inverter)),
                         stop, step_name(step))) for step in TRANSISTOR_STEPS]
@@ -938,6 +966,7 @@ def whole_run(corner, band, code, bias, sequence):
     inverter = reference[0] - (0.5e-9 + EDGE / 2)
     close = fb[1] - PHASE_STEP
     times["pump"] = fb[0] + 0.25 * (close - fb[0])
+    times["paired"] = paired_edge(probe, fb[0], inverter, vdd)
     times["reference"] = first_reference_delay(close, inverter)
     stop = close + SETTLING_AFTER_CLOSE
     waves, events, cpu = run_core(corner, band, code, state, times, stop, "whole", segment=WHOLE_SEGMENT)

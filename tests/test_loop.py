@@ -397,3 +397,23 @@ def test_a_time_step_stop_is_read_with_its_time():
     assert float(loop.TIME_STEP_STOP.search(log).group(1)) == pytest.approx(6.12436e-9)
     assert loop.TIME_STEP_STOP.search("Error: no such vector ref_in\n") is None
     assert loop.SETTLING_STEPS[0] > loop.SETTLING_STEPS[1]
+
+
+def test_a_first_divider_edge_that_the_detector_sees_gets_a_paired_reference_edge():
+    time = np.linspace(0, 5e-9, 5001)
+    seen = {"time": time, "v(dn)": np.where((time > 1.67e-9) & (time < 1.75e-9), 0.7, 0.0)}
+    unseen = {"time": time, "v(dn)": np.where((time > 4.07e-9) & (time < 4.12e-9), 0.7, 0.0)}
+    assert loop.paired_edge(seen, 1.642e-9, 6e-12, 0.7) == pytest.approx(1.642e-9 - 6e-12 - loop.EDGE / 2)
+    assert loop.paired_edge(unseen, 1.642e-9, 6e-12, 0.7) is None
+
+
+def test_the_paired_reference_pulse_comes_before_the_train():
+    deck = loop.reference_source(0.7, 3.0e-9, paired=1.0e-9)
+    assert "vtrain ref_train 0 pulse(0.7 0 3.000000e-09" in deck
+    early = deck.split("vreference ref_in ref_train pwl(")[1].split(")")[0].split()
+    times, levels = [float(value) for value in early[::2]], [float(value) for value in early[1::2]]
+    assert times[1] == pytest.approx(1.0e-9) and min(levels) == pytest.approx(-0.7)
+    assert times[-1] < 3.0e-9 and levels[-1] == 0
+    with pytest.raises(MeasureError):
+        loop.reference_source(0.7, 1.02e-9, paired=1.0e-9)
+    assert "ref_train" not in loop.reference_source(0.7, 3.0e-9)

@@ -1,4 +1,4 @@
-# A stale up pulse at the start of the transistor runs
+# A stale pulse at the start of the transistor runs
 
 ## What failed
 
@@ -31,9 +31,21 @@ The bench, not the core: the reference ran from before the wake, so its earlier 
 up, and only a feedback edge that the detector sees clears it. The earlier divider's first output was a full edge,
 which hid this.
 
+## The same at ff, the other way round
+
+With that fix the bench at ff met every row but `model_agreement`, which read 168%: the +100 ps run took 125 ps
+of phase the wrong way and moved vctrl by +5547 uV against -1884 uV for -100 ps, where the model gave about 55 ps
+either way. At ff the divider's first edge after the wake (1.642 ns) is a whole edge, and the detector saw it:
+dn rose at 1.660 ns and, with no reference edge to pair it, stayed high until the compared reference edge. The
+pump turned on at 2.245 ns into that dn, so vctrl fell from 0.328 to 0.301 V in every run before the first
+comparison. In the +100 ps run the reference edge at 3.946 ns reset the stale dn, the feedback edge at 4.054 ns
+then raised dn again with no reference edge to clear it until 7.146 ns, and vctrl fell to 0.262 V: a cycle slip.
+The probe runs (pump off, reference from 0.5 ns) show which it is at each corner: at tt dn did not rise after the
+first edge (a runt), at ss and ff it rose 27 and 19 ps after it (1.710 and 1.661 ns).
+
 ## Fix
 
-The reference source now holds low until the compared edge, which is its first edge (`first_reference_delay` in
-`pllbench/loop.py`), in the transistor runs and in the whole run from the preset. With that, the bench at tt under
-`signoff sim` met every loop row: 0 of 30 cycles miscounted, no wrong-sign correction (vctrl moved by -1851 and
-+1874 uV for -100 and +100 ps), 1.51 mW, and the model within 4.7% of the transistors.
+The reference source holds low until the compared edge, which starts its train (`first_reference_delay` in
+`pllbench/loop.py`), and where the probe run shows that the detector sees the divider's first edge, a series
+source adds one reference pulse at that edge, so that the two clear each other while the pump is still off
+(`paired_edge`). Both apply to the transistor runs and to the whole run from the preset.

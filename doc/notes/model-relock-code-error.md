@@ -60,3 +60,11 @@ meets 1 us at every corner (0.915 us at ss without a gear shift, 8.5% margin), a
 and R1 it keeps 10% margin everywhere (0.800 us at ff). A close that copes with a fast ring, for example with the
 detector held in reset while en_pump is low (a port on `pfd` and `pll_core`), is another way round the ff case and
 was not run here. `relock_us` stays at the 20 mV budget until the calibration exists.
+
+## Outcome
+
+The calibration is now in the logic: each calibration reads the comparator's offset against the held preset code,
+and standby stores its search result less that offset (document on the logic, "Comparator offset"). `relock_us`
+wakes on the worst codes that remain, with the offset at its 20 mV budget and placed within it so that the stored
+code lands on the far side of vctrl, standby at the bottom of the spread included. In the `blocks` bench under
+`signoff sim` (schematic, model) it read 0.637 us at tt, 0.777 us at ss and 0.653 us at ff, with no gear shift.
