@@ -763,6 +763,15 @@ def core_counts(waves, events, vdd, sequence, after):
     return int(np.sum(counts[judged] != words[:counts.size][judged])), int(np.sum(judged)), words
 
 
+def locked_runs(corner, band, code, vlock, bias, sequence):
+    """The transistor runs, started in lock at the lock voltage of the kept band's table (vctrl and vc1 both),
+    and the state they started from."""
+    state = {"vctrl": vlock, "vc1": vlock}
+    state["ring"] = oscillator_state(corner, band, vlock, corner.folder)
+    results, response = transistor_runs(corner, band, code, state, bias, sequence)
+    return state, results, response
+
+
 def transistor_runs(corner, band, code, state, bias, sequence):
     """Three runs of the whole core, started in lock, with the reference leading by each of TRANSISTOR_STEPS."""
     vdd = corner.vdd
@@ -1051,24 +1060,23 @@ def main():
                 figure(name, value)
             return 0
 
-        # The pump's figures for the model do not depend on the settling run, so they are measured beside it
+        # The transistor runs start in lock at the table's lock voltage, and the pump's figures for the model do
+        # not depend on the settling run either, so all three are run side by side
         jobs = [(settling_run, (corner, band, code, (controls, frequencies), delays, bias, SETTLING_AFTER_CLOSE))]
         if args.run == "both":
-            jobs.append((pump_for_model, (corner, vlock)))
-        settled, *pump_values = side_by_side(jobs)
+            jobs += [(locked_runs, (corner, band, code, vlock, bias, sequence)), (pump_for_model, (corner, vlock))]
+        settled, *others = side_by_side(jobs)
         for name, value in settled.items():
             figure(name, value)
         if args.run == "settling":
             return 0
 
-        state = {"vctrl": settled["vlock_settled_v"], "vc1": settled["vc1_settled_v"]}
-        state["ring"] = oscillator_state(corner, band, state["vctrl"], corner.folder)
-        results, response = transistor_runs(corner, band, code, state, bias, sequence)
+        (state, results, response), pump_values = others
         lead = results.pop("lead_s")
         for name, value in results.items():
             figure(name, value)
 
-        parameters = model_parameters(corner, (controls, frequencies), delays["divider"], pump_values[0],
+        parameters = model_parameters(corner, (controls, frequencies), delays["divider"], pump_values,
                                       filter_values(corner.netlist))
         figure("model_detector_gain", parameters["detector_gain"])
         figure("model_icp_ua", parameters["pump_current"][TRIM_CODE] * parameters["detector_gain"] * 1e6)
