@@ -23,75 +23,82 @@ First review
        and 1.31 us at ss instead of 150 ns.
      - breaks relock
      - The loop filter has the port vc1, and the DAC presets vctrl and vc1 together from 450 ohm or less.
-     - ``loop`` prints ``preset_ns``, the time for both nodes to come within 1/128 VDD of the code, from 0 V.
-       Met in the first closed-loop runs (schematic): 75.4 ns at ss as printed by ``loop``, and 52.6 ns at tt, read
-       from the waveform of a run that stopped before it printed its figures.
+     - ``loop`` prints ``preset_ns``, the time for both nodes to come within 1/128 VDD of the code, from 0 V, in
+       its settling run; the ``blocks`` bench prints the DAC's own ``preset_ns`` at five codes. Met: 48.8 ns at tt, 77.0 ns at ss and 31.5 ns at ff from 0 V (``loop`` settling runs in the CI run,
+       schematic), against the plan's 150 ns.
    * - 2
      - Relock at ss from a 3% start took 1.07 us to 100 ppm, 1.22 us with the wake.
      - breaks relock
      - C1 50 pF and C2 2 pF, the control code stored at standby entry, the divider restarted on a reference edge,
        a bias trickle in standby, and a gear shift as the fallback.
-     - ``relock`` row on the model. Pending (``fabric_pll:spec:relock``), the model is not built yet.
+     - ``relock`` row on the model fitted in the ``blocks`` bench, the worst of six wakes on the worst stored
+       codes. Met: 0.637 us at tt, 0.777 us at ss, 0.653 us at ff (schematic, model).
    * - 3
      - A part calibrated at 0 C and woken at 110 C starts 8.5% off, which takes well over 1 us, and the comparator
        could not find the nearest tap.
      - breaks relock
      - The comparator gets the DAC tap vref, a six-step search stores the control code, and the wake code is
        offset by the drift coefficient times the temperature change.
-     - Model case "warmed in standby" and ``relock_with_search``. Pending (``fabric_pll:spec:relock_with_search``,
-       ``logic``).
+     - ``relock_with_search`` on the model in the ``blocks`` bench: 4.25 us at tt, 4.35 us at ss, 4.34 us at
+       ff. Logic cases ``relock_drift``, ``warmed_standby`` and ``warmed_standby_compensated``: passed.
    * - 4
      - The trim counted 4.8 counts between its two taps, so one count moved the bandwidth to 5.2 MHz at ff.
      - breaks bandwidth
      - Trim at a ratio of 8 over 256 reference cycles at codes 24 and 40 (about 40 counts), geometric pump steps of
        10%, and a preset to the interpolated code.
-     - ``bandwidth_low`` and ``bandwidth_high`` on the model, and a logic case with a count off by one. Pending
-       (``fabric_pll:spec:bandwidth_low``, ``fabric_pll:spec:bandwidth_high``, ``logic``).
+     - ``bandwidth_low`` and ``bandwidth_high`` from the linear model in the ``blocks`` bench, with the trim the
+       logic chose: 3.84 to 4.39 MHz at tt, 3.91 to 4.68 MHz at ss, 4.25 to 4.82 MHz at ff. Logic case
+       ``trim_count_off_by_one``: passed.
    * - 5
      - The outer presets sat 2% from the window edges while the search leaves up to 4.1%, so a part flagged on every
        wake and searched again without end.
      - breaks relock
      - Fine range of 18% or more, presets 29/64 to 35/64, and cal_fail on a flag straight after a rerun.
-     - ``band_overlap`` at both temperatures and a logic case where calibration can't succeed. Pending
-       (``fabric_pll:spec:band_overlap``, ``logic``).
+     - ``band_overlap`` in the ``oscillator`` bench at both temperatures: least 15.3% (ss, 110 C), 15.6% at tt and 15.5% at ff, against 3% (schematic).. Logic case
+       ``cannot_calibrate``: cal_fail after one rerun, nothing more in 10 us.
    * - 6
      - A 2.1 : 1 band span can't cover 3.2 to 4.4 GHz at ss and ff once the band capacitors carry cspread.
      - breaks range
      - Span of 2.6 : 1 or more at tt, placed from the oscillator bench at every corner.
-     - ``range_low`` and ``range_high`` at every corner and both temperatures. Pending
-       (``fabric_pll:spec:range_low``, ``fabric_pll:spec:range_high``), the oscillator bench is not built yet.
+     - ``range_low`` and ``range_high`` in the ``oscillator`` bench at every corner and both temperatures: the lowest band
+       reaches down to at most 2.78 GHz (ff, 0 C) against 3.2 GHz, and the highest up to at least 5.07 GHz (ss, 110
+       C) against 4.4 GHz (schematic).
    * - 7
      - A closed-loop run of 0.6 us ended before a 300 ps step had settled (81 ppm against 20 ppm).
      - breaks lock rows
      - Start at the model's lock voltage with a 300 ps step and run 1.0 us, the bench's minutes set to 45, and the
        two-run scheme if the transistor run passes 30 minutes.
-     - ``loop`` prints ``settle_ns`` and ``freq_error_ppm`` for ``lock_typical`` and ``lock``. The first runs did not lock (6123 ppm at ss, and a stop at 632 ns at tt; see
-       the design note on the first closed loop), so both rows stand in ``signoff/pending``.
+     - ``loop`` settling run prints ``settle_ns`` and ``freq_error_ppm`` for ``lock_typical`` and ``lock``, run
+       1.2 us after the close: 0.05 ppm at tt, 1.04 ppm at ss and 2.65 ppm at
+       ff, within 100 ppm 423, 377 and 407 ns after the close (schematic, behavioural oscillator and divider).
    * - 8
      - Edge counts over 64 cycles resolve only 1.6%, so lock was asserted 1% off and kept with vctrl pinned.
      - breaks lock detection
      - Lock also needs 256 clean samples of up and down, and is lost on four wide samples, a count difference of
        two or a near-rail flag.
-     - Logic bench cases. Pending (``logic``).
+     - Logic cases ``lock_from_one_percent`` (-9 ppm over the 64 cycles before lock), ``pinned_in_lock`` and
+       ``pinned_from_close``: passed.
    * - 9
      - The plan's passive-spread figures did not follow from its own loop values.
      - wrong figure
      - Figures recomputed for the new filter.
-     - ``bandwidth`` and ``phase_margin`` rows. Pending with the linear model.
+     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` from the linear model: phase margin at least
+       64.3 deg at tt, 67.4 deg at ss, 58.7 deg at ff.
    * - 10
      - The whole CI with the reruns that the rows force came to about 34 minutes on 8 cores.
      - costs the CI aim
      - A short mismatch bench, the loop bench's minutes set, and CI time measured at the first landing.
-     - ``.ci/run`` prints the time of each stage. The first CI run that went to its end took 3577 s, nearly all of it the ``loop``
-       bench (3199 s of CPU time for the transistor run at ss), over the 30-minute aim. That is the trigger for the
-       two-run scheme.
+     - ``.ci/run`` prints the time of each stage. The first CI run that went to its end took 3577 s, nearly all of
+       it the ``loop`` bench, which triggered the two-run scheme (finding 14). The CI run on a clean clone of commit 0e3ead8
+       (``.ci/run`` with an empty HOME, 8 cores, one by-hand simulation beside it) took 2305 s, SIGNOFF OPEN with
+       every lock row met; an earlier one, with the transistor runs after the settling run, took 2648 s. Both are
+       over the 30-minute aim (design note on the loop bench's run time).
 
 Second review
 ------------
 
-A second reading of the plan found five more cases. None has been simulated, because each rests on a part that is
-not built yet (the trim and standby logic, the models and the mismatch bench). Each case was read against the
-plan's own figures and holds there, so each stands in ``signoff/pending`` with the rule that the part must follow.
+A second reading of the plan found five more cases, each read against the plan's own figures. The status column
+names the run or logic case that now covers each, or its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -106,28 +113,136 @@ plan's own figures and holds there, so each stands in ``signoff/pending`` with t
        14% at one sigma, so a two-sigma part leaves 3 to 5 MHz.
      - breaks bandwidth
      - The trim must measure Icp R1 Kvco (the pump run steadily into R1 with vc1 held) and the bandwidth rows must
-       be checked over mismatch seeds. Pending (``trim_measures_pump``).
+       be checked over mismatch seeds. Pending (``trim_measures_pump``): it waits for the mismatch bench.
    * - S2
      - The control window has 11.25% of room above a cold preset, while drift, band step, count resolution and
        comparator offset need 12%, and supply drift has no budget. A flag while running has no recovery.
      - breaks lock in operation
      - Supply drift gets a budget, the window or fine range is widened to fit, and a flag while running gets a
-       defined response. A model case calibrates at one extreme and runs at the other. Pending
-       (``window_drift_budget``).
+       defined response. A model case calibrates at one extreme and runs at the other. A flag while running now
+       reruns the calibration (logic case ``near_rail_running``: lock again 4.10 us later), and
+       ``relock_with_search`` calibrates at 0 C and wakes at 110 C. The supply-drift budget is not written yet, so
+       the case stays pending (``window_drift_budget``).
    * - S3
      - Standby during calibration keeps unfinished codes, and wake uses them as valid.
      - wrong bandwidth after wake
      - A calibration-valid bit is cleared when a search starts and set when the trim ends. Wake without it runs
-       the full calibration, and the stored control code is updated only while lock is asserted. Pending
-       (``standby_during_calibration``).
+       the full calibration, and the stored control code is updated only while lock is asserted. Logic case
+       ``standby_in_calibration``: cal_valid cleared, the stored code kept, the whole calibration on wake.
    * - S4
      - Bandwidth and phase margin are evaluated only at the band centre, where the trim's slope error vanishes.
      - breaks bandwidth
      - The linear model evaluates every band at both window thresholds and the centre, with the local Kvco and the
-       trim code that the logic chose, and reports the worst. Pending (``bandwidth_over_window``).
+       trim code that the logic chose, and reports the worst. Done in the ``blocks`` bench; the rows
+       ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` are the worst over that grid (finding 4).
    * - S5
      - The stored control code can be 4% off (comparator offset, DAC step and settling, standby entry at the bottom
        of the spread), so relock at ss takes about 1.05 us.
      - breaks relock
      - Calibrate the comparator offset against a known DAC voltage and give the model the remaining worst-case
-       error, standby entry at full spread included. Pending (``relock_code_error``).
+       error, standby entry at full spread included. Each calibration now reads the comparator's offset against
+       the held preset code and standby stores its search result less that offset (logic cases ``offset_plus``,
+       ``offset_minus`` and ``offset_beyond``). The ``relock`` row wakes on the worst codes that remain, standby at
+       the bottom of the spread included (finding 2).
+
+Review of the first closed loop
+-------------------------------
+
+The first loop landed with every block as transistors and did not lock. Its waveforms were read cycle by cycle,
+and the plan was revised (architecture, "Revision after the first closed loop"). Each finding below names the run
+that covers it now; figures are from the schematic and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - 11
+     - The ring was tuned alone, without the 0.15 fF that ``pll_core`` puts on its net, so the loop closed 1.5%
+       slow.
+     - breaks lock
+     - The parent ``oscillator_core`` holds everything that loads the ring, and ``pll_core`` instantiates it.
+     - ``oscillator`` bench on ``oscillator_core`` at every corner; ``loop`` prints ``core_ring_offset_ppm``, the
+       ring in ``pll_core`` at the settling run's lock voltage against 3.75 GHz. It read +526, +89 and -341 ppm at tt, ss and
+       ff in the CI run, and the ``oscillator`` bench found ``pll_core`` within 0.01% of ``oscillator_core``
+       at one point at every corner (schematic).
+   * - 12
+     - The control device was square-law (0.5 to 6.8 GHz/V across the window in band 7 at tt).
+     - breaks bandwidth
+     - A linear control path in ``vco`` (design note on the linear control), tuning measured at seven voltages.
+     - ``oscillator`` bench prints the gain spread against the trim's slope; the worst band's gain stays within 1.24%, 1.59% and
+       1.72% of the trim's slope at tt, ss and ff (schematic), against 6%.
+   * - 13
+     - The 6-bit preset leaves up to half a step of frequency error, which the first bench did not budget.
+     - risks cycle slips
+     - The settling run starts from the code nearest the lock voltage, with the 300 ps step.
+     - ``loop`` settling run: started from DAC codes 28, 34 and 29 at tt, ss and ff, with
+       phase steps of 299, 301 and 298 ps, each settled to 100 ppm without a slip (423, 377 and 407 ns).
+   * - 14
+     - The whole transistor loop cost 3199 s of CPU time at ss and the CI 3577 s.
+     - breaks the CI aim
+     - The two runs of ``loop``; the whole run stays a make target outside CI.
+     - ``loop`` bench (in the CI run of commit 0e3ead8 it took 1297, 1229 and 1359 s of wall time and 1894, 1665 and 2145 s
+       of CPU time at tt, ss and ff, with the transistor runs beside the settling run); the CI time printed by ``.ci/run``.
+   * - 15
+     - Long runs stopped with "Timestep too small", the pump held off too.
+     - breaks every long run
+     - trap with trtol 1 and chgtol 1e-16 in the configuration's spice options (design note on trap and small
+       charges); every run checks the time it reached.
+     - ``loop`` prints ``stop_ns`` and ``transistor_stop_ns`` and fails a run that stops short: every settling run reached 1326 ns and every
+       transistor run 37.6 ns at tt, ss and ff. At ss a step cap of 64 ps still stopped, which the bench now meets
+       with a cap of 32 ps and a rerun at 5.33 ps (design note on the settling run's stop at ss).
+   * - 16
+     - The pump's dump node sat 25 to 70 mV below vctrl while a pulse flowed.
+     - pump gain and linearity, spur
+     - A dump buffer that sinks and sources the whole pump current (design note on the dump buffer).
+     - The detector and pump characteristic in the ``blocks`` bench prints the dump node's distance from vctrl
+       during a 1.5 ns pulse: 2.6 to 6 mV at tt, ss and ff (schematic). ``reference_spur`` is pending: its bench
+       is not built yet.
+   * - 17
+     - At 2 : 1 Kvco the bandwidth leaves 3 to 5 MHz at the window edges even with a perfect trim.
+     - breaks bandwidth rows
+     - Kvco within 6% of the slope that the trim reads across the window.
+     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` from the linear model over every band at both
+       window thresholds and the centre, in the ``blocks`` bench: 3.84 to 4.39 MHz at tt, 3.91 to 4.68 MHz at ss,
+       4.25 to 4.82 MHz at ff (linear model fitted to the schematic).
+   * - 18
+     - The seeded modulator's wander moves a first-to-last frequency by up to 43 ppm.
+     - lock rows decided by the stop cycle
+     - ``freq_error_ppm`` is a least-squares slope through every edge of the last 64 cycles; the product's seeds
+       are zero.
+     - Known-answer test of the fit with a dithered clock in ``tests/test_measure.py``; logic case
+       ``silent_seeds`` (modulus 12 on all 889 cycles).
+   * - 19
+     - One feedback edge can sit two oscillator periods from the modulator's mean phase.
+     - ``lock_transistor_correction`` decided by the seeds
+     - Three transistor runs with the same seeds, each stepped run judged against the one with no step.
+     - ``loop`` transistor runs: no wrong-sign correction at tt, ss or ff;
+       vctrl moved by -1850 and +1873 uV at tt, -1930 and +1906 uV at ss, -1911 and +1911 uV at ff for -100 and
+       +100 ps (CI run). The runs first met a stale detector pulse from the divider's first edge, which the bench now clears
+       (design note on a stale pulse at the start of the transistor runs).
+   * - 20
+     - A tuning grid on ``pll_core`` costs 26 to 41 minutes a corner.
+     - breaks the CI aim
+     - The grid runs on ``oscillator_core`` with vctrl from a source; ``pll_core`` is checked at one point.
+     - ``oscillator`` bench: the tuning grid on ``oscillator_core`` took 335 to 411 s of
+       CPU time a corner in the ``blocks`` bench, and ``pll_core`` is checked at one point.
+   * - 21
+     - Half a DAC step off with the 300 ps step, the loop at ss reads 20.7 ppm after 1.0 us.
+     - breaks ``lock`` at ss
+     - The settling run lasts 1.2 us after the close.
+     - ``lock`` at ss: 1.04 ppm after 1.2 us from DAC code 34 (``loop`` settling run in the CI run,
+       schematic).
+   * - 22
+     - The co-simulated modulator was clocked about 1.8 times per divider cycle, through a bridge whose in_low and
+       in_high differ; the divider's phase walked by nanoseconds.
+     - breaks lock at every corner
+     - in_low equal to in_high on every bridge that carries a clock, and the wrapper passes only known levels.
+     - Every ``loop`` run counts the modulator's clock events against the divider cycles and compares the moduli
+       with the RTL's own sequence, and fails on a mismatch; ``tests/test_cosim.py`` drives the co-simulated
+       modulator alone with slow edges (one step a cycle, the RTL's own sequence). In the settling runs at tt, ss and ff the modulator
+       was clocked once a divider cycle and every modulus matched the RTL's own sequence.

@@ -39,39 +39,8 @@ that side needs it to run during reset or standby.
 
 ## Registers
 
-Every register resets to the value shown. Writes to a read-only register and to unused addresses are ignored,
-and unused addresses read 0.
-
-| Address | Name | Bits | Field | Reset | Access |
-|---|---|---|---|---|---|
-| 0x00 | CONTROL | 0 | enable, which starts a calibration, and 0 powers everything down | 0 | RW |
-| | | 1 | spread enable | 0 | RW |
-| | | 2 | LSB dither of the modulator | 0 | RW |
-| | | 3 | start: a whole calibration from the bias on, clears cal_fail | 0 | W, reads 0 |
-| 0x01 | RATIO | 28:24 | ratio, integer part | 12 | RW |
-| | | 23:0 | ratio, fraction | 0 | RW |
-| 0x02 | TEMPERATURE | 7:0 | die temperature, whole degrees C | 25 | RW |
-| 0x03 | DRIFT | 7:0 | drift coefficient, signed, LSB 1/256 DAC code per degree C | 0 | RW |
-| 0x04 | SEED1 | 23:0 | modulator error seed 1 | 0 | RW |
-| 0x05 | SEED2 | 23:0 | modulator error seed 2 | 0 | RW |
-| 0x06 | SEED3 | 23:0 | modulator error seed 3 | 0 | RW |
-| 0x07 | TRIM_TARGET | 7:0 | count difference that trim 8 stands for | 47 | RW |
-| 0x08 | STATUS | 0 | lock | 0 | RO |
-| | | 1 | cal_fail | 0 | RO |
-| | | 2 | cal_valid: a code was stored in lock and the band and trim are still the ones it was stored with | 0 | RO |
-| | | 3 | rerun: the running calibration is a rerun, cleared by lock | 0 | RO |
-| | | 7:4 | band | 8 | RO |
-| | | 11:8 | trim | 8 | RO |
-| | | 17:12 | stored control code | 32 | RO |
-| | | 23:18 | DAC code on the pins | 32 | RO |
-| | | 28:24 | sequencer state (table below) | 0 | RO |
-| 0x09 | TRIM_COUNTS | 11:0 | divider edges at code 24 | 0 | RO |
-| | | 23:12 | divider edges at code 40 | 0 | RO |
-| 0x0a | STANDBY | 7:0 | temperature stored with the code | 0 | RO |
-| | | 13:8 | wake code | 32 | RO |
-| | | 14 | wake code inside the window (20 to 44) | 0 | RO |
-| | | 18:16 | comparator offset read by the last calibration, signed, in DAC codes | 0 | RO |
-| | | 19 | the offset walk reached its end (three codes), so the offset may be larger | 0 | RO |
+The register map is the table of registers in the README. Every register resets to the value shown there.
+Writes to a read-only register and to unused addresses are ignored, and unused addresses read 0.
 
 The product's set-up writes TEMPERATURE, DRIFT and, if it wants them, the seeds and RATIO, and then sets enable.
 The seeds must only change while the loop is open, because the modulator keeps its states XORed with them. The

@@ -68,7 +68,7 @@ unknown pin value that the model flags, a missing record or a bench that did not
 | `run_pins` | `bench_pins.sv` | one block at a time with its pins driven, for the known-answer tests |
 | `run_from_state` | `bench_state.sv` | started in lock with the modulator (`rtl/sigma_delta.sv`, bench seeds, ratio 12.0) and a reference step, the phase error and vctrl of each reference cycle, for the comparison with the transistor runs |
 | `coldstart_us` | `bench_system.sv` | from the enable write to within 100 ppm |
-| `relock_us` | `bench_system.sv` | from the end of standby to within 100 ppm, the worst of four wakes on the worst stored code |
+| `relock_us` | `bench_system.sv` | from the end of standby to within 100 ppm, the worst of six wakes on the worst stored codes |
 | `relock_search_us` | `bench_system.sv` | calibrated at 0 C, woken at 110 C with a drift that forces the search, from the end of standby to within 100 ppm |
 | `spread` | `bench_system.sv` | depth and tracking error of the spread, in % of 3.75 GHz |
 
@@ -85,13 +85,19 @@ the modulator is silent at 12.0 as in the product. Only the spread loads the ben
 
 A relock run enters standby 0.5 us after lock, stays there 1 us, writes the wake temperature into the
 temperature register while it waits, and wakes. It can do that several times in one run, each time with its own
-comparator offset, and each figure is read from its wake to 2 us after the lock that follows. `relock_us` wakes
-four times on the worst code that standby can store (case S5 of the design review's second reading): the
-comparator's offset at its 3-sigma budget of +20 and -20 mV, each with standby entered in lock at 12.0 and at the
-bottom of the spread triangle. The logic's own six-step search stores the code, so its truncation of up to one
-code is in every case. The spread is cleared during standby, so that each wake is judged against 3.75 GHz. The
-bench prints each wake as a comment line with its stored code, the frequency error at the wake code and when the
-pump turned on, and `relock_start_error_pct` for the worst one.
+comparator offset, and each figure is read from its wake to 2 us after the lock that follows. Each wake after the
+first follows a calibration of its own (the start bit), so that the logic reads that case's offset against the
+held preset as the product does. `relock_us` wakes six times on the worst codes that standby can store (case S5 of
+the design review's second reading). Four take the comparator's offset at its 3-sigma budget of +20 and -20 mV,
+each with standby entered in lock at 12.0 and at the bottom of the spread triangle. The offset calibration reads
+whole codes, so what is left of the offset decides which of the two codes around vctrl is stored. The last two
+cases place the offset within the budget so that the stored code lands on the far side of vctrl: above it in lock
+at 12.0, and below it at the bottom of the spread, worked out from the band that the search is expected to keep
+(`placed_offset`), and a case whose code does not land on its side fails. The logic's own six-step search stores
+the code, so its truncation is in every case. The spread is cleared during standby, so that each wake is judged
+against 3.75 GHz. The bench prints each wake as a comment line with the offset, the offset code that the logic
+read, its stored code, the frequency error at the wake code and when the pump turned on, and
+`relock_start_error_pct` for the worst one.
 
 The measured drift keeps a part calibrated at 0 C inside the window at 110 C, which is what the temperature-aware
 preset is for, so `relock_search_us` enlarges the drift of every band by the least factor for which the band kept
@@ -120,19 +126,40 @@ figures as `name = number`, with the comment lines that the blocks bench prints.
 
 ## Figures at the corners
 
-From the model with the parameters that the blocks bench fitted to the schematic at each corner, tt under
-`signoff sim` and ss and ff run by hand:
+From the model with the parameters that the blocks bench fitted to the schematic at each corner, each from one
+run of the `blocks` bench under `signoff sim` at that corner:
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Cold start (us) | 3.69 | 3.72 | 3.64 | 5 |
-| Relock, worst stored code (us) | 0.721 | 0.990 | 1.207 | 1 |
-| Frequency error at that wake code (%) | -2.47 | -2.20 | +1.10 | |
-| Relock with search (us) | 4.15 | 4.29 | 4.23 | 5 |
+| Cold start (us) | 3.80 | 3.79 | 3.75 | 5 |
+| Relock, worst stored code (us) | 0.637 | 0.777 | 0.653 | 1 |
+| Frequency error at that wake code (%) | -0.79 | -0.70 | -0.61 | |
+| Relock with search (us) | 4.25 | 4.35 | 4.34 | 5 |
 | Drift of the search case against the measured drift (%) | 16.5, 3.06 | 17.1, 4.95 | 27.5, 1.80 | |
 | Spread depth (%) | 0.4996 | 0.4997 | 0.4992 | 0.45 to 0.55 |
 | Spread tracking error (%) | 0.0023 | 0.0024 | 0.0019 | 0.05 |
 
-The relock misses at ff, where the wake starts 1.1% fast and the close's alignment can't follow the ring, and ss
-keeps only 1% margin. The design note on the relock with the worst stored code has the reading, the gear shift
-and the comparator offset calibration that would mend it.
+With the comparator's offset read in each calibration, the worst stored code is the one that the offset's
+fraction of a code and the spread put below vctrl, and every relock meets 1 us with at least 22% margin. Before
+the offset calibration the same cases took 0.721, 0.990 and 1.207 us (design note on the relock with the worst
+stored code).
+
+## Against the transistor runs
+
+The `loop` bench runs the model from the state of its transistor runs (vctrl, vc1, the band, trim 8, the lead of
+the first feedback edge) with the same seeds, once with no step and once with each step, and compares the
+stepped-minus-unstepped phase error cycle by cycle (`model_error_pct`, the largest difference over the largest
+transistor response). It fits the model's parameters itself: the kept band's tuning table from its settling run,
+the retimer delay of its delay fit, the detector and pump characteristic at trim 8 with vc1 held at the window
+centre (gain, offset, dead zone and reset overlap) and each side's static current at the lock voltage, and the
+filter's nominal values from `loop_filter` with the corner's spread.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Phase error taken off in ten cycles after -100 / +100 ps, transistors (ps) | -48.5 / +47.1 | -39.2 / +40.5 | -53.1 / +53.1 |
+| The same, model (ps) | -49.3 / +49.2 | -43.8 / +43.7 | -55.0 / +54.9 |
+| `model_error_pct` | 4.7 | 11.3 | 3.5 |
+
+From the `loop` bench in the CI run on a clean clone of commit 0e3ead8 (schematic and model). The model takes off
+more phase than the transistors at ss, where the detector's reset overlap is longest (99 ps against 69 and 52 ps at
+tt and ff). That is the largest difference at any corner, and its cause was not traced further.

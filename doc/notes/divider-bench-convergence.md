@@ -32,4 +32,5 @@ during the supply ramp. The print step stays at 20 ps.
 ## Status
 
 The deck checks that each of its runs reaches its stop time. The runs read in the notes on late words and on the
-extension latch reached theirs; the whole deck with the final cells has not yet finished at ss or ff.
+extension latch reached theirs. With the final cells, the 4.4 GHz run at ff stopped with a time step too small at
+69.8 of 255 ns (cause unrecorded by ngspice), and the deck counts such a run as failed (note on the range switch).

@@ -37,9 +37,17 @@ cycle's swallow taken from p. The same parts give the ratios 6 and 7 (note on ra
 
 ## Status
 
-The divider deck (`make block-divider`, schematic) has four runs. At ss the run at 10 GHz (every static ratio from
-6 to 31 and every change among 6 to 16, words 0.1 ns after the divider edge) counted 0 of 202 cycles wrong, and
-the run at 4.4 GHz in the modulator's range, words 1.0 ns after the edge, 0 of 84. At ff the run at 10 GHz counted
-0 of 202 wrong. The runs at 3.2 GHz had not finished when this was written, so `divider_word_16` and
-`divider_range_6_7` stay in `signoff/pending` with these figures. In the `loop` bench's transistor runs at tt, ss
-and ff (moduli 9 to 15) every divider cycle counted its modulus, 0 of 30 wrong at each corner.
+The divider deck (`make block-divider`, schematic) has four runs, each with the word 0.1 or 1.0 ns after the
+divider edge:
+
+| Run | Words | ss | ff |
+|---|---|---|---|
+| 10 GHz, 0.1 ns | every static ratio from 6 to 31, every change among 6 to 16 and among 6, 7, 16, 24 and 31 | 0 of 202 wrong | 0 of 202 wrong |
+| 4.4 GHz, 1.0 ns | every change among 8 to 16, the modulator's range | 0 of 84 wrong | stopped with a time step too small at 69.8 of 255 ns, 0 of 17 wrong |
+| 3.2 GHz, 0.1 ns | every change among 6 to 16 and among 6, 7, 16, 24 and 31 | 0 of 150 wrong | not finished |
+| 3.2 GHz, 1.0 ns | the same | not finished | not finished |
+
+The runs at tt were ended by hand before they finished, to free the machine. The stop at ff is of the kind that
+the tool notes describe, and was not traced. So `divider_word_16` and `divider_range_6_7` stay in
+`signoff/pending` with these figures. In the `loop` bench's transistor runs at tt, ss and ff (moduli 9 to 15) every
+divider cycle counted its modulus, 0 of 30 wrong at each corner.

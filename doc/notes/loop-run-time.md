@@ -51,5 +51,27 @@ therefore runs at a fiftieth of the reference period, 64 ps. The transistor runs
 oscillator period, because there the ring itself is transistors. The same comparison at ff was started at 5.33
 and 64 ps and not finished, so it rests on tt alone.
 
-With that cap the bench at tt under `signoff sim` took 633 s of CPU time for the settling run, and the whole bench
-2056 s of CPU time and 1319 s of wall time with three simulations at once.
+## In CI
+
+The first CI run with every loop row met (clean clone, 8 cores, one other simulation on the machine) took 2648 s,
+over the 30-minute aim. The settling run, then the transistor runs, made the `loop` bench at each corner the
+longest job: 1738, 1604 and 1968 s of wall time at tt, ss and ff, and 2441, 2153 and 2845 s of CPU time. CPU time
+rises under load (the settling run at ff took 538 s alone and 927 s in CI).
+
+The transistor runs had started from the settling run's last 64 cycles, whose vctrl lay within 10 uV of the lock
+voltage of the kept band's table at every corner (0.304423 against 0.304432 V at tt, 0.351615 against 0.351605 V
+at ss, 0.328098 against 0.3281 V at ff). They now start at the table's lock voltage, beside the settling run, so
+the bench's wall time is the longer of the two instead of their sum. At ff under `signoff sim` that bench took
+1203 s of wall time and 2869 s of CPU time, with every row met.
+
+In the next CI run on a clean clone (commit 0e3ead8, 8 cores, one by-hand simulation beside it) the `loop` bench
+took 1297, 1229 and 1359 s of wall time at tt, ss and ff, and the whole CI 2305 s. That is still over the
+30-minute aim. In that run the `loop` bench took 95 CPU minutes and the `blocks` bench 62 (its six runs), besides
+the nine runs of the `oscillator` bench, whose CPU time it does not print, and the logic and its fault. Those two
+benches alone fill 8 cores for about 20 minutes, and the loop bench's settling run sets a floor of about 12
+minutes of its own at each corner. The tuning grid that the `blocks` bench repeats at every corner (335 to 411 s) is the next lever.
+
+
+CI has not been run on a machine with two cores. By the CPU times above it would need well over 90 minutes there,
+inside the 120 that it may take only if the benches keep both cores busy, and each `loop` run must end within its
+75 minutes while sharing them.
