@@ -95,7 +95,7 @@ First review
        over the 30-minute aim (design note on the loop bench's run time).
 
 Second review
-------------
+-------------
 
 A second reading of the plan found five more cases, each read against the plan's own figures. The status column
 names the run or logic case that now covers each, or its row in ``signoff/pending``.

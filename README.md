@@ -103,8 +103,11 @@ voltages, the worse of the runs at 0 and 110 C):
 | Ring in `pll_core` against `oscillator_core` at one point (%) | -0.002 | -0.008 | -0.003 |
 
 The whole transistor loop of 1.2 us from the preset, every block as transistors with the modulator in d_cosim
-(`make loop-transistors CORNER=tt`, outside CI, schematic), was started once at tt on these circuits and was still
-running when this was written, at 1.21 us of its 1.33 us.
+(`make loop-transistors CORNER=tt`, outside CI, schematic), run once at tt on these circuits: band 7, DAC code 28,
+preset in 48.2 ns, a first phase error of 309 ps after the close, within 100 ppm 693 ns after the close, and 1.82
+ppm over the last 64 reference cycles, with 0 of 374 divider cycles miscounted (moduli 9 to 15) and 1.51 mW. It
+reached its stop time, 1325.5 ns, in 11,785 s of CPU time. It settles more slowly than the settling run (423 ns);
+the cause was not read from its waveforms.
 
 ## Blocks
 
