@@ -527,6 +527,23 @@ def trims_in_use(controls, table, trim_levels):
     return sorted(trims) or [8]
 
 
+def detector_terms(summary, static_ua, mismatch):
+    """The model's detector parameters from the characteristic at trim 8 (summary: effective current, offset,
+    dead zone and reset overlap), the mean static current of both sides at the window centre (uA) and the pump's
+    mismatch. The characteristic's effective current over the static one is the detector's gain. The model makes
+    an offset of its own from mismatch during the overlap, so that part is taken out; a positive detector_offset
+    delays the model's feedback input, which moves the zero the other way."""
+    names = ["icp_effective_ua", "offset_ps", "dead_zone_ps", "reset_overlap_ps"]
+    if any(name not in summary or not math.isfinite(summary[name]) for name in names):
+        raise MeasureError("the pump characteristic lacks one of " + ", ".join(names))
+    gain = summary["icp_effective_ua"] / static_ua
+    if not 0.5 < gain < 2:
+        raise MeasureError(f"the characteristic's current is {gain:.3g} times the static one at trim 8")
+    overlap = summary["reset_overlap_ps"] * 1e-12
+    return {"detector_gain": gain, "detector_overlap": overlap, "dead_zone": summary["dead_zone_ps"] * 1e-12,
+            "detector_offset": -summary["offset_ps"] * 1e-12 - mismatch * overlap}
+
+
 def pump_fit(summary, currents, edge_codes=tuple(range(16))):
     """Pump current per trim code at each window point for the linear model, and the model's detector and pump
     parameters.
@@ -545,30 +562,20 @@ def pump_fit(summary, currents, edge_codes=tuple(range(16))):
     values = {key: float(currents[key]) for key in wanted}
     if not all(math.isfinite(value) and value > 0 for value in values.values()):
         raise MeasureError("a static pump current is not a positive number")
-    names = ["icp_effective_ua", "offset_ps", "dead_zone_ps", "reset_overlap_ps"]
-    if any(name not in summary or not math.isfinite(summary[name]) for name in names):
-        raise MeasureError("the pump characteristic lacks one of " + ", ".join(names))
 
     def mean(fraction, code):
         key = round(fraction if code in edge_codes else CENTRE, 6)
         return 0.5 * (values[("up", key, code)] + values[("dn", key, code)])
 
-    gain = summary["icp_effective_ua"] / mean(CENTRE, 8)
-    if not 0.5 < gain < 2:
-        raise MeasureError(f"the characteristic's current is {gain:.3g} times the static one at trim 8")
+    key = round(CENTRE, 6)
+    mismatch = (values[("up", key, 8)] - values[("dn", key, 8)]) / mean(CENTRE, 8)
+    detector = detector_terms(summary, mean(CENTRE, 8), mismatch)
+    gain = detector["detector_gain"]
     per_point = {name: np.array([mean(fraction, code) for code in range(16)]) * gain * 1e-6
                  for name, fraction in POINT_FRACTIONS.items()}
-    key = round(CENTRE, 6)
-    centre = 0.5 * (values[("up", key, 8)] + values[("dn", key, 8)])
-    mismatch = (values[("up", key, 8)] - values[("dn", key, 8)]) / centre
-    overlap = summary["reset_overlap_ps"] * 1e-12
-    # The model makes an offset of its own from mismatch during the overlap, so that part is taken out. A
-    # positive detector_offset delays the model's feedback input, which moves the zero the other way.
-    offset = -summary["offset_ps"] * 1e-12 - mismatch * overlap
     fitted = {"pump_current": [0.5 * (values[("up", key, code)] + values[("dn", key, code)]) * 1e-6
                               for code in range(16)],
-             "detector_gain": gain, "pump_mismatch": mismatch, "detector_overlap": overlap,
-             "dead_zone": summary["dead_zone_ps"] * 1e-12, "detector_offset": offset}
+             "pump_mismatch": mismatch, **detector}
     return per_point, fitted
 
 

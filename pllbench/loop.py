@@ -363,9 +363,14 @@ def reference_source(vdd, delay, paired=None):
             f"Cw_ref ref 0 {{cwire}}\n")
 
 
+def source_time(edge, inverter):
+    """When the reference source must fall for ref to rise at the given time, after its inverter."""
+    return edge - inverter - EDGE / 2
+
+
 def reference_delay(edge, inverter):
     """Pulse delay that puts a reference edge, after its inverter, at the given time."""
-    return (edge - inverter - EDGE / 2) % REFERENCE_PERIOD
+    return source_time(edge, inverter) % REFERENCE_PERIOD
 
 
 def paired_edge(probe, first, inverter, vdd):
@@ -377,13 +382,13 @@ def paired_edge(probe, first, inverter, vdd):
     rises = measure.crossings(probe["time"], probe["v(dn)"], vdd / 2)
     if not np.any((rises > first) & (rises < first + SEEN_WITHIN)):
         return None
-    return first - inverter - EDGE / 2
+    return source_time(first, inverter)
 
 
 def first_reference_delay(edge, inverter):
     """Pulse delay that makes the given time the first reference edge after its inverter, with the reference low
     before it, so that the detector holds no up pulse from an earlier edge."""
-    delay = edge - inverter - EDGE / 2
+    delay = source_time(edge, inverter)
     if delay <= 0:
         raise MeasureError(f"a first reference edge at {edge * 1e9:.3f} ns comes before the source can start")
     return delay
@@ -792,7 +797,7 @@ def transistor_runs(corner, band, code, state, bias, sequence):
           f"after the wake, at {fb[0] * 1e9:.3f} ns", flush=True)
     stop = comparison + (TRANSISTOR_CYCLES + 0.5) * REFERENCE_PERIOD
 
-    # pll_core at the settling run's lock voltage, pump off
+    # pll_core at the state's control voltage, pump off
     vco = measure.crossings(probe["time"], probe["v(clk_out)"], vdd / 2)
     ring = measure.fitted_frequency(vco, fb[0], probe["time"][-1])
     held = measure.average(probe["time"], probe["v(xcore.vctrl)"], fb[0], probe["time"][-1])
@@ -897,27 +902,20 @@ def pump_for_model(corner, vctrl):
 def pump_parameters(summary, currents, centre, lock):
     """The model's detector and pump at the loop's trim. currents maps (side, point, trim) to each side's static
     current in uA at the window centre and the lock voltage (fractions of VDD), and summary is the characteristic.
-    As in the blocks bench, the characteristic's effective current over the static one at the centre is the
-    detector's gain, and the model's own offset from mismatch during the reset overlap is taken out."""
+    The detector's terms are the blocks bench's, with the mismatch at the lock voltage."""
+    from . import blocks
+
     def side(name, point):
         key = (name, round(point, 6), TRIM_CODE)
         if key not in currents or not math.isfinite(currents[key]) or currents[key] <= 0:
             raise MeasureError(f"no positive {name} current at trim {TRIM_CODE}, {point * 64:.2f}/64 VDD")
-        return currents[key] * 1e-6
+        return currents[key]
 
-    names = ["icp_effective_ua", "offset_ps", "dead_zone_ps", "reset_overlap_ps"]
-    if any(name not in summary or not math.isfinite(summary[name]) for name in names):
-        raise MeasureError("the pump characteristic lacks one of " + ", ".join(names))
-    gain = summary["icp_effective_ua"] * 1e-6 / ((side("up", centre) + side("dn", centre)) / 2)
-    if not 0.5 < gain < 2:
-        raise MeasureError(f"the characteristic's current is {gain:.3g} times the static one at trim {TRIM_CODE}")
     up, down = side("up", lock), side("dn", lock)
-    current = (up + down) / 2
-    mismatch = (up - down) / current
-    overlap = summary["reset_overlap_ps"] * 1e-12
-    return {"pump_current": current, "detector_gain": gain, "pump_mismatch": mismatch, "detector_overlap": overlap,
-            "dead_zone": max(summary["dead_zone_ps"], 0.0) * 1e-12,
-            "detector_offset": -summary["offset_ps"] * 1e-12 - mismatch * overlap}
+    mismatch = (up - down) / ((up + down) / 2)
+    detector = blocks.detector_terms(summary, (side("up", centre) + side("dn", centre)) / 2, mismatch)
+    detector["dead_zone"] = max(detector["dead_zone"], 0.0)
+    return {"pump_current": (up + down) / 2 * 1e-6, "pump_mismatch": mismatch, **detector}
 
 
 def model_parameters(corner, table, retimer_delay, pump_values, filter_nominal):

@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-FAILURE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|"
+FAILURE = re.compile(r"(?m)^[ \t]*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|"
                      r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
                      r"Too (few|many) parameters for subcircuit|Unable to find definition of model")
 VALUE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\b")
@@ -12,6 +12,15 @@ VALUE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\b")
 
 class SimulationError(Exception):
     """ngspice failed, stopped early or printed an error."""
+
+
+def failure_line(text):
+    """The line of the first error in an ngspice log, or None."""
+    found = FAILURE.search(text)
+    if not found:
+        return None
+    start = text.rfind("\n", 0, found.start()) + 1
+    return text[start:].split("\n")[0].strip()
 
 
 def run(deck, folder, name):
@@ -26,9 +35,8 @@ def run(deck, folder, name):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode} on {folder / name}.sp; see {log}")
-    found = FAILURE.search(text)
-    if found:
-        line = text[found.start():].lstrip().split("\n")[0].strip()
+    line = failure_line(text)
+    if line:
         raise SimulationError(f"ngspice printed '{line}' on {folder / name}.sp; see {log}")
     return text
 

@@ -232,9 +232,7 @@ def converged(run, options):
 
 def failure(text):
     """The first line of a log that fails the run, other than a measure that found no edge."""
-    kept = MEASURE_FAILURE.sub("", text)
-    found = ngspice.FAILURE.search(kept)
-    return kept[found.start():].lstrip().split("\n")[0].strip() if found else None
+    return ngspice.failure_line(MEASURE_FAILURE.sub("", text))
 
 
 def point_frequencies(text, count):

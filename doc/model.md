@@ -146,8 +146,8 @@ stored code).
 
 ## Against the transistor runs
 
-The `loop` bench runs the model from the state of its transistor runs (vctrl, vc1, the band, trim 8, the lead of
-the first feedback edge) with the same seeds, once with no step and once with each step, and compares the
+The `loop` bench runs the model from the state of its transistor runs (vctrl, vc1, the band, trim 8, and how
+far the first feedback edge sits from its reference edge) with the same seeds, once with no step and once with each step, and compares the
 stepped-minus-unstepped phase error cycle by cycle (`model_error_pct`, the largest difference over the largest
 transistor response). It fits the model's parameters itself: the kept band's tuning table from its settling run,
 the retimer delay of its delay fit, the detector and pump characteristic at trim 8 with vc1 held at the window
