@@ -168,14 +168,15 @@ that covers it now; figures are from the schematic and name their run.
      - The parent ``oscillator_core`` holds everything that loads the ring, and ``pll_core`` instantiates it.
      - ``oscillator`` bench on ``oscillator_core`` at every corner; ``loop`` prints ``core_ring_offset_ppm``, the
        ring in ``pll_core`` at the settling run's lock voltage against 3.75 GHz. It read +526, +89 and -341 ppm at tt, ss and
-       ff in the CI run, and the ``oscillator`` bench found ``pll_core`` within 0.01% of ``oscillator_core``
-       at one point at every corner (schematic).
+       ff in the CI run of commit 0e3ead8, and in the same run the ``oscillator`` bench found ``pll_core`` within
+       0.0085% of ``oscillator_core`` at one point at every corner and both temperatures, 0.0144% with doubled
+       wires at ss (schematic).
    * - 12
      - The control device was square-law (0.5 to 6.8 GHz/V across the window in band 7 at tt).
      - breaks bandwidth
      - A linear control path in ``vco`` (design note on the linear control), tuning measured at seven voltages.
      - ``oscillator`` bench prints the gain spread against the trim's slope; the worst band's gain stays within 1.24%, 1.59% and
-       1.72% of the trim's slope at tt, ss and ff (schematic), against 6%.
+       1.72% of the trim's slope at tt, ss and ff in the CI run of commit 0e3ead8 (schematic), against 6%.
    * - 13
      - The 6-bit preset leaves up to half a step of frequency error, which the first bench did not budget.
      - risks cycle slips
@@ -200,9 +201,11 @@ that covers it now; figures are from the schematic and name their run.
      - The pump's dump node sat 25 to 70 mV below vctrl while a pulse flowed.
      - pump gain and linearity, spur
      - A dump buffer that sinks and sources the whole pump current (design note on the dump buffer).
-     - The detector and pump characteristic in the ``blocks`` bench prints the dump node's distance from vctrl
-       during a 1.5 ns pulse: 2.6 to 6 mV at tt, ss and ff (schematic). ``reference_spur`` is pending: its bench
-       is not built yet.
+     - The pump deck run by hand (``python3 -m pllbench.pump --corner NAME``, schematic) read the dump node's
+       largest departure from vctrl during a 1.5 ns pulse behind the loop filter as 2.57, 3.58 and 2.83 mV at tt,
+       ss and ff, and at most 4.74 mV in its pulse bench (design note on the dump buffer). The ``blocks`` bench
+       runs the same characteristic but does not print the dump node. ``reference_spur`` is pending: its bench is
+       not built yet.
    * - 17
      - At 2 : 1 Kvco the bandwidth leaves 3 to 5 MHz at the window edges even with a perfect trim.
      - breaks bandwidth rows
@@ -230,7 +233,8 @@ that covers it now; figures are from the schematic and name their run.
      - breaks the CI aim
      - The grid runs on ``oscillator_core`` with vctrl from a source; ``pll_core`` is checked at one point.
      - ``oscillator`` bench: the tuning grid on ``oscillator_core`` took 335 to 411 s of
-       CPU time a corner in the ``blocks`` bench, and ``pll_core`` is checked at one point.
+       CPU time a corner in the ``blocks`` bench (its runs under ``signoff sim`` by hand), and ``pll_core`` is
+       checked at one point.
    * - 21
      - Half a DAC step off with the 300 ps step, the loop at ss reads 20.7 ppm after 1.0 us.
      - breaks ``lock`` at ss

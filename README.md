@@ -116,7 +116,7 @@ Every local net carries `{cwire}`, every resistor `{R*rspread}` and every capaci
 
 | Block | Ports | Design |
 |---|---|---|
-| `pfd` | vdd vss ref fb up upb dn dnb | two true single-phase flops with weak keepers and a delayed NOR reset (about 69 ps of overlap at tt) |
+| `pfd` | vdd vss ref fb up upb dn dnb | two true single-phase flops with weak keepers and a delayed NOR reset (69, 99 and 52 ps of reset overlap at tt, ss and ff, `model_overlap_ps` of the `loop` bench in the same CI run) |
 | `charge_pump` | vdd vss en up upb dn dnb trim3..trim0 iref iamp vctrl | steered source and sink, a dump buffer that holds the dump node at vctrl while either side is steered, a replica loop that matches up and down, and a 4-bit geometric trim of 10% steps from 12 to 50 uA. `iamp` is left unconnected inside |
 | `loop_filter` | vctrl vc1 vss | R1 3.3 kohm, C1 50 pF, C2 2 pF |
 | `vdac` | vdd vss en code5..code0 preset vctrl vc1 vref vlo vhi | R-2R ladder, ratiometric to VDD, with preset switches to vctrl and vc1 and a separate string for vlo and vhi |
