@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop loop-transistors build test signoff clean
+.PHONY: all loop loop-transistors build test signoff report crossings clean
 
 all: loop
 
@@ -27,8 +27,21 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# The oscillator and blocks benches share the tuning grids that they both measure, within one run
 signoff:
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	rm -rf build/grid_cache
+	@for config in $(CONFIGS); do echo "signoff run $$config"; \
+		PLLBENCH_GRID_CACHE=$(CURDIR)/build/grid_cache signoff run $$config || exit 1; done
+
+# Tuning curves and the wire-load report from the last whole signoff run; RUN names that run
+SPEC ?= build/signoff/fabric_pll/spec
+report:
+	$(PYTHON) -m pllbench.plot_tuning $(SPEC) doc/plots/tuning_curves.png "Tuning curves, schematic, $(RUN)"
+	$(PYTHON) tools/wire_loads.py $(SPEC) --run "$(RUN)"
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) tools/crossings.py
 
 # One block deck by hand, e.g. make block-vco CORNER=ss
 block-%:

@@ -1,5 +1,5 @@
 * First 2/3 cell, true single-phase clock
-.subckt div23_tspc vdd vss clk p modin modout out
+.subckt div23_tspc vdd vss clk en p modin modout out
 
 * swallow request, registered: modout = not(modin and p and q)
 * The request needs q high as well, so a start with modin stuck high cannot hold the cell forever.
@@ -26,6 +26,10 @@ Nd7 out dy vdd vdd pmos_lvt nfin=3 l=20n  $ drives the next cell clock
 Nd8 out dy df vss nmos_lvt nfin=2 l=20n  $ weaker than evaluate, limits the clock-edge dip
 Nd9 df clk vss vss nmos_lvt nfin=2 l=20n  $ weaker than evaluate, limits the clock-edge dip
 Nf foot clk vss vss nmos_lvt nfin=6 l=20n  $ shared by both evaluate stages
+
+* standby clamp
+* With the ring held, clk stops and out would float between the rails, drawing current in the next cell.
+Nclamp out en vdd vdd pmos_rvt nfin=1 l=20n  $ holds out high while en is low, small load on out
 
 * true output for the request
 Nq1 q out vss vss nmos_lvt nfin=1 l=20n  $ light, one gate pair

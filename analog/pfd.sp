@@ -45,11 +45,19 @@ Ndnp dn vss fa2 vdd pmos_lvt nfin=8 l=20n $ delay match for dn
 Ndnn dn vdd fa2 vss nmos_lvt nfin=8 l=20n $ delay match for dn
 Cw_fa2 fa2 vss {cwire}
 
-* reset when both are high, NOR of the low-true states
-Nrst1 rn1 ry vdd vdd pmos_lvt nfin=1 l=120n $ long and weak, sets the reset delay
-Nrst2 rst fy rn1 vdd pmos_lvt nfin=1 l=120n $ long and weak, sets the reset delay
-Nrst3 rst ry vss vss nmos_lvt nfin=1 l=20n $ clears the reset quickly
-Nrst4 rst fy vss vss nmos_lvt nfin=1 l=20n $ clears the reset quickly
+* reset when both are high, full-swing NOR of the low-true states
+Nrst1 rn1 ry vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins each to make up for the series stack
+Nrst2 rsn fy rn1 vdd pmos_lvt nfin=2 l=20n $ 2 fins each to make up for the series stack
+Nrst3 rsn ry vss vss nmos_lvt nfin=1 l=20n $ 1 fin keeps the load on ry and fy light
+Nrst4 rsn fy vss vss nmos_lvt nfin=1 l=20n $ 1 fin keeps the load on ry and fy light
 Cw_rn1 rn1 vss {cwire}
+Cw_rsn rsn vss {cwire}
+
+* reset delay, holds rst until the slower flop has cleared
+Nrd1p rd1 rsn vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, first stage of the reset delay
+Nrd1n rd1 rsn vss vss nmos_lvt nfin=1 l=20n $ 1 fin, first stage of the reset delay
+Nrd2p rst rd1 vdd vdd pmos_lvt nfin=2 l=20n $ drives the four 2-fin reset gates
+Nrd2n rst rd1 vss vss nmos_lvt nfin=2 l=20n $ drives the four 2-fin reset gates
+Cw_rd1 rd1 vss {cwire}
 Cw_rst rst vss {cwire}
 .ends

@@ -2,8 +2,8 @@
 .subckt oscillator_core vdd vss en vctrl ibias band3 band2 band1 band0 p0 divided clk_out fin1 div_clk
 xvco vdd vss en vctrl ibias band3 band2 band1 band0 ring vco
 xbuffer vdd vss ring clk_out vco_clk vco_buffer
-xprescaler vdd vss vco_clk p0 divided swallow fin1 div23_tspc
-xretimer vdd vss vco_clk divided div_clk retimer
+xprescaler vdd vss vco_clk en p0 divided swallow fin1 div23_tspc
+xretimer vdd vss vco_clk en divided div_clk retimer
 
 * clock pin
 Cpin clk_out vss 20f

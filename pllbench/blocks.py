@@ -14,9 +14,12 @@ from .measure import MeasureError
 from .ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "fabric_pll.limits.toml"
 REFERENCE_PERIOD = 1 / linear.REFERENCE_HZ
 INVERTER = "nfin=3 l=20n"
 EDGE = 20e-12
+
+JITTER_CORNER = "ss"
 
 # DAC levels, one code a slot
 LEVEL_SLOT = 1.5e-9
@@ -669,6 +672,19 @@ def tempco(here, there, temp_here, temp_there):
 
 # Model parameters
 
+def at_own_wire_load(corner, limits=LIMITS):
+    """Whether the run's cwire is the one that the specification gives its corner. A corner that the limits do not
+    name (a run by hand) counts as its own."""
+    import tomllib
+    entries = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text())["corner"]}
+    if corner.name not in entries:
+        return True
+    if "cwire" not in corner.params:
+        raise BenchError("the corner gives no cwire")
+    own = float(entries[corner.name].get("params", {}).get("cwire", corner.params["cwire"]))
+    return math.isclose(corner.params["cwire"], own, rel_tol=1e-6)
+
+
 def corner_spread(corner):
     missing = [name for name in ("rspread", "cspread") if name not in corner.params]
     if missing:
@@ -723,6 +739,8 @@ def tuning_grid(corner, folder):
     controls, table = np.asarray(grid.controls, float), np.asarray(grid.frequencies, float)
     if table.shape != (16, controls.size):
         raise MeasureError(f"the oscillator grid is {table.shape}, not 16 bands by {controls.size} voltages")
+    np.savetxt(Path(folder) / "grid.csv", np.column_stack([controls, table.T]), delimiter=",", fmt="%.9g",
+               header="vctrl_v," + ",".join(f"band{band}_hz" for band in range(16)), comments="")
     return controls, table, nodeset
 
 
@@ -804,6 +822,40 @@ def loop_figures(controls, table, dac, currents, filter_values, edge_codes):
         figure(name, value)
 
 
+def lock_setting(corner, controls, table, trim_levels, currents, filter_values, fitted, nodeset):
+    """The kept band in lock, as the spur and jitter estimates take it: the band that the search keeps at the
+    corner's preset, its lock voltage and gain there, the trim that the logic gives it and that trim's pump current
+    at the window centre (A, detector gain included)."""
+    search, lock_voltage, preset_code = (sibling("oscillator", name)
+                                         for name in ("search", "lock_voltage", "preset_code"))
+    controls, table = np.asarray(controls, float), np.asarray(table, float)
+    preset = preset_code(corner.temp) / 64 * corner.vdd
+    band, _ = search(lambda index: np.interp(preset, controls, table[index]))
+    vlock, kvco = lock_voltage(controls, table[band])
+    counts = [linear.counter_reading(float(np.interp(level, controls, table[band]))) for level in trim_levels]
+    trim = linear.trim_code(*counts)
+    r1, c1, c2 = filter_values
+    return {"band": int(band), "vlock": vlock, "kvco": kvco, "trim": int(trim), "icp": float(currents["centre"][trim]),
+            "r1": r1, "c1": c1, "c2": c2, "controls": controls, "table": table, "nodeset": nodeset,
+            "detector": dict(fitted)}
+
+
+def setting_from_parameters(path, corner):
+    """The same setting from a model parameter file that the blocks bench wrote, for runs by hand. The pump
+    current there is the static one, so the detector's gain is applied here."""
+    parameters = model.read_parameters(path)
+    controls = np.asarray(parameters["vco_vctrl"], float)
+    table = np.array([parameters["vco_band"][band] for band in range(model.BANDS)], float)
+    gain = parameters["detector_gain"]
+    currents = {"centre": np.asarray(parameters["pump_current"], float) * gain}
+    fitted = {name: parameters[name] for name in ("detector_gain", "detector_offset", "detector_overlap",
+                                                  "pump_mismatch", "dead_zone")}
+    levels = [code / 64 * corner.vdd for code in linear.TRIM_CODES]
+    return lock_setting(corner, controls, table, levels, currents,
+                        (parameters["r1"] * parameters["rspread"], parameters["c1"] * parameters["cspread"],
+                         parameters["c2"] * parameters["cspread"]), fitted, None)
+
+
 def ring_parameters(corner, controls, table, folder, nodeset):
     """Start delay, retimer delay and drift of the ring for the model. The drift is read at the window centre,
     one run a band at the far end of the temperature range."""
@@ -841,6 +893,20 @@ def scenarios(parameters, folder):
         for key, value in figures.items():
             figure(key, value)
     return failed
+
+
+def estimate(function, name, corner, setting, folder):
+    """One of the estimates from the lock setting, printed; a failure is reported and counted."""
+    try:
+        figures, notes = function(corner, setting, corner.folder / folder)
+    except (MeasureError, SimulationError, LinearModelError) as error:
+        print(f"blocks bench: the {name} failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    for note in notes:
+        print(f"# {note}", flush=True)
+    for key, value in figures.items():
+        figure(key, value)
+    return 0
 
 
 class Clock:
@@ -894,11 +960,24 @@ def main():
         except failures as error:
             print(f"blocks bench: the linear model failed: {error}", file=sys.stderr, flush=True)
             failed += 1
-        ring = ring_parameters(corner, controls, table, corner.folder / "oscillator", nodeset)
-        clock.step("the ring's start and drift")
-        failed += scenarios(model_parameters(corner, filter_values, dac, comparator, bias, fitted, ring),
-                            corner.folder / "model")
-        clock.step("the model's scenarios")
+        # At a wire load other than the corner's own only the phase margin is judged, so the rest is left out
+        # to keep CI inside its time on two cores.
+        if not at_own_wire_load(corner):
+            print(f"# wire load {corner.params['cwire']:g} F, not the corner's own: the ring's start and drift, the "
+                  "reference spur, the jitter estimate and the model's scenarios are not run", flush=True)
+        else:
+            ring = ring_parameters(corner, controls, table, corner.folder / "oscillator", nodeset)
+            clock.step("the ring's start and drift")
+            setting = lock_setting(corner, controls, table, trim_levels(dac), currents, filter_values, fitted, nodeset)
+            failed += estimate(sibling("spur", "reference_spur"), "reference spur", corner, setting, "spur")
+            clock.step("the reference spur")
+            # the specification gives random jitter at the slow corner alone
+            if corner.name == JITTER_CORNER:
+                failed += estimate(sibling("jitter", "estimate"), "jitter estimate", corner, setting, "jitter")
+                clock.step("the jitter estimate")
+            failed += scenarios(model_parameters(corner, filter_values, dac, comparator, bias, fitted, ring),
+                                corner.folder / "model")
+            clock.step("the model's scenarios")
     except failures as error:
         print(f"blocks bench failed: {error}", file=sys.stderr, flush=True)
         failed += 1

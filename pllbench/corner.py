@@ -1,4 +1,5 @@
 """The corner a bench runs at: from signoff's environment, or made by hand the way signoff makes it."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -29,8 +30,31 @@ def from_environment():
     return Corner(*(os.environ[name] for name in names), params)
 
 
-def by_hand(name, folder, temp=None, vdd=None, cells=None):
-    """Header, cell netlist and ngspice start-up file for a run outside signoff, in folder."""
+OVERRIDES = ("rspread", "cspread", "cwire")
+
+
+def overridden(entry, params):
+    """The corner entry with some of rspread, cspread and cwire replaced, for crossings run by hand."""
+    params = dict(params or {})
+    stray = sorted(set(params) - set(OVERRIDES))
+    if stray:
+        raise SystemExit(f"only {', '.join(OVERRIDES)} can be overridden, not {', '.join(stray)}")
+    values = {}
+    for key, value in params.items():
+        try:
+            values[key] = float(value)
+        except (TypeError, ValueError):
+            raise SystemExit(f"{key} = {value!r} is not a number") from None
+        if not (math.isfinite(values[key]) and values[key] >= 0) or (key != "cwire" and values[key] == 0):
+            raise SystemExit(f"{key} = {value!r} is out of range")
+    entry = dict(entry)
+    entry["params"] = {**entry.get("params", {}), **values}
+    return entry
+
+
+def by_hand(name, folder, temp=None, vdd=None, cells=None, params=None):
+    """Header, cell netlist and ngspice start-up file for a run outside signoff, in folder. params replaces the
+    corner's rspread, cspread or cwire."""
     sys.path.insert(0, str(ROOT / "tools"))
     import spice_header
 
@@ -39,6 +63,8 @@ def by_hand(name, folder, temp=None, vdd=None, cells=None):
         entry["temp"] = temp
     if vdd is not None:
         entry["vdd"] = vdd
+    if params:
+        entry = overridden(entry, params)
     pdk = os.environ.get("PDK_ROOT", "")
     if not Path(pdk, "asap7").is_dir():
         raise SystemExit("PDK_ROOT does not hold asap7")

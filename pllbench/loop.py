@@ -249,12 +249,13 @@ def divider_delay(corner, band, vctrl, bias, folder):
     counts = measure.edges_per_cycle(vco, divided)
     if np.any(counts != RATIO):
         raise MeasureError(f"the divider counted {list(counts)} oscillator edges at a word of {RATIO}")
-    # The divider clock can rise with the oscillator edge itself, a picosecond before or after it, so the delay
-    # is taken from the nearest edge and counted from the edge before when it comes out negative.
+    # The divider clock rises within a few picoseconds of an edge of clk_out, before or after it as the corner
+    # goes, so the delay is taken from the nearest edge and counted from the edge before unless it lies a quarter
+    # period or more after it. A delay of a picosecond would leave the co-simulated divider no time of its own.
     period = 1 / measure.fitted_frequency(vco, 4e-9, waves["time"][-1])
     nearest = vco[np.argmin(np.abs(vco[None, :] - divided[:, None]), axis=1)]
     offset = float(np.median(divided - nearest))
-    delay = offset if offset >= 1e-12 else offset + period
+    delay = offset if offset >= period / 4 else offset + period
     fb = measure.crossings(waves["time"], waves["v(fb)"], half)
     reference = measure.crossings(waves["time"], waves["v(ref)"], half)
     bridge = fb[fb > 1e-9][:2] - np.array(FB_EVENTS[::2])

@@ -1,5 +1,7 @@
 """The oscillator bench: oscillator_core over its bands and the control window, the search's band, drift, pll_core."""
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -340,10 +342,52 @@ def window_controls(vdd, codes=WINDOW_CODES):
     return np.array([code / 64 * vdd for code in codes])
 
 
-def tuning_grid(corner, folder, nodeset=None):
-    nodeset = nodeset or bias_nodes(corner, folder)
+def measured_grid(corner, folder, nodeset):
     controls = window_controls(corner.vdd)
     return Grid(controls, [band_frequencies(corner, band, controls, folder, nodeset) for band in range(BANDS)])
+
+
+def grid_key(corner, nodeset):
+    """A digest of everything that the grid's decks read: the corner's header and cells less their comment lines
+    (which name the bench), the parent netlists, this module and the bias operating point."""
+    def uncommented(path):
+        return "\n".join(line for line in path.read_text().splitlines() if not line.startswith("*"))
+
+    digest = hashlib.sha256()
+    for text in [uncommented(corner.header), uncommented(corner.netlist), *(path.read_text() for path in corners.PARENTS),
+                 Path(__file__).read_text(), nodeset]:
+        digest.update(text.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
+def tuning_grid(corner, folder, nodeset=None):
+    """The grid of the corner. The oscillator and blocks benches measure the same grid wherever their corner,
+    temperature and wire load agree, so with PLLBENCH_GRID_CACHE set to a folder the first of them to get there
+    measures it and the other one waits for it and reads it. The cache is keyed by grid_key, so a changed cell or
+    header measures anew."""
+    nodeset = nodeset or bias_nodes(corner, folder)
+    cache = os.environ.get("PLLBENCH_GRID_CACHE")
+    if not cache:
+        return measured_grid(corner, folder, nodeset)
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    key = grid_key(corner, nodeset)
+    stored = cache / f"{key}.npz"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            with np.load(stored) as saved:
+                grid = Grid(saved["controls"], saved["frequencies"])
+                where = str(saved["folder"])
+            print(f"# tuning grid {key} read from the cache, measured in {where}", flush=True)
+            return grid
+        grid = measured_grid(corner, folder, nodeset)
+        partial = cache / f"{key}.partial.npz"
+        np.savez(partial, controls=grid.controls, frequencies=grid.frequencies, folder=str(Path(folder).resolve()))
+        os.replace(partial, stored)
+        print(f"# tuning grid {key} measured here and stored in the cache", flush=True)
+        return grid
 
 
 def tuning_curve(corner, band, folder, nodeset=None):

@@ -1,6 +1,7 @@
 """Detector and pump characteristic, pump currents by trim code and the dump node, at one corner."""
 import argparse
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -35,6 +36,10 @@ LINEAR_SPAN = 1.5e-9
 QUIET_GUARD = 40e-12
 DEAD_SPAN = 0.3e-9
 PULSE = 1.5e-9
+
+START_FAILURE = re.compile(r"initial timepoint|Transient op failed|operating point could not|gmin stepping failed|"
+                           r"source stepping failed")
+START_OPTIONS = "rshunt=1e10"
 
 # Dump check: one up and one down pulse of PULSE at each code and window point
 DUMP_CODES = (0, 8, 15)
@@ -289,7 +294,14 @@ def bias_block():
             "Cw_iref iref_pump 0 {cwire}\nCw_ivco ibias_vco 0 {cwire}\nCw_iamp ibias_amp 0 {cwire}\n")
 
 
-def characteristic_deck(corner, reference, feedback, stop, record, step=None):
+def detector_block():
+    """The detector with its wires and the logic's sampling load on up and dn."""
+    return ("xpfd vdd 0 ref fb up upb dn dnb pfd\n"
+            "Cw_upb upb 0 {cwire}\nCw_dnb dnb 0 {cwire}\nCw_up up 0 {cwire}\nCw_dn dn 0 {cwire}\n"
+            "* the logic samples up and dn\nClogic_up up 0 0.5f\nClogic_dn dn 0 0.5f\n")
+
+
+def characteristic_deck(corner, reference, feedback, stop, record, step=None, options=""):
     vdd = corner.vdd
     high = REFERENCE_PERIOD / 2
     trims = levels(trim_bits(TRIM_CODE), vdd)
@@ -298,21 +310,14 @@ def characteristic_deck(corner, reference, feedback, stop, record, step=None):
 {bias_block()}
 * reference and feedback through kit-sized inverters
 {clock_source("ref", reference, high, vdd, stop)}{clock_source("fb", feedback, high, vdd, stop)}
-xpfd vdd 0 ref fb up upb dn dnb pfd
-Cw_upb upb 0 {{cwire}}
-Cw_dnb dnb 0 {{cwire}}
-Cw_up up 0 {{cwire}}
-Cw_dn dn 0 {{cwire}}
-* the logic samples up and dn
-Clogic_up up 0 0.5f
-Clogic_dn dn 0 0.5f
-
+{detector_block()}
 * pump into the loop filter, vc1 held at mid window
 xpump vdd 0 vdd up upb dn dnb {trims} iref_pump ibias_amp pump_out charge_pump
 vmeter pump_out vctrl 0
 xfilter vctrl vc1 0 loop_filter
 vhold vc1 0 {MIDDLE * vdd:.6f}
 
+{f".option {options}" if options else ""}
 .tran 1p {stop:.6e} 0 {step or MAX_STEP:.3e}
 .control
 set wr_singlescale
@@ -478,8 +483,17 @@ def characteristic(corner, phases=PHASES_PS, cycles=CYCLES, name="characteristic
         reference_times, feedback_times, firsts = schedule(members, cycles)
         stop = reference_times[-1] + REFERENCE_PERIOD
         run = f"{name}_{half}"
-        ngspice.run(characteristic_deck(corner, reference_times, feedback_times, stop, f"{run}.txt", step),
-                    corner.folder, run)
+        try:
+            ngspice.run(characteristic_deck(corner, reference_times, feedback_times, stop, f"{run}.txt", step),
+                        corner.folder, run)
+        except SimulationError as error:
+            # slow and cold, the deck's operating point can fail to converge; 10 Gohm to ground lets source
+            # stepping through and loads no node measurably
+            if not START_FAILURE.search(str(error)):
+                raise
+            print(f"# {run}: no operating point, run again with {START_OPTIONS}", flush=True)
+            ngspice.run(characteristic_deck(corner, reference_times, feedback_times, stop, f"{run}.txt", step,
+                                            START_OPTIONS), corner.folder, run)
         points += analyse(record_of(corner, run, CHARACTERISTIC, stop), corner.vdd, firsts, cycles, members)
     return sorted(points, key=lambda point: point["nominal"])
 

@@ -476,3 +476,20 @@ def test_a_missing_sibling_module_is_reported():
         blocks.sibling("no_such_bench", "grid")
     with pytest.raises(BenchError):
         blocks.sibling("measure", "no_such_function")
+
+
+# Runs at the doubled wire load
+
+def test_own_wire_load_is_read_from_the_limits(tmp_path):
+    from pllbench.corner import Corner
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 0.665\ntemp = 110\n'
+                      'params = { rspread = 1.2, cspread = 1.2, cwire = 0.15e-15 }\n')
+    own = Corner("h", "n", tmp_path, 0.665, 110, "ss", {"cwire": 1.5e-16})
+    doubled = Corner("h", "n", tmp_path, 0.665, 110, "ss", {"cwire": 3e-16})
+    by_hand = Corner("h", "n", tmp_path, 0.665, 110, "late", {"cwire": 3e-16})
+    assert blocks.at_own_wire_load(own, limits)
+    assert not blocks.at_own_wire_load(doubled, limits)
+    assert blocks.at_own_wire_load(by_hand, limits)
+    with pytest.raises(blocks.BenchError):
+        blocks.at_own_wire_load(Corner("h", "n", tmp_path, 0.665, 110, "ss", {}), limits)

@@ -417,3 +417,38 @@ def test_the_paired_reference_pulse_comes_before_the_train():
     with pytest.raises(MeasureError):
         loop.reference_source(0.7, 1.02e-9, paired=1.0e-9)
     assert "ref_train" not in loop.reference_source(0.7, 3.0e-9)
+
+
+# Divider delay
+
+def delay_waves(offset, period=1 / 3.75e9, stop=9e-9):
+    """Square waves sampled finely: clk_out at the period, div_clk rising offset after every twelfth clk_out edge,
+    and the reference and feedback inverters' edges."""
+    time = np.linspace(0, stop, int(stop / 0.5e-12) + 1)
+
+    def square(rises, high):
+        wave = np.zeros_like(time)
+        for rise in rises:
+            wave[(time >= rise) & (time < rise + high)] = 0.7
+        return wave
+
+    vco = 0.1e-9 + np.arange(int(stop / period)) * period
+    divided = vco[6::12] + offset
+    ref = 2e-9 + 10e-12 + np.arange(3) * 3.2e-9 + 5e-12
+    fb = np.array(loop.FB_EVENTS[::2]) + 30e-12
+    return {"time": time, "v(clk_out)": square(vco, period / 2), "v(div_clk)": square(divided, 6 * period),
+            "v(ref)": square(ref, 1.6e-9), "v(fb)": square(fb, 0.5e-9)}
+
+
+@pytest.mark.parametrize("offset, expected", [(1e-12, 1 / 3.75e9 + 1e-12), (-1.2e-12, 1 / 3.75e9 - 1.2e-12),
+                                              (100e-12, 100e-12)])
+def test_divider_delay_counts_a_coincident_edge_from_the_edge_before(tmp_path, monkeypatch, offset, expected):
+    from pllbench.corner import Corner
+    monkeypatch.setattr(loop, "oscillator_state", lambda *args: {})
+    monkeypatch.setattr(loop.ngspice, "run", lambda *args: "")
+    monkeypatch.setattr(loop.measure, "read_table", lambda path, names: delay_waves(offset))
+    monkeypatch.setattr(loop, "delay_deck", lambda *args: "")
+    corner = Corner(tmp_path / "h", tmp_path / "n", tmp_path, 0.735, 0, "ff")
+    delays = loop.divider_delay(corner, 3, 0.33, {}, tmp_path)
+    assert delays["divider"] == pytest.approx(expected, abs=0.3e-12)
+    assert delays["bridge"] == pytest.approx(30e-12, abs=0.6e-12)

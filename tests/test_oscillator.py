@@ -361,3 +361,53 @@ def test_oscillator_nodes_leave_out_the_ring_loop(monkeypatch):
     monkeypatch.setattr(oscillator, "simulate", lambda deck, folder, name: "vdd = 0.7\n")
     with pytest.raises(SimulationError):
         oscillator.oscillator_nodes(Corner(), 7, 0.3, None, "")
+
+
+# grid cache shared by the oscillator and blocks benches
+
+def cached_corner(folder, cwire="1.5e-16", title="* ss"):
+    from pllbench.corner import Corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(f"{title}\n.temp 110\n.param cwire={cwire}\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {folder.name}\n.subckt cell a b\n.ends\n")
+    return Corner(folder / "header.spice", folder / "cells.spice", folder, 0.665, 110, "ss")
+
+
+def counting_grid(monkeypatch):
+    calls = []
+
+    def measured(corner, folder, nodeset):
+        calls.append(folder)
+        return geometric_grid(step=1.05 + 0.01 * len(calls))
+
+    monkeypatch.setattr(oscillator, "measured_grid", measured)
+    return calls
+
+
+def test_grid_is_measured_once_for_two_benches_at_the_same_point(tmp_path, monkeypatch):
+    calls = counting_grid(monkeypatch)
+    monkeypatch.setenv("PLLBENCH_GRID_CACHE", str(tmp_path / "cache"))
+    first = oscillator.tuning_grid(cached_corner(tmp_path / "oscillator", title="* ss temp=110"), tmp_path, "v(a)=1")
+    second = oscillator.tuning_grid(cached_corner(tmp_path / "blocks"), tmp_path, "v(a)=1")
+    assert len(calls) == 1
+    assert np.array_equal(first.frequencies, second.frequencies)
+
+
+@pytest.mark.parametrize("change", ["cwire", "nodeset"])
+def test_grid_is_measured_again_when_its_inputs_differ(tmp_path, monkeypatch, change):
+    calls = counting_grid(monkeypatch)
+    monkeypatch.setenv("PLLBENCH_GRID_CACHE", str(tmp_path / "cache"))
+    first = oscillator.tuning_grid(cached_corner(tmp_path / "oscillator"), tmp_path, "v(a)=1")
+    other = cached_corner(tmp_path / "blocks", cwire="3e-16" if change == "cwire" else "1.5e-16")
+    second = oscillator.tuning_grid(other, tmp_path, "v(a)=2" if change == "nodeset" else "v(a)=1")
+    assert len(calls) == 2
+    assert not np.array_equal(first.frequencies, second.frequencies)
+
+
+def test_grid_without_the_cache_is_always_measured(tmp_path, monkeypatch):
+    calls = counting_grid(monkeypatch)
+    monkeypatch.delenv("PLLBENCH_GRID_CACHE", raising=False)
+    for _ in range(2):
+        oscillator.tuning_grid(cached_corner(tmp_path / "oscillator"), tmp_path, "v(a)=1")
+    assert len(calls) == 2
+    assert not (tmp_path / "cache").exists()

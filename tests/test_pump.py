@@ -404,3 +404,37 @@ def test_a_garbled_record_fails(tmp_path):
 def test_a_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         pump.record_of(SimpleNamespace(folder=tmp_path), "run", ["time", "i(vmeter)"], 10e-9)
+
+
+# Start of the characteristic deck
+
+def test_characteristic_runs_again_with_a_shunt_when_it_finds_no_operating_point(tmp_path, monkeypatch):
+    from pllbench.corner import Corner
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise pump.SimulationError("ngspice printed 'doAnalyses: TRAN:  Timestep too small; initial timepoint: "
+                                       "trouble with node xbias.en_b'")
+        return ""
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    monkeypatch.setattr(pump, "record_of", lambda *args: None)
+    monkeypatch.setattr(pump, "analyse", lambda *args: [])
+    corner = Corner(tmp_path / "h", tmp_path / "n", tmp_path, 0.665, 0, "ss")
+    pump.characteristic(corner, phases=(0,), cycles=1)
+    assert len(decks) == 2
+    assert ".option rshunt=1e10" not in decks[0] and ".option rshunt=1e10" in decks[1]
+
+
+def test_characteristic_keeps_any_other_failure(tmp_path, monkeypatch):
+    from pllbench.corner import Corner
+
+    def run(deck, folder, name):
+        raise pump.SimulationError("ngspice printed 'Timestep too small; time = 3.2e-09'")
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    corner = Corner(tmp_path / "h", tmp_path / "n", tmp_path, 0.665, 0, "ss")
+    with pytest.raises(pump.SimulationError, match="time = 3.2e-09"):
+        pump.characteristic(corner, phases=(0,), cycles=1)

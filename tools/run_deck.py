@@ -7,9 +7,18 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 import spice_header  # noqa: E402
+from pllbench.corner import overridden  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def parameter(text):
+    name, equals, value = text.partition("=")
+    if not equals or not name.strip() or not value.strip():
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=VALUE")
+    return name.strip(), value.strip()
 
 
 def main():
@@ -18,6 +27,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--param", type=parameter, action="append", default=[], metavar="NAME=VALUE",
+                        help="replace the corner's rspread, cspread or cwire (repeatable)")
     args = parser.parse_args()
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "asap7").is_dir():
@@ -28,7 +39,11 @@ def main():
         entry["temp"] = args.temp
     if args.vdd is not None:
         entry["vdd"] = args.vdd
+    params = dict(args.param)
+    if params:
+        entry = overridden(entry, params)
     tag = args.corner + (f"_t{args.temp:g}" if args.temp is not None else "") + (f"_v{args.vdd:g}" if args.vdd is not None else "")
+    tag += "".join(f"_{name}{entry['params'][name]:g}" for name in sorted(params))
     folder = ROOT / "build" / "decks" / args.deck.stem / tag
     folder.mkdir(parents=True, exist_ok=True)
 

@@ -15,9 +15,9 @@ Xbuffer vdd 0 ring clk_out vco_clk vco_buffer
 Cpin clk_out 0 20f
 
 * divider as in pll_core
-Xprescaler vdd 0 vco_clk p0 divided swallow fin1 div23_tspc
+Xprescaler vdd 0 vco_clk vdd p0 divided swallow fin1 div23_tspc
 Xdivider vdd 0 fin1 p4 p3 p2 p1 divided divider
-Xretimer vdd 0 vco_clk divided div_clk retimer
+Xretimer vdd 0 vco_clk vdd divided div_clk retimer
 
 * detector input, the gates of its feedback flop
 Nl1 load div_clk 0 0 nmos_lvt nfin=2 l=20n

@@ -116,19 +116,19 @@ Every local net carries `{cwire}`, every resistor `{R*rspread}` and every capaci
 
 | Block | Ports | Design |
 |---|---|---|
-| `pfd` | vdd vss ref fb up upb dn dnb | two true single-phase flops with weak keepers and a delayed NOR reset (69, 99 and 52 ps of reset overlap at tt, ss and ff, `model_overlap_ps` of the `loop` bench in the same CI run) |
+| `pfd` | vdd vss ref fb up upb dn dnb | two true single-phase flops with weak keepers, and a full-swing NOR reset followed by two inverters, so that the reset reaches the rail and lasts until the slower flop has cleared (OVERLAP_TEXT) |
 | `charge_pump` | vdd vss en up upb dn dnb trim3..trim0 iref iamp vctrl | steered source and sink, a dump buffer that holds the dump node at vctrl while either side is steered, a replica loop that matches up and down, and a 4-bit geometric trim of 10% steps from 12 to 50 uA. `iamp` is left unconnected inside |
 | `loop_filter` | vctrl vc1 vss | R1 3.3 kohm, C1 50 pF, C2 2 pF |
 | `vdac` | vdd vss en code5..code0 preset vctrl vc1 vref vlo vhi | R-2R ladder, ratiometric to VDD, with preset switches to vctrl and vc1 and a separate string for vlo and vhi |
 | `window_comparator` | vdd vss clk en vctrl vlo vhi vref near_low near_high above | three sense latches on the reference edge, each followed by a set-reset latch |
 | `bias` | vdd vss en iref_pump ibias_vco ibias_amp | beta multiplier with start-up and a settling window, always on as the standby trickle, and a V/I amplifier that forces VDD/4 for the pump reference. `ibias_amp` is no longer loaded |
-| `vco` | vdd vss en vctrl ibias band3..band0 ring | three current-starved stages whose reference current is the sum of a copy of vctrl and a copy of VDD/2 across resistors of one kind, so that the gain is linear in vctrl and the fine range is the same fraction in every band |
+| `vco` | vdd vss en vctrl ibias band3..band0 ring | three current-starved stages whose reference current is the sum of a copy of vctrl and a copy of VDD/2 across resistors of one kind, so that the gain is linear in vctrl and the fine range is the same fraction in every band. The ring and its control path run at eight times the current that the frequency alone needs, for the jitter |
 | `vco_buffer` | vdd vss in out div | inverter chain, `out` drives the 20 fF clock pin and `div` the divider and retimer |
-| `div23_tspc` | vdd vss clk p modin modout out | first 2/3 cell, true single-phase clocked |
+| `div23_tspc` | vdd vss clk en p modin modout out | first 2/3 cell, true single-phase clocked, its output held high while the ring is held (en low) |
 | `div23_cell` | vdd vss clk p ext modin modout out | static 2/3 cell with the range extension gate |
 | `div_cell_run` | vdd vss clk p ext run modin modout out | static 2/3 cell that the range extension can hold out of the chain |
 | `div_extend` | vdd vss clk mod p4 p3 run2 run3 | latches the extension bits at the end of each divider cycle |
-| `retimer` | vdd vss clk d q | flop that retimes the divider output on the oscillator clock |
+| `retimer` | vdd vss clk en d q | flop that retimes the divider output on the oscillator clock, its inner node held low while the ring is held, so that div_clk stays low in standby |
 
 The parents in `netlist/` hold only instances and wires: `divider` (the three static cells and the extension
 latch), `oscillator_core` (everything that loads the ring: the oscillator, its buffer, the first divider cell, the
@@ -193,13 +193,19 @@ parameters and where each comes from, and its figures at each corner.
 ## Benches
 
 The benches are plain ngspice decks written by `pllbench/`, run by `signoff` through `$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST` at each corner. Benches share no results and write no cache.
+`$SIGNOFF_NETLIST` at each corner. The `oscillator` and `blocks` benches measure the same tuning grid wherever
+their corner, temperature and wire load agree. With `PLLBENCH_GRID_CACHE` set to a folder (`make signoff` sets it
+to `build/grid_cache`, emptied at the start of each run), the first of them to reach a grid measures it and the
+other waits for it and reads it. The grid is keyed by a digest of the header, the cells, the parent netlists, the
+oscillator module and the bias operating point, so a changed input measures anew.
 
 | Bench | What it runs | Rows |
 |---|---|---|
 | `oscillator` | `oscillator_core`: 16 bands at seven control voltages at both temperatures, the band search, and `pll_core` once at the lock voltage | `range_low`, `range_high`, `band_overlap` |
-| `blocks` | the filter, DAC, comparator, bias, detector and pump decks and the oscillator grid, fitted into the model's parameters; the real-number model with the RTL for the cold start, relocks and spread; the linear model over every band at both window thresholds and the centre | `bandwidth_*`, `phase_margin`, `cold_start`, `relock`, `relock_with_search`, `spread_*` |
+| `blocks` | the filter, DAC, comparator, bias, detector and pump decks and the oscillator grid, fitted into the model's parameters; the real-number model with the RTL for the cold start, relocks and spread; the linear model over every band at both window thresholds and the centre; the reference spur from the detector, pump, filter and every load on vctrl in lock; at ss the jitter estimate. At a wire load other than the corner's own it stops after the linear model | `bandwidth_*`, `phase_margin`, `cold_start`, `relock`, `relock_with_search`, `spread_*`, `reference_spur`, `jitter` |
 | `loop` | the settling run (`d_osc` with the kept band's tuning table and the divider in SystemVerilog beside the modulator, every other block transistors, 1.2 us from the DAC code nearest the lock voltage with a 300 ps step), then three runs of the whole transistor core started in lock with steps of -100, 0 and +100 ps, and the model from the same state | `lock_typical`, `lock`, `lock_transistor_count`, `lock_transistor_correction`, `analog_power`, `model_agreement` |
+| `mismatch` | the detector and pump characteristic deck at trim 8 over seeds 1 to 20, every transistor of `pfd` and `charge_pump` given a `delvtrand` of sigma 10 mV, and the zero of the net pump charge a cycle | `static_phase_error`, `static_phase_error_double_wire` |
+| `standby` | `pll_core` in standby (en, en_vco, en_pump and preset low, the codes held on the pins, the reference running), the supply power over whole reference cycles and each block's share | `standby_power` |
 | `logic` | the logic's self-checking bench around the model and the reset test, in Icarus | `logic_bench`, `logic_reset` |
 
 The block decks in `benches/blocks/` run by hand (`make block-divider CORNER=ss`) and are not part of CI.
@@ -208,7 +214,10 @@ The block decks in `benches/blocks/` run by hand (`make block-divider CORNER=ss`
 
 `make` runs the settling run of the closed loop at the typical corner (`make CORNER=ss` for another corner) and
 draws the lock transient, `doc/plots/lock_tt.png`. `make loop-transistors CORNER=tt` runs the whole transistor loop
-of 1.2 us from the preset, outside CI (about four CPU hours). `make test` runs the unit tests and then
+of 1.2 us from the preset, outside CI (about four CPU hours). `make crossings` runs each block's shortest bench at
+the crossings of the specification's ranges, outside CI, and writes the document on the crossings.
+`make report RUN="..."` draws the tuning curves and writes the wire-load report from the last whole signoff run.
+`make test` runs the unit tests and then
 `signoff run` on each configuration in `signoff/`, whole; it is the README's test command, and `.ci/run` installs
 what it needs and calls it.
 
@@ -225,7 +234,8 @@ that failed is on the pending list, `signoff/pending`, which CI prints.
 | `netlist/` | the parents `divider`, `oscillator_core` and `pll_core` |
 | `rtl/` | the logic, one module a file |
 | `model/` | the real-number model of the analog core and its benches |
-| `pllbench/` | the benches `oscillator`, `blocks`, `loop` and `logic`, their measurements and the linear model |
+| `pllbench/` | the benches `oscillator`, `blocks`, `loop`, `mismatch`, `standby` and `logic`, the spur and jitter estimates, their measurements, the linear model and the plots |
+| `tools/` | the header writer for decks run by hand, the crossings runs and the wire-load report |
 | `benches/` | block decks, the d_cosim wrappers and the logic's benches |
 | `tests/` | known-answer tests, the model's parameter files and the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |

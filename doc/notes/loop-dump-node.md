@@ -14,5 +14,5 @@ there. With that, the same probe held vctrl within 1 mV over 11 ns (0.3672 to 0.
 
 The same path is open at wake in the product: the DAC presets vctrl and vc1 while the 4 pF dump node may still
 be near 0 V. The settling run starts from power-up with the dump node at 0 V, so it shows whether the preset
-charges the dump node in time. We read that in the settling run's note, and the pump's owner has it as an open
+charges the dump node in time. We read that in the settling run's note, and the pump's design notes keep it as an open
 question for the wake sequence.
