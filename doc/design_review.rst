@@ -113,7 +113,10 @@ names the run or logic case that now covers each, or its row in ``signoff/pendin
        14% at one sigma, so a two-sigma part leaves 3 to 5 MHz.
      - breaks bandwidth
      - The trim must measure Icp R1 Kvco (the pump run steadily into R1 with vc1 held) and the bandwidth rows must
-       be checked over mismatch seeds. Pending (``trim_measures_pump``): it waits for the mismatch bench.
+       be checked over mismatch seeds. The ``mismatch`` bench now gives the pump current over 20 seeds: it spreads
+       by about 40% (one sigma), because the pump's copying devices run near weak inversion, and at the plan's
+       centre band that takes the bandwidth to S1_BW with the trim at code 8. The trim still reads
+       only Kvco, so the case stays pending (``trim_measures_pump``).
    * - S2
      - The control window has 11.25% of room above a cold preset, while drift, band step, count resolution and
        comparator offset need 12%, and supply drift has no budget. A flag while running has no recovery.

@@ -10,7 +10,7 @@ import numpy as np
 from . import corner as corners, measure, ngspice
 from .measure import MeasureError
 from .ngspice import SimulationError
-from .pump import clock_source, detector_block, levels, trim_bits
+from .pump import START_FAILURE, START_OPTIONS, clock_source, detector_block, levels, trim_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 312.5e6
@@ -116,7 +116,7 @@ def zero_charge_offset(detector):
 
 # Deck
 
-def spur_deck(corner, setting, offset, stop, record, step=STEPS[0]):
+def spur_deck(corner, setting, offset, stop, record, step=STEPS[0], options=""):
     vdd = corner.vdd
     code = int(round(setting["vlock"] / vdd * 64))
     if not 0 <= code <= 63:
@@ -160,6 +160,7 @@ xvco vdd 0 0 vctrl ibias_vco {bands} ring vco
 Cw_ring ring 0 {{cwire}}
 
 {nodeset}.ic v(vctrl)={vlock:.6f} v(vc1)={vlock:.6f}
+{f".option {options}" if options else ""}
 .save {' '.join(WAVES[1:])}
 .tran 1p {stop:.6e} 0 {step:.3e}
 .control
@@ -174,16 +175,24 @@ wrdata {record} {' '.join(WAVES[1:])}
 
 
 def simulate(corner, setting, offset, stop, folder, name):
-    """Runs the deck and returns the step cap that carried it to its end."""
+    """Runs the deck and returns the step cap that carried it to its end. A deck that finds no operating point
+    runs again with 10 Gohm from every node to ground, as the pump's characteristic deck does, and one that stops
+    later runs again at the smaller step."""
+    options = ""
     for step in STEPS:
-        try:
-            ngspice.run(spur_deck(corner, setting, offset, stop, f"{name}.txt", step), folder, name)
-            return step
-        except SimulationError:
-            log = Path(folder) / f"{name}.log"
-            stopped = log.is_file() and "Timestep too small" in log.read_text(errors="replace")
-            if not stopped or step == STEPS[-1]:
-                raise
+        for attempt in range(2):
+            try:
+                ngspice.run(spur_deck(corner, setting, offset, stop, f"{name}.txt", step, options), folder, name)
+                return step
+            except SimulationError:
+                log = Path(folder) / f"{name}.log"
+                text = log.read_text(errors="replace") if log.is_file() else ""
+                if START_FAILURE.search(text) and not options:
+                    options = START_OPTIONS
+                    continue
+                if "Timestep too small" not in text or step == STEPS[-1]:
+                    raise
+                break
 
 
 def run(corner, setting, offset, folder, name, settle=SETTLE_CYCLES, cycles=MEASURED_CYCLES, tones=True):

@@ -318,3 +318,28 @@ def test_a_missing_parameter_file_fails_the_run_by_hand(tmp_path, monkeypatch, c
                                      "--parameters", str(tmp_path / "missing.txt")])
     assert spur.main() == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_a_missing_operating_point_is_run_again_with_a_shunt(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if ".option rshunt=1e10" not in deck:
+            (Path(folder) / f"{name}.log").write_text(
+                'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xbias.en_b"\n'
+                "run simulation(s) aborted\n")
+            raise SimulationError(f"ngspice exited with 1 on {name}.sp")
+        return ""
+
+    monkeypatch.setattr(spur.ngspice, "run", run)
+    assert spur.simulate(corner(tmp_path), SETTING, 0.0, 20e-9, tmp_path, "spur") == spur.STEPS[0]
+    assert len(decks) == 2
+
+
+def test_a_shunted_deck_that_still_finds_no_start_fails(tmp_path, monkeypatch):
+    caps = stopping_ngspice(monkeypatch, 'TRAN:  Timestep too small; initial timepoint: trouble with node "x"',
+                            carries=[])
+    with pytest.raises(SimulationError):
+        spur.simulate(corner(tmp_path), SETTING, 0.0, 20e-9, tmp_path, "spur")
+    assert caps == [spur.STEPS[0], spur.STEPS[0], spur.STEPS[1]]
