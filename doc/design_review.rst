@@ -24,7 +24,7 @@ First review
      - breaks relock
      - The loop filter has the port vc1, and the DAC presets vctrl and vc1 together from 450 ohm or less.
      - ``loop`` prints ``preset_ns``, the time for both nodes to come within 1/128 VDD of the code, from 0 V, in
-       its settling run; the ``blocks`` bench prints the DAC's own ``preset_ns`` at five codes. Met: 48.8 ns at tt, 77.0 ns at ss and 31.5 ns at ff from 0 V (``loop`` settling runs in the CI run,
+       its settling run; the ``blocks`` bench prints the DAC's own ``preset_ns`` at five codes. Met: 48.2 ns at tt, 79.2 ns at ss and 31.5 ns at ff from 0 V (``loop`` settling runs in the CI run of b2426e0,
        schematic), against the plan's 150 ns.
    * - 2
      - Relock at ss from a 3% start took 1.07 us to 100 ppm, 1.22 us with the wake.
@@ -32,14 +32,14 @@ First review
      - C1 50 pF and C2 2 pF, the control code stored at standby entry, the divider restarted on a reference edge,
        a bias trickle in standby, and a gear shift as the fallback.
      - ``relock`` row on the model fitted in the ``blocks`` bench, the worst of six wakes on the worst stored
-       codes. Met: 0.637 us at tt, 0.777 us at ss, 0.653 us at ff (schematic, model).
+       codes. Met: 0.642 us at tt, 0.769 us at ss, 0.694 us at ff (schematic, model, CI run of b2426e0).
    * - 3
      - A part calibrated at 0 C and woken at 110 C starts 8.5% off, which takes well over 1 us, and the comparator
        could not find the nearest tap.
      - breaks relock
      - The comparator gets the DAC tap vref, a six-step search stores the control code, and the wake code is
        offset by the drift coefficient times the temperature change.
-     - ``relock_with_search`` on the model in the ``blocks`` bench: 4.25 us at tt, 4.35 us at ss, 4.34 us at
+     - ``relock_with_search`` on the model in the ``blocks`` bench: 4.36 us at tt, 4.41 us at ss, 4.31 us at
        ff. Logic cases ``relock_drift``, ``warmed_standby`` and ``warmed_standby_compensated``: passed.
    * - 4
      - The trim counted 4.8 counts between its two taps, so one count moved the bandwidth to 5.2 MHz at ff.
@@ -47,21 +47,21 @@ First review
      - Trim at a ratio of 8 over 256 reference cycles at codes 24 and 40 (about 40 counts), geometric pump steps of
        10%, and a preset to the interpolated code.
      - ``bandwidth_low`` and ``bandwidth_high`` from the linear model in the ``blocks`` bench, with the trim the
-       logic chose: 3.84 to 4.39 MHz at tt, 3.91 to 4.68 MHz at ss, 4.25 to 4.82 MHz at ff. Logic case
+       logic chose: 3.92 to 4.41 MHz at tt, 4.05 to 4.85 MHz at ss, 4.32 to 4.68 MHz at ff. Logic case
        ``trim_count_off_by_one``: passed.
    * - 5
      - The outer presets sat 2% from the window edges while the search leaves up to 4.1%, so a part flagged on every
        wake and searched again without end.
      - breaks relock
      - Fine range of 18% or more, presets 29/64 to 35/64, and cal_fail on a flag straight after a rerun.
-     - ``band_overlap`` in the ``oscillator`` bench at both temperatures: least 15.3% (ss, 110 C), 15.6% at tt and 15.5% at ff, against 3% (schematic).. Logic case
+     - ``band_overlap`` in the ``oscillator`` bench at both temperatures: least 16.0% at ss, 16.2% at tt and 16.1% at ff, against 3% (schematic). Logic case
        ``cannot_calibrate``: cal_fail after one rerun, nothing more in 10 us.
    * - 6
      - A 2.1 : 1 band span can't cover 3.2 to 4.4 GHz at ss and ff once the band capacitors carry cspread.
      - breaks range
      - Span of 2.6 : 1 or more at tt, placed from the oscillator bench at every corner.
      - ``range_low`` and ``range_high`` in the ``oscillator`` bench at every corner and both temperatures: the lowest band
-       reaches down to at most 2.78 GHz (ff, 0 C) against 3.2 GHz, and the highest up to at least 5.07 GHz (ss, 110
+       reaches down to at most 3.00 GHz (ff, 0 C) against 3.2 GHz, and the highest up to at least 5.61 GHz (ss, 110
        C) against 4.4 GHz (schematic).
    * - 7
      - A closed-loop run of 0.6 us ended before a 300 ps step had settled (81 ppm against 20 ppm).
@@ -69,8 +69,8 @@ First review
      - Start at the model's lock voltage with a 300 ps step and run 1.0 us, the bench's minutes set to 45, and the
        two-run scheme if the transistor run passes 30 minutes.
      - ``loop`` settling run prints ``settle_ns`` and ``freq_error_ppm`` for ``lock_typical`` and ``lock``, run
-       1.2 us after the close: 0.05 ppm at tt, 1.04 ppm at ss and 2.65 ppm at
-       ff, within 100 ppm 423, 377 and 407 ns after the close (schematic, behavioural oscillator and divider).
+       1.2 us after the close: 1.55 ppm at tt, 1.94 ppm at ss and 1.61 ppm at
+       ff, within 100 ppm 482, 460 and 320 ns after the close (schematic, behavioural oscillator and divider).
    * - 8
      - Edge counts over 64 cycles resolve only 1.6%, so lock was asserted 1% off and kept with vctrl pinned.
      - breaks lock detection
@@ -83,16 +83,16 @@ First review
      - wrong figure
      - Figures recomputed for the new filter.
      - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` from the linear model: phase margin at least
-       64.3 deg at tt, 67.4 deg at ss, 58.7 deg at ff.
+       64.5 deg at tt, 67.5 deg at ss, 59.0 deg at ff.
    * - 10
      - The whole CI with the reruns that the rows force came to about 34 minutes on 8 cores.
      - costs the CI aim
      - A short mismatch bench, the loop bench's minutes set, and CI time measured at the first landing.
      - ``.ci/run`` prints the time of each stage. The first CI run that went to its end took 3577 s, nearly all of
-       it the ``loop`` bench, which triggered the two-run scheme (finding 14). The CI run on a clean clone of commit 0e3ead8
-       (``.ci/run`` with an empty HOME, 8 cores, one by-hand simulation beside it) took 2305 s, SIGNOFF OPEN with
-       every lock row met; an earlier one, with the transistor runs after the settling run, took 2648 s. Both are
-       over the 30-minute aim (design note on the loop bench's run time).
+       it the ``loop`` bench, which triggered the two-run scheme (finding 14). The CI run on a clean clone of commit b2426e0
+       (``.ci/run`` with an empty HOME, 8 cores), with the ``mismatch`` and ``standby`` benches and the spur and
+       jitter estimates added, took 2128 s, SIGNOFF OPEN with every lock row met. That is over the 30-minute aim,
+       and a machine with two cores has not been tried (design note on the loop bench's run time).
 
 Second review
 -------------
@@ -115,7 +115,7 @@ names the run or logic case that now covers each, or its row in ``signoff/pendin
      - The trim must measure Icp R1 Kvco (the pump run steadily into R1 with vc1 held) and the bandwidth rows must
        be checked over mismatch seeds. The ``mismatch`` bench now gives the pump current over 20 seeds: it spreads
        by about 40% (one sigma), because the pump's copying devices run near weak inversion, and at the plan's
-       centre band that takes the bandwidth to S1_BW with the trim at code 8. The trim still reads
+       centre band that takes the bandwidth to 1.55 to 8.92 MHz at tt (1.65 to 7.75 MHz at ss, 1.77 to 9.88 MHz at ff) with the trim at code 8. The trim still reads
        only Kvco, so the case stays pending (``trim_measures_pump``).
    * - S2
      - The control window has 11.25% of room above a cold preset, while drift, band step, count resolution and
@@ -170,27 +170,28 @@ that covers it now; figures are from the schematic and name their run.
      - breaks lock
      - The parent ``oscillator_core`` holds everything that loads the ring, and ``pll_core`` instantiates it.
      - ``oscillator`` bench on ``oscillator_core`` at every corner; ``loop`` prints ``core_ring_offset_ppm``, the
-       ring in ``pll_core`` at the settling run's lock voltage against 3.75 GHz. It read +526, +89 and -341 ppm at tt, ss and
-       ff in the CI run of commit 0e3ead8, and in the same run the ``oscillator`` bench found ``pll_core`` within
-       0.0085% of ``oscillator_core`` at one point at every corner and both temperatures, 0.0144% with doubled
-       wires at ss (schematic).
+       ring in ``pll_core`` at the settling run's lock voltage against 3.75 GHz. It read +1394, +1398 and +878 ppm at tt, ss and
+       ff in the CI run of commit b2426e0, and in the same run the ``oscillator`` bench found ``pll_core`` within
+       0.0056% of ``oscillator_core`` at one point at every corner and both temperatures, 0.0087% with doubled
+       wires at ff (schematic).
    * - 12
      - The control device was square-law (0.5 to 6.8 GHz/V across the window in band 7 at tt).
      - breaks bandwidth
      - A linear control path in ``vco`` (design note on the linear control), tuning measured at seven voltages.
-     - ``oscillator`` bench prints the gain spread against the trim's slope; the worst band's gain stays within 1.24%, 1.59% and
-       1.72% of the trim's slope at tt, ss and ff in the CI run of commit 0e3ead8 (schematic), against 6%.
+     - ``oscillator`` bench prints the gain spread against the trim's slope; the worst band's gain stays within 1.19%, 1.41% and
+       1.66% of the trim's slope at tt, ss and ff in the CI run of commit b2426e0 (schematic), against 6%.
    * - 13
      - The 6-bit preset leaves up to half a step of frequency error, which the first bench did not budget.
      - risks cycle slips
      - The settling run starts from the code nearest the lock voltage, with the 300 ps step.
-     - ``loop`` settling run: started from DAC codes 28, 34 and 29 at tt, ss and ff, with
-       phase steps of 299, 301 and 298 ps, each settled to 100 ppm without a slip (423, 377 and 407 ns).
+     - ``loop`` settling run: started from DAC codes 27, 37 and 29 at tt, ss and ff, with
+       phase steps of 299, 299 and 299 ps, each settled to 100 ppm without a slip (482, 460 and 320 ns, CI run of
+       commit b2426e0).
    * - 14
      - The whole transistor loop cost 3199 s of CPU time at ss and the CI 3577 s.
      - breaks the CI aim
      - The two runs of ``loop``; the whole run stays a make target outside CI.
-     - ``loop`` bench (in the CI run of commit 0e3ead8 it took 1297, 1229 and 1359 s of wall time and 1894, 1665 and 2145 s
+     - ``loop`` bench (in the CI run of commit b2426e0 it took 1354, 1195 and 1274 s of wall time and 2358, 1819 and 2154 s
        of CPU time at tt, ss and ff, with the transistor runs beside the settling run); the CI time printed by ``.ci/run``.
    * - 15
      - Long runs stopped with "Timestep too small", the pump held off too.
@@ -198,7 +199,7 @@ that covers it now; figures are from the schematic and name their run.
      - trap with trtol 1 and chgtol 1e-16 in the configuration's spice options (design note on trap and small
        charges); every run checks the time it reached.
      - ``loop`` prints ``stop_ns`` and ``transistor_stop_ns`` and fails a run that stops short: every settling run reached 1326 ns and every
-       transistor run 37.6 ns at tt, ss and ff. At ss a step cap of 64 ps still stopped, which the bench now meets
+       transistor run its end (37.4 to 37.9 ns) at tt, ss and ff in the CI run of commit b2426e0. At ss a step cap of 64 ps still stopped, which the bench now meets
        with a cap of 32 ps and a rerun at 5.33 ps (design note on the settling run's stop at ss).
    * - 16
      - The pump's dump node sat 25 to 70 mV below vctrl while a pulse flowed.
@@ -207,8 +208,9 @@ that covers it now; figures are from the schematic and name their run.
      - The pump deck run by hand (``python3 -m pllbench.pump --corner NAME``, schematic) read the dump node's
        largest departure from vctrl during a 1.5 ns pulse behind the loop filter as 2.57, 3.58 and 2.83 mV at tt,
        ss and ff, and at most 4.74 mV in its pulse bench (design note on the dump buffer). The ``blocks`` bench
-       runs the same characteristic but does not print the dump node. ``reference_spur`` is pending: its bench is
-       not built yet.
+       runs the same characteristic but does not print the dump node. ``reference_spur`` is met: -71.7, -70.8 and
+       -67.5 dBc at tt, ss and ff in the ``blocks`` bench of the CI run of commit b2426e0 (schematic), most of the
+       ripple being the window comparator's kickback (design note on the comparator's kickback).
    * - 17
      - At 2 : 1 Kvco the bandwidth leaves 3 to 5 MHz at the window edges even with a perfect trim.
      - breaks bandwidth rows

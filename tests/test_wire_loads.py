@@ -50,7 +50,7 @@ def test_each_figure_at_both_loads_and_its_move(tmp_path):
 
 def test_a_miss_at_the_doubled_load_says_by_how_much(tmp_path):
     text = wire_loads.report(wire_loads.collect(spec_folder(tmp_path, doubled_pm=47.5)), "a test run")
-    assert "phase_margin at ss: 47.5 deg, 2.5 deg short" in text
+    assert "phase_margin at ss: 47.5 deg, 2.5 deg short of its limit" in text
     assert "| phase_margin (deg) | at least 50 | ff | 64 | 47.5 | -16.5 (-25.8%) | no |" in text
 
 

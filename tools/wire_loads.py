@@ -37,7 +37,8 @@ REMEDIES = {"f_min_ghz": "one more band at the bottom of the bank, or a wider fi
             "bw_min_mhz": "a larger trim target count, which raises the pump current for every band",
             "bw_max_mhz": "a smaller trim target count",
             "pm_min_deg": "a larger ratio of C1 to C2",
-            "static_phase_error_ps": "a shorter reset overlap in the detector, or larger pump mirror devices"}
+            "static_phase_error_ps": "a lower gm/Id in the pump's copying devices (more gate drive or degeneration), "
+                                     "because the specification's mismatch does not shrink with device size"}
 
 
 def header_point(folder):
@@ -129,18 +130,22 @@ def report(table, run):
             share = f" ({move / nominal * 100:+.1f}%)" if nominal else ""
             met = meets(name, doubled)
             if not met:
-                misses.append((name, corner, doubled, unit))
+                misses.append((name, corner, doubled, unit, meets(name, nominal)))
             lines.append(f"| {NAMES[name]} ({unit}) | {limit} | {corner} | {nominal:.4g} | {doubled:.4g} | "
                          f"{move:+.3g}{share} | {'yes' if met else 'no'} |")
     lines.append("")
     if misses:
         lines.append("At 0.3 fF these figures miss their limits:")
         lines.append("")
-        for name, corner, value, unit in misses:
+        for name, corner, value, unit, nominal_met in misses:
             low, high = LIMITS[name]
-            gap = (low - value) if low is not None and value < low else (value - high)
-            lines.append(f"- {NAMES[name]} at {corner}: {value:.4g} {unit}, {abs(gap):.3g} {unit} short. It would be "
-                         f"restored by {REMEDIES[name]}.")
+            if low is not None and value < low:
+                gap = f"{low - value:.3g} {unit} short of its limit"
+            else:
+                gap = f"{value - high:.3g} {unit} over its limit"
+            already = "" if nominal_met else ", and it misses at 0.15 fF as well"
+            lines.append(f"- {NAMES[name]} at {corner}: {value:.4g} {unit}, {gap}{already}. It would be restored by "
+                         f"{REMEDIES[name]}.")
         lines.append("")
     else:
         lines.append("Every figure above still meets its limit with the wire loads doubled.")

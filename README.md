@@ -36,55 +36,66 @@ Section 2).
 ## Results
 
 Each figure names the run that made it and says what it comes from: the schematic (every block as transistors,
-the wire loads as `{cwire}`, no layout), the real-number model fitted to the schematic, or the linear model. The
-rows are the specification's; `signoff/pending` lists every row not met yet. The corners are tt at 25 C and 0.7 V,
-ss at 110 C, 0.665 V and passives 1.2 times nominal, ff at 0 C, 0.735 V and passives 0.8 times nominal; the
-oscillator rows run at 0 and 110 C at every corner.
+the wire loads as `{cwire}`, no layout), the real-number model fitted to the schematic, the linear model, or an
+estimate. The rows are the specification's; `signoff/pending` lists every row not met yet. The corners are tt at
+25 C and 0.7 V, ss at 110 C, 0.665 V and passives 1.2 times nominal, ff at 0 C, 0.735 V and passives 0.8 times
+nominal; the oscillator rows run at 0 and 110 C at every corner.
 
-Rows of the specification, from the CI run on a clean clone of commit 0e3ead8 (`.ci/run`, whole `signoff run`,
-2305 s on 8 cores with one by-hand simulation running beside it; its last line SIGNOFF OPEN):
+Rows of the specification, from the CI run on a clean clone of commit b2426e0 (`.ci/run` with an empty HOME, whole
+`signoff run`, 2128 s on 8 cores; its last line SIGNOFF OPEN, the open rows being the flow's):
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| `range_low`, worst of 0 and 110 C (GHz) | at most 3.2 | 2.625 | 2.523 | 2.780 | `oscillator`, schematic |
-| `range_high`, worst of 0 and 110 C (GHz) | at least 4.4 | 5.565 | 5.072 | 6.217 | `oscillator`, schematic |
-| `band_overlap`, least (%) | at least 3 | 15.57 | 15.31 | 15.50 | `oscillator`, schematic |
-| `bandwidth_low` (MHz) | at least 3 | 3.84 | 3.91 | 4.25 | `blocks`, linear model fitted to the schematic |
-| `bandwidth_high` (MHz) | at most 5 | 4.39 | 4.68 | 4.82 | `blocks`, linear model |
-| `phase_margin` (deg) | at least 50 | 64.3 | 67.4 | 58.7 | `blocks`, linear model |
-| `cold_start` (us) | at most 5 | 3.80 | 3.79 | 3.75 | `blocks`, real-number model with the RTL |
-| `relock` (us) | at most 1 | 0.637 | 0.777 | 0.653 | `blocks`, real-number model with the RTL |
-| `relock_with_search` (us) | at most 5 | 4.25 | 4.35 | 4.34 | `blocks`, real-number model with the RTL |
-| `spread_depth_low`, `spread_depth_high` (%) | 0.45 to 0.55 | 0.4996 | 0.4997 | 0.4992 | `blocks`, real-number model with the RTL |
-| `spread_tracking` (%) | at most 0.05 | 0.0023 | 0.0024 | 0.0019 | `blocks`, real-number model with the RTL |
-| `lock_typical`, `lock` (ppm) | at most 20 | 0.05 | 1.04 | 2.65 | `loop` settling run, schematic with a behavioural oscillator and divider |
+| `range_low`, worst of 0 and 110 C (GHz) | at most 3.2 | 2.857 | 2.752 | 3.004 | `oscillator`, schematic |
+| `range_high`, worst of 0 and 110 C (GHz) | at least 4.4 | 6.117 | 5.606 | 6.784 | `oscillator`, schematic |
+| `band_overlap`, least (%) | at least 3 | 16.21 | 16.00 | 16.11 | `oscillator`, schematic |
+| `bandwidth_low` (MHz) | at least 3 | 3.92 | 4.05 | 4.32 | `blocks`, linear model fitted to the schematic |
+| `bandwidth_high` (MHz) | at most 5 | 4.41 | 4.85 | 4.68 | `blocks`, linear model |
+| `phase_margin` (deg) | at least 50 | 64.5 | 67.5 | 59.0 | `blocks`, linear model |
+| `cold_start` (us) | at most 5 | 3.84 | 3.82 | 3.75 | `blocks`, real-number model with the RTL |
+| `relock` (us) | at most 1 | 0.642 | 0.769 | 0.694 | `blocks`, real-number model with the RTL |
+| `relock_with_search` (us) | at most 5 | 4.36 | 4.41 | 4.31 | `blocks`, real-number model with the RTL |
+| `spread_depth_low`, `spread_depth_high` (%) | 0.45 to 0.55 | 0.4996 | 0.4997 | 0.4991 | `blocks`, real-number model with the RTL |
+| `spread_tracking` (%) | at most 0.05 | 0.0023 | 0.0024 | 0.0018 | `blocks`, real-number model with the RTL |
+| `jitter`, at ss (ps rms) | at most 15 | | 12.35 | | `blocks`, estimate from the schematic's impulse sensitivity and `.noise` |
+| `reference_spur` (dBc) | at most -32 | -71.7 | -70.8 | -67.5 | `blocks`, detector, pump and filter on transistors with the measured gain |
+| `lock_typical`, `lock` (ppm) | at most 20 | 1.55 | 1.94 | 1.61 | `loop` settling run, schematic with a behavioural oscillator and divider |
 | `lock_transistor_count` (cycles) | 0 | 0 of 30 | 0 of 30 | 0 of 30 | `loop` transistor runs, schematic |
 | `lock_transistor_correction` | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
-| `analog_power` (mW) | at most 28, tt | 1.51 | 1.22 | 2.62 | `loop` transistor run with no step, schematic |
-| `model_agreement` (%) | at most 20 | 4.7 | 11.3 | 3.5 | `loop`, real-number model against the transistor runs |
+| `analog_power` (mW) | at most 28, tt | 3.31 | 2.64 | 4.37 | `loop` transistor run with no step, schematic |
+| `model_agreement` (%) | at most 20 | 3.7 | 9.7 | 13.6 | `loop`, real-number model against the transistor runs |
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic`, Icarus (no corner) |
-| `jitter`, `reference_spur` | at most 15 ps at ss, at most -32 dBc | not built | | | pending |
 | `logic_setup_slack`, `logic_hold_slack`, `logic_routing` | | not built | | | pending, the flow |
 
-Stretch rows: `range_low_double_wire` 2.43, 2.24 and 2.61 GHz and `range_high_double_wire` 5.34, 4.69 and 5.99 GHz
-at tt, ss and ff (`oscillator`, schematic, every local net at 0.3 fF); `phase_margin_double_wire` 64.4, 67.4 and
-58.8 deg (`blocks`, linear model). `standby_power`, `static_phase_error`, `static_phase_error_double_wire` and
-`logic_area` wait for their benches.
+Stretch rows, which gate nothing, from the same run:
+
+| Row | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|
+| `standby_power` at 0 / 110 C (uW) | at most 100 | 31.4 / 36.0 | 23.7 / 26.5 | 43.2 / 50.6 | `standby`, schematic |
+| `static_phase_error`, worst of 20 seeds (ps) | at most 30 | 55.9 | 53.4 | 48.6 | `mismatch`, schematic, missed |
+| `range_low_double_wire` (GHz) | | 2.808 | 2.623 | 2.971 | `oscillator`, schematic, 0.3 fF a net |
+| `range_high_double_wire` (GHz) | | 6.218 | 5.521 | 6.889 | `oscillator`, schematic, 0.3 fF a net |
+| `phase_margin_double_wire` (deg) | | 64.6 | 67.4 | 59.0 | `blocks`, linear model, 0.3 fF a net |
+| `static_phase_error_double_wire` (ps) | | 78.6 | 74.4 | 66.8 | `mismatch`, schematic, 0.3 fF a net |
+
+The wire-load report (`doc/wire_loads.md`, written by `tools/wire_loads.py` from this run) gives each figure at
+both loads and its move. `logic_area` waits for the flow.
 
 The closed loop, `loop` bench in the same CI run (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band kept by the search, oscillator gain at the lock voltage (GHz/V) | 7, 2.96 | 8, 2.84 | 5, 2.87 |
-| Lock voltage, DAC code preset | 0.3044 V, 28 | 0.3516 V, 34 | 0.3281 V, 29 |
-| Preset of vctrl and vc1 to within 1/128 VDD (ns) | 48.8 | 77.0 | 31.5 |
-| Settling to 100 ppm after the close with the 300 ps step (ns) | 423 | 377 | 407 |
+| Band kept by the search, oscillator gain at the lock voltage (GHz/V) | 5, 3.07 | 5, 2.79 | 3, 3.23 |
+| Lock voltage, DAC code preset | 0.2914 V, 27 | 0.3822 V, 37 | 0.3326 V, 29 |
+| Preset of vctrl and vc1 to within 1/128 VDD (ns) | 48.2 | 79.2 | 31.5 |
+| Settling to 100 ppm after the close with the 300 ps step (ns) | 482 | 460 | 320 |
 | Moduli of the modulator in the settling run | 9 to 15 | 9 to 15 | 9 to 15 |
-| Ring in `pll_core` at the lock voltage against 3.75 GHz (ppm) | +526 | +89 | -341 |
-| vctrl moved by -100 / +100 ps over ten cycles (uV) | -1850 / +1873 | -1930 / +1906 | -1911 / +1911 |
-| Phase error taken off in ten cycles, -100 / +100 ps, transistors (ps) | -48.5 / +47.1 | -39.2 / +40.5 | -53.1 / +53.1 |
-| The same from the model (ps) | -49.3 / +49.2 | -43.8 / +43.7 | -55.0 / +54.9 |
-| CPU time: settling run, transistor runs (s) | 696, 1056 | 659, 878 | 762, 1232 |
+| Ring in `pll_core` at the lock voltage against 3.75 GHz (ppm) | +1394 | +1398 | +878 |
+| vctrl moved by -100 / +100 ps over ten cycles (uV) | -1841 / +1841 | -1930 / +1914 | -1898 / +1910 |
+| Phase error taken off in ten cycles, -100 / +100 ps, transistors (ps) | -49.3 / +48.9 | -38.9 / +39.3 | -53.6 / +53.0 |
+| The same from the model (ps) | -50.7 / +50.6 | -42.8 / +42.7 | -60.3 / +60.1 |
+| Reset overlap of the detector in the model (ps) | 27.3 | 36.8 | 21.8 |
+| CPU time: settling run, transistor runs (s) | 706, 1223 | 634, 971 | 767, 1347 |
 
 ![Lock transient of the settling run at tt](doc/plots/lock_tt.png)
 
@@ -96,18 +107,86 @@ voltages, the worse of the runs at 0 and 110 C):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Gain spread against the slope that the trim reads, worst band (%) | 1.24 | 1.59 | 1.72 |
-| Least fine range over the window (%) | 20.1 | 19.3 | 20.6 |
-| Largest band step (%) | 4.74 | 4.54 | 4.97 |
-| Drift from 0 to 110 C at the kept band and lock voltage, the larger of the two runs (%) | 2.59 | 4.36 | 0.84 |
-| Ring in `pll_core` against `oscillator_core` at one point (%) | -0.002 | -0.008 | -0.003 |
+| Gain spread against the slope that the trim reads, worst band (%) | 1.19 | 1.41 | 1.66 |
+| Least fine range over the window (%) | 20.6 | 19.9 | 21.0 |
+| Largest band step (%) | 4.71 | 4.50 | 4.96 |
+| Drift from 0 to 110 C at the kept band and lock voltage, the larger of the two runs (%) | 2.63 | 3.90 | 1.33 |
+| Ring in `pll_core` against `oscillator_core` at one point, the larger of the two runs (%) | -0.004 | -0.005 | -0.006 |
+
+![Tuning curves of every band at tt, ss and ff](doc/plots/tuning_curves.png)
+
+The tuning curves are drawn by `pllbench/plot_tuning.py` from the grids that the `blocks` bench measured at each
+corner's own temperature in the same CI run.
+
+### Noise, spur, matching and standby
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
+transient. At ss the `blocks` bench measures the ring's impulse sensitivity from fifty 5 aC charge kicks in one
+transient of `oscillator_core` at the kept band and lock voltage. Each ring device's drain-current noise comes from
+`.noise` with the device frozen at 16 phases of the cycle, and the two are combined in the cyclostationary
+treatment of Hajimiri and Lee, with the flicker upconversion through the sensitivity's mean. The control path,
+the bias and the vdd/2 reference are read by `.noise` as frequency noise through the measured gain, the pump and R1
+at the filter node in lock (the pump's share scaled by the reset-overlap duty), and the modulator's noise comes
+from its own sequence with the bench seeds. Each source passes through the linear loop (1 - H for the oscillator,
+N H for the pump and modulator) and is integrated from 10 kHz to 156 MHz. The divider's and retimer's own noise
+and the reference clock's jitter are not in the estimate. At ss, from the same CI run (schematic, estimate):
+
+| Source | Ring switches and tails | Control path | Bias | vdd/2 divider | Pump | R1 | Modulator | Total |
+|---|---|---|---|---|---|---|---|---|
+| Jitter (ps rms) | 7.51 | 7.75 | 5.24 | 2.21 | 1.34 | 0.75 | 1.15 | 12.35 |
+
+![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
+
+The phase-noise plot was drawn by `python3 -m pllbench.jitter --corner ss --parameters FILE --plot PNG` on the
+parameter file that the `blocks` bench wrote at ss in the CI run of commit 6c6fc4c, whose circuits are the same,
+and it reads 12.35 ps. As first drawn, with an eighth of the ring's present current, the estimate was 35.6 ps
+(design note on the ring and control path noise).
+
+The reference spur comes from the detector, pump, filter and bias on transistors in lock at the kept band, with
+every load on vctrl of `pll_core` (the window comparator clocked by the reference, the DAC's preset switches off,
+the oscillator's control input), the modulus fixed at 12 and the feedback edge at the offset of zero net charge.
+The ripple on vctrl at the reference frequency was 55.4, 66.4 and 94.7 uV at tt, ss and ff, and most
+of it is the window comparator's kickback at the reference edges, not the pump (design note on the comparator's
+kickback).
+
+The `mismatch` bench (schematic, 20 seeds, 10 mV sigma on every transistor of the detector and pump, trim code 8):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Static phase error, no mismatch (ps) | -4.59 | -5.37 | -4.81 |
+| Static phase error, worst seed (ps) | 55.9 | 53.4 | 48.6 |
+| Up and down current spread, one sigma (%) | 51, 45 | 41, 36 | 54, 47 |
+| Bandwidth over the seeds at the plan's centre band, trim 8 (MHz) | 1.55 to 8.92 | 1.65 to 7.75 | 1.77 to 9.87 |
+
+The pump's copying devices run near weak inversion, where a 10 mV offset moves a current by about 20%, so up and
+down spread by about 40% and their mismatch flows through the reset overlap (design note on the static phase error
+under mismatch). The same spread would take the bandwidth out of its rows, because the trim reads only the
+oscillator's gain; both stay listed in `signoff/pending`.
+
+The `standby` bench (schematic, `pll_core` in standby with the codes held and the reference running):
+
+| Share (uW), 0 / 110 C | tt | ss | ff |
+|---|---|---|---|
+| Whole core | 31.4 / 36.0 | 23.7 / 26.5 | 43.2 / 50.6 |
+| Oscillator (its two resistor strings stay on) | 29.0 / 31.6 | 21.8 / 23.2 | 40.0 / 44.5 |
+| Bias trickle | 1.75 / 2.47 | 1.35 / 1.91 | 2.37 / 3.32 |
+| DAC, comparator and the rest | 0.65 / 1.96 | 0.49 / 1.35 | 0.87 / 2.79 |
+
+### Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow
+(`make crossings`, schematic; the document on the crossings, generated by `tools/crossings.py`, gives every figure
+and command). Every block works at every crossing except the oscillator at ss with the passives at 0.8 times
+nominal, where the resistor spread lifts band 0 to 3.967 GHz at 110 C and 4.111 GHz at 0 C and no band reaches
+3.75 GHz inside the window. The DAC's vlo moves by 0.229 mV over the codes at that crossing, against the blocks
+bench's 0.209 mV. Both stay listed in `signoff/pending`.
 
 The whole transistor loop of 1.2 us from the preset, every block as transistors with the modulator in d_cosim
-(`make loop-transistors CORNER=tt`, outside CI, schematic), run once at tt on these circuits: band 7, DAC code 28,
-preset in 48.2 ns, a first phase error of 309 ps after the close, within 100 ppm 693 ns after the close, and 1.82
-ppm over the last 64 reference cycles, with 0 of 374 divider cycles miscounted (moduli 9 to 15) and 1.51 mW. It
-reached its stop time, 1325.5 ns, in 11,785 s of CPU time. It settles more slowly than the settling run (423 ns);
-the cause was not read from its waveforms.
+(`make loop-transistors CORNER=tt`, outside CI, schematic), was run once at tt on the circuits of commit 0e3ead8,
+before the oscillator was scaled and the detector's reset redrawn: band 7, DAC code 28, preset in 48.2 ns, a first
+phase error of 309 ps after the close, within 100 ppm 693 ns after the close, and 1.82 ppm over the last 64
+reference cycles, with 0 of 374 divider cycles miscounted (moduli 9 to 15) and 1.51 mW. It reached its stop time,
+1325.5 ns, in 11,785 s of CPU time. It has not been run on the present circuits.
 
 ## Blocks
 
@@ -116,7 +195,7 @@ Every local net carries `{cwire}`, every resistor `{R*rspread}` and every capaci
 
 | Block | Ports | Design |
 |---|---|---|
-| `pfd` | vdd vss ref fb up upb dn dnb | two true single-phase flops with weak keepers, and a full-swing NOR reset followed by two inverters, so that the reset reaches the rail and lasts until the slower flop has cleared (OVERLAP_TEXT) |
+| `pfd` | vdd vss ref fb up upb dn dnb | two true single-phase flops with weak keepers, and a full-swing NOR reset followed by two inverters, so that the reset reaches the rail and lasts until the slower flop has cleared (27, 37 and 22 ps of reset overlap at tt, ss and ff, `model_overlap_ps` of the `loop` bench in the CI run of b2426e0) |
 | `charge_pump` | vdd vss en up upb dn dnb trim3..trim0 iref iamp vctrl | steered source and sink, a dump buffer that holds the dump node at vctrl while either side is steered, a replica loop that matches up and down, and a 4-bit geometric trim of 10% steps from 12 to 50 uA. `iamp` is left unconnected inside |
 | `loop_filter` | vctrl vc1 vss | R1 3.3 kohm, C1 50 pF, C2 2 pF |
 | `vdac` | vdd vss en code5..code0 preset vctrl vc1 vref vlo vhi | R-2R ladder, ratiometric to VDD, with preset switches to vctrl and vc1 and a separate string for vlo and vhi |
@@ -239,4 +318,4 @@ that failed is on the pending list, `signoff/pending`, which CI prints.
 | `benches/` | block decks, the d_cosim wrappers and the logic's benches |
 | `tests/` | known-answer tests, the model's parameter files and the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review, the documents on the logic and the model, design notes and plots |
+| `doc/` | the design review, the documents on the logic and the model, the wire-load report and the crossings (both generated), design notes and plots |

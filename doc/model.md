@@ -126,18 +126,18 @@ figures as `name = number`, with the comment lines that the blocks bench prints.
 
 ## Figures at the corners
 
-From the model with the parameters that the blocks bench fitted to the schematic at each corner, each from one
-run of the `blocks` bench under `signoff sim` at that corner:
+From the model with the parameters that the blocks bench fitted to the schematic at each corner, in the CI run on a
+clean clone of commit b2426e0:
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Cold start (us) | 3.80 | 3.79 | 3.75 | 5 |
-| Relock, worst stored code (us) | 0.637 | 0.777 | 0.653 | 1 |
-| Frequency error at that wake code (%) | -0.79 | -0.70 | -0.61 | |
-| Relock with search (us) | 4.25 | 4.35 | 4.34 | 5 |
-| Drift of the search case against the measured drift (%) | 16.5, 3.06 | 17.1, 4.95 | 27.5, 1.80 | |
-| Spread depth (%) | 0.4996 | 0.4997 | 0.4992 | 0.45 to 0.55 |
-| Spread tracking error (%) | 0.0023 | 0.0024 | 0.0019 | 0.05 |
+| Cold start (us) | 3.84 | 3.82 | 3.75 | 5 |
+| Relock, worst stored code (us) | 0.642 | 0.769 | 0.694 | 1 |
+| Frequency error at that wake code (%) | 0.21 | -0.67 | -0.95 | |
+| Relock with search (us) | 4.36 | 4.41 | 4.31 | 5 |
+| Drift of the search case against the measured drift (%) | 17.5, 3.35 | 14.9, 4.50 | 21.2, 2.23 | |
+| Spread depth (%) | 0.4996 | 0.4997 | 0.4991 | 0.45 to 0.55 |
+| Spread tracking error (%) | 0.0023 | 0.0024 | 0.0018 | 0.05 |
 
 With the comparator's offset read in each calibration, the worst stored code is the one that the offset's
 fraction of a code and the spread put below vctrl, and every relock meets 1 us with at least 22% margin. Before
@@ -156,10 +156,10 @@ filter's nominal values from `loop_filter` with the corner's spread.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Phase error taken off in ten cycles after -100 / +100 ps, transistors (ps) | -48.5 / +47.1 | -39.2 / +40.5 | -53.1 / +53.1 |
-| The same, model (ps) | -49.3 / +49.2 | -43.8 / +43.7 | -55.0 / +54.9 |
-| `model_error_pct` | 4.7 | 11.3 | 3.5 |
+| Phase error taken off in ten cycles after -100 / +100 ps, transistors (ps) | -49.3 / +48.9 | -38.9 / +39.3 | -53.6 / +53.0 |
+| The same, model (ps) | -50.7 / +50.6 | -42.8 / +42.7 | -60.3 / +60.1 |
+| `model_error_pct` | 3.7 | 9.7 | 13.6 |
+| Reset overlap of the detector (ps) | 27.3 | 36.8 | 21.8 |
 
-From the `loop` bench in the CI run on a clean clone of commit 0e3ead8 (schematic and model). The model takes off
-more phase than the transistors at ss, where the detector's reset overlap is longest (99 ps against 69 and 52 ps at
-tt and ff). That is the largest difference at any corner, and its cause was not traced further.
+From the `loop` bench in the CI run on a clean clone of commit b2426e0 (schematic and model). The model takes off
+more phase than the transistors at every corner, most at ff. Its cause was not traced further.

@@ -75,3 +75,16 @@ minutes of its own at each corner. The tuning grid that the `blocks` bench repea
 CI has not been run on a machine with two cores. By the CPU times above it would need well over 90 minutes there,
 inside the 120 that it may take only if the benches keep both cores busy, and each `loop` run must end within its
 75 minutes while sharing them.
+
+## With the noise, matching and standby benches
+
+The `mismatch` and `standby` benches, the spur at every corner and the jitter estimate at ss were added next. To
+make room, the `oscillator` and `blocks` benches now share the tuning grids that they both measure (the same
+corner, temperature and wire load, keyed by a digest of every input), which saves the grid in five of the six
+`blocks` runs, and at a doubled wire load the `blocks` bench stops after the linear model, which is all that its
+row there reads. The CI run on a clean clone of commit b2426e0 (empty HOME, 8 cores) then took 2128 s, SIGNOFF
+OPEN. The benches printed 2358, 1819 and 2154 s of CPU time for `loop` at tt, ss and ff, 2052 s for the six
+`blocks` runs and 1055 s for the six `mismatch` runs, and the nine `oscillator` runs took 4584 s of wall time. That
+is about 240 minutes under load, so a machine with two cores would need about 100 to 120 of its 120 minutes. It has
+not been tried, and it stays listed in `signoff/pending`.
+
