@@ -18,7 +18,6 @@ REFERENCE_HZ = linear.REFERENCE_HZ
 RATIO = linear.RATIO
 CARRIER_HZ = RATIO * REFERENCE_HZ
 BAND_HZ = (10e3, 156e6)
-INVERTER = "nfin=3 l=20n"
 
 # Kicks into the ring: each a trapezoid of KICK_CHARGE, one every KICK_SPACING periods, the edges of the first
 # KICK_GUARD periods after a kick left out of the fit while its shift settles
@@ -258,20 +257,12 @@ def node_name(node):
 def oscillator_top(corner, setting, nodeset, title):
     """oscillator_core at the kept band with vctrl from a source at the lock voltage, driven as the oscillator
     bench drives it."""
-    from .oscillator import bits, tie
-    ties = " ".join(tie(bit) for bit in bits(int(setting["band"]), 4))
+    from .oscillator import oscillator_block
     return f"""* {title}
 {corner.includes()}vdda vdd 0 {{vdd}}
 vtie vdd_tie 0 {{vdd}}
 vcontrol vctrl 0 dc {float(setting["vlock"]):.6f} ac 1
-Nen_p en 0 vdd vdd pmos_rvt {INVERTER}
-Nen_n en 0 0 0 nmos_rvt {INVERTER}
-Cw_en en 0 {{cwire}}
-xbias vdd 0 vdd_tie iref_pump ibias_vco ibias_amp bias
-Nload_iref iref_pump iref_pump vdd vdd pmos_lvt nfin=4 l=40n
-Nload_iamp ibias_amp ibias_amp vdd vdd pmos_lvt nfin=4 l=40n
-xoscillator vdd 0 en vctrl ibias_vco {ties} 0 0 clk_out fin1 div_clk oscillator_core
-.nodeset {nodeset}
+{oscillator_block(int(setting["band"]))}.nodeset {nodeset}
 """
 
 

@@ -301,6 +301,16 @@ def point_runs(controls):
     return "\n".join(lines)
 
 
+def oscillator_block(band):
+    """oscillator_core enabled at one band from vctrl, with the bias block and its receivers."""
+    ties = " ".join(tie(bit) for bit in bits(band, 4))
+    return (f"Nen_p en 0 vdd vdd pmos_rvt {INVERTER}\nNen_n en 0 0 0 nmos_rvt {INVERTER}\nCw_en en 0 {{cwire}}\n"
+            "xbias vdd 0 vdd_tie iref_pump ibias_vco ibias_amp bias\n"
+            "Nload_iref iref_pump iref_pump vdd vdd pmos_lvt nfin=4 l=40n\n"
+            "Nload_iamp ibias_amp ibias_amp vdd vdd pmos_lvt nfin=4 l=40n\n"
+            f"xoscillator vdd 0 en vctrl ibias_vco {ties} 0 0 clk_out fin1 div_clk oscillator_core\n")
+
+
 def tuning_deck(corner, band, controls, nodeset, temp=None, options="", runs=None):
     """oscillator_core at one band, with the bias block, driven from vctrl one control voltage after another."""
     ties = " ".join(tie(bit) for bit in bits(band, 4))
@@ -310,14 +320,7 @@ def tuning_deck(corner, band, controls, nodeset, temp=None, options="", runs=Non
 vdda vdd 0 {{vdd}}
 vtie vdd_tie 0 {{vdd}}
 vcontrol vctrl 0 {{control}}
-Nen_p en 0 vdd vdd pmos_rvt {INVERTER}
-Nen_n en 0 0 0 nmos_rvt {INVERTER}
-Cw_en en 0 {{cwire}}
-xbias vdd 0 vdd_tie iref_pump ibias_vco ibias_amp bias
-Nload_iref iref_pump iref_pump vdd vdd pmos_lvt nfin=4 l=40n
-Nload_iamp ibias_amp ibias_amp vdd vdd pmos_lvt nfin=4 l=40n
-xoscillator vdd 0 en vctrl ibias_vco {ties} 0 0 clk_out fin1 div_clk oscillator_core
-
+{oscillator_block(band)}
 * the ring is held low while the operating point is found, and runs from its release
 .nodeset {nodeset}
 .ic v(xoscillator.ring)=0

@@ -8,7 +8,6 @@ from pllbench import jitter, linear
 from pllbench.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 PERIOD = 266.6e-12
 
 
@@ -200,8 +199,50 @@ def test_transfers_pass_low_offsets_and_leave_high_ones_to_the_oscillator():
 
 # ngspice tables and netlists
 
-def test_noise_groups_from_a_raw_file():
-    frequency, groups, total = jitter.grouped_noise(CASES / "jitter_noise.raw", (
+# A noise plot in ngspice's ascii raw form with two points and known densities, written by hand
+NOISE_RAW = """Title: a hand-written noise plot for the jitter tests
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 7
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	inoise_spectrum	voltage-density
+	2	onoise_r.xvco.rb_top	voltage-density
+	3	onoise_r.xvco.rb_top_1overf	voltage-density
+	4	onoise_n.xvco.nm1	voltage-density
+	5	onoise_n.xvco.nm1_1overf	voltage-density
+	6	onoise_spectrum	voltage-density
+Values:
+ 0	1.0e3
+	2.0e-3
+	1.0e-6
+	0.0
+	3.0e-6
+	2.9e-6
+	4.0e-6
+
+ 1	1.0e6
+	1.0e-3
+	1.0e-6
+	0.0
+	1.0e-7
+	2.0e-8
+	1.1e-6
+
+"""
+
+
+@pytest.fixture
+def noise_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(NOISE_RAW)
+    return path
+
+
+def test_noise_groups_from_a_raw_file(noise_raw):
+    frequency, groups, total = jitter.grouped_noise(noise_raw, (
         ("divider", jitter.re.compile(r"rb_")), ("rest", jitter.re.compile(r"."))), 2.0)
     assert frequency == pytest.approx([1e3, 1e6])
     gain = 4e-6 / 2e-3
@@ -210,15 +251,15 @@ def test_noise_groups_from_a_raw_file():
     assert total == pytest.approx(np.array([4e-6, 1.1e-6]) ** 2 * (2.0 / gain) ** 2)
 
 
-def test_noise_groups_referred_at_each_frequency():
-    _, groups, _ = jitter.grouped_noise(CASES / "jitter_noise.raw", (("all", jitter.re.compile(r"."),),), 1.0,
+def test_noise_groups_referred_at_each_frequency(noise_raw):
+    _, groups, _ = jitter.grouped_noise(noise_raw, (("all", jitter.re.compile(r"."),),), 1.0,
                                         at_input=True)
     gains = np.array([4e-6 / 2e-3, 1.1e-6 / 1e-3])
     assert groups["all"] == pytest.approx((np.array([[1e-6, 1e-6], [3e-6, 1e-7]]) ** 2).sum(axis=0) / gains ** 2)
 
 
 def test_a_garbled_or_missing_raw_file_fails(tmp_path):
-    text = (CASES / "jitter_noise.raw").read_text()
+    text = NOISE_RAW
     garbled = tmp_path / "garbled.raw"
     garbled.write_text(text[:-20])
     with pytest.raises(MeasureError):
