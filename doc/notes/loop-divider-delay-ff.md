@@ -9,10 +9,13 @@ stopped at 130.9 ns with "time reversal in Icarus Shim VPI".
 
 ## Reading
 
-The delay run's records show div_clk rising 1.0 ps after an edge of clk_out at ff. At tt and ss it rises 1.2 and
-4.3 ps before one, as it did at every corner with the old ring. The retimer fires on vco_clk, and clk_out lags
-vco_clk through the buffer and the 20 fF pin by about the retimer's own clock-to-output delay, so the two edges
-land within a few picoseconds of each other and their order follows the corner.
+The delay run reads the offset of each div_clk edge from the nearest clk_out edge. At ff it printed a delay of
+1.002 ps, so div_clk rose 1.0 ps after a clk_out edge. At tt and ss the same run printed 265.5 and 262.4 ps, a few
+picoseconds short of one period (266.7 ps at 3.75 GHz), so there div_clk rose just before a clk_out edge. With the
+old ring the CI run of commit 0e3ead8 printed 265.4, 262.3 and 267.3 ps, so at ff div_clk then rose just after an
+edge, by less than 1 ps, which the old rule still counted from the edge before. The retimer fires on vco_clk and clk_out lags vco_clk through the
+buffer and the 20 fF pin, so the two edges land within a few picoseconds of each other and their order follows the
+corner; this was read from the printed delays, not from the waveforms.
 
 ## Cause
 
