@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corners, linear, ngspice, pump
+from . import corner as corners, linear, loop, ngspice, oscillator, pump
 from .measure import MeasureError
 from .ngspice import SimulationError
 
@@ -25,10 +25,6 @@ SETTLE_CYCLES = 0
 TRANSITION_CYCLES = 1
 CYCLES = 1
 STEPS = (100e-12, 25e-12)
-
-# The plan's centre band for the bandwidth. Kvco is the plan's figure, not one measured here.
-KVCO = 2.6e9
-R1, C1, C2 = 3.3e3, 50e-12, 2e-12
 
 
 # Mismatch
@@ -164,14 +160,52 @@ def spread_pct(values):
     return float(100 * values.std(ddof=1) / values.mean())
 
 
-def bandwidth_mhz(icp, params):
-    """Closed-loop bandwidth of the plan's centre band with the corner's passives."""
+# Filter and oscillator gain
+
+def filter_values(corner):
+    """R1, C1 and C2 of loop_filter in the corner's cell netlist, with the corner's rspread and cspread."""
     try:
-        rspread, cspread = params["rspread"], params["cspread"]
+        rspread, cspread = corner.params["rspread"], corner.params["cspread"]
     except KeyError as error:
         raise MeasureError(f"the corner has no {error.args[0]}") from None
-    loop = linear.Loop(icp=icp, kvco=KVCO, ratio=linear.RATIO, r1=R1 * rspread, c1=C1 * cspread, c2=C2 * cspread)
-    return linear.bandwidth_hz(loop) / 1e6
+    if not corner.netlist.is_file():
+        raise MeasureError(f"{corner.netlist} is missing")
+    r1, c1, c2 = loop.filter_values(corner.netlist)
+    return r1 * rspread, c1 * cspread, c2 * cspread
+
+
+def secant(controls, frequencies):
+    """Gain (Hz/V) between the first and the last of two control voltages."""
+    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
+    if controls.shape != (2,) or frequencies.shape != (2,):
+        raise MeasureError(f"a secant needs two points, not {controls.size} and {frequencies.size}")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise MeasureError("the ring does not run at both of the trim's codes")
+    if not controls[1] > controls[0]:
+        raise MeasureError("the trim's control voltages are not in rising order")
+    gain = (frequencies[1] - frequencies[0]) / (controls[1] - controls[0])
+    if not gain > 0:
+        raise MeasureError(f"the band falls from {frequencies[0] / 1e9:.4f} to {frequencies[1] / 1e9:.4f} GHz "
+                           f"between the trim's codes")
+    return float(gain)
+
+
+def oscillator_gain(corner):
+    """The band that the search keeps at the corner's preset, and its gain between the trim's codes (Hz/V)."""
+    folder = corner.folder / "oscillator"
+    folder.mkdir(parents=True, exist_ok=True)
+    nodeset = oscillator.bias_nodes(corner, folder)
+    band, _ = oscillator.choose_band(corner, folder, nodeset)
+    controls = oscillator.window_controls(corner.vdd, oscillator.TRIM_CODES)
+    frequencies = oscillator.band_frequencies(corner, band, controls, folder, nodeset, name=f"gain_b{band:02d}")
+    return band, secant(controls, frequencies)
+
+
+def bandwidth_mhz(icp, kvco, passives):
+    """Closed-loop bandwidth of the linear model with the pump current, the gain and the filter (R1, C1, C2)."""
+    r1, c1, c2 = passives
+    loop_model = linear.Loop(icp=icp, kvco=kvco, ratio=linear.RATIO, r1=r1, c1=c1, c2=c2)
+    return linear.bandwidth_hz(loop_model) / 1e6
 
 
 # Runs
@@ -281,16 +315,23 @@ def summary(results):
     if len(results) < 2:
         raise MeasureError(f"{len(results)} seeds measured, two or more needed")
     seed, error = worst({seed: found["error"] for seed, found in results.items()})
-    bandwidths = {seed: found["bandwidth"] for seed, found in results.items()}
-    return {"static_phase_error_ps": abs(error) * 1e12,
-            "icp_up_spread_pct": spread_pct([found["up"] for found in results.values()]),
-            "icp_dn_spread_pct": spread_pct([found["down"] for found in results.values()]),
-            "icp_mismatch_worst_pct": max(found["mismatch"] for found in results.values()),
-            "bw_seed_min_mhz": min(bandwidths.values()), "bw_seed_max_mhz": max(bandwidths.values())}
+    figures = {"static_phase_error_ps": abs(error) * 1e12,
+               "icp_up_spread_pct": spread_pct([found["up"] for found in results.values()]),
+               "icp_dn_spread_pct": spread_pct([found["down"] for found in results.values()]),
+               "icp_mismatch_worst_pct": max(found["mismatch"] for found in results.values())}
+    if all("bandwidth" in found for found in results.values()):
+        bandwidths = [found["bandwidth"] for found in results.values()]
+        figures.update(bw_seed_min_mhz=min(bandwidths), bw_seed_max_mhz=max(bandwidths))
+    return figures
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -303,15 +344,35 @@ def main():
     else:
         corner = corners.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
+    before = cpu_seconds()
+    status = 1
 
     try:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         netlist = corner.netlist.read_text()
+
+        # The static error does not need the filter or the gain, so a failure here costs only the bandwidths and
+        # fails the bench after the seeds have run
+        gain_failure, kvco = None, None
+        try:
+            passives = filter_values(corner)
+            band, kvco = oscillator_gain(corner)
+        except (MeasureError, SimulationError) as error:
+            gain_failure = error
+            print(f"# no bandwidth over the seeds: {error}", flush=True)
+        else:
+            r1, c1, c2 = passives
+            print(f"# loop_filter at the corner: R1 {r1 / 1e3:.4g} kohm, C1 {c1 * 1e12:.4g} pF, "
+                  f"C2 {c2 * 1e12:.4g} pF", flush=True)
+            figure("band", band)
+            figure("kvco_ghz_per_v", kvco / 1e9)
+
+        # Nominal circuit
         start = find_operating_point(corner)
         nominal = result(run_points(corner, "nominal", start))
         print(f"# nominal: up {nominal['up'] * 1e6:.3f} uA, down {nominal['down'] * 1e6:.3f} uA", flush=True)
         figure("static_phase_error_nominal_ps", nominal["error"] * 1e12)
 
+        # Seeds
         results, failures = {}, {}
         for seed in SEEDS[:args.seeds]:
             name = f"seed{seed:02d}"
@@ -322,29 +383,39 @@ def main():
                 print(f"# seed {seed}: no figure, {error}", flush=True)
                 continue
             found["mismatch"] = pump.mismatch_pct(found["up"], found["down"])
-            found["bandwidth"] = bandwidth_mhz((found["up"] + found["down"]) / 2, corner.params)
+            line = (f"# seed {seed}: static phase error {found['error'] * 1e12:+.2f} ps, up {found['up'] * 1e6:.3f} "
+                    f"uA, down {found['down'] * 1e6:.3f} uA, mismatch {found['mismatch']:.2f}%")
+            if kvco is not None:
+                found["bandwidth"] = bandwidth_mhz((found["up"] + found["down"]) / 2, kvco, passives)
+                line += f", bandwidth {found['bandwidth']:.3f} MHz"
             results[seed] = found
-            print(f"# seed {seed}: static phase error {found['error'] * 1e12:+.2f} ps, up {found['up'] * 1e6:.3f} uA, "
-                  f"down {found['down'] * 1e6:.3f} uA, mismatch {found['mismatch']:.2f}%, "
-                  f"bandwidth {found['bandwidth']:.3f} MHz", flush=True)
+            print(line, flush=True)
 
         # A seed without a figure leaves the worst unknown, so the other seeds' figures are only comments
         if len(results) >= 2:
-            print(f"# worst seed {worst({seed: found['error'] for seed, found in results.items()})[0]}; bandwidth "
-                  f"at Kvco {KVCO / 1e9:g} GHz/V, the plan's centre band and not a measured gain", flush=True)
+            note = f"# worst seed {worst({seed: found['error'] for seed, found in results.items()})[0]}"
+            if kvco is not None:
+                note += (f"; bandwidth at band {band}, {kvco / 1e9:.4g} GHz/V, N {linear.RATIO} and each seed's "
+                         f"mean of up and down at pump trim {pump.TRIM_CODE}")
+            print(note, flush=True)
         for name, value in summary(results).items():
             if failures:
                 print(f"# {name} over {len(results)} seeds: {value:.6g}", flush=True)
             else:
                 figure(name, value)
-        print(f"# CPU time: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.1f} s", flush=True)
         if failures:
             raise MeasureError(f"{len(failures)} of {len(failures) + len(results)} seeds gave no figure "
                                f"(seeds {', '.join(map(str, failures))})")
+        if gain_failure:
+            raise MeasureError(f"no oscillator gain or filter, so no bandwidth: {gain_failure}")
+        status = 0
     except (MeasureError, SimulationError, linear.LinearModelError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    finally:
+        seconds = cpu_seconds() - before
+        print(f"# CPU time: {seconds:.1f} s", flush=True)
+        figure("cpu_min", seconds / 60)
+    return status
 
 
 if __name__ == "__main__":

@@ -183,17 +183,93 @@ def test_spread_refuses_one_value():
         mismatch.spread_pct([20e-6])
 
 
-# Bandwidth with the plan's loop
+# Filter, oscillator gain and bandwidth
 
-def test_bandwidth_of_the_plan_centre_band_and_its_passive_spread():
-    assert mismatch.bandwidth_mhz(25e-6, {"rspread": 1.0, "cspread": 1.0}) == pytest.approx(4.0, abs=0.1)
-    assert mismatch.bandwidth_mhz(25e-6 / 1.2, {"rspread": 1.2, "cspread": 1.2}) == pytest.approx(3.9, abs=0.1)
-    assert mismatch.bandwidth_mhz(12.5e-6, {"rspread": 1.0, "cspread": 1.0}) < 3.0
+FILTER = (ROOT / "analog" / "loop_filter.sp").read_text()
 
 
-def test_bandwidth_needs_the_corner_spreads():
+def filter_corner(folder, text, rspread=1.0, cspread=1.0):
+    netlist = folder / "cells.spice"
+    netlist.write_text(NETLIST + text)
+    return SimpleNamespace(folder=folder, netlist=netlist, vdd=VDD, params={"rspread": rspread, "cspread": cspread})
+
+
+def test_the_filter_comes_from_the_netlist_with_the_corner_spread(tmp_path):
+    text = FILTER.replace("{3.3k*rspread}", "{4.7k*rspread}").replace("{50p*cspread}", "{100p*cspread}") \
+        .replace("{2p*cspread}", "{3p*cspread}")
+    r1, c1, c2 = mismatch.filter_values(filter_corner(tmp_path, text, rspread=0.8, cspread=1.2))
+    assert (r1, c1, c2) == pytest.approx((4.7e3 * 0.8, 100e-12 * 1.2, 3e-12 * 1.2))
+
+
+def test_a_larger_c1_in_the_netlist_moves_the_bandwidth(tmp_path):
+    (tmp_path / "plan").mkdir()
+    (tmp_path / "large").mkdir()
+    plan = mismatch.filter_values(filter_corner(tmp_path / "plan", FILTER))
+    large = mismatch.filter_values(filter_corner(tmp_path / "large", FILTER.replace("{50p*", "{100p*")))
+    assert mismatch.bandwidth_mhz(25e-6, 2.6e9, plan) == pytest.approx(4.04, abs=0.05)
+    assert mismatch.bandwidth_mhz(25e-6, 2.6e9, large) == pytest.approx(3.65, abs=0.05)
+
+
+def test_the_bandwidth_follows_the_gain_and_the_current():
+    plan = (3.3e3, 50e-12, 2e-12)
+    assert mismatch.bandwidth_mhz(25e-6, 1.714e9, plan) == pytest.approx(2.86, abs=0.05)
+    assert mismatch.bandwidth_mhz(25e-6, 5.2e9, plan) == pytest.approx(7.86, abs=0.05)
+    assert mismatch.bandwidth_mhz(12.5e-6, 5.2e9, plan) == pytest.approx(4.04, abs=0.05)
+    assert mismatch.bandwidth_mhz(25e-6 / 1.2, 2.6e9, (3.3e3 * 1.2, 60e-12, 2.4e-12)) == pytest.approx(3.9, abs=0.1)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    FILTER.replace(".subckt loop_filter", ".subckt filter"),
+    FILTER.replace("C1 vc1 vss {50p*cspread}", "C1 vc1 vss 50p"),
+    FILTER.replace("{3.3k*rspread}", "{3.3x*rspread}"),
+    FILTER.replace("C2 vctrl vss {2p*cspread}  $ ripple pole above the bandwidth\n", ""),
+])
+def test_a_garbled_or_missing_filter_fails(tmp_path, text):
     with pytest.raises(MeasureError):
-        mismatch.bandwidth_mhz(25e-6, {"rspread": 1.0})
+        mismatch.filter_values(filter_corner(tmp_path, text))
+
+
+def test_a_missing_netlist_or_spread_fails(tmp_path):
+    corner = filter_corner(tmp_path, FILTER)
+    with pytest.raises(MeasureError):
+        mismatch.filter_values(SimpleNamespace(**{**vars(corner), "params": {"rspread": 1.0}}))
+    corner.netlist.unlink()
+    with pytest.raises(MeasureError):
+        mismatch.filter_values(corner)
+
+
+def test_the_gain_is_the_secant_of_the_two_frequencies():
+    controls = np.array([24, 40]) / 64 * VDD
+    assert mismatch.secant(controls, [3.6e9, 3.9e9]) / 1e9 == pytest.approx(1.714, abs=1e-3)
+    assert mismatch.secant(controls, [3.3e9, 3.9e9]) / 1e9 == pytest.approx(3.429, abs=1e-3)
+
+
+@pytest.mark.parametrize("controls, frequencies", [
+    ([0.2625, 0.4375], [3.9e9, 3.6e9]),
+    ([0.2625, 0.4375], [3.6e9, 3.6e9]),
+    ([0.4375, 0.2625], [3.6e9, 3.9e9]),
+    ([0.2625, 0.4375], [float("nan"), 3.9e9]),
+    ([0.2625, 0.35, 0.4375], [3.6e9, 3.75e9, 3.9e9]),
+])
+def test_a_gain_that_does_not_rise_or_lacks_a_point_fails(controls, frequencies):
+    with pytest.raises(MeasureError):
+        mismatch.secant(controls, frequencies)
+
+
+def test_the_gain_is_read_at_the_kept_band_and_the_trim_codes(tmp_path, monkeypatch):
+    asked = []
+
+    def band_frequencies(corner, band, controls, folder, nodeset, name=None):
+        asked.append((band, tuple(np.round(controls / VDD * 64, 6)), nodeset))
+        return np.array([3.6e9, 3.9e9])
+
+    monkeypatch.setattr(mismatch.oscillator, "bias_nodes", lambda corner, folder: "v(xbias.n1)=0.3")
+    monkeypatch.setattr(mismatch.oscillator, "choose_band", lambda corner, folder, nodeset: (9, {}))
+    monkeypatch.setattr(mismatch.oscillator, "band_frequencies", band_frequencies)
+    band, gain = mismatch.oscillator_gain(SimpleNamespace(folder=tmp_path, vdd=VDD, temp=25.0))
+    assert band == 9 and gain / 1e9 == pytest.approx(1.714, abs=1e-3)
+    assert asked == [(9, (24.0, 40.0), "v(xbias.n1)=0.3")]
 
 
 # Records
@@ -306,30 +382,83 @@ def test_summary_takes_the_worst_seed_and_the_bandwidth_ends_in_either_order(ord
     assert (figures["bw_seed_min_mhz"], figures["bw_seed_max_mhz"]) == (3.6, 4.4)
 
 
-def test_a_seed_without_a_figure_fails_the_bench(tmp_path, monkeypatch, capsys):
+def test_summary_without_bandwidths_has_no_bandwidth_figures():
+    seeds = {1: found(-31.0), 2: found(12.0)}
+    for values in seeds.values():
+        del values["bandwidth"]
+    figures = mismatch.summary(seeds)
+    assert figures["static_phase_error_ps"] == pytest.approx(31.0) and "bw_seed_min_mhz" not in figures
+
+
+def bench(tmp_path, monkeypatch, errors, gain=lambda corner: (9, 1.714e9)):
+    """main() with the runs replaced: each run's static error in ps from errors, or the error it raises."""
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
+    netlist.write_text(NETLIST + FILTER)
     corner = SimpleNamespace(folder=tmp_path, netlist=netlist, vdd=VDD, params={"rspread": 1.0, "cspread": 1.0})
-    errors = {"nominal": 1.0, **{f"seed{seed:02d}": seed - 10.0 for seed in mismatch.SEEDS}}
 
     def run_points(corner, name, start):
-        if name == "seed03":
-            raise MeasureError("up stayed high from 7.400 to 9.800 ns, so the detector missed a reset")
+        if isinstance(errors[name], Exception):
+            raise errors[name]
         return name
 
     monkeypatch.setattr(mismatch.corners, "from_environment", lambda: corner)
+    monkeypatch.setattr(mismatch, "oscillator_gain", gain)
     monkeypatch.setattr(mismatch, "find_operating_point", lambda corner: {})
     monkeypatch.setattr(mismatch, "seeded", lambda corner, netlist, seed, name: corner)
     monkeypatch.setattr(mismatch, "run_points", run_points)
-    monkeypatch.setattr(mismatch, "result", lambda name: found(errors[name]))
+    monkeypatch.setattr(mismatch, "result", lambda name: {"error": errors[name] * 1e-12, "up": 24e-6, "down": 26e-6})
     monkeypatch.setattr(sys, "argv", ["mismatch"])
-    assert mismatch.main() == 1
+    return mismatch.main()
+
+
+def run_errors():
+    return {"nominal": 1.0, **{f"seed{seed:02d}": seed - 10.0 for seed in mismatch.SEEDS}}
+
+
+def test_a_seed_without_a_figure_fails_the_bench(tmp_path, monkeypatch, capsys):
+    errors = run_errors()
+    errors["seed03"] = MeasureError("up stayed high from 7.400 to 9.800 ns, so the detector missed a reset")
+    assert bench(tmp_path, monkeypatch, errors) == 1
     printed = capsys.readouterr()
     assert "static_phase_error_nominal_ps = 1" in printed.out
     assert not re.search(r"(?m)^static_phase_error_ps\s*=", printed.out)
     assert "# seed 3: no figure" in printed.out and "seeds 3" in printed.err
+    assert re.search(r"(?m)^cpu_min = ", printed.out) and "# CPU time:" in printed.out
 
     errors["seed03"] = -7.0
-    monkeypatch.setattr(mismatch, "run_points", lambda corner, name, start: name)
-    assert mismatch.main() == 0
-    assert re.search(r"(?m)^static_phase_error_ps = 10$", capsys.readouterr().out)
+    assert bench(tmp_path, monkeypatch, errors) == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"(?m)^static_phase_error_ps = 10$", printed)
+    assert re.search(r"(?m)^band = 9$", printed) and re.search(r"(?m)^kvco_ghz_per_v = 1.714$", printed)
+    assert re.search(r"(?m)^cpu_min = ", printed)
+    assert "plan" not in printed
+
+
+def test_the_seed_bandwidths_use_the_measured_gain_and_the_netlist_filter(tmp_path, monkeypatch, capsys):
+    assert bench(tmp_path, monkeypatch, run_errors()) == 0
+    printed = capsys.readouterr().out
+    expected = mismatch.bandwidth_mhz(25e-6, 1.714e9, (3.3e3, 50e-12, 2e-12))
+    assert expected == pytest.approx(2.86, abs=0.05)
+    assert f"bandwidth {expected:.3f} MHz" in printed
+    assert re.search(rf"(?m)^bw_seed_min_mhz = {expected:.6g}$", printed)
+    assert not re.search(r"(?m)^(bw_min_mhz|bw_max_mhz|pm_min_deg)\s*=", printed)
+
+
+def test_a_failed_gain_keeps_the_static_error_and_fails_the_bench(tmp_path, monkeypatch, capsys):
+    def gain(corner):
+        raise SimulationError("ngspice exited with 1 on band09")
+
+    assert bench(tmp_path, monkeypatch, run_errors(), gain) == 1
+    printed = capsys.readouterr()
+    assert re.search(r"(?m)^static_phase_error_ps = 10$", printed.out)
+    assert not re.search(r"(?m)^(band|kvco_ghz_per_v|bw_seed_min_mhz)\s*=", printed.out)
+    assert "bandwidth" not in "".join(line for line in printed.out.splitlines() if line.startswith("# seed"))
+    assert "no bandwidth" in printed.err and re.search(r"(?m)^cpu_min = ", printed.out)
+
+
+def test_a_crash_still_prints_the_cpu_time(tmp_path, monkeypatch, capsys):
+    errors = run_errors()
+    errors["nominal"] = RuntimeError("unexpected")
+    with pytest.raises(RuntimeError):
+        bench(tmp_path, monkeypatch, errors)
+    assert re.search(r"(?m)^cpu_min = ", capsys.readouterr().out)
