@@ -17,9 +17,19 @@ own runs under `signoff sim` gave these figures.
 | ff, 0.3 fF a net | -6.50 | 51.2 (seed 18) | 56.4 | 67.0 | 57.1 | 0.92 to 11.94 |
 
 At ss seed 6 gives no figure, because its detector misses a reset (design note on the detector reset under
-mismatch). The bandwidth is the linear model's at the plan's centre band (Kvco 2.6 GHz/V, the plan's figure and
-not a measured one, N 12) with the corner's passives and each seed's mean of the up and down currents. The
-bandwidth rows (3 to 5 MHz after trim) would be missed by far, because the trim does not read the pump current.
+mismatch). The bandwidth column is the linear model's with N 12, the corner's passives and each seed's mean of the
+up and down currents, at a Kvco of 2.6 GHz/V that the bench then held as a constant. The bench now reads R1, C1 and
+C2 from loop_filter in the cell netlist, applies the corner's spread, and measures the gain of the band that the
+search keeps at the preset, as the secant between DAC codes 24 and 40. Its run at tt on commit 05c126e
+(`signoff sim signoff/fabric_pll.toml mismatch --corner tt`, schematic) gave these figures.
+
+| Wire load | Kept band | Gain (GHz/V) | Bandwidth over the seeds (MHz) | Worst seed (ps) |
+|---|---|---|---|---|
+| nominal | 5 | 2.945 | 1.68 to 10.17 | 55.9 (seed 8) |
+| 0.3 fF a net | 5 | 2.920 | 1.67 to 10.05 | 78.6 (seed 8) |
+
+The bandwidth rows (3 to 5 MHz after trim) would be missed by far, because the trim does not read the pump
+current.
 
 ## Reading
 
