@@ -1090,6 +1090,7 @@ def main():
     finally:
         print(f"# loop bench: {cpu_time():.0f} s of CPU time in simulations, {clock.time() - started:.0f} s of wall "
               f"time, {workers()} at once", flush=True)
+        figure("cpu_min", cpu_time() / 60)
     return 0
 
 

@@ -289,6 +289,23 @@ def test_side_by_side_raises_when_a_job_fails():
         loop.side_by_side([(slow_square, (2, 0.0)), (failing, (5,))], count=2)
 
 
+def test_the_bench_prints_its_cpu_minutes_when_it_fails(monkeypatch, capsys, tmp_path):
+    import types
+
+    # 90 s of user and 30 s of system time make 2 minutes
+    usage = types.SimpleNamespace(ru_utime=90.0, ru_stime=30.0)
+    monkeypatch.setattr(loop.resource, "getrusage", lambda who: usage)
+    monkeypatch.setattr(loop.corners, "by_hand", lambda name, folder: types.SimpleNamespace(folder=tmp_path / name))
+
+    def no_band(corner, folder):
+        raise MeasureError("no band reaches the target")
+
+    monkeypatch.setattr(loop.oscillator, "choose_band", no_band)
+    monkeypatch.setattr(loop.sys, "argv", ["loop", "--corner", "tt"])
+    assert loop.main() == 1
+    assert "cpu_min = 2\n" in capsys.readouterr().out
+
+
 # the model's parameters
 
 def test_filter_values_read_the_nominal_values():
