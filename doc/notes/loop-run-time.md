@@ -88,3 +88,102 @@ OPEN. The benches printed 2358, 1819 and 2154 s of CPU time for `loop` at tt, ss
 is about 240 minutes under load, so a machine with two cores would need about 100 to 120 of its 120 minutes. It has
 not been tried, and it stays listed in `signoff/pending`.
 
+
+## What sets the step
+
+We traced the transistor runs and the settling run at tt by hand on the circuits of commit f99896c (schematic,
+band 5, DAC code 27, lock voltage 0.2914 V). The decks were written by the bench's own functions, the transistor
+deck after the bench's probe run, and `rusage all` was added after `run`. Time points and Newton iterations repeat
+exactly from run to run. CPU time does not: the same deck took 82 s in one run and 107 s in another on the shared
+machine, so the iterations are the measure to compare.
+
+### Transistor runs
+
+The unstepped run in full (38 ns) took 16,289 accepted and 6763 rejected time points and 80,765 Newton iterations
+in 333 s of CPU time, exactly the figures in the tool notes. Each setting below was then tried alone on the first
+12 ns of the same deck, which hold the wake, the pump's turn-on and two compared cycles.
+
+| Setting | Time points | Accepted | Rejected | Newton iterations | CPU time (s) |
+|---|---|---|---|---|---|
+| As the bench writes it (step cap and tstep 5.33 ps) | 6941 | 4976 | 1965 | 24,058 | 82, 107 |
+| `.option trtol=7` | 6941 | 4976 | 1965 | 24,058 | 101 |
+| trtol 7 with `set xtrtol=7` | 2873 | 2604 | 269 | 11,352 | 41 |
+| tstep 0.5 ps | 6952 | 4986 | 1966 | 24,099 | 87 |
+| Step cap 10.67 ps | 7061 | 4897 | 2164 | 24,720 | 77 |
+| Step cap 4 ps | 6786 | 5138 | 1648 | 23,116 | 95 |
+| Step cap 3.2 ps | 6874 | 5513 | 1361 | 23,258 | 85 |
+| Step cap 2.67 ps | 7187 | 6006 | 1181 | 23,948 | 102 |
+| KLU in place of Sparse 1.3 | 6941 | 4976 | 1965 | 24,058 | 84 |
+
+The truncation error sets the step. With any XSPICE device in the deck, ngspice lowers trtol to 1 by itself and
+prints "Reducing trtol to 1 for xspice 'A' devices", unless the control variable `xtrtol` is set. A run with
+trtol 1 and a run with the default are therefore the same run. With trtol really at 7, the piece took half the
+accepted points, a seventh of the rejections and 53 % fewer iterations. That is not an option for the bench. The
+first 250 ns of the settling deck at trtol 7 stopped at 14.43 ns with a time step too small at node ref, so trtol 1
+stays and the cost of the transistor runs stays with it.
+
+After the wake the full run takes about 435 accepted points a nanosecond, 116 a ring period, at the same rate
+from the pump's turn-on to the end. Within a ring period they crowd before the edges of clk_out. A quarter of
+them fall in the tenth of the period before a rising edge and a sixth in the tenth before a falling edge. Only 793
+of the accepted steps (5 %) reach the cap. With trtol at 7 the rejections fall from 1965 to 269, so they too come
+from the truncation error, where the step has grown too fast after an edge. Newton failures and breakpoints leave
+a different mark, a step cut to an eighth or a tenth of the one before, and only 43 accepted steps in the whole
+run follow such a cut. Of those, 37 sit exactly on a
+breakpoint of a source (the corners of the reference pulses and of the enable, pump and reset ramps) and 6 at the
+start of a ramp of the output bridge on the program pins. Each costs three or four points to grow back, about 150
+points of the 16,289. The events of the input bridge and of d_cosim leave no mark, and neither does the tstep
+argument.
+
+The run spends 1643 points (10 %) before its first comparison, 353 of them before the wake at the cap. The probe
+run took 3255 points and 46 s. Stopping it just after the divider's second edge would save about 1000 points a
+corner, but it would move `core_ring_offset_ppm` from +1394 to +2316 ppm at tt, because the fit would then rest on
+the first cycles after the wake. The probe stays at two reference periods.
+
+The operating points that the bench repeats (the bias block for each oscillator state, the ring at the first
+guess and at the lock voltage) take 1 to 2 s each and were left alone.
+
+### Delay run
+
+The divider delay deck (9 ns of oscillator_core and the transistor divider, step capped at 2 ps) took 5357
+accepted and 806 rejected points, 19,514 iterations and 76 s. Here two thirds of the steps sit at the cap, but
+the cap also moves the ring frequency that goes into the tuning table:
+
+| Step cap | Iterations | Ring frequency (MHz) | Divider delay (ps) | Bridge delay (ps) | Reference inverter (ps) |
+|---|---|---|---|---|---|
+| 2 ps | 19,514 | 3754.169 | 265.510 | 16.357 | 6.362 |
+| 4 ps | 17,492 | 3753.870 | 265.524 | 16.323 | 6.342 |
+| 5.33 ps | 18,057 | 3754.063 | 265.525 | 16.335 | 6.346 |
+
+A shift of 28 to 80 ppm in the table point at the first guess is too much for a saving of 7 to 10 % in one
+short run, so the delay run keeps its 2 ps cap.
+
+### Settling run
+
+The first 250 ns of the settling deck (wake at 120 ns, close at 126.3 ns) were run at three caps:
+
+| Step cap | Time points | Accepted | Rejected | Newton iterations | CPU time (s) |
+|---|---|---|---|---|---|
+| 16 ps | 26,894 | 23,602 | 3292 | 73,864 | 88 |
+| 32 ps (the bench's first cap) | 19,650 | 16,401 | 3249 | 58,736 | 69 |
+| 64 ps | 16,300 | 13,014 | 3286 | 51,802 | 54 |
+
+Before the wake the run takes about 50 points a nanosecond, and half of its steps sit at the cap. After the close
+it takes about 80 points a nanosecond, 255 a reference period. The cap accounts for 100 of them. The rest crowd
+into four clusters, at the rising and falling edges of ref and of div_clk. At each one a breakpoint cuts the step
+below 1 ps, and the inverters, the detector and the pump then hold it near 1 ps for 70 to 270 ps before it grows
+back to the cap. The rejections do not change with the cap, so they belong to the clusters. Doubling the cap saves
+12 % of the iterations, as the earlier comparison found (632 against 572 s), but the cap stays at 32 ps because
+of the stop at ss (design note on the settling run's stop at ss).
+
+### What was kept
+
+No deck changed. The transistor runs keep their 5.33 ps cap and tstep, the probe its two reference periods, the
+delay run its 2 ps cap and the settling run its 32 ps first cap, so no figure moved. The bench now prints its own
+CPU time as the figure `cpu_min` (user and system time of its simulations, in minutes), also when it fails.
+
+`taskset -c 0,1 signoff sim signoff/fabric_pll.toml loop --corner tt` on commit 7912305 (schematic, two cores, so
+at most three simulations at once, with other simulations on the machine) printed `cpu_min = 27.7243` and took
+953 s of wall time. The settling run took 542 s of CPU time and the probe and the three transistor runs 978 s. Its
+unstepped run took exactly the 16,289 points of the traced deck. Every loop row at tt was met, except
+`model_agreement_settling`, whose figure the bench did not print yet at that commit. Its simulations are those of
+commit f99896c, so this one run gives the CPU time before and after the trace.
