@@ -27,11 +27,8 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-# The oscillator and blocks benches share the tuning grids that they both measure, within one run
 signoff:
-	rm -rf build/grid_cache
-	@for config in $(CONFIGS); do echo "signoff run $$config"; \
-		PLLBENCH_GRID_CACHE=$(CURDIR)/build/grid_cache signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Tuning curves and the wire-load report from the last whole signoff run; RUN names that run
 SPEC ?= build/signoff/fabric_pll/spec
