@@ -2,19 +2,28 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_DEPS := build/python-deps.stamp
 
-.PHONY: all loop loop-transistors build test signoff report crossings clean
+.PHONY: all python-deps loop loop-transistors build test signoff report crossings clean
 
 all: loop
 
+# Pinned Python packages, installed again only when requirements.txt changes
+python-deps: $(PYTHON_DEPS)
+
+$(PYTHON_DEPS): requirements.txt
+	$(PYTHON) -m pip install -r requirements.txt
+	mkdir -p $(@D)
+	touch $@
+
 # Settling run of the closed loop at one corner, with its lock-transient plot
-loop: build
+loop: build $(PYTHON_DEPS)
 	$(PYTHON) -m pllbench.loop --corner $(CORNER) --run settling
 	$(PYTHON) -m pllbench.plot_lock build/loop/$(CORNER)/lock.npz doc/plots/lock_$(CORNER).png \
 		"Settling run at $(CORNER), schematic, behavioural oscillator and divider"
 
 # Whole transistor loop of 1.2 us from the preset, outside CI (about four CPU hours a corner)
-loop-transistors: build
+loop-transistors: build $(PYTHON_DEPS)
 	$(PYTHON) -m pllbench.loop --corner $(CORNER) --run whole
 
 build: build/rtl/modulator.vvp
@@ -23,25 +32,25 @@ build/rtl/modulator.vvp: $(wildcard rtl/*.sv) benches/cosim/modulator_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -y rtl -Y .sv -o $@ benches/cosim/modulator_cosim.sv
 
-test: build
+test: build $(PYTHON_DEPS)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff:
+signoff: $(PYTHON_DEPS)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Tuning curves and the wire-load report from the last whole signoff run; RUN names that run
 SPEC ?= build/signoff/fabric_pll/spec
-report:
+report: $(PYTHON_DEPS)
 	$(PYTHON) -m pllbench.plot_tuning $(SPEC) doc/plots/tuning_curves.png "Tuning curves, schematic, $(RUN)"
 	$(PYTHON) tools/wire_loads.py $(SPEC) --run "$(RUN)"
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings:
+crossings: $(PYTHON_DEPS)
 	$(PYTHON) tools/crossings.py
 
 # One block deck by hand, e.g. make block-vco CORNER=ss
-block-%:
+block-%: $(PYTHON_DEPS)
 	$(PYTHON) tools/run_deck.py benches/blocks/$*.sp --corner $(CORNER)
 
 clean:
