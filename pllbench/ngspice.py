@@ -4,9 +4,12 @@ import re
 import subprocess
 from pathlib import Path
 
+# ngspice only warns about an .ic on a node that does not exist and starts that node from 0 V, so the warning
+# fails the run
 FAILURE = re.compile(r"(?m)^[ \t]*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|"
                      r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
-                     r"Too (few|many) parameters for subcircuit|Unable to find definition of model")
+                     r"Too (few|many) parameters for subcircuit|Unable to find definition of model|"
+                     r"Warning\s*:\s*IC on non-existent node")
 VALUE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\b")
 
 

@@ -27,3 +27,30 @@ def test_failure_lines_are_caught(line):
 
 def test_a_clean_log_has_no_failure_line():
     assert not ngspice.FAILURE.search("Doing analysis at TEMP = 25\nfirst = 1e-9\nNo. of Data Rows : 10\n")
+
+
+IC_DECK = """ic on one node
+v1 a 0 dc 0.7
+r1 a b 1k
+c1 b 0 1p
+.ic v({node})=0
+.tran 10p 1n uic
+.control
+run
+.endc
+.end
+"""
+
+
+def test_the_ic_warning_is_a_failure_line():
+    log = "Warning : IC on non-existent node - nosuchnode, ignored\n   Please check line .ic v(nosuchnode)=0\n"
+    assert ngspice.failure_line(log) == "Warning : IC on non-existent node - nosuchnode, ignored"
+
+
+def test_an_ic_on_a_missing_node_fails_the_run(tmp_path):
+    with pytest.raises(SimulationError, match="IC on non-existent node"):
+        ngspice.run(IC_DECK.format(node="nosuchnode"), tmp_path, "missing")
+
+
+def test_an_ic_on_an_existing_node_runs(tmp_path):
+    ngspice.run(IC_DECK.format(node="b"), tmp_path, "existing")
