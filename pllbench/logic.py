@@ -1,9 +1,10 @@
 """The logic bench: the reset test of pll_logic alone, then every case of the self-checking bench around the
-real-number model. It prints failures = N (failed checks, with every error line of a run counted as one more) and
-reset_unknown_outputs = N."""
+real-number model. It prints failures = N (failed checks, with every error line of a run and every case that made
+no check counted as one more), reset_unknown_outputs = N and cpu_min = N."""
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -80,15 +81,21 @@ def error_lines(text):
     return [line.strip() for line in text.splitlines() if ERROR_LINE.match(line)]
 
 
+def check_count(text):
+    """Lines of a case that report a check, passed or failed."""
+    return sum(1 for line in text.splitlines() if line.startswith(("pass:", "FAIL:")))
+
+
 def bench_failures(text):
-    """Failed checks of one case: its own count, which must match its FAIL lines, plus every error line."""
+    """Failed checks of one case: its own count, which must match its FAIL lines, plus every error line, plus one
+    if the case checked nothing."""
     failures = single_count(text, "failures")
     failed_checks = sum(1 for line in text.splitlines() if line.startswith("FAIL:"))
     if failed_checks != failures:
         raise LogicBenchError(f"failures = {failures} but {failed_checks} FAIL lines")
     if not re.search(r"^case \w+$", text, re.MULTILINE):
         raise LogicBenchError("the run names no case")
-    return failures + len(error_lines(text))
+    return failures + len(error_lines(text)) + (0 if check_count(text) else 1)
 
 
 def reset_unknowns(text):
@@ -140,6 +147,39 @@ def derived_parameters(name, folder):
         raise LogicBenchError(str(error)) from error
 
 
+def children_cpu_seconds():
+    """User and system time of the finished child processes (iverilog, vvp)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_bench(cases, folder):
+    try:
+        build([RESET_BENCH, *RTL], "reset_test.vvp", folder)
+        unknown = reset_unknowns(simulate("reset_test.vvp", {}, folder, "reset_test.log"))
+
+        build([LOGIC_BENCH, *MODEL_SOURCES, *RTL], "logic_bench.vvp", folder, include=MODEL)
+        failures = 0
+        for name, source in cases:
+            parameters = derived_parameters(source, folder) if source in DERIVED else source
+            text = simulate("logic_bench.vvp", {"case": name, "parameters": parameters}, folder, f"{name}.log")
+            failed = bench_failures(text)
+            failures += failed
+            checks = check_count(text)
+            print(f"case {name}: {failed} failed of {checks} checks" if checks else
+                  f"case {name}: no checks, counted as a failure", flush=True)
+            for line in text.splitlines():
+                if line.startswith("FAIL:") or ERROR_LINE.match(line):
+                    print(f"    {line.strip()}", flush=True)
+    except LogicBenchError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    print(f"failures = {failures}")
+    print(f"reset_unknown_outputs = {unknown}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR, else build/logic)")
@@ -156,29 +196,11 @@ def main():
             parser.error(f"unknown case {', '.join(unknown)}")
         cases = [case for case in CASES if case[0] in wanted]
 
+    started = children_cpu_seconds()
     try:
-        build([RESET_BENCH, *RTL], "reset_test.vvp", folder)
-        unknown = reset_unknowns(simulate("reset_test.vvp", {}, folder, "reset_test.log"))
-
-        build([LOGIC_BENCH, *MODEL_SOURCES, *RTL], "logic_bench.vvp", folder, include=MODEL)
-        failures = 0
-        for name, source in cases:
-            parameters = derived_parameters(source, folder) if source in DERIVED else source
-            text = simulate("logic_bench.vvp", {"case": name, "parameters": parameters}, folder, f"{name}.log")
-            failed = bench_failures(text)
-            failures += failed
-            checks = sum(1 for line in text.splitlines() if line.startswith(("pass:", "FAIL:")))
-            print(f"case {name}: {failed} failed of {checks} checks", flush=True)
-            for line in text.splitlines():
-                if line.startswith("FAIL:") or ERROR_LINE.match(line):
-                    print(f"    {line.strip()}", flush=True)
-    except LogicBenchError as error:
-        print(f"logic: {error}", file=sys.stderr)
-        return 1
-
-    print(f"failures = {failures}")
-    print(f"reset_unknown_outputs = {unknown}")
-    return 0
+        return run_bench(cases, folder)
+    finally:
+        print(f"cpu_min = {(children_cpu_seconds() - started) / 60:.4g}", flush=True)
 
 
 if __name__ == "__main__":

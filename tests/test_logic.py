@@ -1,4 +1,8 @@
 """Reading the logic benches' output."""
+import re
+import subprocess
+import sys
+
 import pytest
 
 from pllbench import logic
@@ -32,6 +36,16 @@ def test_each_assertion_error_adds_a_failure():
                            "       Time: 1700000  Scope: logic_bench.dut.modulator\n"
                            "ERROR: rtl/sigma_delta.sv:102: modulator step 5 outside -3 to +4\n")
     assert logic.bench_failures(text) == 2
+
+
+def test_checks_are_counted_passed_and_failed():
+    assert logic.check_count(PASSING_CASE) == 2
+    assert logic.check_count(FAILING_CASE) == 4
+
+
+def test_a_case_without_checks_counts_as_a_failure():
+    assert logic.bench_failures("case cold_start\nfailures = 0\n") == 1
+    assert logic.bench_failures("case cold_start\nERROR: rtl/x.sv:1: stop\nfailures = 0\n") == 2
 
 
 def test_an_error_adds_to_failed_checks():
@@ -97,3 +111,43 @@ def test_a_run_that_exits_non_zero_is_refused(tmp_path):
     logic.build([source], "stops.vvp", tmp_path)
     with pytest.raises(LogicBenchError):
         logic.simulate("stops.vvp", {}, tmp_path, "stops.log")
+
+
+# CPU time of the children
+
+BUSY = "import time\ntotal = 0\nfor index in range(4_000_000):\n    total += index * index\nprint(time.process_time())\n"
+
+
+def busy_child():
+    """Seconds of CPU time that a child spent on a fixed count of steps, as it read them itself."""
+    done = subprocess.run([sys.executable, "-c", BUSY], capture_output=True, text=True, check=True)
+    return float(done.stdout)
+
+
+def printed_minutes(text):
+    found = re.findall(r"(?m)^cpu_min = (\S+)$", text)
+    assert len(found) == 1, text
+    return float(found[0])
+
+
+def test_cpu_minutes_are_printed_for_a_run(monkeypatch, tmp_path, capsys):
+    spent = []
+    monkeypatch.setattr(sys, "argv", ["logic", "--folder", str(tmp_path)])
+    monkeypatch.setattr(logic, "run_bench", lambda cases, folder: spent.append(busy_child()) or 0)
+    assert logic.main() == 0
+    minutes = printed_minutes(capsys.readouterr().out)
+    assert spent[0] * 0.9 <= minutes * 60 <= spent[0] + 0.15
+
+
+def test_cpu_minutes_are_printed_when_the_bench_fails(monkeypatch, tmp_path, capsys):
+    spent = []
+
+    def failing_build(*args, **kwargs):
+        spent.append(busy_child())
+        raise LogicBenchError("iverilog failed")
+
+    monkeypatch.setattr(sys, "argv", ["logic", "--folder", str(tmp_path)])
+    monkeypatch.setattr(logic, "build", failing_build)
+    assert logic.main() == 1
+    minutes = printed_minutes(capsys.readouterr().out)
+    assert spent[0] * 0.9 <= minutes * 60 <= spent[0] + 0.15
