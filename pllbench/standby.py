@@ -290,7 +290,6 @@ def run(corner):
     parents, meters = metered_parents(Path(corner.netlist).read_text(),
                                       {name: (ROOT / "netlist" / f"{name}.sp").read_text() for name in PARENTS})
     lock = CODE / 64 * corner.vdd
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     bias = loop.bias_state(corner, folder)
     stop = (SETTLE_CYCLES + AVERAGE_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
@@ -300,7 +299,6 @@ def run(corner):
     except SimulationError as error:
         line = ngspice.failure_line((folder / "standby.log").read_text(errors="replace"))
         raise SimulationError(f"{error} ({line})" if line else str(error)) from None
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     waves = measure.read_table(folder / "standby.txt", ["time", *vectors])
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise SimulationError(f"the standby run stopped at {waves['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
@@ -310,25 +308,16 @@ def run(corner):
                           for name, vector in FLOATING.items()}
     result["vc1_drift"] = drift(waves["time"], waves["v(xcore.vc1)"], result["window"])
     result["instances"] = meters
-    result["cpu"] = cpu
     return result
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
-    parser.add_argument("--temp", type=float, help="by hand only: the temperature, in place of the corner's own")
-    parser.add_argument("--vdd", type=float, help="by hand only: the supply, in place of the corner's own")
-    args = parser.parse_args()
-    if (args.temp is not None or args.vdd is not None) and not args.corner:
-        parser.error("--temp and --vdd serve runs by hand only")
-    if args.corner:
-        tag = args.corner + ("" if args.temp is None else f"_t{args.temp:g}") + (
-            "" if args.vdd is None else f"_v{args.vdd:g}")
-        corner = corners.by_hand(args.corner, ROOT / "build" / "standby" / tag, temp=args.temp, vdd=args.vdd)
-    else:
-        corner = corners.from_environment()
+def children_cpu_seconds():
+    """User and system time of the finished child processes (ngspice)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
+
+def report(corner):
     try:
         result = run(corner)
     except (MeasureError, SimulationError) as error:
@@ -347,8 +336,29 @@ def main():
     for name in PART_ORDER:
         figure(f"{name}_uw", result["parts"][name] * 1e6)
     figure("vc1_drift_uv_per_us", result["vc1_drift"])
-    figure("cpu_s", result["cpu"])
     return 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
+    parser.add_argument("--temp", type=float, help="by hand only: the temperature, in place of the corner's own")
+    parser.add_argument("--vdd", type=float, help="by hand only: the supply, in place of the corner's own")
+    args = parser.parse_args()
+    if (args.temp is not None or args.vdd is not None) and not args.corner:
+        parser.error("--temp and --vdd serve runs by hand only")
+    if args.corner:
+        tag = args.corner + ("" if args.temp is None else f"_t{args.temp:g}") + (
+            "" if args.vdd is None else f"_v{args.vdd:g}")
+        corner = corners.by_hand(args.corner, ROOT / "build" / "standby" / tag, temp=args.temp, vdd=args.vdd)
+    else:
+        corner = corners.from_environment()
+
+    started = children_cpu_seconds()
+    try:
+        return report(corner)
+    finally:
+        print(f"cpu_min = {(children_cpu_seconds() - started) / 60:.4g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,6 @@
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -247,3 +250,47 @@ def test_a_record_that_stops_early_fails(monkeypatch, tmp_path):
     corner = fake_run(monkeypatch, tmp_path, short)
     with pytest.raises(SimulationError):
         standby.run(corner)
+
+
+# CPU time of the children
+
+BUSY = "import time\ntotal = 0\nfor index in range(4_000_000):\n    total += index * index\nprint(time.process_time())\n"
+
+
+def busy_child():
+    """Seconds of CPU time that a child spent on a fixed count of steps, as it read them itself."""
+    done = subprocess.run([sys.executable, "-c", BUSY], capture_output=True, text=True, check=True)
+    return float(done.stdout)
+
+
+def printed_minutes(text):
+    found = re.findall(r"(?m)^cpu_min = (\S+)$", text)
+    assert len(found) == 1, text
+    return float(found[0])
+
+
+def test_cpu_minutes_are_printed_for_a_run(monkeypatch, tmp_path, capsys):
+    spent = []
+    monkeypatch.setattr(sys, "argv", ["standby"])
+    monkeypatch.setattr(standby.corners, "from_environment", lambda: Hand(tmp_path))
+    monkeypatch.setattr(standby, "report", lambda corner: spent.append(busy_child()) or 0)
+    assert standby.main() == 0
+    minutes = printed_minutes(capsys.readouterr().out)
+    assert spent[0] * 0.9 <= minutes * 60 <= spent[0] + 0.15
+
+
+def test_cpu_minutes_are_printed_when_the_run_fails(monkeypatch, tmp_path, capsys):
+    spent = []
+
+    def failing_run(corner):
+        spent.append(busy_child())
+        raise SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(sys, "argv", ["standby"])
+    monkeypatch.setattr(standby.corners, "from_environment", lambda: Hand(tmp_path))
+    monkeypatch.setattr(standby, "run", failing_run)
+    assert standby.main() == 1
+    output = capsys.readouterr()
+    assert "standby bench failed" in output.err
+    minutes = printed_minutes(output.out)
+    assert spent[0] * 0.9 <= minutes * 60 <= spent[0] + 0.15
