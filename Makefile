@@ -8,13 +8,18 @@ PYTHON_DEPS := build/python-deps.stamp
 
 all: loop
 
-# Pinned Python packages, installed again only when requirements.txt changes
+# Pinned Python packages, installed again only when requirements.txt or the interpreter changes. The stamp
+# holds the interpreter, because a stamp left by another one would skip the install.
 python-deps: $(PYTHON_DEPS)
+
+ifneq ($(shell cat $(PYTHON_DEPS) 2>/dev/null),$(PYTHON))
+.PHONY: $(PYTHON_DEPS)
+endif
 
 $(PYTHON_DEPS): requirements.txt
 	$(PYTHON) -m pip install -r requirements.txt
 	mkdir -p $(@D)
-	touch $@
+	echo '$(PYTHON)' > $@
 
 # Settling run of the closed loop at one corner, with its lock-transient plot
 loop: build $(PYTHON_DEPS)
