@@ -14,7 +14,6 @@ from .measure import MeasureError
 from .ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "fabric_pll.limits.toml"
 REFERENCE_PERIOD = 1 / linear.REFERENCE_HZ
 INVERTER = "nfin=3 l=20n"
 EDGE = 20e-12
@@ -672,19 +671,6 @@ def tempco(here, there, temp_here, temp_there):
 
 # Model parameters
 
-def at_own_wire_load(corner, limits=LIMITS):
-    """Whether the run's cwire is the one that the specification gives its corner. A corner that the limits do not
-    name (a run by hand) counts as its own."""
-    import tomllib
-    entries = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text())["corner"]}
-    if corner.name not in entries:
-        return True
-    if "cwire" not in corner.params:
-        raise BenchError("the corner gives no cwire")
-    own = float(entries[corner.name].get("params", {}).get("cwire", corner.params["cwire"]))
-    return math.isclose(corner.params["cwire"], own, rel_tol=1e-6)
-
-
 def corner_spread(corner):
     missing = [name for name in ("rspread", "cspread") if name not in corner.params]
     if missing:
@@ -695,6 +681,7 @@ def corner_spread(corner):
 def model_parameters(corner, filter_values, dac, comparator, bias, pump, ring):
     """The real-number model's parameter file, as a dictionary, from this run's block figures."""
     rspread, cspread = corner_spread(corner)
+    points, table = model_table(ring["controls"], ring["table"])
     r1, c1, c2 = filter_values
     offsets, delay = comparator
     worst = max(offsets.values(), key=abs)
@@ -710,8 +697,8 @@ def model_parameters(corner, filter_values, dac, comparator, bias, pump, ring):
         **pump,
         "retimer_delay": ring["retimer_delay"], "ring_start_delay": ring["start_delay"],
         "vco_temperature": corner.temp, "vco_tempco": list(ring["tempco"]),
-        "vco_vctrl": list(ring["controls"]),
-        "vco_band": {band: list(row) for band, row in enumerate(ring["table"])},
+        "vco_vctrl": list(points),
+        "vco_band": {band: list(row) for band, row in enumerate(table)},
     }
 
 
@@ -731,17 +718,35 @@ def sibling(name, function):
     return getattr(module, function)
 
 
+# Codes 20 and 44 give the gain at the thresholds, 24 and 40 the trim's counts, 32 the gain and drift at the centre
+GRID_CODES = (20, 24, 32, 40, 44)
+
+# The model's reader takes 7 to 32 points, so the grid is written on seven even steps (codes 20 to 44 by 4). The
+# points at 28 and 36 lie on the straight segments either side of 32, and the model interpolates linearly, so its
+# curve is the measured one.
+MODEL_POINTS = 7
+
+
 def tuning_grid(corner, folder):
-    """Frequency of every band at the window's seven control voltages, from the oscillator's own module, and the
-    bias operating point that its decks start from."""
+    """Frequency of every band at GRID_CODES, simulated here with the oscillator module's decks, and the bias
+    operating point that those decks start from."""
     nodeset = sibling("oscillator", "bias_nodes")(corner, folder)
-    grid = sibling("oscillator", "tuning_grid")(corner, folder, nodeset)
+    grid = sibling("oscillator", "tuning_grid")(corner, folder, nodeset, codes=GRID_CODES)
     controls, table = np.asarray(grid.controls, float), np.asarray(grid.frequencies, float)
-    if table.shape != (16, controls.size):
-        raise MeasureError(f"the oscillator grid is {table.shape}, not 16 bands by {controls.size} voltages")
-    np.savetxt(Path(folder) / "grid.csv", np.column_stack([controls, table.T]), delimiter=",", fmt="%.9g",
-               header="vctrl_v," + ",".join(f"band{band}_hz" for band in range(16)), comments="")
+    if table.shape != (16, len(GRID_CODES)):
+        raise MeasureError(f"the oscillator grid is {table.shape}, not 16 bands by {len(GRID_CODES)} codes")
+    sibling("oscillator", "write_grid")(grid, Path(folder) / "grid.csv")
     return controls, table, nodeset
+
+
+def model_table(controls, table):
+    """The grid on the model's evenly spaced points, each measured voltage among them."""
+    controls, table = np.asarray(controls, float), np.asarray(table, float)
+    points = np.linspace(controls[0], controls[-1], MODEL_POINTS)
+    step = points[1] - points[0]
+    if not all(np.min(np.abs(points - value)) <= 1e-6 * step for value in controls):
+        raise MeasureError("the grid's control voltages do not fall on the model's even steps")
+    return points, np.array([np.interp(points, controls, row) for row in table])
 
 
 def ring_frequency(corner, band, vctrl, folder, nodeset, temp):
@@ -960,11 +965,11 @@ def main():
         except failures as error:
             print(f"blocks bench: the linear model failed: {error}", file=sys.stderr, flush=True)
             failed += 1
-        # At a wire load other than the corner's own only the phase margin is judged, so the rest is left out
-        # to keep CI inside its time on two cores.
-        if not at_own_wire_load(corner):
-            print(f"# wire load {corner.params['cwire']:g} F, not the corner's own: the ring's start and drift, the "
-                  "reference spur, the jitter estimate and the model's scenarios are not run", flush=True)
+        # Away from the corner's own passives and wire load only the phase margin is judged, so the rest is left
+        # out to keep CI inside its time on two cores.
+        if not sibling("oscillator", "at_own_parameters")(corner):
+            print("# rspread, cspread or cwire is not the corner's own: the ring's start and drift, the reference "
+                  "spur, the jitter estimate and the model's scenarios are not run", flush=True)
         else:
             ring = ring_parameters(corner, controls, table, corner.folder / "oscillator", nodeset)
             clock.step("the ring's start and drift")
@@ -981,7 +986,9 @@ def main():
     except failures as error:
         print(f"blocks bench failed: {error}", file=sys.stderr, flush=True)
         failed += 1
-    print(f"# CPU time of the simulations: {Clock.now():.1f} s", flush=True)
+    finally:
+        print(f"# CPU time of the simulations: {Clock.now():.1f} s", flush=True)
+        print(f"cpu_min = {Clock.now() / 60:.3f}", flush=True)
     return 1 if failed else 0
 
 

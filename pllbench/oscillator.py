@@ -1,12 +1,12 @@
 """The oscillator bench: oscillator_core over its bands and the control window, the search's band, drift, pll_core."""
 import argparse
-import fcntl
-import hashlib
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,13 +16,17 @@ from .measure import MeasureError
 from .ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "fabric_pll.limits.toml"
 REFERENCE_HZ = 312.5e6
 RATIO = 12
 TARGET_HZ = RATIO * REFERENCE_HZ
 BANDS = 16
-WINDOW_CODES = (20, 24, 28, 32, 36, 40, 44)
+
+# DAC codes out of 64: the window's thresholds, the trim's two counts, the bench's grid and the loop's table
+LOW_CODE, HIGH_CODE = 20, 44
 TRIM_CODES = (24, 40)
-CENTRE_CODE = 32
+GRID_CODES = (20, 24, 40, 44)
+CURVE_CODES = (20, 24, 28, 32, 36, 40, 44)
 OUTPUT_RANGE_HZ = (3.2e9, 4.4e9)
 DRIFT_TEMPS = (0.0, 110.0)
 TRIM_WORD = 8
@@ -51,31 +55,43 @@ class OperatingPointError(SimulationError):
 
 
 class Grid:
-    """Frequencies in Hz of every band (rows) at the window's control voltages (columns)."""
+    """Frequencies in Hz of every band (rows) at rising DAC codes of the control window (columns). The codes
+    must hold both thresholds and both trim codes."""
 
-    def __init__(self, controls, frequencies):
+    def __init__(self, codes, controls, frequencies):
+        self.codes = tuple(int(code) for code in codes)
         self.controls = np.asarray(controls, float)
         self.frequencies = np.asarray(frequencies, float)
-        if self.frequencies.ndim != 2 or self.frequencies.shape[1] != self.controls.size:
-            raise MeasureError(f"a grid of {self.frequencies.shape} against {self.controls.size} control voltages")
-        if self.controls.size != len(WINDOW_CODES) or np.any(np.diff(self.controls) <= 0):
-            raise MeasureError("the grid needs the seven window voltages in rising order")
+        if len(self.codes) != self.controls.size or self.frequencies.ndim != 2 \
+                or self.frequencies.shape[1] != self.controls.size:
+            raise MeasureError(f"a grid of {self.frequencies.shape} against {len(self.codes)} codes and "
+                               f"{self.controls.size} control voltages")
+        if self.frequencies.shape[0] < 2:
+            raise MeasureError("a grid needs two or more bands")
+        if np.any(np.diff(self.codes) <= 0) or np.any(np.diff(self.controls) <= 0):
+            raise MeasureError("the grid's codes and control voltages must rise")
+        if self.codes[0] != LOW_CODE or self.codes[-1] != HIGH_CODE or not set(TRIM_CODES) <= set(self.codes):
+            raise MeasureError(f"the grid's codes {self.codes} lack a threshold or a trim code")
         if not np.all(np.isfinite(self.frequencies)) or np.any(self.frequencies <= 0):
             missing = [(band, code) for band, row in enumerate(self.frequencies)
-                       for code, value in zip(WINDOW_CODES, row) if not (math.isfinite(value) and value > 0)]
+                       for code, value in zip(self.codes, row) if not (math.isfinite(value) and value > 0)]
             raise MeasureError(f"the ring does not run at (band, code) {missing[:4]}")
+
+    def at(self, code):
+        return self.frequencies[:, self.codes.index(code)]
 
     @property
     def low(self):
-        return self.frequencies[:, 0]
+        return self.at(LOW_CODE)
 
     @property
     def high(self):
-        return self.frequencies[:, -1]
+        return self.at(HIGH_CODE)
 
     @property
     def centre(self):
-        return self.frequencies[:, WINDOW_CODES.index(CENTRE_CODE)]
+        """The mean of the two trim codes' frequencies, which stands for the window's centre."""
+        return 0.5 * (self.at(TRIM_CODES[0]) + self.at(TRIM_CODES[1]))
 
 
 def preset_code(temp):
@@ -100,6 +116,20 @@ def figure(name, value):
 
 # Figures of the tuning grid
 
+def range_low_hz(grid):
+    """The lowest frequency of any band at the low threshold. A folded bank can put it in any band."""
+    return float(np.min(grid.low))
+
+
+def range_high_hz(grid):
+    return float(np.max(grid.high))
+
+
+def target_bands(grid, target=TARGET_HZ):
+    """Bands whose window holds the target."""
+    return int(np.sum((grid.low <= target) & (grid.high >= target)))
+
+
 def overlap_pct(grid):
     """Least overlap of adjacent bands over the window: the lower band's top against the upper band's bottom."""
     return float(np.min((grid.high[:-1] / grid.low[1:] - 1) * 100))
@@ -115,9 +145,15 @@ def fine_range_pct(grid):
     return (grid.high / grid.low - 1) * 100
 
 
-def trim_slope(controls, frequencies):
-    """The slope that the trim reads: the secant between the codes 24 and 40."""
-    first, last = (WINDOW_CODES.index(code) for code in TRIM_CODES)
+def trim_slope(controls, frequencies, codes=TRIM_CODES):
+    """The slope that the trim reads: the secant between the codes 24 and 40. codes names the DAC code of each
+    point, and by default the curve is those two points alone."""
+    codes = tuple(int(code) for code in codes)
+    if len(codes) != len(controls) or len(codes) != len(frequencies):
+        raise MeasureError(f"{len(frequencies)} frequencies at {len(controls)} voltages for {len(codes)} codes")
+    if not set(TRIM_CODES) <= set(codes):
+        raise MeasureError(f"the codes {codes} lack one of the trim's codes {TRIM_CODES}")
+    first, last = (codes.index(code) for code in TRIM_CODES)
     span = controls[last] - controls[first]
     if span <= 0:
         raise MeasureError("the trim's codes are not in rising order")
@@ -127,11 +163,11 @@ def trim_slope(controls, frequencies):
     return slope
 
 
-def segment_deviation_pct(controls, frequencies):
+def segment_deviation_pct(controls, frequencies, codes):
     """Each segment's slope against the trim's slope, in percent."""
     controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
     slopes = np.diff(frequencies) / np.diff(controls)
-    return (slopes / trim_slope(controls, frequencies) - 1) * 100
+    return (slopes / trim_slope(controls, frequencies, codes) - 1) * 100
 
 
 def kvco_spread_pct(grid, bands=None):
@@ -139,7 +175,8 @@ def kvco_spread_pct(grid, bands=None):
     bands = range(grid.frequencies.shape[0]) if bands is None else list(bands)
     if not bands:
         raise MeasureError("no band to judge the gain of")
-    return float(max(np.max(np.abs(segment_deviation_pct(grid.controls, grid.frequencies[band]))) for band in bands))
+    return float(max(np.max(np.abs(segment_deviation_pct(grid.controls, grid.frequencies[band], grid.codes)))
+                     for band in bands))
 
 
 def bands_in_range(grid, low=OUTPUT_RANGE_HZ[0], high=OUTPUT_RANGE_HZ[1]):
@@ -341,62 +378,48 @@ def band_frequencies(corner, band, controls, folder, nodeset, temp=None, name=No
     return point_frequencies(text, len(controls))
 
 
-def window_controls(vdd, codes=WINDOW_CODES):
+def window_controls(vdd, codes=GRID_CODES):
     return np.array([code / 64 * vdd for code in codes])
 
 
-def measured_grid(corner, folder, nodeset):
-    controls = window_controls(corner.vdd)
-    return Grid(controls, [band_frequencies(corner, band, controls, folder, nodeset) for band in range(BANDS)])
-
-
-def grid_key(corner, nodeset):
-    """A digest of everything that the grid's decks read: the corner's header and cells less their comment lines
-    (which name the bench), the parent netlists, this module and the bias operating point."""
-    def uncommented(path):
-        return "\n".join(line for line in path.read_text().splitlines() if not line.startswith("*"))
-
-    digest = hashlib.sha256()
-    for text in [uncommented(corner.header), uncommented(corner.netlist), *(path.read_text() for path in corners.PARENTS),
-                 Path(__file__).read_text(), nodeset]:
-        digest.update(text.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:24]
-
-
-def tuning_grid(corner, folder, nodeset=None):
-    """The grid of the corner. The oscillator and blocks benches measure the same grid wherever their corner,
-    temperature and wire load agree, so with PLLBENCH_GRID_CACHE set to a folder the first of them to get there
-    measures it and the other one waits for it and reads it. The cache is keyed by grid_key, so a changed cell or
-    header measures anew."""
+def tuning_grid(corner, folder, nodeset=None, codes=GRID_CODES):
+    """Every band at the given DAC codes, simulated in folder."""
     nodeset = nodeset or bias_nodes(corner, folder)
-    cache = os.environ.get("PLLBENCH_GRID_CACHE")
-    if not cache:
-        return measured_grid(corner, folder, nodeset)
-    cache = Path(cache)
-    cache.mkdir(parents=True, exist_ok=True)
-    key = grid_key(corner, nodeset)
-    stored = cache / f"{key}.npz"
-    with open(cache / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            with np.load(stored) as saved:
-                grid = Grid(saved["controls"], saved["frequencies"])
-                where = str(saved["folder"])
-            print(f"# tuning grid {key} read from the cache, measured in {where}", flush=True)
-            return grid
-        grid = measured_grid(corner, folder, nodeset)
-        partial = cache / f"{key}.partial.npz"
-        np.savez(partial, controls=grid.controls, frequencies=grid.frequencies, folder=str(Path(folder).resolve()))
-        os.replace(partial, stored)
-        print(f"# tuning grid {key} measured here and stored in the cache", flush=True)
-        return grid
+    controls = window_controls(corner.vdd, codes)
+    return Grid(codes, controls, [band_frequencies(corner, band, controls, folder, nodeset) for band in range(BANDS)])
 
 
-def tuning_curve(corner, band, folder, nodeset=None):
-    """Frequency of one band at the seven window voltages."""
+GRID_HEADER = "code,vctrl_v," + ",".join(f"band{band}_hz" for band in range(BANDS))
+
+
+def write_grid(grid, path):
+    np.savetxt(path, np.column_stack([grid.codes, grid.controls, grid.frequencies.T]), delimiter=",", fmt="%.9g",
+               header=GRID_HEADER, comments="")
+
+
+def read_grid(path):
+    """A grid that write_grid saved."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != GRID_HEADER:
+        raise MeasureError(f"{path} does not start with the grid's header")
+    try:
+        data = np.loadtxt(lines[1:], delimiter=",", ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != BANDS + 2:
+        raise MeasureError(f"{path} holds {data.shape}, not codes, control voltages and {BANDS} bands")
+    if np.any(data[:, 0] != np.round(data[:, 0])):
+        raise MeasureError(f"{path} holds a code that is not a whole number")
+    return Grid(data[:, 0].astype(int), data[:, 1], data[:, 2:].T)
+
+
+def tuning_curve(corner, band, folder, nodeset=None, codes=CURVE_CODES):
+    """Frequency of one band at the given codes. The loop's behavioural table takes the seven by default."""
     nodeset = nodeset or bias_nodes(corner, folder)
-    controls = window_controls(corner.vdd)
+    controls = window_controls(corner.vdd, codes)
     return controls, band_frequencies(corner, band, controls, folder, nodeset)
 
 
@@ -484,9 +507,82 @@ def core_check(corner, band, code, folder, nodeset):
 
 # Bench
 
+PASSIVES = ("rspread", "cspread", "cwire")
+
+
+def at_own_parameters(corner, limits=LIMITS):
+    """Whether the run's rspread, cspread and cwire are those that the specification gives its corner. A corner
+    that the limits do not name (a run by hand) counts as its own."""
+    entries = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text())["corner"]}
+    if corner.name not in entries:
+        return True
+    missing = [name for name in PASSIVES if name not in corner.params]
+    if missing:
+        raise MeasureError(f"the corner gives no {', '.join(missing)}")
+    own = entries[corner.name].get("params", {})
+    stray = [name for name in PASSIVES if name not in own]
+    if stray:
+        raise MeasureError(f"the limits give corner {corner.name} no {', '.join(stray)}")
+    return all(math.isclose(corner.params[name], float(own[name]), rel_tol=1e-6) for name in PASSIVES)
+
+
+def cpu_minutes():
+    """User and system time of the finished simulations, in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def corner_by_hand(name, temp=None, vdd=None):
     tag = name + ("" if temp is None else f"_t{temp:g}") + ("" if vdd is None else f"_v{vdd:g}")
     return corners.by_hand(name, ROOT / "build" / "oscillator" / tag, temp=temp, vdd=vdd)
+
+
+def grid_figures(grid):
+    figure("f_min_ghz", range_low_hz(grid) / 1e9)
+    figure("f_max_ghz", range_high_hz(grid) / 1e9)
+    figure("overlap_min_pct", overlap_pct(grid))
+    figure("target_bands", target_bands(grid))
+    steps = band_steps_pct(grid)
+    figure("band_step_max_pct", float(steps.max()))
+    figure("band_step_min_pct", float(steps.min()))
+    figure("fine_range_min_pct", float(fine_range_pct(grid).min()))
+    figure("kvco_spread_pct", kvco_spread_pct(grid))
+    figure("kvco_spread_in_range_pct", kvco_spread_pct(grid, bands_in_range(grid)))
+
+
+def lock_figures(corner, grid, folder, nodeset):
+    """The search's band at the preset voltage, its lock voltage on the grid, drift and the check in pll_core."""
+    band, seen = search(lambda trial: oscillator_frequency(
+        corner, trial, preset_code(corner.temp) / 64 * corner.vdd, folder, nodeset))
+    controls, frequencies = grid.controls, grid.frequencies[band]
+    vlock, kvco = lock_voltage(controls, frequencies)
+    figure("search_band", band)
+    figure("search_steps", len(seen))
+    figure("vlock_v", vlock)
+    figure("kvco_ghz_per_v", kvco / 1e9)
+    figure("kvco_trim_ghz_per_v", trim_slope(controls, frequencies, grid.codes) / 1e9)
+    for code, value in zip(grid.codes, frequencies):
+        figure(f"search_band_code{code}_ghz", value / 1e9)
+
+    # Drift at the search's band and lock voltage, between the two ends of the temperature range
+    at_temp = {}
+    for temp in DRIFT_TEMPS:
+        at_temp[temp] = band_frequencies(corner, band, [vlock], folder, nodeset, temp=temp,
+                                         name=f"drift_t{temp:g}")[0]
+    figure("drift_pct", abs(drift_pct(at_temp[DRIFT_TEMPS[0]], at_temp[DRIFT_TEMPS[1]])))
+    figure("drift_hot_pct", drift_pct(at_temp[DRIFT_TEMPS[0]], at_temp[DRIFT_TEMPS[1]]))
+
+    # The grid is straight between its codes, so oscillator_core is run again at the control voltage that the
+    # DAC set inside pll_core.
+    code = int(round(vlock / corner.vdd * 64))
+    inside = " ".join([nodeset.replace("v(xbias.", "v(xcore.xbias."),
+                       oscillator_nodes(corner, band, code / 64 * corner.vdd, folder, nodeset)])
+    vctrl, frequency = core_check(corner, band, code, folder, inside)
+    alone = band_frequencies(corner, band, [vctrl], folder, nodeset, name="core_alone")[0]
+    figure("core_code", code)
+    figure("core_vctrl_v", vctrl)
+    figure("core_ghz", frequency / 1e9)
+    figure("context_error_pct", context_error_pct(frequency, alone))
 
 
 def main():
@@ -500,53 +596,25 @@ def main():
     corner = corner_by_hand(args.corner, args.temp, args.vdd) if args.corner else corners.from_environment()
     folder = corner.folder / "oscillator"
 
+    status = 0
     try:
+        own = at_own_parameters(corner)
         nodeset = bias_nodes(corner, folder)
         grid = tuning_grid(corner, folder, nodeset)
-        steps = band_steps_pct(grid)
-        usable = bands_in_range(grid)
-        figure("f_min_ghz", grid.low[0] / 1e9)
-        figure("f_max_ghz", grid.high[-1] / 1e9)
-        figure("overlap_min_pct", overlap_pct(grid))
-        figure("band_step_max_pct", float(steps.max()))
-        figure("band_step_min_pct", float(steps.min()))
-        figure("fine_range_min_pct", float(fine_range_pct(grid).min()))
-        figure("kvco_spread_pct", kvco_spread_pct(grid))
-        figure("kvco_spread_in_range_pct", kvco_spread_pct(grid, usable))
+        grid_figures(grid)
 
-        band, seen = search(lambda trial: oscillator_frequency(
-            corner, trial, preset_code(corner.temp) / 64 * corner.vdd, folder, nodeset))
-        controls, frequencies = grid.controls, grid.frequencies[band]
-        vlock, kvco = lock_voltage(controls, frequencies)
-        figure("search_band", band)
-        figure("search_steps", len(seen))
-        figure("vlock_v", vlock)
-        figure("kvco_ghz_per_v", kvco / 1e9)
-        figure("kvco_trim_ghz_per_v", trim_slope(controls, frequencies) / 1e9)
-        for code, value in zip(WINDOW_CODES, frequencies):
-            figure(f"search_band_code{code}_ghz", value / 1e9)
-
-        # Drift at the search's band and lock voltage, between the two ends of the temperature range
-        at_temp = {}
-        for temp in DRIFT_TEMPS:
-            at_temp[temp] = band_frequencies(corner, band, [vlock], folder, nodeset, temp=temp,
-                                             name=f"drift_t{temp:g}")[0]
-        figure("drift_pct", abs(drift_pct(at_temp[DRIFT_TEMPS[0]], at_temp[DRIFT_TEMPS[1]])))
-        figure("drift_hot_pct", drift_pct(at_temp[DRIFT_TEMPS[0]], at_temp[DRIFT_TEMPS[1]]))
-
-        code = int(round(vlock / corner.vdd * 64))
-        inside = " ".join([nodeset.replace("v(xbias.", "v(xcore.xbias."),
-                           oscillator_nodes(corner, band, code / 64 * corner.vdd, folder, nodeset)])
-        vctrl, frequency = core_check(corner, band, code, folder, inside)
-        table = float(np.interp(vctrl, controls, frequencies))
-        figure("core_code", code)
-        figure("core_vctrl_v", vctrl)
-        figure("core_ghz", frequency / 1e9)
-        figure("context_error_pct", context_error_pct(frequency, table))
+        # Rows away from the corner's own passives and wire load read the grid alone
+        if own:
+            lock_figures(corner, grid, folder, nodeset)
+        else:
+            print("# rspread, cspread or cwire is not the corner's own: the search, drift and pll_core runs are "
+                  "left out", flush=True)
     except (MeasureError, SimulationError) as error:
-        print(f"oscillator bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+        print(f"oscillator bench failed: {error}", file=sys.stderr, flush=True)
+        status = 1
+    finally:
+        print(f"cpu_min = {cpu_minutes():.3f}", flush=True)
+    return status
 
 
 if __name__ == "__main__":

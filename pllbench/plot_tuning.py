@@ -6,8 +6,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
+from . import oscillator  # noqa: E402
 from .measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -15,13 +15,8 @@ OUTPUT_RANGE_GHZ = (3.2, 4.4)
 
 
 def read_grid(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
-    if data.shape[1] != 17 or data.shape[0] < 3:
-        raise MeasureError(f"{path} holds {data.shape}, not control voltages and 16 bands")
-    return data[:, 0], data[:, 1:].T
+    grid = oscillator.read_grid(path)
+    return grid.controls, grid.frequencies
 
 
 def main(spec, target, title):

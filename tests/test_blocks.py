@@ -448,8 +448,9 @@ def parameters_of(params):
     bias = {"wake": {"a": {"ready": 30e-9}, "b": {"ready": 40e-9}},
             "power_up": {"a": {"ready": 500e-9}, "b": {"ready": 800e-9}}}
     offsets = {"near_low": 0.5e-3, "above": -1.5e-3, "near_high": 1.0e-3}
-    ring = {"retimer_delay": 13e-12, "start_delay": 60e-12, "tempco": np.zeros(16), "controls": np.arange(7) * 0.05,
-            "table": np.ones((16, 7))}
+    controls = np.array(blocks.GRID_CODES) / 64 * 0.665
+    ring = {"retimer_delay": 13e-12, "start_delay": 60e-12, "tempco": np.zeros(16), "controls": controls,
+            "table": 3.0e9 + 2.5e9 * controls[None, :] ** 2 * np.ones((16, 1))}
     return blocks.model_parameters(corner, (3.96e3, 60e-12, 2.4e-12), dac, (offsets, 120e-12), bias,
                                    {"detector_gain": 1.0}, ring)
 
@@ -464,6 +465,20 @@ def test_model_parameters_take_out_the_spread_and_flip_the_offset():
     assert parameters["bias_ready_wake"] == pytest.approx(40e-9)
     assert parameters["bias_ready_cold"] == pytest.approx(800e-9)
     assert sorted(parameters["vco_band"]) == list(range(16))
+    assert len(parameters["vco_vctrl"]) == 7
+
+
+def test_model_table_keeps_the_measured_curve():
+    controls = np.array(blocks.GRID_CODES) / 64 * VDD
+    table = np.array([3.0e9 + 8e9 * controls ** 2, 4.0e9 - 1e9 * controls])
+    points, written = blocks.model_table(controls, table)
+    assert points == pytest.approx(np.arange(20, 45, 4) / 64 * VDD, rel=1e-12)
+    measured = [list(points).index(min(points, key=lambda point: abs(point - value))) for value in controls]
+    assert written[:, measured] == pytest.approx(table, rel=1e-12)
+    # code 28 halfway between the points at 24 and 32
+    assert written[0, 2] == pytest.approx(0.5 * (table[0, 1] + table[0, 2]), rel=1e-12)
+    with pytest.raises(MeasureError):
+        blocks.model_table(np.array([20, 24, 30, 40, 44]) / 64 * VDD, np.ones((2, 5)))
 
 
 def test_model_parameters_need_the_spread():
@@ -476,20 +491,3 @@ def test_a_missing_sibling_module_is_reported():
         blocks.sibling("no_such_bench", "grid")
     with pytest.raises(BenchError):
         blocks.sibling("measure", "no_such_function")
-
-
-# Runs at the doubled wire load
-
-def test_own_wire_load_is_read_from_the_limits(tmp_path):
-    from pllbench.corner import Corner
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 0.665\ntemp = 110\n'
-                      'params = { rspread = 1.2, cspread = 1.2, cwire = 0.15e-15 }\n')
-    own = Corner("h", "n", tmp_path, 0.665, 110, "ss", {"cwire": 1.5e-16})
-    doubled = Corner("h", "n", tmp_path, 0.665, 110, "ss", {"cwire": 3e-16})
-    by_hand = Corner("h", "n", tmp_path, 0.665, 110, "late", {"cwire": 3e-16})
-    assert blocks.at_own_wire_load(own, limits)
-    assert not blocks.at_own_wire_load(doubled, limits)
-    assert blocks.at_own_wire_load(by_hand, limits)
-    with pytest.raises(blocks.BenchError):
-        blocks.at_own_wire_load(Corner("h", "n", tmp_path, 0.665, 110, "ss", {}), limits)

@@ -1,4 +1,7 @@
 import math
+import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,14 +11,46 @@ from pllbench.measure import MeasureError
 from pllbench.ngspice import SimulationError
 
 VDD = 0.7
-CONTROLS = np.array(oscillator.WINDOW_CODES) / 64 * VDD
+CODES = oscillator.GRID_CODES
+CONTROLS = np.array(CODES) / 64 * VDD
+
+
+def grid_of(frequencies, controls=CONTROLS, codes=CODES):
+    return oscillator.Grid(codes, controls, frequencies)
 
 
 def geometric_grid(bottom=2.8e9, step=1.05, fine=1.2, bands=16):
     """Bands a fixed step apart, each rising linearly by the fine range over the window."""
     low = bottom * step ** np.arange(bands)
     rise = (CONTROLS - CONTROLS[0]) / (CONTROLS[-1] - CONTROLS[0])
-    return oscillator.Grid(CONTROLS, low[:, None] * (1 + (fine - 1) * rise[None, :]))
+    return grid_of(low[:, None] * (1 + (fine - 1) * rise[None, :]))
+
+
+# range
+
+def test_range_of_a_monotonic_bank_is_at_its_end_bands():
+    grid = geometric_grid(bottom=2.8e9, step=1.05, fine=1.2)
+    assert oscillator.range_low_hz(grid) == pytest.approx(2.8e9, rel=1e-12)
+    assert oscillator.range_high_hz(grid) == pytest.approx(2.8e9 * 1.05 ** 15 * 1.2, rel=1e-12)
+
+
+@pytest.mark.parametrize("lowest, highest", [(3, 9), (12, 1)])
+def test_range_takes_every_band_not_the_end_bands(lowest, highest):
+    # the bank spans 2.8 to 5.24 GHz, and one band below it and one above are planted inside it
+    frequencies = geometric_grid(bottom=2.8e9, step=1.03, fine=1.2).frequencies.copy()
+    frequencies[lowest] = np.array([2.5e9, 2.6e9, 2.9e9, 3.0e9])
+    frequencies[highest] = np.array([5.0e9, 5.1e9, 5.4e9, 5.5e9])
+    grid = grid_of(frequencies)
+    assert oscillator.range_low_hz(grid) == pytest.approx(2.5e9, rel=1e-12)
+    assert oscillator.range_high_hz(grid) == pytest.approx(5.5e9, rel=1e-12)
+
+
+def test_target_bands_counts_the_windows_that_hold_the_target():
+    # 2.8 GHz x 1.05^n up to 1.2 times that: 3.75 GHz lies in the windows of bands 3 to 5
+    grid = geometric_grid(bottom=2.8e9, step=1.05, fine=1.2)
+    assert oscillator.target_bands(grid) == 3
+    assert oscillator.target_bands(geometric_grid(bottom=3.8e9)) == 0
+    assert oscillator.target_bands(geometric_grid(bottom=1.0e9, step=1.02)) == 0
 
 
 # grid figures
@@ -30,7 +65,7 @@ def test_overlap_takes_the_worst_pair_wherever_it_lies(pair):
     grid = geometric_grid(step=1.05, fine=1.2)
     frequencies = grid.frequencies.copy()
     frequencies[pair + 1:] *= 1.1
-    grid = oscillator.Grid(CONTROLS, frequencies)
+    grid = grid_of(frequencies)
     assert oscillator.overlap_pct(grid) == pytest.approx((1.2 / 1.05 / 1.1 - 1) * 100, rel=1e-9)
 
 
@@ -44,19 +79,25 @@ def test_band_steps_are_read_at_the_window_centre():
     assert oscillator.band_steps_pct(grid) == pytest.approx(np.full(15, 6.0), rel=1e-9)
 
 
+def test_centre_is_the_mean_of_the_trim_codes():
+    frequencies = geometric_grid().frequencies.copy()
+    frequencies[4] = [3.0e9, 3.1e9, 3.5e9, 3.9e9]
+    assert grid_of(frequencies).centre[4] == pytest.approx(3.3e9, rel=1e-12)
+
+
 @pytest.mark.parametrize("band", [1, 14])
 def test_a_fold_in_the_bank_shows_as_a_negative_step(band):
     frequencies = geometric_grid(step=1.04).frequencies.copy()
     frequencies[band] = frequencies[band - 1] * 0.98
-    steps = oscillator.band_steps_pct(oscillator.Grid(CONTROLS, frequencies))
+    steps = oscillator.band_steps_pct(grid_of(frequencies))
     assert steps.min() == pytest.approx(-2.0, rel=1e-9)
     assert steps.argmin() == band - 1
 
 
 def test_fine_range_of_each_band():
     frequencies = geometric_grid(fine=1.2).frequencies.copy()
-    frequencies[5] = np.linspace(3.0e9, 3.45e9, 7)
-    fine = oscillator.fine_range_pct(oscillator.Grid(CONTROLS, frequencies))
+    frequencies[5] = np.linspace(3.0e9, 3.45e9, 4)
+    fine = oscillator.fine_range_pct(grid_of(frequencies))
     assert fine.min() == pytest.approx(15.0, rel=1e-9)
     assert fine.argmin() == 5
     assert fine.max() == pytest.approx(20.0, rel=1e-9)
@@ -65,39 +106,47 @@ def test_fine_range_of_each_band():
 # gain
 
 def test_trim_slope_is_the_secant_between_codes_24_and_40():
-    frequencies = 3.0e9 + 2.7e9 * (CONTROLS - CONTROLS[0]) + 4e9 * (CONTROLS - CONTROLS[3]) ** 2
-    expected = (frequencies[5] - frequencies[1]) / (CONTROLS[5] - CONTROLS[1])
-    assert oscillator.trim_slope(CONTROLS, frequencies) == pytest.approx(expected, rel=1e-12)
+    frequencies = 3.0e9 + 2.7e9 * (CONTROLS - CONTROLS[0]) + 4e9 * (CONTROLS - CONTROLS[1]) ** 2
+    expected = (frequencies[2] - frequencies[1]) / (CONTROLS[2] - CONTROLS[1])
+    assert oscillator.trim_slope(CONTROLS, frequencies, CODES) == pytest.approx(expected, rel=1e-12)
+
+
+def test_trim_slope_of_a_curve_at_the_trim_codes_alone():
+    controls = np.array(oscillator.TRIM_CODES) / 64 * VDD
+    assert oscillator.trim_slope(controls, [3.5e9, 4.0e9]) == pytest.approx(0.5e9 / (16 / 64 * VDD), rel=1e-12)
+    with pytest.raises(MeasureError):
+        oscillator.trim_slope(CONTROLS, 3.0e9 + 2.7e9 * CONTROLS)
+    with pytest.raises(MeasureError):
+        oscillator.trim_slope(CONTROLS[:3], [3.0e9, 3.1e9, 3.5e9], (20, 24, 44))
 
 
 def test_a_straight_curve_has_no_spread_and_a_factor_of_two_is_seen():
     straight = 3.0e9 + 2.7e9 * (CONTROLS - CONTROLS[0])
-    assert oscillator.segment_deviation_pct(CONTROLS, straight) == pytest.approx(np.zeros(6), abs=1e-9)
+    assert oscillator.segment_deviation_pct(CONTROLS, straight, CODES) == pytest.approx(np.zeros(3), abs=1e-9)
     bent = straight.copy()
     bent[1:] += 2.7e9 * (CONTROLS[1] - CONTROLS[0])
-    deviation = oscillator.segment_deviation_pct(CONTROLS, bent)
+    deviation = oscillator.segment_deviation_pct(CONTROLS, bent, CODES)
     assert deviation[0] == pytest.approx(100.0, rel=1e-9)
-    assert deviation[1:] == pytest.approx(np.zeros(5), abs=1e-9)
+    assert deviation[1:] == pytest.approx(np.zeros(2), abs=1e-9)
 
 
 def test_a_square_law_curve_departs_by_the_known_amount():
-    # f = a v^2: each segment's slope is a (v1 + v0), the trim's is a (v24 + v40)
+    # f = a v^2: each segment's slope is a (v1 + v0), the trim's is a (v24 + v40), so (20 + 24) / 64 - 1 below
     frequencies = 1e10 * CONTROLS ** 2
-    expected = ((CONTROLS[1:] + CONTROLS[:-1]) / (CONTROLS[1] + CONTROLS[5]) - 1) * 100
-    assert oscillator.segment_deviation_pct(CONTROLS, frequencies) == pytest.approx(expected, rel=1e-9)
-    assert expected[0] == pytest.approx(-31.25, rel=1e-9) and expected[-1] == pytest.approx(31.25, rel=1e-9)
+    deviation = oscillator.segment_deviation_pct(CONTROLS, frequencies, CODES)
+    assert deviation == pytest.approx([-31.25, 0.0, 31.25], abs=1e-9)
 
 
 def test_a_falling_curve_has_no_trim_slope():
     with pytest.raises(MeasureError):
-        oscillator.trim_slope(CONTROLS, 4e9 - 2.7e9 * CONTROLS)
+        oscillator.trim_slope(CONTROLS, 4e9 - 2.7e9 * CONTROLS, CODES)
 
 
 @pytest.mark.parametrize("worst", [0, 15])
 def test_kvco_spread_takes_the_worst_band_in_either_order(worst):
     frequencies = geometric_grid().frequencies.copy()
     frequencies[worst] = 1e10 * CONTROLS ** 2
-    grid = oscillator.Grid(CONTROLS, frequencies)
+    grid = grid_of(frequencies)
     assert oscillator.kvco_spread_pct(grid) == pytest.approx(31.25, rel=1e-9)
     others = [band for band in range(16) if band != worst]
     assert oscillator.kvco_spread_pct(grid, others) == pytest.approx(0.0, abs=1e-9)
@@ -112,20 +161,43 @@ def test_bands_in_range_are_those_reaching_the_output_range():
 
 # grid input
 
-@pytest.mark.parametrize("change", ["nan", "zero", "short", "order"])
+@pytest.mark.parametrize("change", ["nan", "zero", "short", "order", "no trim code", "no threshold", "one band"])
 def test_a_garbled_grid_is_refused(change):
     frequencies = geometric_grid().frequencies.copy()
-    controls = CONTROLS.copy()
+    controls, codes = CONTROLS.copy(), CODES
     if change == "nan":
-        frequencies[3, 4] = math.nan
+        frequencies[3, 2] = math.nan
     elif change == "zero":
         frequencies[0, 0] = 0.0
     elif change == "short":
-        frequencies = frequencies[:, :6]
-    else:
+        frequencies = frequencies[:, :3]
+    elif change == "order":
         controls = controls[::-1]
+    elif change == "no trim code":
+        codes = (20, 24, 36, 44)
+    elif change == "no threshold":
+        codes = (16, 24, 40, 44)
+    else:
+        frequencies = frequencies[:1]
     with pytest.raises(MeasureError):
-        oscillator.Grid(controls, frequencies)
+        oscillator.Grid(codes, controls, frequencies)
+
+
+def test_a_grid_file_reads_back_and_a_garbled_one_fails(tmp_path):
+    grid = geometric_grid()
+    oscillator.write_grid(grid, tmp_path / "grid.csv")
+    again = oscillator.read_grid(tmp_path / "grid.csv")
+    assert again.codes == CODES
+    assert again.frequencies == pytest.approx(grid.frequencies, rel=1e-8)
+    text = (tmp_path / "grid.csv").read_text().splitlines()
+    cases = {"missing": None, "header": ["vctrl_v,band0_hz"] + text[1:], "short": text[:2],
+             "code": [text[0], text[1].replace("20,", "20.5,", 1)] + text[2:], "word": text + ["44,0.48,x"]}
+    for name, lines in cases.items():
+        path = tmp_path / f"{name}.csv"
+        if lines is not None:
+            path.write_text("\n".join(lines) + "\n")
+        with pytest.raises(MeasureError):
+            oscillator.read_grid(path)
 
 
 # search
@@ -282,8 +354,8 @@ class Corner:
 
 def test_tuning_deck_runs_each_control_voltage_once_from_a_fresh_state():
     deck = oscillator.tuning_deck(Corner(), 5, CONTROLS, "v(xbias.gate_n)=0.26")
-    assert deck.count("\ntran ") == 7 and deck.count("\nreset\n") == 7
-    assert "stop_6" in deck and "stop_7" not in deck
+    assert deck.count("\ntran ") == 4 and deck.count("\nreset\n") == 4
+    assert "stop_3" in deck and "stop_4" not in deck
     for value in CONTROLS:
         assert f"alterparam control = {value:.6f}" in deck
     assert "xoscillator vdd 0 en vctrl ibias_vco 0 vdd_tie 0 vdd_tie 0 0 clk_out" in deck
@@ -363,51 +435,115 @@ def test_oscillator_nodes_leave_out_the_ring_loop(monkeypatch):
         oscillator.oscillator_nodes(Corner(), 7, 0.3, None, "")
 
 
-# grid cache shared by the oscillator and blocks benches
+# the corner's own passives and wire load
 
-def cached_corner(folder, cwire="1.5e-16", title="* ss"):
+LIMITS = ('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 0.665\ntemp = 110\n'
+          'params = { rspread = 1.2, cspread = 1.2, cwire = 0.15e-15 }\n')
+
+
+def limited_corner(name="ss", **params):
     from pllbench.corner import Corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(f"{title}\n.temp 110\n.param cwire={cwire}\n")
-    (folder / "cells.spice").write_text(f"* The cells of bench {folder.name}\n.subckt cell a b\n.ends\n")
-    return Corner(folder / "header.spice", folder / "cells.spice", folder, 0.665, 110, "ss")
+    return Corner("h", "n", ".", 0.665, 110, name, {"rspread": 1.2, "cspread": 1.2, "cwire": 1.5e-16, **params})
 
 
-def counting_grid(monkeypatch):
-    calls = []
-
-    def measured(corner, folder, nodeset):
-        calls.append(folder)
-        return geometric_grid(step=1.05 + 0.01 * len(calls))
-
-    monkeypatch.setattr(oscillator, "measured_grid", measured)
-    return calls
-
-
-def test_grid_is_measured_once_for_two_benches_at_the_same_point(tmp_path, monkeypatch):
-    calls = counting_grid(monkeypatch)
-    monkeypatch.setenv("PLLBENCH_GRID_CACHE", str(tmp_path / "cache"))
-    first = oscillator.tuning_grid(cached_corner(tmp_path / "oscillator", title="* ss temp=110"), tmp_path, "v(a)=1")
-    second = oscillator.tuning_grid(cached_corner(tmp_path / "blocks"), tmp_path, "v(a)=1")
-    assert len(calls) == 1
-    assert np.array_equal(first.frequencies, second.frequencies)
+@pytest.mark.parametrize("params", [{"rspread": 0.8, "cspread": 0.8}, {"cspread": 0.8}, {"rspread": 1.44},
+                                    {"cwire": 3e-16}])
+def test_own_parameters_are_read_from_the_limits(tmp_path, params):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    assert oscillator.at_own_parameters(limited_corner(), limits)
+    assert not oscillator.at_own_parameters(limited_corner(**params), limits)
+    assert oscillator.at_own_parameters(limited_corner("late", **params), limits)
 
 
-@pytest.mark.parametrize("change", ["cwire", "nodeset"])
-def test_grid_is_measured_again_when_its_inputs_differ(tmp_path, monkeypatch, change):
-    calls = counting_grid(monkeypatch)
-    monkeypatch.setenv("PLLBENCH_GRID_CACHE", str(tmp_path / "cache"))
-    first = oscillator.tuning_grid(cached_corner(tmp_path / "oscillator"), tmp_path, "v(a)=1")
-    other = cached_corner(tmp_path / "blocks", cwire="3e-16" if change == "cwire" else "1.5e-16")
-    second = oscillator.tuning_grid(other, tmp_path, "v(a)=2" if change == "nodeset" else "v(a)=1")
-    assert len(calls) == 2
-    assert not np.array_equal(first.frequencies, second.frequencies)
+def test_own_parameters_need_every_parameter(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    corner = limited_corner()
+    del corner.params["cspread"]
+    with pytest.raises(MeasureError):
+        oscillator.at_own_parameters(corner, limits)
+    limits.write_text(LIMITS.replace(", cwire = 0.15e-15", ""))
+    with pytest.raises(MeasureError):
+        oscillator.at_own_parameters(limited_corner(), limits)
 
 
-def test_grid_without_the_cache_is_always_measured(tmp_path, monkeypatch):
-    calls = counting_grid(monkeypatch)
-    monkeypatch.delenv("PLLBENCH_GRID_CACHE", raising=False)
-    for _ in range(2):
-        oscillator.tuning_grid(cached_corner(tmp_path / "oscillator"), tmp_path, "v(a)=1")
-    assert len(calls) == 2
-    assert not (tmp_path / "cache").exists()
+# each grid from its own decks
+
+def fake_ngspice(args, cwd, stdout, **_):
+    """ngspice for tuning decks: band B at control V runs at 3 GHz x 1.05^B x (1 + V)."""
+    deck = (Path(cwd) / args[-1]).read_text()
+    band = int(re.search(r"band (\d+)", deck).group(1))
+    controls = [float(value) for value in re.findall(r"alterparam control = ([-0-9.]+)", deck)]
+    for index, vctrl in enumerate(controls):
+        period = 1 / (3e9 * 1.05 ** band * (1 + vctrl))
+        stdout.write(f"first = {0.5e-9:.9e}\nlast = {0.5e-9 + period:.9e}\nstop_{index} = 4e-9\n")
+    stdout.flush()
+    return subprocess.CompletedProcess(args, 0)
+
+
+def test_each_grid_is_simulated_in_the_folder_it_is_given(tmp_path, monkeypatch):
+    from pllbench.corner import Corner
+    monkeypatch.setattr(oscillator.subprocess, "run", fake_ngspice)
+    cache = tmp_path / "cache"
+    cache.mkdir()
+    monkeypatch.setenv("PLLBENCH_GRID_CACHE", str(cache))
+    corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, VDD, 25, "tt", {})
+    grids = {}
+    for name in ("first", "second"):
+        folder = tmp_path / name
+        grids[name] = oscillator.tuning_grid(corner, folder, "v(xbias.gate_n)=0.26")
+        assert sorted(path.name for path in folder.glob("*.sp")) == [f"band{band:02d}.sp" for band in range(16)]
+    assert list(cache.iterdir()) == []
+    expected = 3e9 * 1.05 ** np.arange(16)[:, None] * (1 + CONTROLS[None, :])
+    for grid in grids.values():
+        assert grid.codes == CODES
+        assert grid.frequencies == pytest.approx(expected, rel=1e-6)
+
+
+def test_the_blocks_grid_is_its_own_and_holds_its_codes(tmp_path, monkeypatch):
+    from pllbench import blocks
+    from pllbench.corner import Corner
+    monkeypatch.setattr(oscillator.subprocess, "run", fake_ngspice)
+    monkeypatch.setattr(oscillator, "bias_nodes", lambda corner, folder: "v(xbias.gate_n)=0.26")
+    corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, VDD, 25, "tt", {})
+    controls, table, nodeset = blocks.tuning_grid(corner, tmp_path / "blocks")
+    assert controls == pytest.approx(np.array(blocks.GRID_CODES) / 64 * VDD)
+    assert table.shape == (16, len(blocks.GRID_CODES))
+    assert len(list((tmp_path / "blocks").glob("band*.sp"))) == 16
+    assert oscillator.read_grid(tmp_path / "blocks" / "grid.csv").codes == blocks.GRID_CODES
+
+
+# the bench's own run
+
+def bench(monkeypatch, own, search_fails=False):
+    monkeypatch.setattr(oscillator.corners, "from_environment", lambda: limited_corner())
+    monkeypatch.setattr(oscillator, "at_own_parameters", lambda corner: own)
+    monkeypatch.setattr(oscillator, "bias_nodes", lambda corner, folder: "")
+    grid = geometric_grid(bottom=2.8e9, step=1.05, fine=1.2)
+    monkeypatch.setattr(oscillator, "tuning_grid", lambda corner, folder, nodeset: grid)
+    searched = []
+
+    def lock_figures(corner, grid, folder, nodeset):
+        searched.append(corner)
+        if search_fails:
+            raise MeasureError("the band spans 4.111 to 4.959 GHz, not 3.750 GHz")
+
+    monkeypatch.setattr(oscillator, "lock_figures", lock_figures)
+    monkeypatch.setattr(oscillator.sys, "argv", ["oscillator"])
+    return oscillator.main(), searched
+
+
+def printed(capsys):
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+
+
+@pytest.mark.parametrize("own, search_fails, status, searched", [(True, False, 0, 1), (True, True, 1, 1),
+                                                                 (False, False, 0, 0)])
+def test_range_figures_are_printed_whatever_follows(monkeypatch, capsys, own, search_fails, status, searched):
+    result, calls = bench(monkeypatch, own, search_fails)
+    figures = printed(capsys)
+    assert result == status and len(calls) == searched
+    assert float(figures["f_min_ghz"]) == pytest.approx(2.8, rel=1e-5)
+    assert float(figures["target_bands"]) == 3
+    assert float(figures["cpu_min"]) >= 0

@@ -6,24 +6,26 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import wire_loads  # noqa: E402
+from pllbench import blocks, oscillator  # noqa: E402
 from pllbench.measure import MeasureError  # noqa: E402
 
 TEMPS = {"tt": 25, "ss": 110, "ff": 0}
 
 
-def run_folder(spec, bench, corner, cwire, values, grid_scale=1.0):
+def run_folder(spec, bench, corner, cwire, values, grid_scale=1.0, fold=False):
     folder = spec / bench / f"{corner}_{cwire:g}"
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(f"* {corner}\n.include /kit/models/7nm_{corner.upper()}.pm\n"
                                          f".temp {TEMPS[corner]}\n.param cwire={cwire:g}\n")
     (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     if bench == "blocks":
-        controls = np.array([20, 24, 28, 32, 36, 40, 44]) / 64 * 0.7
+        controls = np.array(blocks.GRID_CODES) / 64 * 0.7
         low = 2.8e9 * 1.05 ** np.arange(16) * grid_scale
+        if fold:
+            low[[4, 11]] = low[0] * 0.9, low[15] * 1.2
         table = low[:, None] * (1 + 0.2 * (controls - controls[0]) / (controls[-1] - controls[0]))[None, :]
         (folder / "oscillator").mkdir()
-        np.savetxt(folder / "oscillator" / "grid.csv", np.column_stack([controls, table.T]), delimiter=",",
-                   header="vctrl_v," + ",".join(f"band{band}_hz" for band in range(16)), comments="")
+        oscillator.write_grid(oscillator.Grid(blocks.GRID_CODES, controls, table), folder / "oscillator" / "grid.csv")
 
 
 def spec_folder(tmp_path, doubled_pm=60.0, doubled_scale=0.95):
@@ -52,6 +54,14 @@ def test_a_miss_at_the_doubled_load_says_by_how_much(tmp_path):
     text = wire_loads.report(wire_loads.collect(spec_folder(tmp_path, doubled_pm=47.5)), "a test run")
     assert "phase_margin at ss: 47.5 deg, 2.5 deg short of its limit" in text
     assert "| phase_margin (deg) | at least 50 | ff | 64 | 47.5 | -16.5 (-25.8%) | no |" in text
+
+
+def test_range_is_read_over_every_band(tmp_path):
+    spec = tmp_path / "spec"
+    run_folder(spec, "blocks", "tt", 1.5e-16, {}, fold=True)
+    values = wire_loads.grid_values(spec / "blocks" / "tt_1.5e-16")
+    assert values["f_min_ghz"] == pytest.approx(2.8 * 0.9)
+    assert values["f_max_ghz"] == pytest.approx(2.8 * 1.05 ** 15 * 1.2 * 1.2)
 
 
 def test_a_missing_run_fails(tmp_path):
@@ -94,7 +104,10 @@ def test_tuning_plot_refuses_a_garbled_grid(tmp_path):
     from pllbench import plot_tuning
     path = tmp_path / "grid.csv"
     path.write_text("vctrl_v,band0_hz\n0.2,3e9\n0.3,3.3e9\n0.4,3.6e9\n")
-    with pytest.raises(MeasureError, match="not control voltages and 16 bands"):
+    with pytest.raises(MeasureError, match="header"):
+        plot_tuning.read_grid(path)
+    path.write_text(oscillator.GRID_HEADER + "\n20,0.2,3e9\n44,0.4,3.6e9\n")
+    with pytest.raises(MeasureError, match="16 bands"):
         plot_tuning.read_grid(path)
     with pytest.raises(MeasureError, match="missing"):
         plot_tuning.read_grid(tmp_path / "none.csv")

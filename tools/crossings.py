@@ -357,7 +357,8 @@ def overlaps_pct(bands, lows, highs):
 def run_oscillator(corner, result):
     folder = corner.folder
     nodeset = oscillator.bias_nodes(corner, folder)
-    controls = oscillator.window_controls(corner.vdd)
+    codes = oscillator.CURVE_CODES
+    controls = oscillator.window_controls(corner.vdd, codes)
     preset = oscillator.preset_code(corner.temp)
     band, seen = oscillator.search(lambda trial: oscillator.oscillator_frequency(
         corner, trial, preset / 64 * corner.vdd, folder, nodeset))
@@ -367,7 +368,7 @@ def run_oscillator(corner, result):
     curves = {}
     for member in range(max(0, band - 1), min(oscillator.BANDS, band + 2)):
         curves[member] = oscillator.band_frequencies(corner, member, controls, folder, nodeset)
-        for code, value in zip(oscillator.WINDOW_CODES, curves[member]):
+        for code, value in zip(codes, curves[member]):
             result.notes.append(f"band {member}, code {code}: {value / 1e9:.4f} GHz")
     lowest = curves[0][0] if 0 in curves else oscillator.band_frequencies(
         corner, 0, controls[:1], folder, nodeset, name="range_low")[0]
@@ -401,7 +402,7 @@ def run_oscillator(corner, result):
         result.figure("kvco_ghz_per_v", kvco / 1e9)
         result.check("kept band reaches 3.75 GHz inside the window", True, "works", f"{vlock:.4f} V", "inside")
     fine = min((curve[-1] / curve[0] - 1) * 100 for curve in curves.values())
-    spread = max(np.max(np.abs(oscillator.segment_deviation_pct(controls, curve))) for curve in curves.values())
+    spread = max(np.max(np.abs(oscillator.segment_deviation_pct(controls, curve, codes))) for curve in curves.values())
     result.figure("fine_range_min_pct", fine)
     result.figure("kvco_spread_pct", spread)
     result.check("fine range of the measured bands", fine >= FINE_RANGE_BUDGET_PCT, "budget", f"{fine:.1f}%",

@@ -5,8 +5,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pllbench import oscillator  # noqa: E402
 from pllbench.measure import MeasureError  # noqa: E402
@@ -64,14 +62,9 @@ def bench_values(folder):
 
 def grid_values(folder):
     """Range and overlap from the tuning grid that the blocks bench saved."""
-    path = Path(folder, "oscillator", "grid.csv")
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
-    if data.shape[1] != 17:
-        raise MeasureError(f"{path} has {data.shape[1]} columns, not 17")
-    grid = oscillator.Grid(data[:, 0], data[:, 1:].T)
-    return {"f_min_ghz": grid.low[0] / 1e9, "f_max_ghz": grid.high[-1] / 1e9, "overlap_min_pct": oscillator.overlap_pct(grid)}
+    grid = oscillator.read_grid(Path(folder, "oscillator", "grid.csv"))
+    return {"f_min_ghz": oscillator.range_low_hz(grid) / 1e9, "f_max_ghz": oscillator.range_high_hz(grid) / 1e9,
+            "overlap_min_pct": oscillator.overlap_pct(grid)}
 
 
 def runs(spec, bench):
