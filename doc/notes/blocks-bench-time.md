@@ -44,6 +44,34 @@ The figures and what each now rests on:
 | tuning table, drift, start and retimer delays | unchanged |
 | relock cases | one run with four standby and wake cycles, 0.5 us in lock before each standby or spread |
 
-The bench now meets 8 minutes at tt, and stays over them by 117 s at ss and 140 s at ff, where the grid alone
-takes 62% of its time. The grid belongs to the oscillator bench's module and is shared with it. CPU time on
-this machine also moves with the load from other jobs, so a figure repeated on a quiet machine will read lower.
+The bench then met 8 minutes at tt, and stayed over them by 117 s at ss and 140 s at ff, where the grid alone
+took 62% of its time. CPU time on this machine also moves with the load from other jobs, so a figure repeated on
+a quiet machine will read lower.
+
+## Own grid at five codes
+
+The blocks bench no longer reads a grid that the oscillator bench measured. It simulates its own, with the
+oscillator module's decks in its own folder, at codes 20, 24, 32, 40 and 44 only. The linear model needs the
+gain at the thresholds and the centre and the trim's counts at 24 and 40, and the drift is read at 32. The model's
+parameter file still gets seven points, with 28 and 36 interpolated on the straight segments, because its reader
+takes no fewer.
+
+Step times under `signoff sim signoff/fabric_pll.toml blocks --corner tt -j 1` (schematic), before on a copy of
+commit f99896c and after on commit aa10792, run by hand on this machine with a load average near 8:
+
+| Step | Before, tt | After, tt | Before, cwire 0.3 fF | After, cwire 0.3 fF |
+|---|---|---|---|---|
+| filter, DAC, comparator and bias | 35.2 s | 46.0 s | 28.4 s | 32.1 s |
+| tuning grid | 239.5 s (7 codes) | 230.3 s (5 codes) | 286.4 s (7 codes) | 148.6 s (5 codes) |
+| detector and pump | 46.9 s | 59.0 s | 54.7 s | 54.2 s |
+| ring start and drift | 51.0 s | 47.6 s | | |
+| reference spur | 28.6 s | 32.1 s | | |
+| model scenarios | 40.3 s | 44.0 s | | |
+| whole bench | 441.5 s | 459.2 s | 369.5 s | 235.0 s |
+
+The grid at tt did not shrink with its codes in that run, which we put down to the load. The band 5 decks of the
+two runs, run by hand one after the other with ngspice, took 13.6 s of CPU at seven codes and 8.3 s at five, so a
+point costs about 2 s and the grid should save about two sevenths of its time. Every figure of the linear model
+came out the same to six digits, because the least and greatest bandwidth and the least phase margin sit at the
+thresholds. The model's figures moved in the fourth digit (relock 0.6418 to 0.6416 us, relock with search 4.3645
+to 4.3658 us), and the reference spur from -71.687 to -71.673 dBc.
