@@ -26,6 +26,7 @@ BANDS = 16
 LOW_CODE, HIGH_CODE = 20, 44
 TRIM_CODES = (24, 40)
 GRID_CODES = (20, 24, 40, 44)
+RANGE_CODES = (20, 44)
 CURVE_CODES = (20, 24, 28, 32, 36, 40, 44)
 OUTPUT_RANGE_HZ = (3.2e9, 4.4e9)
 DRIFT_TEMPS = (0.0, 110.0)
@@ -56,7 +57,7 @@ class OperatingPointError(SimulationError):
 
 class Grid:
     """Frequencies in Hz of every band (rows) at rising DAC codes of the control window (columns). The codes
-    must hold both thresholds and both trim codes."""
+    must hold both thresholds; the figures of the gain and the band steps also need both trim codes."""
 
     def __init__(self, codes, controls, frequencies):
         self.codes = tuple(int(code) for code in codes)
@@ -70,15 +71,21 @@ class Grid:
             raise MeasureError("a grid needs two or more bands")
         if np.any(np.diff(self.codes) <= 0) or np.any(np.diff(self.controls) <= 0):
             raise MeasureError("the grid's codes and control voltages must rise")
-        if self.codes[0] != LOW_CODE or self.codes[-1] != HIGH_CODE or not set(TRIM_CODES) <= set(self.codes):
-            raise MeasureError(f"the grid's codes {self.codes} lack a threshold or a trim code")
+        if self.codes[0] != LOW_CODE or self.codes[-1] != HIGH_CODE:
+            raise MeasureError(f"the grid's codes {self.codes} lack a threshold")
         if not np.all(np.isfinite(self.frequencies)) or np.any(self.frequencies <= 0):
             missing = [(band, code) for band, row in enumerate(self.frequencies)
                        for code, value in zip(self.codes, row) if not (math.isfinite(value) and value > 0)]
             raise MeasureError(f"the ring does not run at (band, code) {missing[:4]}")
 
     def at(self, code):
+        if code not in self.codes:
+            raise MeasureError(f"the grid holds codes {self.codes}, not {code}")
         return self.frequencies[:, self.codes.index(code)]
+
+    @property
+    def trimmed(self):
+        return set(TRIM_CODES) <= set(self.codes)
 
     @property
     def low(self):
@@ -542,6 +549,8 @@ def grid_figures(grid):
     figure("f_max_ghz", range_high_hz(grid) / 1e9)
     figure("overlap_min_pct", overlap_pct(grid))
     figure("target_bands", target_bands(grid))
+    if not grid.trimmed:
+        return
     steps = band_steps_pct(grid)
     figure("band_step_max_pct", float(steps.max()))
     figure("band_step_min_pct", float(steps.min()))
@@ -600,10 +609,9 @@ def main():
     try:
         own = at_own_parameters(corner)
         nodeset = bias_nodes(corner, folder)
-        grid = tuning_grid(corner, folder, nodeset)
+        # Rows away from the corner's own passives and wire load read the range alone
+        grid = tuning_grid(corner, folder, nodeset, GRID_CODES if own else RANGE_CODES)
         grid_figures(grid)
-
-        # Rows away from the corner's own passives and wire load read the grid alone
         if own:
             lock_figures(corner, grid, folder, nodeset)
         else:

@@ -161,7 +161,7 @@ def test_bands_in_range_are_those_reaching_the_output_range():
 
 # grid input
 
-@pytest.mark.parametrize("change", ["nan", "zero", "short", "order", "no trim code", "no threshold", "one band"])
+@pytest.mark.parametrize("change", ["nan", "zero", "short", "order", "no threshold", "one band"])
 def test_a_garbled_grid_is_refused(change):
     frequencies = geometric_grid().frequencies.copy()
     controls, codes = CONTROLS.copy(), CODES
@@ -173,14 +173,24 @@ def test_a_garbled_grid_is_refused(change):
         frequencies = frequencies[:, :3]
     elif change == "order":
         controls = controls[::-1]
-    elif change == "no trim code":
-        codes = (20, 24, 36, 44)
     elif change == "no threshold":
         codes = (16, 24, 40, 44)
     else:
         frequencies = frequencies[:1]
     with pytest.raises(MeasureError):
         oscillator.Grid(codes, controls, frequencies)
+
+
+def test_a_range_grid_gives_the_range_and_refuses_the_gain():
+    full = geometric_grid()
+    ends = [CODES.index(code) for code in oscillator.RANGE_CODES]
+    grid = oscillator.Grid(oscillator.RANGE_CODES, CONTROLS[ends], full.frequencies[:, ends])
+    assert not grid.trimmed and full.trimmed
+    assert oscillator.range_low_hz(grid) == oscillator.range_low_hz(full)
+    assert oscillator.overlap_pct(grid) == oscillator.overlap_pct(full)
+    for figure in (oscillator.band_steps_pct, oscillator.kvco_spread_pct):
+        with pytest.raises(MeasureError):
+            figure(grid)
 
 
 def test_a_grid_file_reads_back_and_a_garbled_one_fails(tmp_path):
@@ -521,8 +531,14 @@ def bench(monkeypatch, own, search_fails=False):
     monkeypatch.setattr(oscillator, "at_own_parameters", lambda corner: own)
     monkeypatch.setattr(oscillator, "bias_nodes", lambda corner, folder: "")
     grid = geometric_grid(bottom=2.8e9, step=1.05, fine=1.2)
-    monkeypatch.setattr(oscillator, "tuning_grid", lambda corner, folder, nodeset: grid)
+    ends = [CODES.index(code) for code in oscillator.RANGE_CODES]
     searched = []
+
+    def tuning_grid(corner, folder, nodeset, codes):
+        searched.append(codes)
+        return grid if codes == CODES else oscillator.Grid(codes, grid.controls[ends], grid.frequencies[:, ends])
+
+    monkeypatch.setattr(oscillator, "tuning_grid", tuning_grid)
 
     def lock_figures(corner, grid, folder, nodeset):
         searched.append(corner)
@@ -543,7 +559,9 @@ def printed(capsys):
 def test_range_figures_are_printed_whatever_follows(monkeypatch, capsys, own, search_fails, status, searched):
     result, calls = bench(monkeypatch, own, search_fails)
     figures = printed(capsys)
-    assert result == status and len(calls) == searched
+    assert result == status and len(calls) == searched + 1
+    assert calls[0] == (CODES if own else oscillator.RANGE_CODES)
+    assert ("kvco_spread_pct" in figures) == own
     assert float(figures["f_min_ghz"]) == pytest.approx(2.8, rel=1e-5)
     assert float(figures["target_bands"]) == 3
     assert float(figures["cpu_min"]) >= 0

@@ -272,18 +272,15 @@ parameters and where each comes from, and its figures at each corner.
 ## Benches
 
 The benches are plain ngspice decks written by `pllbench/`, run by `signoff` through `$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST` at each corner. The `oscillator` and `blocks` benches measure the same tuning grid wherever
-their corner, temperature and wire load agree. With `PLLBENCH_GRID_CACHE` set to a folder (`make signoff` sets it
-to `build/grid_cache`, emptied at the start of each run), the first of them to reach a grid measures it and the
-other waits for it and reads it. The grid is keyed by a digest of the header, the cells, the parent netlists, the
-oscillator module and the bias operating point, so a changed input measures anew.
+`$SIGNOFF_NETLIST` at each corner. They share no results and keep no cache: each bench simulates what its own rows
+read, in its own run folder, and prints the CPU minutes of its simulations as `cpu_min`.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| `oscillator` | `oscillator_core`: 16 bands at seven control voltages at both temperatures, the band search, and `pll_core` once at the lock voltage | `range_low`, `range_high`, `band_overlap` |
-| `blocks` | the filter, DAC, comparator, bias, detector and pump decks and the oscillator grid, fitted into the model's parameters; the real-number model with the RTL for the cold start, relocks and spread; the linear model over every band at both window thresholds and the centre; the reference spur from the detector, pump, filter and every load on vctrl in lock; at ss the jitter estimate. At a wire load other than the corner's own it stops after the linear model | `bandwidth_*`, `phase_margin`, `cold_start`, `relock`, `relock_with_search`, `spread_*`, `reference_spur`, `jitter` |
+| `oscillator` | `oscillator_core`: 16 bands at codes 20, 24, 40 and 44 at both temperatures, the band search, drift, and `pll_core` once at the lock voltage. Where the passives or the wire load are not the corner's own (the crossings, the doubled wire) it simulates codes 20 and 44 alone and prints the range and `target_bands`, the number of bands that hold 3.75 GHz | `range_low`, `range_high`, `band_overlap`, `range_low_crossing`, `range_high_crossing`, `range_*_double_wire` |
+| `blocks` | the filter, DAC, comparator, bias, detector and pump decks and its own oscillator grid (16 bands at codes 20, 24, 32, 40 and 44, the points that the linear model and the trim read), fitted into the model's parameters; the real-number model with the RTL for the cold start, relocks and spread; the linear model over every band at both window thresholds and the centre; the reference spur from the detector, pump, filter and every load on vctrl in lock; at ss the jitter estimate. At a wire load other than the corner's own it stops after the linear model | `bandwidth_*`, `phase_margin`, `cold_start`, `relock`, `relock_with_search`, `spread_*`, `reference_spur`, `jitter` |
 | `loop` | the settling run (`d_osc` with the kept band's tuning table and the divider in SystemVerilog beside the modulator, every other block transistors, 1.2 us from the DAC code nearest the lock voltage with a 300 ps step), then three runs of the whole transistor core started in lock with steps of -100, 0 and +100 ps, and the model from the same state | `lock_typical`, `lock`, `lock_transistor_count`, `lock_transistor_correction`, `analog_power`, `model_agreement` |
-| `mismatch` | the detector and pump characteristic deck at trim 8 over seeds 1 to 20, every transistor of `pfd` and `charge_pump` given a `delvtrand` of sigma 10 mV, and the zero of the net pump charge a cycle | `static_phase_error`, `static_phase_error_double_wire` |
+| `mismatch` | the kept band's gain between codes 24 and 40 from its own oscillator runs, the filter from the cell netlist, and the detector and pump characteristic deck at trim 8 over seeds 1 to 20, every transistor of `pfd` and `charge_pump` given a `delvtrand` of sigma 10 mV, and the zero of the net pump charge a cycle | `static_phase_error`, `static_phase_error_double_wire` |
 | `standby` | `pll_core` in standby (en, en_vco, en_pump and preset low, the codes held on the pins, the reference running), the supply power over whole reference cycles and each block's share | `standby_power` |
 | `logic` | the logic's self-checking bench around the model and the reset test, in Icarus | `logic_bench`, `logic_reset` |
 
@@ -300,10 +297,14 @@ the crossings of the specification's ranges, outside CI, and writes the document
 `signoff run` on each configuration in `signoff/`, whole; it is the README's test command, and `.ci/run` installs
 what it needs and calls it.
 
-The project needs ngspice (45, with d_cosim and Icarus), Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Python 3
-with numpy, scipy, control, matplotlib and pytest, and the `signoff` command, which is the project's sign-off. The
-last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice (45, with d_cosim and Icarus), Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Python
+3.11 or later with the packages pinned in `requirements.txt` (numpy, scipy, control, matplotlib and pytest), and
+the `signoff` command, which is the project's sign-off. `make` and `make test` install the pinned packages with
+`python3 -m pip install -r requirements.txt` the first time, and again when that file or `PYTHON` changes. In a
+virtual environment, activate it before `make test`, because `signoff` runs the benches with the `python3` on the
+path. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, `signoff/pending`, which CI prints. `.ci/run` installs from the same
+file and exits non-zero whenever a stage fails.
 
 ## Layout of the tree
 
