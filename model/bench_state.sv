@@ -18,9 +18,11 @@ module bench_state;
     logic rst_n;
     wire div_clk, up, dn, near_low, near_high, above, clk_out;
     logic signed [3:0] modulator_step;
+    logic advance_clk = 1'b0;
+    wire modulator_clk = div_clk | advance_clk;
 
     real vctrl_start, vc1_start, lead, phase_step, ratio;
-    int cycles, band_start, trim_start, out_file;
+    int cycles, band_start, trim_start, advance, out_file;
     logic [23:0] seed1, seed2, seed3, fraction;
     logic [4:0] integer_part;
     string out_path;
@@ -36,7 +38,7 @@ module bench_state;
     );
 
     sigma_delta modulator (
-        .clk(div_clk), .rst_n(rst_n), .ratio_integer(integer_part), .ratio_fraction(fraction),
+        .clk(modulator_clk), .rst_n(rst_n), .ratio_integer(integer_part), .ratio_fraction(fraction),
         .dither_en(1'b0), .seed1(seed1), .seed2(seed2), .seed3(seed3), .modulus(modulus),
         .step(modulator_step)
     );
@@ -68,12 +70,14 @@ module bench_state;
         cycles = required_int("cycles");
         band_start = required_int("band");
         trim_start = required_int("trim");
+        advance = required_int("advance");
         seed1 = required_hex("seed1");
         seed2 = required_hex("seed2");
         seed3 = required_hex("seed3");
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "bench_state: no +out");
         if (cycles < 1 || band_start < 0 || band_start > 15 || trim_start < 0 || trim_start > 15)
             $fatal(1, "bench_state: cycles, band or trim out of range");
+        if (advance < 0 || advance > 4) $fatal(1, "bench_state: advance %0d outside 0 to 4", advance);
         if (ratio < 11.0 || ratio >= 13.0) $fatal(1, "bench_state: ratio %f outside 11 to 13", ratio);
         integer_part = $rtoi(ratio);
         fraction = $rtoi((ratio - integer_part) * 16777216.0);
@@ -88,6 +92,12 @@ module bench_state;
 
         // Modulator out of reset before the first divider edge, as in the transistor runs
         #1000.0 rst_n = 1'b1;
+
+        // A run that starts some divider cycles after the modulator's reset clocks it that many times first
+        repeat (advance) begin
+            #50.0 advance_clk = 1'b1;
+            #50.0 advance_clk = 1'b0;
+        end
     end
 
     // Reference with the step applied from its first edge (a positive step delays it)

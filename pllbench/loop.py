@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corners, measure, model, ngspice, oscillator
+from . import corner as corners, linear, measure, model, ngspice, oscillator
 from .measure import MeasureError
 from .ngspice import SimulationError
 
@@ -23,13 +23,13 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 RATIO = 12
 TARGET_HZ = RATIO * REFERENCE_HZ
 TUNING_POINTS = 7
-TRIM_CODE = 8
 INVERTER = "nfin=3 l=20n"
 
 PHASE_STEP = 300e-12
 WAKE = 120e-9
 SUPPLY_RAMP = 1e-9
 SETTLING_AFTER_CLOSE = 1.2e-6
+SETTLING_COMPARED = 1e-6
 FINAL_CYCLES = 64
 SETTLE_PPM = 100
 SETTLE_CYCLES = 32
@@ -421,9 +421,36 @@ cabove above 0 0.5f
 """
 
 
+# Pump trim on the core's pins, set once by use_trim before any deck is written. The transistor runs write their
+# decks in worker processes, which inherit it through the fork.
+pin_trim = None
+
+
+def use_trim(code):
+    global pin_trim
+    if not 0 <= code <= 15:
+        raise MeasureError(f"trim {code} outside 0 to 15")
+    pin_trim = int(code)
+
+
+def logic_trim(corner, controls, frequencies):
+    """The pump trim that the logic chooses for the kept band: the counter's readings at the DAC codes of the
+    trim, taken from the band's tuning curve, through the trim calculator's rule."""
+    levels = [code / 64 * corner.vdd for code in linear.TRIM_CODES]
+    if min(levels) < controls[0] or max(levels) > controls[-1]:
+        raise MeasureError("the tuning curve does not span the trim's DAC codes")
+    try:
+        counts = [linear.counter_reading(float(np.interp(level, controls, frequencies))) for level in levels]
+        return linear.trim_code(*counts)
+    except linear.LinearModelError as error:
+        raise MeasureError(str(error)) from None
+
+
 def pin_words(code, band):
+    if pin_trim is None:
+        raise MeasureError("no trim is set for the core's pins")
     return (" ".join(tie(bit) for bit in bits(code, 6)), " ".join(tie(bit) for bit in bits(band, 4)),
-            " ".join(tie(bit) for bit in bits(TRIM_CODE, 4)))
+            " ".join(tie(bit) for bit in bits(pin_trim, 4)))
 
 
 def pump_dump_node(netlist):
@@ -633,13 +660,21 @@ def settling_run(corner, band, code, table, delays, bias, after_close, steps=SET
     }
     np.savez_compressed(folder / "lock.npz", time=time[::8], vctrl=waves["v(xcore.vctrl)"][::8],
                         vc1=waves["v(xcore.vc1)"][::8], edges=vco, closing=closing, wake=WAKE, target=TARGET_HZ)
-    write_cycles(folder / "settling_cycles.txt", waves, reference, fb, vco, divider_edges, lengths, closing, vdd)
-    return results
+    cycles = write_cycles(folder / "settling_cycles.txt", waves, reference, fb, vco, divider_edges, lengths, closing,
+                          vdd)
+
+    # Divider cycles before the close, and the length of each cycle from the close on
+    close_edge = int(np.argmin(np.abs(divider_edges - (closing + cycles["phase_error"][0]))))
+    cycles["advance"] = close_edge
+    cycles["moduli"] = lengths[close_edge + 1:]
+    np.savez_compressed(folder / "settling_cycles.npz", **cycles)
+    return results, cycles
 
 
 def write_cycles(path, waves, reference, fb, vco, divider_edges, lengths, start, vdd):
-    """Cycle-by-cycle reading of a loop run: phase error, up and down widths, oscillator edges in the divider
-    cycle and the filter nodes at each reference edge. Written for reading, never judged."""
+    """Cycle-by-cycle record of a loop run: phase error, up and down widths, oscillator edges in the divider
+    cycle and the filter nodes at each reference edge from start on. Written to path for reading, and returned
+    in seconds and volts."""
     time = waves["time"]
     chosen = reference[(reference >= start - REFERENCE_PERIOD / 4) & (reference < time[-1] - REFERENCE_PERIOD)]
     windows = np.concatenate((chosen - REFERENCE_PERIOD / 2, [chosen[-1] + REFERENCE_PERIOD / 2])) if chosen.size else []
@@ -648,8 +683,10 @@ def write_cycles(path, waves, reference, fb, vco, divider_edges, lengths, start,
     vctrl = measure.sample_at(time, waves["v(xcore.vctrl)"], chosen)
     vc1 = measure.sample_at(time, waves["v(xcore.vc1)"], chosen)
     lines = ["# ref_ns phase_error_ps up_ps dn_ps osc_edges modulus vctrl_mv vc1_mv"]
+    errors = np.full(len(chosen), math.nan)
     for index, edge in enumerate(chosen):
         near = fb[np.argmin(np.abs(fb - edge))] if fb.size else math.nan
+        errors[index] = near - edge
         cycle = np.searchsorted(divider_edges, edge) if divider_edges is not None else -1
         count, length = -1, -1
         if divider_edges is not None and 0 < cycle < divider_edges.size:
@@ -658,6 +695,7 @@ def write_cycles(path, waves, reference, fb, vco, divider_edges, lengths, start,
         lines.append(f"{edge * 1e9:.4f} {(near - edge) * 1e12:.2f} {up[index] * 1e12:.1f} {dn[index] * 1e12:.1f} "
                      f"{count} {length} {vctrl[index] * 1e3:.3f} {vc1[index] * 1e3:.3f}")
     path.write_text("\n".join(lines) + "\n")
+    return {"reference": chosen, "phase_error": errors, "up": up, "dn": dn, "vctrl": vctrl, "vc1": vc1}
 
 
 def high_time(time, wave, level, windows):
@@ -886,7 +924,7 @@ def filter_values(netlist):
     return values["r1"], values["c1"], values["c2"]
 
 
-def pump_for_model(corner, vctrl):
+def pump_for_model(corner, vctrl, trim):
     """Detector and pump at the loop's trim for the model: the blocks bench's characteristic, which holds vc1 at
     the window centre, and each side's static current there and at the lock voltage."""
     from . import blocks, pump
@@ -894,22 +932,29 @@ def pump_for_model(corner, vctrl):
     folder = corner.folder / "pump"
     folder.mkdir(parents=True, exist_ok=True)
     here = corners.Corner(corner.header, corner.netlist, folder, corner.vdd, corner.temp, corner.name, corner.params)
-    summary = pump.summary(pump.characteristic(here, phases=blocks.PUMP_PHASES_PS, cycles=blocks.PUMP_CYCLES))
+
+    # The characteristic's deck takes its trim pins from pump.TRIM_CODE, so that is moved to the loop's trim for
+    # this run alone and put back
+    kept, pump.TRIM_CODE = pump.TRIM_CODE, trim
+    try:
+        summary = pump.summary(pump.characteristic(here, phases=blocks.PUMP_PHASES_PS, cycles=blocks.PUMP_CYCLES))
+    finally:
+        pump.TRIM_CODE = kept
     lock = round(vctrl / corner.vdd, 6)
-    currents = pump.static_currents(here, "static", points=(pump.MIDDLE, lock), codes=(TRIM_CODE,))
-    return pump_parameters(summary, currents, pump.MIDDLE, lock)
+    currents = pump.static_currents(here, "static", points=(pump.MIDDLE, lock), codes=(trim,))
+    return pump_parameters(summary, currents, pump.MIDDLE, lock, trim)
 
 
-def pump_parameters(summary, currents, centre, lock):
+def pump_parameters(summary, currents, centre, lock, trim):
     """The model's detector and pump at the loop's trim. currents maps (side, point, trim) to each side's static
     current in uA at the window centre and the lock voltage (fractions of VDD), and summary is the characteristic.
     The detector's terms are the blocks bench's, with the mismatch at the lock voltage."""
     from . import blocks
 
     def side(name, point):
-        key = (name, round(point, 6), TRIM_CODE)
+        key = (name, round(point, 6), trim)
         if key not in currents or not math.isfinite(currents[key]) or currents[key] <= 0:
-            raise MeasureError(f"no positive {name} current at trim {TRIM_CODE}, {point * 64:.2f}/64 VDD")
+            raise MeasureError(f"no positive {name} current at trim {trim}, {point * 64:.2f}/64 VDD")
         return currents[key]
 
     up, down = side("up", lock), side("dn", lock)
@@ -919,7 +964,7 @@ def pump_parameters(summary, currents, centre, lock):
     return {"pump_current": (up + down) / 2 * 1e-6, "pump_mismatch": mismatch, **detector}
 
 
-def model_parameters(corner, table, retimer_delay, pump_values, filter_nominal):
+def model_parameters(corner, table, retimer_delay, pump_values, filter_nominal, trim):
     """The model's parameters for the ten cycles in lock: the kept band's table (every band gets it, because the
     band never changes), the pump at the loop's trim (the other trims scaled from it by the trim's ratio), the
     filter's nominal values with the corner's spread, and the retimer delay fitted for the settling run."""
@@ -935,7 +980,7 @@ def model_parameters(corner, table, retimer_delay, pump_values, filter_nominal):
         "vdd": corner.vdd, "temperature": corner.temp, "rspread": corner.params["rspread"],
         "cspread": corner.params["cspread"], "r1": r1, "c1": c1, "c2": c2, **IDLE_PARAMETERS, **values,
         "retimer_delay": retimer_delay, "vco_temperature": corner.temp, "vco_tempco": [0.0] * 16,
-        "pump_current": [current * TRIM_RATIO ** (code - TRIM_CODE) for code in range(16)],
+        "pump_current": [current * TRIM_RATIO ** (code - trim) for code in range(16)],
         "vco_vctrl": list(controls[running]), "vco_band": {band: list(frequencies[running]) for band in range(16)}}
     try:
         model.check_parameters(parameters, "the loop's model parameters")
@@ -944,18 +989,47 @@ def model_parameters(corner, table, retimer_delay, pump_values, filter_nominal):
     return parameters
 
 
-def compare_with_model(parameters, band, state, lead, response, folder):
+def ring_table(controls, frequencies, lock):
+    """The ring's table for the model against the transistor runs: the kept band's tuning curve, scaled so that it
+    passes through the point measured inside the core at the lock voltage (control, frequency), with the guard
+    point of oscillator_table. The core's loads slow the ring by a nearly fixed ratio, and the point spliced into
+    the curve in its place puts that ratio into the slopes of the two segments beside it."""
+    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
+    if not controls[0] <= lock[0] <= controls[-1]:
+        raise MeasureError(f"the lock point at {lock[0]:.4f} V lies outside the tuning curve")
+    scaled = frequencies * lock[1] / float(np.interp(lock[0], controls, frequencies))
+    return oscillator_table(controls, scaled)
+
+
+def compare_with_model(parameters, band, trim, state, lead, response, folder):
     """model_error_pct, and the model's stepped-minus-unstepped phase error of each step, from the model run with
     the same seeds from the same state. The model delays its reference by its step, where a positive step of the
     transistor runs makes the reference lead, so it takes each step with the opposite sign."""
     def errors(step, name):
-        run = model.run_from_state(parameters, state["vctrl"], state["vc1"], band, TRIM_CODE, step=-step, lead=lead,
+        run = model.run_from_state(parameters, state["vctrl"], state["vc1"], band, trim, step=-step, lead=lead,
                                    cycles=TRANSISTOR_CYCLES, folder=folder, name=name)
         return run["phase_error"]
 
     still = errors(0.0, "still")
     modelled = {step: errors(step, step_name(step)) - still for step in response}
     return measure.model_error_pct(modelled, response), modelled
+
+
+def compare_settling(parameters, band, trim, cycles, folder):
+    """model_settling_error_pct, and the model's run: the model from the settling run's own state at the close
+    (vctrl, vc1, phase error and the modulator's place in its sequence), against that run's phase error cycle by
+    cycle over SETTLING_COMPARED."""
+    count = int(SETTLING_COMPARED / REFERENCE_PERIOD)
+    settling = cycles["phase_error"]
+    if settling.size < count + 1 or cycles["moduli"].size < count + 1:
+        raise MeasureError(f"the settling record holds {settling.size} cycles after the close, not {count + 1}")
+    run = model.run_from_state(parameters, cycles["vctrl"][0], cycles["vc1"][0], band, trim, lead=settling[0],
+                               cycles=count, folder=folder, name="settling", advance=cycles["advance"])
+    wrong = measure.mismatches(run["modulus"], cycles["moduli"][:count + 1])
+    if wrong.size:
+        raise MeasureError(f"the model counted {run['modulus'][wrong[0]]} in cycle {wrong[0]} after the close, the "
+                           f"settling run {cycles['moduli'][wrong[0]]}")
+    return measure.settling_model_error_pct(run["phase_error"], settling, count), run
 
 
 # Whole transistor loop from the preset, outside CI
@@ -1035,6 +1109,9 @@ def main():
     try:
         band, _ = oscillator.choose_band(corner, tuning)
         controls, frequencies = oscillator.tuning_curve(corner, band, tuning)
+        curve = (controls, frequencies)
+        trim = logic_trim(corner, controls, frequencies)
+        use_trim(trim)
         first_guess, kvco = oscillator.lock_voltage(controls, frequencies, TARGET_HZ)
         build_logic(corner.folder)
         bias = bias_state(corner, corner.folder)
@@ -1049,6 +1126,7 @@ def main():
         figure("kvco_ghz_per_v", kvco / 1e9)
         figure("vlock_v", vlock)
         figure("dac_code", code)
+        figure("trim", trim)
         figure("band_low_ghz", frequencies[1:].min() / 1e9)
         figure("band_high_ghz", frequencies[1:].max() / 1e9)
         figure("divider_delay_ps", delays["divider"] * 1e12)
@@ -1061,29 +1139,38 @@ def main():
 
         # The transistor runs start in lock at the table's lock voltage, and the pump's figures for the model do
         # not depend on the settling run either, so all three are run side by side
-        jobs = [(settling_run, (corner, band, code, (controls, frequencies), delays, bias, SETTLING_AFTER_CLOSE))]
+        jobs = [(settling_run, (corner, band, code, (controls, frequencies), delays, bias, SETTLING_AFTER_CLOSE)),
+                (pump_for_model, (corner, vlock, trim))]
         if args.run == "both":
-            jobs += [(locked_runs, (corner, band, code, vlock, bias, sequence)), (pump_for_model, (corner, vlock))]
-        settled, *others = side_by_side(jobs)
+            jobs += [(locked_runs, (corner, band, code, vlock, bias, sequence))]
+        (settled, cycles), pump_values, *others = side_by_side(jobs)
         for name, value in settled.items():
             figure(name, value)
-        if args.run == "settling":
-            return 0
 
-        (state, results, response), pump_values = others
-        lead = results.pop("lead_s")
-        for name, value in results.items():
-            figure(name, value)
+        # The settling run's behavioural ring follows the table with the lock point spliced in, and the transistor
+        # runs follow the ring itself
+        settling_parameters = model_parameters(corner, (controls, frequencies), delays["divider"], pump_values,
+                                               filter_values(corner.netlist), trim)
+        figure("model_detector_gain", settling_parameters["detector_gain"])
+        figure("model_icp_ua", settling_parameters["pump_current"][trim] * settling_parameters["detector_gain"] * 1e6)
+        figure("model_overlap_ps", settling_parameters["detector_overlap"] * 1e12)
+        if args.run == "both":
+            ring = ring_table(*curve, (first_guess, delays["frequency"]))
+            parameters = model_parameters(corner, ring, delays["divider"], pump_values, filter_values(corner.netlist),
+                                          trim)
+            figure("model_kvco_ghz_per_v", oscillator.lock_voltage(ring[0][1:], ring[1][1:], TARGET_HZ)[1] / 1e9)
+            (state, results, response), = others
+            lead = results.pop("lead_s")
+            for name, value in results.items():
+                figure(name, value)
+            agreement, modelled = compare_with_model(parameters, band, trim, state, lead, response,
+                                                     corner.folder / "model")
+            for step, values in modelled.items():
+                figure(f"model_correction_{step_name(step)[5:]}", (values[0] - values[-1]) * 1e12)
+            figure("model_error_pct", agreement)
 
-        parameters = model_parameters(corner, (controls, frequencies), delays["divider"], pump_values,
-                                      filter_values(corner.netlist))
-        figure("model_detector_gain", parameters["detector_gain"])
-        figure("model_icp_ua", parameters["pump_current"][TRIM_CODE] * parameters["detector_gain"] * 1e6)
-        figure("model_overlap_ps", parameters["detector_overlap"] * 1e12)
-        agreement, modelled = compare_with_model(parameters, band, state, lead, response, corner.folder / "model")
-        for step, values in modelled.items():
-            figure(f"model_correction_{step_name(step)[5:]}", (values[0] - values[-1]) * 1e12)
-        figure("model_error_pct", agreement)
+        settling_error, _ = compare_settling(settling_parameters, band, trim, cycles, corner.folder / "model")
+        figure("model_settling_error_pct", settling_error)
     except (MeasureError, SimulationError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

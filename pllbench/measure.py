@@ -264,6 +264,22 @@ def model_error_pct(model, transistors):
     return worst
 
 
+def settling_model_error_pct(model, settling, cycles):
+    """Largest difference between model and settling run of the phase error over the first cycles comparisons
+    after the close, as a share of the settling run's starting step (its first phase error). Both give the phase
+    error at each comparison from the close on (s), and each must reach cycles comparisons after the first."""
+    model, settling = np.asarray(model, float), np.asarray(settling, float)
+    if cycles < 1 or model.ndim != 1 or settling.ndim != 1 or min(model.size, settling.size) < cycles + 1:
+        raise MeasureError(f"the settling comparison needs {cycles + 1} cycles, and has {model.size} from the model "
+                           f"and {settling.size} from the settling run")
+    model, settling = model[:cycles + 1], settling[:cycles + 1]
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(settling))):
+        raise MeasureError("a phase error of the settling comparison is not a number")
+    if settling[0] == 0:
+        raise MeasureError("the settling run starts without a phase step")
+    return float(np.max(np.abs(model - settling))) / abs(settling[0]) * 100
+
+
 EVENT_FIELDS = {"reset": 2, "osc": 1, "div": 2, "clock": 3}
 
 

@@ -361,15 +361,16 @@ def run_pins(parameters, mode, folder, vctrl, stop, sample=10e-9, band=7, trim=8
 # Model started in lock, for the comparison with the transistor runs
 
 def run_from_state(parameters, vctrl, vc1, band, trim, step=0.0, lead=0.0, cycles=10, ratio=12.0,
-                   seeds=BENCH_SEEDS, folder=None, name="state"):
+                   seeds=BENCH_SEEDS, folder=None, name="state", advance=0):
     """The model started in lock, with the modulator setting the moduli from the given seeds.
 
     At the start vctrl and vc1 hold the given voltages and the ring starts on the edge that ends a divider
     cycle, so that the first feedback edge comes lead (s) after the first reference edge without a step. The
-    reference is delayed by step (s) from its first edge on, and the modulator leaves reset before the first
-    feedback edge. Returns, for each reference cycle from the first comparison to the given number of cycles
-    after it, the phase error (feedback edge minus reference edge, s), vctrl and vc1 on the falling reference
-    edge (V), and the divider's modulus for the cycle that the feedback edge starts."""
+    reference is delayed by step (s) from its first edge on. The modulator leaves reset before the first feedback
+    edge and is clocked advance times (0 to 4) before it, for a run that starts that many divider cycles after
+    the modulator's reset. Returns, for each reference cycle from the first comparison to the given number of
+    cycles after it, the phase error (feedback edge minus reference edge, s), vctrl and vc1 on the falling
+    reference edge (V), and the divider's modulus for the cycle that the feedback edge starts."""
     if folder is None:
         raise ModelError("run_from_state needs a folder of its own")
     if not 0 <= band < BANDS or not 0 <= trim < TRIMS:
@@ -378,6 +379,8 @@ def run_from_state(parameters, vctrl, vc1, band, trim, step=0.0, lead=0.0, cycle
         raise ModelError("lead and step must lie within 1.5 ns")
     if len(seeds) != 3 or any(not 0 <= seed < 2 ** 24 for seed in seeds):
         raise ModelError("three 24-bit seeds are needed")
+    if not 0 <= advance <= 4 or 1.0e-9 + advance * 0.1e-9 >= 2.0e-9 + lead:
+        raise ModelError(f"{advance} modulator clocks don't fit before the first feedback edge")
     folder = Path(folder).resolve()
     parameters, path = prepare(parameters, folder, f"{name}_parameters.txt", "parameters of a model run in lock")
     image = build("state", folder)
@@ -386,7 +389,7 @@ def run_from_state(parameters, vctrl, vc1, band, trim, step=0.0, lead=0.0, cycle
         "parameters": path, "vctrl": f"{vctrl:.9f}", "vc1": f"{vc1:.9f}", "lead_ps": f"{lead * 1e12:.4f}",
         "step_ps": f"{step * 1e12:.4f}", "ratio": f"{ratio:.9f}", "cycles": int(cycles), "band": int(band),
         "trim": int(trim), "seed1": f"{seeds[0]:06x}", "seed2": f"{seeds[1]:06x}", "seed3": f"{seeds[2]:06x}",
-        "out": record}, folder, name)
+        "advance": int(advance), "out": record}, folder, name)
     table = read_numbers(record, 7, header=True)
     if table.shape[0] != cycles + 1 or np.any(table[:, 0] != np.arange(cycles + 1)):
         raise ModelError(f"{record}: expected cycles 0 to {cycles}")

@@ -1,10 +1,15 @@
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pllbench import loop
+from pllbench import linear, loop
 from pllbench.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+RTL = Path(__file__).resolve().parent.parent / "rtl"
 
 
 def test_bits_are_most_significant_first():
@@ -315,12 +320,13 @@ def test_filter_values_take_the_suffixes(tmp_path):
 SUMMARY = {"icp_effective_ua": 27.5, "offset_ps": 5.0, "dead_zone_ps": 0.0, "reset_overlap_ps": 60.0}
 
 
-def pump_currents(up, down, centre=(25.0, 25.0)):
-    return {("up", 0.5, 8): centre[0], ("dn", 0.5, 8): centre[1], ("up", 0.4375, 8): up, ("dn", 0.4375, 8): down}
+def pump_currents(up, down, centre=(25.0, 25.0), trim=7):
+    return {("up", 0.5, trim): centre[0], ("dn", 0.5, trim): centre[1], ("up", 0.4375, trim): up,
+            ("dn", 0.4375, trim): down}
 
 
 def test_pump_parameters_known_answer():
-    found = loop.pump_parameters(SUMMARY, pump_currents(26.0, 24.0), 0.5, 0.4375)
+    found = loop.pump_parameters(SUMMARY, pump_currents(26.0, 24.0), 0.5, 0.4375, 7)
     assert found["detector_gain"] == pytest.approx(1.1)
     assert found["pump_current"] == pytest.approx(25e-6)
     assert found["pump_mismatch"] == pytest.approx(0.08)
@@ -329,19 +335,20 @@ def test_pump_parameters_known_answer():
 
 
 def test_pump_parameters_tell_the_sides_apart():
-    assert loop.pump_parameters(SUMMARY, pump_currents(24.0, 26.0), 0.5, 0.4375)["pump_mismatch"] == pytest.approx(-0.08)
+    assert loop.pump_parameters(SUMMARY, pump_currents(24.0, 26.0), 0.5, 0.4375, 7)["pump_mismatch"] == pytest.approx(-0.08)
 
 
 @pytest.mark.parametrize("currents", [pump_currents(26.0, math.nan), pump_currents(26.0, 0.0),
-                                      {("up", 0.5, 8): 25.0, ("dn", 0.5, 8): 25.0}, pump_currents(26.0, 24.0, (60, 60))])
+                                      {("up", 0.5, 7): 25.0, ("dn", 0.5, 7): 25.0}, pump_currents(26.0, 24.0, (60, 60)),
+                                      pump_currents(26.0, 24.0, trim=8)])
 def test_pump_parameters_refuse_missing_or_implausible_currents(currents):
     with pytest.raises(MeasureError):
-        loop.pump_parameters(SUMMARY, currents, 0.5, 0.4375)
+        loop.pump_parameters(SUMMARY, currents, 0.5, 0.4375, 7)
 
 
 def test_pump_parameters_refuse_a_short_summary():
     with pytest.raises(MeasureError):
-        loop.pump_parameters({"icp_effective_ua": 27.5}, pump_currents(26.0, 24.0), 0.5, 0.4375)
+        loop.pump_parameters({"icp_effective_ua": 27.5}, pump_currents(26.0, 24.0), 0.5, 0.4375, 7)
 
 
 class Spread(Hand):
@@ -358,11 +365,12 @@ def band_table():
 
 
 def test_model_parameters_carry_the_loop_figures():
-    parameters = loop.model_parameters(Spread(), band_table(), 266e-12, PUMP, (3300.0, 50e-12, 2e-12))
+    parameters = loop.model_parameters(Spread(), band_table(), 266e-12, PUMP, (3300.0, 50e-12, 2e-12), 7)
     assert parameters["vco_vctrl"] == pytest.approx(list(np.linspace(0.21875, 0.48125, 7)))
     assert all(row == parameters["vco_band"][7] for row in parameters["vco_band"].values())
-    assert parameters["pump_current"][8] == pytest.approx(25e-6)
-    assert parameters["pump_current"][9] == pytest.approx(27.5e-6)
+    assert parameters["pump_current"][7] == pytest.approx(25e-6)
+    assert parameters["pump_current"][8] == pytest.approx(27.5e-6)
+    assert parameters["pump_current"][6] == pytest.approx(25e-6 / 1.1)
     assert (parameters["r1"], parameters["rspread"], parameters["cspread"]) == (3300.0, 1.2, 0.8)
     assert parameters["retimer_delay"] == 266e-12 and parameters["detector_gain"] == 1.1
 
@@ -371,7 +379,7 @@ def test_model_parameters_refuse_a_corner_without_spread():
     corner = Spread()
     corner.params = {"rspread": 1.0}
     with pytest.raises(MeasureError):
-        loop.model_parameters(corner, band_table(), 266e-12, PUMP, (3300.0, 50e-12, 2e-12))
+        loop.model_parameters(corner, band_table(), 266e-12, PUMP, (3300.0, 50e-12, 2e-12), 7)
 
 
 def test_compare_with_model_turns_the_step_round(monkeypatch):
@@ -384,12 +392,89 @@ def test_compare_with_model_turns_the_step_round(monkeypatch):
 
     monkeypatch.setattr(loop.model, "run_from_state", run_from_state)
     response = {step: step * np.exp(-rate * cycles) for step in (-100e-12, 100e-12)}
-    error, modelled = loop.compare_with_model({}, 7, {"vctrl": 0.3, "vc1": 0.3}, lead, response, None)
+    error, modelled = loop.compare_with_model({}, 7, 8, {"vctrl": 0.3, "vc1": 0.3}, lead, response, None)
     assert error == pytest.approx(0, abs=1e-9)
     assert modelled[100e-12][0] == pytest.approx(100e-12)
     monkeypatch.setattr(loop.model, "run_from_state", lambda *args, **kwargs: {
         "phase_error": kwargs["lead"] - kwargs["step"] * np.exp(-2 * rate * cycles)})
-    assert loop.compare_with_model({}, 7, {"vctrl": 0.3, "vc1": 0.3}, lead, response, None)[0] > 30
+    assert loop.compare_with_model({}, 7, 8, {"vctrl": 0.3, "vc1": 0.3}, lead, response, None)[0] > 30
+
+
+def settling_cycles(count=313, step=300e-12):
+    return {"phase_error": step * np.exp(-np.arange(count) / 30), "vctrl": np.full(count, 0.31),
+            "vc1": np.full(count, 0.305), "moduli": 12 + (np.arange(count + 5) % 3) - 1, "advance": 1}
+
+
+def test_compare_settling_starts_the_model_from_the_close(monkeypatch):
+    cycles = settling_cycles()
+    asked = {}
+
+    def run_from_state(parameters, vctrl, vc1, band, trim, lead, cycles, folder, name, advance):
+        asked.update(vctrl=vctrl, vc1=vc1, band=band, trim=trim, lead=lead, cycles=cycles, advance=advance)
+        error = lead * np.exp(-np.arange(cycles + 1) / 30)
+        error[40] += 15e-12
+        return {"phase_error": error, "modulus": 12 + (np.arange(cycles + 1) % 3) - 1}
+
+    monkeypatch.setattr(loop.model, "run_from_state", run_from_state)
+    error, _ = loop.compare_settling({}, 7, 6, cycles, None)
+    assert error == pytest.approx(5, rel=1e-9)
+    assert asked == {"vctrl": 0.31, "vc1": 0.305, "band": 7, "trim": 6, "lead": 300e-12, "cycles": 312, "advance": 1}
+
+
+def test_compare_settling_refuses_a_model_on_other_moduli_or_a_short_record(monkeypatch):
+    monkeypatch.setattr(loop.model, "run_from_state", lambda *args, cycles, **kwargs: {
+        "phase_error": np.zeros(cycles + 1), "modulus": np.full(cycles + 1, 12)})
+    with pytest.raises(MeasureError, match="counted"):
+        loop.compare_settling({}, 7, 6, settling_cycles(), None)
+    with pytest.raises(MeasureError, match="holds"):
+        loop.compare_settling({}, 7, 6, settling_cycles(count=200), None)
+
+
+# Trim that the logic chooses
+
+def calculator_trim(folder, low, high):
+    image = folder / "trim.vvp"
+    if not image.exists():
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CASES / "trim_calculator_bench.sv"),
+                        str(RTL / "trim_calculator.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+low={low}", f"+high={high}"], capture_output=True, text=True,
+                          check=True)
+    words = done.stdout.split()
+    assert words[:1] == ["trim"] and words[2:4] == ["fail", "0"]
+    return int(words[1])
+
+
+def window_curve(bottom, slope):
+    controls = np.array([code / 64 * 0.7 for code in (20, 24, 28, 32, 36, 40, 44)])
+    return controls, bottom + slope * (controls - controls[0])
+
+
+# Counts 358 at code 24, and a count difference of 52, 47 or 43 at code 40
+@pytest.mark.parametrize("span, expected", [(0.51e9, 7), (0.46e9, 8), (0.42e9, 9)])
+def test_logic_trim_is_the_trim_calculators_choice(tmp_path, span, expected):
+    controls, frequencies = window_curve(3.5e9 - 0.25 * span, span / 0.175)
+    trim = loop.logic_trim(Spread(), controls, frequencies)
+    counts = [linear.counter_reading(float(np.interp(code / 64 * 0.7, controls, frequencies))) for code in (24, 40)]
+    assert trim == expected
+    assert trim == calculator_trim(tmp_path, *counts)
+
+
+def test_logic_trim_refuses_a_curve_short_of_the_trim_codes_or_falling():
+    controls, frequencies = window_curve(3.5e9, 2.6e9)
+    with pytest.raises(MeasureError):
+        loop.logic_trim(Spread(), controls[2:], frequencies[2:])
+    with pytest.raises(MeasureError):
+        loop.logic_trim(Spread(), controls, frequencies[::-1])
+
+
+def test_pin_words_carry_the_trim_in_use(monkeypatch):
+    monkeypatch.setattr(loop, "pin_trim", None)
+    with pytest.raises(MeasureError):
+        loop.pin_words(33, 7)
+    loop.use_trim(6)
+    assert loop.pin_words(33, 7) == ("vdd_tie 0 0 0 0 vdd_tie", "0 vdd_tie vdd_tie vdd_tie", "0 vdd_tie vdd_tie 0")
+    with pytest.raises(MeasureError):
+        loop.use_trim(16)
 
 
 def test_a_time_step_stop_is_read_with_its_time():
@@ -452,3 +537,21 @@ def test_divider_delay_counts_a_coincident_edge_from_the_edge_before(tmp_path, m
     delays = loop.divider_delay(corner, 3, 0.33, {}, tmp_path)
     assert delays["divider"] == pytest.approx(expected, abs=0.3e-12)
     assert delays["bridge"] == pytest.approx(30e-12, abs=0.6e-12)
+
+
+def test_ring_table_scales_the_curve_through_the_lock_point():
+    controls = np.linspace(0.22, 0.50, 7)
+    frequencies = 3.4e9 + 2.8e9 * (controls - 0.22)
+    lock = (0.3344, 1.0015 * (3.4e9 + 2.8e9 * (0.3344 - 0.22)))
+    table_controls, table = loop.ring_table(controls, frequencies, lock)
+    assert table_controls[0] == -1 and list(table_controls[1:]) == pytest.approx(list(controls))
+    assert np.interp(lock[0], table_controls[1:], table[1:]) == pytest.approx(lock[1], rel=1e-12)
+    assert np.diff(table[1:]) / np.diff(controls) == pytest.approx(1.0015 * 2.8e9, rel=1e-9)
+    spliced_controls, spliced = loop.oscillator_table(controls, frequencies, lock)
+    assert np.max(np.diff(spliced[1:]) / np.diff(spliced_controls[1:])) > 1.05 * 2.8e9
+
+
+def test_ring_table_refuses_a_lock_point_outside_the_curve():
+    controls = np.linspace(0.22, 0.50, 7)
+    with pytest.raises(MeasureError):
+        loop.ring_table(controls, 3.4e9 + 2.8e9 * (controls - 0.22), (0.52, 3.8e9))

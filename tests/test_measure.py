@@ -393,6 +393,57 @@ def test_model_error_refuses_a_transistor_run_without_correction():
         measure.model_error_pct({100e-12: np.full(11, 100e-12)}, {100e-12: np.full(11, 100e-12)})
 
 
+def settling_trace(step=300e-12, cycles=312, tau=40):
+    return step * np.exp(-np.arange(cycles + 1) / tau) * np.cos(np.arange(cycles + 1) / 25)
+
+
+def test_settling_error_of_identical_traces_is_zero():
+    trace = settling_trace()
+    assert measure.settling_model_error_pct(trace, trace.copy(), 312) == 0
+
+
+def test_settling_error_of_one_cycle_off_by_a_tenth_of_the_step():
+    settling = settling_trace()
+    model = settling.copy()
+    model[57] -= 30e-12
+    assert measure.settling_model_error_pct(model, settling, 312) == pytest.approx(10, rel=1e-9)
+    assert measure.settling_model_error_pct(settling, model, 312) == pytest.approx(10, rel=1e-9)
+
+
+def test_settling_error_is_a_share_of_the_starting_step():
+    # The trace overshoots to 450 ps, so a share of its largest error would read 10 % here
+    settling = settling_trace()
+    settling[3] = 450e-12
+    model = settling.copy()
+    model[100] += 45e-12
+    assert measure.settling_model_error_pct(model, settling, 312) == pytest.approx(15, rel=1e-9)
+
+
+def test_settling_error_takes_the_largest_difference_in_either_sign():
+    settling = settling_trace()
+    model = settling.copy()
+    model[10] += 6e-12
+    model[200] -= 15e-12
+    assert measure.settling_model_error_pct(model, settling, 312) == pytest.approx(5, rel=1e-9)
+    model[10] += 30e-12
+    assert measure.settling_model_error_pct(model, settling, 312) == pytest.approx(12, rel=1e-9)
+
+
+def test_settling_error_reads_only_the_cycles_asked_for():
+    settling = settling_trace()
+    model = settling.copy()
+    model[-1] += 150e-12
+    assert measure.settling_model_error_pct(model, settling, 311) == 0
+
+
+@pytest.mark.parametrize("model, settling", [
+    (settling_trace()[:200], settling_trace()), (settling_trace(), settling_trace()[:312]), ([], settling_trace()),
+    (np.full(313, math.nan), settling_trace()), (settling_trace(), settling_trace(step=0.0))])
+def test_settling_error_refuses_a_short_garbled_or_stepless_record(model, settling):
+    with pytest.raises(MeasureError):
+        measure.settling_model_error_pct(model, settling, 312)
+
+
 # event logs of the co-simulated logic
 
 def test_read_events_in_seconds(tmp_path):

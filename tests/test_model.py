@@ -224,6 +224,22 @@ def test_a_step_is_corrected_in_its_own_direction(tmp_path, quiet, seeds):
     assert np.all(np.diff(shift) > 0)
 
 
+def test_an_advanced_modulator_starts_later_in_its_sequence(tmp_path, quiet):
+    control = exact_lock_voltage(quiet, 7)
+    runs = [model.run_from_state(quiet, control, control, 7, 8, lead=300e-12, cycles=20, folder=tmp_path,
+                                 name=f"advance{advance}", advance=advance) for advance in (0, 1, 2)]
+    assert len(set(runs[0]["modulus"])) > 1
+    assert list(runs[1]["modulus"][:-1]) == list(runs[0]["modulus"][1:])
+    assert list(runs[2]["modulus"][:-2]) == list(runs[0]["modulus"][2:])
+    assert runs[1]["phase_error"][0] == pytest.approx(300e-12, abs=1e-15)
+
+
+def test_a_run_from_state_refuses_an_advance_that_does_not_fit(tmp_path, quiet):
+    for advance, lead in ((5, 0.0), (3, -1.0e-9)):
+        with pytest.raises(ModelError):
+            model.run_from_state(quiet, 0.36, 0.36, 7, 8, lead=lead, folder=tmp_path, advance=advance)
+
+
 def test_a_run_from_state_needs_its_folder_and_sane_codes(typical):
     with pytest.raises(ModelError):
         model.run_from_state(typical, 0.36, 0.36, 7, 8)
