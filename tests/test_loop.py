@@ -555,3 +555,27 @@ def test_ring_table_refuses_a_lock_point_outside_the_curve():
     controls = np.linspace(0.22, 0.50, 7)
     with pytest.raises(MeasureError):
         loop.ring_table(controls, 3.4e9 + 2.8e9 * (controls - 0.22), (0.52, 3.8e9))
+
+
+def test_write_cycles_returns_what_it_writes(tmp_path):
+    period = loop.REFERENCE_PERIOD
+    time = np.arange(0, 12 * period, 1e-12)
+    phase = (time / period) % 1
+    reference = np.where(phase < 0.5, 0.7, 0.0)
+    lags = np.array([150e-12, -40e-12] + [10e-12] * 12)
+    fb_phase = ((time - lags[np.minimum((time / period).astype(int), 13)]) / period) % 1
+    feedback = np.where(fb_phase < 0.5, 0.7, 0.0)
+    waves = {"time": time, "v(up)": np.zeros_like(time), "v(dn)": np.zeros_like(time),
+             "v(xcore.vctrl)": 0.3 + 1e-3 * time / time[-1], "v(xcore.vc1)": np.full_like(time, 0.29)}
+    edges = measure_crossings(time, reference)
+    fb = measure_crossings(time, feedback)
+    cycles = loop.write_cycles(tmp_path / "cycles.txt", waves, edges, fb, np.array([]), None, None, edges[1], 0.7)
+    assert cycles["reference"][0] == pytest.approx(2 * period, abs=1e-12)
+    assert cycles["phase_error"][:2] == pytest.approx([10e-12, 10e-12], abs=1e-12)
+    assert cycles["vc1"] == pytest.approx(np.full(cycles["reference"].size, 0.29))
+    written = np.loadtxt(tmp_path / "cycles.txt")
+    assert written[:, 1] == pytest.approx(cycles["phase_error"] * 1e12, abs=0.01)
+
+
+def measure_crossings(time, wave):
+    return loop.measure.crossings(time, wave, 0.35)

@@ -146,20 +146,43 @@ stored code).
 
 ## Against the transistor runs
 
-The `loop` bench runs the model from the state of its transistor runs (vctrl, vc1, the band, trim 8, and how
-far the first feedback edge sits from its reference edge) with the same seeds, once with no step and once with each step, and compares the
-stepped-minus-unstepped phase error cycle by cycle (`model_error_pct`, the largest difference over the largest
-transistor response). It fits the model's parameters itself: the kept band's tuning table from its settling run,
-the retimer delay of its delay fit, the detector and pump characteristic at trim 8 with vc1 held at the window
-centre (gain, offset, dead zone and reset overlap) and each side's static current at the lock voltage, and the
-filter's nominal values from `loop_filter` with the corner's spread.
+The `loop` bench runs the model from the state of its transistor runs (vctrl, vc1, the band, the trim, and how
+far the first feedback edge sits from its reference edge) with the same seeds, once with no step and once with
+each step, and compares the stepped-minus-unstepped phase error cycle by cycle (`model_error_pct`, the largest
+difference over the largest transistor response). It fits the model's parameters itself: the retimer delay of its
+delay fit, the detector and pump characteristic at the trim with vc1 held at the window centre (gain, offset, dead
+zone and reset overlap), each side's static current at the lock voltage, and the filter's nominal values from
+`loop_filter` with the corner's spread. Every run of the bench, the characteristic and the model's pump current
+take the trim that the logic chooses for the kept band. The bench reads the counter at DAC codes 24 and 40 from
+the band's tuning curve and applies the trim calculator's rule, and prints the result as `trim`. The curves of
+the runs below read 374 and 427 at tt and 367 and 419 at ff, and `rtl/trim_calculator.sv` gives trim 7 for both
+pairs (run by hand with the unit tests' bench `tests/cases/trim_calculator_bench.sv`).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Phase error taken off in ten cycles after -100 / +100 ps, transistors (ps) | -49.3 / +48.9 | -38.9 / +39.3 | -53.6 / +53.0 |
-| The same, model (ps) | -50.7 / +50.6 | -42.8 / +42.7 | -60.3 / +60.1 |
-| `model_error_pct` | 3.7 | 9.7 | 13.6 |
-| Reset overlap of the detector (ps) | 27.3 | 36.8 | 21.8 |
+The ring's table is the kept band's tuning curve scaled through the point measured inside the core at the first
+guess of the lock voltage. The core's loads slow the ring by a nearly fixed ratio, so we scale the curve rather
+than splice the point into it. A spliced point sits 1112 ppm (tt) to 1472 ppm (ff) off the curve, and the segment
+next to it then carries that offset as slope. At ff it gave 3.23 GHz/V at the lock voltage, where the ring in the
+transistor runs moved as 2.78 GHz/V (design note on the ten-cycle gap). The bench prints the scaled table's slope
+as `model_kvco_ghz_per_v`.
 
-From the `loop` bench in the CI run on a clean clone of commit b2426e0 (schematic and model). The model takes off
-more phase than the transistors at every corner, most at ff. Its cause was not traced further.
+The bench also holds the model against its settling run. The model starts from that run's own state at the close
+(vctrl, vc1 and the phase error on the first compared reference edge, about 300 ps), with the same band, trim and
+table, and with the modulator clocked as many times as the settling run's had been before the close
+(`advance` of `run_from_state`). The bench refuses a model run whose moduli differ from the settling run's in any
+compared cycle, because one modulus apart moves the feedback edge by a whole oscillator period (267 ps). Over the
+first microsecond after the close (312 reference cycles, several times R1 C1, which is 165 ns with nominal values),
+`model_settling_error_pct` is the largest difference of the phase error, as a share of the starting step. The
+settling run's behavioural ring follows the spliced table, so the model takes that table for this comparison.
+
+| Figure | tt | ff |
+|---|---|---|
+| Trim chosen by the logic | 7 | 7 |
+| Phase error taken off in ten cycles after -100 / +100 ps, transistors (ps) | -45.8 / +45.3 | -49.8 / +49.5 |
+| The same, model with the spliced table (ps) | -46.9 / +46.9 | -56.7 / +56.5 |
+| `model_error_pct`, spliced table | 3.8 | 14.3 |
+| `model_settling_error_pct` | 1.5 | 0.8 |
+
+From `signoff sim signoff/fabric_pll.toml loop --corner tt` and `--corner ff` on the circuits of commit f99896c,
+with the bench of the working tree that became commit 7337e1c, before the scaled table was added (schematic
+and model, trim 7). The worst
+cycle of the settling comparison is the fifth after the close at both corners (4.6 ps at tt, 2.4 ps at ff).
