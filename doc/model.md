@@ -178,11 +178,15 @@ settling run's behavioural ring follows the spliced table, so the model takes th
 |---|---|---|
 | Trim chosen by the logic | 7 | 7 |
 | Phase error taken off in ten cycles after -100 / +100 ps, transistors (ps) | -45.8 / +45.3 | -49.8 / +49.5 |
+| The same, model with the scaled table (ps) | -45.2 / +45.2 | -50.7 / +50.7 |
 | The same, model with the spliced table (ps) | -46.9 / +46.9 | -56.7 / +56.5 |
+| `model_error_pct`, scaled table | 3.3 | 2.6 |
 | `model_error_pct`, spliced table | 3.8 | 14.3 |
+| Slope of the model's table at the lock voltage, scaled / spliced (GHz/V) | 2.94 / 3.07 | 2.80 / 3.23 |
 | `model_settling_error_pct` | 1.5 | 0.8 |
 
-From `signoff sim signoff/fabric_pll.toml loop --corner tt` and `--corner ff` on the circuits of commit f99896c,
-with the bench of the working tree that became commit 7337e1c, before the scaled table was added (schematic
-and model, trim 7). The worst
-cycle of the settling comparison is the fifth after the close at both corners (4.6 ps at tt, 2.4 ps at ff).
+The scaled table's rows are from `signoff sim signoff/fabric_pll.toml loop --corner tt` and `--corner ff` at
+commit 7337e1c. The spliced table's rows are from the same commands on the working tree that became that commit,
+before the scaled table was added, and the two agree on every other figure but the CPU time. All are on the schematic and the
+model, with the circuits of commit f99896c. The worst cycle of the settling comparison is the fifth after the
+close at both corners (4.6 ps at tt, 2.4 ps at ff).

@@ -65,7 +65,9 @@ The model for the ten-cycle comparison now takes the tuning curve scaled through
 (`ring_table` in the loop bench). The core's loads slow the ring by a nearly fixed ratio, and the scale is the
 ratio of the two measured frequencies at that voltage, so nothing is fitted. By hand on the same records it takes
 off 50.7 ps at ff against 49.5 and 49.8 ps, and 45.2 ps at tt against 45.3 and 45.8 ps. What is left at ff
-(about 1.2 ps) was not traced. It is of the size of the ring's lag in the first two cycles. The settling comparison keeps the spliced table, because
+(about 1.2 ps) was not traced. It is of the size of the ring's lag in the first two cycles. The bench itself,
+`signoff sim signoff/fabric_pll.toml loop --corner ff` and `--corner tt` at commit 7337e1c, then gave
+`model_error_pct` 2.6 at ff and 3.3 at tt, against 14.3 and 3.8 with the spliced table. The settling comparison keeps the spliced table, because
 the settling run's behavioural ring follows exactly that table.
 
 The settling run itself still uses the spliced table, so its behavioural ring is about 16% steeper at the lock
