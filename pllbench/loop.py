@@ -93,16 +93,9 @@ def side_by_side(jobs, count=None):
 
 # Behavioural oscillator
 
-def oscillator_table(controls, frequencies, lock=None):
-    """The d_osc table: the measured points, the point measured at the lock voltage when given (control,
-    frequency), and a guard point at -1 V where the disabled oscillator idles."""
+def oscillator_table(controls, frequencies):
+    """The d_osc table: the measured points and a guard point at -1 V where the disabled oscillator idles."""
     controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
-    if lock is not None:
-        # A tuning point near the lock voltage gives way to the point measured there with the divider attached
-        apart = np.abs(controls - lock[0]) > 0.25 * np.min(np.diff(controls))
-        controls, frequencies = controls[apart], frequencies[apart]
-        order = np.argsort(np.append(controls, lock[0]))
-        controls, frequencies = np.append(controls, lock[0])[order], np.append(frequencies, lock[1])[order]
     if controls.size < TUNING_POINTS or not np.all(np.isfinite(frequencies)):
         raise MeasureError(f"the tuning table needs {TUNING_POINTS} points with a running ring")
     if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0) or controls[0] <= -1:
@@ -990,10 +983,10 @@ def model_parameters(corner, table, retimer_delay, pump_values, filter_nominal, 
 
 
 def ring_table(controls, frequencies, lock):
-    """The ring's table for the model against the transistor runs: the kept band's tuning curve, scaled so that it
+    """The d_osc table of the settling run and the model's ring: the kept band's tuning curve, scaled so that it
     passes through the point measured inside the core at the lock voltage (control, frequency), with the guard
-    point of oscillator_table. The core's loads slow the ring by a nearly fixed ratio, and the point spliced into
-    the curve in its place puts that ratio into the slopes of the two segments beside it."""
+    point of oscillator_table. The core's loads move the ring by a nearly fixed ratio, so the curve is scaled
+    rather than the point spliced in, which would put that ratio into the slopes of the two segments beside it."""
     controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
     if not controls[0] <= lock[0] <= controls[-1]:
         raise MeasureError(f"the lock point at {lock[0]:.4f} V lies outside the tuning curve")
@@ -1109,7 +1102,6 @@ def main():
     try:
         band, _ = oscillator.choose_band(corner, tuning)
         controls, frequencies = oscillator.tuning_curve(corner, band, tuning)
-        curve = (controls, frequencies)
         trim = logic_trim(corner, controls, frequencies)
         use_trim(trim)
         first_guess, kvco = oscillator.lock_voltage(controls, frequencies, TARGET_HZ)
@@ -1119,7 +1111,7 @@ def main():
 
         # The table is linear between its points, so the ring is measured once more at the first guess
         delays = divider_delay(corner, band, first_guess, bias, corner.folder / "delay")
-        controls, frequencies = oscillator_table(controls, frequencies, (first_guess, delays["frequency"]))
+        controls, frequencies = ring_table(controls, frequencies, (first_guess, delays["frequency"]))
         vlock, kvco = oscillator.lock_voltage(controls[1:], frequencies[1:], TARGET_HZ)
         code = int(round(vlock / corner.vdd * 64))
         figure("band", band)
@@ -1147,18 +1139,12 @@ def main():
         for name, value in settled.items():
             figure(name, value)
 
-        # The settling run's behavioural ring follows the table with the lock point spliced in, and the transistor
-        # runs follow the ring itself
-        settling_parameters = model_parameters(corner, (controls, frequencies), delays["divider"], pump_values,
-                                               filter_values(corner.netlist), trim)
-        figure("model_detector_gain", settling_parameters["detector_gain"])
-        figure("model_icp_ua", settling_parameters["pump_current"][trim] * settling_parameters["detector_gain"] * 1e6)
-        figure("model_overlap_ps", settling_parameters["detector_overlap"] * 1e12)
+        parameters = model_parameters(corner, (controls, frequencies), delays["divider"], pump_values,
+                                      filter_values(corner.netlist), trim)
+        figure("model_detector_gain", parameters["detector_gain"])
+        figure("model_icp_ua", parameters["pump_current"][trim] * parameters["detector_gain"] * 1e6)
+        figure("model_overlap_ps", parameters["detector_overlap"] * 1e12)
         if args.run == "both":
-            ring = ring_table(*curve, (first_guess, delays["frequency"]))
-            parameters = model_parameters(corner, ring, delays["divider"], pump_values, filter_values(corner.netlist),
-                                          trim)
-            figure("model_kvco_ghz_per_v", oscillator.lock_voltage(ring[0][1:], ring[1][1:], TARGET_HZ)[1] / 1e9)
             (state, results, response), = others
             lead = results.pop("lead_s")
             for name, value in results.items():
@@ -1169,7 +1155,7 @@ def main():
                 figure(f"model_correction_{step_name(step)[5:]}", (values[0] - values[-1]) * 1e12)
             figure("model_error_pct", agreement)
 
-        settling_error, _ = compare_settling(settling_parameters, band, trim, cycles, corner.folder / "model")
+        settling_error, _ = compare_settling(parameters, band, trim, cycles, corner.folder / "model")
         figure("model_settling_error_pct", settling_error)
     except (MeasureError, SimulationError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

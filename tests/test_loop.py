@@ -60,22 +60,12 @@ def test_pin_moduli_refuse_a_single_edge():
 
 # tuning table
 
-def test_oscillator_table_adds_the_guard_and_the_lock_point():
+def test_oscillator_table_adds_the_guard():
     controls = np.linspace(0.2, 0.5, 7)
     frequencies = 3.4e9 + 2.7e9 * (controls - 0.2)
-    table_controls, table_frequencies = loop.oscillator_table(controls, frequencies, (0.33, 3.76e9))
+    table_controls, table_frequencies = loop.oscillator_table(controls, frequencies)
     assert table_controls[0] == -1 and table_frequencies[0] == loop.IDLE_HZ
-    assert list(table_controls[1:]) == sorted(list(controls) + [0.33])
-    assert table_frequencies[list(table_controls).index(0.33)] == 3.76e9
-
-
-def test_oscillator_table_replaces_a_point_near_the_lock_voltage():
-    controls = np.linspace(0.2, 0.5, 7)
-    frequencies = 3.4e9 + 2.7e9 * (controls - 0.2)
-    table_controls, table_frequencies = loop.oscillator_table(controls, frequencies, (0.2510, 3.5e9))
-    assert table_controls.size == 8 and table_controls[2] == 0.2510 and table_frequencies[2] == 3.5e9
-    table_controls, _ = loop.oscillator_table(controls, frequencies, (0.2360, 3.5e9))
-    assert table_controls.size == 9
+    assert list(table_controls[1:]) == list(controls) and list(table_frequencies[1:]) == list(frequencies)
 
 
 @pytest.mark.parametrize("frequencies", [[3.4e9, 3.5e9, math.nan, 3.7e9, 3.8e9, 3.9e9, 4.0e9],
@@ -564,8 +554,6 @@ def test_ring_table_scales_the_curve_through_the_lock_point():
     assert table_controls[0] == -1 and list(table_controls[1:]) == pytest.approx(list(controls))
     assert np.interp(lock[0], table_controls[1:], table[1:]) == pytest.approx(lock[1], rel=1e-12)
     assert np.diff(table[1:]) / np.diff(controls) == pytest.approx(1.0015 * 2.8e9, rel=1e-9)
-    spliced_controls, spliced = loop.oscillator_table(controls, frequencies, lock)
-    assert np.max(np.diff(spliced[1:]) / np.diff(spliced_controls[1:])) > 1.05 * 2.8e9
 
 
 def test_ring_table_refuses_a_lock_point_outside_the_curve():
