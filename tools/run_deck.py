@@ -2,6 +2,7 @@
 """Run a block deck by hand at one corner, with the corner's models and every cell of analog/."""
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +22,15 @@ def parameter(text):
     return name.strip(), value.strip()
 
 
+def variable(text):
+    name, equals, value = text.partition("=")
+    words = value.split()
+    if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name.strip()) or not words \
+            or not all(re.fullmatch(r"[\w.+-]+", word) for word in words):
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=WORDS")
+    return name.strip(), words
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck", type=Path)
@@ -29,6 +39,9 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--param", type=parameter, action="append", default=[], metavar="NAME=VALUE",
                         help="replace the corner's rspread, cspread or cwire (repeatable)")
+    parser.add_argument("--set", type=variable, action="append", default=[], dest="variables",
+                        metavar="NAME=WORDS", help="a list variable for the deck's control section, such as "
+                        "runs='2 3' for the divider deck (repeatable)")
     args = parser.parse_args()
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "asap7").is_dir():
@@ -44,11 +57,15 @@ def main():
         entry = overridden(entry, params)
     tag = args.corner + (f"_t{args.temp:g}" if args.temp is not None else "") + (f"_v{args.vdd:g}" if args.vdd is not None else "")
     tag += "".join(f"_{name}{entry['params'][name]:g}" for name in sorted(params))
+    tag += "".join(f"_{name}{'-'.join(words)}" for name, words in args.variables)
     folder = ROOT / "build" / "decks" / args.deck.stem / tag
     folder.mkdir(parents=True, exist_ok=True)
 
     (folder / "header.spice").write_text(spice_header.header(entry, root))
-    (folder / ".spiceinit").write_text(spice_header.spiceinit(root) + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    # signoff's own start-up file also has norefvalue, which keeps the progress lines out of the log
+    settings = "".join(f"set {name} = ( {' '.join(words)} )\n" for name, words in args.variables)
+    (folder / ".spiceinit").write_text(spice_header.spiceinit(root) + "set norefvalue\n"
+                                       + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n" + settings)
     cells = sorted((ROOT / "analog").glob("*.sp"))
     (folder / "cells.spice").write_text("".join(path.read_text() + "\n" for path in cells))
 

@@ -153,8 +153,22 @@ let ratio_max = 0
 let failed_runs = 0
 let delay_sum_clock = 0
 let delay_sum_pin = 0
-let r = 0
-while r lt run_count
+* runs to make, every one unless the runner names some (tools/run_deck.py --set runs=2)
+if $?runs
+  echo "runs $runs only"
+else
+  set runs = ( 0 1 2 3 )
+end
+let runs_made = 0
+foreach run $runs
+  let r = -1
+  let r = $run
+  if r lt 0 | r ge run_count | r ne floor(r)
+    echo "no run $run"
+    let failed_runs = failed_runs + 1
+    continue
+  end
+  let runs_made = runs_made + 1
   let f = run_fclk[r]
   let tw = run_tword[r]
   let period = 1 / f
@@ -237,7 +251,8 @@ while r lt run_count
   alterparam fclk = $&f
   alterparam tword = $&tw
   reset
-  tran 20p $&stop uic
+  tran 20p $&stop 0 2p uic
+  rusage traniter tranpoints accept rejected trantime
 
   * Every let below lands in the run's own plot, until the totals are taken back to const.
   set run_plot = $curplot
@@ -245,7 +260,6 @@ while r lt run_count
   if $no_plot eq 0
     echo "run $&r made no plot"
     let failed_runs = failed_runs + 1
-    let r = r + 1
     continue
   end
   let stopped = 0
@@ -351,7 +365,6 @@ while r lt run_count
     let ratio_max = run_high
   end
   destroy $run_plot
-  let r = r + 1
 end
 
 echo "miscounted_cycles = $&miscounted_cycles"
@@ -359,8 +372,12 @@ echo "cycles_checked = $&cycles_checked"
 echo "ratio_min = $&ratio_min"
 echo "ratio_max = $&ratio_max"
 echo "failed_runs = $&failed_runs"
-let delay_vco_clk_ps = delay_sum_clock / run_count
-let delay_clk_out_ps = delay_sum_pin / run_count
+if runs_made eq 0
+  echo "no run was made"
+  quit 1
+end
+let delay_vco_clk_ps = delay_sum_clock / runs_made
+let delay_clk_out_ps = delay_sum_pin / runs_made
 echo "delay_vco_clk_ps = $&delay_vco_clk_ps"
 echo "delay_clk_out_ps = $&delay_clk_out_ps"
 if failed_runs gt 0
