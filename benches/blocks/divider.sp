@@ -251,6 +251,9 @@ foreach run $runs
   alterparam fclk = $&f
   alterparam tword = $&tw
   reset
+
+  * The 2 ps cap is needed at ff. Without it the step grew to 10 ps in a quiet part of the cycle and then collapsed
+  * (time step too small, no node named).
   tran 20p $&stop 0 2p uic
   rusage traniter tranpoints accept rejected trantime
 
