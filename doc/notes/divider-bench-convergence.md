@@ -25,12 +25,14 @@ for the first 3 ns, and plays the first words from its reset state. The word bri
 INVx1-sized word inverters give the real edges. The comparisons in the control section use `gt` and `lt`, because
 a bare `>` in a `let` line is taken as output redirection.
 
-With trap, trtol 1 and chgtol 1e-16 the deck runs without a maximum step. Its print step of 20 ps caps the time
-step at 20 ps, and a print step of 100 ps stopped a run at tt and 3.2 GHz with the transient aborted at 0.65 ns,
-during the supply ramp. The print step stays at 20 ps.
+With trap, trtol 1 and chgtol 1e-16 the deck first ran with its print step of 20 ps as the only cap on the time
+step. A print step of 100 ps stopped a run at tt and 3.2 GHz with the transient aborted at 0.65 ns, during the
+supply ramp, so the print step stays at 20 ps. The runs at ff then needed a cap of 2 ps (note on the divider
+deck's stop at ff).
 
 ## Status
 
-The deck checks that each of its runs reaches its stop time. The runs read in the notes on late words and on the
-extension latch reached theirs. With the final cells, the 4.4 GHz run at ff stopped with a time step too small at
-69.8 of 255 ns (cause unrecorded by ngspice), and the deck counts such a run as failed (note on the range switch).
+The deck checks that each of its runs reaches its stop time and counts a run that stops as failed. The runs read in
+the notes on late words and on the extension latch reached theirs. The 4.4 GHz run at ff stopped with a time step
+too small twice, at 69.8 ns in the whole deck and at 170.5 ns alone, and reached its end with the 2 ps cap. The runs
+and their figures are listed in the note on the range switch.

@@ -3,7 +3,7 @@
 ## What failed
 
 The divider deck's 4.4 GHz run at ff (every change among 8 to 16, the words 1.0 ns after the divider edge) stopped
-with a time step too small. In the whole deck on the circuits of the range switch it stopped at 69.8 of 255 ns.
+with a time step too small. In the whole deck, on the circuits of commit 9d6d237, it stopped at 69.8 of 255 ns.
 With the standby clamps in place we ran it alone, from a copy of the deck of commit f99896c that makes only this
 run (`python3 tools/run_deck.py` on that copy, `--corner ff`, schematic). It stopped again, at another point:
 
@@ -15,12 +15,12 @@ spent on the last one. Its 52 cycles up to the stop counted 0 wrong. The header 
 
 ## Reading
 
-The same copy, saving every node from 165 ns on, stopped at the same time point (170.4746 ns), so the stop does not
-depend on what is saved. At the stop nothing in the divider was moving:
+The same copy, saving every node from 165 ns on, stopped at the same time point (170.4746 ns, 765 s of CPU time),
+so the stop does not depend on what is saved. At the stop nothing in the divider was moving:
 
 - The write window of `div_extend` (en) had closed 50 ps before, and run2 and run3 held their levels.
-- Every node of the chain and the retimer sat at a rail, and the word pins had settled 1.1 ns earlier.
-- div_clk was low, and its next edge was 155 ps away.
+- Every node of the chain and the retimer was within 6 mV of a rail, and the word pins had settled 1.1 ns earlier.
+- div_clk was low, and its next edge was due 155 ps later.
 - The ring stand-in was on its rising ramp at 0.26 V, and only the buffer's first inverter was moving.
 
 The accepted steps had grown from 0.32 to 10 ps over the last 20 ps. The next step was cut down to 2.5e-23 s
@@ -28,10 +28,10 @@ without converging, and ngspice named no node.
 
 ## Cause
 
-No circuit fault was found. No node floats or races at the stop, and the step collapsed in a quiet part of the
-cycle, right after the step had grown. This is the kind of stop that the tool notes describe for ASAP7 under trap
-(a different deck stops at a different point), and the note on small charges already found that chgtol 1e-16 is not
-always enough at ff.
+No circuit fault was found. No node floated or raced at the stop, and the step collapsed in a quiet part of the
+cycle, right after it had grown. This is the kind of stop that the tool notes describe for ASAP7 under trap, whose
+point moves with any change to the deck. The note on transient runs stopped with a time step too small had already
+found that chgtol 1e-16 is not always enough at ff.
 
 ## Fix
 

@@ -38,16 +38,33 @@ cycle's swallow taken from p. The same parts give the ratios 6 and 7 (note on ra
 ## Status
 
 The divider deck (`make block-divider`, schematic) has four runs, each with the word 0.1 or 1.0 ns after the
-divider edge:
+divider edge. One run can be made alone, for example run 1 at ff with `python3 tools/run_deck.py
+benches/blocks/divider.sp --corner ff --set runs=1`. The runs on commit f99896c and later were made alone in this
+way, the first from a copy of the deck that made only run 1.
 
-| Run | Words | ss | ff |
+| Run | Clock | Word delay | Words |
 |---|---|---|---|
-| 10 GHz, 0.1 ns | every static ratio from 6 to 31, every change among 6 to 16 and among 6, 7, 16, 24 and 31 | 0 of 202 wrong | 0 of 202 wrong |
-| 4.4 GHz, 1.0 ns | every change among 8 to 16, the modulator's range | 0 of 84 wrong | stopped with a time step too small at 69.8 of 255 ns, 0 of 17 wrong |
-| 3.2 GHz, 0.1 ns | every change among 6 to 16 and among 6, 7, 16, 24 and 31 | 0 of 150 wrong | not finished |
-| 3.2 GHz, 1.0 ns | the same | not finished | not finished |
+| 0 | 10 GHz | 0.1 ns | every static ratio from 6 to 31, every change among 6 to 16 and among 6, 7, 16, 24 and 31 |
+| 1 | 4.4 GHz | 1.0 ns | every change among 8 to 16, the modulator's range |
+| 2 | 3.2 GHz | 0.1 ns | every change among 6 to 16 and among 6, 7, 16, 24 and 31 |
+| 3 | 3.2 GHz | 1.0 ns | the same as run 2 |
 
-The runs at tt were ended by hand before they finished, to free the machine. The stop at ff is of the kind that
-the tool notes describe, and was not traced. So `divider_word_16` and `divider_range_6_7` stay in
-`signoff/pending` with these figures. In the `loop` bench's transistor runs at tt, ss and ff (moduli 9 to 15) every
-divider cycle counted its modulus, 0 of 30 wrong at each corner.
+Every run on record:
+
+| Run | Corner | Circuits | Result | Cycles, wrong | CPU time |
+|---|---|---|---|---|---|
+| 0 | ss | commit 9d6d237 | reached its end | 202, 0 | not recorded |
+| 0 | ff | commit 9d6d237 | reached its end | 202, 0 | not recorded |
+| 1 | ss | commit 9d6d237 | reached its end | 84, 0 | not recorded |
+| 1 | ff | commit 9d6d237, whole deck | stopped with a time step too small at 69.8 of 255.0 ns | 17, 0 | not recorded |
+| 1 | ff | commit f99896c, run alone | stopped with a time step too small at 170.5 of 255.0 ns | 52, 0 | 643 s |
+| 1 | ff | commit f99896c, run alone, every node saved from 165 ns | stopped at the same point | not counted | 765 s |
+| 1 | ff | commit 5562ef8, 2 ps step cap | reached its end | 84, 0 | 860 s |
+| 2 | ss | commit 9d6d237 | reached its end | 150, 0 | not recorded |
+| 2 | ff | commit 7bfd6b0, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1685 s |
+
+The runs on commit 9d6d237 predate the standby clamps of the TSPC cell and the retimer. The runs at tt and run 3
+at ss were ended by hand before they finished, to free the machine, and have no figures. Run 3 at ff has not
+been made yet. Run 2 took 28 minutes alone, so run 3 should take about as long. The stops at ff and
+the step cap that ended them are in the note on the divider deck's stop at ff. In the `loop` bench's transistor
+runs at tt, ss and ff (moduli 9 to 15) every divider cycle counted its modulus, 0 of 30 wrong at each corner.
