@@ -44,3 +44,6 @@ With the cap, the same run at ff (`python3 tools/run_deck.py benches/blocks/divi
 commit 5562ef8, schematic) reached its end at 255.0 ns and counted 0 wrong in 84 cycles, ratios 8 to 16. It took
 860 s of CPU time, with 179,011 accepted and 30,309 rejected time points, against 643 s to its stop at 170.5 ns
 without the cap.
+
+Run 2 at ff (3.2 GHz, words 0.1 ns after the edge, commit 7bfd6b0) reached its end with the same cap, 0 wrong in 150
+cycles in 1685 s of CPU time. Run 3 at ff has not been made with the cap.
