@@ -1,3 +1,4 @@
+import argparse
 import importlib.util
 import math
 import sys
@@ -232,6 +233,24 @@ def test_crossing_settings_follow_the_corner():
     assert (found["ff_hot_low_supply"]["temp"], found["ff_hot_low_supply"]["vdd"]) == (110, 0.665)
     assert (found["ss_passives_low"]["temp"], found["ss_passives_low"]["cspread"]) == (110, 0.8)
     assert (found["ff_passives_high"]["temp"], found["ff_passives_high"]["rspread"]) == (0, 1.2)
+
+
+def test_run_deck_fails_on_an_error_that_ngspice_exits_0_with():
+    assert run_deck.outcome(0, "tran done\nfigure = 1\n") == 0
+    assert run_deck.outcome(0, "doAnalyses: TRAN:  Timestep too small; time = 7e-08\n") == 1
+    assert run_deck.outcome(0, "Warning : IC on non-existent node xdut.nosuch ignored\n") == 1
+    assert run_deck.outcome(2, "figure = 1\n") == 2
+
+
+@pytest.mark.parametrize("text, words", [("runs=2 3", ("runs", ["2", "3"])), ("runs=1", ("runs", ["1"]))])
+def test_run_deck_reads_a_list_variable(text, words):
+    assert run_deck.variable(text) == words
+
+
+@pytest.mark.parametrize("text", ["runs=", "=1", "runs 1", "2runs=1", "runs=1;quit"])
+def test_run_deck_refuses_a_garbled_list_variable(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        run_deck.variable(text)
 
 
 def test_run_deck_reads_name_equals_value():

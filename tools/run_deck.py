@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 import spice_header  # noqa: E402
 from pllbench.corner import overridden  # noqa: E402
+from pllbench.ngspice import failure_line  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -75,10 +76,21 @@ def main():
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    text = log.read_text()
+    text = log.read_text(errors="replace")
     print(text)
     print(f"log: {log}")
-    sys.exit(done.returncode)
+    sys.exit(outcome(done.returncode, text))
+
+
+def outcome(code, text):
+    """The exit status of a deck's run: ngspice's own, or 1 where its log holds an error that exited 0."""
+    if code:
+        return code
+    line = failure_line(text)
+    if line:
+        print(f"run failed: {line}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
