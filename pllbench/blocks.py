@@ -540,7 +540,7 @@ def detector_terms(summary, static_ua, mismatch):
         raise MeasureError("the pump characteristic lacks one of " + ", ".join(names))
     gain = summary["icp_effective_ua"] / static_ua
     if not 0.5 < gain < 2:
-        raise MeasureError(f"the characteristic's current is {gain:.3g} times the static one at trim 8")
+        raise MeasureError(f"the characteristic's current is {gain:.3g} times the static one at its trim")
     overlap = summary["reset_overlap_ps"] * 1e-12
     return {"detector_gain": gain, "detector_overlap": overlap, "dead_zone": summary["dead_zone_ps"] * 1e-12,
             "detector_offset": -summary["offset_ps"] * 1e-12 - mismatch * overlap}

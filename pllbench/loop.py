@@ -926,13 +926,8 @@ def pump_for_model(corner, vctrl, trim):
     folder.mkdir(parents=True, exist_ok=True)
     here = corners.Corner(corner.header, corner.netlist, folder, corner.vdd, corner.temp, corner.name, corner.params)
 
-    # The characteristic's deck takes its trim pins from pump.TRIM_CODE, so that is moved to the loop's trim for
-    # this run alone and put back
-    kept, pump.TRIM_CODE = pump.TRIM_CODE, trim
-    try:
-        summary = pump.summary(pump.characteristic(here, phases=blocks.PUMP_PHASES_PS, cycles=blocks.PUMP_CYCLES))
-    finally:
-        pump.TRIM_CODE = kept
+    summary = pump.summary(pump.characteristic(here, phases=blocks.PUMP_PHASES_PS, cycles=blocks.PUMP_CYCLES,
+                                               trim=trim))
     lock = round(vctrl / corner.vdd, 6)
     currents = pump.static_currents(here, "static", points=(pump.MIDDLE, lock), codes=(trim,))
     return pump_parameters(summary, currents, pump.MIDDLE, lock, trim)

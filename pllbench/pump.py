@@ -301,10 +301,10 @@ def detector_block():
             "* the logic samples up and dn\nClogic_up up 0 0.5f\nClogic_dn dn 0 0.5f\n")
 
 
-def characteristic_deck(corner, reference, feedback, stop, record, step=None, options=""):
+def characteristic_deck(corner, reference, feedback, stop, record, step=None, options="", trim=TRIM_CODE):
     vdd = corner.vdd
     high = REFERENCE_PERIOD / 2
-    trims = levels(trim_bits(TRIM_CODE), vdd)
+    trims = levels(trim_bits(trim), vdd)
     return f"""* detector and pump characteristic at {corner.name}
 {corner.includes([])}vsupply vdd 0 {{vdd}}
 {bias_block()}
@@ -474,7 +474,7 @@ def halves(phases=PHASES_PS):
             "positive": sorted(phase for phase in phases if phase >= 0)}
 
 
-def characteristic(corner, phases=PHASES_PS, cycles=CYCLES, name="characteristic", step=None):
+def characteristic(corner, phases=PHASES_PS, cycles=CYCLES, name="characteristic", step=None, trim=TRIM_CODE):
     """Average pump current against phase error, with the modulator's wander on every feedback edge."""
     points = []
     for half, members in halves(phases).items():
@@ -484,7 +484,8 @@ def characteristic(corner, phases=PHASES_PS, cycles=CYCLES, name="characteristic
         stop = reference_times[-1] + REFERENCE_PERIOD
         run = f"{name}_{half}"
         try:
-            ngspice.run(characteristic_deck(corner, reference_times, feedback_times, stop, f"{run}.txt", step),
+            ngspice.run(characteristic_deck(corner, reference_times, feedback_times, stop, f"{run}.txt", step,
+                                            trim=trim),
                         corner.folder, run)
         except SimulationError as error:
             # slow and cold, the deck's operating point can fail to converge; 10 Gohm to ground lets source
@@ -493,7 +494,7 @@ def characteristic(corner, phases=PHASES_PS, cycles=CYCLES, name="characteristic
                 raise
             print(f"# {run}: no operating point, run again with {START_OPTIONS}", flush=True)
             ngspice.run(characteristic_deck(corner, reference_times, feedback_times, stop, f"{run}.txt", step,
-                                            START_OPTIONS), corner.folder, run)
+                                            START_OPTIONS, trim=trim), corner.folder, run)
         points += analyse(record_of(corner, run, CHARACTERISTIC, stop), corner.vdd, firsts, cycles, members)
     return sorted(points, key=lambda point: point["nominal"])
 

@@ -438,3 +438,23 @@ def test_characteristic_keeps_any_other_failure(tmp_path, monkeypatch):
     corner = Corner(tmp_path / "h", tmp_path / "n", tmp_path, 0.665, 0, "ss")
     with pytest.raises(pump.SimulationError, match="time = 3.2e-09"):
         pump.characteristic(corner, phases=(0,), cycles=1)
+
+
+@pytest.mark.parametrize("trim, pins", [(7, "0 vdd vdd vdd"), (8, "vdd 0 0 0"), (12, "vdd vdd 0 0")])
+def test_characteristic_sets_the_trim_it_is_given_in_both_decks(tmp_path, monkeypatch, trim, pins):
+    from pllbench.corner import Corner
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise pump.SimulationError("ngspice printed 'Transient op failed'")
+        return ""
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    monkeypatch.setattr(pump, "record_of", lambda *args: None)
+    monkeypatch.setattr(pump, "analyse", lambda *args: [])
+    corner = Corner(tmp_path / "h", tmp_path / "n", tmp_path, 0.665, 0, "ss")
+    pump.characteristic(corner, phases=(0,), cycles=1, trim=trim)
+    assert len(decks) == 2
+    assert all(f"xpump vdd 0 vdd up upb dn dnb {pins} iref_pump" in deck for deck in decks)
