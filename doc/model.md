@@ -172,7 +172,8 @@ table, and with the modulator clocked as many times as the settling run's had be
 compared cycle, because one modulus apart moves the feedback edge by a whole oscillator period (267 ps). Over the
 first microsecond after the close (312 reference cycles, several times R1 C1, which is 165 ns with nominal values),
 `model_settling_error_pct` is the largest difference of the phase error, as a share of the starting step. The
-settling run's behavioural ring follows the spliced table, so the model takes that table for this comparison.
+settling run's behavioural ring (`d_osc`) follows the same scaled table, so both comparisons take one table. In
+the runs below the settling run still followed the spliced table, and the settling comparison took it too.
 
 | Figure | tt | ff |
 |---|---|---|

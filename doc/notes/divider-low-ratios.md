@@ -40,8 +40,15 @@ Runs 0, 2 and 3 hold the ratios 6 and 7. Every one of them on record:
 | 0 | ff | commit 9d6d237 | reached its end | 202, 0 | not recorded |
 | 2 | ss | commit 9d6d237 | reached its end | 150, 0 | not recorded |
 | 2 | ff | commit 7bfd6b0, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1685 s |
+| 0 | ss | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 202, 0 | 1324 s |
+| 0 | ff | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 202, 0 | 1750 s |
+| 2 | tt | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1985 s |
+| 2 | ss | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1820 s |
+| 3 | tt | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 2010 s |
+| 3 | ss | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1505 s |
+| 3 | ff | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1742 s |
 
-The runs on commit 9d6d237 predate the standby clamps of the TSPC cell and the retimer. The runs at tt and run 3
-at ss were ended by hand before they finished, to free the machine, and have no figures. Run 3 at ff has not
-been made yet. Run 2 took 28 minutes alone, so run 3 should take about as long. Run 1 (note on
-the range switch) holds no word below 8.
+The runs on commit 9d6d237 predate the standby clamps of the TSPC cell and the retimer. On the present circuits
+(commit 5b44822, each run alone by hand with a 2 ps step cap) every run that holds the ratios 6 and 7 reached its
+stop time with every cycle counted right: runs 2 and 3 at tt, ss and ff and run 0 at ss and ff. Run 0 at tt was
+not made. Run 1 (note on the range switch) holds no word below 8.

@@ -62,9 +62,21 @@ Every run on record:
 | 1 | ff | commit 5562ef8, 2 ps step cap | reached its end | 84, 0 | 860 s |
 | 2 | ss | commit 9d6d237 | reached its end | 150, 0 | not recorded |
 | 2 | ff | commit 7bfd6b0, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1685 s |
+| 0 | ss | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 202, 0 | 1324 s |
+| 0 | ff | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 202, 0 | 1750 s |
+| 1 | tt | commit 5b44822, 2 ps step cap | reached its end, ratios 8 to 16 | 84, 0 | 1082 s |
+| 1 | ss | commit 5b44822, 2 ps step cap | reached its end, ratios 8 to 16 | 84, 0 | 969 s |
+| 2 | tt | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1985 s |
+| 2 | ss | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1820 s |
+| 3 | tt | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 2010 s |
+| 3 | ss | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1505 s |
+| 3 | ff | commit 5b44822, 2 ps step cap | reached its end, ratios 6 to 31 | 150, 0 | 1742 s |
 
-The runs on commit 9d6d237 predate the standby clamps of the TSPC cell and the retimer. The runs at tt and run 3
-at ss were ended by hand before they finished, to free the machine, and have no figures. Run 3 at ff has not
-been made yet. Run 2 took 28 minutes alone, so run 3 should take about as long. The stops at ff and
-the step cap that ended them are in the note on the divider deck's stop at ff. In the `loop` bench's transistor
+The runs on commit 9d6d237 predate the standby clamps of the TSPC cell and the retimer, and the runs on commit
+5b44822 were made on the present circuits (the divider's cells are those of commit f99896c), each alone with
+`python3 tools/run_deck.py benches/blocks/divider.sp --corner CORNER --set runs=N`, whose exit status is now
+non-zero on any ngspice error. Every run on the present circuits reached its stop time and counted every cycle
+right: words into and out of 16 at 4.4 GHz at tt, ss and ff, and every change among 6 to 16 at 3.2 GHz at tt, ss
+and ff with the word 0.1 and 1.0 ns after the edge. Run 0 at tt was not made. The stops at ff and the step cap
+that ended them are in the note on the divider deck's stop at ff. In the `loop` bench's transistor
 runs at tt, ss and ff (moduli 9 to 15) every divider cycle counted its modulus, 0 of 30 wrong at each corner.

@@ -67,8 +67,10 @@ ratio of the two measured frequencies at that voltage, so nothing is fitted. By 
 off 50.7 ps at ff against 49.5 and 49.8 ps, and 45.2 ps at tt against 45.3 and 45.8 ps. What is left at ff
 (about 1.2 ps) was not traced. It is of the size of the ring's lag in the first two cycles. The bench itself,
 `signoff sim signoff/fabric_pll.toml loop --corner ff` and `--corner tt` at commit 7337e1c, then gave
-`model_error_pct` 2.6 at ff and 3.3 at tt, against 14.3 and 3.8 with the spliced table. The settling comparison keeps the spliced table, because
-the settling run's behavioural ring follows exactly that table.
+`model_error_pct` 2.6 at ff and 3.3 at tt, against 14.3 and 3.8 with the spliced table.
 
-The settling run itself still uses the spliced table, so its behavioural ring is about 16% steeper at the lock
-voltage than the ring in the core at ff, and 4% at tt.
+The settling run's behavioural ring followed the spliced table too, so it was about 16% steeper at the lock
+voltage than the ring in the core at ff, and 4% at tt. It now follows the scaled table as well (commit 8db01d9
+onwards), and the settling comparison takes that one table. The first run with it, `signoff sim
+signoff/fabric_pll.toml loop --corner ss` on commit 8db01d9's loop bench, read trim 8, `freq_error_ppm` 2.82,
+`settle_ns` 460.7, `model_error_pct` 7.59 and `model_settling_error_pct` 2.08 at ss (schematic and model).
