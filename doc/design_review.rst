@@ -92,7 +92,7 @@ First review
        it the ``loop`` bench, which triggered the two-run scheme (finding 14). The CI run on a clean clone of commit b2426e0
        (``.ci/run`` with an empty HOME, 8 cores), with the ``mismatch`` and ``standby`` benches and the spur and
        jitter estimates added, took 2128 s, SIGNOFF OPEN with every lock row met. That is over the 30-minute aim,
-       and a machine with two cores has not been tried (design note on the loop bench's run time).
+       and the run on two cores is finding 40 (design note on the loop bench's run time).
 
 Second review
 -------------
@@ -255,3 +255,167 @@ that covers it now; figures are from the schematic and name their run.
        with the RTL's own sequence, and fails on a mismatch; ``tests/test_cosim.py`` drives the co-simulated
        modulator alone with slow edges (one step a cycle, the RTL's own sequence). In the settling runs at tt, ss and ff the modulator
        was clocked once a divider cycle and every modulus matched the RTL's own sequence.
+
+Third review: the corners against the specification's mismatch and spread
+--------------------------------------------------------------------------
+
+The loop met every binding row at tt, ss and ff when the third review read the netlists, the benches and their
+measurement code, the logic and its bench, the model and the noise and spur estimates. Findings 23 to 26 show a
+part that meets its rows at the nominal corners and misses them on a real part, so new locked rows judge the
+mismatch seeds, the crossings of device corner and passive spread, and the jitter at the lowest bandwidth. A
+reading of the revised plan (architecture, "Revision after the corners") found 34 to 38, and a run of ``.ci/run``
+pinned to two cores found 39 and 40. Findings 23 to 26, 29, 30, 32 and 34 to 37 wait for the matched pump, the new
+trim and the oscillator's fifth band bit, and each names its row in ``signoff/pending``. The figures below are from the CI run of commit 5b44822 pinned to two cores unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - 23
+     - Under a 10 mV sigma on every device the pump's up and down currents spread 41 to 54% at one sigma, because
+       four copies in a chain run near weak inversion and the matching loop corrects only its replica. The static
+       phase error reaches 48.6 to 55.9 ps.
+     - stretch row, and the bandwidth with 24
+     - One mirror a side from the reference, unit devices, and the matching loop on the dump node.
+     - Pending (``static_phase_error_mismatch``, and the three ``*_mismatch`` rows). The ``mismatch`` bench
+       reads 55.9, 53.4 and 48.6 ps at tt, ss and ff over its 20 seeds at trim 8, and the up and down currents
+       spread 51 and 45% at tt (schematic).
+   * - 24
+     - The trim reads only the oscillator's gain, so the pump's spread passes to the bandwidth: 1.55 to 8.92 MHz
+       at tt over 20 seeds at trim 8.
+     - breaks the bandwidth rows on a real part
+     - The trim counts with the up side and then the down side held on into R1 with vc1 held, which reads
+       (Iup + Idn) R1 Kvco.
+     - Pending: ``bandwidth_low_mismatch``, ``bandwidth_high_mismatch`` and ``phase_margin_mismatch`` are not
+       built yet (``trim_measures_pump``). At trim 8 the seeds' bandwidth at the kept band's measured gain spreads
+       over 1.68 to 10.17 MHz at tt, 1.71 to 8.16 MHz at ss and 1.85 to 10.64 MHz at ff (``mismatch`` bench,
+       linear model on the schematic's currents).
+   * - 25
+     - The jitter estimate was made at one bandwidth (4.25 MHz at ss) and rises to 14.5 ps at 3 MHz, because the
+       control path, the bias and the VDD/2 divider reach the ring through 2.7 GHz/V unfiltered.
+     - breaks ``jitter`` at the low end of the bandwidth row
+     - The fixed part of the ring's current filtered well below the loop bandwidth, band tails through filters.
+     - Pending: ``jitter_low_bandwidth`` is not built yet.
+   * - 26
+     - The ring's current follows the resistor spread, so at ss with the passives at 0.8 no band reaches 3.75 GHz,
+       and at ff with the passives at 1.2 the top band reaches only 4.51 GHz.
+     - breaks range and lock at an allowed crossing
+     - A fifth band bit as a coarse step, a span of about 3 : 1.
+     - ``range_low_crossing`` and ``range_high_crossing`` run the ``oscillator`` bench at both crossings and both
+       temperatures. In the CI run of commit 5b44822, at ss with the passives at 0.8 the lowest band
+       starts at 4.111 GHz at 0 C and 3.967 GHz at 110 C and no band holds 3.75 GHz (``target_bands`` 0), so
+       ``range_low_crossing`` is missed and stays pending until the fifth band bit is built. At ff with the
+       passives at 1.2 the highest band reaches 4.624 and 4.512 GHz, so ``range_high_crossing`` is met
+       (schematic).
+   * - 27
+     - The model's agreement over ten cycles after a phase step sees only the proportional gain, and the model
+       took off more phase than the transistors at every corner (60.3 against 53.6 ps at ff).
+     - a wrong filter term can pass
+     - The model is also held against the settling run over the first microsecond after the close, and the ff gap
+       is traced.
+     - ``model_agreement_settling`` in the ``loop`` bench runs the model from the settling run's own state at
+       the close and holds it against that run's phase error over the first microsecond (312 cycles): at most
+       1.7, 2.1 and 0.8% of the starting step at tt, ss and ff, met (schematic and model). The ten-cycle gap was
+       the model's tuning table, which spliced the point measured in the core into the curve and so rose 16%
+       steeper than the ring at ff. The table of the model and of the settling run is now the curve scaled
+       through that point, and ``model_agreement`` reads 3.0, 7.6 and 2.8% (design note on the ten-cycle gap).
+   * - 28
+     - The oscillator and blocks benches shared their tuning grids through a cache whose key left out the
+       measurement code, so a copy with a broken measurement read an intact copy's grid.
+     - hides faults
+     - No cache: each bench measures what its own rows need.
+     - The cache is gone and each bench measures its own grid: the ``oscillator`` bench every band at codes 20, 24,
+       40 and 44, the ``blocks`` bench every band at codes 20, 24, 32, 40 and 44 at its own corner, the points that the linear model and the trim read. ``tests/test_oscillator.py`` checks that a grid is measured
+       by the calling bench's own decks.
+   * - 29
+     - The spur deck holds the modulus at 12, while the product's modulator moves the feedback edge by 188 ps rms,
+       which alone puts about -67.5 dBc on the output at ss. The pump's noise duty is taken as the reset overlap.
+     - understates the spur and the pump noise
+     - The spur deck drives the feedback edge from the modulator's sequence; the noise duty adds the edge wander.
+     - Pending (``spur_with_modulator``).
+   * - 30
+     - The impulse-sensitivity kicks were sized for the ring at an eighth of its current, and the estimate's
+       convergence was never checked.
+     - accuracy of the jitter estimate unknown
+     - Kicks of about 1% of the swing charge and one run with twice the kicks and phases.
+     - Pending (``jitter_kick_size``).
+   * - 31
+     - The ``loop`` bench ran the pump at trim 8 while the logic chooses 7 at tt and ff.
+     - rows judged off the product's setting
+     - The ``loop`` bench takes the trim that the logic chooses.
+     - ``loop`` takes the trim from the counts of its own tuning curve by the logic's rule, runs every deck at it
+       and prints ``trim``: 7, 8 and 7 at tt, ss and ff. ``tests/test_loop.py`` runs ``trim_calculator`` in
+       Icarus on three count pairs and expects the same codes.
+   * - 32
+     - The rerun mark is cleared by any lock, so a flag after every lock reruns without end; a clamped code is not
+       reported; the modulator's reset is asynchronous.
+     - a part that never settles, silently
+     - At most two reruns before cal_fail, a clamp status bit, a synchronous clear.
+     - Pending (``logic_rerun_limit``).
+   * - 33
+     - An ``.ic`` on a missing node passed with a warning; the range rows took the first and last bands as the
+       extremes; the ``mismatch`` bench had the gain and the filter typed in; a logic case with no checks passed;
+       two pending rows said the circuit faults waited for parts that exist.
+     - figures that do not follow the design
+     - Each made to fail or to read the design.
+     - An ``.ic`` on a missing node now fails the run (``tests/test_ngspice.py``, a real ngspice run). The range
+       figures are the least and greatest over every band (``tests/test_oscillator.py``, a folded bank in both
+       orders). The ``mismatch`` bench reads ``loop_filter`` from the cell netlist and measures the kept band's
+       gain between codes 24 and 40 in its own runs (band 5 at 2.945 GHz/V at tt, band 5 at 2.731 GHz/V at ss, band 3 at 2.803 GHz/V at ff). A logic case with no check line counts as a
+       failure (``tests/test_logic.py``). The pending rows of the circuit faults say that they are not written
+       yet.
+   * - 34
+     - While the trim holds the pump's up side on, the matching amplifier runs to its rail and turns the sink off.
+     - breaks the new trim
+     - The matching loop settles with both sides idle, then holds the sink's gate through the two holds.
+     - Pending with the matched pump (``trim_measures_pump``).
+   * - 35
+     - One preset pin closes both DAC switches, so during the trim the DAC holds vctrl too and the pump current
+       bypasses R1.
+     - breaks the new trim
+     - The preset is split into a vc1 control and a vctrl control.
+     - Pending with the matched pump (``trim_measures_pump``).
+   * - 36
+     - The new trim's budget did not close at the top: counts within one each are ±2, and the ladder's output
+       resistance was left out.
+     - breaks ``bandwidth_high_mismatch``
+     - Target at the middle of the allowed window, counts at ±2, the ladder's ratio in the target, ±18% in all.
+     - Pending with the matched pump (``trim_measures_pump``).
+   * - 37
+     - A rerun measured with the old trim applied while the calculator assumed code 8.
+     - breaks the bandwidth after a rerun
+     - The holds always run at code 8.
+     - Pending with the matched pump (``trim_measures_pump``).
+   * - 38
+     - The plan's 160 CPU minutes could not be met: the transistor runs cost 5.4 to 7.5 CPU minutes each against
+       the plan's 1, and the revision adds grids, crossings and faults.
+     - breaks CI on two cores
+     - The run time budgeted from each bench's printed CPU minutes, the transistor runs' cost traced first.
+     - Each bench prints ``cpu_min``. The transistor runs' step is set by the truncation error: ngspice holds
+       trtol at 1 wherever an XSPICE device sits unless ``xtrtol`` is set, so the earlier comparison ran one
+       setting twice. With trtol really at 7 the settling deck stopped, so trap with trtol 1 stays and no deck
+       changed (design note on the loop bench's run time). The oscillator runs at the crossings and at the
+       doubled wire load simulate the window ends alone. In the two-core CI run the benches printed 108 CPU
+       minutes for ``loop``, 41 for ``blocks``, 26 for ``oscillator``, 14 for ``mismatch``, 2.6 for ``standby``
+       and 1.2 for ``logic``, about 193 in all.
+   * - 39
+     - ``.ci/run`` exited 0 when its test stage failed, because its stage helper ended with an ``echo`` and bash
+       ignores ``set -e`` inside a function called before ``||``.
+     - breaks CI as a gate
+     - The helper returns its command's status.
+     - ``tests/test_ci.py`` runs ``.ci/run`` with stubbed tools and a failing test command and expects a non-zero
+       exit, and with a passing one and expects 0.
+   * - 40
+     - CI on two cores took 108.7 minutes before the flow, the faults, the crossings and the grids that the cache
+       spared were added.
+     - breaks landing on two cores
+     - Finding 38's budget, measured.
+     - ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 5b44822 took 6043 s
+       (100.7 minutes), SIGNOFF OPEN with every open row pending. That leaves about 9 minutes of two-core wall
+       time for the flow and the three faults still to come (``ci_two_cores_budget``).

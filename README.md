@@ -41,29 +41,35 @@ estimate. The rows are the specification's; `signoff/pending` lists every row no
 25 C and 0.7 V, ss at 110 C, 0.665 V and passives 1.2 times nominal, ff at 0 C, 0.735 V and passives 0.8 times
 nominal; the oscillator rows run at 0 and 110 C at every corner.
 
-Rows of the specification, from the CI run on a clean clone of commit b2426e0 (`.ci/run` with an empty HOME, whole
-`signoff run`, 2128 s on 8 cores; its last line SIGNOFF OPEN, the open rows being the flow's):
+Rows of the specification, from the CI run on a clean clone of commit 5b44822 (`.ci/run` with an empty HOME,
+pinned to two cores with `taskset -c 0,1`, whole `signoff run`, 6043 s; its last line SIGNOFF OPEN, every open
+row being in `signoff/pending`):
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | `range_low`, worst of 0 and 110 C (GHz) | at most 3.2 | 2.857 | 2.752 | 3.004 | `oscillator`, schematic |
 | `range_high`, worst of 0 and 110 C (GHz) | at least 4.4 | 6.117 | 5.606 | 6.784 | `oscillator`, schematic |
 | `band_overlap`, least (%) | at least 3 | 16.21 | 16.00 | 16.11 | `oscillator`, schematic |
+| `range_low_crossing`, passives 0.8, worst of 0 and 110 C (GHz) | at most 3.2 | | 4.111, missed | | `oscillator`, schematic, pending |
+| `range_high_crossing`, passives 1.2, worst of 0 and 110 C (GHz) | at least 4.4 | | | 4.512 | `oscillator`, schematic |
 | `bandwidth_low` (MHz) | at least 3 | 3.92 | 4.05 | 4.32 | `blocks`, linear model fitted to the schematic |
 | `bandwidth_high` (MHz) | at most 5 | 4.41 | 4.85 | 4.68 | `blocks`, linear model |
 | `phase_margin` (deg) | at least 50 | 64.5 | 67.5 | 59.0 | `blocks`, linear model |
-| `cold_start` (us) | at most 5 | 3.84 | 3.82 | 3.75 | `blocks`, real-number model with the RTL |
-| `relock` (us) | at most 1 | 0.642 | 0.769 | 0.694 | `blocks`, real-number model with the RTL |
-| `relock_with_search` (us) | at most 5 | 4.36 | 4.41 | 4.31 | `blocks`, real-number model with the RTL |
+| `bandwidth_low_mismatch`, `bandwidth_high_mismatch`, `phase_margin_mismatch` | | not built | | | pending, the matched pump and the new trim |
+| `cold_start` (us) | at most 5 | 3.84 | 3.81 | 3.75 | `blocks`, real-number model with the RTL |
+| `relock` (us) | at most 1 | 0.642 | 0.770 | 0.695 | `blocks`, real-number model with the RTL |
+| `relock_with_search` (us) | at most 5 | 4.37 | 4.41 | 4.31 | `blocks`, real-number model with the RTL |
 | `spread_depth_low`, `spread_depth_high` (%) | 0.45 to 0.55 | 0.4996 | 0.4997 | 0.4991 | `blocks`, real-number model with the RTL |
 | `spread_tracking` (%) | at most 0.05 | 0.0023 | 0.0024 | 0.0018 | `blocks`, real-number model with the RTL |
-| `jitter`, at ss (ps rms) | at most 15 | | 12.35 | | `blocks`, estimate from the schematic's impulse sensitivity and `.noise` |
+| `jitter`, at ss (ps rms) | at most 15 | | 12.36 | | `blocks`, estimate from the schematic's impulse sensitivity and `.noise` |
+| `jitter_low_bandwidth`, at ss | at most 15 | | not built | | pending, the oscillator's quieter control path |
 | `reference_spur` (dBc) | at most -32 | -71.7 | -70.8 | -67.5 | `blocks`, detector, pump and filter on transistors with the measured gain |
-| `lock_typical`, `lock` (ppm) | at most 20 | 1.55 | 1.94 | 1.61 | `loop` settling run, schematic with a behavioural oscillator and divider |
+| `lock_typical`, `lock` (ppm) | at most 20 | 4.72 | 2.82 | 3.62 | `loop` settling run, schematic with a behavioural oscillator and divider |
 | `lock_transistor_count` (cycles) | 0 | 0 of 30 | 0 of 30 | 0 of 30 | `loop` transistor runs, schematic |
 | `lock_transistor_correction` | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
-| `analog_power` (mW) | at most 28, tt | 3.31 | 2.64 | 4.37 | `loop` transistor run with no step, schematic |
-| `model_agreement` (%) | at most 20 | 3.7 | 9.7 | 13.6 | `loop`, real-number model against the transistor runs |
+| `analog_power` (mW) | at most 28, tt | 3.30 | 2.64 | 4.35 | `loop` transistor run with no step, schematic |
+| `model_agreement` (%) | at most 20 | 3.0 | 7.6 | 2.8 | `loop`, real-number model against the transistor runs |
+| `model_agreement_settling` (%) | at most 20 | 1.7 | 2.1 | 0.8 | `loop`, real-number model against the settling run |
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic`, Icarus (no corner) |
 | `logic_setup_slack`, `logic_hold_slack`, `logic_routing` | | not built | | | pending, the flow |
 
@@ -85,33 +91,35 @@ The closed loop, `loop` bench in the same CI run (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band kept by the search, oscillator gain at the lock voltage (GHz/V) | 5, 3.07 | 5, 2.79 | 3, 3.23 |
-| Lock voltage, DAC code preset | 0.2914 V, 27 | 0.3822 V, 37 | 0.3326 V, 29 |
+| Band kept by the search, oscillator gain at the lock voltage (GHz/V) | 5, 2.94 | 5, 2.73 | 3, 2.80 |
+| Trim chosen by the logic's rule from the band's counts | 7 | 8 | 7 |
+| Lock voltage, DAC code preset | 0.2914 V, 27 | 0.3821 V, 37 | 0.3324 V, 29 |
 | Preset of vctrl and vc1 to within 1/128 VDD (ns) | 48.2 | 79.2 | 31.5 |
-| Settling to 100 ppm after the close with the 300 ps step (ns) | 482 | 460 | 320 |
+| Settling to 100 ppm after the close with the 300 ps step (ns) | 504 | 461 | 373 |
 | Moduli of the modulator in the settling run | 9 to 15 | 9 to 15 | 9 to 15 |
-| Ring in `pll_core` at the lock voltage against 3.75 GHz (ppm) | +1394 | +1398 | +878 |
-| vctrl moved by -100 / +100 ps over ten cycles (uV) | -1841 / +1841 | -1930 / +1914 | -1898 / +1910 |
-| Phase error taken off in ten cycles, -100 / +100 ps, transistors (ps) | -49.3 / +48.9 | -38.9 / +39.3 | -53.6 / +53.0 |
-| The same from the model (ps) | -50.7 / +50.6 | -42.8 / +42.7 | -60.3 / +60.1 |
+| Ring in `pll_core` at the lock voltage against 3.75 GHz (ppm) | +1343 | +1380 | +702 |
+| vctrl moved by -100 / +100 ps over ten cycles (uV) | -1765 / +1763 | -1927 / +1915 | -1843 / +1837 |
+| Phase error taken off in ten cycles, -100 / +100 ps, transistors (ps) | -45.7 / +45.4 | -38.9 / +39.3 | -49.8 / +49.4 |
+| The same from the model (ps) | -45.2 / +45.2 | -42.0 / +42.0 | -50.8 / +50.7 |
 | Reset overlap of the detector in the model (ps) | 27.3 | 36.8 | 21.8 |
-| CPU time: settling run, transistor runs (s) | 706, 1223 | 634, 971 | 767, 1347 |
+| Step cap the settling run finished at (ps) | 5.33 | 5.33 | 32 |
+| CPU time: settling run, transistor runs, whole bench (s) | 1089, 1121, 2363 | 1067, 836, 2058 | 600, 1320, 2036 |
 
 ![Lock transient of the settling run at tt](doc/plots/lock_tt.png)
 
 The lock transient is drawn by `pllbench/plot_lock.py` from the settling run at tt of the same CI run: vctrl and
 vc1 from the DAC preset through the close with the 300 ps step, and the frequency error over a sliding 100 ns fit.
 
-Oscillator, `oscillator` bench in the same CI run (schematic, `oscillator_core`, 16 bands at seven control
-voltages, the worse of the runs at 0 and 110 C):
+Oscillator, `oscillator` bench in the same CI run (schematic, `oscillator_core`, 16 bands at codes 20, 24, 40
+and 44, the worse of the runs at 0 and 110 C):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Gain spread against the slope that the trim reads, worst band (%) | 1.19 | 1.41 | 1.66 |
 | Least fine range over the window (%) | 20.6 | 19.9 | 21.0 |
-| Largest band step (%) | 4.71 | 4.50 | 4.96 |
+| Largest band step (%) | 4.71 | 4.49 | 4.95 |
 | Drift from 0 to 110 C at the kept band and lock voltage, the larger of the two runs (%) | 2.63 | 3.90 | 1.33 |
-| Ring in `pll_core` against `oscillator_core` at one point, the larger of the two runs (%) | -0.004 | -0.005 | -0.006 |
+| Ring in `pll_core` against `oscillator_core` at the same control voltage, the larger of the two runs (%) | -0.005 | -0.005 | -0.004 |
 
 ![Tuning curves of every band at tt, ss and ff](doc/plots/tuning_curves.png)
 
@@ -133,7 +141,7 @@ and the reference clock's jitter are not in the estimate. At ss, from the same C
 
 | Source | Ring switches and tails | Control path | Bias | vdd/2 divider | Pump | R1 | Modulator | Total |
 |---|---|---|---|---|---|---|---|---|
-| Jitter (ps rms) | 7.51 | 7.75 | 5.24 | 2.21 | 1.34 | 0.75 | 1.15 | 12.35 |
+| Jitter (ps rms) | 7.52 | 7.76 | 5.24 | 2.21 | 1.34 | 0.75 | 1.15 | 12.36 |
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
@@ -145,18 +153,21 @@ and it reads 12.35 ps. As first drawn, with an eighth of the ring's present curr
 The reference spur comes from the detector, pump, filter and bias on transistors in lock at the kept band, with
 every load on vctrl of `pll_core` (the window comparator clocked by the reference, the DAC's preset switches off,
 the oscillator's control input), the modulus fixed at 12 and the feedback edge at the offset of zero net charge.
-The ripple on vctrl at the reference frequency was 55.4, 66.4 and 94.7 uV at tt, ss and ff, and most
+The ripple on vctrl at the reference frequency was 55.4, 66.4 and 94.8 uV at tt, ss and ff, and most
 of it is the window comparator's kickback at the reference edges, not the pump (design note on the comparator's
 kickback).
 
-The `mismatch` bench (schematic, 20 seeds, 10 mV sigma on every transistor of the detector and pump, trim code 8):
+The `mismatch` bench (schematic, 20 seeds, 10 mV sigma on every transistor of the detector and pump, trim code 8;
+the bandwidth from the linear model with the filter read from the cell netlist and the kept band's gain between
+codes 24 and 40 from the bench's own oscillator runs):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Static phase error, no mismatch (ps) | -4.59 | -5.37 | -4.81 |
 | Static phase error, worst seed (ps) | 55.9 | 53.4 | 48.6 |
 | Up and down current spread, one sigma (%) | 51, 45 | 41, 36 | 54, 47 |
-| Bandwidth over the seeds at the plan's centre band, trim 8 (MHz) | 1.55 to 8.92 | 1.65 to 7.75 | 1.77 to 9.87 |
+| Kept band, its gain (GHz/V) | 5, 2.945 | 5, 2.731 | 3, 2.803 |
+| Bandwidth over the seeds at the kept band, trim 8 (MHz) | 1.68 to 10.17 | 1.71 to 8.16 | 1.85 to 10.64 |
 
 The pump's copying devices run near weak inversion, where a 10 mV offset moves a current by about 20%, so up and
 down spread by about 40% and their mismatch flows through the reset overlap (design note on the static phase error
@@ -178,8 +189,10 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 (`make crossings`, schematic; the document on the crossings, generated by `tools/crossings.py`, gives every figure
 and command). Every block works at every crossing except the oscillator at ss with the passives at 0.8 times
 nominal, where the resistor spread lifts band 0 to 3.967 GHz at 110 C and 4.111 GHz at 0 C and no band reaches
-3.75 GHz inside the window. The DAC's vlo moves by 0.229 mV over the codes at that crossing, against the blocks
-bench's 0.209 mV. Both stay listed in `signoff/pending`.
+3.75 GHz inside the window. That crossing is now the row `range_low_crossing` of the `oscillator` bench, missed
+and pending, and the one of fast devices with the passives at 1.2 is `range_high_crossing`, met. The DAC's vlo
+moves by 0.229 mV over the codes at the first crossing, against the blocks bench's 0.209 mV, which stays listed in
+`signoff/pending`.
 
 The whole transistor loop of 1.2 us from the preset, every block as transistors with the modulator in d_cosim
 (`make loop-transistors CORNER=tt`, outside CI, schematic), was run once at tt on the circuits of commit 0e3ead8,
@@ -279,7 +292,7 @@ read, in its own run folder, and prints the CPU minutes of its simulations as `c
 |---|---|---|
 | `oscillator` | `oscillator_core`: 16 bands at codes 20, 24, 40 and 44 at both temperatures, the band search, drift, and `pll_core` once at the lock voltage. Where the passives or the wire load are not the corner's own (the crossings, the doubled wire) it simulates codes 20 and 44 alone and prints the range and `target_bands`, the number of bands that hold 3.75 GHz | `range_low`, `range_high`, `band_overlap`, `range_low_crossing`, `range_high_crossing`, `range_*_double_wire` |
 | `blocks` | the filter, DAC, comparator, bias, detector and pump decks and its own oscillator grid (16 bands at codes 20, 24, 32, 40 and 44, the points that the linear model and the trim read), fitted into the model's parameters; the real-number model with the RTL for the cold start, relocks and spread; the linear model over every band at both window thresholds and the centre; the reference spur from the detector, pump, filter and every load on vctrl in lock; at ss the jitter estimate. At a wire load other than the corner's own it stops after the linear model | `bandwidth_*`, `phase_margin`, `cold_start`, `relock`, `relock_with_search`, `spread_*`, `reference_spur`, `jitter` |
-| `loop` | the settling run (`d_osc` with the kept band's tuning table and the divider in SystemVerilog beside the modulator, every other block transistors, 1.2 us from the DAC code nearest the lock voltage with a 300 ps step), then three runs of the whole transistor core started in lock with steps of -100, 0 and +100 ps, and the model from the same state | `lock_typical`, `lock`, `lock_transistor_count`, `lock_transistor_correction`, `analog_power`, `model_agreement` |
+| `loop` | the trim that the logic's rule gives the kept band's counts, used in every run; the settling run (`d_osc` with the kept band's tuning curve scaled through the point measured in the core, and the divider in SystemVerilog beside the modulator, every other block transistors, 1.2 us from the DAC code nearest the lock voltage with a 300 ps step), then three runs of the whole transistor core started in lock with steps of -100, 0 and +100 ps; the model from the transistor runs' state over ten cycles and from the settling run's state over the first microsecond after the close | `lock_typical`, `lock`, `lock_transistor_count`, `lock_transistor_correction`, `analog_power`, `model_agreement`, `model_agreement_settling` |
 | `mismatch` | the kept band's gain between codes 24 and 40 from its own oscillator runs, the filter from the cell netlist, and the detector and pump characteristic deck at trim 8 over seeds 1 to 20, every transistor of `pfd` and `charge_pump` given a `delvtrand` of sigma 10 mV, and the zero of the net pump charge a cycle | `static_phase_error`, `static_phase_error_double_wire` |
 | `standby` | `pll_core` in standby (en, en_vco, en_pump and preset low, the codes held on the pins, the reference running), the supply power over whole reference cycles and each block's share | `standby_power` |
 | `logic` | the logic's self-checking bench around the model and the reset test, in Icarus | `logic_bench`, `logic_reset` |

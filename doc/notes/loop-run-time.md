@@ -187,3 +187,30 @@ at most three simulations at once, with other simulations on the machine) printe
 unstepped run took exactly the 16,289 points of the traced deck. Every loop row at tt was met, except
 `model_agreement_settling`, whose figure the bench did not print yet at that commit. Its simulations are those of
 commit f99896c, so this one run gives the CPU time before and after the trace.
+
+## CI pinned to two cores
+
+`.ci/run` was run once on a clean clone of commit 5b44822, pinned to two cores (`taskset -c 0,1`, empty HOME,
+`CI=true`), with the benches sharing nothing. It took 6043 s (100.7 minutes), of which 6037 s were the test
+stage (unit tests 68 s, `signoff run` 5884 s of spec runs and 82 s for the planted logic fault), and ended
+SIGNOFF OPEN with every open row in `signoff/pending`. The benches printed these CPU minutes (`cpu_min`, user and
+system time of their simulations):
+
+| Bench | Runs | CPU minutes | Each run |
+|---|---|---|---|
+| `loop` | 3 | 107.6 | tt 39.4, ss 34.3, ff 33.9 |
+| `blocks` | 6 | 41.1 | 7.4, 8.8 and 8.6 at the corners' own wire load, 5.1, 5.1 and 6.1 at 0.3 fF |
+| `oscillator` | 13 | 26.2 | 2.2 to 3.4 at the corners' own passives, 1.2 to 1.9 at the crossings and 0.3 fF |
+| `mismatch` | 6 | 14.2 | 1.9 to 2.8 |
+| `standby` | 6 | 2.6 | 0.3 to 0.6 |
+| `logic` | 1 | 1.2 | |
+
+That is about 193 CPU minutes for 100.7 minutes of wall time, so the two cores were kept busy for 96% of the run.
+The settling runs at tt and ss stopped at the 32 ps cap and ran again at 5.33 ps (1089 and 1067 s), and the one
+at ff finished at 32 ps (600 s). With the scaled tuning table the settling run at tt now stops at 32 ps as the
+one at ss did, which costs about nine CPU minutes there.
+
+The flow and three faults are still to come, and about nine minutes of two-core wall time, some 18 CPU minutes,
+are left for them inside the 110. Each fault reruns its row at every corner, so a circuit fault aimed at the
+`blocks` bench would take about 25 CPU minutes alone. The faults must be aimed at short benches, and the settling
+run's stop at 32 ps is the next place to look for time.

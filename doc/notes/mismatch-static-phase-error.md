@@ -28,8 +28,10 @@ search keeps at the preset, as the secant between DAC codes 24 and 40. Its run a
 | nominal | 5 | 2.945 | 1.68 to 10.17 | 55.9 (seed 8) |
 | 0.3 fF a net | 5 | 2.920 | 1.67 to 10.05 | 78.6 (seed 8) |
 
-The bandwidth rows (3 to 5 MHz after trim) would be missed by far, because the trim does not read the pump
-current.
+In the CI run of commit 5b44822 pinned to two cores the bench read 55.9, 53.4 and 48.6 ps at tt, ss and ff, and
+the bandwidth over the seeds spread over 1.68 to 10.17, 1.71 to 8.16 and 1.85 to 10.64 MHz (kept bands 5, 5 and 3
+at 2.945, 2.731 and 2.803 GHz/V). The bandwidth rows (3 to 5 MHz after trim) would be missed by far, because the
+trim does not read the pump current.
 
 ## Reading
 
