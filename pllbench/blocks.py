@@ -1,7 +1,6 @@
 """The blocks bench: every block measured at the corner, then the linear and real-number models."""
 import argparse
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -922,8 +921,7 @@ class Clock:
 
     @staticmethod
     def now():
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return usage.ru_utime + usage.ru_stime
+        return measure.children_cpu_seconds()
 
     def step(self, name):
         now = self.now()

@@ -4,10 +4,11 @@ no check counted as one more), reset_unknown_outputs = N and cpu_min = N."""
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from . import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -147,12 +148,6 @@ def derived_parameters(name, folder):
         raise LogicBenchError(str(error)) from error
 
 
-def children_cpu_seconds():
-    """User and system time of the finished child processes (iverilog, vvp)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_bench(cases, folder):
     try:
         build([RESET_BENCH, *RTL], "reset_test.vvp", folder)
@@ -196,11 +191,11 @@ def main():
             parser.error(f"unknown case {', '.join(unknown)}")
         cases = [case for case in CASES if case[0] in wanted]
 
-    started = children_cpu_seconds()
+    started = measure.children_cpu_seconds()
     try:
         return run_bench(cases, folder)
     finally:
-        print(f"cpu_min = {(children_cpu_seconds() - started) / 60:.4g}", flush=True)
+        print(f"cpu_min = {(measure.children_cpu_seconds() - started) / 60:.4g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -1072,11 +1072,6 @@ def whole_run(corner, band, code, bias, sequence):
     return results
 
 
-def cpu_time():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
@@ -1156,9 +1151,9 @@ def main():
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     finally:
-        print(f"# loop bench: {cpu_time():.0f} s of CPU time in simulations, {clock.time() - started:.0f} s of wall "
+        print(f"# loop bench: {measure.children_cpu_seconds():.0f} s of CPU time in simulations, {clock.time() - started:.0f} s of wall "
               f"time, {workers()} at once", flush=True)
-        figure("cpu_min", cpu_time() / 60)
+        figure("cpu_min", measure.children_cpu_seconds() / 60)
     return 0
 
 

@@ -1,5 +1,6 @@
 """Edge times, frequency, settling and averages from transient waveforms."""
 import math
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -308,3 +309,9 @@ def read_events(path):
     if not any(rows.values()):
         raise MeasureError(f"{path} holds no event")
     return {kind: np.array(found, float).reshape(-1, EVENT_FIELDS[kind]) for kind, found in rows.items()}
+
+
+def children_cpu_seconds():
+    """User and system time of the finished child processes (the simulators), in seconds."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -1,13 +1,12 @@
 """Static phase error of the detector and pump under threshold mismatch, over fixed seeds."""
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import corner as corners, linear, loop, ngspice, oscillator, pump
+from . import corner as corners, linear, loop, measure, ngspice, oscillator, pump
 from .measure import MeasureError
 from .ngspice import SimulationError
 
@@ -329,11 +328,6 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
@@ -344,7 +338,7 @@ def main():
     else:
         corner = corners.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    before = cpu_seconds()
+    before = measure.children_cpu_seconds()
     status = 1
 
     try:
@@ -412,7 +406,7 @@ def main():
     except (MeasureError, SimulationError, linear.LinearModelError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
     finally:
-        seconds = cpu_seconds() - before
+        seconds = measure.children_cpu_seconds() - before
         print(f"# CPU time: {seconds:.1f} s", flush=True)
         figure("cpu_min", seconds / 60)
     return status

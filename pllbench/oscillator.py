@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corners, ngspice
+from . import corner as corners, measure, ngspice
 from .measure import MeasureError
 from .ngspice import SimulationError
 
@@ -533,12 +532,6 @@ def at_own_parameters(corner, limits=LIMITS):
     return all(math.isclose(corner.params[name], float(own[name]), rel_tol=1e-6) for name in PASSIVES)
 
 
-def cpu_minutes():
-    """User and system time of the finished simulations, in minutes."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def corner_by_hand(name, temp=None, vdd=None):
     tag = name + ("" if temp is None else f"_t{temp:g}") + ("" if vdd is None else f"_v{vdd:g}")
     return corners.by_hand(name, ROOT / "build" / "oscillator" / tag, temp=temp, vdd=vdd)
@@ -621,7 +614,7 @@ def main():
         print(f"oscillator bench failed: {error}", file=sys.stderr, flush=True)
         status = 1
     finally:
-        print(f"cpu_min = {cpu_minutes():.3f}", flush=True)
+        print(f"cpu_min = {measure.children_cpu_seconds() / 60:.3f}", flush=True)
     return status
 
 

@@ -1,6 +1,5 @@
 """The analog core in standby with its codes held: supply power at one corner, printed as 'name = number'."""
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -311,12 +310,6 @@ def run(corner):
     return result
 
 
-def children_cpu_seconds():
-    """User and system time of the finished child processes (ngspice)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def report(corner):
     try:
         result = run(corner)
@@ -354,11 +347,11 @@ def main():
     else:
         corner = corners.from_environment()
 
-    started = children_cpu_seconds()
+    started = measure.children_cpu_seconds()
     try:
         return report(corner)
     finally:
-        print(f"cpu_min = {(children_cpu_seconds() - started) / 60:.4g}", flush=True)
+        print(f"cpu_min = {(measure.children_cpu_seconds() - started) / 60:.4g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
 """Reading the logic benches' output."""
-import re
-import subprocess
+
 import sys
 
 import pytest
+from children import busy_child, printed_minutes
 
 from pllbench import logic
 from pllbench.logic import LogicBenchError
@@ -114,21 +114,6 @@ def test_a_run_that_exits_non_zero_is_refused(tmp_path):
 
 
 # CPU time of the children
-
-BUSY = "import time\ntotal = 0\nfor index in range(4_000_000):\n    total += index * index\nprint(time.process_time())\n"
-
-
-def busy_child():
-    """Seconds of CPU time that a child spent on a fixed count of steps, as it read them itself."""
-    done = subprocess.run([sys.executable, "-c", BUSY], capture_output=True, text=True, check=True)
-    return float(done.stdout)
-
-
-def printed_minutes(text):
-    found = re.findall(r"(?m)^cpu_min = (\S+)$", text)
-    assert len(found) == 1, text
-    return float(found[0])
-
 
 def test_cpu_minutes_are_printed_for_a_run(monkeypatch, tmp_path, capsys):
     spent = []

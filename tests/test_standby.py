@@ -1,10 +1,9 @@
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from children import busy_child, printed_minutes
 
 from pllbench import standby
 from pllbench.measure import MeasureError
@@ -253,21 +252,6 @@ def test_a_record_that_stops_early_fails(monkeypatch, tmp_path):
 
 
 # CPU time of the children
-
-BUSY = "import time\ntotal = 0\nfor index in range(4_000_000):\n    total += index * index\nprint(time.process_time())\n"
-
-
-def busy_child():
-    """Seconds of CPU time that a child spent on a fixed count of steps, as it read them itself."""
-    done = subprocess.run([sys.executable, "-c", BUSY], capture_output=True, text=True, check=True)
-    return float(done.stdout)
-
-
-def printed_minutes(text):
-    found = re.findall(r"(?m)^cpu_min = (\S+)$", text)
-    assert len(found) == 1, text
-    return float(found[0])
-
 
 def test_cpu_minutes_are_printed_for_a_run(monkeypatch, tmp_path, capsys):
     spent = []
