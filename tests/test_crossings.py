@@ -318,3 +318,10 @@ def test_an_operating_point_failure_is_read_from_the_named_log(tmp_path):
     log.write_text("doAnalyses: TRAN:  Timestep too small; trouble with node x\n")
     assert not crossings.operating_point_failed(error)
     assert not crossings.operating_point_failed(crossings.ngspice.SimulationError(f"see {tmp_path / 'none.log'}"))
+
+
+def test_the_divider_crossing_caps_its_step_as_the_divider_deck_does():
+    from types import SimpleNamespace
+    deck, _ = crossings.divider_deck(SimpleNamespace(header="h", netlist="n"), crossings.DIVIDER_DECK.read_text(),
+                                     4.4e9, [12, 16, 8])
+    assert any(line.split()[:1] == ["tran"] and line.split()[-2:] == ["2p", "uic"] for line in deck.splitlines())

@@ -456,7 +456,8 @@ def divider_deck(corner, text, frequency, words):
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 20p {stop:.6e} uic
+* the step is capped at 2 ps as in the divider deck, without which its run at ff stopped
+tran 20p {stop:.6e} 0 2p uic
 wrdata divider.txt v(div_clk) v(p4) v(p3) v(p2) v(p1) v(p0)
 .endc
 .end
