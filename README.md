@@ -317,7 +317,9 @@ the `signoff` command, which is the project's sign-off. `make` and `make test` i
 virtual environment, activate it before `make test`, because `signoff` runs the benches with the `python3` on the
 path. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`, which CI prints. `.ci/run` installs from the same
-file and exits non-zero whenever a stage fails.
+file and exits non-zero whenever a stage fails. On a clean clone of commit 0bf4ba8 with a new virtual environment that held
+no package (`make PYTHON=venv/bin/python3`), `make` installed the pinned packages, ran the settling run at tt
+(4.72 ppm over the last 64 cycles, the CI run's figure, 20.5 CPU minutes) and drew the lock transient.
 
 ## Layout of the tree
 
