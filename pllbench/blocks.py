@@ -521,8 +521,7 @@ def trims_in_use(controls, table, trim_levels):
         if not (frequencies.min() <= linear.OUTPUT_RANGE_HZ[1] and frequencies.max() >= linear.OUTPUT_RANGE_HZ[0]):
             continue
         try:
-            counts = [linear.counter_reading(float(np.interp(level, controls, frequencies))) for level in trim_levels]
-            trims.add(linear.trim_code(*counts))
+            trims.add(linear.band_trim(controls, frequencies, trim_levels)[0])
         except LinearModelError:
             continue
     return sorted(trims) or [8]
@@ -836,8 +835,7 @@ def lock_setting(corner, controls, table, trim_levels, currents, filter_values, 
     preset = preset_code(corner.temp) / 64 * corner.vdd
     band, _ = search(lambda index: np.interp(preset, controls, table[index]))
     vlock, kvco = lock_voltage(controls, table[band])
-    counts = [linear.counter_reading(float(np.interp(level, controls, table[band]))) for level in trim_levels]
-    trim = linear.trim_code(*counts)
+    trim = linear.band_trim(controls, table[band], trim_levels)[0]
     r1, c1, c2 = filter_values
     return {"band": int(band), "vlock": vlock, "kvco": kvco, "trim": int(trim), "icp": float(currents["centre"][trim]),
             "r1": r1, "c1": c1, "c2": c2, "controls": controls, "table": table, "nodeset": nodeset,

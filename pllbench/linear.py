@@ -155,6 +155,12 @@ def trim_code(count24, count40, target=TRIM_TARGET):
     return min(TRIM_TOP, max(0, TRIM_MIDDLE + math.floor(steps + 0.5)))
 
 
+def band_trim(controls, frequencies, trim_levels):
+    """The counts of a band's tuning curve at the trim's two control levels, and the trim code they give."""
+    count24, count40 = (counter_reading(float(np.interp(level, controls, frequencies))) for level in trim_levels)
+    return trim_code(count24, count40), count24, count40
+
+
 # Figures over the bands
 
 def band_slopes(controls, frequencies):
@@ -203,8 +209,7 @@ def over_bands(controls, table, trim_levels, currents, r1, c1, c2, points, ratio
         if np.any(np.diff(frequencies) <= 0):
             raise LinearModelError(f"band {band} does not tune upwards over the window")
 
-        count24, count40 = (counter_reading(float(np.interp(level, controls, frequencies))) for level in trim_levels)
-        trim = trim_code(count24, count40)
+        trim, count24, count40 = band_trim(controls, frequencies, trim_levels)
         slopes = band_slopes(controls, frequencies)
         for name, voltage in points.items():
             voltage = min(max(voltage, controls[0]), controls[-1])

@@ -433,8 +433,7 @@ def logic_trim(corner, controls, frequencies):
     if min(levels) < controls[0] or max(levels) > controls[-1]:
         raise MeasureError("the tuning curve does not span the trim's DAC codes")
     try:
-        counts = [linear.counter_reading(float(np.interp(level, controls, frequencies))) for level in levels]
-        return linear.trim_code(*counts)
+        return linear.band_trim(controls, frequencies, levels)[0]
     except linear.LinearModelError as error:
         raise MeasureError(str(error)) from None
 

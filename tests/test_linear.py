@@ -220,3 +220,13 @@ def test_pump_currents_must_name_every_point():
 def test_summary_of_nothing_fails():
     with pytest.raises(LinearModelError):
         linear.summary([])
+
+
+def test_band_trim_reads_the_counts_at_both_levels_in_order():
+    controls = np.array([0.2, 0.3, 0.4])
+    frequencies = np.array([3.4e9, 3.6e9, 3.8e9])
+    trim, count24, count40 = linear.band_trim(controls, frequencies, (0.25, 0.35))
+    assert (count24, count40) == (linear.counter_reading(3.5e9), linear.counter_reading(3.7e9))
+    assert trim == linear.trim_code(count24, count40)
+    with pytest.raises(linear.LinearModelError):
+        linear.band_trim(controls, frequencies, (0.35, 0.25))
