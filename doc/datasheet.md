@@ -1,0 +1,426 @@
+# Fabric clock generator datasheet
+
+The fabric clock generator is a spread-spectrum fractional-N PLL that makes the 3.75 GHz fabric clock of a
+network-switch die from a 312.5 MHz reference. It spreads the output 0.5% down in a triangle of 8192 reference
+cycles (about 38 kHz), calibrates itself at power-up, and keeps its codes in standby so that a tile relocks fast.
+It is built on ASAP7 at 0.7 V and is pre-layout. Every analog block is a hand-written transistor schematic for
+ngspice, and only the logic (`pll_logic`, SystemVerilog) is placed and routed.
+
+Note that sign-off is still open. The last whole sign-off run ended SIGNOFF OPEN with every open row on the pending
+list. One binding row (`range_low_crossing`) is missed and others are not built yet, so the block is not released.
+The section Unmet and stretch rows lists them.
+
+## Design
+
+### The loop
+
+A tristate phase-frequency detector drives a current-steering charge pump with a dump buffer, which feeds a passive
+second-order filter (R1 3.3 kΩ from vctrl to vc1, C1 50 pF on vc1, C2 2 pF on vctrl). The pump has 16 trim codes in
+geometric steps of 10% from 12 to 50 µA. The oscillator is a three-stage current-starved inverter ring with a 4-bit band
+bank. Its reference current is the sum of a copy of vctrl and a copy of VDD/2 across resistors of one kind, so the
+gain is linear in vctrl and the fine range is the same fraction of the frequency in every band. The ring and its
+control path run at eight times the current that the frequency alone needs, to lower the jitter. An inverter-chain
+buffer drives clk_out and the divider.
+
+The divider is a TSPC 2/3 cell at the oscillator rate, followed by three static 2/3 cells with range extension, and
+divides by 6 to 31. A transistor flop retimes its output on the oscillator clock, which gives div_clk. A 6-bit DAC,
+ratiometric to VDD, presets both filter nodes, and a window comparator compares vctrl with 20/64 VDD, 44/64 VDD and
+the DAC tap on every reference edge. A beta multiplier with a start-up circuit biases the core and stays on as a
+trickle in standby.
+
+The loop is designed for a 4 MHz bandwidth. At the lock voltage the ring's gain was 2.94, 2.73 and 2.80 GHz/V at
+tt, ss and ff in the `loop` bench of the CI run of commit 5b44822, pinned to two cores (schematic).
+
+### Band search and loop-gain trim
+
+The technique that sets this design apart is the temperature-aware calibration of the CSU (Low-Jitter 0.1-to-5.8
+GHz Clock Synthesizer for Area-Efficient Per-Port Integration, Section 2). The band is searched at a preset control
+voltage chosen from the TEMPERATURE register, so that the kept band has headroom in the direction in which the
+die's heating or cooling will move vctrl. The preset is DAC code 29 below 28 °C, 31 below 55 °C, 33 below 83 °C and
+35 above. At that preset the search tries band 8 and then adds 4, 2 and 1, keeping a bit whenever the divider count
+over 64 reference cycles at a ratio of 12 is at most 64 (3.75 GHz). It then keeps whichever of the last band kept
+and the lowest band that ran fast has the count nearer 64, ties going to the lower band. For example, a ring that
+gives 66 counts in band 8, 51 in band 4, 58 in band 6 and 62 in band 7 ends with bands 7 and 8 both two counts from
+64, and band 7 is kept.
+
+The pump trim follows with the loop still open. The divider runs at 8 and counts 256 reference cycles at DAC code
+24 and then at code 40. With delta the difference of the two counts, the logic sets
+
+    trim = clamp(8 + round(ln(TRIM_TARGET / delta) / ln 1.1), 0, 15)
+    code = clamp(round(24 + 16 (384 - count at 24) / delta), 20, 44)
+
+so the pump current tracks the measured oscillator gain and the loop closes from the interpolated code. Because the
+two codes are fractions of VDD and the pump reference is a fraction of VDD across a resistor of the same kind as
+R1, the bandwidth no longer depends on the supply, the resistor spread or the gain, only on the trim's resolution
+and the curvature of the gain. The trim reads the oscillator's gain only, not the pump's own mismatch (see Unmet
+and stretch rows).
+
+Before the close, the DAC tap walks against the held filter to read the comparator's offset in whole codes, so that
+the code stored at standby is not moved by it. The divider is then restarted on a reference edge, one divider cycle
+of 13 aligns the feedback edge behind its reference edge, and the pump turns on at the falling reference edge once
+six cycles show no detector pulse.
+
+### Modulator and spread
+
+The ratio is one word with 5 integer and 24 fraction bits, 12.0 by default. A 24-bit third-order single-loop
+delta-sigma modulator with error feedback of (1 - z^-1)^3 and a floor quantiser adds -3 to +4 to the integer part,
+so the divider sees 9 to 16 at 12.0 and 8 to 15 at 11.94. The modulator and the spread profile run on div_clk, so
+the moving ratio word never crosses a clock domain. The modulator's error states load from the seed registers at
+reset, zero by default, so at exactly 12.0 the modulator is silent and every divider cycle is 12. An LSB dither can
+be turned on and is off by default.
+
+With spread enabled, the profile starts once lock is asserted. Its offset rises by 246 LSB of the fraction every
+divider cycle for 4096 cycles and falls back over the next 4096, so the ratio moves from 12.0 down to 11.93994
+(0.5005%) and back in 8192 cycles. When spread is turned off or lock is lost, the offset ramps back to zero at the
+same rate instead of jumping.
+
+### Standby and fast relock
+
+Standby from lock first finds the locked control voltage to one DAC code in six steps against the comparator, with
+the loop still closed, and stores that code less the comparator offset together with the TEMPERATURE register. The
+core is then turned off apart from the bias trickle, while the band, trim and stored codes stay in the logic. On
+wake, both filter nodes are preset for 0.1 µs to
+
+    wake code = stored code + round(DRIFT x (TEMPERATURE - stored temperature) / 256)
+
+and the loop closes from there without a search. If the wake code lies outside the window (codes 20 to 44), or the
+comparator flags vctrl near a rail after the close, the search and trim rerun.
+
+## Ports
+
+There is no single netlist that holds both halves. The top is the transistor core `pll_core` and the logic
+`pll_logic` joined as below, and its pins are these.
+
+| Name | Direction | Width | Description |
+|---|---|---|---|
+| ref_clk | in | 1 | 312.5 MHz reference. It is `ref_clk` on `pll_logic` and `ref` on `pll_core`, and both must be driven from the one net |
+| clk_out | out | 1 | 3.75 GHz output. The 20 fF pin load is inside the core's netlist (`oscillator_core`), so the figures below include it |
+| rst_n | in | 1 | Asynchronous reset, active low, released in each clock domain on its second clock edge |
+| standby | in | 1 | Standby request with codes retained, synchronised to ref_clk |
+| reg_addr | in | 5 | Register address |
+| reg_wdata | in | 32 | Register write data, taken on the rising edge of ref_clk while reg_we is high |
+| reg_we | in | 1 | Register write enable |
+| reg_rdata | out | 32 | Register read data, one cycle after the address |
+| lock | out | 1 | Lock status, also STATUS bit 0 |
+| cal_fail | out | 1 | Calibration failure, also STATUS bit 1 |
+| vdd | supply | | Analog supply of `pll_core`, 0.7 V ±5% |
+| vss | supply | | Ground |
+
+`pll_logic` is RTL and has no supply pin. Its supply comes with the standard cells when it is placed and routed.
+The two halves are joined by these nets.
+
+| Net on `pll_logic` | Pin on `pll_core` | Direction | Width | Description |
+|---|---|---|---|---|
+| en | en | logic to core | 1 | Enables the bias, DAC and comparator |
+| en_vco | en_vco | logic to core | 1 | Enables the ring, and holds div_clk low while it is low |
+| en_pump | en_pump | logic to core | 1 | Enables the pump. It changes on the falling edge of ref_clk |
+| preset | preset | logic to core | 1 | DAC drives vctrl and vc1 to its tap |
+| code[5:0] | code5..code0 | logic to core | 6 | DAC code |
+| band[3:0] | band3..band0 | logic to core | 4 | Oscillator band |
+| trim[3:0] | trim3..trim0 | logic to core | 4 | Pump trim |
+| modulus[4:0] | p4..p0 | logic to core | 5 | Divider modulus for the next cycle, set just after each rising edge of div_clk |
+| div_clk | div_clk | core to logic | 1 | Retimed divider output |
+| up, dn | up, dn | core to logic | 1 each | Detector outputs, sampled on the falling edge of ref_clk |
+| near_low, near_high, above | near_low, near_high, above | core to logic | 1 each | Window comparator outputs, synchronised in the logic |
+
+## Registers
+
+Registers are 32 bits wide, written on the rising edge of ref_clk and read one cycle after the address. Writes to
+read-only registers and to unused addresses are ignored, and unused addresses and bits read 0.
+
+| Address | Name | Bits | Field and description | Reset | Access |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 | enable. Setting it starts a calibration, and clearing it powers everything down | 0 | RW |
+| | | 1 | spread enable | 0 | RW |
+| | | 2 | LSB dither of the modulator | 0 | RW |
+| | | 3 | start, a whole calibration from the bias on, which also clears cal_fail | 0 | W, reads 0 |
+| 0x01 | RATIO | 28:24 | ratio, integer part | 12 | RW |
+| | | 23:0 | ratio, fraction | 0 | RW |
+| 0x02 | TEMPERATURE | 7:0 | die temperature in whole °C, which selects the search preset and sets the wake code | 25 | RW |
+| 0x03 | DRIFT | 7:0 | drift coefficient, signed, LSB 1/256 DAC code per °C | 0 | RW |
+| 0x04 | SEED1 | 23:0 | modulator error seed 1 | 0 | RW |
+| 0x05 | SEED2 | 23:0 | modulator error seed 2 | 0 | RW |
+| 0x06 | SEED3 | 23:0 | modulator error seed 3 | 0 | RW |
+| 0x07 | TRIM_TARGET | 7:0 | count difference that trim code 8 stands for | 47 | RW |
+| 0x08 | STATUS | 0 | lock | 0 | RO |
+| | | 1 | cal_fail | 0 | RO |
+| | | 2 | cal_valid, set when a code was stored in lock and the band and trim are still the ones it was stored with | 0 | RO |
+| | | 3 | rerun, set while the running calibration is a rerun and cleared by lock | 0 | RO |
+| | | 7:4 | band | 8 | RO |
+| | | 11:8 | trim | 8 | RO |
+| | | 17:12 | stored control code | 32 | RO |
+| | | 23:18 | DAC code on the pins | 32 | RO |
+| | | 28:24 | sequencer state (table below) | 0 | RO |
+| 0x09 | TRIM_COUNTS | 11:0 | divider edges at code 24 | 0 | RO |
+| | | 23:12 | divider edges at code 40 | 0 | RO |
+| 0x0a | STANDBY | 7:0 | temperature stored with the code | 0 | RO |
+| | | 13:8 | wake code | 32 | RO |
+| | | 14 | wake code inside the window (20 to 44) | 0 | RO |
+| | | 18:16 | comparator offset read by the last calibration, signed, in DAC codes | 0 | RO |
+| | | 19 | the offset walk reached its end (three codes), so the offset may be larger | 0 | RO |
+
+The sequencer state in STATUS bits 28:24 reads as follows.
+
+| Code | State | Code | State | Code | State |
+|---|---|---|---|---|---|
+| 0 | IDLE | 6 | TRIM_COUNT | 12 | STORE |
+| 1 | BIAS | 7 | TRIM_CALC | 13 | PARK |
+| 2 | PRESET | 8 | APPROACH | 14 | STANDBY |
+| 3 | SEARCH_GUARD | 9 | HOLD | 15 | WAKE |
+| 4 | SEARCH_COUNT | 10 | CLOSE | 16 | FAIL |
+| 5 | TRIM_SETTLE | 11 | RUN | 17 | OFFSET |
+
+The product's set-up writes TEMPERATURE and DRIFT, and RATIO and the seeds if it needs them, and then sets enable.
+The seeds must only change while the loop is open, because the modulator keeps its states XORed with them. RATIO
+writes are not range-checked yet, so software must keep every modulus inside 6 to 31 after the spread and the
+modulator's -3 to +4. Every figure in this datasheet was taken at a ratio of 12.0, with the spread where stated.
+
+## Operating modes
+
+### Power-up and calibration
+
+Setting enable in CONTROL starts the calibration, and every step runs on ref_clk.
+
+| Step | en, en_vco, preset | Divider | Reference cycles |
+|---|---|---|---|
+| Bias | 1, 0, 0 | | 32 |
+| Preset for the search | 1, 1, 1 | 12 | 32 and the acknowledge |
+| Band search, four steps | 1, 1, 1 | 12 | 4 x (8 + 64) |
+| Trim at code 24, then 40 | 1, 1, 1 | 8 | 2 x (32 + 256) |
+| Trim arithmetic | 1, 1, 1 | 8 | 26 |
+| Preset of the interpolated code | 1, 1, 1 | 12 | 48 and the acknowledge |
+| Comparator offset walk, filter holding the code | 1, 1, 0 | 12 | 8 a step, 18 to 34 |
+| Hold, then restart on a reference edge | 1, 0 then 1, 1 then 0 | 12 | 2 |
+| Alignment, pump on | 1, 1, 0 | 13 once, then the modulator | about 13 |
+
+If every search step ran fast, band 0 is measured as a fifth step. Each step waits for the divider side to
+acknowledge its word, so a slow bias only delays the search. The cold start took 3.84, 3.81 and 3.75 µs to within
+100 ppm at tt, ss and ff (row `cold_start`, CI run of commit 5b44822, pinned to two cores, real-number model with
+the RTL).
+
+### Lock
+
+The lock detector runs while the pump is on. up and dn pass two flops on the falling reference edge, and a sample
+with either high is a wide sample.
+
+| Event | Condition |
+|---|---|
+| Lock asserted | 256 clean samples in a row, and four 64-cycle windows in a row whose divider edge count is 63 to 65 |
+| Lock lost | four wide samples in a row, a window two or more edges off 64, or a near-rail flag |
+| Near-rail flag | near_low or near_high on four rising reference edges in a row |
+
+A near-rail flag in closed loop, or a close that can't align, reruns the search and trim and sets the rerun bit.
+The closed-loop `loop` bench of the CI run of commit 5b44822, pinned to two cores (schematic, behavioural
+oscillator and divider in the settling run) gave these operating points.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band kept by the search | 5 | 5 | 3 |
+| Trim chosen by the logic's rule | 7 | 8 | 7 |
+| Lock voltage, DAC code preset | 0.2914 V, 27 | 0.3821 V, 37 | 0.3324 V, 29 |
+| Preset of vctrl and vc1 to within 1/128 VDD (ns) | 48.2 | 79.2 | 31.5 |
+| Settling to 100 ppm after the close with a 300 ps step (ns) | 504 | 461 | 373 |
+
+### Spread on and off
+
+Setting spread enable starts the triangle at the next lock. Clearing it, or a loss of lock, brings the ratio back
+to 12.0 at the profile's own rate, and the profile restarts from zero after every close. The depth and tracking are
+the rows `spread_depth_low`, `spread_depth_high` and `spread_tracking` below.
+
+### Standby and relock
+
+Asserting standby from lock runs the six-step code search (eight cycles a step), stores the code, the temperature
+and cal_valid only if lock still holds at the end, turns the pump off, opens the loop and, eight cycles later,
+drops en and en_vco. div_clk stays low in standby. The bias trickle keeps the beta multiplier warm, and the
+oscillator's two resistor strings stay on, which is most of the standby power.
+
+Releasing standby with cal_valid set presets the wake code and closes the loop without a search. Software should
+write the present die temperature into TEMPERATURE before it releases standby, so that DRIFT can move the wake
+code. A wake code outside 20 to 44 reruns the search and trim at once. Standby asserted while the logic is
+calibrating or closing turns everything off at once and stores nothing, and the next wake runs the whole
+calibration. Relock took 0.642, 0.770 and 0.695 µs, and relock with a forced search 4.37, 4.41 and 4.31 µs, at tt,
+ss and ff (rows `relock` and `relock_with_search`, CI run of commit 5b44822, pinned to two cores, real-number model
+with the RTL).
+
+### Calibration failure
+
+cal_fail is set, the core turned off and the sequencer stopped in FAIL when:
+
+- a second near-rail flag, or a second close that can't align, comes before lock has been regained after a rerun,
+- the trim's two counts differ by zero or less, which means an oscillator that does not tune,
+- the divider side does not acknowledge a word within 255 reference cycles (no div_clk).
+
+Only start or enable begin another calibration. The logic bench's `cannot_calibrate` case (every band at half
+speed) ends in cal_fail after one rerun, and its `no_divider` case ends in cal_fail without a rerun (the run of the
+logic bench around the real-number model with the architecture's first-cut parameters that the document Logic
+records in its section Verification). Note that a flag which returns after every lock still reruns the calibration
+without end, because lock clears the rerun mark (see Unmet and stretch rows).
+
+## Electrical characteristics
+
+Every figure in the table below is from the CI run on a clean clone of commit 5b44822 (`.ci/run` with an empty
+HOME, pinned to two cores, whole `signoff run`, 6043 s, last line SIGNOFF OPEN), called "CI run of commit 5b44822,
+pinned to two cores" below. The source column says whether a figure comes from the schematic (every block as
+transistors with estimated wire loads, no layout), the real-number model or the linear model fitted to the
+schematic, or an estimate. The corners are tt (25 °C, 0.7 V, passives at nominal), ss (110 °C, 0.665 V, passives
+1.2 times nominal) and ff (0 °C, 0.735 V, passives 0.8 times nominal). Every local net carries 0.15 fF. The
+oscillator rows run at 0 and 110 °C at every corner and give the worse of the two. A margin is the distance from a
+figure to its limit, negative where the figure misses it. A row that stands at one corner has its figure in that
+corner's column alone.
+
+| Row | Limit | tt | ss | ff | Margin, tt / ss / ff | Run | Source |
+|---|---|---|---|---|---|---|---|
+| `range_low` (GHz) | at most 3.2 | 2.857 | 2.752 | 3.004 | 0.343 / 0.448 / 0.196 | CI run of commit 5b44822, pinned to two cores, `oscillator` bench | schematic |
+| `range_high` (GHz) | at least 4.4 | 6.117 | 5.606 | 6.784 | 1.717 / 1.206 / 2.384 | CI run of commit 5b44822, pinned to two cores, `oscillator` bench | schematic |
+| `band_overlap`, least (%) | at least 3 | 16.21 | 16.00 | 16.11 | 13.21 / 13.00 / 13.11 | CI run of commit 5b44822, pinned to two cores, `oscillator` bench | schematic |
+| `range_low_crossing`, ss with passives 0.8 (GHz) | at most 3.2 | | 4.111, not met | | ss -0.911 | CI run of commit 5b44822, pinned to two cores, `oscillator` bench | schematic |
+| `range_high_crossing`, ff with passives 1.2 (GHz) | at least 4.4 | | | 4.512 | ff 0.112 | CI run of commit 5b44822, pinned to two cores, `oscillator` bench | schematic |
+| `bandwidth_low` (MHz) | at least 3 | 3.92 | 4.05 | 4.32 | 0.92 / 1.05 / 1.32 | CI run of commit 5b44822, pinned to two cores, `blocks` bench | linear model fitted to the schematic |
+| `bandwidth_high` (MHz) | at most 5 | 4.41 | 4.85 | 4.68 | 0.59 / 0.15 / 0.32 | CI run of commit 5b44822, pinned to two cores, `blocks` bench | linear model fitted to the schematic |
+| `phase_margin` (deg) | at least 50 | 64.5 | 67.5 | 59.0 | 14.5 / 17.5 / 9.0 | CI run of commit 5b44822, pinned to two cores, `blocks` bench | linear model fitted to the schematic |
+| `bandwidth_low_mismatch` (MHz) | at least 3 | not built yet | not built yet | not built yet | | bench not built | |
+| `bandwidth_high_mismatch` (MHz) | at most 5 | not built yet | not built yet | not built yet | | bench not built | |
+| `phase_margin_mismatch` (deg) | at least 50 | not built yet | not built yet | not built yet | | bench not built | |
+| `cold_start` (µs) | at most 5 | 3.84 | 3.81 | 3.75 | 1.16 / 1.19 / 1.25 | CI run of commit 5b44822, pinned to two cores, `blocks` bench | real-number model with the RTL, fitted to the schematic |
+| `relock` (µs) | at most 1 | 0.642 | 0.770 | 0.695 | 0.358 / 0.230 / 0.305 | CI run of commit 5b44822, pinned to two cores, `blocks` bench | real-number model with the RTL, fitted to the schematic |
+| `relock_with_search` (µs) | at most 5 | 4.37 | 4.41 | 4.31 | 0.63 / 0.59 / 0.69 | CI run of commit 5b44822, pinned to two cores, `blocks` bench | real-number model with the RTL, fitted to the schematic |
+| `spread_depth_low` (%) | at least 0.45 | 0.4996 | 0.4997 | 0.4991 | 0.0496 / 0.0497 / 0.0491 | CI run of commit 5b44822, pinned to two cores, `blocks` bench | real-number model with the RTL, fitted to the schematic |
+| `spread_depth_high` (%) | at most 0.55 | 0.4996 | 0.4997 | 0.4991 | 0.0504 / 0.0503 / 0.0509 | CI run of commit 5b44822, pinned to two cores, `blocks` bench | real-number model with the RTL, fitted to the schematic |
+| `spread_tracking` (%) | at most 0.05 | 0.0023 | 0.0024 | 0.0018 | 0.0477 / 0.0476 / 0.0482 | CI run of commit 5b44822, pinned to two cores, `blocks` bench | real-number model with the RTL, fitted to the schematic |
+| `jitter`, spread off, 10 kHz to 156 MHz (ps rms) | at most 15, at ss | | 12.36 | | ss 2.64 | CI run of commit 5b44822, pinned to two cores, `blocks` bench | estimate from the schematic's impulse sensitivity and `.noise` |
+| `jitter_low_bandwidth`, loop at 3 MHz (ps rms) | at most 15, at ss | | not built yet | | | bench not built | |
+| `reference_spur`, spread off (dBc) | at most -32 | -71.7 | -70.8 | -67.5 | 39.7 / 38.8 / 35.5 dB | CI run of commit 5b44822, pinned to two cores, `blocks` bench | detector, pump and filter on the schematic with the measured oscillator gain |
+| `lock_typical` (ppm) | at most 20, at tt | 4.72 | | | tt 15.28 | CI run of commit 5b44822, pinned to two cores, `loop` settling run | schematic with a behavioural oscillator and divider |
+| `lock` (ppm) | at most 20 | 4.72 | 2.82 | 3.62 | 15.28 / 17.18 / 16.38 | CI run of commit 5b44822, pinned to two cores, `loop` settling run | schematic with a behavioural oscillator and divider |
+| `lock_transistor_count` (cycles) | 0 | 0 of 30 | 0 of 30 | 0 of 30 | at the limit, which allows none | CI run of commit 5b44822, pinned to two cores, `loop` transistor runs | schematic |
+| `lock_transistor_correction` (steps) | 0 | 0 | 0 | 0 | at the limit, which allows none | CI run of commit 5b44822, pinned to two cores, `loop` transistor runs | schematic |
+| `analog_power` (mW) | at most 28, at tt | 3.30 | 2.64 | 4.35 | tt 24.70 (ss and ff not judged) | CI run of commit 5b44822, pinned to two cores, `loop` transistor run with no step | schematic |
+| `model_agreement` (%) | at most 20 | 3.0 | 7.6 | 2.8 | 17.0 / 12.4 / 17.2 | CI run of commit 5b44822, pinned to two cores, `loop` bench | real-number model against the transistor runs |
+| `model_agreement_settling` (%) | at most 20 | 1.7 | 2.1 | 0.8 | 18.3 / 17.9 / 19.2 | CI run of commit 5b44822, pinned to two cores, `loop` bench | real-number model against the settling run |
+| `logic_bench` (failures) | 0 | 0 | | | at the limit, which allows none | CI run of commit 5b44822, pinned to two cores, `logic` bench | RTL in Icarus around the real-number model, no corner |
+| `logic_reset` (unknown outputs) | 0 | 0 | | | at the limit, which allows none | CI run of commit 5b44822, pinned to two cores, `logic` bench | RTL in Icarus, no corner |
+| `logic_setup_slack` (ns) | at least 0 | see Routed logic | see Routed logic | see Routed logic | see Routed logic | flow run | routed layout |
+| `logic_hold_slack` (ns) | at least 0 | see Routed logic | see Routed logic | see Routed logic | see Routed logic | flow run | routed layout |
+| `logic_routing` (violations) | 0 | see Routed logic | see Routed logic | see Routed logic | see Routed logic | flow run | routed layout |
+| `logic_area` (µm²), stretch | none | see Routed logic | see Routed logic | see Routed logic | see Routed logic | flow run | routed layout |
+| `standby_power` at 0 / 110 °C (µW), stretch | at most 100 | 31.4 / 36.0 | 23.7 / 26.5 | 43.2 / 50.6 | 64.0 / 73.5 / 49.4 at the worse temperature | CI run of commit 5b44822, pinned to two cores, `standby` bench | schematic |
+| `static_phase_error`, worst of 20 seeds (ps), stretch | at most 30 | 55.9 | 53.4 | 48.6 | -25.9 / -23.4 / -18.6, not met | CI run of commit 5b44822, pinned to two cores, `mismatch` bench | schematic |
+| `range_low_double_wire`, 0.3 fF a net (GHz), stretch | none | 2.808 | 2.623 | 2.971 | no limit | CI run of commit 5b44822, pinned to two cores, `oscillator` bench | schematic |
+| `range_high_double_wire`, 0.3 fF a net (GHz), stretch | none | 6.218 | 5.521 | 6.889 | no limit | CI run of commit 5b44822, pinned to two cores, `oscillator` bench | schematic |
+| `phase_margin_double_wire`, 0.3 fF a net (deg), stretch | none | 64.6 | 67.4 | 59.0 | no limit | CI run of commit 5b44822, pinned to two cores, `blocks` bench | linear model fitted to the schematic |
+| `static_phase_error_double_wire`, 0.3 fF a net (ps), stretch | none | 78.6 | 74.4 | 66.8 | no limit | CI run of commit 5b44822, pinned to two cores, `mismatch` bench | schematic |
+
+The lock rows come from two runs in place of one, because the whole transistor loop costs over 30 minutes of CPU
+time a corner. The settling run has every block as transistors except the oscillator and the divider, which are
+behavioural and fitted at that corner, and runs 1.2 µs from the DAC preset with a 300 ps phase step. The transistor
+runs start the whole transistor core in lock three times, with phase steps of -100, 0 and +100 ps, and run ten
+reference cycles. The whole transistor loop of 1.2 µs from the preset was run once at tt, outside CI (`make
+loop-transistors CORNER=tt`, schematic), on the circuits of commit 0e3ead8, before the oscillator was scaled and
+the detector's reset redrawn. It locked to 1.82 ppm over the last 64 reference cycles with no miscounted divider
+cycle. It has not been run on the present circuits.
+
+Note that `analog_power` is the supply of `pll_core` alone and does not include the logic. The DAC ladder stays on
+in lock and draws 1.0 to 1.7 mW at tt at the window's codes other than 32 (the `blocks` bench's walk of the codes,
+schematic), which is part of that figure (pending list, `dac_ladder_enable`).
+
+## Routed logic
+
+<!-- routed logic figures: filled from the flow run -->
+
+## Plots
+
+![Tuning curves of every band at tt, ss and ff](plots/tuning_curves.png)
+
+The tuning curves show every band's frequency against vctrl across the window from 20/64 to 44/64 VDD at tt, ss and
+ff, with the 3.2 to 4.4 GHz range shaded. They are drawn from the grids that the `blocks` bench measured at each
+corner's own temperature in the CI run of commit 5b44822, pinned to two cores (schematic).
+
+![Lock transient of the settling run at tt](plots/lock_tt.png)
+
+The lock transient shows vctrl and vc1 from the DAC preset through the close with the 300 ps step, and the
+frequency error over a sliding 100 ns fit, from the settling run at tt of the CI run of commit 5b44822, pinned to
+two cores (schematic with a behavioural oscillator and divider).
+
+![Phase noise by source at ss](plots/phase_noise_ss.png)
+
+The phase-noise plot shows each source's contribution to the output phase noise at ss and their total. It was drawn
+by `python3 -m pllbench.jitter --corner ss` from the parameter file that the `blocks` bench wrote at ss in the CI
+run of commit 6c6fc4c, whose circuits are the same as those of commit 5b44822, and it integrates to 12.35 ps rms
+(estimate from the schematic).
+
+## How the figures are estimated
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter and phase noise
+are estimates and not simulated jitter. At ss the `blocks` bench measures the ring's impulse sensitivity from fifty
+5 aC charge kicks in one transient of `oscillator_core` at the kept band and lock voltage. Each ring device's
+drain-current noise comes from `.noise` with the device frozen at 16 phases of the cycle, and the two are combined
+in the cyclostationary treatment of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators),
+with flicker upconverted through the sensitivity's mean. The control path, the bias and the VDD/2 reference are
+read by `.noise` as frequency noise through the measured gain. The pump and R1 are read at the filter node in lock,
+with the pump's share scaled by the reset-overlap duty, and the modulator's noise comes from its own sequence with
+the bench seeds. Each source passes through the linear loop (1 - H for the oscillator, N H for the pump and the
+modulator) and is integrated from 10 kHz to 156 MHz. The divider's and retimer's own noise and the reference
+clock's jitter are not in the estimate, and the kick size has not been shown to converge (pending list,
+`jitter_kick_size`). The sources at ss, from the CI run of commit 5b44822, pinned to two cores (estimate from the
+schematic), were these.
+
+| Source | Ring switches and tails | Control path | Bias | VDD/2 divider | Pump | R1 | Modulator | Total |
+|---|---|---|---|---|---|---|---|---|
+| Jitter (ps rms) | 7.52 | 7.76 | 5.24 | 2.21 | 1.34 | 0.75 | 1.15 | 12.36 |
+
+The reference spur comes from the detector, pump, filter and bias on transistors in lock at the kept band, with
+every load that `pll_core` puts on vctrl, the modulus held at 12 and the feedback edge at the offset of zero net
+charge. The ripple on vctrl at the reference frequency is turned into a spur through the measured oscillator gain.
+The ripple was 55.4, 66.4 and 94.8 µV at tt, ss and ff in the CI run of commit 5b44822, pinned to two cores
+(schematic), and most of it is the window comparator's kickback at the reference edges rather than the pump. The
+product's modulator moves the feedback edge, which this deck does not do yet (pending list, `spur_with_modulator`).
+
+Bandwidth and phase margin come from the linear model (Python with numpy, scipy and control), whose parameters the
+`blocks` bench fits to block simulations of the schematic at the same corner. It evaluates every band whose range
+meets the output range of 3.2 to 4.4 GHz, at both window thresholds and the centre, with the trim that the logic
+would choose, and reports the worst. It takes nominal pump matching, so the spread of a real part is not in these
+rows.
+
+Cold start, relock, relock with search and spread come from the real-number model of the core (SystemVerilog, event
+driven, with the filter solved in closed form) running with `pll_logic` itself, on parameters that the `blocks`
+bench fits to the schematic at the same corner. Within 100 ppm means that the least-squares frequency over the 32
+reference cycles before each oscillator edge stays within 100 ppm of 3.75 GHz from that edge to the end of the
+record. The relock figure is the worst of six wakes on the worst codes that standby can store, with the comparator
+offset at ±20 mV and standby entered at 12.0 and at the bottom of the spread. The relock with search calibrates at
+0 °C and wakes at 110 °C with a drift enlarged until the kept band needs two codes above the window, because the
+measured drift keeps a part calibrated at 0 °C inside the window at 110 °C. The spread figures come from one whole
+triangle in windows of 64 reference cycles. The model's agreement with the transistors is the rows
+`model_agreement` and `model_agreement_settling`.
+
+## Unmet and stretch rows
+
+A binding row in this table keeps the block from release.
+
+| Row | Status | Best figure | Reason |
+|---|---|---|---|
+| `range_low_crossing` | not met | 4.111 GHz at 0 °C and 3.967 GHz at 110 °C against at most 3.2 GHz, and no band holds 3.75 GHz (CI run of commit 5b44822, pinned to two cores, `oscillator` bench, schematic) | The ring's current is a voltage across resistors, so it follows the resistor spread. At ss with the passives at 0.8 the lowest band starts too high. The fifth band bit for a span of about 3 : 1 is not built yet |
+| `bandwidth_low_mismatch`, `bandwidth_high_mismatch`, `phase_margin_mismatch` | not built yet | at trim 8 the seeds' bandwidth spreads over 1.68 to 10.17 MHz at tt, 1.71 to 8.16 MHz at ss and 1.85 to 10.64 MHz at ff (CI run of commit 5b44822, pinned to two cores, `mismatch` bench, linear model on the schematic's currents) | The trim reads the oscillator's gain alone. The matched pump and the trim that measures (Iup + Idn) R1 Kvco are not built yet |
+| `jitter_low_bandwidth` | not built yet | no figure yet | The estimate with the loop gain scaled to 3 MHz comes with the oscillator's quieter control path and kicks sized to the present ring |
+| `logic_setup_slack`, `logic_hold_slack`, `logic_routing` | not built yet | see Routed logic | The flow script (the logic through the kit's stock OpenROAD flow, with the area read by klayout.db) is not built yet, and its figures go in Routed logic |
+| `static_phase_error` (stretch) | not met | 48.6 ps at ff, 53.4 ps at ss and 55.9 ps at tt against at most 30 ps (CI run of commit 5b44822, pinned to two cores, `mismatch` bench, schematic) | The pump's up and down copies run near weak inversion, where 10 mV moves a current by about 20%, and their mismatch flows through the reset overlap |
+| `standby_power` (stretch) | met | 50.6 µW at ff and 110 °C against at most 100 µW (CI run of commit 5b44822, pinned to two cores, `standby` bench, schematic) | |
+| `logic_area` (stretch) | no limit | see Routed logic | |
+| `*_double_wire` (stretch) | no limit | see Electrical characteristics | printed beside the rows at 0.15 fF a net to show the move with doubled wire loads |
+
+These open items of the pending list limit the figures above without being rows of their own.
+
+| Item | Effect |
+|---|---|
+| `spur_with_modulator` | The spur deck holds the modulus at 12, while the product's modulator moves the feedback edge by about 188 ps rms, so the spur and the pump's noise duty are understated |
+| `jitter_kick_size` | The impulse-sensitivity kicks were sized for the ring at an eighth of its present current, and the estimate has not been run with twice the kicks and phases |
+| `logic_rerun_limit` | A flag that returns after every lock reruns the calibration without end, a clamped trim or preset code sets no status bit, the modulator's reset is asynchronous, and a RATIO write outside 10.24 to 14.08 is accepted |
+| `window_drift_budget` | Supply drift has no budget yet, so the control window is not shown to hold every drift. A flag while running reruns the calibration |
+| `dac_ladder_enable` | The DAC ladder stays on in lock and draws 1.0 to 1.7 mW at tt (the `blocks` bench's walk of the codes, schematic). A separate ladder enable needs a `vdac` port, a `pll_core` pin and a logic output |
+| `bias_start_up_mismatch` | With 10 mV sigma on every bias device the power-up took 44 to 570 ns at tt and 53 to 474 ns at ss over ten seeds (bias deck run by hand, schematic), against the architecture's budget of 0.2 µs. The nominal schematic took 23 to 65 ns at every corner in the same deck |
+| `pump_trim_top_ss` | With an ideal 5 µA reference, trim code 15 gives 48.5 µA at ss against 50.1 µA, and the worst code is 5.4% off its geometric step at ff (code 5), from the pump deck run by hand (`python3 -m pllbench.pump`, schematic) |
+| `pump_sign_at_3ns` | At ss the -3 ns point of the detector and pump characteristic has the wrong sign (+1.35 µA, pump deck run by hand at ss, schematic), because divider wander puts feedback edges into the detector reset near a whole period. |
+| `crossing_dac_enable_droop` | At ss with the passives at 0.8 the DAC's vlo moves by 0.229 mV over the codes (crossings run, `make crossings`, schematic) against the 0.209 mV that the `blocks` bench allows, following a droop of en through the bench's driver |
+
+Three of the four planted faults (two in circuits and one in the layout) are not written yet. The CI run of commit
+5b44822, pinned to two cores, took 6043 s (100.7 minutes) of the 110 minutes allowed on two cores, before the flow
+and those faults were added.
