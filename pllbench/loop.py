@@ -43,7 +43,9 @@ SETTLING_STEPS = (REFERENCE_PERIOD / 100, 1 / TARGET_HZ / OSCILLATOR_STEPS)
 SEEN_WITHIN = 200e-12
 TIME_STEP_STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
-TRANSISTOR_STEPS = (-100e-12, 0.0, 100e-12)
+# A pair of opposite steps: half their difference is the response to one step, with the lead and the drift that
+# both runs share taken out, as a third run with no step did at half again the cost
+TRANSISTOR_STEPS = (-100e-12, 100e-12)
 TRANSISTOR_CYCLES = 10
 LOCKED_WAKE = 1.5e-9
 CORRECTION_FLOOR = 20e-6
@@ -809,7 +811,7 @@ def locked_runs(corner, band, code, vlock, bias, sequence):
 
 
 def transistor_runs(corner, band, code, state, bias, sequence):
-    """Three runs of the whole core, started in lock, with the reference leading by each of TRANSISTOR_STEPS."""
+    """Two runs of the whole core, started in lock, with the reference leading by each of TRANSISTOR_STEPS."""
     vdd = corner.vdd
     times = {"wake": LOCKED_WAKE, "reset": LOCKED_WAKE - 0.5e-9, "pump": 10.0, "preset": False, "bias": bias,
              "reference": 0.5e-9}
@@ -852,11 +854,15 @@ def step_name(step):
 
 
 def judge_transistor_runs(runs, comparison, vdd, sequence):
-    """Figures of the three transistor runs: {step: (waves, events)}, the first comparison of the unstepped run."""
+    """Figures of the pair of transistor runs: {step: (waves, events)} for opposite steps, and the first
+    comparison, which both runs share."""
+    if sorted(runs) != sorted(-step for step in runs) or 0.0 in runs:
+        raise MeasureError(f"the transistor runs need a pair of opposite steps, not {sorted(runs)}")
     miscounted = cycles = 0
-    errors, level = {}, {}
+    errors, level, power = {}, {}, []
+    start = comparison - REFERENCE_PERIOD / 4
     for step, (waves, events) in runs.items():
-        wrong, total, _ = core_counts(waves, events, vdd, sequence, comparison - REFERENCE_PERIOD / 4)
+        wrong, total, _ = core_counts(waves, events, vdd, sequence, start)
         miscounted += wrong
         cycles += total
         time = waves["time"]
@@ -864,19 +870,17 @@ def judge_transistor_runs(runs, comparison, vdd, sequence):
         fb = measure.crossings(time, waves["v(div_clk)"], vdd / 2)
         errors[step] = measure.phase_errors(edges, fb, comparison - step - REFERENCE_PERIOD / 4, TRANSISTOR_CYCLES + 1)
         level[step] = measure.average(time, waves["v(xcore.vctrl)"], time[-1] - REFERENCE_PERIOD, time[-1])
+        power.append(-measure.average(time, waves["i(vdda)"], start, time[-1]) * vdd * 1e3)
 
-    still = runs[0.0][0]
-    time = still["time"]
-    start = comparison - REFERENCE_PERIOD / 4
-    changes = {step: level[step] - level[0.0] for step in runs if step}
-    response = {step: errors[step] - errors[0.0] for step in runs if step}
+    changes = {step: (level[step] - level[-step]) / 2 for step in runs}
+    response = {step: (errors[step] - errors[-step]) / 2 for step in runs}
     results = {
         "miscounted_cycles": miscounted,
         "counted_cycles": cycles,
         "wrong_sign_corrections": measure.wrong_sign_corrections(changes, CORRECTION_FLOOR),
-        "power_mw": -measure.average(time, still["i(vdda)"], start, time[-1]) * vdd * 1e3,
+        "power_mw": float(np.mean(power)),
         "transistor_stop_ns": min(waves["time"][-1] for waves, _ in runs.values()) * 1e9,
-        "lead_s": errors[0.0][0],
+        "lead_s": float(np.mean([errors[step][0] for step in runs])),
     }
     for step in changes:
         tag = step_name(step)[5:]
@@ -989,16 +993,17 @@ def ring_table(controls, frequencies, lock):
 
 
 def compare_with_model(parameters, band, trim, state, lead, response, folder):
-    """model_error_pct, and the model's stepped-minus-unstepped phase error of each step, from the model run with
-    the same seeds from the same state. The model delays its reference by its step, where a positive step of the
-    transistor runs makes the reference lead, so it takes each step with the opposite sign."""
+    """model_error_pct, and the model's response to each step (half the difference of its runs with the step and
+    with the opposite one, as for the transistors), from the model run with the same seeds from the same state.
+    The model delays its reference by its step, where a positive step of the transistor runs makes the reference
+    lead, so it takes each step with the opposite sign."""
     def errors(step, name):
         run = model.run_from_state(parameters, state["vctrl"], state["vc1"], band, trim, step=-step, lead=lead,
                                    cycles=TRANSISTOR_CYCLES, folder=folder, name=name)
         return run["phase_error"]
 
-    still = errors(0.0, "still")
-    modelled = {step: errors(step, step_name(step)) - still for step in response}
+    runs = {step: errors(step, step_name(step)) for step in response}
+    modelled = {step: (runs[step] - runs[-step]) / 2 for step in response}
     return measure.model_error_pct(modelled, response), modelled
 
 

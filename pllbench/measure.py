@@ -229,10 +229,11 @@ def mismatches(seen, expected):
 
 
 def wrong_sign_corrections(changes, floor):
-    """Stepped runs whose control voltage, against the run with no step, moves the wrong way or less than floor.
+    """Stepped runs whose control voltage moves the wrong way or less than floor.
 
     changes maps each reference phase step (s, positive when the reference leads) to the change of the control
-    voltage that it caused (V). A leading reference gives up pulses, so the control voltage must rise."""
+    voltage that it caused (V), half the difference from the run with the opposite step. A leading reference
+    gives up pulses, so the control voltage must rise."""
     if not changes:
         raise MeasureError("no stepped run to judge")
     wrong = 0
@@ -245,10 +246,11 @@ def wrong_sign_corrections(changes, floor):
 
 
 def model_error_pct(model, transistors):
-    """Largest difference between model and transistors of the stepped-minus-unstepped phase error, cycle by
-    cycle, as a share of the correction that the transistors made over the same cycles; worst over the steps.
+    """Largest difference between model and transistors of the response to a phase step, cycle by cycle, as a
+    share of the correction that the transistors made over the same cycles; worst over the steps.
 
-    Both map each step to the phase error difference at each comparison after the step (s)."""
+    Both map each step to its response at each comparison after the step (s): half the difference of the phase
+    errors of the run with the step and the run with the opposite one."""
     if not transistors or set(model) != set(transistors):
         raise MeasureError("model and transistors must cover the same steps")
     worst = 0.0

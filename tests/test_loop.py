@@ -584,3 +584,9 @@ def test_write_cycles_returns_what_it_writes(tmp_path):
 
 def measure_crossings(time, wave):
     return loop.measure.crossings(time, wave, 0.35)
+
+
+@pytest.mark.parametrize("steps", [(-100e-12, 0.0, 100e-12), (100e-12,), (-100e-12, 50e-12)])
+def test_transistor_runs_are_judged_as_a_pair_of_opposite_steps(steps):
+    with pytest.raises(loop.MeasureError, match="pair of opposite steps"):
+        loop.judge_transistor_runs({step: (None, None) for step in steps}, 2e-9, 0.7, [12] * 20)
