@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_DEPS := build/python-deps.stamp
 
-.PHONY: all python-deps loop loop-transistors build test signoff report crossings clean
+.PHONY: all python-deps loop loop-transistors build test signoff report crossings flow flow-plot clean
 
 all: loop
 
@@ -49,6 +49,17 @@ SPEC ?= build/signoff/fabric_pll/spec
 report: $(PYTHON_DEPS)
 	$(PYTHON) -m pllbench.plot_tuning $(SPEC) doc/plots/tuning_curves.png "Tuning curves, schematic, $(RUN)"
 	$(PYTHON) tools/wire_loads.py $(SPEC) --run "$(RUN)"
+
+# Logic through the stock flow, and the picture of its routed layout
+FLOW_RESULTS := build/flow/results/asap7/fabric_pll_logic/base
+flow:
+	bash flow/run.sh
+
+flow-plot: $(FLOW_RESULTS)/6_final.gds
+	$(PYTHON_EXE) flow/plot.py $< $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/plots/routed_logic.png
+
+$(FLOW_RESULTS)/6_final.gds:
+	bash flow/run.sh
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: $(PYTHON_DEPS)

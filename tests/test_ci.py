@@ -28,7 +28,10 @@ exit 97
 done
 """,
     "ngspice": LOGGED,
+    "openroad": LOGGED,
+    "yosys": LOGGED,
     "signoff": LOGGED + 'exit "${SIGNOFF_STATUS:-0}"\n',
+    "klayout-python": 'exit "${KLAYOUT_STATUS:-0}"\n',
 }
 
 
@@ -45,6 +48,7 @@ def tree(tmp_path):
         (stubs / name).write_text("#!/bin/sh\n" + body)
         (stubs / name).chmod(0o755)
     (tmp_path / "pdk" / "asap7").mkdir(parents=True)
+    (tmp_path / "flow" / "platforms" / "asap7").mkdir(parents=True)
     (tmp_path / "tmp").mkdir()
     return tmp_path
 
@@ -57,6 +61,7 @@ def run_ci(tree, **statuses):
     log.write_text("")
     environment = {"PATH": os.pathsep.join([str(tree / "stubs"), str(Path(make).parent), "/usr/bin", "/bin"]),
                    "HOME": "", "TMPDIR": str(tree / "tmp"), "PDK_ROOT": str(tree / "pdk"), "STUB_LOG": str(log),
+                   "FLOW_HOME": str(tree / "flow"), "PYTHON_EXE": str(tree / "stubs" / "klayout-python"),
                    **{name: str(value) for name, value in statuses.items()}}
     done = subprocess.run(["bash", str(tree / "project" / ".ci" / "run")], env=environment, capture_output=True,
                           text=True, timeout=60)
@@ -100,3 +105,25 @@ def test_a_missing_kit_stops_the_run(tree):
     assert code != 0
     assert "missing kit" in output
     assert not any(call.startswith("python3 -m pytest") for call in calls)
+
+
+def test_a_missing_flow_stops_the_run(tree):
+    shutil.rmtree(tree / "flow" / "platforms" / "asap7")
+    code, output, calls = run_ci(tree)
+    assert code != 0
+    assert "missing flow" in output
+    assert not any(call.startswith("python3 -m pytest") for call in calls)
+
+
+@pytest.mark.parametrize("tool", ["openroad", "yosys"])
+def test_a_missing_flow_tool_stops_the_run(tree, tool):
+    (tree / "stubs" / tool).unlink()
+    code, output, calls = run_ci(tree)
+    assert code != 0
+    assert f"missing tool: {tool}" in output
+
+
+def test_a_python_without_klayout_stops_the_run(tree):
+    code, output, calls = run_ci(tree, KLAYOUT_STATUS=1)
+    assert code != 0
+    assert "missing klayout module" in output

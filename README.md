@@ -292,10 +292,11 @@ read, in its own run folder, and prints the CPU minutes of its simulations as `c
 |---|---|---|
 | `oscillator` | `oscillator_core`: 16 bands at codes 20, 24, 40 and 44 at both temperatures, the band search, drift, and `pll_core` once at the lock voltage. Where the passives or the wire load are not the corner's own (the crossings, the doubled wire) it simulates codes 20 and 44 alone and prints the range and `target_bands`, the number of bands that hold 3.75 GHz | `range_low`, `range_high`, `band_overlap`, `range_low_crossing`, `range_high_crossing`, `range_*_double_wire` |
 | `blocks` | the filter, DAC, comparator, bias, detector and pump decks and its own oscillator grid (16 bands at codes 20, 24, 32, 40 and 44, the points that the linear model and the trim read), fitted into the model's parameters; the real-number model with the RTL for the cold start, relocks and spread; the linear model over every band at both window thresholds and the centre; the reference spur from the detector, pump, filter and every load on vctrl in lock; at ss the jitter estimate. At a wire load other than the corner's own it stops after the linear model | `bandwidth_*`, `phase_margin`, `cold_start`, `relock`, `relock_with_search`, `spread_*`, `reference_spur`, `jitter` |
-| `loop` | the trim that the logic's rule gives the kept band's counts, used in every run; the settling run (`d_osc` with the kept band's tuning curve scaled through the point measured in the core, and the divider in SystemVerilog beside the modulator, every other block transistors, 1.2 us from the DAC code nearest the lock voltage with a 300 ps step), then three runs of the whole transistor core started in lock with steps of -100, 0 and +100 ps; the model from the transistor runs' state over ten cycles and from the settling run's state over the first microsecond after the close | `lock_typical`, `lock`, `lock_transistor_count`, `lock_transistor_correction`, `analog_power`, `model_agreement`, `model_agreement_settling` |
+| `loop` | the trim that the logic's rule gives the kept band's counts, used in every run; the settling run (`d_osc` with the kept band's tuning curve scaled through the point measured in the core, and the divider in SystemVerilog beside the modulator, every other block transistors, 1.2 us from the DAC code nearest the lock voltage with a 300 ps step), then two runs of the whole transistor core started in lock with steps of -100 and +100 ps, half of whose difference is the response to one step; the model from the transistor runs' state over ten cycles, judged on the same half difference and from the settling run's state over the first microsecond after the close | `lock_typical`, `lock`, `lock_transistor_count`, `lock_transistor_correction`, `analog_power`, `model_agreement`, `model_agreement_settling` |
 | `mismatch` | the kept band's gain between codes 24 and 40 from its own oscillator runs, the filter from the cell netlist, and the detector and pump characteristic deck at trim 8 over seeds 1 to 20, every transistor of `pfd` and `charge_pump` given a `delvtrand` of sigma 10 mV, and the zero of the net pump charge a cycle | `static_phase_error`, `static_phase_error_double_wire` |
 | `standby` | `pll_core` in standby (en, en_vco, en_pump and preset low, the codes held on the pins, the reference running), the supply power over whole reference cycles and each block's share | `standby_power` |
 | `logic` | the logic's self-checking bench around the model and the reset test, in Icarus | `logic_bench`, `logic_reset` |
+| `flow` | `flow/run.sh`: `pll_logic` through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`), then OpenSTA on the routed netlist with its extracted parasitics at the slow and at the fast Liberty corner, each alone, with the 5% derate of the constraints, the router's, antenna and electrical violations, and the area of the final layout read by `flow/area.py` (klayout.db). A design that global routing leaves with negative slack is not routed further, and the bench prints the global router's slack | `logic_setup_slack`, `logic_hold_slack`, `logic_routing`, `logic_area` |
 
 The block decks in `benches/blocks/` run by hand (`make block-divider CORNER=ss`) and are not part of CI.
 
@@ -306,11 +307,15 @@ draws the lock transient, `doc/plots/lock_tt.png`. `make loop-transistors CORNER
 of 1.2 us from the preset, outside CI (about four CPU hours). `make crossings` runs each block's shortest bench at
 the crossings of the specification's ranges, outside CI, and writes the document on the crossings.
 `make report RUN="..."` draws the tuning curves and writes the wire-load report from the last whole signoff run.
+`make flow` takes the logic through the stock flow into `build/flow`, and `make flow-plot` draws the routed logic,
+`doc/plots/routed_logic.png`, from that run. The flow's `make lvs` fails as installed, so the flow is judged by its
+router, antenna and timing reports and the layout is not compared with the netlist.
 `make test` runs the unit tests and then
 `signoff run` on each configuration in `signoff/`, whole; it is the README's test command, and `.ci/run` installs
 what it needs and calls it.
 
-The project needs ngspice (45, with d_cosim and Icarus), Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Python
+The project needs ngspice (45, with d_cosim and Icarus), Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, the klayout module in `$PYTHON_EXE`, Python
 3.11 or later with the packages pinned in `requirements.txt` (numpy, scipy, control, matplotlib and pytest), and
 the `signoff` command, which is the project's sign-off. `make` and `make test` install the pinned packages with
 `python3 -m pip install -r requirements.txt` the first time, and again when that file or `PYTHON` changes. In a
@@ -328,6 +333,7 @@ no package (`make PYTHON=venv/bin/python3`), `make` installed the pinned package
 | `analog/` | one leaf block a file, transistors, R and C |
 | `netlist/` | the parents `divider`, `oscillator_core` and `pll_core` |
 | `rtl/` | the logic, one module a file |
+| `flow/` | the logic's stock-flow configuration, constraints, sign-off timing script, area and plot scripts |
 | `model/` | the real-number model of the analog core and its benches |
 | `pllbench/` | the benches `oscillator`, `blocks`, `loop`, `mismatch`, `standby` and `logic`, the spur and jitter estimates, their measurements, the linear model and the plots |
 | `tools/` | the header writer for decks run by hand, the crossings runs and the wire-load report |
