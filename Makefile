@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_DEPS := build/python-deps.stamp
 
-.PHONY: all python-deps loop loop-transistors build test signoff report crossings clean
+.PHONY: all python-deps loop loop-transistors build test signoff report results crossings clean
 
 all: loop
 
@@ -49,6 +49,10 @@ SPEC ?= build/signoff/fabric_pll/spec
 report: $(PYTHON_DEPS)
 	$(PYTHON) -m pllbench.plot_tuning $(SPEC) doc/plots/tuning_curves.png "Tuning curves, schematic, $(RUN)"
 	$(PYTHON) tools/wire_loads.py $(SPEC) --run "$(RUN)"
+
+# Rows of the specification from the last whole signoff run, into the datasheet; RUN names that run
+results: $(PYTHON_DEPS)
+	$(PYTHON) tools/results_table.py $(SPEC) --run "$(RUN)" --out doc/datasheet.md
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: $(PYTHON_DEPS)
