@@ -405,7 +405,6 @@ A binding row in this table keeps the block from release.
 | `range_low_crossing` | not met | 4.111 GHz at 0 °C and 3.967 GHz at 110 °C against at most 3.2 GHz, and no band holds 3.75 GHz (CI run of commit 5b44822, pinned to two cores, `oscillator` bench, schematic) | The ring's current is a voltage across resistors, so it follows the resistor spread. At ss with the passives at 0.8 the lowest band starts too high. The fifth band bit for a span of about 3 : 1 is not built yet |
 | `bandwidth_low_mismatch`, `bandwidth_high_mismatch`, `phase_margin_mismatch` | not built yet | at trim 8 the seeds' bandwidth spreads over 1.68 to 10.17 MHz at tt, 1.71 to 8.16 MHz at ss and 1.85 to 10.64 MHz at ff (CI run of commit 5b44822, pinned to two cores, `mismatch` bench, linear model on the schematic's currents) | The trim reads the oscillator's gain alone. The matched pump and the trim that measures (Iup + Idn) R1 Kvco are not built yet |
 | `jitter_low_bandwidth` | not built yet | no figure yet | The estimate with the loop gain scaled to 3 MHz comes with the oscillator's quieter control path and kicks sized to the present ring |
-| `logic_setup_slack`, `logic_hold_slack`, `logic_routing` | not built yet | see Routed logic | The flow script (the logic through the kit's stock OpenROAD flow, with the area read by klayout.db) is not built yet, and its figures go in Routed logic |
 | `static_phase_error` (stretch) | not met | 48.6 ps at ff, 53.4 ps at ss and 55.9 ps at tt against at most 30 ps (CI run of commit 5b44822, pinned to two cores, `mismatch` bench, schematic) | The pump's up and down copies run near weak inversion, where 10 mV moves a current by about 20%, and their mismatch flows through the reset overlap |
 | `standby_power` (stretch) | met | 50.6 µW at ff and 110 °C against at most 100 µW (CI run of commit 5b44822, pinned to two cores, `standby` bench, schematic) | |
 | `logic_area` (stretch) | no limit | see Routed logic | |
@@ -425,6 +424,21 @@ These open items of the pending list limit the figures above without being rows 
 | `pump_sign_at_3ns` | At ss the -3 ns point of the detector and pump characteristic has the wrong sign (+1.35 µA, pump deck run by hand at ss, schematic), because divider wander puts feedback edges into the detector reset near a whole period. |
 | `crossing_dac_enable_droop` | At ss with the passives at 0.8 the DAC's vlo moves by 0.229 mV over the codes (crossings run, `make crossings`, schematic) against the 0.209 mV that the `blocks` bench allows, following a droop of en through the bench's driver |
 
-Three of the four planted faults (two in circuits and one in the layout) are not written yet. The CI run of commit
-5b44822, pinned to two cores, took 6043 s (100.7 minutes) of the 110 minutes allowed on two cores, before the flow
-and those faults were added.
+## Planted faults
+
+Four slips that a designer could make are planted by sign-off in a copy of the project, each as a patch, and each
+must turn a met row into a missed one.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| `logic_endless_rerun` | the sequencer's branch that sets cal_fail on a second near-rail flag is never taken | `logic_bench`, the case of a calibration that can't succeed |
+| `vco_band3_leg` | the oscillator's band-3 current leg has the band-2 leg's size, which moves the tuning table that the model takes | `range_high_crossing`, 4.09 GHz at 110 °C in a run by hand |
+| `vco_buffer_input` | the output buffer's first inverter has the size of its output driver, which loads the ring | `range_high_crossing`, 4.32 GHz at 110 °C in a run by hand |
+| `crossing_delay_in_ns` | the crossings' max delay written as 1.6, in ns, where the ASAP7 constraints are in ps | `logic_setup_slack`, -0.149 ns after global routing in a run by hand |
+
+## CI time
+
+CI must finish within 110 minutes on two cores. The CI run of commit 5b44822, pinned to two cores, took 6043 s
+(100.7 minutes) before the flow and three of the faults were added. The flow alone costs about 26 CPU minutes, so
+the two-core budget is estimated to be exceeded and stays open on the pending list
+(`ci_two_cores_budget`).

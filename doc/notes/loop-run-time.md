@@ -214,3 +214,49 @@ The flow and three faults are still to come, and about nine minutes of two-core 
 are left for them inside the 110. Each fault reruns its row at every corner, so a circuit fault aimed at the
 `blocks` bench would take about 25 CPU minutes alone. The faults must be aimed at short benches, and the settling
 run's stop at 32 ps is the next place to look for time.
+
+## The flow and the faults against the two-core budget
+
+The flow takes the logic through detailed routing, which alone took 16.8 CPU minutes of the flow's 26 in a run
+by hand (two threads, on a machine shared with other runs): the router's first two passes cost 6.4 CPU minutes
+each, because the first leaves about 1500 end-of-line and spacing violations on M2, mostly at pin access, for the
+second to mend. The CPU times of the two-core CI above are about twice those of the same runs by hand on all
+eight cores (the settling run at ff took 600 s there and 305 s here, the `blocks` bench at 0.3 fF at tt 5.1 and
+2.7 minutes). The two pinned CPUs are not siblings of one core as the machine reports them, and the cause was not
+found. If the flow scales the same way, it adds close to half an hour of wall time to that run, and the planted
+constraints fault, which runs the flow again up to global routing, about seven minutes more. The two circuit faults are aimed at `range_high_crossing`, which runs at ff alone with two oscillator runs
+of under a minute each.
+
+Three ways to take that time back out of the `loop` bench were tried:
+
+| Attempt | Result |
+|---|---|
+| The ten-cycle runs at ngspice's own trtol of 7 (`.option trtol=7` with `pre_set xtrtol=7`, so that the XSPICE devices don't bring it down to 1) | At tt the run with the -100 ps step stopped at 35.41 ns of 38 with a time step too small (6.7e-24 s). Not kept |
+| The settling run's first step cap at 16 ps in place of 32 ps | At tt it stopped at 43.199 ns, where the 32 ps cap had stopped at 43.203 ns, so the cap is not what sets that stop. Not kept |
+| Two transistor runs with steps of -100 and +100 ps in place of three with -100, 0 and +100 ps | Kept, below |
+
+The settling run's stop at tt sits 50 ps after a falling edge of ref, "trouble with node ref", as at ss. A 60 ns
+piece of the deck reproduced it in 6 s, and reference edges of 10 and 30 ps in place of 20 ps moved it by under
+10 ps. By then the DAC had brought vctrl to 0.287 V against its tap of 27/64 VDD (0.2953 V), so the comparator
+that samples vctrl against the tap on each reference edge is near its balance, which may be what the solver trips
+on. That was not traced further.
+
+Half the difference of the runs with opposite steps is the response to one step, with the lead and the drift that
+both runs share taken out, which is what the run with no step gave. The count, the sign of the correction (half the
+difference of vctrl at the end), the power (the mean of the two runs) and the model's agreement (the model's runs
+at both steps, taken the same way) are judged as before. The `loop` bench was run at tt, ss and ff under
+`signoff sim` after the change (schematic):
+
+| Figure | tt | ss | ff | The CI run of 5b44822, three runs |
+|---|---|---|---|---|
+| `miscounted_cycles`, of those counted | 0 of 20 | 0 of 20 | 0 of 20 | 0 of 30 at each corner |
+| `wrong_sign_corrections` | 0 | 0 | 0 | 0 |
+| `phase_correction`, -100 / +100 ps (ps) | -45.5 / +45.5 | -39.1 / +39.1 | -49.6 / +49.6 | -45.7 / +45.4, -38.9 / +39.3, -49.8 / +49.4 |
+| `power_mw` | 3.298 | 2.636 | 4.351 | 3.30, 2.64, 4.35 |
+| `model_error_pct` | 2.77 | 7.12 | 2.29 | 3.0, 7.6, 2.8 |
+| `transistor_cpu_s`, the probe and the stepped runs | 328 | 262 | 373 | |
+| `cpu_min`, the whole bench | 16.2 | 14.5 | 12.6 | 39.4, 34.3, 33.9 on two cores |
+
+That takes out a third of the ten-cycle runs, about ten CPU minutes of the unshared machine, or some twenty of
+the two-core run, against the half hour that the flow adds. The two-core budget stays open in `signoff/pending`
+with the estimate.
