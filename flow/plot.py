@@ -29,5 +29,5 @@ while not entry.at_end():
 view.max_hier()
 view.zoom_fit()
 view.update_content()
-view.save_image(png, 900, 900)
+view.save_image(png, 640, 640)
 print(f"plot: {png} written from {gds}")

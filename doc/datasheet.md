@@ -329,7 +329,32 @@ schematic), which is part of that figure (pending list, `dac_ladder_enable`).
 
 ## Routed logic
 
-<!-- routed logic figures: filled from the flow run -->
+The logic (`pll_logic`, about 6600 cells after synthesis) goes through the kit's stock OpenROAD flow with one
+script (`flow/run.sh`) and is timed afterwards by our own OpenSTA script on the routed netlist with its extracted
+parasitics, one Liberty corner at a time, with the 5% derate of the constraints. ref_clk is constrained at 3.2 ns
+and div_clk at 1.6 ns. The paths that cross between them must arrive within 1.6 ns, because the control words wait
+for a synchronised request and the edge count crosses in Gray code, and hold is not checked across them. The
+asynchronous inputs (the reset, standby, the comparator flags and the sampled up and down pulses) enter through
+two-flop synchronisers and are cut at the first flop. The flow maps to RVT and LVT cells, because with RVT alone
+the modulator's loop missed div_clk by 192 ps at the slow corner (design note on the modulator's loop at the flow's
+slow corner).
+
+| Figure | Slow corner (SS, 0.63 V, 100 °C) | Fast corner (FF, 0.77 V, 25 °C) | Limit |
+|---|---|---|---|
+| Worst setup slack (ns) | 0.1018 | 0.7124 | at least 0 |
+| Worst hold slack (ns) | 0.0684 | 0.0176 | at least 0 |
+| Routing, antenna and electrical violations | 0 | | 0 |
+| Layout area, 47.13 µm by 47.13 µm (µm²) | 2221 | | stretch, no limit |
+
+These figures are from the `flow` bench run under `signoff sim` at commit 493c04d (routed layout, 25 CPU minutes).
+The flow's `make lvs` fails as installed, so the layout is not compared with the netlist. A design that global
+routing leaves with negative slack is not routed further, and the bench then prints the global router's slack,
+which costs about 6 CPU minutes in place of 25.
+
+![Routed logic, metal layers M1 to M7](plots/routed_logic.png)
+
+The picture shows the routed logic's metals, M1 grey, M2 blue, M3 red, M4 green, M5 purple, M6 orange and M7
+cyan, drawn by `make flow-plot` from the final layout of the same run.
 
 ## Plots
 
@@ -407,7 +432,7 @@ A binding row in this table keeps the block from release.
 | `jitter_low_bandwidth` | not built yet | no figure yet | The estimate with the loop gain scaled to 3 MHz comes with the oscillator's quieter control path and kicks sized to the present ring |
 | `static_phase_error` (stretch) | not met | 48.6 ps at ff, 53.4 ps at ss and 55.9 ps at tt against at most 30 ps (CI run of commit 5b44822, pinned to two cores, `mismatch` bench, schematic) | The pump's up and down copies run near weak inversion, where 10 mV moves a current by about 20%, and their mismatch flows through the reset overlap |
 | `standby_power` (stretch) | met | 50.6 µW at ff and 110 °C against at most 100 µW (CI run of commit 5b44822, pinned to two cores, `standby` bench, schematic) | |
-| `logic_area` (stretch) | no limit | see Routed logic | |
+| `logic_area` (stretch) | no limit | 2221 µm² (see Routed logic) | |
 | `*_double_wire` (stretch) | no limit | see Electrical characteristics | printed beside the rows at 0.15 fF a net to show the move with doubled wire loads |
 
 These open items of the pending list limit the figures above without being rows of their own.
