@@ -228,7 +228,8 @@ that covers it now; figures are from the schematic and name their run.
    * - 19
      - One feedback edge can sit two oscillator periods from the modulator's mean phase.
      - ``lock_transistor_correction`` decided by the seeds
-     - Three transistor runs with the same seeds, each stepped run judged against the one with no step.
+     - Transistor runs with the same seeds, each stepped run judged against a reference run (first the one with
+       no step, now the run with the opposite step).
      - ``loop`` transistor runs: no wrong-sign correction at tt, ss or ff;
        vctrl moved by -1850 and +1873 uV at tt, -1930 and +1906 uV at ss, -1911 and +1911 uV at ff for -100 and
        +100 ps (CI run). The runs first met a stale detector pulse from the divider's first edge, which the bench now clears
@@ -368,8 +369,8 @@ run is named.
        figures are the least and greatest over every band (``tests/test_oscillator.py``, a folded bank in both
        orders). The ``mismatch`` bench reads ``loop_filter`` from the cell netlist and measures the kept band's
        gain between codes 24 and 40 in its own runs (band 5 at 2.945 GHz/V at tt, band 5 at 2.731 GHz/V at ss, band 3 at 2.803 GHz/V at ff). A logic case with no check line counts as a
-       failure (``tests/test_logic.py``). The pending rows of the circuit faults say that they are not written
-       yet.
+       failure (``tests/test_logic.py``). The circuit faults are now written (``vco_band3_leg`` and
+       ``vco_buffer_input``, both caught by ``range_high_crossing``).
    * - 34
      - While the trim holds the pump's up side on, the matching amplifier runs to its rail and turns the sink off.
      - breaks the new trim
@@ -403,7 +404,9 @@ run is named.
        changed (design note on the loop bench's run time). The oscillator runs at the crossings and at the
        doubled wire load simulate the window ends alone. In the two-core CI run the benches printed 108 CPU
        minutes for ``loop``, 41 for ``blocks``, 26 for ``oscillator``, 14 for ``mismatch``, 2.6 for ``standby``
-       and 1.2 for ``logic``, about 193 in all.
+       and 1.2 for ``logic``, about 193 in all. The transistor runs are now a pair with opposite steps in place
+       of three, which took the ``loop`` bench to 16.2, 14.5 and 12.6 CPU minutes at tt, ss and ff in runs by
+       hand with every loop row met.
    * - 39
      - ``.ci/run`` exited 0 when its test stage failed, because its stage helper ended with an ``echo`` and bash
        ignores ``set -e`` inside a function called before ``||``.
@@ -417,5 +420,6 @@ run is named.
      - breaks landing on two cores
      - Finding 38's budget, measured.
      - ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 5b44822 took 6043 s
-       (100.7 minutes), SIGNOFF OPEN with every open row pending. That leaves about 9 minutes of two-core wall
-       time for the flow and the three faults still to come (``ci_two_cores_budget``).
+       (100.7 minutes), SIGNOFF OPEN with every open row pending. That left about 9 minutes of two-core wall
+       time for the flow and the three faults. The flow alone takes about 26 CPU minutes, 17 of them in detailed
+       routing, so the two-core run is estimated at 115 to 130 minutes and stays open (``ci_two_cores_budget``).

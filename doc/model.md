@@ -147,9 +147,10 @@ stored code).
 ## Against the transistor runs
 
 The `loop` bench runs the model from the state of its transistor runs (vctrl, vc1, the band, the trim, and how
-far the first feedback edge sits from its reference edge) with the same seeds, once with no step and once with
-each step, and compares the stepped-minus-unstepped phase error cycle by cycle (`model_error_pct`, the largest
-difference over the largest transistor response). It fits the model's parameters itself: the retimer delay of its
+far the first feedback edge sits from its reference edge) with the same seeds, once with each of the two
+opposite steps, and compares half the difference of the two runs' phase errors cycle by cycle with the same half
+difference of the transistor runs (`model_error_pct`, the largest difference over the largest transistor
+response). It fits the model's parameters itself: the retimer delay of its
 delay fit, the detector and pump characteristic at the trim with vc1 held at the window centre (gain, offset, dead
 zone and reset overlap), each side's static current at the lock voltage, and the filter's nominal values from
 `loop_filter` with the corner's spread. Every run of the bench, the characteristic and the model's pump current

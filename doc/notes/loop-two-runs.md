@@ -135,3 +135,7 @@ runs were not made at these corners.
 | moduli | 9 to 15 | 9 to 15 |
 | `stop_ns` | 1326.35 | 1326.35 |
 | `cpu_s` | 1259 | 1456 |
+
+The run with no step was later dropped: the bench now runs the pair with opposite steps and judges half their
+difference, which takes out the lead and drift as the run with no step did (design note on the loop bench's run
+time).
