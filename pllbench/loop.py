@@ -43,8 +43,8 @@ SETTLING_STEPS = (REFERENCE_PERIOD / 100, 1 / TARGET_HZ / OSCILLATOR_STEPS)
 SEEN_WITHIN = 200e-12
 TIME_STEP_STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
-# A pair of opposite steps: half their difference is the response to one step, with the lead and the drift that
-# both runs share taken out, as a third run with no step did at half again the cost
+# A pair of opposite steps: half their difference is the response to one step, with the phase lead and the
+# drift that both runs share taken out, as a third run with no step did at half again the cost
 TRANSISTOR_STEPS = (-100e-12, 100e-12)
 TRANSISTOR_CYCLES = 10
 LOCKED_WAKE = 1.5e-9

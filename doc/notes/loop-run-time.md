@@ -241,7 +241,7 @@ piece of the deck reproduced it in 6 s, and reference edges of 10 and 30 ps in p
 that samples vctrl against the tap on each reference edge is near its balance, which may be what the solver trips
 on. That was not traced further.
 
-Half the difference of the runs with opposite steps is the response to one step, with the lead and the drift that
+Half the difference of the runs with opposite steps is the response to one step, with the phase lead and the drift that
 both runs share taken out, which is what the run with no step gave. The count, the sign of the correction (half the
 difference of vctrl at the end), the power (the mean of the two runs) and the model's agreement (the model's runs
 at both steps, taken the same way) are judged as before. The `loop` bench was run at tt, ss and ff under

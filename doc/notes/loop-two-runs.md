@@ -137,5 +137,5 @@ runs were not made at these corners.
 | `cpu_s` | 1259 | 1456 |
 
 The run with no step was later dropped: the bench now runs the pair with opposite steps and judges half their
-difference, which takes out the lead and drift as the run with no step did (design note on the loop bench's run
+difference, which takes out the phase lead and drift as the run with no step did (design note on the loop bench's run
 time).
