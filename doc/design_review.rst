@@ -421,5 +421,6 @@ run is named.
      - Finding 38's budget, measured.
      - ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 5b44822 took 6043 s
        (100.7 minutes), SIGNOFF OPEN with every open row pending. That left about 9 minutes of two-core wall
-       time for the flow and the three faults. The flow alone takes about 26 CPU minutes, 17 of them in detailed
-       routing, so the two-core run is estimated at 115 to 130 minutes and stays open (``ci_two_cores_budget``).
+       time for the flow and the three faults. With the flow and all four faults, ``signoff run --release``
+       pinned to two cores on a clean clone of commit 5d9a978 took 5652 s (94.2 minutes), so ``.ci/run`` comes
+       to about 96 minutes with its unit tests (design note on the loop bench's run time).

@@ -87,6 +87,11 @@ The figures below are from the CI run on a clean clone of commit f433d0c (`.ci/r
 | `logic_area` (um2), stretch | none | 2221 |  |  | none | routed layout (stock OpenROAD flow) |
 <!-- end of results table -->
 
+`signoff run --release`, whole, pinned to two cores on a clean clone of commit 5d9a978, took 5652 s and ended
+SIGNOFF FAIL: the faults passed 4 of 4 and the rows 27 of 32, the five others being the open rows above
+(`range_low_crossing`, missed, and the three mismatch rows and `jitter_low_bandwidth`, not built yet), none with the
+three recorded attempts that let a row stand at a release.
+
 The wire-load report (`doc/wire_loads.md`, written by `tools/wire_loads.py` from the same run) gives each figure
 at both loads and its move. The CPU times in this run are about half those of the earlier CI run of commit 5b44822
 pinned to two cores, for the same simulations (design note on the loop bench's run time).

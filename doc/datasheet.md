@@ -465,9 +465,15 @@ must turn a met row into a missed one. In the CI run of commit f433d0c sign-off 
 | `vco_buffer_input` | the output buffer's first inverter has the size of its output driver, which loads the ring | `range_high_crossing`, 4.32 GHz at 110 °C |
 | `crossing_delay_in_ns` | the crossings' max delay written as 1.6, in ns, where the ASAP7 constraints are in ps | `logic_setup_slack`, -0.149 ns after global routing |
 
-## CI time
+## CI time and release
 
-CI must finish within 110 minutes on two cores. The CI run of commit 5b44822, pinned to two cores, took 6043 s
-(100.7 minutes) before the flow and three of the faults were added. The flow alone costs about 26 CPU minutes, so
-the two-core budget is estimated to be exceeded and stays open on the pending list
-(`ci_two_cores_budget`).
+CI must finish within 110 minutes on two cores and aims at 30 minutes on eight. The CI run of commit f433d0c on
+eight cores took 2544 s (42.4 minutes), because the flow starts last and takes 25 minutes. `signoff run --release`,
+whole, pinned to two cores on a clean clone of commit 5d9a978, took 5652 s (94.2 minutes) with every bench and all
+four faults, so `.ci/run` comes to about 96 minutes on two cores with its unit tests (`.ci/run` itself was not run
+pinned to two cores after the flow was added).
+
+That release run ended SIGNOFF FAIL, as it must while rows are open. The rows passed 27 of 32 and the faults 4 of
+4. The five rows that failed are `range_low_crossing`, missed, and `bandwidth_low_mismatch`,
+`bandwidth_high_mismatch`, `phase_margin_mismatch` and `jitter_low_bandwidth`, whose benches are not built yet.
+None of them has the three recorded attempts that would let it stand at a release, so the block is not released.

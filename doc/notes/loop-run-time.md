@@ -223,8 +223,8 @@ each, because the first leaves about 1500 end-of-line and spacing violations on 
 second to mend. The CPU times of the two-core CI above are about twice those of the same runs by hand on all
 eight cores (the settling run at ff took 600 s there and 305 s here, the `blocks` bench at 0.3 fF at tt 5.1 and
 2.7 minutes). The two pinned CPUs are not siblings of one core as the machine reports them, and the cause was not
-found. If the flow scales the same way, it adds close to half an hour of wall time to that run, and the planted
-constraints fault, which runs the flow again up to global routing, about seven minutes more. The two circuit faults are aimed at `range_high_crossing`, which runs at ff alone with two oscillator runs
+found. Had the flow scaled the same way, it would have added close to half an hour of wall time to that run, and
+the planted constraints fault, which runs the flow again up to global routing, about seven minutes more. The two circuit faults are aimed at `range_high_crossing`, which runs at ff alone with two oscillator runs
 of under a minute each.
 
 Three ways to take that time back out of the `loop` bench were tried:
@@ -257,6 +257,17 @@ at both steps, taken the same way) are judged as before. The `loop` bench was ru
 | `transistor_cpu_s`, the probe and the stepped runs | 328 | 262 | 373 | |
 | `cpu_min`, the whole bench | 16.2 | 14.5 | 12.6 | 39.4, 34.3, 33.9 on two cores |
 
-That takes out a third of the ten-cycle runs, about ten CPU minutes of the unshared machine, or some twenty of
-the two-core run, against the half hour that the flow adds. The two-core budget stays open in `signoff/pending`
-with the estimate.
+That takes out a third of the ten-cycle runs, about ten CPU minutes.
+
+## Measured on two cores with the flow
+
+`signoff run --release`, whole, was run once on a clean clone of commit 5d9a978 pinned to two cores
+(`taskset -c 0,1`). It ran every bench and every fault that CI runs, and took 5652 s (94.2 minutes) of wall time
+and 149 minutes of CPU time: 5100 s for the rows and 552 s for the four faults. The benches printed 136 CPU
+minutes, the flow 33.3 of them (it starts last, because its rows come last, and took the last 33 minutes of the
+rows),
+and the CPU times of the other benches were within a few percent of those of the CI run of f433d0c on eight cores,
+not twice them as in the earlier two-core run. `.ci/run` adds the unit tests (51 s on eight cores) and the install
+to that, so it comes to about 96 minutes on two cores. `.ci/run` itself was not run again pinned to two cores. The
+CI run of f433d0c on eight cores took 2544 s, above the 30 minutes that CI aims at, because the flow starts last
+and takes 25 minutes.
