@@ -11,9 +11,12 @@ rm -rf "$work"/{logs,objects,reports,results} "$work/orfs.log"
 : "${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}"
 start=$(date +%s)
 
+flow_make() {
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" WORK_HOME="$work" "$@"
+}
+
 orfs() {
-    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" WORK_HOME="$work" \
-        NUM_CORES="$(nproc)" "$1" >> "$work/orfs.log" 2>&1 || {
+    flow_make NUM_CORES="$(nproc)" "$1" >> "$work/orfs.log" 2>&1 || {
         tail -n 40 "$work/orfs.log"
         echo "flow: the stock flow stopped in $1, see $work/orfs.log" >&2
         exit 1
@@ -41,8 +44,7 @@ orfs finish
 # Each corner timed alone on the routed netlist and its extracted parasitics, with the flow's own Liberty lists
 for corner in slow fast; do
     variable=${corner^^}_LIB_FILES
-    libs=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" WORK_HOME="$work" \
-        "print-$variable" | sed -n "s/^$variable: //p")
+    libs=$(flow_make -s "print-$variable" | sed -n "s/^$variable: //p")
     [ -n "$libs" ] || { echo "flow: the flow gave no $variable" >&2; exit 1; }
     FLOW_LIBS=$libs FLOW_RESULTS=$results FLOW_SDC=$root/flow/constraint.sdc \
         openroad -no_init -no_splash -exit -threads 1 "$root/flow/timing.tcl" > "$work/timing_$corner.log" 2>&1 || {

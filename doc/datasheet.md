@@ -331,7 +331,7 @@ schematic), which is part of that figure (pending list, `dac_ladder_enable`).
 
 ## Routed logic
 
-The logic (`pll_logic`, about 6600 cells after synthesis) goes through the kit's stock OpenROAD flow with one
+The logic (`pll_logic`, 6635 cells after synthesis and 7974 in the routed netlist, 563 of them LVT) goes through the kit's stock OpenROAD flow with one
 script (`flow/run.sh`) and is timed afterwards by our own OpenSTA script on the routed netlist with its extracted
 parasitics, one Liberty corner at a time, with the 5% derate of the constraints. ref_clk is constrained at 3.2 ns
 and div_clk at 1.6 ns. The paths that cross between them must arrive within 1.6 ns, because the control words wait
@@ -456,7 +456,8 @@ These open items of the pending list limit the figures above without being rows 
 
 Four slips that a designer could make are planted by sign-off in a copy of the project, each as a patch, and each
 must turn a met row into a missed one. In the CI run of commit f433d0c sign-off caught all four (faults check, 4 of
-4 items, 371 s). The figures in the table are from `signoff sim` runs of patched copies.
+4 items, 371 s). The figures in the table are from sign-off runs of patched copies, the faults check itself for
+`vco_band3_leg` and `signoff sim` for the other two.
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
