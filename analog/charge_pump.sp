@@ -1,5 +1,5 @@
 * Current-steering charge pump with replica matching loop
-.subckt charge_pump vdd vss en up upb dn dnb trim3 trim2 trim1 trim0 iref iamp vctrl
+.subckt charge_pump vdd vss en track up upb dn dnb trim3 trim2 trim1 trim0 iref iamp vctrl
 
 * reference diode, trim3 takes part of it away
 Nref iref iref vdd vdd pmos_lvt nfin=11 l=40n $ 25/11 of the diode gives the x2.14 step

@@ -1,9 +1,9 @@
 * Ratiometric 6-bit R-2R DAC with control-voltage preset
-.subckt vdac vdd vss en code5 code4 code3 code2 code1 code0 preset vctrl vc1 vref vlo vhi
+.subckt vdac vdd vss en code5 code4 code3 code2 code1 code0 preset_vc1 preset_vctrl vctrl vc1 vref vlo vhi
 
 * input inverters
 * They run from en, so standby pulls every gate low and parks the ladder at vdd with no path
-* to vss. Preset must not be asserted in standby, because vctrl and vc1 would follow to vdd.
+* to vss. Neither preset may be asserted in standby, because vctrl and vc1 would follow to vdd.
 Ni5_p gate5 code5 en vdd pmos_lvt nfin=4 l=20n $ drives the largest ladder driver
 Ni5_n gate5 code5 vss vss nmos_lvt nfin=4 l=20n $ same as its PMOS
 Ni4_p gate4 code4 en vdd pmos_lvt nfin=4 l=20n $ drives a 544-fin driver
@@ -85,6 +85,6 @@ Cw_string_foot string_foot vss {cwire}
 * code 40 took over 150 ns at ss and 0 C (blocks bench decks, schematic). Off with vref near vctrl, lvt
 * leaks about as little as rvt, but with vref near vss it leaks far more, so vref must stay near vctrl
 * while the loop runs.
-Nset_vc1 vc1 preset vref vss nmos_lvt nfin=800 l=20n $ sets the preset time
-Nset_vctrl vctrl preset vref vss nmos_lvt nfin=64 l=20n $ charges C2 only
+Nset_vc1 vc1 preset_vc1 vref vss nmos_lvt nfin=800 l=20n $ sets the preset time
+Nset_vctrl vctrl preset_vctrl vref vss nmos_lvt nfin=64 l=20n $ charges C2 only
 .ends

@@ -1,15 +1,15 @@
 * Fabric clock generator, analog core
-.subckt pll_core vdd vss ref en en_vco en_pump preset code5 code4 code3 code2 code1 code0
+.subckt pll_core vdd vss ref en en_vco en_pump preset_vc1 preset_vctrl hold_up hold_dn track code5 code4 code3 code2 code1 code0
 + band3 band2 band1 band0 trim3 trim2 trim1 trim0 p4 p3 p2 p1 p0 clk_out div_clk up dn near_low near_high above
 
 * bias and references
 xbias vdd vss en iref_pump ibias_vco ibias_amp bias
-xdac vdd vss en code5 code4 code3 code2 code1 code0 preset vctrl vc1 vref vlo vhi vdac
+xdac vdd vss en code5 code4 code3 code2 code1 code0 preset_vc1 preset_vctrl vctrl vc1 vref vlo vhi vdac
 xcomparator vdd vss ref en vctrl vlo vhi vref near_low near_high above window_comparator
 
 * detector, pump and filter
-xpfd vdd vss ref div_clk up upb dn dnb pfd
-xpump vdd vss en_pump up upb dn dnb trim3 trim2 trim1 trim0 iref_pump ibias_amp vctrl charge_pump
+xpfd vdd vss ref div_clk hold_up hold_dn up upb dn dnb pfd
+xpump vdd vss en_pump track up upb dn dnb trim3 trim2 trim1 trim0 iref_pump ibias_amp vctrl charge_pump
 xfilter vctrl vc1 vss loop_filter
 
 * oscillator with its loads, and the rest of the divider

@@ -168,7 +168,7 @@ vsupply vdd 0 {{vdd}}
 vdrive vdd_drive 0 {{vdd}}
 {tied("en", 1, vdd)}{tied("preset", 0, vdd)}{codes}
 vmeter vdd vdd_dac 0
-xdac vdd_dac 0 en code5 code4 code3 code2 code1 code0 preset vctrl vc1 vref vlo vhi vdac
+xdac vdd_dac 0 en code5 code4 code3 code2 code1 code0 preset preset vctrl vc1 vref vlo vhi vdac
 Cw_vctrl vctrl 0 {{cwire}}
 Cw_vc1 vc1 0 {{cwire}}
 .tran 10p {stop:.6e} 0 200p
@@ -221,7 +221,7 @@ def dac_preset_deck(corner):
 vsupply vdd 0 {{vdd}}
 vdrive vdd_drive 0 {{vdd}}
 {driven("en", [(0, 1)], vdd)}{driven("preset", [(0, 0), (PRESET_START, 1)], vdd)}{codes}{driven("clk", [(0, 0)], vdd)}
-xdac vdd 0 en code5 code4 code3 code2 code1 code0 preset vctrl vc1 vref vlo vhi vdac
+xdac vdd 0 en code5 code4 code3 code2 code1 code0 preset preset vctrl vc1 vref vlo vhi vdac
 xfilter vctrl vc1 0 loop_filter
 * The comparator loads the taps but is not clocked here, because its kickback is measured in its own run.
 xcomparator vdd 0 clk en vctrl vlo vhi vref near_low near_high above window_comparator
@@ -304,7 +304,7 @@ Nclk_p clk clk_in vdd_drive vdd_drive pmos_rvt {INVERTER}
 Nclk_n clk clk_in 0 0 nmos_rvt {INVERTER}
 Cw_clk clk 0 {{cwire}}
 * The taps come from the DAC at code 32, and vctrl from a source that stands for the filter's C2.
-xdac vdd 0 en {code} preset vctrl vc1 vref vlo vhi vdac
+xdac vdd 0 en {code} preset preset vctrl vc1 vref vlo vhi vdac
 xfilter vctrl vc1 0 loop_filter
 vcontrol vctrl 0 pwl({' '.join(points)})
 xcomparator vdd 0 clk en vctrl vlo vhi vref near_low near_high above window_comparator

@@ -650,7 +650,7 @@ def pump_deck(corner, setting, conducting, name):
     trim = levels(trim_bits(int(setting["trim"])), vdd)
     return f"""* pump and filter noise in lock, up and dn {'on' if conducting else 'off'}
 {corner.includes([])}vsupply vdd 0 {{vdd}}
-{bias_block()}{drive}xpump vdd 0 vdd up upb dn dnb {trim} iref_pump ibias_amp vctrl charge_pump
+{bias_block()}{drive}xpump vdd 0 vdd vdd up upb dn dnb {trim} iref_pump ibias_amp vctrl charge_pump
 xfilter vctrl vc1 0 loop_filter
 Cw_vctrl vctrl 0 {{cwire}}
 vlock lock 0 dc {float(setting["vlock"]):.6f}

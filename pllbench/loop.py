@@ -190,7 +190,7 @@ Nload_iamp ibias_amp ibias_amp vdd vdd pmos_lvt nfin=4 l=40n
 {state_lines("xbias", bias)}{state_lines("xoscillator.xvco", ring)}xoscillator vdd 0 en vctrl ibias_vco {bands} {p0} divided clk_out fin1 div_clk oscillator_core
 xdivider vdd 0 fin1 {p4} {p3} {p2} {p1} divided divider
 Cw_divided divided 0 {{cwire}}
-xload vdd 0 0 div_clk load_up load_upb load_dn load_dnb pfd
+xload vdd 0 0 div_clk 0 0 load_up load_upb load_dn load_dnb pfd
 
 * reference inverter into a detector
 vreference ref_in 0 pulse({vdd} 0 2n {EDGE:.3e} {EDGE:.3e} {REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})
@@ -206,7 +206,7 @@ abridge [fb_event] [fb_in] fb_bridge
 Nfb_p fb fb_in vdd vdd pmos_rvt {INVERTER}
 Nfb_n fb fb_in 0 0 nmos_rvt {INVERTER}
 Cw_fb fb 0 {{cwire}}
-xpfd vdd 0 ref fb up upb dn dnb pfd
+xpfd vdd 0 ref fb 0 0 up upb dn dnb pfd
 
 .tran 1p 9n 0 2p uic
 .control
@@ -546,8 +546,11 @@ def settling_deck(corner, band, code, table, times, stop, delays, record, log, s
 {control("en", [(0, 1)], vdd, stop)}
 {control("preset", [(0, 1), (times["wake"], 0)], vdd, stop)}
 {control("en_pump", [(0, 0), (times["pump"], 1)], vdd, stop)}
+{control("hold_up", [(0, 0)], vdd, stop)}
+{control("hold_dn", [(0, 0)], vdd, stop)}
+{control("track", [(0, 1)], vdd, stop)}
 
-xcore vdda 0 ref en 0 en_pump preset {codes} {bands} {trims} {program} clk_out div_clk up dn near_low near_high above settling_core
+xcore vdda 0 ref en 0 en_pump preset preset hold_up hold_dn track {codes} {bands} {trims} {program} clk_out div_clk up dn near_low near_high above settling_core
 Cw_clk_out clk_out 0 {{cwire}}
 {STATUS_LOADS}
 * behavioural oscillator, idle at -1 V until wake, then on vctrl
@@ -735,8 +738,11 @@ def core_deck(corner, band, code, state, times, stop, record, log, segment=None)
 {control("preset", preset, vdd, stop)}
 {control("en_vco", [(0, 0), (times["wake"], 1)], vdd, stop)}
 {control("en_pump", [(0, 0), (times["pump"], 1)], vdd, stop)}
+{control("hold_up", [(0, 0)], vdd, stop)}
+{control("hold_dn", [(0, 0)], vdd, stop)}
+{control("track", [(0, 1)], vdd, stop)}
 
-xcore vdda 0 ref en en_vco en_pump preset {codes} {bands} {trims} p4 p3 p2 p1 p0 clk_out div_clk up dn near_low near_high above pll_core
+xcore vdda 0 ref en en_vco en_pump preset preset hold_up hold_dn track {codes} {bands} {trims} p4 p3 p2 p1 p0 clk_out div_clk up dn near_low near_high above pll_core
 {STATUS_LOADS}
 * modulator in Icarus, its reset released before the oscillator starts
 vreset reset_in 0 pwl(0 0 {times["reset"]:.6e} 0 {times["reset"] + EDGE:.6e} {{vdd}})

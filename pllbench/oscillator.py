@@ -467,7 +467,8 @@ def oscillator_nodes(corner, band, vctrl, folder, nodeset):
 
 def core_deck(corner, band, code, nodeset, options=CORE_OPTIONS[0]):
     """pll_core with the DAC presetting vctrl and vc1 to the code, the pump off and the divider at 12."""
-    pins = {"ref": 0, "en": 1, "en_vco": 1, "en_pump": 0, "preset": 1}
+    pins = {"ref": 0, "en": 1, "en_vco": 1, "en_pump": 0, "preset_vc1": 1, "preset_vctrl": 1, "hold_up": 0,
+            "hold_dn": 0, "track": 1}
     words = (bits(code, 6), bits(band, 4), bits(TRIM_WORD, 4), bits(MODULUS, 5))
     ties = " ".join(tie(level) for level in [pins[name] for name in pins] + [bit for word in words for bit in word])
     level = code / 64 * corner.vdd

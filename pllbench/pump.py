@@ -296,7 +296,7 @@ def bias_block():
 
 def detector_block():
     """The detector with its wires and the logic's sampling load on up and dn."""
-    return ("xpfd vdd 0 ref fb up upb dn dnb pfd\n"
+    return ("xpfd vdd 0 ref fb 0 0 up upb dn dnb pfd\n"
             "Cw_upb upb 0 {cwire}\nCw_dnb dnb 0 {cwire}\nCw_up up 0 {cwire}\nCw_dn dn 0 {cwire}\n"
             "* the logic samples up and dn\nClogic_up up 0 0.5f\nClogic_dn dn 0 0.5f\n")
 
@@ -312,7 +312,7 @@ def characteristic_deck(corner, reference, feedback, stop, record, step=None, op
 {clock_source("ref", reference, high, vdd, stop)}{clock_source("fb", feedback, high, vdd, stop)}
 {detector_block()}
 * pump into the loop filter, vc1 held at mid window
-xpump vdd 0 vdd up upb dn dnb {trims} iref_pump ibias_amp pump_out charge_pump
+xpump vdd 0 vdd vdd up upb dn dnb {trims} iref_pump ibias_amp pump_out charge_pump
 vmeter pump_out vctrl 0
 xfilter vctrl vc1 0 loop_filter
 vhold vc1 0 {MIDDLE * vdd:.6f}
@@ -378,7 +378,7 @@ def static_deck(corner, segments, stop, record):
 {corner.includes([])}vsupply vdd 0 {{vdd}}
 {bias_block()}
 {pins}
-xpump vdd 0 vdd up upb dn dnb trim3 trim2 trim1 trim0 iref_pump ibias_amp pump_out charge_pump
+xpump vdd 0 vdd vdd up upb dn dnb trim3 trim2 trim1 trim0 iref_pump ibias_amp pump_out charge_pump
 vmeter pump_out vctrl 0
 {control}Rcontrol control vctrl 10
 
@@ -408,7 +408,7 @@ def dump_deck(corner, code, point, record):
 {corner.includes([])}vsupply vdd 0 {{vdd}}
 {bias_block()}
 {pulse("up", up_at, True)}{pulse("upb", up_at, False)}{pulse("dn", down_at, True)}{pulse("dnb", down_at, False)}
-xpump vdd 0 vdd up upb dn dnb {levels(trim_bits(code), vdd)} iref_pump ibias_amp pump_out charge_pump
+xpump vdd 0 vdd vdd up upb dn dnb {levels(trim_bits(code), vdd)} iref_pump ibias_amp pump_out charge_pump
 vmeter pump_out vctrl 0
 vhold hold 0 {point * vdd:.6f}
 Rhold hold vctrl 100

@@ -140,11 +140,11 @@ Cw_iamp ibias_amp 0 {{cwire}}
 * reference, and feedback at the offset of zero net charge
 {clock_source("ref", rises, high, vdd, stop)}{clock_source("fb", rises + offset, high, vdd, stop)}
 * detector and pump into the filter
-{detector_block()}xpump vdd 0 vdd up upb dn dnb {trims} iref_pump ibias_amp vctrl charge_pump
+{detector_block()}xpump vdd 0 vdd vdd up upb dn dnb {trims} iref_pump ibias_amp vctrl charge_pump
 xfilter vctrl vc1 0 loop_filter
 
 * DAC at the lock code with its preset switches off, and the comparator on the reference
-xdac vdd 0 vdd {codes} 0 vctrl vc1 vref vlo vhi vdac
+xdac vdd 0 vdd {codes} 0 0 vctrl vc1 vref vlo vhi vdac
 Cw_vref vref 0 {{cwire}}
 Cw_vlo vlo 0 {{cwire}}
 Cw_vhi vhi 0 {{cwire}}

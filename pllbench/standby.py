@@ -138,7 +138,8 @@ def held(name, level, vdd):
 
 def pins():
     """Every digital input of pll_core after ref, in pll_core's order, with its level in standby."""
-    levels = {"en": 0, "en_vco": 0, "en_pump": 0, "preset": 0}
+    levels = {"en": 0, "en_vco": 0, "en_pump": 0, "preset_vc1": 0, "preset_vctrl": 0, "hold_up": 0, "hold_dn": 0,
+              "track": 1}
     for prefix, value, width in (("code", CODE, 6), ("band", BAND, 4), ("trim", TRIM, 4), ("p", MODULUS, 5)):
         levels |= {f"{prefix}{width - 1 - index}": bit for index, bit in enumerate(bits(value, width))}
     return levels

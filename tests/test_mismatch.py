@@ -39,7 +39,7 @@ def test_transistors_of_the_two_cells_in_order():
 def test_transistors_of_the_project_cells():
     netlist = (ROOT / "analog" / "charge_pump.sp").read_text() + (ROOT / "analog" / "pfd.sp").read_text()
     found = mismatch.transistors(netlist)
-    assert found[0] == ("pfd", "Nr1") and found[-1][0] == "charge_pump"
+    assert found[0] == ("pfd", "Nhub_p") and found[-1][0] == "charge_pump"
     assert len(found) == sum(len(re.findall(r"(?m)^N", (ROOT / "analog" / f"{cell}.sp").read_text()))
                              for cell in mismatch.CELLS)
 

@@ -409,7 +409,8 @@ def test_core_deck_drives_every_pin_of_pll_core():
     pins = line.split()[1:-1]
     assert len(pins) == len(ports)
     given = dict(zip(ports, pins))
-    assert [given[name] for name in ("en", "en_vco", "en_pump", "preset")] == ["vdd_tie", "vdd_tie", "0", "vdd_tie"]
+    assert [given[name] for name in ("en", "en_vco", "en_pump", "preset_vc1", "preset_vctrl", "hold_up", "hold_dn",
+                                       "track")] == ["vdd_tie", "vdd_tie", "0", "vdd_tie", "vdd_tie", "0", "0", "vdd_tie"]
     assert [given[f"code{index}"] for index in range(5, -1, -1)] == ["vdd_tie", "0", "0", "0", "0", "vdd_tie"]
     assert [given[f"band{index}"] for index in range(3, -1, -1)] == ["vdd_tie", "0", "0", "vdd_tie"]
     assert [given[f"p{index}"] for index in range(4, -1, -1)] == ["0", "vdd_tie", "vdd_tie", "0", "0"]

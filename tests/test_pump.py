@@ -457,4 +457,4 @@ def test_characteristic_sets_the_trim_it_is_given_in_both_decks(tmp_path, monkey
     corner = Corner(tmp_path / "h", tmp_path / "n", tmp_path, 0.665, 0, "ss")
     pump.characteristic(corner, phases=(0,), cycles=1, trim=trim)
     assert len(decks) == 2
-    assert all(f"xpump vdd 0 vdd up upb dn dnb {pins} iref_pump" in deck for deck in decks)
+    assert all(f"xpump vdd 0 vdd vdd up upb dn dnb {pins} iref_pump" in deck for deck in decks)

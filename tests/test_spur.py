@@ -198,11 +198,11 @@ def test_the_deck_puts_the_feedback_edge_at_the_offset(tmp_path):
 def test_the_deck_holds_the_loads_of_the_control_voltage(tmp_path):
     deck = spur.spur_deck(corner(tmp_path), SETTING, 0.0, 20e-9, "spur.txt")
     lines = {line.split()[0]: line.split() for line in deck.splitlines() if line[:1] == "x"}
-    # DAC at code 28 (0.3056 V), preset low
-    assert lines["xdac"][4:11] == ["0", "vdd", "vdd", "vdd", "0", "0", "0"]
+    # DAC at code 28 (0.3056 V), both presets low
+    assert lines["xdac"][4:12] == ["0", "vdd", "vdd", "vdd", "0", "0", "0", "0"]
     assert lines["xcomparator"][3:6] == ["ref", "vdd", "vctrl"]
     assert lines["xvco"][3:5] == ["0", "vctrl"] and lines["xvco"][6:10] == ["0", "vdd", "vdd", "vdd"]
-    assert lines["xpump"][8:12] == ["0", "vdd", "vdd", "vdd"]
+    assert lines["xpump"][4] == "vdd" and lines["xpump"][9:13] == ["0", "vdd", "vdd", "vdd"]
     assert ".ic v(vctrl)=0.305600 v(vc1)=0.305600" in deck
     assert ".nodeset v(xbias.gate_n)=0.26" in deck
 

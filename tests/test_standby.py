@@ -77,7 +77,7 @@ def test_pins_follow_pll_core_and_hold_the_lock_setting():
     ports = header[header.index("ref") + 1:header.index("clk_out")]
     levels = standby.pins()
     assert list(levels) == ports
-    assert [levels[name] for name in ("en", "en_vco", "en_pump", "preset")] == [0, 0, 0, 0]
+    assert [levels[name] for name in ("en", "en_vco", "en_pump", "preset_vc1", "preset_vctrl")] == [0, 0, 0, 0, 0]
     assert [levels[f"code{bit}"] for bit in range(5, -1, -1)] == [1, 0, 0, 0, 0, 0]
     assert [levels[f"band{bit}"] for bit in range(3, -1, -1)] == [0, 1, 1, 1]
     assert [levels[f"trim{bit}"] for bit in range(3, -1, -1)] == [1, 0, 0, 0]

@@ -20,8 +20,8 @@ vt0 trim0 0 0
 vctrl vctrl 0 0.35
 vmeas_up vctrl vc_up 0
 vmeas_dn vctrl vc_dn 0
-xup vdd_s vss en vdd_s vss vss vdd_s trim3 trim2 trim1 trim0 iref_u 0 vc_up charge_pump
-xdn vdd_s vss en vss vdd_s vdd_s vss trim3 trim2 trim1 trim0 iref_d 0 vc_dn charge_pump
+xup vdd_s vss en vdd_s vdd_s vss vss vdd_s trim3 trim2 trim1 trim0 iref_u 0 vc_up charge_pump
+xdn vdd_s vss en vdd_s vss vdd_s vdd_s vss trim3 trim2 trim1 trim0 iref_d 0 vc_dn charge_pump
 
 * detector and pump on a held vctrl
 vref_src ref_in 0 pulse({vdd} 0 1n 18p 18p {tref/2-18p} {tref})
@@ -30,8 +30,8 @@ Nrefp ref ref_in vdd_l vdd_l pmos_lvt nfin=3 l=20n
 Nrefn ref ref_in vss vss nmos_lvt nfin=3 l=20n
 Nfbp fb fb_in vdd_l vdd_l pmos_lvt nfin=3 l=20n
 Nfbn fb fb_in vss vss nmos_lvt nfin=3 l=20n
-xpfd vdd_l vss ref fb up upb dn dnb pfd
-xcp vdd_l vss vdd_l up upb dn dnb trim3 trim2 trim1 trim0 iref_l 0 vc_loop charge_pump
+xpfd vdd_l vss ref fb vss vss up upb dn dnb pfd
+xcp vdd_l vss vdd_l vdd_l up upb dn dnb trim3 trim2 trim1 trim0 iref_l 0 vc_loop charge_pump
 vhold vc_hold 0 0.35
 Rhold vc_hold vc_loop 100
 Chold vc_loop 0 2p

@@ -32,12 +32,12 @@ Nclk_p clk clk_in vdd vdd pmos_rvt nfin=3 l=20n
 Nclk_n clk clk_in vss vss nmos_rvt nfin=3 l=20n
 xcmp vdd vss clk en vctrl vlo vhi vref near_low near_high above window_comparator
 vm_dac vdd vdd_dac 0
-xdac vdd_dac vss en code5 code4 code3 code2 code1 code0 preset vctrl vc1 vref vlo vhi vdac
+xdac vdd_dac vss en code5 code4 code3 code2 code1 code0 preset preset vctrl vc1 vref vlo vhi vdac
 xfilter vctrl vc1 vss loop_filter
 
 * leakage copy, both capacitor nodes held by one source
 vhold hold 0 0.35
-xleak vdd vss en code5 code4 code3 code2 code1 code0 vss hold hold ref_leak lo_leak hi_leak vdac
+xleak vdd vss en code5 code4 code3 code2 code1 code0 vss vss hold hold ref_leak lo_leak hi_leak vdac
 
 .ic v(vctrl)=0 v(vc1)=0
 .options method=trap
