@@ -13,14 +13,30 @@ OUTPUT_RANGE_HZ = (3.2e9, 4.4e9)
 # Points of the control window, as DAC codes out of 64
 WINDOW_POINTS = {"low": 20, "centre": 32, "high": 44}
 
-# The logic's pump trim
-TRIM_CODES = (24, 40)
+# The logic's pump trim: both holds at code 8, counted at a divider ratio of 8 over 256 reference cycles
 TRIM_RATIO = 8
+TRIM_SETTLE_CYCLES = 32
 TRIM_CYCLES = 256
-TRIM_TARGET = 47
 TRIM_MIDDLE = 8
 TRIM_STEP = 1.1
 TRIM_TOP = 15
+TRIM_ONE = 65536
+PRESET_CODES = (20, 44)
+
+# Count difference that the trim brings a band to, from trim_target() with the ladder's ratio below
+TRIM_TARGET = 45
+
+# Nominal (Iup + Idn) Rs at code 8 in quarter DAC codes, which scales the preset's interpolation
+TRIM_K = 66
+
+# Rs / R1: the ladder's own output resistance and the preset switch in series with R1 during the holds
+LADDER_RATIO = 1.067
+
+# The corners' passive spread (rspread = cspread) and the loop rows that the target must meet
+PASSIVE_SPREADS = (1.0, 1.2, 0.8)
+BANDWIDTH_ROWS = (3e6, 5e6)
+MARGIN_ROW = 50.0
+TRIM_ERROR = 0.18
 
 
 class LinearModelError(Exception):
@@ -146,19 +162,125 @@ def counter_reading(frequency, ratio=TRIM_RATIO, cycles=TRIM_CYCLES, reference=R
     return math.floor(cycles * frequency / (ratio * reference))
 
 
-def trim_code(count24, count40, target=TRIM_TARGET):
-    """trim = clamp(8 + round(ln(target / delta) / ln 1.1), 0, 15), with delta = count40 - count24."""
-    delta = count40 - count24
+def step_thresholds(step=TRIM_STEP, one=TRIM_ONE):
+    """F(s) = round(65536 x 1.1^(s - 7.5)) for s = -1 to 15, the logic's constants."""
+    return [math.floor(one * step ** (index - 7.5) + 0.5) for index in range(-1, TRIM_TOP + 1)]
+
+
+THRESHOLDS = step_thresholds()
+
+
+@dataclass(frozen=True)
+class Trim:
+    trim: int
+    trim_clamped: bool
+    code: int
+    preset_clamped: bool
+
+
+def trim_code(count_up, count_dn, preset, target=TRIM_TARGET, k=TRIM_K):
+    """The logic's choice from the two holds' counts, in integers as the RTL does it: the trim code is the number
+    of steps s from 0 to 14 with 65536 T >= delta F(s), and the close's preset code moves from the search's
+    preset by round(K (768 - sum) / (8 delta)) codes."""
+    for name, value in (("count_up", count_up), ("count_dn", count_dn), ("preset", preset), ("target", target),
+                        ("k", k)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+            raise LinearModelError(f"{name} must be a whole number of zero or more, not {value!r}")
+    if not 0 <= preset <= 63:
+        raise LinearModelError(f"the preset code {preset} lies outside the DAC's 0 to 63")
+    delta = int(count_up) - int(count_dn)
     if delta <= 0:
-        raise LinearModelError(f"the trim reads a count difference of {delta}, so the band does not tune upwards")
-    steps = math.log(target / delta) / math.log(TRIM_STEP)
-    return min(TRIM_TOP, max(0, TRIM_MIDDLE + math.floor(steps + 0.5)))
+        raise LinearModelError(f"the holds read a count difference of {delta}, so vctrl did not move the ring up")
+    scaled = TRIM_ONE * int(target)
+    trim = sum(1 for threshold in THRESHOLDS[1:TRIM_TOP + 1] if scaled >= delta * threshold)
+    trim_clamped = scaled < delta * THRESHOLDS[0] or scaled >= delta * THRESHOLDS[-1]
+
+    total = int(count_up) + int(count_dn)
+    offset = (2 * int(k) * (2 * 384 - total) + 8 * delta) // (16 * delta)
+    low, high = PRESET_CODES
+    code = min(high, max(low, int(preset) + offset))
+    return Trim(trim, trim_clamped, code, code != int(preset) + offset)
 
 
-def band_trim(controls, frequencies, trim_levels):
-    """The counts of a band's tuning curve at the trim's two control levels, and the trim code they give."""
-    count24, count40 = (counter_reading(float(np.interp(level, controls, frequencies))) for level in trim_levels)
-    return trim_code(count24, count40), count24, count40
+def hold_voltages(preset_voltage, resistance, up_current, dn_current):
+    """vctrl during the up and the down hold: the held tap plus or minus each side's current through Rs."""
+    values = (preset_voltage, resistance, up_current, dn_current)
+    if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0
+               for value in values):
+        raise LinearModelError(f"the holds need a positive tap voltage, resistance and currents, not {values}")
+    return preset_voltage + up_current * resistance, preset_voltage - dn_current * resistance
+
+
+def band_trim(controls, frequencies, holds, preset):
+    """The counts of a band's tuning curve at vctrl of the up hold and of the down hold, and the logic's choice."""
+    up, down = holds
+    if not up > down:
+        raise LinearModelError(f"the up hold at {up!r} V is not above the down hold at {down!r} V")
+    count_up, count_dn = (counter_reading(float(np.interp(level, controls, frequencies))) for level in holds)
+    return {"count_up": count_up, "count_dn": count_dn, **vars(trim_code(count_up, count_dn, preset))}
+
+
+def quarter_codes(resistance, up_current, dn_current, vdd):
+    """(Iup + Idn) Rs in quarter DAC codes, rounded, the logic's K."""
+    return int(math.floor((up_current + dn_current) * resistance / (vdd / 256) + 0.5))
+
+
+# The trim's target
+
+def gain_window(loop, spreads=PASSIVE_SPREADS, bandwidth=BANDWIDTH_ROWS, margin=MARGIN_ROW):
+    """The least and greatest multiple of the loop's Icp R1 Kvco that meets the bandwidth and phase margin rows at
+    every passive spread, with Icp R1 held as the trim holds it."""
+    def meets(scale):
+        for spread in spreads:
+            found = figures(with_spread(replace(loop, icp=loop.icp * scale), spread, spread))
+            if not (bandwidth[0] <= found["bandwidth_hz"] <= bandwidth[1] and found["phase_margin_deg"] >= margin):
+                return False
+        return True
+
+    scales = np.geomspace(0.25, 4, 17)
+    good = [scale for scale in scales if meets(scale)]
+    if not good:
+        raise LinearModelError("no loop gain meets the rows at every passive spread")
+    between = [scale for scale in scales if good[0] <= scale <= good[-1]]
+    if good[0] == scales[0] or good[-1] == scales[-1] or len(between) != len(good):
+        raise LinearModelError("the loop gains that meet the rows do not form one window inside a factor of 4")
+
+    def edge(inside, outside):
+        for _ in range(24):
+            middle = math.sqrt(inside * outside)
+            inside, outside = (middle, outside) if meets(middle) else (inside, middle)
+        return inside
+
+    index_low = int(np.searchsorted(scales, good[0]))
+    index_high = int(np.searchsorted(scales, good[-1]))
+    return edge(good[0], scales[index_low - 1]), edge(good[-1], scales[index_high + 1])
+
+
+def counts_per_hz(ratio=TRIM_RATIO, cycles=TRIM_CYCLES, reference=REFERENCE_HZ):
+    return cycles / (ratio * reference)
+
+
+def centred_target(window, error=TRIM_ERROR):
+    """The whole count nearest the middle of a window of count differences, which must take the trim's error
+    either way."""
+    low, high = window
+    target = int(math.floor(0.5 * (low + high) + 0.5))
+    if not (0 < low <= target * (1 - error) and target * (1 + error) <= high):
+        raise LinearModelError(f"a target of {target} counts with {error:.0%} either way leaves the window "
+                               f"{low:.2f} to {high:.2f}")
+    return target
+
+
+def trim_target(loop, ladder_ratio=LADDER_RATIO, error=TRIM_ERROR, detector_gain=1.0, **rows):
+    """The count difference at the middle of the loop gains that the rows allow, as an integer.
+
+    The loop's Icp R1 Kvco is the product that the bandwidth follows. The holds read (Iup + Idn) Rs Kvco of the
+    static currents, which is 2 Rs/R1 / detector_gain times it."""
+    low, high = gain_window(loop, **rows)
+    product = loop.icp * loop.r1 * loop.kvco
+    scale = 2 * ladder_ratio / detector_gain * counts_per_hz()
+    window = (low * product * scale, high * product * scale)
+    return {"target": centred_target(window, error), "window": window, "gain_window": (low, high)}
 
 
 # Figures over the bands
@@ -171,11 +293,12 @@ def band_slopes(controls, frequencies):
     return np.concatenate(([segments[0]], 0.5 * (segments[:-1] + segments[1:]), [segments[-1]]))
 
 
-def over_bands(controls, table, trim_levels, currents, r1, c1, c2, points, ratio=RATIO):
+def over_bands(controls, table, holds, preset, currents, r1, c1, c2, points, ratio=RATIO):
     """Loop figures of every band whose range meets the output range, at each named control voltage.
 
     controls: grid of control voltages (V, rising); table: frequency per band and grid point (Hz), nan where the
-    ring does not run; trim_levels: the DAC's voltages at the trim's two codes; currents: pump current per trim
+    ring does not run; holds: vctrl during the trim's up and down holds (V); preset: the search's preset code;
+    currents: pump current per trim
     code (A), one array for every point or {name: array} for each; points: {name: control voltage} at which the
     loop is judged. Returns one row per band and point."""
     controls = np.asarray(controls, float)
@@ -193,7 +316,7 @@ def over_bands(controls, table, trim_levels, currents, r1, c1, c2, points, ratio
         if values.shape != (TRIM_TOP + 1,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise LinearModelError(f"the pump needs {TRIM_TOP + 1} positive currents, one a trim code")
     span = controls[-1] - controls[0]
-    for name, voltage in list(points.items()) + [("trim", level) for level in trim_levels]:
+    for name, voltage in list(points.items()) + [("hold", level) for level in holds]:
         if not (controls[0] - 0.01 * span <= voltage <= controls[-1] + 0.01 * span):
             raise LinearModelError(f"the {name} point {voltage!r} V lies outside the grid")
 
@@ -209,14 +332,14 @@ def over_bands(controls, table, trim_levels, currents, r1, c1, c2, points, ratio
         if np.any(np.diff(frequencies) <= 0):
             raise LinearModelError(f"band {band} does not tune upwards over the window")
 
-        trim, count24, count40 = band_trim(controls, frequencies, trim_levels)
+        chosen = band_trim(controls, frequencies, holds, preset)
         slopes = band_slopes(controls, frequencies)
         for name, voltage in points.items():
             voltage = min(max(voltage, controls[0]), controls[-1])
-            loop = Loop(icp=float(currents[name][trim]), kvco=float(np.interp(voltage, controls, slopes)), ratio=ratio,
+            loop = Loop(icp=float(currents[name][chosen["trim"]]), kvco=float(np.interp(voltage, controls, slopes)), ratio=ratio,
                         r1=r1, c1=c1, c2=c2)
-            rows.append({"band": band, "point": name, "vctrl": voltage, "count24": count24, "count40": count40,
-                         "trim": trim, "icp": loop.icp, "kvco": loop.kvco, **figures(loop)})
+            rows.append({"band": band, "point": name, "vctrl": voltage, **chosen, "icp": loop.icp, "kvco": loop.kvco,
+                         **figures(loop)})
     if not rows:
         raise LinearModelError("no band meets the output range")
     return rows

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -9,7 +10,9 @@ from pllbench.linear import LinearModelError, Loop
 CENTRE = Loop(icp=25e-6, kvco=2.6e9, ratio=12, r1=3.3e3, c1=50e-12, c2=2e-12)
 VDD = 0.7
 CONTROLS = np.arange(20, 45, 4) / 64 * VDD
-TRIM_LEVELS = (24 / 64 * VDD, 40 / 64 * VDD)
+# vctrl of the two holds, 25 uA through 3.52 kohm either side of the preset
+PRESET = 32
+HOLDS = ((PRESET + 8.05) / 64 * VDD, (PRESET - 8.05) / 64 * VDD)
 POINTS = {name: code / 64 * VDD for name, code in linear.WINDOW_POINTS.items()}
 CURRENTS = 25e-6 * 1.1 ** (np.arange(16) - 8)
 
@@ -23,7 +26,7 @@ def straight_band(centre_hz, slope):
 
 
 def run(table, currents=CURRENTS):
-    return linear.over_bands(CONTROLS, table, TRIM_LEVELS, currents, 3.3e3, 50e-12, 2e-12, POINTS)
+    return linear.over_bands(CONTROLS, table, HOLDS, PRESET, currents, 3.3e3, 50e-12, 2e-12, POINTS)
 
 
 # The plan's centre band and its passive spread
@@ -96,15 +99,70 @@ def test_counter_refuses_an_oscillator_that_does_not_run(frequency):
         linear.counter_reading(frequency)
 
 
-@pytest.mark.parametrize("delta, trim", [(47, 8), (43, 9), (52, 7), (23, 15), (5, 15), (500, 0)])
-def test_trim_code_follows_the_rule(delta, trim):
-    assert linear.trim_code(360, 360 + delta) == trim
+def test_step_thresholds_are_the_logics_constants():
+    assert linear.THRESHOLDS[0] == 29150 and linear.THRESHOLDS[8] == 62486 and linear.THRESHOLDS[9] == 68735
+    assert linear.THRESHOLDS[-1] == 133945 and len(linear.THRESHOLDS) == 17
 
 
-@pytest.mark.parametrize("count40", [360, 350])
-def test_trim_refuses_a_band_that_does_not_tune_upwards(count40):
+@pytest.mark.parametrize("delta, trim, clamped", [(45, 8, False), (41, 9, False), (50, 7, False), (23, 15, False),
+                                                  (22, 15, True), (5, 15, True), (100, 0, False), (102, 0, True)])
+def test_trim_code_follows_the_rule(delta, trim, clamped):
+    chosen = linear.trim_code(360 + delta, 360, PRESET, target=45)
+    assert (chosen.trim, chosen.trim_clamped) == (trim, clamped)
+
+
+@pytest.mark.parametrize("target, trim", [(68735, 9), (68734, 8), (62486, 8), (62485, 7)])
+def test_trim_code_at_a_step_edge(target, trim):
+    # 65536 T equals delta F(8) or F(7) exactly, and equality counts the step
+    assert linear.trim_code(65536 + 1000, 1000, PRESET, target=target).trim == trim
+
+
+@pytest.mark.parametrize("count_up, count_dn", [(360, 360), (360, 405)])
+def test_trim_refuses_holds_that_do_not_move_the_ring_up(count_up, count_dn):
     with pytest.raises(LinearModelError):
-        linear.trim_code(360, count40)
+        linear.trim_code(count_up, count_dn, PRESET)
+
+
+@pytest.mark.parametrize("sum_, delta, offset", [(767, 47, 0), (701, 45, 12), (799, 45, -6), (764, 66, 1),
+                                                 (766, 66, 0), (772, 66, 0), (774, 66, -1)])
+def test_preset_offset_rounds_to_the_nearest_code(sum_, delta, offset):
+    # K (768 - sum) / (8 delta) is 0.5 at a sum of 764 and -0.5 at 772 with delta 66, both rounded up
+    count_up = (sum_ + delta) // 2
+    assert 2 * count_up - sum_ == delta
+    chosen = linear.trim_code(count_up, sum_ - count_up, PRESET, k=66)
+    assert (chosen.code, chosen.preset_clamped) == (PRESET + offset, False)
+
+
+def test_preset_code_scales_with_k():
+    assert linear.trim_code(372, 328, 32, k=66).code == 32 + 12
+    assert linear.trim_code(372, 328, 25, k=33).code == 25 + 6
+
+
+@pytest.mark.parametrize("preset, sum_, code", [(29, 701, 41), (35, 701, 44), (22, 799, 20), (20, 767, 20)])
+def test_preset_code_is_held_to_the_window(preset, sum_, code):
+    count_up = (sum_ + 45) // 2
+    chosen = linear.trim_code(count_up, sum_ - count_up, preset, k=66)
+    assert chosen.code == code
+    assert chosen.preset_clamped == (code != preset + round(66 * (768 - sum_) / (8 * 45)))
+
+
+@pytest.mark.parametrize("count_up, count_dn, preset", [(407.0, 360, 29), (407, -1, 29), (407, 360, 64),
+                                                        (True, 0, 29), ("407", 360, 29)])
+def test_trim_refuses_garbled_counts(count_up, count_dn, preset):
+    with pytest.raises(LinearModelError):
+        linear.trim_code(count_up, count_dn, preset)
+
+
+def test_hold_voltages_move_either_way_by_each_side():
+    up, down = linear.hold_voltages(0.32, 3.5e3, 26e-6, 24e-6)
+    assert up == pytest.approx(0.32 + 0.091) and down == pytest.approx(0.32 - 0.084)
+    with pytest.raises(LinearModelError):
+        linear.hold_voltages(0.32, 3.5e3, -26e-6, 24e-6)
+
+
+def test_k_is_the_sum_in_quarter_codes():
+    assert linear.quarter_codes(3.52e3, 25.63e-6, 25.63e-6, 0.7) == 66
+    assert linear.quarter_codes(3.52e3, 12.8e-6, 12.8e-6, 0.7) == 33
 
 
 # Over the bands
@@ -113,7 +171,8 @@ def test_a_plan_band_keeps_the_centre_figures_at_every_point():
     rows = run([straight_band(3.75e9, 2.6e9)])
     assert [row["point"] for row in rows] == ["low", "centre", "high"]
     for row in rows:
-        assert (row["count24"], row["count40"], row["trim"]) == (360, 407, 8)
+        assert (row["count_up"], row["count_dn"], row["trim"], row["trim_clamped"]) == (407, 360, 8, False)
+        assert (row["code"], row["preset_clamped"]) == (PRESET, False)
         assert close(row["kvco"], 2.6e9, 1e-9)
         assert close(row["bandwidth_hz"], 4.04e6, 0.005)
     figures = linear.summary(rows)
@@ -122,9 +181,10 @@ def test_a_plan_band_keeps_the_centre_figures_at_every_point():
 
 
 def test_a_weak_band_gets_a_high_trim():
-    rows = run([straight_band(3.75e9, 1.3e9)])
+    rows = run([straight_band(3.75e9, 1.2e9)])
     assert {row["trim"] for row in rows} == {15}
-    expected = linear.bandwidth_hz(Loop(icp=CURRENTS[15], kvco=1.3e9, ratio=12, r1=3.3e3, c1=50e-12, c2=2e-12))
+    assert {row["trim_clamped"] for row in rows} == {True}
+    expected = linear.bandwidth_hz(Loop(icp=CURRENTS[15], kvco=1.2e9, ratio=12, r1=3.3e3, c1=50e-12, c2=2e-12))
     assert close(rows[0]["bandwidth_hz"], expected, 1e-6)
     assert rows[0]["bandwidth_hz"] < linear.bandwidth_hz(CENTRE)
 
@@ -199,13 +259,13 @@ def test_garbled_tables_fail(garble):
         currents = CURRENTS.copy()
         currents[3] = math.nan
     with pytest.raises(LinearModelError):
-        linear.over_bands(controls, table, TRIM_LEVELS, currents, 3.3e3, 50e-12, 2e-12, points)
+        linear.over_bands(controls, table, HOLDS, PRESET, currents, 3.3e3, 50e-12, 2e-12, points)
 
 
 def test_pump_current_can_differ_between_points():
     band = [straight_band(3.75e9, 2.6e9)]
     currents = {"low": CURRENTS, "centre": CURRENTS, "high": 2 * CURRENTS}
-    rows = linear.over_bands(CONTROLS, band, TRIM_LEVELS, currents, 3.3e3, 50e-12, 2e-12, POINTS)
+    rows = linear.over_bands(CONTROLS, band, HOLDS, PRESET, currents, 3.3e3, 50e-12, 2e-12, POINTS)
     by_point = {row["point"]: row for row in rows}
     assert by_point["high"]["icp"] == pytest.approx(2 * by_point["low"]["icp"])
     assert by_point["high"]["bandwidth_hz"] > 1.5 * by_point["centre"]["bandwidth_hz"]
@@ -213,8 +273,8 @@ def test_pump_current_can_differ_between_points():
 
 def test_pump_currents_must_name_every_point():
     with pytest.raises(LinearModelError):
-        linear.over_bands(CONTROLS, [straight_band(3.75e9, 2.6e9)], TRIM_LEVELS, {"low": CURRENTS}, 3.3e3,
-                          50e-12, 2e-12, POINTS)
+        linear.over_bands(CONTROLS, [straight_band(3.75e9, 2.6e9)], HOLDS, PRESET, {"low": CURRENTS},
+                          3.3e3, 50e-12, 2e-12, POINTS)
 
 
 def test_summary_of_nothing_fails():
@@ -222,11 +282,48 @@ def test_summary_of_nothing_fails():
         linear.summary([])
 
 
-def test_band_trim_reads_the_counts_at_both_levels_in_order():
+def test_band_trim_reads_the_counts_at_both_holds_in_order():
     controls = np.array([0.2, 0.3, 0.4])
     frequencies = np.array([3.4e9, 3.6e9, 3.8e9])
-    trim, count24, count40 = linear.band_trim(controls, frequencies, (0.25, 0.35))
-    assert (count24, count40) == (linear.counter_reading(3.5e9), linear.counter_reading(3.7e9))
-    assert trim == linear.trim_code(count24, count40)
+    chosen = linear.band_trim(controls, frequencies, (0.35, 0.25), 30)
+    assert (chosen["count_up"], chosen["count_dn"]) == (linear.counter_reading(3.7e9), linear.counter_reading(3.5e9))
+    assert chosen == {"count_up": 378, "count_dn": 358, **vars(linear.trim_code(378, 358, 30))}
     with pytest.raises(linear.LinearModelError):
-        linear.band_trim(controls, frequencies, (0.35, 0.25))
+        linear.band_trim(controls, frequencies, (0.25, 0.35), 30)
+
+
+# The trim's target
+
+@pytest.fixture(scope="module")
+def plan_target():
+    return linear.trim_target(CENTRE, ladder_ratio=1.067)
+
+
+def test_gain_window_is_set_by_ss_below_and_ff_above(plan_target):
+    low, high = plan_target["gain_window"]
+    assert low == pytest.approx(0.749, abs=0.002) and high == pytest.approx(1.186, abs=0.002)
+    assert linear.bandwidth_hz(linear.with_spread(replace(CENTRE, icp=CENTRE.icp * low), 1.2, 1.2)) \
+        == pytest.approx(3e6, rel=1e-4)
+    assert linear.bandwidth_hz(linear.with_spread(replace(CENTRE, icp=CENTRE.icp * high), 0.8, 0.8)) \
+        == pytest.approx(5e6, rel=1e-4)
+
+
+def test_target_is_the_windows_middle_in_counts(plan_target):
+    # 25 uA x 3.3 kohm x 2.6 GHz/V x 2 x 1.067 over 9.765625 MHz a count is 46.87 at a gain of one
+    low, high = plan_target["window"]
+    assert low == pytest.approx(0.7489 * 46.87, rel=2e-3) and high == pytest.approx(1.1862 * 46.87, rel=2e-3)
+    assert plan_target["target"] == 45 == linear.TRIM_TARGET
+
+
+def test_target_leaves_the_window_with_too_large_an_error():
+    assert linear.centred_target((35.1, 55.6)) == 45
+    assert linear.centred_target((55.6 * 0.5, 55.6)) == 42
+    with pytest.raises(LinearModelError):
+        linear.centred_target((35.1, 55.6), error=0.25)
+    with pytest.raises(LinearModelError):
+        linear.centred_target((40.0, 55.6))
+
+
+def test_no_gain_meets_rows_that_are_too_narrow():
+    with pytest.raises(LinearModelError):
+        linear.gain_window(CENTRE, bandwidth=(4.0e6, 4.1e6))
