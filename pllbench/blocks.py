@@ -272,6 +272,58 @@ def measure_dac(corner):
     return result
 
 
+# DAC output resistance at vc1
+
+PROBE_CURRENT = 10e-6
+
+
+def dac_resistance_deck(corner, code):
+    """The DAC at the search's preset code with preset_vc1 on and preset_vctrl off, as in the trim's holds, and a
+    current swept into vc1."""
+    vdd = corner.vdd
+    codes = "".join(tied(f"code{index}", (code >> index) & 1, vdd) for index in range(6))
+    return f"""* DAC output resistance at vc1 at {corner.name}, code {code}
+.include {corner.header}
+.include {corner.netlist}
+vsupply vdd 0 {{vdd}}
+vdrive vdd_drive 0 {{vdd}}
+{tied("en", 1, vdd)}{tied("preset_vc1", 1, vdd)}{tied("preset_vctrl", 0, vdd)}{codes}
+xdac vdd 0 en code5 code4 code3 code2 code1 code0 preset_vc1 preset_vctrl vctrl vc1 vref vlo vhi vdac
+Cw_vctrl vctrl 0 {{cwire}}
+Cw_vc1 vc1 0 {{cwire}}
+iprobe 0 vc1 dc 0
+.dc iprobe {-PROBE_CURRENT:.3e} {PROBE_CURRENT:.3e} {PROBE_CURRENT:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata dac_resistance.txt v(vc1)
+.endc
+.end
+"""
+
+
+def output_resistance(current, voltage, step=PROBE_CURRENT):
+    """Slope of vc1 against the current pushed into it, from a sweep of -step, 0 and +step. Both halves must agree
+    within 10%, so that a switch that runs out of drive is seen."""
+    current, voltage = np.asarray(current, float), np.asarray(voltage, float)
+    if current.shape != (3,) or voltage.shape != (3,) or not np.all(np.isfinite(voltage)):
+        raise MeasureError(f"the DAC's resistance needs vc1 at three currents, not {voltage.size}")
+    if not np.allclose(current, [-step, 0, step], rtol=0, atol=1e-3 * step):
+        raise MeasureError(f"the probe currents {current} are not -{step:.3g}, 0 and {step:.3g} A")
+    halves = np.diff(voltage) / step
+    if not np.all(halves > 0) or abs(halves[1] / halves[0] - 1) > 0.1:
+        raise MeasureError(f"vc1 moves by {halves[0]:.4g} and {halves[1]:.4g} ohm either side of zero")
+    return float(np.mean(halves))
+
+
+def measure_dac_resistance(corner, code):
+    ngspice.run(dac_resistance_deck(corner, code), corner.folder, "dac_resistance")
+    table = measure.read_table(corner.folder / "dac_resistance.txt", ["i-sweep", "v(vc1)"])
+    return output_resistance(table["i-sweep"], table["v(vc1)"])
+
+
 # Window comparator
 
 def comparator_schedule(dac):
@@ -510,10 +562,10 @@ PUMP_PHASES_PS = (-1500, -1000, -100, -20, 0, 20, 100, 1000, 1500)
 PUMP_CYCLES = 2
 
 
-def trims_in_use(controls, table, trim_levels):
-    """The trim code that the logic gives each band in the output range, from the tuning grid as linear.over_bands
-    reads it. A band that the linear model can't judge is left to it to report, and with no band at all the
-    edges are measured at trim 8."""
+def trims_in_use(controls, table, trim):
+    """The trim code that the logic gives each band in the output range, from the tuning grid at the holds as
+    linear.over_bands reads it. A band that the linear model can't judge is left to it to report, and with no
+    band at all the edges are measured at trim 8."""
     trims = set()
     for frequencies in np.asarray(table, float):
         if not np.all(np.isfinite(frequencies)):
@@ -521,10 +573,64 @@ def trims_in_use(controls, table, trim_levels):
         if not (frequencies.min() <= linear.OUTPUT_RANGE_HZ[1] and frequencies.max() >= linear.OUTPUT_RANGE_HZ[0]):
             continue
         try:
-            trims.add(linear.band_trim(controls, frequencies, trim_levels)[0])
+            trims.add(linear.band_trim(controls, frequencies, trim["holds"], trim["preset"])["trim"])
         except LinearModelError:
             continue
     return sorted(trims) or [8]
+
+
+def hold_estimate(preset_voltage, vdd, k=linear.TRIM_K):
+    """vctrl of the up and the down hold with the nominal K split evenly, where the pump is measured first."""
+    half = k / 8 * vdd / 64
+    return preset_voltage + half, preset_voltage - half
+
+
+def hold_points(preset_voltage, resistance, currents, fractions, vdd, code=linear.TRIM_MIDDLE):
+    """vctrl and the current of each hold. Each side's current at the code is taken as a line through its values
+    at the two measured points (fractions of VDD; currents in uA keyed by side, rounded fraction and code), and
+    vctrl = vP + Iup Rs or vP - Idn Rs is solved on that line. A solution far outside the points fails, because
+    the line would not hold there."""
+    if len(fractions) != 2 or not fractions[0] != fractions[1]:
+        raise MeasureError(f"the holds need the pump at two different points, not {fractions}")
+    if not (math.isfinite(resistance) and resistance > 0):
+        raise MeasureError(f"Rs of {resistance!r} ohm is not a positive number")
+    voltages = [fraction * vdd for fraction in fractions]
+    span = abs(voltages[1] - voltages[0])
+    found = {}
+    for side, sign in (("up", 1), ("dn", -1)):
+        keys = [(side, round(fraction, 6), code) for fraction in fractions]
+        if any(key not in currents for key in keys):
+            raise MeasureError(f"the pump's {side} current at code {code} was not measured at both hold points")
+        values = [float(currents[key]) * 1e-6 for key in keys]
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise MeasureError(f"the pump's {side} current at code {code} is not positive at both hold points")
+        slope = (values[1] - values[0]) / (voltages[1] - voltages[0])
+        voltage = (preset_voltage + sign * resistance * (values[0] - slope * voltages[0])) / (1 - sign * resistance
+                                                                                               * slope)
+        if not min(voltages) - span <= voltage <= max(voltages) + span:
+            raise MeasureError(f"the {side} hold at {voltage:.4f} V lies far from the points where the pump was "
+                               f"measured")
+        found[f"v_{side}"] = voltage
+        found[f"i_{side}"] = values[0] + slope * (voltage - voltages[0])
+    return found
+
+
+def measure_holds(corner, dac, r1):
+    """The trim's hold voltages at the corner: the DAC's level at the search's preset, Rs = R1 plus the DAC's
+    output resistance, and the pump's static current at code 8 near each hold."""
+    preset = sibling("oscillator", "preset_code")(corner.temp)
+    resistance = r1 + dac["resistance"]
+    preset_voltage = float(dac["levels"][preset])
+    fractions = tuple(round(voltage / corner.vdd, 6) for voltage in hold_estimate(preset_voltage, corner.vdd))
+    currents = sibling("pump", "static_currents")(corner, "static_holds", points=fractions,
+                                                  codes=(linear.TRIM_MIDDLE,))
+    holds = hold_points(preset_voltage, resistance, currents, fractions, corner.vdd)
+    figure("hold_up_v", holds["v_up"])
+    figure("hold_dn_v", holds["v_dn"])
+    figure("hold_up_ua", holds["i_up"] * 1e6)
+    figure("hold_dn_ua", holds["i_dn"] * 1e6)
+    figure("trim_k", linear.quarter_codes(resistance, holds["i_up"], holds["i_dn"], corner.vdd))
+    return {"preset": preset, "holds": (holds["v_up"], holds["v_dn"]), "resistance": resistance, **holds}
 
 
 def detector_terms(summary, static_ua, mismatch):
@@ -716,7 +822,8 @@ def sibling(name, function):
     return getattr(module, function)
 
 
-# Codes 20 and 44 give the gain at the thresholds, 24 and 40 the trim's counts, 32 the gain and drift at the centre
+# Codes 20 and 44 give the gain at the thresholds, 32 the gain and drift at the centre, and 24 and 40 put points
+# near the trim's holds, which lie about 8 codes either side of the preset
 GRID_CODES = (20, 24, 32, 40, 44)
 
 # The model's reader takes 7 to 32 points, so the grid is written on seven even steps (codes 20 to 44 by 4). The
@@ -772,6 +879,9 @@ def own_blocks(corner):
         figure(f"preset_ns_code{step['code']}", step["settle"] * 1e9)
     figure("preset_ns", max(step["settle"] for step in dac["steps"]) * 1e9)
     figure("preset_tau_ns", max(step["tau"] for step in dac["steps"]) * 1e9)
+    dac["resistance"] = measure_dac_resistance(corner, sibling("oscillator", "preset_code")(corner.temp))
+    figure("dac_resistance_ohm", dac["resistance"])
+    figure("rs_over_r1", (r1 + dac["resistance"]) / r1)
 
     offsets, wrong, judged, delay = measure_comparator(corner, dac)
     for output, offset in offsets.items():
@@ -806,26 +916,29 @@ def detector_and_pump(corner, edge_codes):
     return per_point, fitted
 
 
-def trim_levels(dac):
-    return [dac["levels"][code] for code in linear.TRIM_CODES]
+def trim_note(chosen):
+    """The logic's choice for a band as a comment: counts, trim, preset code and the clamp flags."""
+    flags = [name for name in ("trim_clamped", "preset_clamped") if chosen[name]]
+    return (f"counts {chosen['count_up']} and {chosen['count_dn']}, trim {chosen['trim']}, preset code "
+            f"{chosen['code']}" + (f" ({', '.join(flags)})" if flags else ""))
 
 
-def loop_figures(controls, table, dac, currents, filter_values, edge_codes):
+def loop_figures(controls, table, trim, dac, currents, filter_values, edge_codes):
     """Bandwidth and phase margin of every band in range, at the window thresholds and the centre, with the
     logic's trim. Each band's trim is printed as a comment line."""
     points = {"low": dac["vlo"], "centre": dac["levels"][32], "high": dac["vhi"]}
-    rows = checked_rows(linear.over_bands(controls, table, trim_levels(dac), currents, *filter_values, points),
-                        edge_codes)
+    rows = checked_rows(linear.over_bands(controls, table, trim["holds"], trim["preset"], currents, *filter_values,
+                                          points), edge_codes)
     for band in sorted({row["band"] for row in rows}):
         mine = [row for row in rows if row["band"] == band]
-        print(f"# band {band}: counts {mine[0]['count24']} and {mine[0]['count40']}, trim {mine[0]['trim']}, "
+        print(f"# band {band}: {trim_note(mine[0])}, "
               + ", ".join(f"{row['point']} {row['kvco'] / 1e9:.3f} GHz/V {row['bandwidth_hz'] / 1e6:.2f} MHz "
                           f"{row['phase_margin_deg']:.1f} deg" for row in mine), flush=True)
     for name, value in linear.summary(rows).items():
         figure(name, value)
 
 
-def lock_setting(corner, controls, table, trim_levels, currents, filter_values, fitted, nodeset):
+def lock_setting(corner, controls, table, trim, currents, filter_values, fitted, nodeset):
     """The kept band in lock, as the spur and jitter estimates take it: the band that the search keeps at the
     corner's preset, its lock voltage and gain there, the trim that the logic gives it and that trim's pump current
     at the window centre (A, detector gain included)."""
@@ -835,9 +948,9 @@ def lock_setting(corner, controls, table, trim_levels, currents, filter_values, 
     preset = preset_code(corner.temp) / 64 * corner.vdd
     band, _ = search(lambda index: np.interp(preset, controls, table[index]))
     vlock, kvco = lock_voltage(controls, table[band])
-    trim = linear.band_trim(controls, table[band], trim_levels)[0]
+    code = linear.band_trim(controls, table[band], trim["holds"], trim["preset"])["trim"]
     r1, c1, c2 = filter_values
-    return {"band": int(band), "vlock": vlock, "kvco": kvco, "trim": int(trim), "icp": float(currents["centre"][trim]),
+    return {"band": int(band), "vlock": vlock, "kvco": kvco, "trim": int(code), "icp": float(currents["centre"][code]),
             "r1": r1, "c1": c1, "c2": c2, "controls": controls, "table": table, "nodeset": nodeset,
             "detector": dict(fitted)}
 
@@ -852,8 +965,14 @@ def setting_from_parameters(path, corner):
     currents = {"centre": np.asarray(parameters["pump_current"], float) * gain}
     fitted = {name: parameters[name] for name in ("detector_gain", "detector_offset", "detector_overlap",
                                                   "pump_mismatch", "dead_zone")}
-    levels = [code / 64 * corner.vdd for code in linear.TRIM_CODES]
-    return lock_setting(corner, controls, table, levels, currents,
+    if "dac_resistance" not in parameters:
+        raise BenchError(f"{path} gives no dac_resistance, so the trim's holds are unknown")
+    preset = sibling("oscillator", "preset_code")(corner.temp)
+    static = parameters["pump_current"][linear.TRIM_MIDDLE]
+    mismatch = parameters["pump_mismatch"]
+    holds = linear.hold_voltages(preset / 64 * corner.vdd, parameters["r1"] * parameters["rspread"]
+                                 + parameters["dac_resistance"], static * (1 + mismatch / 2), static * (1 - mismatch / 2))
+    return lock_setting(corner, controls, table, {"preset": preset, "holds": holds}, currents,
                         (parameters["r1"] * parameters["rspread"], parameters["c1"] * parameters["cspread"],
                          parameters["c2"] * parameters["cspread"]), fitted, None)
 
@@ -952,12 +1071,13 @@ def main():
         clock.step("the filter, DAC, comparator and bias")
         controls, table, nodeset = tuning_grid(corner, corner.folder / "oscillator")
         clock.step("the tuning grid")
-        edge_codes = trims_in_use(controls, table, trim_levels(dac))
+        trim = measure_holds(corner, dac, filter_values[0])
+        edge_codes = trims_in_use(controls, table, trim)
         currents, fitted = detector_and_pump(corner, edge_codes)
         clock.step("the detector and pump")
         # the linear model and the ring's own figures do not depend on each other
         try:
-            loop_figures(controls, table, dac, currents, filter_values, edge_codes)
+            loop_figures(controls, table, trim, dac, currents, filter_values, edge_codes)
         except failures as error:
             print(f"blocks bench: the linear model failed: {error}", file=sys.stderr, flush=True)
             failed += 1
@@ -969,7 +1089,7 @@ def main():
         else:
             ring = ring_parameters(corner, controls, table, corner.folder / "oscillator", nodeset)
             clock.step("the ring's start and drift")
-            setting = lock_setting(corner, controls, table, trim_levels(dac), currents, filter_values, fitted, nodeset)
+            setting = lock_setting(corner, controls, table, trim, currents, filter_values, fitted, nodeset)
             failed += estimate(sibling("spur", "reference_spur"), "reference spur", corner, setting, "spur")
             clock.step("the reference spur")
             # the specification gives random jitter at the slow corner alone

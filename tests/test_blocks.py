@@ -5,6 +5,7 @@ import pytest
 
 from pllbench import blocks
 from pllbench.blocks import BenchError
+from pllbench.linear import LinearModelError
 from pllbench.measure import MeasureError
 
 VDD = 0.7
@@ -357,25 +358,100 @@ def trim_grid(gains):
     return controls, np.array([3.75e9 + gain * (controls - 0.35) for gain in gains])
 
 
+# 25 uA through 3.52 kohm either side of the preset at code 32
+HOLD_TRIM = {"preset": 32, "holds": (0.35 + 0.088, 0.35 - 0.088)}
+
+
 def test_trims_follow_the_gain_of_each_band():
-    # At ratio 8 over 256 cycles a gain G gives a count difference of G x 0.175 V x 256 / 2.5 GHz: 2.6 GHz/V
-    # reads 46 or 47 (trim 8), 3.4 GHz/V reads 60 or 61 (trim 5) and 2.0 GHz/V reads 35 or 36 (trim 11)
+    # At ratio 8 over 256 cycles a gain G gives a count difference of G x 0.176 V x 256 / 2.5 GHz: 2.6 GHz/V
+    # reads 47 (trim 8), 3.4 GHz/V reads 61 (trim 5) and 2.0 GHz/V reads 37 (trim 10)
     controls, table = trim_grid([2.6e9, 3.4e9, 2.0e9])
-    levels = [24 / 64 * VDD, 40 / 64 * VDD]
-    assert blocks.trims_in_use(controls, table, levels) == [5, 8, 11]
+    assert blocks.trims_in_use(controls, table, HOLD_TRIM) == [5, 8, 10]
 
 
 def test_trims_leave_out_bands_outside_the_range_or_that_stop():
     controls, table = trim_grid([2.6e9, 3.4e9, 2.0e9])
     table[1] *= 2
-    levels = [24 / 64 * VDD, 40 / 64 * VDD]
-    assert blocks.trims_in_use(controls, table, levels) == [8, 11]
+    assert blocks.trims_in_use(controls, table, HOLD_TRIM) == [8, 10]
     table[2][3] = math.nan
-    assert blocks.trims_in_use(controls, table, levels) == [8]
+    assert blocks.trims_in_use(controls, table, HOLD_TRIM) == [8]
     table[0] = table[0][::-1]
-    assert blocks.trims_in_use(controls, table, levels) == [8]
+    assert blocks.trims_in_use(controls, table, HOLD_TRIM) == [8]
     table[0] *= 3
-    assert blocks.trims_in_use(controls, table, levels) == [8]
+    assert blocks.trims_in_use(controls, table, HOLD_TRIM) == [8]
+
+
+def test_holds_in_the_wrong_order_are_left_to_the_linear_model():
+    controls, table = trim_grid([2.6e9])
+    swapped = {"preset": 32, "holds": HOLD_TRIM["holds"][::-1]}
+    assert blocks.trims_in_use(controls, table, swapped) == [8]
+    with pytest.raises(LinearModelError):
+        blocks.linear.band_trim(controls, table[0], swapped["holds"], 32)
+
+
+def test_trim_note_names_the_flags():
+    chosen = {"count_up": 407, "count_dn": 360, "trim": 8, "trim_clamped": False, "code": 32, "preset_clamped": False}
+    assert blocks.trim_note(chosen) == "counts 407 and 360, trim 8, preset code 32"
+    chosen.update(trim=15, trim_clamped=True, code=44, preset_clamped=True)
+    assert blocks.trim_note(chosen).endswith("preset code 44 (trim_clamped, preset_clamped)")
+
+
+# DAC output resistance and the trim's holds
+
+def test_output_resistance_is_the_slope_of_vc1():
+    assert blocks.output_resistance([-10e-6, 0, 10e-6], [0.3149, 0.31723, 0.31956]) == pytest.approx(233, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents, voltages", [
+    ([-10e-6, 0, 10e-6], [0.31956, 0.31723, 0.3149]),   # falls: the probe's sign swapped
+    ([-10e-6, 0, 10e-6], [0.3149, 0.31723, 0.32]),      # the halves disagree
+    ([-20e-6, 0, 20e-6], [0.3149, 0.31723, 0.31956]),   # not the probe's currents
+    ([-10e-6, 0], [0.3149, 0.31723]),                   # a point missing
+    ([-10e-6, 0, 10e-6], [0.3149, math.nan, 0.31956]),
+])
+def test_output_resistance_refuses_garbled_sweeps(currents, voltages):
+    with pytest.raises(MeasureError):
+        blocks.output_resistance(currents, voltages)
+
+
+def test_hold_estimate_splits_k_evenly():
+    up, down = blocks.hold_estimate(0.35, 0.7, k=64)
+    assert up == pytest.approx(0.35 + 8 / 64 * 0.7) and down == pytest.approx(0.35 - 8 / 64 * 0.7)
+
+
+def hold_currents(up, down, fractions=(0.5, 0.25), slope_up=-10.0, slope_dn=20.0, code=8):
+    """uA at two points, each side a line in vctrl (uA/V)."""
+    return {(side, round(fraction, 6), code): value + slope * (fraction * VDD - 0.35)
+            for side, value, slope in (("up", up, slope_up), ("dn", down, slope_dn)) for fraction in fractions}
+
+
+def test_hold_points_solve_each_side_on_its_line():
+    found = blocks.hold_points(0.35, 3.5e3, hold_currents(26.0, 24.0), (0.5, 0.25), VDD)
+    # v = 0.35 + 3.5k (26u - 10u/V (v - 0.35)) and v = 0.35 - 3.5k (24u + 20u/V (v - 0.35))
+    assert found["v_up"] == pytest.approx(0.35 + 0.091 / 1.035, rel=1e-9)
+    assert found["v_dn"] == pytest.approx(0.35 - 0.084 / 1.07, rel=1e-9)
+    assert found["i_up"] * 3.5e3 == pytest.approx(found["v_up"] - 0.35, rel=1e-9)
+    assert found["i_dn"] * 3.5e3 == pytest.approx(0.35 - found["v_dn"], rel=1e-9)
+
+
+def test_hold_points_keep_each_side_apart():
+    found = blocks.hold_points(0.35, 3.5e3, hold_currents(30.0, 20.0, slope_up=0, slope_dn=0), (0.5, 0.25), VDD)
+    assert found["v_up"] - 0.35 == pytest.approx(0.105) and 0.35 - found["v_dn"] == pytest.approx(0.070)
+
+
+@pytest.mark.parametrize("garble", ["missing", "negative", "one_point", "far"])
+def test_hold_points_refuse_garbled_currents(garble):
+    currents, fractions = hold_currents(26.0, 24.0), (0.5, 0.25)
+    if garble == "missing":
+        del currents[("dn", 0.25, 8)]
+    elif garble == "negative":
+        currents[("up", 0.5, 8)] = -26.0
+    elif garble == "one_point":
+        fractions = (0.5, 0.5)
+    elif garble == "far":
+        currents = hold_currents(2600.0, 24.0)
+    with pytest.raises(MeasureError):
+        blocks.hold_points(0.35, 3.5e3, currents, fractions, VDD)
 
 
 # Ring start and retimer
