@@ -428,16 +428,38 @@ def use_trim(code):
     pin_trim = int(code)
 
 
-def logic_trim(corner, controls, frequencies):
-    """The pump trim that the logic chooses for the kept band: the counter's readings at the DAC codes of the
-    trim, taken from the band's tuning curve, through the trim calculator's rule."""
-    levels = [code / 64 * corner.vdd for code in linear.TRIM_CODES]
-    if min(levels) < controls[0] or max(levels) > controls[-1]:
-        raise MeasureError("the tuning curve does not span the trim's DAC codes")
+def chosen_trim(controls, frequencies, holds, preset):
+    """The logic's choice for the kept band from its tuning curve read at vctrl of the two holds."""
+    controls = np.asarray(controls, float)
+    if min(holds) < controls[0] or max(holds) > controls[-1]:
+        raise MeasureError(f"the tuning curve does not span the holds at {holds[1]:.4f} and {holds[0]:.4f} V")
     try:
-        return linear.band_trim(controls, frequencies, levels)[0]
+        return linear.band_trim(controls, frequencies, holds, preset)
     except linear.LinearModelError as error:
         raise MeasureError(str(error)) from None
+
+
+def logic_trim(corner, controls, frequencies):
+    """The pump trim that the logic chooses for the kept band. The holds are measured here: Rs from R1 and the
+    DAC's output resistance at the search's preset, and the pump's static current at code 8 near each hold."""
+    from .blocks import hold_estimate, hold_points, measure_dac_resistance
+    from .pump import static_currents
+
+    preset = oscillator.preset_code(corner.temp)
+    preset_voltage = preset / 64 * corner.vdd
+    if "rspread" not in corner.params:
+        raise MeasureError("the corner gives no rspread")
+    resistance = filter_values(corner.netlist)[0] * corner.params["rspread"] + measure_dac_resistance(corner, preset)
+    fractions = tuple(round(voltage / corner.vdd, 6) for voltage in hold_estimate(preset_voltage, corner.vdd))
+    holds = hold_points(preset_voltage, resistance, static_currents(corner, "static_holds", points=fractions,
+                                                                    codes=(linear.TRIM_MIDDLE,)),
+                        fractions, corner.vdd)
+    chosen = chosen_trim(controls, frequencies, (holds["v_up"], holds["v_dn"]), preset)
+    print(f"# trim holds: Rs {resistance:.1f} ohm, up {holds['i_up'] * 1e6:.3f} uA to {holds['v_up']:.4f} V, "
+          f"down {holds['i_dn'] * 1e6:.3f} uA to {holds['v_dn']:.4f} V; counts {chosen['count_up']} and "
+          f"{chosen['count_dn']}, trim {chosen['trim']}, preset code {chosen['code']}"
+          + "".join(f", {name}" for name in ("trim_clamped", "preset_clamped") if chosen[name]), flush=True)
+    return chosen["trim"]
 
 
 def pin_words(code, band):

@@ -1,5 +1,4 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,9 +6,6 @@ import pytest
 
 from pllbench import linear, loop
 from pllbench.measure import MeasureError
-
-CASES = Path(__file__).resolve().parent / "cases"
-RTL = Path(__file__).resolve().parent.parent / "rtl"
 
 
 def test_bits_are_most_significant_first():
@@ -439,39 +435,53 @@ def test_compare_settling_refuses_a_model_on_other_moduli_or_a_short_record(monk
 
 # Trim that the logic chooses
 
-def calculator_trim(folder, low, high):
-    image = folder / "trim.vvp"
-    if not image.exists():
-        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CASES / "trim_calculator_bench.sv"),
-                        str(RTL / "trim_calculator.sv")], check=True)
-    done = subprocess.run(["vvp", "-n", str(image), f"+low={low}", f"+high={high}"], capture_output=True, text=True,
-                          check=True)
-    words = done.stdout.split()
-    assert words[:1] == ["trim"] and words[2:4] == ["fail", "0"]
-    return int(words[1])
-
-
 def window_curve(bottom, slope):
     controls = np.array([code / 64 * 0.7 for code in (20, 24, 28, 32, 36, 40, 44)])
     return controls, bottom + slope * (controls - controls[0])
 
 
-# Counts 358 at code 24, and a count difference of 52, 47 or 43 at code 40
-@pytest.mark.parametrize("span, expected", [(0.51e9, 7), (0.46e9, 8), (0.42e9, 9)])
-def test_logic_trim_is_the_trim_calculators_choice(tmp_path, span, expected):
-    controls, frequencies = window_curve(3.5e9 - 0.25 * span, span / 0.175)
-    trim = loop.logic_trim(Spread(), controls, frequencies)
-    counts = [linear.counter_reading(float(np.interp(code / 64 * 0.7, controls, frequencies))) for code in (24, 40)]
-    assert trim == expected
-    assert trim == calculator_trim(tmp_path, *counts)
+# Holds 0.176 V apart around code 29: a gain of 2.6 GHz/V reads a count difference of 46 or 47, 2.3 GHz/V 41 and
+# 3.0 GHz/V 54
+HOLDS = (29 / 64 * 0.7 + 0.088, 29 / 64 * 0.7 - 0.088)
 
 
-def test_logic_trim_refuses_a_curve_short_of_the_trim_codes_or_falling():
+@pytest.mark.parametrize("slope, expected", [(2.3e9, 9), (2.6e9, 8), (3.0e9, 6)])
+def test_chosen_trim_reads_the_curve_at_the_holds(slope, expected):
+    controls, frequencies = window_curve(3.4e9, slope)
+    chosen = loop.chosen_trim(controls, frequencies, HOLDS, 29)
+    counts = [linear.counter_reading(float(np.interp(level, controls, frequencies))) for level in HOLDS]
+    assert [chosen["count_up"], chosen["count_dn"]] == counts
+    assert chosen["trim"] == expected == linear.trim_code(*counts, 29).trim
+
+
+def test_chosen_trim_refuses_a_curve_short_of_the_holds_or_falling():
     controls, frequencies = window_curve(3.5e9, 2.6e9)
     with pytest.raises(MeasureError):
-        loop.logic_trim(Spread(), controls[2:], frequencies[2:])
+        loop.chosen_trim(controls[2:], frequencies[2:], HOLDS, 29)
     with pytest.raises(MeasureError):
-        loop.logic_trim(Spread(), controls, frequencies[::-1])
+        loop.chosen_trim(controls, frequencies[::-1], HOLDS, 29)
+    with pytest.raises(MeasureError):
+        loop.chosen_trim(controls, frequencies, HOLDS[::-1], 29)
+
+
+def test_logic_trim_measures_its_own_holds(monkeypatch, capsys):
+    from pllbench import blocks, pump
+    asked = {}
+
+    def static_currents(corner, name, points, codes):
+        asked.update(points=points, codes=codes)
+        return {(side, round(point, 6), 8): 20.0 for side in ("up", "dn") for point in points}
+
+    monkeypatch.setattr(pump, "static_currents", static_currents)
+    monkeypatch.setattr(blocks, "measure_dac_resistance", lambda corner, code: 236.0)
+    monkeypatch.setattr(loop, "filter_values", lambda netlist: (3.3e3, 50e-12, 2e-12))
+    controls, frequencies = window_curve(3.4e9, 2.6e9)
+    trim = loop.logic_trim(Spread(), controls, frequencies)
+    # Rs = 3.3k x 1.2 + 236 = 4196 ohm, so 20 uA moves vctrl 83.92 mV either way
+    assert asked["codes"] == (8,) and len(asked["points"]) == 2
+    holds = (29 / 64 * 0.7 + 0.08392, 29 / 64 * 0.7 - 0.08392)
+    assert trim == loop.chosen_trim(controls, frequencies, holds, 29)["trim"]
+    assert "Rs 4196.0 ohm" in capsys.readouterr().out
 
 
 def test_pin_words_carry_the_trim_in_use(monkeypatch):
