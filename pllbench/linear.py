@@ -24,13 +24,13 @@ TRIM_ONE = 65536
 PRESET_CODES = (20, 44)
 
 # Count difference that the trim brings a band to, from trim_target() with the ladder's ratio below
-TRIM_TARGET = 45
+TRIM_TARGET = 46
 
 # Nominal (Iup + Idn) Rs at code 8 in quarter DAC codes, which scales the preset's interpolation
 TRIM_K = 66
 
 # Rs / R1: the ladder's own output resistance and the preset switch in series with R1 during the holds
-LADDER_RATIO = 1.067
+LADDER_RATIO = 1.071
 
 # The corners' passive spread (rspread = cspread) and the loop rows that the target must meet
 PASSIVE_SPREADS = (1.0, 1.2, 0.8)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corners, linear, loop, measure, ngspice, oscillator, pump
+from . import blocks, corner as corners, linear, loop, measure, ngspice, oscillator, pump
 from .measure import MeasureError
 from .ngspice import SimulationError
 
@@ -24,6 +24,15 @@ SETTLE_CYCLES = 0
 TRANSITION_CYCLES = 1
 CYCLES = 1
 STEPS = (100e-12, 25e-12)
+
+# The kept band's curve reaches four codes beyond the window either way, because a seed's holds can leave it
+CURVE_CODES = (16, 20, 24, 28, 32, 36, 40, 44, 48)
+THRESHOLDS = {"low": 20 / 64, "high": 44 / 64}
+HOLD_KEYS = ("i_up", "i_dn", "v_up", "v_dn")
+
+# A hold's vctrl must sit within 5% of its current through Rs from the preset, so that a current in the wrong unit
+# or with the wrong sign is caught
+HOLD_AGREEMENT = 0.05
 
 
 # Mismatch
@@ -173,38 +182,149 @@ def filter_values(corner):
     return r1 * rspread, c1 * cspread, c2 * cspread
 
 
-def secant(controls, frequencies):
-    """Gain (Hz/V) between the first and the last of two control voltages."""
-    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
-    if controls.shape != (2,) or frequencies.shape != (2,):
-        raise MeasureError(f"a secant needs two points, not {controls.size} and {frequencies.size}")
-    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise MeasureError("the ring does not run at both of the trim's codes")
-    if not controls[1] > controls[0]:
-        raise MeasureError("the trim's control voltages are not in rising order")
-    gain = (frequencies[1] - frequencies[0]) / (controls[1] - controls[0])
-    if not gain > 0:
-        raise MeasureError(f"the band falls from {frequencies[0] / 1e9:.4f} to {frequencies[1] / 1e9:.4f} GHz "
-                           f"between the trim's codes")
-    return float(gain)
-
-
-def oscillator_gain(corner):
-    """The band that the search keeps at the corner's preset, and its gain between the trim's codes (Hz/V)."""
+def kept_curve(corner, codes=CURVE_CODES):
+    """The band that the search keeps at the corner's preset and its tuning curve at the codes, where the ring
+    runs. The window's thresholds must be among the running points."""
     folder = corner.folder / "oscillator"
     folder.mkdir(parents=True, exist_ok=True)
     nodeset = oscillator.bias_nodes(corner, folder)
     band, _ = oscillator.choose_band(corner, folder, nodeset)
-    controls = oscillator.window_controls(corner.vdd, oscillator.TRIM_CODES)
-    frequencies = oscillator.band_frequencies(corner, band, controls, folder, nodeset, name=f"gain_b{band:02d}")
-    return band, secant(controls, frequencies)
+    controls = oscillator.window_controls(corner.vdd, codes)
+    frequencies = oscillator.band_frequencies(corner, band, controls, folder, nodeset, name=f"curve_b{band:02d}")
+    return band, running_curve(controls, frequencies, corner.vdd)
 
 
-def bandwidth_mhz(icp, kvco, passives):
-    """Closed-loop bandwidth of the linear model with the pump current, the gain and the filter (R1, C1, C2)."""
+def running_curve(controls, frequencies, vdd):
+    """The points at which the ring runs, which must be one rising stretch that holds both thresholds."""
+    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
+    if controls.shape != frequencies.shape or controls.size < 3:
+        raise MeasureError(f"a curve of {frequencies.size} frequencies at {controls.size} voltages")
+    running = np.flatnonzero(np.isfinite(frequencies) & (frequencies > 0))
+    if running.size < 3 or np.any(np.diff(running) != 1):
+        raise MeasureError("the kept band does not run over one stretch of its curve")
+    controls, frequencies = controls[running], frequencies[running]
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the kept band does not tune upwards over its curve")
+    for name, fraction in THRESHOLDS.items():
+        if not controls[0] * (1 - 1e-9) <= fraction * vdd <= controls[-1] * (1 + 1e-9):
+            raise MeasureError(f"the kept band's curve does not reach past the {name} threshold")
+    return controls, frequencies
+
+
+def threshold_slopes(controls, frequencies, vdd):
+    """Gain (Hz/V) at each threshold, from the segments beside it as the linear model takes a grid's slope."""
+    slopes = linear.band_slopes(np.asarray(controls, float), np.asarray(frequencies, float))
+    return {name: float(np.interp(fraction * vdd, controls, slopes)) for name, fraction in THRESHOLDS.items()}
+
+
+def checked_holds(holds, preset_voltage, resistance):
+    """The pump's holds as trim_holds returns them: currents in A into vctrl, so the down current is negative, and
+    vctrl at the end of each hold."""
+    if not isinstance(holds, dict) or any(key not in holds for key in HOLD_KEYS):
+        raise MeasureError(f"the trim's holds lack one of {', '.join(HOLD_KEYS)}")
+    values = {key: holds[key] for key in HOLD_KEYS}
+    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values.values()):
+        raise MeasureError("a value of the trim's holds is not a number")
+    if not (values["i_up"] > 0 > values["i_dn"] and values["v_up"] > preset_voltage > values["v_dn"]):
+        raise MeasureError(f"the holds moved vctrl to {values['v_up']:.4f} and {values['v_dn']:.4f} V with "
+                           f"{values['i_up'] * 1e6:.3f} and {values['i_dn'] * 1e6:.3f} uA, not up and then down")
+    for side in ("up", "dn"):
+        moved, expected = values[f"v_{side}"] - preset_voltage, values[f"i_{side}"] * resistance
+        if abs(moved / expected - 1) > HOLD_AGREEMENT:
+            raise MeasureError(f"the {side} hold moved vctrl {moved * 1e3:.2f} mV, not the {expected * 1e3:.2f} mV "
+                               f"that its current gives through Rs")
+    return values
+
+
+def seed_trim(curve, holds, preset):
+    """The logic's choice for a seed: the counts of the kept band's curve at vctrl of each hold."""
+    controls, frequencies = curve
+    if min(holds["v_dn"], holds["v_up"]) < controls[0] or max(holds["v_dn"], holds["v_up"]) > controls[-1]:
+        raise MeasureError(f"the holds at {holds['v_dn']:.4f} and {holds['v_up']:.4f} V leave the kept band's curve")
+    try:
+        return linear.band_trim(controls, frequencies, (holds["v_up"], holds["v_dn"]), preset)
+    except linear.LinearModelError as error:
+        raise MeasureError(str(error)) from None
+
+
+def neighbours(code):
+    return tuple(value for value in (code - 1, code, code + 1) if 0 <= value <= linear.TRIM_TOP)
+
+
+def seed_loop(trim, currents, slopes, passives):
+    """Bandwidth (MHz) and phase margin at each threshold with the seed's mean of up and down at its code.
+    currents: {(side, fraction, code): uA} at both thresholds and the code's neighbours, which must rise with
+    the code."""
     r1, c1, c2 = passives
-    loop_model = linear.Loop(icp=icp, kvco=kvco, ratio=linear.RATIO, r1=r1, c1=c1, c2=c2)
-    return linear.bandwidth_hz(loop_model) / 1e6
+    found = {}
+    for name, fraction in THRESHOLDS.items():
+        means = []
+        for code in neighbours(trim):
+            keys = [(side, round(fraction, 6), code) for side in ("up", "dn")]
+            if any(key not in currents for key in keys):
+                raise MeasureError(f"no static current at code {code} and the {name} threshold")
+            values = [float(currents[key]) for key in keys]
+            if not all(np.isfinite(value) and value > 0 for value in values):
+                raise MeasureError(f"a static current at code {code} and the {name} threshold is not positive")
+            means.append(0.5 * sum(values))
+        if np.any(np.diff(means) <= 0):
+            raise MeasureError(f"the pump's current does not rise with the code around {trim} at the {name} "
+                               f"threshold")
+        icp = 0.5 * (float(currents[("up", round(fraction, 6), trim)]) + float(currents[("dn", round(fraction, 6),
+                                                                                            trim)])) * 1e-6
+        loop_model = linear.Loop(icp=icp, kvco=slopes[name], ratio=linear.RATIO, r1=r1, c1=c1, c2=c2)
+        found[name] = {"icp": icp, "bandwidth": linear.bandwidth_hz(loop_model) / 1e6,
+                       "margin": linear.phase_margin_deg(loop_model)}
+    return found
+
+
+def trim_run(corner, name, setting):
+    """The trim of one seeded corner: the holds at code 8, the logic's choice, and the loop at both thresholds
+    with the currents at that choice."""
+    if not hasattr(pump, "trim_holds"):
+        raise MeasureError("pllbench/pump.py has no trim_holds()")
+    holds = checked_holds(pump.trim_holds(corner, setting["preset_voltage"], setting["resistance"], name,
+                                          code=linear.TRIM_MIDDLE), setting["preset_voltage"], setting["resistance"])
+    chosen = seed_trim(setting["curve"], holds, setting["preset"])
+    currents = pump.static_currents(corner, f"{name}_static", points=tuple(THRESHOLDS.values()),
+                                    codes=neighbours(chosen["trim"]))
+    return {"holds": holds, "chosen": chosen,
+            "loop": seed_loop(chosen["trim"], currents, setting["slopes"], setting["passives"])}
+
+
+def trim_line(seed, found):
+    chosen, holds = found["chosen"], found["holds"]
+    flags = [name for name in ("trim_clamped", "preset_clamped") if chosen[name]]
+    return (f"# seed {seed}: holds up {holds['i_up'] * 1e6:.3f} uA to {holds['v_up']:.4f} V, down "
+            f"{-holds['i_dn'] * 1e6:.3f} uA to {holds['v_dn']:.4f} V; counts {chosen['count_up']} and "
+            f"{chosen['count_dn']}, trim {chosen['trim']}, preset code {chosen['code']}"
+            + "".join(f", {flag}" for flag in flags) + "; "
+            + ", ".join(f"{name} {value['icp'] * 1e6:.3f} uA {value['bandwidth']:.3f} MHz {value['margin']:.1f} deg"
+                        for name, value in found["loop"].items()))
+
+
+def loop_summary(trims):
+    """Least and greatest bandwidth and least phase margin over the seeds and both thresholds."""
+    values = [value for found in trims.values() for value in found["loop"].values()]
+    if len(trims) < 2 or not values:
+        raise MeasureError(f"{len(trims)} seeds with a trim, two or more needed")
+    bandwidths = [value["bandwidth"] for value in values]
+    margins = [value["margin"] for value in values]
+    if not all(np.isfinite(bandwidths)) or not all(np.isfinite(margins)):
+        raise MeasureError("a seed's bandwidth or phase margin is not a number")
+    return {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths), "pm_min_deg": min(margins)}
+
+
+def trim_setting(corner):
+    """What every seed's trim shares at the corner: the filter, Rs, the preset and the kept band's curve with its
+    slopes at the thresholds."""
+    passives = filter_values(corner)
+    preset = oscillator.preset_code(corner.temp)
+    resistance = passives[0] + blocks.measure_dac_resistance(corner, preset)
+    band, curve = kept_curve(corner)
+    return {"passives": passives, "preset": preset, "preset_voltage": preset / 64 * corner.vdd,
+            "resistance": resistance, "band": band, "curve": curve,
+            "slopes": threshold_slopes(*curve, corner.vdd)}
 
 
 # Runs
@@ -318,9 +438,6 @@ def summary(results):
                "icp_up_spread_pct": spread_pct([found["up"] for found in results.values()]),
                "icp_dn_spread_pct": spread_pct([found["down"] for found in results.values()]),
                "icp_mismatch_worst_pct": max(found["mismatch"] for found in results.values())}
-    if all("bandwidth" in found for found in results.values()):
-        bandwidths = [found["bandwidth"] for found in results.values()]
-        figures.update(bw_seed_min_mhz=min(bandwidths), bw_seed_max_mhz=max(bandwidths))
     return figures
 
 
@@ -344,21 +461,25 @@ def main():
     try:
         netlist = corner.netlist.read_text()
 
-        # The static error does not need the filter or the gain, so a failure here costs only the bandwidths and
-        # fails the bench after the seeds have run
-        gain_failure, kvco = None, None
+        # The static error needs neither the filter nor the curve, so a failure here costs only the loop figures
+        # and fails the bench after the seeds have run
+        setting_failure, setting = None, None
         try:
-            passives = filter_values(corner)
-            band, kvco = oscillator_gain(corner)
-        except (MeasureError, SimulationError) as error:
-            gain_failure = error
-            print(f"# no bandwidth over the seeds: {error}", flush=True)
+            setting = trim_setting(corner)
+        except (MeasureError, SimulationError, linear.LinearModelError) as error:
+            setting_failure = error
+            print(f"# no trim over the seeds: {error}", flush=True)
         else:
-            r1, c1, c2 = passives
+            r1, c1, c2 = setting["passives"]
             print(f"# loop_filter at the corner: R1 {r1 / 1e3:.4g} kohm, C1 {c1 * 1e12:.4g} pF, "
-                  f"C2 {c2 * 1e12:.4g} pF", flush=True)
-            figure("band", band)
-            figure("kvco_ghz_per_v", kvco / 1e9)
+                  f"C2 {c2 * 1e12:.4g} pF; Rs {setting['resistance']:.1f} ohm; preset code {setting['preset']}",
+                  flush=True)
+            controls, frequencies = setting["curve"]
+            print("# kept band's curve: " + ", ".join(f"{voltage:.4f} V {value / 1e9:.4f} GHz"
+                                                      for voltage, value in zip(controls, frequencies)), flush=True)
+            figure("band", setting["band"])
+            for name, slope in setting["slopes"].items():
+                figure(f"kvco_{name}_ghz_per_v", slope / 1e9)
 
         # Nominal circuit
         start = find_operating_point(corner)
@@ -367,41 +488,55 @@ def main():
         figure("static_phase_error_nominal_ps", nominal["error"] * 1e12)
 
         # Seeds
-        results, failures = {}, {}
+        results, failures, trims, trim_failures = {}, {}, {}, {}
         for seed in SEEDS[:args.seeds]:
             name = f"seed{seed:02d}"
+            here = seeded(corner, netlist, seed, name)
             try:
-                found = result(run_points(seeded(corner, netlist, seed, name), name, start))
+                found = result(run_points(here, name, start))
             except (MeasureError, SimulationError) as error:
                 failures[seed] = error
-                print(f"# seed {seed}: no figure, {error}", flush=True)
+                print(f"# seed {seed}: no static phase error, {error}", flush=True)
+            else:
+                found["mismatch"] = pump.mismatch_pct(found["up"], found["down"])
+                results[seed] = found
+                print(f"# seed {seed}: static phase error {found['error'] * 1e12:+.2f} ps, up "
+                      f"{found['up'] * 1e6:.3f} uA, down {found['down'] * 1e6:.3f} uA, mismatch "
+                      f"{found['mismatch']:.2f}%", flush=True)
+            if setting is None:
                 continue
-            found["mismatch"] = pump.mismatch_pct(found["up"], found["down"])
-            line = (f"# seed {seed}: static phase error {found['error'] * 1e12:+.2f} ps, up {found['up'] * 1e6:.3f} "
-                    f"uA, down {found['down'] * 1e6:.3f} uA, mismatch {found['mismatch']:.2f}%")
-            if kvco is not None:
-                found["bandwidth"] = bandwidth_mhz((found["up"] + found["down"]) / 2, kvco, passives)
-                line += f", bandwidth {found['bandwidth']:.3f} MHz"
-            results[seed] = found
-            print(line, flush=True)
+            try:
+                trims[seed] = trim_run(here, f"{name}_trim", setting)
+            except (MeasureError, SimulationError, linear.LinearModelError) as error:
+                trim_failures[seed] = error
+                print(f"# seed {seed}: no trim, {error}", flush=True)
+                continue
+            print(trim_line(seed, trims[seed]), flush=True)
 
         # A seed without a figure leaves the worst unknown, so the other seeds' figures are only comments
         if len(results) >= 2:
-            note = f"# worst seed {worst({seed: found['error'] for seed, found in results.items()})[0]}"
-            if kvco is not None:
-                note += (f"; bandwidth at band {band}, {kvco / 1e9:.4g} GHz/V, N {linear.RATIO} and each seed's "
-                         f"mean of up and down at pump trim {pump.TRIM_CODE}")
-            print(note, flush=True)
+            print(f"# worst seed {worst({seed: found['error'] for seed, found in results.items()})[0]}", flush=True)
         for name, value in summary(results).items():
             if failures:
                 print(f"# {name} over {len(results)} seeds: {value:.6g}", flush=True)
             else:
                 figure(name, value)
+        if setting is not None and trims:
+            print(f"# loop at band {setting['band']}, N {linear.RATIO}, each seed's mean of up and down at its own "
+                  f"trim", flush=True)
+            for name, value in loop_summary(trims).items():
+                if trim_failures:
+                    print(f"# {name} over {len(trims)} seeds: {value:.6g}", flush=True)
+                else:
+                    figure(name, value)
         if failures:
-            raise MeasureError(f"{len(failures)} of {len(failures) + len(results)} seeds gave no figure "
+            raise MeasureError(f"{len(failures)} of {len(failures) + len(results)} seeds gave no static phase error "
                                f"(seeds {', '.join(map(str, failures))})")
-        if gain_failure:
-            raise MeasureError(f"no oscillator gain or filter, so no bandwidth: {gain_failure}")
+        if setting_failure:
+            raise MeasureError(f"no filter, Rs or kept band, so no loop figures: {setting_failure}")
+        if trim_failures:
+            raise MeasureError(f"{len(trim_failures)} of {len(trim_failures) + len(trims)} seeds gave no trim "
+                               f"(seeds {', '.join(map(str, trim_failures))})")
         status = 0
     except (MeasureError, SimulationError, linear.LinearModelError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)

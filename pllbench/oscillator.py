@@ -21,9 +21,10 @@ RATIO = 12
 TARGET_HZ = RATIO * REFERENCE_HZ
 BANDS = 16
 
-# DAC codes out of 64: the window's thresholds, the trim's two counts, the bench's grid and the loop's table
+# DAC codes out of 64: the window's thresholds, the inner pair that gives the gain and the centre, the bench's grid
+# and the loop's table
 LOW_CODE, HIGH_CODE = 20, 44
-TRIM_CODES = (24, 40)
+INNER_CODES = (24, 40)
 GRID_CODES = (20, 24, 40, 44)
 RANGE_CODES = (20, 44)
 CURVE_CODES = (20, 24, 28, 32, 36, 40, 44)
@@ -56,7 +57,7 @@ class OperatingPointError(SimulationError):
 
 class Grid:
     """Frequencies in Hz of every band (rows) at rising DAC codes of the control window (columns). The codes
-    must hold both thresholds; the figures of the gain and the band steps also need both trim codes."""
+    must hold both thresholds; the figures of the gain and the band steps also need both inner codes."""
 
     def __init__(self, codes, controls, frequencies):
         self.codes = tuple(int(code) for code in codes)
@@ -83,8 +84,8 @@ class Grid:
         return self.frequencies[:, self.codes.index(code)]
 
     @property
-    def trimmed(self):
-        return set(TRIM_CODES) <= set(self.codes)
+    def inner(self):
+        return set(INNER_CODES) <= set(self.codes)
 
     @property
     def low(self):
@@ -96,8 +97,8 @@ class Grid:
 
     @property
     def centre(self):
-        """The mean of the two trim codes' frequencies, which stands for the window's centre."""
-        return 0.5 * (self.at(TRIM_CODES[0]) + self.at(TRIM_CODES[1]))
+        """The mean of the two inner codes' frequencies, which stands for the window's centre."""
+        return 0.5 * (self.at(INNER_CODES[0]) + self.at(INNER_CODES[1]))
 
 
 def preset_code(temp):
@@ -151,33 +152,33 @@ def fine_range_pct(grid):
     return (grid.high / grid.low - 1) * 100
 
 
-def trim_slope(controls, frequencies, codes=TRIM_CODES):
-    """The slope that the trim reads: the secant between the codes 24 and 40. codes names the DAC code of each
-    point, and by default the curve is those two points alone."""
+def inner_slope(controls, frequencies, codes=INNER_CODES):
+    """The band's gain across the window's middle, the secant between the codes 24 and 40. codes names the DAC code
+    of each point, and by default the curve is those two points alone."""
     codes = tuple(int(code) for code in codes)
     if len(codes) != len(controls) or len(codes) != len(frequencies):
         raise MeasureError(f"{len(frequencies)} frequencies at {len(controls)} voltages for {len(codes)} codes")
-    if not set(TRIM_CODES) <= set(codes):
-        raise MeasureError(f"the codes {codes} lack one of the trim's codes {TRIM_CODES}")
-    first, last = (codes.index(code) for code in TRIM_CODES)
+    if not set(INNER_CODES) <= set(codes):
+        raise MeasureError(f"the codes {codes} lack one of the inner codes {INNER_CODES}")
+    first, last = (codes.index(code) for code in INNER_CODES)
     span = controls[last] - controls[first]
     if span <= 0:
-        raise MeasureError("the trim's codes are not in rising order")
+        raise MeasureError("the inner codes are not in rising order")
     slope = (frequencies[last] - frequencies[first]) / span
     if not slope > 0:
-        raise MeasureError("the tuning curve does not rise between the trim's codes")
+        raise MeasureError("the tuning curve does not rise between the inner codes")
     return slope
 
 
 def segment_deviation_pct(controls, frequencies, codes):
-    """Each segment's slope against the trim's slope, in percent."""
+    """Each segment's slope against the inner slope, in percent."""
     controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
     slopes = np.diff(frequencies) / np.diff(controls)
-    return (slopes / trim_slope(controls, frequencies, codes) - 1) * 100
+    return (slopes / inner_slope(controls, frequencies, codes) - 1) * 100
 
 
 def kvco_spread_pct(grid, bands=None):
-    """Largest departure of a segment's slope from the trim's slope, over the given bands (all by default)."""
+    """Largest departure of a segment's slope from the inner slope, over the given bands (all by default)."""
     bands = range(grid.frequencies.shape[0]) if bands is None else list(bands)
     if not bands:
         raise MeasureError("no band to judge the gain of")
@@ -543,7 +544,7 @@ def grid_figures(grid):
     figure("f_max_ghz", range_high_hz(grid) / 1e9)
     figure("overlap_min_pct", overlap_pct(grid))
     figure("target_bands", target_bands(grid))
-    if not grid.trimmed:
+    if not grid.inner:
         return
     steps = band_steps_pct(grid)
     figure("band_step_max_pct", float(steps.max()))
@@ -563,7 +564,7 @@ def lock_figures(corner, grid, folder, nodeset):
     figure("search_steps", len(seen))
     figure("vlock_v", vlock)
     figure("kvco_ghz_per_v", kvco / 1e9)
-    figure("kvco_trim_ghz_per_v", trim_slope(controls, frequencies, grid.codes) / 1e9)
+    figure("kvco_inner_ghz_per_v", inner_slope(controls, frequencies, grid.codes) / 1e9)
     for code, value in zip(grid.codes, frequencies):
         figure(f"search_band_code{code}_ghz", value / 1e9)
 

@@ -296,7 +296,7 @@ def test_band_trim_reads_the_counts_at_both_holds_in_order():
 
 @pytest.fixture(scope="module")
 def plan_target():
-    return linear.trim_target(CENTRE, ladder_ratio=1.067)
+    return linear.trim_target(CENTRE, ladder_ratio=1.071)
 
 
 def test_gain_window_is_set_by_ss_below_and_ff_above(plan_target):
@@ -309,10 +309,10 @@ def test_gain_window_is_set_by_ss_below_and_ff_above(plan_target):
 
 
 def test_target_is_the_windows_middle_in_counts(plan_target):
-    # 25 uA x 3.3 kohm x 2.6 GHz/V x 2 x 1.067 over 9.765625 MHz a count is 46.87 at a gain of one
+    # 25 uA x 3.3 kohm x 2.6 GHz/V x 2 x 1.071 over 9.765625 MHz a count is 47.05 at a gain of one
     low, high = plan_target["window"]
-    assert low == pytest.approx(0.7489 * 46.87, rel=2e-3) and high == pytest.approx(1.1862 * 46.87, rel=2e-3)
-    assert plan_target["target"] == 45 == linear.TRIM_TARGET
+    assert low == pytest.approx(0.7489 * 47.05, rel=2e-3) and high == pytest.approx(1.1862 * 47.05, rel=2e-3)
+    assert plan_target["target"] == 46 == linear.TRIM_TARGET
 
 
 def test_target_leaves_the_window_with_too_large_an_error():

@@ -201,21 +201,62 @@ def test_the_filter_comes_from_the_netlist_with_the_corner_spread(tmp_path):
     assert (r1, c1, c2) == pytest.approx((4.7e3 * 0.8, 100e-12 * 1.2, 3e-12 * 1.2))
 
 
+PLAN = (3.3e3, 50e-12, 2e-12)
+SLOPES = {"low": 2.6e9, "high": 2.6e9}
+
+
+def threshold_currents(ua, codes=(7, 8, 9), step=1.1, middle=8, up=1.0, down=1.0):
+    """uA of each side at both thresholds, ua at the middle code and step apart."""
+    return {(side, round(fraction, 6), code): ua * scale * step ** (code - middle)
+            for side, scale in (("up", up), ("dn", down)) for fraction in mismatch.THRESHOLDS.values()
+            for code in codes}
+
+
 def test_a_larger_c1_in_the_netlist_moves_the_bandwidth(tmp_path):
     (tmp_path / "plan").mkdir()
     (tmp_path / "large").mkdir()
     plan = mismatch.filter_values(filter_corner(tmp_path / "plan", FILTER))
     large = mismatch.filter_values(filter_corner(tmp_path / "large", FILTER.replace("{50p*", "{100p*")))
-    assert mismatch.bandwidth_mhz(25e-6, 2.6e9, plan) == pytest.approx(4.04, abs=0.05)
-    assert mismatch.bandwidth_mhz(25e-6, 2.6e9, large) == pytest.approx(3.65, abs=0.05)
+    assert mismatch.seed_loop(8, threshold_currents(25.0), SLOPES, plan)["low"]["bandwidth"] == \
+        pytest.approx(4.04, abs=0.05)
+    assert mismatch.seed_loop(8, threshold_currents(25.0), SLOPES, large)["low"]["bandwidth"] == \
+        pytest.approx(3.65, abs=0.05)
 
 
-def test_the_bandwidth_follows_the_gain_and_the_current():
-    plan = (3.3e3, 50e-12, 2e-12)
-    assert mismatch.bandwidth_mhz(25e-6, 1.714e9, plan) == pytest.approx(2.86, abs=0.05)
-    assert mismatch.bandwidth_mhz(25e-6, 5.2e9, plan) == pytest.approx(7.86, abs=0.05)
-    assert mismatch.bandwidth_mhz(12.5e-6, 5.2e9, plan) == pytest.approx(4.04, abs=0.05)
-    assert mismatch.bandwidth_mhz(25e-6 / 1.2, 2.6e9, (3.3e3 * 1.2, 60e-12, 2.4e-12)) == pytest.approx(3.9, abs=0.1)
+def test_the_bandwidth_follows_the_gain_and_the_mean_current():
+    def low(ua, slope, **sides):
+        return mismatch.seed_loop(8, threshold_currents(ua, **sides), {"low": slope, "high": slope}, PLAN)["low"]
+
+    assert low(25.0, 2.6e9)["bandwidth"] == pytest.approx(4.04, abs=0.05)
+    assert low(25.0, 2.6e9)["margin"] == pytest.approx(64.9, abs=0.1)
+    assert low(25.0, 5.2e9)["bandwidth"] == pytest.approx(7.86, abs=0.05)
+    assert low(12.5, 5.2e9)["bandwidth"] == pytest.approx(4.04, abs=0.05)
+    # the mean of 20 and 30 uA is 25
+    assert low(25.0, 2.6e9, up=0.8, down=1.2)["icp"] == pytest.approx(25e-6)
+
+
+def test_the_loop_takes_each_threshold_at_its_own_slope_and_code():
+    currents = threshold_currents(25.0, codes=(9, 10, 11), middle=10)
+    found = mismatch.seed_loop(10, currents, {"low": 2.6e9, "high": 5.2e9}, PLAN)
+    assert found["low"]["bandwidth"] == pytest.approx(4.04, abs=0.05)
+    assert found["high"]["bandwidth"] == pytest.approx(7.86, abs=0.05)
+    assert mismatch.neighbours(0) == (0, 1) and mismatch.neighbours(15) == (14, 15)
+
+
+@pytest.mark.parametrize("garble", ["missing", "falling", "nan", "negative"])
+def test_the_loop_refuses_garbled_currents(garble):
+    currents = threshold_currents(25.0)
+    key = ("dn", round(44 / 64, 6), 9)
+    if garble == "missing":
+        del currents[key]
+    elif garble == "falling":
+        currents[key] = 20.0
+    elif garble == "nan":
+        currents[key] = float("nan")
+    else:
+        currents[key] = -27.5
+    with pytest.raises(MeasureError):
+        mismatch.seed_loop(8, currents, SLOPES, PLAN)
 
 
 @pytest.mark.parametrize("text", [
@@ -239,37 +280,128 @@ def test_a_missing_netlist_or_spread_fails(tmp_path):
         mismatch.filter_values(corner)
 
 
-def test_the_gain_is_the_secant_of_the_two_frequencies():
-    controls = np.array([24, 40]) / 64 * VDD
-    assert mismatch.secant(controls, [3.6e9, 3.9e9]) / 1e9 == pytest.approx(1.714, abs=1e-3)
-    assert mismatch.secant(controls, [3.3e9, 3.9e9]) / 1e9 == pytest.approx(3.429, abs=1e-3)
+def line_curve(slope=2.6e9, codes=mismatch.CURVE_CODES, at_32=3.75e9):
+    controls = np.array(codes) / 64 * VDD
+    return controls, at_32 + slope * (controls - 0.35)
 
 
-@pytest.mark.parametrize("controls, frequencies", [
-    ([0.2625, 0.4375], [3.9e9, 3.6e9]),
-    ([0.2625, 0.4375], [3.6e9, 3.6e9]),
-    ([0.4375, 0.2625], [3.6e9, 3.9e9]),
-    ([0.2625, 0.4375], [float("nan"), 3.9e9]),
-    ([0.2625, 0.35, 0.4375], [3.6e9, 3.75e9, 3.9e9]),
-])
-def test_a_gain_that_does_not_rise_or_lacks_a_point_fails(controls, frequencies):
+def test_the_running_curve_drops_a_stopped_end():
+    controls, frequencies = line_curve()
+    frequencies[0] = float("nan")
+    kept = mismatch.running_curve(controls, frequencies, VDD)
+    assert kept[0][0] == pytest.approx(20 / 64 * VDD) and kept[1].size == len(mismatch.CURVE_CODES) - 1
+
+
+@pytest.mark.parametrize("garble", ["middle", "threshold", "falling", "short"])
+def test_a_curve_that_stops_inside_or_falls_fails(garble):
+    controls, frequencies = line_curve()
+    if garble == "middle":
+        frequencies[4] = float("nan")
+    elif garble == "threshold":
+        frequencies[:2] = float("nan")
+    elif garble == "falling":
+        frequencies = frequencies[::-1]
+    else:
+        controls, frequencies = controls[:2], frequencies[:2]
     with pytest.raises(MeasureError):
-        mismatch.secant(controls, frequencies)
+        mismatch.running_curve(controls, frequencies, VDD)
 
 
-def test_the_gain_is_read_at_the_kept_band_and_the_trim_codes(tmp_path, monkeypatch):
+def test_threshold_slopes_are_the_segments_beside_each_threshold():
+    controls = np.array(mismatch.CURVE_CODES) / 64 * VDD
+    frequencies = 2e9 + 8e9 * controls ** 2
+    slopes = mismatch.threshold_slopes(controls, frequencies, VDD)
+    # f = a v^2: the mean of the segments beside v is a (v_before + 2 v + v_after) / 2 = 2 a v on even steps
+    assert slopes["low"] == pytest.approx(2 * 8e9 * 20 / 64 * VDD, rel=1e-9)
+    assert slopes["high"] == pytest.approx(2 * 8e9 * 44 / 64 * VDD, rel=1e-9)
+
+
+def holds_of(up_ua=25.0, down_ua=25.0, preset=29, resistance=3.52e3):
+    centre = preset / 64 * VDD
+    return {"i_up": up_ua * 1e-6, "i_dn": -down_ua * 1e-6, "v_up": centre + up_ua * 1e-6 * resistance,
+            "v_dn": centre - down_ua * 1e-6 * resistance}
+
+
+def test_holds_pass_with_the_down_current_out_of_vctrl():
+    holds = holds_of(26.0, 24.0)
+    assert mismatch.checked_holds(holds, 29 / 64 * VDD, 3.52e3) == holds
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "down_positive", "microamps", "swapped", "text"])
+def test_garbled_holds_fail(garble):
+    holds = holds_of(26.0, 24.0)
+    if garble == "missing":
+        del holds["v_dn"]
+    elif garble == "nan":
+        holds["i_up"] = float("nan")
+    elif garble == "down_positive":
+        holds["i_dn"] = -holds["i_dn"]
+    elif garble == "microamps":
+        holds["i_up"] *= 1e6
+    elif garble == "swapped":
+        holds["v_up"], holds["v_dn"] = holds["v_dn"], holds["v_up"]
+    else:
+        holds["v_up"] = "0.41"
+    with pytest.raises(MeasureError):
+        mismatch.checked_holds(holds, 29 / 64 * VDD, 3.52e3)
+
+
+def test_the_seed_trim_reads_the_curve_at_each_hold():
+    # 25 uA through 3.52 kohm on 2.6 GHz/V: 0.088 V either side of code 29, 3.8935 and 3.4359 GHz
+    chosen = mismatch.seed_trim(line_curve(), holds_of(), 29)
+    assert (chosen["count_up"], chosen["count_dn"], chosen["trim"], chosen["code"]) == (398, 351, 8, 32)
+    weak = mismatch.seed_trim(line_curve(), holds_of(18.0, 18.0), 29)
+    assert weak["trim"] == 11 and weak["count_up"] - weak["count_dn"] == 34
+
+
+def test_holds_beyond_the_curve_or_reading_no_rise_fail():
+    with pytest.raises(MeasureError):
+        mismatch.seed_trim(line_curve(), holds_of(60.0, 25.0), 29)
+    with pytest.raises(MeasureError):
+        mismatch.seed_trim(line_curve(slope=-2.6e9), holds_of(), 29)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_loop_summary_takes_the_ends_over_seeds_and_thresholds_in_either_order(order):
+    trims = {1: {"loop": {"low": {"bandwidth": 3.2, "margin": 55.0}, "high": {"bandwidth": 3.9, "margin": 58.0}}},
+             2: {"loop": {"low": {"bandwidth": 4.6, "margin": 61.0}, "high": {"bandwidth": 4.1, "margin": 52.5}}}}
+    figures = mismatch.loop_summary({seed: trims[seed] for seed in order})
+    assert figures == {"bw_min_mhz": 3.2, "bw_max_mhz": 4.6, "pm_min_deg": 52.5}
+
+
+def test_loop_summary_of_one_seed_or_a_nan_fails():
+    one = {"loop": {"low": {"bandwidth": 3.2, "margin": 55.0}}}
+    with pytest.raises(MeasureError):
+        mismatch.loop_summary({1: one})
+    nan = {"loop": {"low": {"bandwidth": float("nan"), "margin": 55.0}}}
+    with pytest.raises(MeasureError):
+        mismatch.loop_summary({1: one, 2: nan})
+
+
+def test_the_curve_is_read_at_the_kept_band(tmp_path, monkeypatch):
     asked = []
 
     def band_frequencies(corner, band, controls, folder, nodeset, name=None):
         asked.append((band, tuple(np.round(controls / VDD * 64, 6)), nodeset))
-        return np.array([3.6e9, 3.9e9])
+        return line_curve()[1]
 
     monkeypatch.setattr(mismatch.oscillator, "bias_nodes", lambda corner, folder: "v(xbias.n1)=0.3")
     monkeypatch.setattr(mismatch.oscillator, "choose_band", lambda corner, folder, nodeset: (9, {}))
     monkeypatch.setattr(mismatch.oscillator, "band_frequencies", band_frequencies)
-    band, gain = mismatch.oscillator_gain(SimpleNamespace(folder=tmp_path, vdd=VDD, temp=25.0))
-    assert band == 9 and gain / 1e9 == pytest.approx(1.714, abs=1e-3)
-    assert asked == [(9, (24.0, 40.0), "v(xbias.n1)=0.3")]
+    band, (controls, frequencies) = mismatch.kept_curve(SimpleNamespace(folder=tmp_path, vdd=VDD, temp=25.0))
+    assert band == 9 and frequencies == pytest.approx(line_curve()[1])
+    assert asked == [(9, tuple(float(code) for code in mismatch.CURVE_CODES), "v(xbias.n1)=0.3")]
+
+
+def test_the_setting_takes_rs_as_r1_and_the_dacs_own(tmp_path, monkeypatch):
+    corner = filter_corner(tmp_path, FILTER, rspread=1.2, cspread=1.2)
+    corner.temp = 110.0
+    monkeypatch.setattr(mismatch.blocks, "measure_dac_resistance", lambda corner, code: 250.0 + code)
+    monkeypatch.setattr(mismatch, "kept_curve", lambda corner: (9, line_curve()))
+    setting = mismatch.trim_setting(corner)
+    assert setting["preset"] == 35 and setting["resistance"] == pytest.approx(3.3e3 * 1.2 + 285.0)
+    assert setting["preset_voltage"] == pytest.approx(35 / 64 * VDD) and setting["band"] == 9
+    assert setting["slopes"]["low"] == pytest.approx(2.6e9) and setting["slopes"]["high"] == pytest.approx(2.6e9)
 
 
 # Records
@@ -368,30 +500,35 @@ def test_nodeset_lines_carry_every_voltage():
 
 # The bench's figures
 
-def found(error_ps, up=20e-6, down=22e-6, bandwidth=4.0):
-    return {"error": error_ps * 1e-12, "up": up, "down": down, "mismatch": pump.mismatch_pct(up, down),
-            "bandwidth": bandwidth}
+def found(error_ps, up=20e-6, down=22e-6):
+    return {"error": error_ps * 1e-12, "up": up, "down": down, "mismatch": pump.mismatch_pct(up, down)}
 
 
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
-def test_summary_takes_the_worst_seed_and_the_bandwidth_ends_in_either_order(order):
-    seeds = {1: found(-31.0, 18e-6, 25e-6, 3.6), 2: found(12.0, 23e-6, 23e-6, 4.4)}
+def test_summary_takes_the_worst_seed_in_either_order(order):
+    seeds = {1: found(-31.0, 18e-6, 25e-6), 2: found(12.0, 23e-6, 23e-6)}
     figures = mismatch.summary({seed: seeds[seed] for seed in order})
     assert figures["static_phase_error_ps"] == pytest.approx(31.0)
     assert figures["icp_mismatch_worst_pct"] == pytest.approx(pump.mismatch_pct(18e-6, 25e-6))
-    assert (figures["bw_seed_min_mhz"], figures["bw_seed_max_mhz"]) == (3.6, 4.4)
+    assert "bw_min_mhz" not in figures
 
 
-def test_summary_without_bandwidths_has_no_bandwidth_figures():
-    seeds = {1: found(-31.0), 2: found(12.0)}
-    for values in seeds.values():
-        del values["bandwidth"]
-    figures = mismatch.summary(seeds)
-    assert figures["static_phase_error_ps"] == pytest.approx(31.0) and "bw_seed_min_mhz" not in figures
+SETTING = {"passives": PLAN, "preset": 29, "preset_voltage": 29 / 64 * VDD, "resistance": 3.52e3, "band": 9,
+           "curve": line_curve(), "slopes": SLOPES}
 
 
-def bench(tmp_path, monkeypatch, errors, gain=lambda corner: (9, 1.714e9)):
-    """main() with the runs replaced: each run's static error in ps from errors, or the error it raises."""
+def seed_ua(name):
+    """Each seed's up and down current at code 8 (uA): seed 1 weak, seed 2 strong, the rest nominal."""
+    return {1: 18.0, 2: 32.0}.get(int(name[4:6]), 25.0)
+
+
+def seed_holds(name):
+    return holds_of(seed_ua(name), seed_ua(name))
+
+
+def bench(tmp_path, monkeypatch, errors, setting=lambda corner: SETTING, holds=seed_holds):
+    """main() with the runs replaced: each run's static error in ps from errors, or the error it raises; each
+    seed's holds from holds(name), and its static currents 25 uA at code 8 and 1.1 a code."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST + FILTER)
     corner = SimpleNamespace(folder=tmp_path, netlist=netlist, vdd=VDD, params={"rspread": 1.0, "cspread": 1.0})
@@ -401,12 +538,25 @@ def bench(tmp_path, monkeypatch, errors, gain=lambda corner: (9, 1.714e9)):
             raise errors[name]
         return name
 
+    def trim_holds(corner, preset_voltage, resistance, name, code=8):
+        assert (preset_voltage, resistance, code) == (29 / 64 * VDD, 3.52e3, 8)
+        found = holds(name)
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    def static_currents(corner, name, points, codes):
+        assert points == (20 / 64, 44 / 64)
+        return threshold_currents(seed_ua(name), codes=codes)
+
     monkeypatch.setattr(mismatch.corners, "from_environment", lambda: corner)
-    monkeypatch.setattr(mismatch, "oscillator_gain", gain)
+    monkeypatch.setattr(mismatch, "trim_setting", setting)
     monkeypatch.setattr(mismatch, "find_operating_point", lambda corner: {})
     monkeypatch.setattr(mismatch, "seeded", lambda corner, netlist, seed, name: corner)
     monkeypatch.setattr(mismatch, "run_points", run_points)
     monkeypatch.setattr(mismatch, "result", lambda name: {"error": errors[name] * 1e-12, "up": 24e-6, "down": 26e-6})
+    monkeypatch.setattr(mismatch.pump, "trim_holds", trim_holds, raising=False)
+    monkeypatch.setattr(mismatch.pump, "static_currents", static_currents)
     monkeypatch.setattr(sys, "argv", ["mismatch"])
     return mismatch.main()
 
@@ -415,45 +565,76 @@ def run_errors():
     return {"nominal": 1.0, **{f"seed{seed:02d}": seed - 10.0 for seed in mismatch.SEEDS}}
 
 
-def test_a_seed_without_a_figure_fails_the_bench(tmp_path, monkeypatch, capsys):
+def printed_figure(text, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+    assert len(found) == 1, name
+    return float(found[0])
+
+
+def test_a_seed_without_a_static_error_fails_the_bench(tmp_path, monkeypatch, capsys):
     errors = run_errors()
     errors["seed03"] = MeasureError("up stayed high from 7.400 to 9.800 ns, so the detector missed a reset")
     assert bench(tmp_path, monkeypatch, errors) == 1
     printed = capsys.readouterr()
     assert "static_phase_error_nominal_ps = 1" in printed.out
     assert not re.search(r"(?m)^static_phase_error_ps\s*=", printed.out)
-    assert "# seed 3: no figure" in printed.out and "seeds 3" in printed.err
+    assert "# seed 3: no static phase error" in printed.out and "seeds 3" in printed.err
     assert re.search(r"(?m)^cpu_min = ", printed.out) and "# CPU time:" in printed.out
 
     errors["seed03"] = -7.0
     assert bench(tmp_path, monkeypatch, errors) == 0
     printed = capsys.readouterr().out
     assert re.search(r"(?m)^static_phase_error_ps = 10$", printed)
-    assert re.search(r"(?m)^band = 9$", printed) and re.search(r"(?m)^kvco_ghz_per_v = 1.714$", printed)
+    assert re.search(r"(?m)^band = 9$", printed) and re.search(r"(?m)^kvco_low_ghz_per_v = 2.6$", printed)
     assert re.search(r"(?m)^cpu_min = ", printed)
-    assert "plan" not in printed
 
 
-def test_the_seed_bandwidths_use_the_measured_gain_and_the_netlist_filter(tmp_path, monkeypatch, capsys):
+def test_each_seed_gets_its_own_trim_and_loop(tmp_path, monkeypatch, capsys):
     assert bench(tmp_path, monkeypatch, run_errors()) == 0
     printed = capsys.readouterr().out
-    expected = mismatch.bandwidth_mhz(25e-6, 1.714e9, (3.3e3, 50e-12, 2e-12))
-    assert expected == pytest.approx(2.86, abs=0.05)
-    assert f"bandwidth {expected:.3f} MHz" in printed
-    assert re.search(rf"(?m)^bw_seed_min_mhz = {expected:.6g}$", printed)
-    assert not re.search(r"(?m)^(bw_min_mhz|bw_max_mhz|pm_min_deg)\s*=", printed)
+    seeds = dict(re.findall(r"(?m)^# seed (\d+): holds .*?trim (\d+),", printed))
+    assert (int(seeds["1"]), int(seeds["2"]), int(seeds["3"])) == (11, 5, 8) and len(seeds) == len(mismatch.SEEDS)
+    # 18 uA x 1.1^3 = 23.96 uA, 32 uA / 1.1^3 = 24.04 uA and 25 uA, each at 2.6 GHz/V on the plan's filter
+    bandwidths = {ua: mismatch.linear.bandwidth_hz(mismatch.linear.Loop(ua * 1e-6, 2.6e9, 12, *PLAN)) / 1e6
+                  for ua in (23.958, 25.0)}
+    assert printed_figure(printed, "bw_min_mhz") == pytest.approx(bandwidths[23.958], abs=2e-3)
+    assert printed_figure(printed, "bw_max_mhz") == pytest.approx(bandwidths[25.0], abs=2e-3)
+    assert 3.85 < bandwidths[23.958] < 4.0 < bandwidths[25.0] < 4.1
+    assert printed_figure(printed, "pm_min_deg") == pytest.approx(64.9, abs=0.3)
 
 
-def test_a_failed_gain_keeps_the_static_error_and_fails_the_bench(tmp_path, monkeypatch, capsys):
-    def gain(corner):
-        raise SimulationError("ngspice exited with 1 on band09")
+def test_a_seed_whose_trim_fails_keeps_the_static_error_and_fails_the_bench(tmp_path, monkeypatch, capsys):
+    def holds(name):
+        if name.startswith("seed05"):
+            found = holds_of()
+            found["v_up"], found["v_dn"] = found["v_dn"], found["v_up"]
+            return found
+        return seed_holds(name)
 
-    assert bench(tmp_path, monkeypatch, run_errors(), gain) == 1
+    assert bench(tmp_path, monkeypatch, run_errors(), holds=holds) == 1
     printed = capsys.readouterr()
     assert re.search(r"(?m)^static_phase_error_ps = 10$", printed.out)
-    assert not re.search(r"(?m)^(band|kvco_ghz_per_v|bw_seed_min_mhz)\s*=", printed.out)
-    assert "bandwidth" not in "".join(line for line in printed.out.splitlines() if line.startswith("# seed"))
-    assert "no bandwidth" in printed.err and re.search(r"(?m)^cpu_min = ", printed.out)
+    assert "# seed 5: no trim" in printed.out and "seeds 5" in printed.err
+    assert not re.search(r"(?m)^(bw_min_mhz|bw_max_mhz|pm_min_deg)\s*=", printed.out)
+    assert re.search(r"(?m)^# bw_min_mhz over 19 seeds: ", printed.out)
+
+
+def test_a_pump_without_trim_holds_fails_every_seed(tmp_path, monkeypatch):
+    monkeypatch.delattr(mismatch.pump, "trim_holds", raising=False)
+    with pytest.raises(MeasureError):
+        mismatch.trim_run(SimpleNamespace(folder=tmp_path), "seed01_trim", SETTING)
+
+
+def test_a_failed_setting_keeps_the_static_error_and_fails_the_bench(tmp_path, monkeypatch, capsys):
+    def setting(corner):
+        raise SimulationError("ngspice exited with 1 on band09")
+
+    assert bench(tmp_path, monkeypatch, run_errors(), setting) == 1
+    printed = capsys.readouterr()
+    assert re.search(r"(?m)^static_phase_error_ps = 10$", printed.out)
+    assert not re.search(r"(?m)^(band|kvco_low_ghz_per_v|bw_min_mhz)\s*=", printed.out)
+    assert "# no trim over the seeds: ngspice exited" in printed.out and "# seed 1: no trim" not in printed.out
+    assert "no filter, Rs or kept band" in printed.err and re.search(r"(?m)^cpu_min = ", printed.out)
 
 
 def test_a_crash_still_prints_the_cpu_time(tmp_path, monkeypatch, capsys):

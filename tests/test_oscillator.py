@@ -79,7 +79,7 @@ def test_band_steps_are_read_at_the_window_centre():
     assert oscillator.band_steps_pct(grid) == pytest.approx(np.full(15, 6.0), rel=1e-9)
 
 
-def test_centre_is_the_mean_of_the_trim_codes():
+def test_centre_is_the_mean_of_the_inner_codes():
     frequencies = geometric_grid().frequencies.copy()
     frequencies[4] = [3.0e9, 3.1e9, 3.5e9, 3.9e9]
     assert grid_of(frequencies).centre[4] == pytest.approx(3.3e9, rel=1e-12)
@@ -105,19 +105,19 @@ def test_fine_range_of_each_band():
 
 # gain
 
-def test_trim_slope_is_the_secant_between_codes_24_and_40():
+def test_inner_slope_is_the_secant_between_codes_24_and_40():
     frequencies = 3.0e9 + 2.7e9 * (CONTROLS - CONTROLS[0]) + 4e9 * (CONTROLS - CONTROLS[1]) ** 2
     expected = (frequencies[2] - frequencies[1]) / (CONTROLS[2] - CONTROLS[1])
-    assert oscillator.trim_slope(CONTROLS, frequencies, CODES) == pytest.approx(expected, rel=1e-12)
+    assert oscillator.inner_slope(CONTROLS, frequencies, CODES) == pytest.approx(expected, rel=1e-12)
 
 
-def test_trim_slope_of_a_curve_at_the_trim_codes_alone():
-    controls = np.array(oscillator.TRIM_CODES) / 64 * VDD
-    assert oscillator.trim_slope(controls, [3.5e9, 4.0e9]) == pytest.approx(0.5e9 / (16 / 64 * VDD), rel=1e-12)
+def test_inner_slope_of_a_curve_at_the_inner_codes_alone():
+    controls = np.array(oscillator.INNER_CODES) / 64 * VDD
+    assert oscillator.inner_slope(controls, [3.5e9, 4.0e9]) == pytest.approx(0.5e9 / (16 / 64 * VDD), rel=1e-12)
     with pytest.raises(MeasureError):
-        oscillator.trim_slope(CONTROLS, 3.0e9 + 2.7e9 * CONTROLS)
+        oscillator.inner_slope(CONTROLS, 3.0e9 + 2.7e9 * CONTROLS)
     with pytest.raises(MeasureError):
-        oscillator.trim_slope(CONTROLS[:3], [3.0e9, 3.1e9, 3.5e9], (20, 24, 44))
+        oscillator.inner_slope(CONTROLS[:3], [3.0e9, 3.1e9, 3.5e9], (20, 24, 44))
 
 
 def test_a_straight_curve_has_no_spread_and_a_factor_of_two_is_seen():
@@ -131,15 +131,15 @@ def test_a_straight_curve_has_no_spread_and_a_factor_of_two_is_seen():
 
 
 def test_a_square_law_curve_departs_by_the_known_amount():
-    # f = a v^2: each segment's slope is a (v1 + v0), the trim's is a (v24 + v40), so (20 + 24) / 64 - 1 below
+    # f = a v^2: each segment's slope is a (v1 + v0), the inner one is a (v24 + v40), so (20 + 24) / 64 - 1 below
     frequencies = 1e10 * CONTROLS ** 2
     deviation = oscillator.segment_deviation_pct(CONTROLS, frequencies, CODES)
     assert deviation == pytest.approx([-31.25, 0.0, 31.25], abs=1e-9)
 
 
-def test_a_falling_curve_has_no_trim_slope():
+def test_a_falling_curve_has_no_inner_slope():
     with pytest.raises(MeasureError):
-        oscillator.trim_slope(CONTROLS, 4e9 - 2.7e9 * CONTROLS, CODES)
+        oscillator.inner_slope(CONTROLS, 4e9 - 2.7e9 * CONTROLS, CODES)
 
 
 @pytest.mark.parametrize("worst", [0, 15])
@@ -185,7 +185,7 @@ def test_a_range_grid_gives_the_range_and_refuses_the_gain():
     full = geometric_grid()
     ends = [CODES.index(code) for code in oscillator.RANGE_CODES]
     grid = oscillator.Grid(oscillator.RANGE_CODES, CONTROLS[ends], full.frequencies[:, ends])
-    assert not grid.trimmed and full.trimmed
+    assert not grid.inner and full.inner
     assert oscillator.range_low_hz(grid) == oscillator.range_low_hz(full)
     assert oscillator.overlap_pct(grid) == oscillator.overlap_pct(full)
     for figure in (oscillator.band_steps_pct, oscillator.kvco_spread_pct):
