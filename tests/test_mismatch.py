@@ -600,7 +600,8 @@ def test_each_seed_gets_its_own_trim_and_loop(tmp_path, monkeypatch, capsys):
     assert printed_figure(printed, "bw_min_mhz") == pytest.approx(bandwidths[23.958], abs=2e-3)
     assert printed_figure(printed, "bw_max_mhz") == pytest.approx(bandwidths[25.0], abs=2e-3)
     assert 3.85 < bandwidths[23.958] < 4.0 < bandwidths[25.0] < 4.1
-    assert printed_figure(printed, "pm_min_deg") == pytest.approx(64.9, abs=0.3)
+    weakest = mismatch.linear.Loop(23.958e-6, 2.6e9, 12, *PLAN)
+    assert printed_figure(printed, "pm_min_deg") == pytest.approx(mismatch.linear.phase_margin_deg(weakest), abs=0.01)
 
 
 def test_a_seed_whose_trim_fails_keeps_the_static_error_and_fails_the_bench(tmp_path, monkeypatch, capsys):
