@@ -970,8 +970,9 @@ def setting_from_parameters(path, corner):
     preset = sibling("oscillator", "preset_code")(corner.temp)
     static = parameters["pump_current"][linear.TRIM_MIDDLE]
     mismatch = parameters["pump_mismatch"]
-    holds = linear.hold_voltages(preset / 64 * corner.vdd, parameters["r1"] * parameters["rspread"]
-                                 + parameters["dac_resistance"], static * (1 + mismatch / 2), static * (1 - mismatch / 2))
+    resistance = parameters["r1"] * parameters["rspread"] + parameters["dac_resistance"]
+    holds = linear.hold_voltages(preset / 64 * corner.vdd, resistance, static * (1 + mismatch / 2),
+                                 static * (1 - mismatch / 2))
     return lock_setting(corner, controls, table, {"preset": preset, "holds": holds}, currents,
                         (parameters["r1"] * parameters["rspread"], parameters["c1"] * parameters["cspread"],
                          parameters["c2"] * parameters["cspread"]), fitted, None)

@@ -336,8 +336,8 @@ def over_bands(controls, table, holds, preset, currents, r1, c1, c2, points, rat
         slopes = band_slopes(controls, frequencies)
         for name, voltage in points.items():
             voltage = min(max(voltage, controls[0]), controls[-1])
-            loop = Loop(icp=float(currents[name][chosen["trim"]]), kvco=float(np.interp(voltage, controls, slopes)), ratio=ratio,
-                        r1=r1, c1=c1, c2=c2)
+            loop = Loop(icp=float(currents[name][chosen["trim"]]), kvco=float(np.interp(voltage, controls, slopes)),
+                        ratio=ratio, r1=r1, c1=c1, c2=c2)
             rows.append({"band": band, "point": name, "vctrl": voltage, **chosen, "icp": loop.icp, "kvco": loop.kvco,
                          **figures(loop)})
     if not rows:
