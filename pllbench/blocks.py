@@ -796,6 +796,8 @@ def model_parameters(corner, filter_values, dac, comparator, bias, pump, ring):
         "bias_ready_cold": max(result["ready"] for result in bias["power_up"].values()),
         "bias_ready_wake": max(result["ready"] for result in bias["wake"].values()),
         "dac_tau": max(step["tau"] for step in dac["steps"]),
+        # Rs - R1 at the corner, which the model must not spread
+        "dac_resistance": dac["resistance"],
         # the model compares vctrl + offset, the measured offset is the vctrl - reference at which a latch flips
         "comparator_offset": -worst, "comparator_delay": delay,
         **pump,

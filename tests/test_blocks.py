@@ -520,7 +520,7 @@ def test_far_end_of_the_temperature_range():
 
 def parameters_of(params):
     corner = blocks.corners.Corner("h", "n", ".", 0.665, 110, "ss", params)
-    dac = {"steps": [{"tau": 20e-9}, {"tau": 25e-9}]}
+    dac = {"steps": [{"tau": 20e-9}, {"tau": 25e-9}], "resistance": 233.0}
     bias = {"wake": {"a": {"ready": 30e-9}, "b": {"ready": 40e-9}},
             "power_up": {"a": {"ready": 500e-9}, "b": {"ready": 800e-9}}}
     offsets = {"near_low": 0.5e-3, "above": -1.5e-3, "near_high": 1.0e-3}
@@ -538,6 +538,7 @@ def test_model_parameters_take_out_the_spread_and_flip_the_offset():
     assert parameters["c2"] == pytest.approx(2e-12)
     assert parameters["comparator_offset"] == pytest.approx(1.5e-3)
     assert parameters["dac_tau"] == pytest.approx(25e-9)
+    assert parameters["dac_resistance"] == 233.0
     assert parameters["bias_ready_wake"] == pytest.approx(40e-9)
     assert parameters["bias_ready_cold"] == pytest.approx(800e-9)
     assert sorted(parameters["vco_band"]) == list(range(16))
