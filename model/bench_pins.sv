@@ -7,7 +7,11 @@ module bench_pins;
     logic en = 1'b0;
     logic en_vco = 1'b0;
     logic en_pump = 1'b0;
-    logic preset = 1'b0;
+    logic preset_vc1 = 1'b0;
+    logic preset_vctrl = 1'b0;
+    logic hold_up = 1'b0;
+    logic hold_dn = 1'b0;
+    logic track = 1'b1;
     logic [5:0] code = 6'd32;
     logic [3:0] band = 4'd7;
     logic [3:0] trim = 4'd8;
@@ -20,9 +24,10 @@ module bench_pins;
     int value, edges_file, samples_file, divider_file, divider_cycles;
 
     pll_core_model core (
-        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset(preset), .code(code),
-        .band(band), .trim(trim), .p(p), .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low),
-        .near_high(near_high), .above(above), .clk_out(clk_out)
+        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset_vc1(preset_vc1),
+        .preset_vctrl(preset_vctrl), .hold_up(hold_up), .hold_dn(hold_dn), .track(track), .code(code), .band(band),
+        .trim(trim), .p(p), .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low), .near_high(near_high),
+        .above(above), .clk_out(clk_out)
     );
 
     function automatic real required_real(input string name);
@@ -89,7 +94,24 @@ module bench_pins;
         else if (mode == "preset") begin
             en = 1'b1;
             core.start_in_lock(0.0, 0.0);
-            #1000.0 preset = 1'b1;
+            #1000.0;
+            preset_vc1 = 1'b1;
+            preset_vctrl = 1'b1;
+        end
+
+        // The trim's holds: vc1 held at the code, and up held on by one reference edge, or dn by the feedback
+        // edges of the running ring
+        else if (mode == "held_up" || mode == "held_down") begin
+            en = 1'b1;
+            core.start_in_lock(code * core.vdd / 64.0, code * core.vdd / 64.0);
+            preset_vc1 = 1'b1;
+            en_pump = 1'b1;
+            track = 1'b0;
+            hold_up = mode == "held_up";
+            hold_dn = mode == "held_down";
+            #1000.0;
+            if (mode == "held_up") ref_clk = 1'b1;
+            else en_vco = 1'b1;
         end
 
         // Divider stepping through its words, each set just after a div_clk edge

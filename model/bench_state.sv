@@ -10,7 +10,11 @@ module bench_state;
     logic en = 1'b0;
     logic en_vco = 1'b0;
     logic en_pump = 1'b0;
-    logic preset = 1'b0;
+    logic preset_vc1 = 1'b0;
+    logic preset_vctrl = 1'b0;
+    logic hold_up = 1'b0;
+    logic hold_dn = 1'b0;
+    logic track = 1'b1;
     logic [5:0] code = 6'd32;
     logic [3:0] band = 4'd0;
     logic [3:0] trim = 4'd8;
@@ -32,13 +36,14 @@ module bench_state;
     int moduli [$];
 
     pll_core_model core (
-        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset(preset), .code(code),
-        .band(band), .trim(trim), .p(modulus), .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low),
-        .near_high(near_high), .above(above), .clk_out(clk_out)
+        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset_vc1(preset_vc1),
+        .preset_vctrl(preset_vctrl), .hold_up(hold_up), .hold_dn(hold_dn), .track(track), .code(code), .band(band),
+        .trim(trim), .p(modulus), .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low), .near_high(near_high),
+        .above(above), .clk_out(clk_out)
     );
 
     sigma_delta modulator (
-        .clk(modulator_clk), .rst_n(rst_n), .ratio_integer(integer_part), .ratio_fraction(fraction),
+        .clk(modulator_clk), .rst_n(rst_n), .clear(1'b0), .ratio_integer(integer_part), .ratio_fraction(fraction),
         .dither_en(1'b0), .seed1(seed1), .seed2(seed2), .seed3(seed3), .modulus(modulus),
         .step(modulator_step)
     );

@@ -24,7 +24,7 @@ module bench_system;
     logic [31:0] reg_wdata = '0;
     logic reg_we = 1'b0;
     wire [31:0] reg_rdata;
-    wire lock, cal_fail, en, en_vco, en_pump, preset;
+    wire lock, cal_fail, en, en_vco, en_pump, preset_vc1, preset_vctrl, hold_up, hold_dn, track;
     wire [5:0] code;
     wire [3:0] band, trim;
     logic [3:0] core_trim;
@@ -34,12 +34,14 @@ module bench_system;
     pll_logic logic_under_test (
         .ref_clk(ref_clk), .rst_n(rst_n), .standby(standby), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_we(reg_we), .reg_rdata(reg_rdata), .lock(lock), .cal_fail(cal_fail), .en(en), .en_vco(en_vco),
-        .en_pump(en_pump), .preset(preset), .code(code), .band(band), .trim(trim), .modulus(modulus),
-        .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low), .near_high(near_high), .above(above)
+        .en_pump(en_pump), .preset_vc1(preset_vc1), .preset_vctrl(preset_vctrl), .hold_up(hold_up),
+        .hold_dn(hold_dn), .track(track), .code(code), .band(band), .trim(trim), .modulus(modulus), .div_clk(div_clk),
+        .up(up), .dn(dn), .near_low(near_low), .near_high(near_high), .above(above)
     );
 
     pll_core_model core (
-        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset(preset), .code(code),
+        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset_vc1(preset_vc1),
+        .preset_vctrl(preset_vctrl), .hold_up(hold_up), .hold_dn(hold_dn), .track(track), .code(code),
         .band(band), .trim(core_trim), .p(modulus), .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low),
         .near_high(near_high), .above(above), .clk_out(clk_out)
     );
@@ -113,12 +115,13 @@ module bench_system;
         value_line({name, "_trim"}, trim);
     endtask
 
-    // Gear shift after the wake: the pump's trim raised and R1 scaled from the first turn-on of the pump
+    // Gear shift after the wake: the pump's trim raised and R1 scaled from the first turn-on of the pump in the
+    // closed loop
     always_comb core_trim = gear_on ? 4'(trim + gear_steps > 15 ? 15 : trim + gear_steps) : trim;
 
     task automatic gear_shift();
         if (gear_time > 0.0) begin
-            @(posedge en_pump);
+            @(posedge logic_under_test.pump_on);
             gear_on = 1'b1;
             core.scale_resistance(gear_resistance);
             event_line("gear");
@@ -252,12 +255,13 @@ module bench_system;
 
     always @(posedge clk_out) $fdisplay(edges_file, "%.4f", $realtime);
 
-    // A trim is the divider at 8 under preset, which only a calibration does
-    always @(posedge (preset === 1'b1 && modulus === 5'd8)) event_line("trim");
+    // A trim is the divider at 8 with vc1 held, which only a calibration does
+    always @(posedge (preset_vc1 === 1'b1 && modulus === 5'd8)) event_line("trim");
 
     always @(lock) if (lock === 1'b0 && enabled) event_line("unlock");
 
-    always @(posedge en_pump) event_line("pump_on");
+    // The pump in the closed loop, and not the one of the trim
+    always @(posedge logic_under_test.pump_on) event_line("pump_on");
 
     // The word that the modulator gets, for the programmed triangle
     always @(posedge div_clk) if (spreading && words_file != 0)

@@ -6,7 +6,7 @@ localparam int MAX_POINTS = 32;
 localparam int MAX_TOKENS = 40;
 
 real vdd, temperature, rspread, cspread, r1, c1, c2;
-real bias_ready_cold, bias_ready_wake, dac_tau;
+real bias_ready_cold, bias_ready_wake, dac_tau, dac_resistance;
 real comparator_offset, comparator_delay;
 real detector_offset, detector_overlap, detector_gain, dead_zone;
 real pump_current [TRIMS];
@@ -130,6 +130,7 @@ task automatic store(input string name);
         else if (name == "bias_ready_cold") bias_ready_cold = values[0];
         else if (name == "bias_ready_wake") bias_ready_wake = values[0];
         else if (name == "dac_tau") dac_tau = values[0];
+        else if (name == "dac_resistance") dac_resistance = values[0];
         else if (name == "comparator_offset") comparator_offset = values[0];
         else if (name == "comparator_delay") comparator_delay = values[0];
         else if (name == "detector_offset") detector_offset = values[0];
@@ -149,13 +150,13 @@ task automatic require(input bit condition, input string message);
 endtask
 
 task automatic check_parameters();
-    string names [23];
+    string names [24];
     string name;
     names = '{"vdd", "temperature", "rspread", "cspread", "r1", "c1", "c2", "bias_ready_cold",
-              "bias_ready_wake", "dac_tau", "comparator_offset", "comparator_delay", "detector_offset",
-              "detector_overlap", "detector_gain", "dead_zone", "pump_current", "pump_mismatch",
+              "bias_ready_wake", "dac_tau", "dac_resistance", "comparator_offset", "comparator_delay",
+              "detector_offset", "detector_overlap", "detector_gain", "dead_zone", "pump_current", "pump_mismatch",
               "retimer_delay", "ring_start_delay", "vco_temperature", "vco_tempco", "vco_vctrl"};
-    for (int index = 0; index < 23; index += 1) begin
+    for (int index = 0; index < 24; index += 1) begin
         name = names[index];
         require(was_seen(name), {"no ", name});
     end
@@ -166,6 +167,7 @@ task automatic check_parameters();
     require(temperature >= -60 && temperature <= 200, "temperature outside -60 to 200 C");
     require(rspread > 0 && cspread > 0 && r1 > 0 && c1 > 0 && c2 > 0, "a filter value is not positive");
     require(bias_ready_cold >= 0 && bias_ready_wake >= 0 && dac_tau > 0, "a bias or DAC time is negative");
+    require(dac_resistance >= 0, "dac_resistance is negative");
     require(comparator_delay >= 0 && detector_overlap >= 0 && dead_zone >= 0 && ring_start_delay >= 0,
             "a delay is negative");
     require(retimer_delay > 0, "retimer_delay must be positive, so that the divider reads its word first");

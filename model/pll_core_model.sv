@@ -2,7 +2,7 @@
 // because ref is a keyword of SystemVerilog). The filter is solved exactly between events and the ring's phase
 // is the integral of its tuning curve along that solution, so every edge time comes from the equations and not
 // from a time step. Every value comes from the parameter file named by +parameters, so one build serves every
-// corner.
+// corner. The pump's matching loop is taken as settled, so track is not modelled.
 `timescale 1ps/1fs
 
 module pll_core_model (
@@ -10,7 +10,11 @@ module pll_core_model (
     input  logic       en,
     input  logic       en_vco,
     input  logic       en_pump,
-    input  logic       preset,
+    input  logic       preset_vc1,
+    input  logic       preset_vctrl,
+    input  logic       hold_up,
+    input  logic       hold_dn,
+    input  logic       track,
     input  logic [5:0] code,
     input  logic [3:0] band,
     input  logic [3:0] trim,
@@ -43,6 +47,7 @@ module pll_core_model (
     bit ready = 1'b0;
     bit warm = 1'b0;
     bit preset_on = 1'b0;
+    bit vc1_held = 1'b0;
     real preset_target = 0.0;
     bit up_on = 1'b0;
     bit dn_on = 1'b0;
@@ -67,10 +72,13 @@ module pll_core_model (
 
     // Filter: R1 from vctrl to vc1, C1 on vc1, C2 on vctrl, pump current I into vctrl. The charge
     // q = C1 vc1 + C2 vctrl grows as I t, and the difference d = vctrl - vc1 relaxes to I R1 C1/(C1+C2) with
-    // tau = R1 C1 C2/(C1+C2). In preset the DAC drives both nodes to its tap with its own time constant. Either
-    // way each node follows a + b t + c exp(-t/tau) from t_state until the drive changes.
+    // tau = R1 C1 C2/(C1+C2). In preset the DAC drives both nodes to its tap with its own time constant. With
+    // vc1 alone held, vc1 goes to the tap that way and vctrl relaxes through C2 to the tap plus I Rs, Rs being
+    // R1 and the DAC's output resistance. Each node follows a + b t + c exp(-t/tau) from t_state until the
+    // drive changes, vctrl with tau and vc1 with hold_tau.
     real slope_b = 0.0;
     real tau = 1.0;
+    real hold_tau = 1.0;
     real ctrl_a = 0.0;
     real ctrl_c = 0.0;
     real hold_a = 0.0;
@@ -80,20 +88,31 @@ module pll_core_model (
     real resistance_scale = 1.0;
 
     task plan_filter();
-        real resistance, c_hold, c_ripple, c_total, settled;
+        real resistance, c_hold, c_ripple, c_total, settled, series;
+        resistance = r1 * rspread * resistance_scale;
+        c_hold = c1 * cspread;
+        c_ripple = c2 * cspread;
         if (preset_on) begin
             slope_b = 0.0;
             tau = dac_tau;
+            hold_tau = dac_tau;
             ctrl_a = preset_target;
             hold_a = preset_target;
             ctrl_c = v_ctrl - preset_target;
             hold_c = v_c1 - preset_target;
+        end else if (vc1_held) begin
+            series = resistance + dac_resistance;
+            slope_b = 0.0;
+            tau = series * c_ripple;
+            hold_tau = dac_tau;
+            ctrl_a = preset_target + pump_i * series;
+            hold_a = preset_target;
+            ctrl_c = v_ctrl - ctrl_a;
+            hold_c = v_c1 - preset_target;
         end else begin
-            resistance = r1 * rspread * resistance_scale;
-            c_hold = c1 * cspread;
-            c_ripple = c2 * cspread;
             c_total = c_hold + c_ripple;
             tau = resistance * c_hold * c_ripple / c_total;
+            hold_tau = tau;
             settled = pump_i * resistance * c_hold / c_total;
             slope_b = pump_i / c_total;
             ctrl_c = c_hold / c_total * (v_ctrl - v_c1 - settled);
@@ -153,27 +172,32 @@ module pll_core_model (
         if (ring_running) ring_phase += phase_gain(dt);
         decay = $exp(-dt / tau);
         v_ctrl = ctrl_a + slope_b * dt + ctrl_c * decay;
-        v_c1 = hold_a + slope_b * dt + hold_c * decay;
+        v_c1 = hold_a + slope_b * dt + hold_c * $exp(-dt / hold_tau);
         t_state = seconds();
         plan_filter();
         plan_ring();
     endtask
 
-    // Pump: current by trim code, scaled by the detector's gain and split by the mismatch
+    // Pump: current by trim code, scaled by the detector's gain and split by the mismatch. A side held on by the
+    // detector's holds conducts its static current, without the gain of the pulses.
     task automatic update_drive();
         real scale;
-        bit pump_on;
-        preset_on = en === 1'b1 && preset === 1'b1;
-        if (preset_on) begin
+        bit pump_on, holding;
+        preset_on = en === 1'b1 && preset_vc1 === 1'b1 && preset_vctrl === 1'b1;
+        vc1_held = en === 1'b1 && preset_vc1 === 1'b1 && preset_vctrl !== 1'b1;
+        if (en === 1'b1 && preset_vctrl === 1'b1 && preset_vc1 !== 1'b1)
+            $error("pll_core_model: preset_vctrl without preset_vc1 at %.3f ps is not modelled", $realtime);
+        if (preset_on || vc1_held) begin
             if ($isunknown(code)) $error("pll_core_model: DAC code unknown in preset at %.3f ps", $realtime);
             else preset_target = code * vdd / 64.0;
         end
         pump_on = en_pump === 1'b1 && ready && !preset_on;
+        holding = (hold_up === 1'b1) != (hold_dn === 1'b1);
         pump_i = 0.0;
         if (pump_on && (up_on || dn_on)) begin
             if ($isunknown(trim)) $error("pll_core_model: trim unknown with the pump on at %.3f ps", $realtime);
             else begin
-                scale = pump_current[trim] * detector_gain;
+                scale = pump_current[trim] * (holding ? 1.0 : detector_gain);
                 if (up_on) pump_i += scale * (1.0 + 0.5 * pump_mismatch);
                 if (dn_on) pump_i -= scale * (1.0 - 0.5 * pump_mismatch);
             end
@@ -191,7 +215,7 @@ module pll_core_model (
         -> trajectory;
     endtask
 
-    always @(en_pump or preset or code or band or trim or en) changed();
+    always @(en_pump or preset_vc1 or preset_vctrl or hold_up or hold_dn or code or band or trim or en) changed();
 
     // Bias: ready a fitted time after en, shorter once the beta multiplier has been warm
     always begin : bias
@@ -244,6 +268,8 @@ module pll_core_model (
     core_detector detector (
         .ref_clk(ref_clk),
         .fb(div_clk),
+        .hold_up(hold_up),
+        .hold_dn(hold_dn),
         .offset(detector_offset),
         .overlap(detector_overlap),
         .up(up),

@@ -27,8 +27,9 @@ SETTLE_PPM = 100
 SETTLE_CYCLES = 32
 
 SCALARS = ["vdd", "temperature", "rspread", "cspread", "r1", "c1", "c2", "bias_ready_cold", "bias_ready_wake",
-           "dac_tau", "comparator_offset", "comparator_delay", "detector_offset", "detector_overlap",
-           "detector_gain", "dead_zone", "pump_mismatch", "retimer_delay", "ring_start_delay", "vco_temperature"]
+           "dac_tau", "dac_resistance", "comparator_offset", "comparator_delay", "detector_offset",
+           "detector_overlap", "detector_gain", "dead_zone", "pump_mismatch", "retimer_delay", "ring_start_delay",
+           "vco_temperature"]
 VECTORS = {"pump_current": TRIMS, "vco_tempco": BANDS}
 
 
@@ -109,6 +110,8 @@ def check_parameters(parameters, where="parameters"):
     positive = ["vdd", "rspread", "cspread", "r1", "c1", "c2", "dac_tau", "retimer_delay", "detector_gain"]
     if any(parameters[name] <= 0 for name in positive):
         raise ModelError(f"{where}: one of {', '.join(positive)} is not positive")
+    if parameters["dac_resistance"] < 0:
+        raise ModelError(f"{where}: dac_resistance is negative")
     if any(parameters[name] < 0 for name in ["bias_ready_cold", "bias_ready_wake", "comparator_delay",
                                               "detector_overlap", "dead_zone", "ring_start_delay"]):
         raise ModelError(f"{where}: a time is negative")

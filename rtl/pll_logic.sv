@@ -20,7 +20,11 @@ module pll_logic (
     output logic        en,
     output logic        en_vco,
     output logic        en_pump,
-    output logic        preset,
+    output logic        preset_vc1,
+    output logic        preset_vctrl,
+    output logic        hold_up,
+    output logic        hold_dn,
+    output logic        track,
     output logic [5:0]  code,
     output logic [3:0]  band,
     output logic [3:0]  trim,
@@ -72,6 +76,8 @@ module pll_logic (
     logic [23:0] seed1, seed2, seed3;
     logic [7:0] trim_target;
     logic cal_valid, rerun;
+    logic [1:0] reruns;
+    logic trim_clamped, preset_clamped;
     logic [5:0] stored_code;
     logic [7:0] stored_temperature;
     logic [5:0] wake_code;
@@ -79,7 +85,7 @@ module pll_logic (
     logic signed [2:0] comparator_offset;
     logic offset_limited;
     logic [4:0] state_code;
-    logic [11:0] count_low, count_high;
+    logic [11:0] count_up, count_dn;
 
     pll_registers registers (
         .clk(ref_clk),
@@ -103,13 +109,16 @@ module pll_logic (
         .cal_fail(cal_fail),
         .cal_valid(cal_valid),
         .rerun(rerun),
+        .reruns(reruns),
+        .trim_clamped(trim_clamped),
+        .preset_clamped(preset_clamped),
         .band(band),
         .trim(trim),
         .code(code),
         .stored_code(stored_code),
         .state(state_code),
-        .count_low(count_low),
-        .count_high(count_high),
+        .count_up(count_up),
+        .count_dn(count_dn),
         .stored_temperature(stored_temperature),
         .wake_code(wake_code),
         .wake_in_window(wake_in_window),
@@ -145,18 +154,23 @@ module pll_logic (
     logic calc_start, calc_done, calc_fail;
     logic [3:0] calc_trim;
     logic [5:0] calc_code;
+    logic calc_trim_clamped, calc_preset_clamped;
 
+    // The DAC holds vc1 at the search's preset code through the trim, so code is that code here
     trim_calculator calculator (
         .clk(ref_clk),
         .rst_n(ref_rst_n),
         .start(calc_start),
-        .count_low(count_low),
-        .count_high(count_high),
+        .count_up(count_up),
+        .count_dn(count_dn),
+        .preset_code(code),
         .target(trim_target),
         .done(calc_done),
         .fail(calc_fail),
         .trim(calc_trim),
-        .code(calc_code)
+        .code(calc_code),
+        .trim_clamped(calc_trim_clamped),
+        .preset_clamped(calc_preset_clamped)
     );
 
     // Lock
@@ -226,6 +240,8 @@ module pll_logic (
         .calc_fail(calc_fail),
         .calc_trim(calc_trim),
         .calc_code(calc_code),
+        .calc_trim_clamped(calc_trim_clamped),
+        .calc_preset_clamped(calc_preset_clamped),
         .lock(lock),
         .near_rail(near_rail),
         .wide(wide),
@@ -247,16 +263,23 @@ module pll_logic (
         .en(en),
         .en_vco(en_vco),
         .en_pump(en_pump),
-        .preset(preset),
+        .preset_vc1(preset_vc1),
+        .preset_vctrl(preset_vctrl),
+        .hold_up(hold_up),
+        .hold_dn(hold_dn),
+        .track(track),
         .code(code),
         .band(band),
         .trim(trim),
         .cal_fail(cal_fail),
         .rerun(rerun),
+        .reruns(reruns),
+        .trim_clamped(trim_clamped),
+        .preset_clamped(preset_clamped),
         .pump_on(pump_on),
         .state_code(state_code),
-        .count_low(count_low),
-        .count_high(count_high)
+        .count_up(count_up),
+        .count_dn(count_dn)
     );
 
     // Control word into div_clk
@@ -282,7 +305,8 @@ module pll_logic (
     logic bump;
     logic [28:0] div_ratio;
     logic [23:0] div_seed1, div_seed2, div_seed3;
-    logic modulator_rst_n;
+    logic modulator_cleared;
+    logic modulator_clear;
     logic [19:0] offset;
     logic [28:0] spread_ratio;
     logic [4:0] modulator_modulus;
@@ -296,13 +320,17 @@ module pll_logic (
     // its reference edge.
     assign bump = div_restart != restart_seen;
 
+    // The modulator's clear is held for the whole open loop, where the ring runs, so that it sees edges. It
+    // also covers the cycle after the bump, which keeps the modulator's first step where it was.
+    assign modulator_clear = modulator_cleared || !div_closed || bump;
+
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             restart_seen <= 1'b0;
-            modulator_rst_n <= 1'b0;
+            modulator_cleared <= 1'b1;
         end else begin
             restart_seen <= div_restart;
-            modulator_rst_n <= div_closed && !bump;
+            modulator_cleared <= !div_closed || bump;
         end
     end
 
@@ -331,7 +359,8 @@ module pll_logic (
 
     sigma_delta modulator (
         .clk(div_clk),
-        .rst_n(modulator_rst_n),
+        .rst_n(div_rst_n),
+        .clear(modulator_clear),
         .ratio_integer(spread_ratio[28:24]),
         .ratio_fraction(spread_ratio[23:0]),
         .dither_en(div_dither),

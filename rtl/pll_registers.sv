@@ -27,13 +27,16 @@ module pll_registers (
     input  logic              cal_fail,
     input  logic              cal_valid,
     input  logic              rerun,
+    input  logic [1:0]        reruns,
+    input  logic              trim_clamped,
+    input  logic              preset_clamped,
     input  logic [3:0]        band,
     input  logic [3:0]        trim,
     input  logic [5:0]        code,
     input  logic [5:0]        stored_code,
     input  logic [4:0]        state,
-    input  logic [11:0]       count_low,
-    input  logic [11:0]       count_high,
+    input  logic [11:0]       count_up,
+    input  logic [11:0]       count_dn,
     input  logic [7:0]        stored_temperature,
     input  logic [5:0]        wake_code,
     input  logic              wake_in_window,
@@ -52,10 +55,22 @@ module pll_registers (
     localparam logic [4:0] STATUS = 5'h08;
     localparam logic [4:0] TRIM_COUNTS = 5'h09;
     localparam logic [4:0] STANDBY = 5'h0a;
+    localparam logic [4:0] LIMITS = 5'h0b;
 
     localparam logic [28:0] RATIO_DEFAULT = {5'd12, 24'd0};
     localparam logic [7:0] TEMPERATURE_DEFAULT = 8'd25;
-    localparam logic [7:0] TRIM_TARGET_DEFAULT = 8'd47;
+    // Count difference of the two holds that gives the loop gain in the middle of its window
+    localparam logic [7:0] TRIM_TARGET_DEFAULT = 8'd41;
+
+    // Ratios of 10.24 to 14.08, the output range over the reference. With the spread's 0.06 below and the
+    // modulator's -3 to +4 every modulus stays within 7 to 18.
+    localparam logic [31:0] RATIO_LOWEST = 32'd171798692;
+    localparam logic [31:0] RATIO_HIGHEST = 32'd236223201;
+
+    logic ratio_refused;
+    logic ratio_legal;
+
+    assign ratio_legal = wdata >= RATIO_LOWEST && wdata <= RATIO_HIGHEST;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,6 +85,7 @@ module pll_registers (
             seed2 <= '0;
             seed3 <= '0;
             trim_target <= TRIM_TARGET_DEFAULT;
+            ratio_refused <= 1'b0;
         end else begin
             start <= 1'b0;
             if (we) begin
@@ -80,7 +96,10 @@ module pll_registers (
                         dither_enable <= wdata[2];
                         start <= wdata[3];
                     end
-                    RATIO:       ratio <= wdata[28:0];
+                    RATIO: begin
+                        if (ratio_legal) ratio <= wdata[28:0];
+                        ratio_refused <= !ratio_legal;
+                    end
                     TEMPERATURE: temperature <= wdata[7:0];
                     DRIFT:       drift <= wdata[7:0];
                     SEED1:       seed1 <= wdata[23:0];
@@ -107,9 +126,10 @@ module pll_registers (
                 SEED3:       rdata <= {8'd0, seed3};
                 TRIM_TARGET: rdata <= {24'd0, trim_target};
                 STATUS:      rdata <= {3'd0, state, code, stored_code, trim, band, rerun, cal_valid, cal_fail, lock};
-                TRIM_COUNTS: rdata <= {8'd0, count_high, count_low};
+                TRIM_COUNTS: rdata <= {8'd0, count_up, count_dn};
                 STANDBY:     rdata <= {12'd0, offset_limited, comparator_offset, 1'b0, wake_in_window, wake_code,
                                        stored_temperature};
+                LIMITS:      rdata <= {27'd0, reruns, ratio_refused, preset_clamped, trim_clamped};
                 default:     rdata <= '0;
             endcase
         end

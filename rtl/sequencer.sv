@@ -1,10 +1,11 @@
 // Start-up sequencer and standby control on ref_clk.
-// A calibration turns the bias on, presets the control voltage from the temperature register, searches the band
-// in four binary steps at a ratio of 12, trims the pump from two counts at a ratio of 8 and presets the
-// interpolated code, and with the loop open the comparator's offset is read against that code. The loop then
-// closes with the oscillator restarted on a reference edge and the divider
-// stepped until each feedback edge pairs with its own reference edge. Standby from lock stores the control code
-// for the wake, and a near-rail flag reruns the calibration once before it sets cal_fail and stops.
+// A calibration turns the bias on, presets the control voltage from the temperature register and searches the
+// band in four binary steps at a ratio of 12. The pump is then trimmed at code 8 from two counts at a ratio of 8,
+// with vc1 held at the preset and the pump's up side and then its down side held on into R1, and the interpolated
+// code is preset. With the loop open the comparator's offset is read against that code. The loop then closes with
+// the oscillator restarted on a reference edge and the divider stepped until each feedback edge pairs with its own
+// reference edge. Standby from lock stores the control code for the wake, and a near-rail flag reruns the
+// calibration at most twice before it sets cal_fail and stops.
 `timescale 1ps/1fs
 
 module sequencer (
@@ -29,6 +30,8 @@ module sequencer (
     input  logic              calc_fail,
     input  logic [3:0]        calc_trim,
     input  logic [5:0]        calc_code,
+    input  logic              calc_trim_clamped,
+    input  logic              calc_preset_clamped,
 
     // lock detector
     input  logic              lock,
@@ -58,7 +61,11 @@ module sequencer (
     output logic              en,
     output logic              en_vco,
     output logic              en_pump,
-    output logic              preset,
+    output logic              preset_vc1,
+    output logic              preset_vctrl,
+    output logic              hold_up,
+    output logic              hold_dn,
+    output logic              track,
     output logic [5:0]        code,
     output logic [3:0]        band,
     output logic [3:0]        trim,
@@ -66,16 +73,23 @@ module sequencer (
     // status
     output logic              cal_fail,
     output logic              rerun,
+    output logic [1:0]        reruns,
+    output logic              trim_clamped,
+    output logic              preset_clamped,
     output logic              pump_on,
     output logic [4:0]        state_code,
-    output logic [11:0]       count_low,
-    output logic [11:0]       count_high
+    output logic [11:0]       count_up,
+    output logic [11:0]       count_dn
 );
 
     localparam logic [7:0] BIAS_CYCLES = 8'd32;
     localparam logic [7:0] PRESET_CYCLES = 8'd32;
     localparam logic [7:0] SEARCH_GUARD_CYCLES = 8'd8;
     localparam logic [7:0] TRIM_SETTLE_CYCLES = 8'd32;
+    // Settling of the pump's matching loop with the pump idling, to be set from the pump's measured figure
+    localparam logic [7:0] TRACK_CYCLES = 8'd48;
+    // A held side must last two cycles or more before the detector idles, so that the held flop is set
+    localparam logic [2:0] HOLD_ENTRY_CYCLES = 3'd4;
     // Long enough for the preset from code 40 to settle within 0.03 code at the slow corner, because the offset
     // walk reads the comparator against it
     localparam logic [7:0] APPROACH_CYCLES = 8'd48;
@@ -89,8 +103,8 @@ module sequencer (
     localparam logic [8:0] SEARCH_WINDOW = 9'd64;
     localparam logic [8:0] TRIM_WINDOW = 9'd256;
     localparam logic [11:0] SEARCH_TARGET = 12'd64;
-    localparam logic [5:0] TRIM_CODE_LOW = 6'd24;
-    localparam logic [5:0] TRIM_CODE_HIGH = 6'd40;
+    localparam logic [3:0] TRIM_MIDDLE = 4'd8;
+    localparam logic [1:0] RERUN_LIMIT = 2'd2;
 
     typedef enum logic [4:0] {
         IDLE = 5'd0,
@@ -110,8 +124,16 @@ module sequencer (
         STANDBY = 5'd14,
         WAKE = 5'd15,
         FAIL = 5'd16,
-        OFFSET = 5'd17
+        OFFSET = 5'd17,
+        TRIM_MATCH = 5'd18
     } state_t;
+
+    typedef enum logic [1:0] {
+        DETECT,
+        DETECT_IDLE,
+        DETECT_UP,
+        DETECT_DOWN
+    } detector_mode_t;
 
     state_t state;
     logic [7:0] wait_count;
@@ -123,7 +145,7 @@ module sequencer (
     logic [3:0] below_band, above_band;
     logic [11:0] below_count, above_count;
     logic [3:0] best_band;
-    logic trim_high;
+    logic trim_down;
     logic [2:0] align_count;
     logic [4:0] align_steps;
     logic wide_seen;
@@ -132,10 +154,15 @@ module sequencer (
     logic recalibrate;
     logic calibrating;
     logic pump_request;
+    logic trim_pump;
+    logic [15:0] lock_cycles;
+    detector_mode_t detector_mode;
+    logic [2:0] held_cycles;
 
     assign state_code = state;
     assign offset_walk = state == OFFSET;
-    assign pump_on = en_pump;
+    assign rerun = reruns != 2'd0;
+    assign en_pump = pump_on || trim_pump;
 
     // Search preset from the temperature register, a quarter of 0 to 110 C each
     always_comb begin
@@ -161,15 +188,80 @@ module sequencer (
     assign recalibrate = (state == RUN && near_rail) || misaligned;
 
     assign calibrating = state == BIAS || state == PRESET || state == SEARCH_GUARD || state == SEARCH_COUNT
-                         || state == TRIM_SETTLE || state == TRIM_COUNT || state == TRIM_CALC
-                         || state == APPROACH || state == OFFSET || state == HOLD || state == CLOSE;
+                         || state == TRIM_MATCH || state == TRIM_SETTLE || state == TRIM_COUNT
+                         || state == TRIM_CALC || state == APPROACH || state == OFFSET || state == HOLD
+                         || state == CLOSE;
+
+    // Detector inputs. With the loop open the detector idles, so that it never pumps into a preset node.
+    always_comb begin
+        case (state)
+            PRESET, SEARCH_GUARD, SEARCH_COUNT, TRIM_MATCH, TRIM_CALC, APPROACH, OFFSET, HOLD, WAKE:
+                detector_mode = DETECT_IDLE;
+            TRIM_SETTLE, TRIM_COUNT: if (trim_down) detector_mode = DETECT_DOWN;
+                                     else detector_mode = DETECT_UP;
+            default: detector_mode = DETECT;
+        endcase
+    end
+
+    // Idle is entered only from a held side that has lasted a few cycles. Straight from normal running the
+    // forced inputs can leave one flop set.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hold_up <= 1'b0;
+            hold_dn <= 1'b0;
+            held_cycles <= '0;
+        end else begin
+            held_cycles <= held_cycles == HOLD_ENTRY_CYCLES ? held_cycles : held_cycles + 1'b1;
+            case (detector_mode)
+                DETECT_UP: begin
+                    if (!(hold_up && !hold_dn)) held_cycles <= '0;
+                    hold_up <= 1'b1;
+                    hold_dn <= 1'b0;
+                end
+                DETECT_DOWN: begin
+                    if (!(!hold_up && hold_dn)) held_cycles <= '0;
+                    hold_up <= 1'b0;
+                    hold_dn <= 1'b1;
+                end
+                DETECT_IDLE: if (!hold_up && !hold_dn) begin
+                    hold_up <= 1'b1;
+                    held_cycles <= '0;
+                end else if (!(hold_up && hold_dn) && held_cycles == HOLD_ENTRY_CYCLES) begin
+                    hold_up <= 1'b1;
+                    hold_dn <= 1'b1;
+                end
+                default: begin
+                    hold_up <= 1'b0;
+                    hold_dn <= 1'b0;
+                end
+            endcase
+        end
+    end
+
+    // The matching loop tracks except through the two holds, and the pump runs for the whole trim
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            track <= 1'b1;
+            trim_pump <= 1'b0;
+        end else begin
+            track <= !(state == TRIM_SETTLE || state == TRIM_COUNT);
+            trim_pump <= state == TRIM_MATCH || state == TRIM_SETTLE || state == TRIM_COUNT || state == TRIM_CALC;
+        end
+    end
+
+    // Lock that has held for 65536 cycles with no flag ends the count of reruns
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) lock_cycles <= '0;
+        else if (state == RUN && lock) lock_cycles <= lock_cycles == 16'hffff ? lock_cycles : lock_cycles + 1'b1;
+        else lock_cycles <= '0;
+    end
 
     // The pump turns on at the falling reference edge, half a cycle after the request, where the detector of a
     // loop near lock gives no pulse.
 
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) en_pump <= 1'b0;
-        else en_pump <= pump_request;
+        if (!rst_n) pump_on <= 1'b0;
+        else pump_on <= pump_request;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -179,15 +271,18 @@ module sequencer (
             en <= 1'b0;
             en_vco <= 1'b0;
             pump_request <= 1'b0;
-            preset <= 1'b0;
+            preset_vc1 <= 1'b0;
+            preset_vctrl <= 1'b0;
             code <= 6'd32;
             band <= 4'd8;
-            trim <= 4'd8;
+            trim <= TRIM_MIDDLE;
             closed <= 1'b0;
             restart <= 1'b0;
             ratio_eight <= 1'b0;
             cal_fail <= 1'b0;
-            rerun <= 1'b0;
+            reruns <= '0;
+            trim_clamped <= 1'b0;
+            preset_clamped <= 1'b0;
             count_start <= 1'b0;
             count_cycles <= SEARCH_WINDOW;
             calc_start <= 1'b0;
@@ -204,12 +299,12 @@ module sequencer (
             above_band <= '0;
             below_count <= '0;
             above_count <= '0;
-            trim_high <= 1'b0;
+            trim_down <= 1'b0;
             align_count <= '0;
             align_steps <= '0;
             wide_seen <= 1'b0;
-            count_low <= '0;
-            count_high <= '0;
+            count_up <= '0;
+            count_dn <= '0;
         end else begin
             count_start <= 1'b0;
             calc_start <= 1'b0;
@@ -218,6 +313,7 @@ module sequencer (
             commit <= 1'b0;
             clear_valid <= 1'b0;
             wait_count <= wait_count == 8'hff ? wait_count : wait_count + 1'b1;
+            if (lock_cycles == 16'hffff) reruns <= '0;
 
             if (!enable && state != IDLE) begin
                 // Power down, codes kept but no longer valid
@@ -225,10 +321,11 @@ module sequencer (
                 en <= 1'b0;
                 en_vco <= 1'b0;
                 pump_request <= 1'b0;
-                preset <= 1'b0;
+                preset_vc1 <= 1'b0;
+                preset_vctrl <= 1'b0;
                 closed <= 1'b0;
                 cal_fail <= 1'b0;
-                rerun <= 1'b0;
+                reruns <= '0;
                 clear_valid <= 1'b1;
             end else if (start && state != IDLE) begin
                 // Calibration from the start, asked for through the control register
@@ -237,27 +334,30 @@ module sequencer (
                 en <= 1'b1;
                 en_vco <= 1'b0;
                 pump_request <= 1'b0;
-                preset <= 1'b0;
+                preset_vc1 <= 1'b0;
+                preset_vctrl <= 1'b0;
                 closed <= 1'b0;
                 cal_fail <= 1'b0;
-                rerun <= 1'b0;
+                reruns <= '0;
             end else if (standby && calibrating) begin
                 // Standby before lock: nothing is stored, and cal_valid stays as the last commit left it
                 state <= STANDBY;
                 en <= 1'b0;
                 en_vco <= 1'b0;
-                preset <= 1'b0;
+                preset_vc1 <= 1'b0;
+                preset_vctrl <= 1'b0;
             end else if (recalibrate) begin
                 pump_request <= 1'b0;
                 closed <= 1'b0;
-                if (rerun) begin
-                    // a second flag before a lock since the last rerun
+                if (reruns == RERUN_LIMIT) begin
+                    // a flag that returned after every rerun
                     state <= FAIL;
                 end else begin
                     state <= PRESET;
                     wait_count <= '0;
-                    rerun <= 1'b1;
-                    preset <= 1'b1;
+                    reruns <= reruns + 1'b1;
+                    preset_vc1 <= 1'b1;
+                    preset_vctrl <= 1'b1;
                     code <= search_code;
                     band <= 4'd8;
                     ratio_eight <= 1'b0;
@@ -275,14 +375,15 @@ module sequencer (
                         wait_count <= '0;
                         en <= 1'b1;
                         cal_fail <= 1'b0;
-                        rerun <= 1'b0;
+                        reruns <= '0;
                     end
 
                     BIAS: if (wait_count == BIAS_CYCLES - 1) begin
                         state <= PRESET;
                         wait_count <= '0;
                         en_vco <= 1'b1;
-                        preset <= 1'b1;
+                        preset_vc1 <= 1'b1;
+                        preset_vctrl <= 1'b1;
                         code <= search_code;
                         band <= 4'd8;
                         // A new restart makes the preset wait for the divider's acknowledge, which only a
@@ -337,17 +438,31 @@ module sequencer (
                             search_extra <= 1'b1;
                             band <= 4'd0;
                         end else begin
-                            state <= TRIM_SETTLE;
+                            // The holds run at the middle trim whatever a calibration before chose
+                            state <= TRIM_MATCH;
                             ratio_eight <= 1'b1;
-                            code <= TRIM_CODE_LOW;
-                            trim_high <= 1'b0;
+                            code <= search_code;
+                            trim <= TRIM_MIDDLE;
+                            trim_down <= 1'b0;
                             search_extra <= 1'b0;
+                            trim_clamped <= 1'b0;
+                            preset_clamped <= 1'b0;
+                        end
+                    end
+
+                    TRIM_MATCH: begin
+                        // The band is chosen one cycle late, once the last search count is in
+                        if (wait_count == 8'd0) band <= best_band;
+                        if (wait_count >= TRACK_CYCLES - 1 && word_delivered && hold_up && hold_dn) begin
+                            state <= TRIM_SETTLE;
+                            wait_count <= '0;
+                            preset_vctrl <= 1'b0;
+                        end else if (wait_count == DELIVERY_LIMIT) begin
+                            state <= FAIL;
                         end
                     end
 
                     TRIM_SETTLE: begin
-                        // The band is chosen one cycle late, once the last search count is in
-                        if (wait_count == 8'd0 && !trim_high) band <= best_band;
                         if (wait_count >= TRIM_SETTLE_CYCLES - 1 && word_delivered) begin
                             state <= TRIM_COUNT;
                             count_start <= 1'b1;
@@ -359,14 +474,14 @@ module sequencer (
 
                     TRIM_COUNT: if (count_done) begin
                         wait_count <= '0;
-                        if (!trim_high) begin
-                            count_low <= count;
-                            code <= TRIM_CODE_HIGH;
-                            trim_high <= 1'b1;
+                        if (!trim_down) begin
+                            count_up <= count;
+                            trim_down <= 1'b1;
                             state <= TRIM_SETTLE;
                         end else begin
-                            count_high <= count;
+                            count_dn <= count;
                             calc_start <= 1'b1;
+                            preset_vctrl <= 1'b1;
                             state <= TRIM_CALC;
                         end
                     end
@@ -379,13 +494,16 @@ module sequencer (
                             state <= APPROACH;
                             trim <= calc_trim;
                             code <= calc_code;
+                            trim_clamped <= calc_trim_clamped;
+                            preset_clamped <= calc_preset_clamped;
                             ratio_eight <= 1'b0;
                         end
                     end
 
                     APPROACH: if (wait_count >= APPROACH_CYCLES - 1 && word_delivered) begin
                         state <= OFFSET;
-                        preset <= 1'b0;
+                        preset_vc1 <= 1'b0;
+                        preset_vctrl <= 1'b0;
                         offset_start <= 1'b1;
                     end else if (wait_count == DELIVERY_LIMIT) begin
                         state <= FAIL;
@@ -399,7 +517,8 @@ module sequencer (
                             state <= HOLD;
                             wait_count <= '0;
                             en_vco <= 1'b0;
-                            preset <= 1'b1;
+                            preset_vc1 <= 1'b1;
+                            preset_vctrl <= 1'b1;
                         end
                     end
 
@@ -407,7 +526,8 @@ module sequencer (
                         state <= CLOSE;
                         wait_count <= '0;
                         en_vco <= 1'b1;
-                        preset <= 1'b0;
+                        preset_vc1 <= 1'b0;
+                        preset_vctrl <= 1'b0;
                         closed <= 1'b1;
                         restart <= !restart;
                         align_count <= '0;
@@ -437,7 +557,6 @@ module sequencer (
                     end
 
                     RUN: begin
-                        if (lock) rerun <= 1'b0;
                         if (standby) begin
                             wait_count <= '0;
                             if (lock) begin
@@ -466,7 +585,8 @@ module sequencer (
                         state <= STANDBY;
                         en <= 1'b0;
                         en_vco <= 1'b0;
-                        preset <= 1'b0;
+                        preset_vc1 <= 1'b0;
+                        preset_vctrl <= 1'b0;
                     end
 
                     STANDBY: if (!standby) begin
@@ -476,7 +596,7 @@ module sequencer (
                             state <= WAKE;
                         end else begin
                             state <= BIAS;
-                            rerun <= 1'b0;
+                            reruns <= '0;
                         end
                     end
 
@@ -484,16 +604,20 @@ module sequencer (
                         if (standby) begin
                             state <= STANDBY;
                             en <= 1'b0;
-                            preset <= 1'b0;
+                            preset_vc1 <= 1'b0;
+                            preset_vctrl <= 1'b0;
                         end else if (wait_count == WAKE_CHECK_CYCLES) begin
                             if (wake_in_window) begin
-                                preset <= 1'b1;
+                                preset_vc1 <= 1'b1;
+                                preset_vctrl <= 1'b1;
                                 code <= wake_code;
+                            end else if (reruns == RERUN_LIMIT) begin
+                                state <= FAIL;
                             end else begin
                                 // The drift takes the code out of the window: straight to the rerun
                                 state <= BIAS;
                                 wait_count <= '0;
-                                rerun <= 1'b1;
+                                reruns <= reruns + 1'b1;
                             end
                         end else if (wait_count == WAKE_CYCLES - 1) begin
                             state <= HOLD;
@@ -506,7 +630,8 @@ module sequencer (
                         en <= 1'b0;
                         en_vco <= 1'b0;
                         pump_request <= 1'b0;
-                        preset <= 1'b0;
+                        preset_vc1 <= 1'b0;
+                        preset_vctrl <= 1'b0;
                         closed <= 1'b0;
                     end
 

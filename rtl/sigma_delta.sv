@@ -2,7 +2,8 @@
 // The quantiser is a floor of the 24-bit fraction plus the filtered error, and the error is fed back through
 // 3z^-1 - 3z^-2 + z^-3, so the noise transfer is (1 - z^-1)^3 and the output step lies between -3 and +4.
 // The step is added to the integer part to give the divider's modulus for the next cycle. Error states start
-// from a seed at reset, so a fraction of exactly zero still moves the divider, and an LSB dither is available.
+// from a seed at reset or clear, so a fraction of exactly zero still moves the divider, and an LSB dither is
+// available. The clear is synchronous, so that the flow times it as ordinary logic.
 `timescale 1ps/1fs
 
 module sigma_delta #(
@@ -11,6 +12,7 @@ module sigma_delta #(
 ) (
     input  logic                      clk,
     input  logic                      rst_n,
+    input  logic                      clear,
     input  logic [INTEGER_BITS-1:0]   ratio_integer,
     input  logic [FRACTION_BITS-1:0]  ratio_fraction,
     input  logic                      dither_en,
@@ -97,6 +99,14 @@ module sigma_delta #(
             step <= '0;
             integer_q <= '0;
             started <= 1'b0;
+        end else if (clear) begin
+            stored1 <= '0;
+            stored2 <= '0;
+            stored3 <= '0;
+            lfsr <= 16'hace1;
+            step <= '0;
+            integer_q <= '0;
+            started <= 1'b0;
         end else begin
             stored1 <= sum[FRACTION_BITS-1:0] ^ seed1;
             stored2 <= error1 ^ seed2;
@@ -111,13 +121,13 @@ module sigma_delta #(
 `ifndef SYNTHESIS
     // Range checks
     always @(posedge clk) begin
-        if (rst_n) begin
-            assert (ratio_integer >= 11 && ratio_integer <= 12)
-                else $error("ratio integer %0d outside 11 to 12", ratio_integer);
+        if (rst_n && !clear) begin
+            assert (ratio_integer >= 10 && ratio_integer <= 14)
+                else $error("ratio integer %0d outside 10 to 14", ratio_integer);
             assert (step_next >= -3 && step_next <= 4)
                 else $error("modulator step %0d outside -3 to +4", step_next);
-            assert (modulus_next >= 8 && modulus_next <= 16)
-                else $error("modulus %0d outside 8 to 16", modulus_next);
+            assert (modulus_next >= 6 && modulus_next <= 31)
+                else $error("modulus %0d outside 6 to 31", modulus_next);
         end
     end
 `endif

@@ -1,24 +1,31 @@
-// Pump trim and preset code from the two trim counts.
-// With delta = count_high - count_low, the trim is clamp(8 + round(ln(target / delta) / ln 1.1), 0, 15) and the
-// code is clamp(round(24 + 16 (384 - count_low) / delta), 20, 44). Neither needs a logarithm or a divider: the
-// trim is the number of steps t (0 to 14) with target >= delta x 1.1^(t - 7.5), and the code is 20 plus the number
-// of codes k (20 to 43) with 32 (384 - count_low) >= (2k - 47) delta. One step of each is tested a cycle.
+// Pump trim and preset code from the counts with the pump's up side and then its down side held on.
+// With delta = count_up - count_dn the trim is the number of steps s (0 to 14) with 65536 target >= delta F(s),
+// F(s) = round(65536 x 1.1^(s - 7.5)), and the code is the search's preset code plus the voltage that brings the
+// count mean to 384, clamped to 20 to 44. Neither needs a logarithm or a divider: one trim step and one code are
+// tested a cycle, and either result that had to be clamped is flagged.
 `timescale 1ps/1fs
 
 module trim_calculator (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic [11:0] count_low,
-    input  logic [11:0] count_high,
+    input  logic [11:0] count_up,
+    input  logic [11:0] count_dn,
+    input  logic [5:0]  preset_code,
     input  logic [7:0]  target,
     output logic        done,
     output logic        fail,
     output logic [3:0]  trim,
-    output logic [5:0]  code
+    output logic [5:0]  code,
+    output logic        trim_clamped,
+    output logic        preset_clamped
 );
 
-    localparam int STEPS = 24;
+    // Nominal (Iup + Idn) Rs at trim 8 in quarter DAC codes
+    localparam int HOLD_SPAN = 66;
+
+    localparam logic [4:0] LAST_TRIM_STEP = 5'd16;
+    localparam logic [4:0] LAST_CODE_STEP = 5'd25;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -29,42 +36,45 @@ module trim_calculator (
     phase_t phase;
     logic [4:0] index;
     logic signed [12:0] delta;
-    logic signed [18:0] numerator;
-    logic signed [18:0] threshold;
-    logic [16:0] factor;
-    logic [28:0] scaled_delta;
+    logic signed [23:0] numerator;
+    logic signed [24:0] threshold;
+    logic [17:0] factor;
+    logic [29:0] scaled_delta;
     logic [3:0] trim_count;
     logic [4:0] code_count;
+    logic trim_low, trim_high, code_low, code_high;
 
-    // 1.1^(t - 7.5) with 16 fraction bits
+    // F(index - 1), 1.1^(index - 8.5) with 16 fraction bits
     always_comb begin
         case (index)
-            5'd0:    factor = 17'd32065;
-            5'd1:    factor = 17'd35272;
-            5'd2:    factor = 17'd38799;
-            5'd3:    factor = 17'd42679;
-            5'd4:    factor = 17'd46947;
-            5'd5:    factor = 17'd51641;
-            5'd6:    factor = 17'd56806;
-            5'd7:    factor = 17'd62486;
-            5'd8:    factor = 17'd68735;
-            5'd9:    factor = 17'd75608;
-            5'd10:   factor = 17'd83169;
-            5'd11:   factor = 17'd91486;
-            5'd12:   factor = 17'd100635;
-            5'd13:   factor = 17'd110698;
-            5'd14:   factor = 17'd121768;
-            default: factor = 17'h1ffff;
+            5'd0:    factor = 18'd29150;
+            5'd1:    factor = 18'd32065;
+            5'd2:    factor = 18'd35272;
+            5'd3:    factor = 18'd38799;
+            5'd4:    factor = 18'd42679;
+            5'd5:    factor = 18'd46947;
+            5'd6:    factor = 18'd51641;
+            5'd7:    factor = 18'd56806;
+            5'd8:    factor = 18'd62486;
+            5'd9:    factor = 18'd68735;
+            5'd10:   factor = 18'd75608;
+            5'd11:   factor = 18'd83169;
+            5'd12:   factor = 18'd91486;
+            5'd13:   factor = 18'd100635;
+            5'd14:   factor = 18'd110698;
+            5'd15:   factor = 18'd121768;
+            5'd16:   factor = 18'd133945;
+            default: factor = 18'h3ffff;
         endcase
     end
 
     assign scaled_delta = delta[11:0] * factor;
 
-    logic trim_step;
-    logic code_step;
+    logic trim_pass;
+    logic code_pass;
 
-    assign trim_step = index < 5'd15 && {5'd0, target, 16'd0} >= scaled_delta;
-    assign code_step = numerator >= threshold;
+    assign trim_pass = {target, 16'd0} >= scaled_delta;
+    assign code_pass = 25'(numerator) >= threshold;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -75,16 +85,24 @@ module trim_calculator (
             threshold <= '0;
             trim_count <= '0;
             code_count <= '0;
+            trim_low <= 1'b0;
+            trim_high <= 1'b0;
+            code_low <= 1'b0;
+            code_high <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
             trim <= 4'd8;
             code <= 6'd32;
+            trim_clamped <= 1'b0;
+            preset_clamped <= 1'b0;
         end else begin
             done <= 1'b0;
             case (phase)
                 IDLE: if (start) begin
-                    delta <= $signed({1'b0, count_high}) - $signed({1'b0, count_low});
-                    numerator <= 19'(32 * (384 - $signed({1'b0, count_low})));
+                    delta <= $signed({1'b0, count_up}) - $signed({1'b0, count_dn});
+                    // 2 HOLD_SPAN (768 - sum) + 8 delta
+                    numerator <= 24'(2 * HOLD_SPAN * (768 - $signed({2'b0, count_up}) - $signed({2'b0, count_dn}))
+                                     + 8 * ($signed({1'b0, count_up}) - $signed({1'b0, count_dn})));
                     phase <= SETUP;
                 end
 
@@ -92,24 +110,36 @@ module trim_calculator (
                     index <= '0;
                     trim_count <= '0;
                     code_count <= '0;
-                    threshold <= 19'(-7 * delta);
+                    // (20 - P) x 16 delta, the threshold of the lowest code
+                    threshold <= 25'((20 - $signed({1'b0, preset_code})) * 16 * delta);
                     fail <= delta <= 0;
                     if (delta <= 0) begin
                         done <= 1'b1;
+                        trim_clamped <= 1'b0;
+                        preset_clamped <= 1'b0;
                         phase <= IDLE;
                     end else begin
                         phase <= TEST;
                     end
                 end
 
+                // Trim steps s = index - 1 from -1 to 15, codes k = index + 20 from 20 to 45. The outer ones
+                // only decide the clamps.
                 TEST: begin
-                    trim_count <= trim_count + trim_step;
-                    code_count <= code_count + code_step;
-                    threshold <= 19'(threshold + 2 * delta);
+                    if (index == 5'd0) trim_low <= !trim_pass;
+                    else if (index < LAST_TRIM_STEP) trim_count <= trim_count + trim_pass;
+                    else if (index == LAST_TRIM_STEP) trim_high <= trim_pass;
+
+                    if (index == 5'd0) code_low <= !code_pass;
+                    else if (index < LAST_CODE_STEP) code_count <= code_count + code_pass;
+
+                    threshold <= threshold + 25'(16 * delta);
                     index <= index + 1'b1;
-                    if (index == STEPS - 1) begin
-                        trim <= trim_count + trim_step;
-                        code <= 6'd20 + code_count + code_step;
+                    if (index == LAST_CODE_STEP) begin
+                        trim <= trim_count;
+                        code <= 6'd20 + code_count;
+                        trim_clamped <= trim_low || trim_high;
+                        preset_clamped <= code_low || code_pass;
                         done <= 1'b1;
                         phase <= IDLE;
                     end

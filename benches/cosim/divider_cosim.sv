@@ -35,6 +35,7 @@ module divider_cosim (
     sigma_delta modulator (
         .clk(div_clk),
         .rst_n(run),
+        .clear(1'b0),
         .ratio_integer(5'd12),
         .ratio_fraction(24'd0),
         .dither_en(1'b0),

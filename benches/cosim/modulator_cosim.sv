@@ -33,6 +33,7 @@ module modulator_cosim (
     sigma_delta modulator (
         .clk(clock),
         .rst_n(rst_n),
+        .clear(1'b0),
         .ratio_integer(5'd12),
         .ratio_fraction(24'd0),
         .dither_en(1'b0),

@@ -12,6 +12,7 @@ module sigma_delta_sequence;
     sigma_delta modulator (
         .clk(clock),
         .rst_n(rst_n),
+        .clear(1'b0),
         .ratio_integer(5'd12),
         .ratio_fraction(24'd0),
         .dither_en(1'b0),

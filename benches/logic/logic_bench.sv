@@ -10,6 +10,7 @@ module logic_bench;
     localparam real CASE_LIMIT = 100e6;
 
     localparam logic [4:0] CONTROL = 5'h00;
+    localparam logic [4:0] RATIO = 5'h01;
     localparam logic [4:0] TEMPERATURE = 5'h02;
     localparam logic [4:0] DRIFT = 5'h03;
     localparam logic [4:0] SEED1 = 5'h04;
@@ -18,6 +19,8 @@ module logic_bench;
     localparam logic [4:0] STATUS = 5'h08;
     localparam logic [4:0] TRIM_COUNTS = 5'h09;
     localparam logic [4:0] STANDBY = 5'h0a;
+    localparam logic [4:0] LIMITS = 5'h0b;
+    localparam logic [4:0] TRIM_TARGET = 5'h07;
 
     localparam logic [31:0] ENABLE = 32'h1;
     localparam logic [31:0] SPREAD = 32'h2;
@@ -33,6 +36,11 @@ module logic_bench;
     localparam int STANDBY_STATE = 14;
     localparam int FAIL_STATE = 16;
     localparam int OFFSET_STATE = 17;
+    localparam int TRIM_MATCH_STATE = 18;
+
+    // Trim target at reset, and the calculator's nominal hold span in quarter codes
+    localparam int TARGET_DEFAULT = 41;
+    localparam int HOLD_SPAN = 66;
 
     // Comparator offset of the offset cases
     localparam real OFFSET_BUDGET = 0.020;
@@ -45,7 +53,7 @@ module logic_bench;
     logic [31:0] reg_wdata = '0;
     logic reg_we = 1'b0;
     wire [31:0] reg_rdata;
-    wire lock, cal_fail, en, en_vco, en_pump, preset;
+    wire lock, cal_fail, en, en_vco, en_pump, preset_vc1, preset_vctrl, hold_up, hold_dn, track;
     wire [5:0] code;
     wire [3:0] band, trim;
     wire [4:0] modulus;
@@ -57,12 +65,14 @@ module logic_bench;
     pll_logic dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .standby(standby), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_we(reg_we), .reg_rdata(reg_rdata), .lock(lock), .cal_fail(cal_fail), .en(en), .en_vco(en_vco),
-        .en_pump(en_pump), .preset(preset), .code(code), .band(band), .trim(trim), .modulus(modulus),
+        .en_pump(en_pump), .preset_vc1(preset_vc1), .preset_vctrl(preset_vctrl), .hold_up(hold_up),
+        .hold_dn(hold_dn), .track(track), .code(code), .band(band), .trim(trim), .modulus(modulus),
         .div_clk(logic_div_clk), .up(up), .dn(dn), .near_low(near_low), .near_high(near_high), .above(above)
     );
 
     pll_core_model core (
-        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset(preset), .code(code),
+        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset_vc1(preset_vc1),
+        .preset_vctrl(preset_vctrl), .hold_up(hold_up), .hold_dn(hold_dn), .track(track), .code(code),
         .band(band), .trim(trim), .p(modulus), .div_clk(core_div_clk), .up(up), .dn(dn), .near_low(near_low),
         .near_high(near_high), .above(above), .clk_out(clk_out)
     );
@@ -163,7 +173,8 @@ module logic_bench;
     // Each output on its own, because $isunknown of the whole concatenation reads wrong in Icarus
     function automatic bit outputs_unknown();
         return $isunknown(reg_rdata) || $isunknown(lock) || $isunknown(cal_fail) || $isunknown(en)
-               || $isunknown(en_vco) || $isunknown(en_pump) || $isunknown(preset) || $isunknown(code)
+               || $isunknown(en_vco) || $isunknown(en_pump) || $isunknown(preset_vc1) || $isunknown(preset_vctrl)
+               || $isunknown(hold_up) || $isunknown(hold_dn) || $isunknown(track) || $isunknown(code)
                || $isunknown(band) || $isunknown(trim) || $isunknown(modulus);
     endfunction
 
@@ -178,7 +189,8 @@ module logic_bench;
         last_state = dut.sequence_control.state;
     end
 
-    always @(posedge en_pump) closes += 1;
+    // A close is the pump turned on in the closed loop, not the trim's
+    always @(posedge dut.pump_on) closes += 1;
 
     // Each offset walk: the code it started from and vctrl while it ran
     always @(posedge ref_clk) begin
@@ -201,18 +213,22 @@ module logic_bench;
     end
 
     // The modulator's own range, the same conditions as its assertions
+    function automatic bit modulator_running();
+        return dut.modulator.rst_n === 1'b1 && dut.modulator.clear === 1'b0;
+    endfunction
+
     always @(posedge logic_div_clk) begin
-        if (dut.modulator.rst_n === 1'b1) begin
+        if (modulator_running()) begin
             if (!(dut.modulator.step_next >= -3 && dut.modulator.step_next <= 4)
-                || !(dut.modulator.modulus_next >= 8 && dut.modulator.modulus_next <= 16)
-                || !(dut.modulator.ratio_integer >= 11 && dut.modulator.ratio_integer <= 12)) begin
+                || !(dut.modulator.modulus_next >= 6 && dut.modulator.modulus_next <= 31)
+                || !(dut.modulator.ratio_integer >= 10 && dut.modulator.ratio_integer <= 14)) begin
                 if (range_errors < 5)
                     $display("note: modulator out of range at %.1f ns (step %0d, modulus %0d)", $realtime / 1000.0,
                              dut.modulator.step_next, dut.modulator.modulus_next);
                 range_errors += 1;
             end
         end
-        if (watch_silent && dut.modulator.rst_n === 1'b1) begin
+        if (watch_silent && modulator_running()) begin
             moduli_seen += 1;
             if (modulus !== 5'd12) moduli_off_twelve += 1;
         end
@@ -231,7 +247,7 @@ module logic_bench;
     always @(negedge up) if (watching_close && $realtime - up_rise > widest) widest = $realtime - up_rise;
     always @(negedge dn) if (watching_close && $realtime - dn_rise > widest) widest = $realtime - dn_rise;
 
-    always @(posedge en_pump) begin
+    always @(posedge dut.pump_on) begin
         close_steps.push_back(dut.sequence_control.align_steps);
         widest = 0.0;
         watching_close = 1'b1;
@@ -335,21 +351,44 @@ module logic_bench;
         return distance - best_distance < 1.0;
     endfunction
 
-    function automatic real trim_count(input int band_index, input int dac_code, input real celsius);
-        return ring_hz(band_index, dac_code * core.vdd / 64.0, celsius) / 8.0 * 256.0 * REFERENCE_PERIOD * 1e-12;
+    // Static current of one pump side, which a hold draws, and the resistance from vctrl to the DAC's held tap
+    function automatic real held_current(input int trim_code, input bit up_side);
+        return core.pump_current[trim_code] * (up_side ? 1.0 + 0.5 * core.pump_mismatch : 1.0 - 0.5 * core.pump_mismatch);
     endfunction
 
-    function automatic int trim_formula(input int low, input int high, input int target);
-        real value;
+    function automatic real hold_resistance();
+        return core.r1 * core.rspread + core.dac_resistance;
+    endfunction
+
+    // Divider edges that a 256-cycle trim window counts with vc1 at the code and one side held on
+    function automatic real hold_count(input int band_index, input int dac_code, input int trim_code,
+                                       input bit up_side, input real celsius);
+        real control;
+        control = dac_code * core.vdd / 64.0
+                  + (up_side ? 1.0 : -1.0) * held_current(trim_code, up_side) * hold_resistance();
+        return ring_hz(band_index, control, celsius) / 8.0 * 256.0 * REFERENCE_PERIOD * 1e-12;
+    endfunction
+
+    // The trim before its clamp: 8 + round(ln(target / delta) / ln 1.1)
+    function automatic int trim_unclamped(input int up, input int dn, input int target);
+        return 8 + $rtoi($floor($ln(real'(target) / real'(up - dn)) / $ln(1.1) + 0.5));
+    endfunction
+
+    function automatic int trim_formula(input int up, input int dn, input int target);
         int result;
-        value = $ln(real'(target) / real'(high - low)) / $ln(1.1);
-        result = 8 + $rtoi($floor(value + 0.5));
+        result = trim_unclamped(up, dn, target);
         return result < 0 ? 0 : (result > 15 ? 15 : result);
     endfunction
 
-    function automatic int code_formula(input int low, input int high);
+    // The preset code before its clamp: the code that brings the mean of the two counts to 384, at the nominal
+    // hold span
+    function automatic int code_unclamped(input int up, input int dn, input int preset_code);
+        return preset_code + $rtoi($floor(HOLD_SPAN * (768.0 - up - dn) / (8.0 * (up - dn)) + 0.5));
+    endfunction
+
+    function automatic int code_formula(input int up, input int dn, input int preset_code);
         int result;
-        result = $rtoi($floor(24.0 + 16.0 * (384.0 - low) / (high - low) + 0.5));
+        result = code_unclamped(up, dn, preset_code);
         return result < 20 ? 20 : (result > 44 ? 44 : result);
     endfunction
 
@@ -405,40 +444,68 @@ module logic_bench;
         reached = dut.sequence_control.state == state;
     endtask
 
-    // Band, counts, trim and code of the last calibration against the model's tables and the trim formula
+    task automatic read_limits(output bit trim_clamped, output bit preset_clamped, output bit ratio_refused,
+                               output int reruns);
+        logic [31:0] word;
+        read_register(LIMITS, word);
+        trim_clamped = word[0];
+        preset_clamped = word[1];
+        ratio_refused = word[2];
+        reruns = word[4:3];
+    endtask
+
+    // Band, counts, trim and its clamp bit of the last calibration against the model's tables and the trim
+    // formula. The count difference that the chosen trim gives in the model must then be near the target, which
+    // is what the trim is for.
     task automatic check_calibration(input int register_celsius, input real celsius, input int count_shift);
         status_t status;
         logic [31:0] counts;
-        int low, high;
-        real expected_low, expected_high;
+        int up, dn, preset_code, reruns, expected_trim;
+        real expected_up, expected_dn, trimmed;
+        bit trim_clamped, preset_clamped, ratio_refused;
         read_status(status);
         read_register(TRIM_COUNTS, counts);
-        low = counts[11:0];
-        high = counts[23:12];
-        expected_low = trim_count(status.band, 24, celsius);
-        expected_high = trim_count(status.band, 40, celsius) + count_shift;
-        $display("calibration: band %0d, counts %0d and %0d (model %.1f and %.1f), trim %0d, code %0d",
-                 status.band, low, high, expected_low, expected_high, status.trim, status.code);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        dn = counts[11:0];
+        up = counts[23:12];
+        preset_code = search_code(register_celsius);
+        expected_up = hold_count(status.band, preset_code, 8, 1'b1, celsius);
+        expected_dn = hold_count(status.band, preset_code, 8, 1'b0, celsius) + count_shift;
+        expected_trim = trim_formula(up, dn, TARGET_DEFAULT);
+        trimmed = hold_count(status.band, preset_code, status.trim, 1'b1, celsius)
+                  - hold_count(status.band, preset_code, status.trim, 1'b0, celsius);
+        $display("calibration: band %0d, counts %0d and %0d (model %.1f and %.1f), trim %0d, code %0d, %.1f counts at the trim",
+                 status.band, up, dn, expected_up, expected_dn, status.trim, status.code, trimmed);
         check(band_expected(status.band, register_celsius, celsius),
-              $sformatf("band %0d is the one nearest 3.75 GHz at preset code %0d", status.band,
-                        search_code(register_celsius)));
-        check(low - expected_low < 1.5 && expected_low - low < 1.5,
-              $sformatf("count at code 24 within 1.5 of the model's %.1f", expected_low));
-        check(high - expected_high < 1.5 && expected_high - high < 1.5,
-              $sformatf("count at code 40 within 1.5 of the model's %.1f", expected_high));
-        check(status.trim == trim_formula(low, high, 47),
-              $sformatf("trim %0d is the formula's %0d", status.trim, trim_formula(low, high, 47)));
+              $sformatf("band %0d is the one nearest 3.75 GHz at preset code %0d", status.band, preset_code));
+        check(up - expected_up < 1.5 && expected_up - up < 1.5,
+              $sformatf("count with up held within 1.5 of the model's %.1f", expected_up));
+        check(dn - expected_dn < 1.5 && expected_dn - dn < 1.5,
+              $sformatf("count with dn held within 1.5 of the model's %.1f", expected_dn));
+        check(status.trim == expected_trim, $sformatf("trim %0d is the formula's %0d", status.trim, expected_trim));
+        check(trim_clamped == (expected_trim != trim_unclamped(up, dn, TARGET_DEFAULT)),
+              $sformatf("trim clamp bit %0d", trim_clamped));
+        if (!trim_clamped)
+            check(trimmed > 0.9 * TARGET_DEFAULT && trimmed < 1.1 * TARGET_DEFAULT,
+                  $sformatf("the model's count difference at trim %0d is %.1f, within 10%% of the target %0d",
+                            status.trim, trimmed, TARGET_DEFAULT));
         check(dut.sequence_control.trim == status.trim && trim == status.trim, "trim register drives the pins");
     endtask
 
-    task automatic check_preset_code();
+    task automatic check_preset_code(input int register_celsius);
         logic [31:0] counts;
-        int low, high;
+        int up, dn, preset_code, expected, reruns;
+        bit trim_clamped, preset_clamped, ratio_refused;
         read_register(TRIM_COUNTS, counts);
-        low = counts[11:0];
-        high = counts[23:12];
-        check(dut.calculator.code == code_formula(low, high),
-              $sformatf("preset code %0d is the formula's %0d", dut.calculator.code, code_formula(low, high)));
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        dn = counts[11:0];
+        up = counts[23:12];
+        preset_code = search_code(register_celsius);
+        expected = code_formula(up, dn, preset_code);
+        check(dut.calculator.code == expected,
+              $sformatf("preset code %0d is the formula's %0d", dut.calculator.code, expected));
+        check(preset_clamped == (expected != code_unclamped(up, dn, preset_code)),
+              $sformatf("preset clamp bit %0d", preset_clamped));
     endtask
 
     task automatic check_frequency_at(input real when_ps, input real limit_ppm, input string what);
@@ -478,8 +545,8 @@ module logic_bench;
         wait_state(STANDBY_STATE, 1e6, reached);
         check(reached, "standby reached within 1 us");
         repeat (2) @(posedge ref_clk);
-        check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0 && preset === 1'b0,
-              "bias, oscillator, pump and preset off in standby");
+        check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0 && preset_vc1 === 1'b0 && preset_vctrl === 1'b0,
+              "bias, oscillator, pump and presets off in standby");
         read_status(status);
         stored = status.stored_code;
         residual = stored - control * 64.0 / core.vdd;
@@ -499,7 +566,7 @@ module logic_bench;
         wait_lock(8e6, locked);
         check(locked, $sformatf("lock asserted %.2f us after enable (limit 8)", ($realtime - enabled_at) / 1e6));
         check_calibration(25, 25.0, 0);
-        check_preset_code();
+        check_preset_code(25);
         check_offset();
         check_frequency_at(enabled_at + 5e6, 100.0, "cold start, 5 us after enable");
         check(calibrations == 1 && closes == 1, $sformatf("one calibration and one close (%0d, %0d)",
@@ -514,7 +581,7 @@ module logic_bench;
         check(locked, $sformatf("lock asserted %.2f us after enable (limit 8)", ($realtime - enabled_at) / 1e6));
         check(dut.sequence_control.search_code == 6'd35, "search preset code 35 for 110 C");
         check_calibration(110, 110.0, 0);
-        check_preset_code();
+        check_preset_code(110);
         check_frequency_at(enabled_at + 5e6, 100.0, "cold start hot, 5 us after enable");
         check(calibrations == 1 && !cal_fail, "one calibration and no cal_fail");
     endtask
@@ -641,9 +708,9 @@ module logic_bench;
         wait_state(FAIL_STATE, 20e6, reached);
         repeat (2) @(posedge ref_clk);
         check(reached && cal_fail, $sformatf("cal_fail %.2f us after enable", ($realtime - enabled_at) / 1e6));
-        check(calibrations == 2, $sformatf("the calibration ran twice (%0d)", calibrations));
+        check(calibrations == 3, $sformatf("the calibration ran three times, two of them reruns (%0d)", calibrations));
         #10e6;
-        check(calibrations == 2 && dut.sequence_control.state == FAIL_STATE, "no further rerun in 10 us");
+        check(calibrations == 3 && dut.sequence_control.state == FAIL_STATE, "no further rerun in 10 us");
         check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0, "analog blocks off after cal_fail");
         check(lock_rises == 0, "lock never asserted");
     endtask
@@ -664,11 +731,11 @@ module logic_bench;
     task automatic trim_count_off_by_one();
         bit reached, locked;
         logic [31:0] counts;
-        int low, high, preset_code;
+        int up, dn, preset_code, expected_trim, expected_code;
         status_t status;
         start_up(25, 0, 1'b1, 1'b0);
         wait_state(TRIM_COUNT_STATE, 5e6, reached);
-        while (reached && !dut.sequence_control.trim_high) begin
+        while (reached && !dut.sequence_control.trim_down) begin
             @(posedge ref_clk);
             wait_state(TRIM_COUNT_STATE, 5e6, reached);
         end
@@ -685,15 +752,15 @@ module logic_bench;
         check_calibration(25, 25.0, 1);
         read_register(TRIM_COUNTS, counts);
         read_status(status);
-        low = counts[11:0];
-        high = counts[23:12];
+        dn = counts[11:0];
+        up = counts[23:12];
         preset_code = dut.calculator.code;
-        check(status.trim - trim_formula(low, high - 1, 47) <= 1 && trim_formula(low, high - 1, 47) - status.trim <= 1,
-              $sformatf("trim %0d within one step of the true count's %0d", status.trim,
-                        trim_formula(low, high - 1, 47)));
-        check(preset_code - code_formula(low, high - 1) <= 1 && code_formula(low, high - 1) - preset_code <= 1,
-              $sformatf("preset code %0d within one of the true count's %0d", preset_code,
-                        code_formula(low, high - 1)));
+        expected_trim = trim_formula(up, dn - 1, TARGET_DEFAULT);
+        expected_code = code_formula(up, dn - 1, search_code(25));
+        check(status.trim - expected_trim <= 1 && expected_trim - status.trim <= 1,
+              $sformatf("trim %0d within one step of the true count's %0d", status.trim, expected_trim));
+        check(preset_code - expected_code <= 1 && expected_code - preset_code <= 1,
+              $sformatf("preset code %0d within one of the true count's %0d", preset_code, expected_code));
     endtask
 
     task automatic standby_in_calibration();
@@ -716,7 +783,8 @@ module logic_bench;
         check(reached, "search running again");
         standby = 1'b1;
         repeat (6) @(posedge ref_clk);
-        check(en === 1'b0 && en_vco === 1'b0 && preset === 1'b0, "analog blocks off within six cycles");
+        check(en === 1'b0 && en_vco === 1'b0 && preset_vc1 === 1'b0 && preset_vctrl === 1'b0,
+              "analog blocks off within six cycles");
         read_status(status);
         check(!status.cal_valid, "calibration not valid after standby in the search");
         read_register(STANDBY, standby_word);

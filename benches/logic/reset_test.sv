@@ -5,7 +5,7 @@
 
 module reset_test;
 
-    localparam int OUTPUT_BITS = 57;
+    localparam int OUTPUT_BITS = 61;
     localparam real REFERENCE_HALF = 1600.0;
     localparam real DIVIDER_HALF = 1330.0;
 
@@ -22,7 +22,7 @@ module reset_test;
     logic near_high = 1'b0;
     logic above = 1'b0;
     wire [31:0] reg_rdata;
-    wire lock, cal_fail, en, en_vco, en_pump, preset;
+    wire lock, cal_fail, en, en_vco, en_pump, preset_vc1, preset_vctrl, hold_up, hold_dn, track;
     wire [5:0] code;
     wire [3:0] band, trim;
     wire [4:0] modulus;
@@ -30,7 +30,8 @@ module reset_test;
     pll_logic dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .standby(standby), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_we(reg_we), .reg_rdata(reg_rdata), .lock(lock), .cal_fail(cal_fail), .en(en), .en_vco(en_vco),
-        .en_pump(en_pump), .preset(preset), .code(code), .band(band), .trim(trim), .modulus(modulus),
+        .en_pump(en_pump), .preset_vc1(preset_vc1), .preset_vctrl(preset_vctrl), .hold_up(hold_up), .hold_dn(hold_dn),
+        .track(track), .code(code), .band(band), .trim(trim), .modulus(modulus),
         .div_clk(div_clk), .up(up), .dn(dn), .near_low(near_low), .near_high(near_high), .above(above)
     );
 
@@ -40,7 +41,8 @@ module reset_test;
     bit checking = 1'b0;
     int samples = 0;
 
-    assign outputs = {reg_rdata, lock, cal_fail, en, en_vco, en_pump, preset, code, band, trim, modulus};
+    assign outputs = {reg_rdata, lock, cal_fail, en, en_vco, en_pump, preset_vc1, preset_vctrl, hold_up, hold_dn, track,
+                      code, band, trim, modulus};
 
     always #(REFERENCE_HALF) ref_clk = !ref_clk;
     always #(DIVIDER_HALF) div_clk = !div_clk;
