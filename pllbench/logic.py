@@ -22,13 +22,18 @@ SLOW_CORNER = CASES_FOLDER / "model_plan_ss.txt"
 STRONG_DRIFT = CASES_FOLDER / "model_drift_15pct.txt"
 
 # Derived parameter files, written for each run from the typical one: every band below 3.75 GHz for the
-# calibration that can't succeed, and the ring's first edge at once or 1.5 ns after en_vco for the restarts
+# calibration that can't succeed, the ring's first edge at once or 1.5 ns after en_vco for the restarts, and the
+# pump's currents 40% below or above their own for the trim
 DERIVED = {
     "slow_ring": ("every band at half its frequency", lambda parameters: parameters.update(
         vco_band={band: [value * 0.5 for value in table] for band, table in parameters["vco_band"].items()})),
     "restart_early": ("the ring's first edge at en_vco", lambda parameters: parameters.update(ring_start_delay=0.0)),
     "restart_late": ("the ring's first edge 1.5 ns after en_vco",
                      lambda parameters: parameters.update(ring_start_delay=1.5e-9)),
+    "pump_weak": ("the pump's currents 40% low", lambda parameters: parameters.update(
+        pump_current=[value * 0.6 for value in parameters["pump_current"]])),
+    "pump_strong": ("the pump's currents 40% high", lambda parameters: parameters.update(
+        pump_current=[value * 1.4 for value in parameters["pump_current"]])),
 }
 
 # Case name and the parameter file of the model
@@ -55,6 +60,13 @@ CASES = [
     ("pinned_in_lock", TYPICAL),
     ("pinned_from_close", TYPICAL),
     ("spread", TYPICAL),
+    ("pump_weak", "pump_weak"),
+    ("pump_strong", "pump_strong"),
+    ("clamped_codes", TYPICAL),
+    ("rerun_from_trim", TYPICAL),
+    ("standby_in_trim", TYPICAL),
+    ("flag_after_every_lock", TYPICAL),
+    ("ratio_writes", TYPICAL),
 ]
 
 ERROR_LINE = re.compile(r"^\s*(ERROR|FATAL|Error|Fatal|VVP ERROR|Internal error)\b")

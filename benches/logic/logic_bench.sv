@@ -7,7 +7,7 @@ module logic_bench;
     localparam real REFERENCE_PERIOD = 3200.0;
     localparam real TARGET_HZ = 3.75e9;
     localparam real FRACTION_LSB = 1.0 / 16777216.0;
-    localparam real CASE_LIMIT = 100e6;
+    localparam real CASE_LIMIT = 300e6;
 
     localparam logic [4:0] CONTROL = 5'h00;
     localparam logic [4:0] RATIO = 5'h01;
@@ -30,6 +30,8 @@ module logic_bench;
     localparam int PRESET_STATE = 2;
     localparam int SEARCH_COUNT_STATE = 4;
     localparam int TRIM_COUNT_STATE = 6;
+    localparam int TRIM_CALC_STATE = 7;
+    localparam int APPROACH_STATE = 8;
     localparam int HOLD_STATE = 9;
     localparam int CLOSE_STATE = 10;
     localparam int RUN_STATE = 11;
@@ -191,6 +193,48 @@ module logic_bench;
 
     // A close is the pump turned on in the closed loop, not the trim's
     always @(posedge dut.pump_on) closes += 1;
+
+    // Trim pins and detector holds, every reference cycle. In a count the pump runs at trim 8 with vc1 alone held,
+    // the matching loop holding and one detector output held high. With the loop open otherwise the detector
+    // idles, and no preset is on in standby.
+    int protocol_errors = 0;
+    int trim_counts_seen = 0;
+    real held_since = 0.0;
+    logic [1:0] last_holds = 2'b00;
+
+    task automatic protocol_error(input string what);
+        if (protocol_errors < 5) $display("note: %s at %.1f ns", what, $realtime / 1000.0);
+        protocol_errors += 1;
+    endtask
+
+    always @(posedge ref_clk) if (rst_n === 1'b1) begin
+        #1.0;
+        if (dut.sequence_control.state == TRIM_COUNT_STATE) begin
+            trim_counts_seen += 1;
+            if (trim !== 4'd8 || en_pump !== 1'b1 || preset_vc1 !== 1'b1 || preset_vctrl !== 1'b0 || track !== 1'b0
+                || modulus !== 5'd8)
+                protocol_error("trim pins off in a count");
+            if (dut.sequence_control.trim_down ? !(hold_dn === 1'b1 && hold_up === 1'b0 && dn === 1'b1)
+                                               : !(hold_up === 1'b1 && hold_dn === 1'b0 && up === 1'b1))
+                protocol_error("held side off in a count");
+        end
+        if ((dut.sequence_control.state == SEARCH_COUNT_STATE || dut.sequence_control.state == OFFSET_STATE)
+            && !(hold_up === 1'b1 && hold_dn === 1'b1 && up === 1'b0 && dn === 1'b0))
+            protocol_error("detector not idle with the loop open");
+        if (dut.sequence_control.state == STANDBY_STATE && (preset_vc1 !== 1'b0 || preset_vctrl !== 1'b0))
+            protocol_error("preset in standby");
+        if (dut.sequence_control.state == RUN_STATE && (hold_up !== 1'b0 || hold_dn !== 1'b0 || track !== 1'b1))
+            protocol_error("detector held or pump not tracking in the closed loop");
+    end
+
+    // Idle only from one held side that has lasted two reference cycles
+    always @(hold_up or hold_dn) begin
+        if (hold_up === 1'b1 && hold_dn === 1'b1
+            && !(last_holds != 2'b00 && last_holds != 2'b11 && $realtime - held_since >= 2.0 * REFERENCE_PERIOD))
+            protocol_error($sformatf("idle entered from holds %b", last_holds));
+        last_holds = {hold_up, hold_dn};
+        held_since = $realtime;
+    end
 
     // Each offset walk: the code it started from and vctrl while it ran
     always @(posedge ref_clk) begin
@@ -799,8 +843,9 @@ module logic_bench;
     endtask
 
     task automatic near_rail_running();
-        bit locked;
-        real flagged_at;
+        bit locked, trim_clamped, preset_clamped, ratio_refused;
+        int reruns;
+        real flagged_at, locked_at;
         start_up(25, 0, 1'b1, 1'b0);
         wait_lock(8e6, locked);
         check(locked, "first lock");
@@ -813,8 +858,14 @@ module logic_bench;
         check(locked && calibrations == 2, $sformatf("rerun and lock again %.2f us later",
                                                       ($realtime - flagged_at) / 1e6));
         repeat (2) @(posedge ref_clk);
-        check(!cal_fail && !dut.sequence_control.rerun, "no cal_fail, rerun mark cleared by lock");
         check_calibration(25, 25.0, 0);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(!cal_fail && reruns == 1, $sformatf("no cal_fail, one rerun counted after the lock (%0d)", reruns));
+        locked_at = last_lock_rise;
+        wait (dut.sequence_control.reruns == 2'd0 || lock !== 1'b1);
+        check(lock === 1'b1 && $realtime - locked_at > 65535.0 * REFERENCE_PERIOD
+              && $realtime - locked_at < 65540.0 * REFERENCE_PERIOD,
+              $sformatf("the rerun count clears after 65536 cycles of lock (%.2f us)", ($realtime - locked_at) / 1e6));
     endtask
 
     task automatic lock_from_one_percent();
@@ -822,7 +873,7 @@ module logic_bench;
         real control, hold, step, error_at_lock;
         int band_index;
         start_up(25, 0, 1'b1, 1'b0);
-        @(posedge en_pump);
+        @(posedge dut.pump_on);
         band_index = band;
         core.sample(control, hold);
         step = control_step(band_index, control, -0.01, 25.0);
@@ -854,6 +905,161 @@ module logic_bench;
         check_frequency_at($realtime + 1e6, 100.0, "1 us after lock");
     endtask
 
+    // A pump far from its nominal current: the trim moves it back, so that the product of the currents, R1 and
+    // the ring's gain is near the target again
+    task automatic pump_off_nominal(input bit low_current);
+        status_t status;
+        cold_start();
+        read_status(status);
+        if (low_current) check(status.trim > 8, $sformatf("trim %0d above the middle for a weak pump", status.trim));
+        else check(status.trim < 6, $sformatf("trim %0d well below the middle for a strong pump", status.trim));
+    endtask
+
+    // The divider cut for the second half of the up count and the whole down count, so that both codes clamp.
+    // The close at code 44 fails and the rerun's trim clears both bits.
+    task automatic clamped_codes();
+        bit reached, locked, trim_clamped, preset_clamped, ratio_refused;
+        int reruns;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_state(TRIM_COUNT_STATE, 5e6, reached);
+        check(reached, "up count started");
+        repeat (128) @(posedge ref_clk);
+        divider_cut = 1'b1;
+        wait (dut.sequence_control.state == TRIM_CALC_STATE);
+        divider_cut = 1'b0;
+        wait (dut.sequence_control.state == APPROACH_STATE);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(trim_clamped && preset_clamped && trim == 4'd0 && code == 6'd44,
+              $sformatf("trim %0d and code %0d both clamped, and both bits set (%b%b)", trim, code, trim_clamped,
+                        preset_clamped));
+        check_preset_code(25);
+        wait_lock(12e6, locked);
+        check(locked && calibrations == 2, $sformatf("lock after a rerun (%0d calibrations)", calibrations));
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(!trim_clamped && !preset_clamped, "the rerun's trim clears both clamp bits");
+        check_calibration(25, 25.0, 0);
+        check_preset_code(25);
+    endtask
+
+    // A part trimmed away from 8 that reruns: the holds run at 8 again and find the same trim
+    task automatic rerun_from_trim();
+        bit locked;
+        int first_trim, first_up, first_dn, up, dn, counts_before;
+        logic [31:0] counts;
+        status_t status;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "first lock");
+        read_status(status);
+        read_register(TRIM_COUNTS, counts);
+        first_trim = status.trim;
+        first_dn = counts[11:0];
+        first_up = counts[23:12];
+        check(first_trim != 8, $sformatf("first trim %0d is not the middle one", first_trim));
+        #1e6;
+        counts_before = trim_counts_seen;
+        core.start_in_lock(0.15, 0.15);
+        repeat (16) @(posedge ref_clk);
+        check(lock === 1'b0, "lock dropped within 16 cycles of vctrl leaving the window");
+        wait_lock(8e6, locked);
+        check(locked && calibrations == 2, "rerun and lock");
+        check(trim_counts_seen > counts_before + 500, "the rerun's counts ran, at trim 8 with the holds as planned");
+        read_status(status);
+        read_register(TRIM_COUNTS, counts);
+        up = counts[23:12];
+        dn = counts[11:0];
+        check(status.trim == first_trim && up - first_up <= 1 && first_up - up <= 1 && dn - first_dn <= 1
+              && first_dn - dn <= 1,
+              $sformatf("the rerun finds trim %0d again (%0d) from counts %0d and %0d (%0d and %0d)", first_trim,
+                        status.trim, up, dn, first_up, first_dn));
+        check_calibration(25, 25.0, 0);
+    endtask
+
+    // Standby during the down hold: everything off at once, holds released and the matching loop tracking, and
+    // the whole calibration on the wake
+    task automatic standby_in_trim();
+        bit reached, locked;
+        status_t status;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_state(TRIM_COUNT_STATE, 5e6, reached);
+        while (reached && !dut.sequence_control.trim_down) begin
+            @(posedge ref_clk);
+            wait_state(TRIM_COUNT_STATE, 5e6, reached);
+        end
+        check(reached, "down count started");
+        repeat (100) @(posedge ref_clk);
+        standby = 1'b1;
+        repeat (6) @(posedge ref_clk);
+        check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0 && preset_vc1 === 1'b0 && preset_vctrl === 1'b0,
+              "bias, oscillator, pump and presets off within six cycles");
+        check(hold_up === 1'b0 && hold_dn === 1'b0 && track === 1'b1, "holds released and the matching loop tracking");
+        read_status(status);
+        check(!status.cal_valid && status.state == STANDBY_STATE, "standby, calibration not valid");
+        #1e6;
+        standby = 1'b0;
+        wait_state(PRESET_STATE, 1e6, reached);
+        check(reached && calibrations == 2, $sformatf("wake runs the whole calibration (%0d)", calibrations));
+        wait_lock(8e6, locked);
+        check(locked, "lock after the calibration");
+        check_calibration(25, 25.0, 0);
+        check_preset_code(25);
+    endtask
+
+    // vctrl forced out of the window 1 us after every lock: two reruns, then cal_fail
+    bit flag_every_lock = 1'b0;
+
+    always @(posedge lock) if (flag_every_lock) begin
+        #1e6;
+        if (lock === 1'b1) core.start_in_lock(0.15, 0.15);
+    end
+
+    task automatic flag_after_every_lock();
+        bit reached;
+        flag_every_lock = 1'b1;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_state(FAIL_STATE, 40e6, reached);
+        repeat (2) @(posedge ref_clk);
+        check(reached && cal_fail, $sformatf("cal_fail %.2f us after enable", ($realtime - enabled_at) / 1e6));
+        check(lock_rises == 3 && calibrations == 3,
+              $sformatf("three locks and three calibrations, two of them reruns (%0d, %0d)", lock_rises, calibrations));
+        #10e6;
+        check(calibrations == 3 && dut.sequence_control.state == FAIL_STATE, "no further rerun in 10 us");
+        check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0, "analog blocks off after cal_fail");
+    endtask
+
+    // RATIO writes outside 10.24 to 14.08 are refused in lock, and a legal one is taken and followed
+    task automatic ratio_writes();
+        bit locked, trim_clamped, preset_clamped, ratio_refused;
+        int reruns;
+        logic [31:0] word;
+        real hz, target, written_at;
+        real refused [5] = '{5.0, 10.2, 14.1, 28.5, 31.99};
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "lock at 12");
+        foreach (refused[index]) begin
+            write_register(RATIO, $rtoi(refused[index] * 16777216.0 + 0.5));
+            read_register(RATIO, word);
+            read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+            check(word == {5'd12, 24'd0} && ratio_refused && lock === 1'b1,
+                  $sformatf("ratio %.2f refused, 12 kept (%.6f), refusal bit %0d, lock held", refused[index],
+                            word * FRACTION_LSB, ratio_refused));
+        end
+        target = 12.25;
+        write_register(RATIO, $rtoi(target * 16777216.0));
+        written_at = $realtime;
+        read_register(RATIO, word);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(word == $rtoi(target * 16777216.0) && !ratio_refused,
+              $sformatf("ratio %.2f taken (%.6f), refusal bit cleared", target, word * FRACTION_LSB));
+        #(written_at + 5e6 - $realtime);
+        measure_frequency(64, hz);
+        hz = (hz / (target * 312.5e6) - 1.0) * 1e6;
+        check(lock === 1'b1 && hz < 100.0 && hz > -100.0,
+              $sformatf("lock and %.1f ppm from %.2f x 312.5 MHz 5 us after the write", hz, target));
+        check(calibrations == 1 && !cal_fail, "no rerun and no cal_fail");
+    endtask
+
     bit pinning = 1'b0;
     real pinned_control = 0.0;
 
@@ -875,7 +1081,7 @@ module logic_bench;
             check(locked, "lock before the control is pinned");
             #1e6;
         end else begin
-            @(posedge en_pump);
+            @(posedge dut.pump_on);
         end
         core.sample(control, hold);
         pinned_control = control + control_step(band, control, -0.01, 25.0);
@@ -995,6 +1201,13 @@ module logic_bench;
                 else if (case_name == "restart_late") cold_start();
                 else if (case_name == "pinned_in_lock") pinned_control_case(1'b1);
                 else if (case_name == "pinned_from_close") pinned_control_case(1'b0);
+                else if (case_name == "pump_weak") pump_off_nominal(1'b1);
+                else if (case_name == "pump_strong") pump_off_nominal(1'b0);
+                else if (case_name == "clamped_codes") clamped_codes();
+                else if (case_name == "rerun_from_trim") rerun_from_trim();
+                else if (case_name == "standby_in_trim") standby_in_trim();
+                else if (case_name == "flag_after_every_lock") flag_after_every_lock();
+                else if (case_name == "ratio_writes") ratio_writes();
                 else if (case_name == "spread") begin
                     spread();
                     check_profile();
@@ -1012,6 +1225,7 @@ module logic_bench;
         // The slow ring of that case can't hold a phase, so its closes are not judged
         if (case_name != "cannot_calibrate") check_closes();
         check(unknown_samples == 0, $sformatf("no unknown output after reset (%0d samples)", unknown_samples));
+        check(protocol_errors == 0, $sformatf("trim pins and detector holds as planned (%0d off)", protocol_errors));
         check(range_errors == 0, $sformatf("modulator range held (%0d out)", range_errors));
         $display("failures = %0d", failures);
         $finish;
