@@ -14,7 +14,9 @@ set_timing_derate -late 1.05
 # Register port and analog controls on ref_clk
 set reg_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set_input_delay 640 -clock ref_clk $reg_inputs
-set_output_delay 640 -clock ref_clk [get_ports {reg_rdata[*] lock cal_fail en en_vco en_pump preset code[*] band[*] trim[*]}]
+set analog_controls [get_ports {en en_vco en_pump preset_vc1 preset_vctrl hold_up hold_dn track code[*] band[*] trim[*]}]
+set_output_delay 640 -clock ref_clk [get_ports {reg_rdata[*] lock cal_fail}]
+set_output_delay 640 -clock ref_clk $analog_controls
 set_output_delay 320 -clock div_clk [get_ports {modulus[*]}]
 set_load 2 [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
