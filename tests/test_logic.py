@@ -136,3 +136,81 @@ def test_cpu_minutes_are_printed_when_the_bench_fails(monkeypatch, tmp_path, cap
     assert logic.main() == 1
     minutes = printed_minutes(capsys.readouterr().out)
     assert spent[0] * 0.9 <= minutes * 60 <= spent[0] + 0.15
+
+
+# Derived parameter files of the pump cases
+
+@pytest.mark.parametrize("name, factor", [("pump_weak", 0.6), ("pump_strong", 1.4)])
+def test_the_pump_cases_scale_every_current_and_nothing_else(tmp_path, name, factor):
+    from pllbench.model import read_parameters
+    typical = read_parameters(logic.TYPICAL)
+    derived = read_parameters(logic.derived_parameters(name, tmp_path))
+    assert derived["pump_current"] == pytest.approx([value * factor for value in typical["pump_current"]], rel=1e-9)
+    assert derived["pump_mismatch"] == typical["pump_mismatch"]
+    assert derived["vco_band"] == typical["vco_band"]
+
+
+# The trim calculator against its arithmetic, written out here
+
+def calculator_mirror(up, dn, preset, target, span=66):
+    delta = up - dn
+    if delta <= 0:
+        return {"fail": 1}
+    factors = [round(65536 * 1.1 ** (step - 7.5)) for step in range(-1, 16)]
+    trim = sum(65536 * target >= delta * factors[step + 1] for step in range(15))
+    trim_clamped = 65536 * target < delta * factors[0] or 65536 * target >= delta * factors[16]
+    code = preset + (2 * span * (768 - up - dn) + 8 * delta) // (16 * delta)
+    return {"fail": 0, "trim": trim, "trim_clamped": int(trim_clamped), "code": min(max(code, 20), 44),
+            "preset_clamped": int(not 20 <= code <= 44)}
+
+
+@pytest.fixture(scope="module")
+def calculator(tmp_path_factory):
+    import subprocess
+    folder = tmp_path_factory.mktemp("calculator")
+    image = folder / "calculator.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(logic.CASES_FOLDER / "trim_calculator_bench.sv"),
+                    str(logic.ROOT / "rtl" / "trim_calculator.sv")], check=True)
+
+    def run(*arguments):
+        names = ("up", "dn", "preset", "target")
+        done = subprocess.run(["vvp", "-n", str(image), *(f"+{name}={value}" for name, value in
+                                                          zip(names, arguments))], capture_output=True, text=True)
+        words = done.stdout.split("\n")[0].split()
+        if done.returncode != 0 or len(words) != 10:
+            raise LogicBenchError(done.stdout + done.stderr)
+        values = dict(zip(words[::2], (int(word) for word in words[1::2])))
+        return {"fail": 1} if values["fail"] else values
+    return run
+
+
+@pytest.mark.parametrize("up, dn, preset, target, expected", [
+    (398, 348, 29, 41, {"trim": 6, "code": 33, "trim_clamped": 0, "preset_clamped": 0}),
+    (394, 364, 29, 41, {"trim": 11, "code": 32, "trim_clamped": 0, "preset_clamped": 0}),
+    (199, 0, 29, 41, {"trim": 0, "code": 44, "trim_clamped": 1, "preset_clamped": 1}),
+    (400, 390, 35, 41, {"trim": 15, "code": 20, "trim_clamped": 1, "preset_clamped": 1}),
+])
+def test_the_calculator_gives_the_known_answers(calculator, up, dn, preset, target, expected):
+    assert calculator(up, dn, preset, target) == {"fail": 0, **expected}
+    assert calculator_mirror(up, dn, preset, target) == {"fail": 0, **expected}
+
+
+def test_the_calculator_follows_its_arithmetic_bit_for_bit(calculator):
+    import random
+    pick = random.Random(7)
+    pairs = [(384 + delta // 2 + shift, 384 - delta + delta // 2 + shift) for delta in (1, 2, 17, 29, 41, 46, 63, 200)
+             for shift in (-40, -3, 0, 5, 60)]
+    pairs += [(pick.randrange(0, 4096), pick.randrange(0, 4096)) for _ in range(20)]
+    for up, dn in pairs:
+        for preset, target in ((29, 41), (35, 47), (0, 255)):
+            assert calculator(up, dn, preset, target) == calculator_mirror(up, dn, preset, target), (up, dn, preset)
+
+
+def test_the_calculator_fails_on_a_difference_of_zero_or_less(calculator):
+    assert calculator(350, 350, 29, 41) == {"fail": 1}
+    assert calculator(348, 398, 29, 41) == {"fail": 1}
+
+
+def test_the_calculator_bench_refuses_a_missing_count(calculator):
+    with pytest.raises(LogicBenchError):
+        calculator(398, 348, 29)

@@ -47,6 +47,7 @@ GARBLED = {
     "not a plain number": lambda lines: [line.replace("r1 3300", "r1 3_300") for line in lines],
     "not finite": lambda lines: [line.replace("dac_tau ", "dac_tau inf #") for line in lines],
     "missing parameter": lambda lines: [line for line in lines if not line.startswith("r1 ")],
+    "missing DAC resistance": lambda lines: [line for line in lines if not line.startswith("dac_resistance ")],
     "missing band": lambda lines: [line for line in lines if not line.startswith("vco_band 9 ")],
     "given twice": lambda lines: lines + ["dac_tau 1e-8"],
     "unknown parameter": lambda lines: lines + ["pump_offset 0"],
@@ -64,7 +65,7 @@ def test_a_garbled_file_fails_in_python(tmp_path, fault):
 
 
 @pytest.mark.parametrize("fault", ["garbled number", "two points in a number", "not a plain number", "not finite",
-                                   "missing parameter",
+                                   "missing parameter", "missing DAC resistance",
                                    "missing band", "given twice", "unknown parameter", "short vector"])
 def test_a_garbled_file_fails_in_the_model(tmp_path, fault):
     # Handed to the model directly, past the Python reader
@@ -146,6 +147,39 @@ def test_a_down_current_step_gives_the_textbook_vctrl(tmp_path, uneven):
     later = samples[:, 0] > start
     expected = 0.35 - step_response(uneven, current, samples[later, 0] - start)
     assert samples[later, 1] == pytest.approx(expected, abs=1e-7)
+
+
+# The trim's holds: vc1 held by the DAC, vctrl through R1 and the DAC's resistance
+
+@pytest.fixture
+def held(uneven):
+    """The uneven filter, a DAC resistance and a detector gain that a hold must not take."""
+    return dict(uneven, dac_resistance=400.0, detector_gain=1.3)
+
+
+def test_an_up_hold_lifts_vctrl_by_the_up_current_through_rs(tmp_path, held):
+    _, samples, _ = model.run_pins(held, "held_up", tmp_path, 0.35, 61e-9, trim=8, code=30)
+    tap = 30 / 64 * held["vdd"]
+    series = held["r1"] * held["rspread"] + held["dac_resistance"]
+    current = held["pump_current"][8] * 1.05
+    time = samples[1:, 0] - 1e-9
+    expected = tap + current * series * (1 - np.exp(-time / (series * held["c2"] * held["cspread"])))
+    assert samples[1:, 1] == pytest.approx(expected, abs=1e-7)
+    assert samples[1:, 2] == pytest.approx(tap, abs=1e-12)
+    assert np.all(samples[1:, 3] == 1) and np.all(samples[1:, 4] == 0)
+
+
+def test_a_down_hold_lowers_vctrl_by_the_down_current_through_rs(tmp_path, held):
+    _, samples, divider = model.run_pins(held, "held_down", tmp_path, 0.35, 61e-9, trim=11, code=34)
+    tap = 34 / 64 * held["vdd"]
+    series = held["r1"] * held["rspread"] + held["dac_resistance"]
+    current = held["pump_current"][11] * 0.95
+    start = divider[0, 0]
+    later = samples[:, 0] > start
+    expected = tap - current * series * (1 - np.exp(-(samples[later, 0] - start) / (series * held["c2"] * held["cspread"])))
+    assert samples[later, 1] == pytest.approx(expected, abs=1e-7)
+    assert samples[~later, 1] == pytest.approx(tap, abs=1e-12)
+    assert np.all(samples[later, 4] == 1) and np.all(samples[:, 3] == 0)
 
 
 # DAC, comparator and divider

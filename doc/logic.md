@@ -9,9 +9,9 @@ that side needs it to run during reset or standby.
 | Module | Clock | Job |
 |---|---|---|
 | `pll_registers` | ref_clk | register port, configuration and status |
-| `sequencer` | ref_clk | calibration, close, standby and wake, rerun and cal_fail |
+| `sequencer` | ref_clk | calibration, detector holds, close, standby and wake, reruns and cal_fail |
 | `frequency_counter` | ref_clk | divider edges over a window of reference cycles |
-| `trim_calculator` | ref_clk | pump trim and preset code from the two trim counts |
+| `trim_calculator` | ref_clk | pump trim and preset code from the two hold counts, and whether either was clamped |
 | `lock_detector` | ref_clk | lock, loss of lock, near-rail flag |
 | `standby_controller` | ref_clk | six-step search of the control code, stored code, wake code |
 | `control_crossing` | both | control word from ref_clk to div_clk |
@@ -30,7 +30,10 @@ that side needs it to run during reset or standby.
 | reg_addr[4:0], reg_wdata[31:0], reg_we | in | register write on the rising edge of ref_clk |
 | reg_rdata[31:0] | out | register read, one cycle after the address |
 | lock, cal_fail | out | status, also in STATUS |
-| en, en_vco, en_pump, preset | out | core enables. en_pump changes on the falling edge of ref_clk, the others on the rising edge |
+| en, en_vco, en_pump | out | core enables. en_pump rises for the trim on the rising edge of ref_clk and for the closed loop on the falling edge |
+| preset_vc1, preset_vctrl | out | DAC switches onto vc1 and onto vctrl, never high in standby |
+| hold_up, hold_dn | out | detector input holds: 00 normal, 10 up held on, 01 dn held on, 11 idle |
+| track | out | pump's matching loop tracking, low only through the two holds of the trim |
 | code[5:0], band[3:0], trim[3:0] | out | DAC code, oscillator band, pump trim |
 | modulus[4:0] | out | divider modulus for the next cycle, set just after each rising edge of div_clk |
 | div_clk | in | retimed divider output |
@@ -39,8 +42,32 @@ that side needs it to run during reset or standby.
 
 ## Registers
 
-The register map is the table of registers in the README. Every register resets to the value shown there.
-Writes to a read-only register and to unused addresses are ignored, and unused addresses read 0.
+The register map is the table of registers in the README, and this section gives what the trim, the rerun limit
+and the ratio check changed in it. Every register resets to the value shown there. Writes to a read-only register
+and to unused addresses are ignored, and unused addresses read 0.
+
+| Address | Name | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0x01 | RATIO | 28:0 | ratio, 5 integer and 24 fraction bits. A write outside 10.24 to 14.08 is refused and the ratio kept | 12.0 | RW |
+| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at | 41 | RW |
+| 0x08 | STATUS | 3 | rerun: the rerun count is not zero | 0 | RO |
+| 0x09 | TRIM_COUNTS | 11:0 | divider edges with dn held on (count_dn) | 0 | RO |
+| | | 23:12 | divider edges with up held on (count_up) | 0 | RO |
+| 0x0b | LIMITS | 0 | the last trim code was clamped, cleared when the next trim starts | 0 | RO |
+| | | 1 | the last preset code was clamped, cleared when the next trim starts | 0 | RO |
+| | | 2 | the last RATIO write was refused, cleared by the next accepted one | 0 | RO |
+| | | 4:3 | reruns since the last calibration started by reset or register | 0 | RO |
+
+TRIM_TARGET is the count difference that the pump's two holds at the chosen trim should give, with the same
+band, resistors and ring. Its default of 41 is a first value, to be replaced by the one that the linear model
+puts in the middle of the bandwidth window. It is the register's reset value (`TRIM_TARGET_DEFAULT` in
+`pll_registers`), so that one line changes it.
+
+The ratio range is the output range of 3.2 to 4.4 GHz over the 312.5 MHz reference. Its lowest and highest words
+are 171798692 and 236223201 (10.24 and 14.08 rounded inwards). With the spread's offset of up to 0.06 below the
+ratio and the modulator's step of -3 to +4, every modulus then lies within 7 to 18, inside the divider's 6 to 31.
+Note that the search and the trim still aim at 3.75 GHz, so a ratio far from 12 is reached by the closed loop
+within the band that the calibration kept.
 
 The product's set-up writes TEMPERATURE, DRIFT and, if it wants them, the seeds and RATIO, and then sets enable.
 The seeds must only change while the loop is open, because the modulator keeps its states XORed with them. The
@@ -54,6 +81,7 @@ benches load 0x4b3a21, 0x9e0c57 and 0x21f6d3, so that the divider steps through 
 | SEARCH_GUARD | 3 | HOLD | 9 | WAKE | 15 |
 | SEARCH_COUNT | 4 | CLOSE | 10 | FAIL | 16 |
 | TRIM_SETTLE | 5 | RUN | 11 | OFFSET | 17 |
+| TRIM_MATCH | 18 | | | | |
 
 ## Cold start
 
@@ -61,17 +89,27 @@ Setting enable starts the calibration. Each step waits for the divider side to a
 bias that takes longer than the 100 ns allowed for it only delays the search. If the divider never acknowledges
 (255 cycles), the sequencer stops with cal_fail.
 
-| Step | en, en_vco, preset | Divider | Reference cycles |
-|---|---|---|---|
-| Bias | 1, 0, 0 | | 32 |
-| Preset for the search | 1, 1, 1 | 12 | 32 and the acknowledge |
-| Band search, four steps | 1, 1, 1 | 12 | 4 x (8 + 64) |
-| Trim at code 24, then 40 | 1, 1, 1 | 8 | 2 x (32 + 256) |
-| Trim arithmetic | 1, 1, 1 | 8 | 26 |
-| Preset the interpolated code | 1, 1, 1 | 12 | 48 and the acknowledge |
-| Comparator offset walk, filter holding the code | 1, 1, 0 | 12 | 8 a step, 18 to 34 |
-| Hold, then restart on a reference edge | 1, 0 then 1, 1 then 0 | 12 | 2 |
-| Alignment, pump on | 1, 1, 0 | 13 once, then the modulator | about 13 |
+| Step | en, en_vco, en_pump | preset_vc1, preset_vctrl | Detector, track | Divider | Reference cycles |
+|---|---|---|---|---|---|
+| Bias | 1, 0, 0 | 0, 0 | normal, 1 | | 32 |
+| Preset for the search | 1, 1, 0 | 1, 1 | idle, 1 | 12 | 32 and the acknowledge |
+| Band search, four steps | 1, 1, 0 | 1, 1 | idle, 1 | 12 | 4 x (8 + 64) |
+| Matching loop settles, trim 8 | 1, 1, 1 | 1, 1 | idle, 1 | 8 | 48 and the acknowledge |
+| Up held on | 1, 1, 1 | 1, 0 | up held, 0 | 8 | 32 + 256 |
+| Down held on | 1, 1, 1 | 1, 0 | dn held, 0 | 8 | 32 + 256 |
+| Trim arithmetic | 1, 1, 1 | 1, 1 | idle, 1 | 8 | 28 |
+| Preset the interpolated code | 1, 1, 0 | 1, 1 | idle, 1 | 12 | 48 and the acknowledge |
+| Comparator offset walk, filter holding the code | 1, 1, 0 | 0, 0 | idle, 1 | 12 | 8 a step, 18 to 34 |
+| Hold, then restart on a reference edge | 1, 0 then 1, 0 | 1, 1 then 0, 0 | idle then normal, 1 | 12 | 2 |
+| Alignment, pump on | 1, 1, 0 then 1 | 0, 0 | normal, 1 | 13 once, then the modulator | about 13 |
+
+While the loop is open the detector idles, so that it never pumps into a preset node. Its holds gate its inputs:
+hold_up stops the feedback input, so up stays set from the next reference edge, and hold_dn stops the reference
+input, so dn stays set from the next feedback edge. Both together force both inputs high, which sets both flops
+once and lets the reset clear them. From normal running that can leave one flop set (an input that is already
+high sees no edge), so the sequencer enters idle only from one held side that has lasted four cycles: up is
+then set for certain, and forcing the feedback input high sets dn and clears both. The holds follow the state one
+cycle later, and so does track.
 
 The search preset comes from the temperature register: code 29 below 28 C, 31 below 55 C, 33 below 83 C and 35
 above, one code for each quarter of 0 to 110 C. At that preset the search tries band 8, then adds 4, 2 and 1,
@@ -81,16 +119,35 @@ band. If every step ran fast, band 0 is measured as a fifth step. For example, t
 code 29 gives 66 counts in band 8, 51 in band 4, 58 in band 6 and 62 in band 7. Bands 7 and 8 are both two counts
 from 64, and band 7 is kept.
 
-The trim counts divider edges over 256 cycles at a ratio of 8, first at code 24 and then at code 40. With delta
-the difference of the two counts,
+The trim measures the product that sets the loop's bandwidth, (Iup + Idn) Rs Kvco, with the pump itself. After
+the search the loop stays open, the divider counts at 8 and the pump runs at the middle trim code 8, whatever code
+an earlier calibration chose. Both DAC switches hold the search's preset code P while the pump's matching loop
+settles with the detector idle (48 cycles, a first value until the pump's own figure is known). Then track falls,
+so the sink's gate is held on its capacitor, and preset_vctrl opens while vc1 stays held at P. With up held on,
+vctrl settles at vc1 + Iup Rs, and after 32 cycles the divider edges are counted over 256 cycles (count_up). The
+same follows with dn held on, where vctrl sits at vc1 - Idn Rs (count_dn). Rs is the resistance from vctrl to the
+DAC's held tap: R1 (3.3 kohm), the ladder's output resistance and the switch, about 3.53 kohm in all at nominal
+resistors. The detector then idles again, both switches close and track rises before the arithmetic runs.
 
-    trim = clamp(8 + round(ln(TRIM_TARGET / delta) / ln 1.1), 0, 15)
-    code = clamp(round(24 + 16 (384 - count at 24) / delta), 20, 44)
+At 3.75 GHz a count of 384 means the target frequency, and at tt with the plan's oscillator the two counts are
+about 398 and 348. The calculator works on delta = count_up - count_dn and sum = count_up + count_dn. With the
+factors F(s) = round(65536 x 1.1^(s - 7.5)) for s from -1 to 15 and T the TRIM_TARGET register,
 
-rounding halves up. `trim_calculator` needs neither a logarithm nor a divider. The trim is the number of steps t
-from 0 to 14 for which TRIM_TARGET is at least delta times 1.1^(t - 7.5), held to 16 fraction bits, and the code
-is 20 plus the number of codes k from 20 to 43 for which 32 (384 - count at 24) is at least (2k - 47) delta.
-A delta of zero or less means an oscillator that does not tune, and sets cal_fail.
+    trim = the number of s from 0 to 14 with 65536 T >= delta F(s)
+    trim clamped when 65536 T < delta F(-1) or 65536 T >= delta F(15)
+
+which is clamp(8 + round(ln(T / delta) / ln 1.1), 0, 15) without a logarithm. The preset code of the close moves
+vctrl from P to where the mean of the two counts would be 384, with K = 66 the nominal (Iup + Idn) Rs at trim 8
+in quarter DAC codes (`HOLD_SPAN` in `trim_calculator`):
+
+    offset = floor((2 K (768 - sum) + 8 delta) / (16 delta))
+    code = clamp(P + offset, 20, 44), preset clamped when the clamp acted
+
+that is P + round(K (768 - sum) / (8 delta)) with halves rounded up. Neither needs a divider: each of the 26
+cycles tests one trim step s and one code k from 20 to 45 against the threshold (k - P) 16 delta, and the outer
+ones decide the clamps. A delta of zero or less means an oscillator that does not tune, and sets cal_fail. For
+the example above, delta is 50, the trim 6 and the code 29 + 4 = 33. Both clamp bits are kept in LIMITS until
+the next trim starts.
 
 ## Comparator offset
 
@@ -105,8 +162,9 @@ stores its own search result less this offset.
 
 ## Closing the loop
 
-The detector has no enable. While the ring is held, every reference edge leaves up high, so the first feedback
-edge after the restart may clear that stale pulse and leave every later feedback edge paired with the reference
+The detector has no enable. It idles while the ring is held and its holds are released with the restart, so the
+next reference edge leaves up high before any feedback edge. The first feedback edge after the restart may clear
+that stale pulse and leave every later feedback edge paired with the reference
 edge before its own. Whether it does depends on tens of ps of restart delay. The close therefore aligns the
 divider before the pump turns on. Each close sends a new restart toggle in the control word, and the divider
 cycle in which the toggle arrives runs at 13, one oscillator period long, which moves the feedback edge behind its
@@ -134,7 +192,11 @@ LSB of the 24-bit fraction each divider cycle for 4096 cycles and falls back ove
 goes from 12.0 down to 12 - 4096 x 246 / 2^24 = 11.93994 (0.5005%) and back in 8192 cycles. When the spread is
 disabled or lock is lost, the offset returns to zero at the same rate instead of jumping. The modulator has error
 feedback of (1 - z^-1)^3 and a floor quantiser, so its step lies between -3 and +4 and the divider sees 9 to 16 at
-12.0 and 8 to 15 at 11.94. Its range assertions stay in the RTL.
+12.0 and 8 to 15 at 11.94. Its range assertions stay in the RTL, for ratios of 10 to 14 and moduli of 6 to 31.
+
+The modulator has a synchronous clear beside its reset, so that the flow times it as ordinary logic. The clear is
+held for the whole open loop, where the ring runs and the modulator sees edges, and for the bump cycle and the
+cycle after it, which keeps its first step on the same divider cycle as the asynchronous reset it replaces.
 
 ## Standby and wake
 
@@ -155,8 +217,10 @@ it for 0.1 us, and the loop closes as above. In the relock case of the bench bel
 the pump turns on 0.16 us after standby is released.
 
 A near-rail flag in the closed loop, or a close that can't align, reruns the search and the trim from the preset
-and marks the calibration as a rerun. A second one before lock has been regained sets cal_fail, turns the core
-off and stops. Only start or enable begin another calibration.
+and counts a rerun, and so does a wake code outside the window. A flag that returns after every lock therefore
+reruns the calibration twice, and the third sets cal_fail, turns the core off and stops. The count clears when
+lock has held for 65536 reference cycles (210 us) with no flag, and when a calibration starts by reset, enable,
+the start bit or a wake without cal_valid. Only start or enable begin another calibration after cal_fail.
 
 ## Crossings
 
@@ -187,31 +251,42 @@ cycles, and checks the modulator's range on every divider cycle. `python3 -m pll
 run folder, runs every case and prints `failures` (failed checks plus any error line) and
 `reset_unknown_outputs`.
 
-The results below are from the model with the parameter files of `tests/cases` (the plan's values) and files
-derived from them in the run folder, in one run of the `logic` bench under `signoff sim` (the case logs of its run
-folder). The reset test found 0 unknown output bits.
+The results below are from the model with the parameter files of `tests/cases` (the plan's values, with a DAC
+resistance of 230 ohm times rspread) and files derived from them in the run folder, in one run of the `logic`
+bench under `signoff sim` (the case logs of its run folder). The reset test found 0 unknown output bits. Every
+case also checks, on every reference cycle, the pins of the trim (trim 8, the pump on, vc1 alone held, track low,
+a ratio of 8 and the held output high in each count), an idle detector in the search and the offset walk, no
+preset in standby, no hold in the closed loop, and that idle is entered only from one side held for two cycles.
 
 | Case | Parameters | What it shows | Result |
 |---|---|---|---|
-| cold_start | tt | lock, band, counts, trim, code and offset as expected, 100 ppm at 5 us | lock at 4.22 us, band 7, trim 8, code 33, offset 0, 21.3 ppm at 5 us |
-| cold_start_hot | ss, register 110 C | search preset 35, the same checks | lock at 4.22 us, band 7, trim 9, code 39, 21.2 ppm |
+| cold_start | tt | lock, band, counts, trim, code and offset as expected, 100 ppm at 5 us | lock at 4.38 us, band 7, counts 398 and 348, trim 6, code 33, offset 0, 16.7 ppm at 5 us |
+| cold_start_hot | ss, register 110 C | search preset 35, the same checks | lock at 4.38 us, band 7, trim 5, code 38, 12.7 ppm |
 | silent_seeds | tt, seeds 0 | modulus 12 on every closed-loop cycle | 889 cycles, none other |
-| relock | tt | stored code, core off in standby, no search on wake, 100 ppm 1 us after wake | code 33, lock 0.984 us after wake, -15.0 ppm |
-| offset_plus, offset_minus | tt, comparator offset +20 and -20 mV | the walk reads the offset, and the stored code is still the one below vctrl | +1 and -2 codes read, code 33 stored both times (vctrl at 33.04 codes) |
+| relock | tt | stored code, core off in standby, no search on wake, 100 ppm 1 us after wake | code 33, lock 0.984 us after wake, -12.0 ppm |
+| offset_plus, offset_minus | tt, comparator offset +20 and -20 mV | the walk reads the offset, and the stored code is still the one below vctrl | +1 and -2 codes read, code 33 stored both times |
 | offset_beyond | tt, offset +60 and -60 mV | the walk stops at its end and the loop still locks | +3 and -3 codes, lock both times |
-| relock_drift | tt, 25 to 85 C | wake code with the drift coefficient, no search | 33 + 4 = 37, lock 0.984 us after wake, -15.0 ppm |
-| warmed_standby | drift -15%, 0 to 110 C, DRIFT 0 | close on the stored code fails to align, one rerun, lock | rerun 0.683 us, lock 4.757 us after wake |
-| warmed_standby_compensated | drift -15%, DRIFT 44 | wake code outside the window, rerun without a close | rerun 0.123 us, lock 4.197 us after wake, band 9 |
-| cannot_calibrate | every band at half speed | cal_fail after one rerun, nothing more in 10 us | cal_fail at 7.38 us, two calibrations |
+| relock_drift | tt, 25 to 85 C | wake code with the drift coefficient, no search | 33 + 4 = 37, lock 0.984 us after wake, -13.1 ppm |
+| warmed_standby | drift -15%, 0 to 110 C, DRIFT 0 | close on the stored code fails to align, one rerun, lock | rerun 0.683 us, lock 4.917 us after wake |
+| warmed_standby_compensated | drift -15%, DRIFT 44 | wake code outside the window, rerun without a close | rerun 0.123 us, lock 4.357 us after wake, band 9 |
+| cannot_calibrate | every band at half speed | cal_fail after two reruns, nothing more in 10 us | cal_fail at 10.45 us, three calibrations |
 | no_divider | tt, no div_clk | cal_fail, no rerun | cal_fail at 0.93 us |
-| trim_count_off_by_one | tt, one extra edge at code 40 | trim and code within one of the true count's, lock | trim 8 (8), code 32 (33) |
+| trim_count_off_by_one | tt, one extra edge in the down count | trim and code within one of the true count's, lock | trim 6 (6), code 33 (33) |
 | standby_in_calibration | tt | cal_valid cleared, stored code kept, whole calibration on wake | as expected, lock |
-| near_rail_running | tt, vctrl forced to 0.15 V | lock drops, one rerun, lock | lock again 4.10 us later |
-| lock_from_one_percent | tt, 1% slow at pump on | lock only once the frequency is right | -9 ppm over 64 cycles before lock |
-| close_fast | ss, 0.4% fast at restart | clean close high in the window | lock, no rerun, 14.4 ppm 1 us after lock |
-| restart_early, restart_late | tt, first ring edge at once or 1.5 ns late | alignment whatever the restart delay | widest pulses 566 and 1473 ps |
+| near_rail_running | tt, vctrl forced to 0.15 V | lock drops, one rerun, lock, the rerun count clears after 65536 cycles of lock | lock again 4.26 us later, count cleared 209.72 us after lock |
+| lock_from_one_percent | tt, 1% slow at pump on | lock only once the frequency is right | -30 ppm over 64 cycles before lock |
+| close_fast | ss, 0.4% fast at restart | clean close high in the window | lock, no rerun, 9.8 ppm 1 us after lock |
+| restart_early, restart_late | tt, first ring edge at once or 1.5 ns late | alignment whatever the restart delay | widest pulses 572 and 381 ps, after 1 and 5 divider steps |
 | pinned_in_lock, pinned_from_close | tt, vctrl held 1% slow | lock drops or never asserts, no rerun | dropped 0.174 us after pinning, never asserted |
-| spread | tt, spread on | depth, triangle, lock held, modulator range | 11.93994 reached, 4096 cycles a half, 0.491% on the output |
+| spread | tt, spread on | depth, triangle, lock held, modulator range | 11.93994 reached, 4096 cycles a half, 0.492% on the output |
+| pump_weak | tt, pump currents 40% low | the trim brings the count difference at its code back near the target | counts 388 and 358, trim 11, 39.3 counts at trim 11, lock at 4.38 us |
+| pump_strong | tt, pump currents 40% high | the same the other way | counts 408 and 339, trim 3, 42.8 counts at trim 3 |
+| clamped_codes | tt, divider cut for the second half of the up count and all of the down count | both codes clamped and flagged, the close fails, the rerun clears both bits | trim 0 and code 44 flagged, lock after one rerun with trim 6 and code 33 |
+| rerun_from_trim | tt, vctrl forced to 0.15 V after lock | a part trimmed to 6 reruns its holds at 8 and keeps 6 | counts 397 and 348 against 398 and 348, trim 6 again |
+| standby_in_trim | tt, standby in the down count | core off, holds released and track high within six cycles, whole calibration on wake | as expected, lock |
+| flag_after_every_lock | tt, vctrl forced to 0.15 V 1 us after every lock | two reruns, then cal_fail and nothing more | three locks, cal_fail at 15.92 us |
+| ratio_writes | tt, RATIO 5, 10.2, 14.1, 28.5, 31.99, then 12.25 in lock | each refused with 12 kept, the bit set and lock held, then 12.25 taken | 13.5 ppm from 12.25 x 312.5 MHz 5 us after the write |
 
 Every case passed (failures = 0). The widest detector pulse over the first 16 cycles of a close was 204 to
-1473 ps.
+1254 ps. The planted fault `tests/faults/logic_endless_rerun.patch`, which never takes the
+branch to cal_fail, is caught by cannot_calibrate and flag_after_every_lock.

@@ -16,10 +16,10 @@ so one build serves every corner.
 | Block | Model |
 |---|---|
 | Bias | ready `bias_ready_cold` after the first rise of en, `bias_ready_wake` after later ones, because the beta multiplier stays warm in standby. Without it the pump and the ring are off |
-| DAC | vref is code/64 VDD, vlo 20/64 VDD and vhi 44/64 VDD. With en and preset high, vctrl and vc1 each relax to vref with the time constant `dac_tau`, and the pump is ignored |
+| DAC | vref is code/64 VDD, vlo 20/64 VDD and vhi 44/64 VDD. With en and both preset_vc1 and preset_vctrl high, vctrl and vc1 each relax to vref with the time constant `dac_tau`, and the pump is ignored. With preset_vc1 alone, vc1 relaxes to vref in the same way and vctrl relaxes to vref + I Rs with the time constant Rs C2, where Rs is R1 plus `dac_resistance` and I the pump current. preset_vctrl alone is never used by the logic, and the model stops with an error on it |
 | Window comparator | on the rising reference edge compares vctrl + `comparator_offset` with vlo, vhi and vref. The flags follow `comparator_delay` later, and are low while en is low |
-| Detector | tristate: the reference edge sets up, the feedback edge sets dn, and both clear `detector_overlap` after both are high. An edge that comes while both are high is lost. A positive `detector_offset` delays the feedback input, a negative one the reference |
-| Pump | with en_pump and the bias on, up sources Icp (1 + m/2) and dn sinks Icp (1 - m/2), where Icp is `pump_current` of the trim code times `detector_gain` and m is `pump_mismatch`. A switch conducts only once its pulse has lasted `dead_zone` |
+| Detector | tristate: the reference edge sets up, the feedback edge sets dn, and both clear `detector_overlap` after both are high. An edge that comes while both are high is lost. A positive `detector_offset` delays the feedback input, a negative one the reference. The holds gate the inputs as the transistor gates do: hold_up stops the feedback input, hold_dn the reference input, and both together force both inputs high |
+| Pump | with en_pump and the bias on, up sources Icp (1 + m/2) and dn sinks Icp (1 - m/2), where Icp is `pump_current` of the trim code times `detector_gain` and m is `pump_mismatch`. A switch conducts only once its pulse has lasted `dead_zone`. With one side held on (hold_up or hold_dn alone) Icp is the static `pump_current`, without the detector's gain, which belongs to pulses. The matching loop is taken as settled, so track has no effect: the model's up and down currents stay `pump_mismatch` apart whether the loop tracks or holds |
 | Filter | R1 from vctrl to vc1, C1 on vc1, C2 on vctrl, all times `rspread` or `cspread`. With a pump current I, q = C1 vc1 + C2 vctrl grows as I t, and d = vctrl - vc1 relaxes to I R1 C1/(C1 + C2) with tau = R1 C1 C2/(C1 + C2). A bench can scale R1 during a run (`scale_resistance`) |
 | Oscillator | f = table(band, vctrl) (1 + `vco_tempco`(band) (T - `vco_temperature`)), linear between the points of `vco_vctrl` and beyond the ends, never below a tenth of the band's lowest point. en_vco starts it with its first rising edge `ring_start_delay` later |
 | Divider | counts rising oscillator edges. The word on p is read at the edge that ends a cycle, so a word set after a div_clk edge sets the cycle after the next one. The count restarts from the word on p when the ring starts |
@@ -43,6 +43,7 @@ repeated name, an unknown name, a wrong count or a field that is not a whole num
 | r1, c1, c2 | 1 each | ohm, F | `loop_filter`, before the spread |
 | bias_ready_cold, bias_ready_wake | 1 each | s | bias block run |
 | dac_tau | 1 | s | DAC preset run (the time from 0 V to within VDD/128 of code 32 is dac_tau ln 64) |
+| dac_resistance | 1 | ohm | DAC block run: the ladder's output resistance and the vc1 switch, from vc1 to the held tap at the corner, with rspread in it |
 | comparator_offset, comparator_delay | 1 each | V, s | comparator run |
 | detector_offset, detector_overlap, detector_gain, dead_zone | 1 each | s, s, , s | detector and pump run |
 | pump_current | 16, trim 0 to 15 | A | pump run |
@@ -54,7 +55,9 @@ repeated name, an unknown name, a wrong count or a field that is not a whole num
 | vco_band | band, then one frequency a point | Hz | oscillator run, all 16 bands |
 
 Until the block runs give them, `tests/cases/model_plan_tt.txt` and `model_plan_ss.txt` hold the plan's values
-and the first cut's figures, and their first line says which is which. `model_drift_15pct.txt` is the typical
+and the first cut's figures, and their first line says which is which. Their DAC resistance is the plan's 230 ohm
+times rspread (230 ohm at tt, 276 ohm at ss). A parameter file without `dac_resistance` stops the run, in Python
+and in the model. `model_drift_15pct.txt` is the typical
 case with a drift of -15% from 0 to 110 C, which carries a part calibrated cold out of the window when hot.
 
 ## Runs
@@ -65,7 +68,7 @@ unknown pin value that the model flags, a missing record or a bench that did not
 
 | Function | Bench | What it gives |
 |---|---|---|
-| `run_pins` | `bench_pins.sv` | one block at a time with its pins driven, for the known-answer tests |
+| `run_pins` | `bench_pins.sv` | one block at a time with its pins driven, for the known-answer tests (modes ring, bias, pump_up, pump_down, preset, held_up, held_down, divider, comparator) |
 | `run_from_state` | `bench_state.sv` | started in lock with the modulator (`rtl/sigma_delta.sv`, bench seeds, ratio 12.0) and a reference step, the phase error and vctrl of each reference cycle, for the comparison with the transistor runs |
 | `coldstart_us` | `bench_system.sv` | from the enable write to within 100 ppm |
 | `relock_us` | `bench_system.sv` | from the end of standby to within 100 ppm, the worst of six wakes on the worst stored codes |
@@ -123,6 +126,9 @@ edge, when the cycle's pump pulses are over.
 
 By hand, `python3 -m pllbench.model --parameters FILE --folder build/NAME` runs the four scenarios and prints their
 figures as `name = number`, with the comment lines that the blocks bench prints.
+
+The system bench marks a close by the rise of the logic's closed-loop pump enable (`pump_on` inside
+`pll_logic`), because en_pump also rises for the trim. The trim's event is the divider at 8 with vc1 held.
 
 ## Figures at the corners
 
