@@ -176,7 +176,8 @@ def test_a_down_hold_lowers_vctrl_by_the_down_current_through_rs(tmp_path, held)
     current = held["pump_current"][11] * 0.95
     start = divider[0, 0]
     later = samples[:, 0] > start
-    expected = tap - current * series * (1 - np.exp(-(samples[later, 0] - start) / (series * held["c2"] * held["cspread"])))
+    tau = series * held["c2"] * held["cspread"]
+    expected = tap - current * series * (1 - np.exp(-(samples[later, 0] - start) / tau))
     assert samples[later, 1] == pytest.approx(expected, abs=1e-7)
     assert samples[~later, 1] == pytest.approx(tap, abs=1e-12)
     assert np.all(samples[later, 4] == 1) and np.all(samples[:, 3] == 0)

@@ -397,7 +397,7 @@ module logic_bench;
 
     // Static current of one pump side, which a hold draws, and the resistance from vctrl to the DAC's held tap
     function automatic real held_current(input int trim_code, input bit up_side);
-        return core.pump_current[trim_code] * (up_side ? 1.0 + 0.5 * core.pump_mismatch : 1.0 - 0.5 * core.pump_mismatch);
+        return core.pump_current[trim_code] * (1.0 + (up_side ? 0.5 : -0.5) * core.pump_mismatch);
     endfunction
 
     function automatic real hold_resistance();
@@ -518,8 +518,9 @@ module logic_bench;
         expected_trim = trim_formula(up, dn, TARGET_DEFAULT);
         trimmed = hold_count(status.band, preset_code, status.trim, 1'b1, celsius)
                   - hold_count(status.band, preset_code, status.trim, 1'b0, celsius);
-        $display("calibration: band %0d, counts %0d and %0d (model %.1f and %.1f), trim %0d, code %0d, %.1f counts at the trim",
-                 status.band, up, dn, expected_up, expected_dn, status.trim, status.code, trimmed);
+        $display({"calibration: band %0d, counts %0d and %0d (model %.1f and %.1f), trim %0d, code %0d, ",
+                  "%.1f counts at the trim"}, status.band, up, dn, expected_up, expected_dn, status.trim, status.code,
+                 trimmed);
         check(band_expected(status.band, register_celsius, celsius),
               $sformatf("band %0d is the one nearest 3.75 GHz at preset code %0d", status.band, preset_code));
         check(up - expected_up < 1.5 && expected_up - up < 1.5,

@@ -100,7 +100,7 @@ bias that takes longer than the 100 ns allowed for it only delays the search. If
 | Trim arithmetic | 1, 1, 1 | 1, 1 | idle, 1 | 8 | 28 |
 | Preset the interpolated code | 1, 1, 0 | 1, 1 | idle, 1 | 12 | 48 and the acknowledge |
 | Comparator offset walk, filter holding the code | 1, 1, 0 | 0, 0 | idle, 1 | 12 | 8 a step, 18 to 34 |
-| Hold, then restart on a reference edge | 1, 0 then 1, 0 | 1, 1 then 0, 0 | idle then normal, 1 | 12 | 2 |
+| Hold, then restart on a reference edge | 1, 0, 0 then 1, 1, 0 | 1, 1 then 0, 0 | idle then normal, 1 | 12 | 2 |
 | Alignment, pump on | 1, 1, 0 then 1 | 0, 0 | normal, 1 | 13 once, then the modulator | about 13 |
 
 While the loop is open the detector idles, so that it never pumps into a preset node. Its holds gate its inputs:
