@@ -7,9 +7,10 @@ module logic_bench;
     localparam real REFERENCE_PERIOD = 3200.0;
     localparam real TARGET_HZ = 3.75e9;
     localparam real FRACTION_LSB = 1.0 / 16777216.0;
-    localparam real CASE_LIMIT = 100e6;
+    localparam real CASE_LIMIT = 300e6;
 
     localparam logic [4:0] CONTROL = 5'h00;
+    localparam logic [4:0] RATIO = 5'h01;
     localparam logic [4:0] TEMPERATURE = 5'h02;
     localparam logic [4:0] DRIFT = 5'h03;
     localparam logic [4:0] SEED1 = 5'h04;
@@ -18,6 +19,8 @@ module logic_bench;
     localparam logic [4:0] STATUS = 5'h08;
     localparam logic [4:0] TRIM_COUNTS = 5'h09;
     localparam logic [4:0] STANDBY = 5'h0a;
+    localparam logic [4:0] LIMITS = 5'h0b;
+    localparam logic [4:0] TRIM_TARGET = 5'h07;
 
     localparam logic [31:0] ENABLE = 32'h1;
     localparam logic [31:0] SPREAD = 32'h2;
@@ -27,12 +30,19 @@ module logic_bench;
     localparam int PRESET_STATE = 2;
     localparam int SEARCH_COUNT_STATE = 4;
     localparam int TRIM_COUNT_STATE = 6;
+    localparam int TRIM_CALC_STATE = 7;
+    localparam int APPROACH_STATE = 8;
     localparam int HOLD_STATE = 9;
     localparam int CLOSE_STATE = 10;
     localparam int RUN_STATE = 11;
     localparam int STANDBY_STATE = 14;
     localparam int FAIL_STATE = 16;
     localparam int OFFSET_STATE = 17;
+    localparam int TRIM_MATCH_STATE = 18;
+
+    // Trim target at reset, and the calculator's nominal hold span in quarter codes
+    localparam int TARGET_DEFAULT = 41;
+    localparam int HOLD_SPAN = 66;
 
     // Comparator offset of the offset cases
     localparam real OFFSET_BUDGET = 0.020;
@@ -45,7 +55,7 @@ module logic_bench;
     logic [31:0] reg_wdata = '0;
     logic reg_we = 1'b0;
     wire [31:0] reg_rdata;
-    wire lock, cal_fail, en, en_vco, en_pump, preset;
+    wire lock, cal_fail, en, en_vco, en_pump, preset_vc1, preset_vctrl, hold_up, hold_dn, track;
     wire [5:0] code;
     wire [3:0] band, trim;
     wire [4:0] modulus;
@@ -57,12 +67,14 @@ module logic_bench;
     pll_logic dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .standby(standby), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_we(reg_we), .reg_rdata(reg_rdata), .lock(lock), .cal_fail(cal_fail), .en(en), .en_vco(en_vco),
-        .en_pump(en_pump), .preset(preset), .code(code), .band(band), .trim(trim), .modulus(modulus),
+        .en_pump(en_pump), .preset_vc1(preset_vc1), .preset_vctrl(preset_vctrl), .hold_up(hold_up),
+        .hold_dn(hold_dn), .track(track), .code(code), .band(band), .trim(trim), .modulus(modulus),
         .div_clk(logic_div_clk), .up(up), .dn(dn), .near_low(near_low), .near_high(near_high), .above(above)
     );
 
     pll_core_model core (
-        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset(preset), .code(code),
+        .ref_clk(ref_clk), .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset_vc1(preset_vc1),
+        .preset_vctrl(preset_vctrl), .hold_up(hold_up), .hold_dn(hold_dn), .track(track), .code(code),
         .band(band), .trim(trim), .p(modulus), .div_clk(core_div_clk), .up(up), .dn(dn), .near_low(near_low),
         .near_high(near_high), .above(above), .clk_out(clk_out)
     );
@@ -163,7 +175,8 @@ module logic_bench;
     // Each output on its own, because $isunknown of the whole concatenation reads wrong in Icarus
     function automatic bit outputs_unknown();
         return $isunknown(reg_rdata) || $isunknown(lock) || $isunknown(cal_fail) || $isunknown(en)
-               || $isunknown(en_vco) || $isunknown(en_pump) || $isunknown(preset) || $isunknown(code)
+               || $isunknown(en_vco) || $isunknown(en_pump) || $isunknown(preset_vc1) || $isunknown(preset_vctrl)
+               || $isunknown(hold_up) || $isunknown(hold_dn) || $isunknown(track) || $isunknown(code)
                || $isunknown(band) || $isunknown(trim) || $isunknown(modulus);
     endfunction
 
@@ -178,7 +191,50 @@ module logic_bench;
         last_state = dut.sequence_control.state;
     end
 
-    always @(posedge en_pump) closes += 1;
+    // A close is the pump turned on in the closed loop, not the trim's
+    always @(posedge dut.pump_on) closes += 1;
+
+    // Trim pins and detector holds, every reference cycle. In a count the pump runs at trim 8 with vc1 alone held,
+    // the matching loop holding and one detector output held high. With the loop open otherwise the detector
+    // idles, and no preset is on in standby.
+    int protocol_errors = 0;
+    int trim_counts_seen = 0;
+    real held_since = 0.0;
+    logic [1:0] last_holds = 2'b00;
+
+    task automatic protocol_error(input string what);
+        if (protocol_errors < 5) $display("note: %s at %.1f ns", what, $realtime / 1000.0);
+        protocol_errors += 1;
+    endtask
+
+    always @(posedge ref_clk) if (rst_n === 1'b1) begin
+        #1.0;
+        if (dut.sequence_control.state == TRIM_COUNT_STATE) begin
+            trim_counts_seen += 1;
+            if (trim !== 4'd8 || en_pump !== 1'b1 || preset_vc1 !== 1'b1 || preset_vctrl !== 1'b0 || track !== 1'b0
+                || modulus !== 5'd8)
+                protocol_error("trim pins off in a count");
+            if (dut.sequence_control.trim_down ? !(hold_dn === 1'b1 && hold_up === 1'b0 && dn === 1'b1)
+                                               : !(hold_up === 1'b1 && hold_dn === 1'b0 && up === 1'b1))
+                protocol_error("held side off in a count");
+        end
+        if ((dut.sequence_control.state == SEARCH_COUNT_STATE || dut.sequence_control.state == OFFSET_STATE)
+            && !(hold_up === 1'b1 && hold_dn === 1'b1 && up === 1'b0 && dn === 1'b0))
+            protocol_error("detector not idle with the loop open");
+        if (dut.sequence_control.state == STANDBY_STATE && (preset_vc1 !== 1'b0 || preset_vctrl !== 1'b0))
+            protocol_error("preset in standby");
+        if (dut.sequence_control.state == RUN_STATE && (hold_up !== 1'b0 || hold_dn !== 1'b0 || track !== 1'b1))
+            protocol_error("detector held or pump not tracking in the closed loop");
+    end
+
+    // Idle only from one held side that has lasted two reference cycles
+    always @(hold_up or hold_dn) begin
+        if (hold_up === 1'b1 && hold_dn === 1'b1
+            && !(last_holds != 2'b00 && last_holds != 2'b11 && $realtime - held_since >= 2.0 * REFERENCE_PERIOD))
+            protocol_error($sformatf("idle entered from holds %b", last_holds));
+        last_holds = {hold_up, hold_dn};
+        held_since = $realtime;
+    end
 
     // Each offset walk: the code it started from and vctrl while it ran
     always @(posedge ref_clk) begin
@@ -201,18 +257,22 @@ module logic_bench;
     end
 
     // The modulator's own range, the same conditions as its assertions
+    function automatic bit modulator_running();
+        return dut.modulator.rst_n === 1'b1 && dut.modulator.clear === 1'b0;
+    endfunction
+
     always @(posedge logic_div_clk) begin
-        if (dut.modulator.rst_n === 1'b1) begin
+        if (modulator_running()) begin
             if (!(dut.modulator.step_next >= -3 && dut.modulator.step_next <= 4)
-                || !(dut.modulator.modulus_next >= 8 && dut.modulator.modulus_next <= 16)
-                || !(dut.modulator.ratio_integer >= 11 && dut.modulator.ratio_integer <= 12)) begin
+                || !(dut.modulator.modulus_next >= 6 && dut.modulator.modulus_next <= 31)
+                || !(dut.modulator.ratio_integer >= 10 && dut.modulator.ratio_integer <= 14)) begin
                 if (range_errors < 5)
                     $display("note: modulator out of range at %.1f ns (step %0d, modulus %0d)", $realtime / 1000.0,
                              dut.modulator.step_next, dut.modulator.modulus_next);
                 range_errors += 1;
             end
         end
-        if (watch_silent && dut.modulator.rst_n === 1'b1) begin
+        if (watch_silent && modulator_running()) begin
             moduli_seen += 1;
             if (modulus !== 5'd12) moduli_off_twelve += 1;
         end
@@ -231,7 +291,7 @@ module logic_bench;
     always @(negedge up) if (watching_close && $realtime - up_rise > widest) widest = $realtime - up_rise;
     always @(negedge dn) if (watching_close && $realtime - dn_rise > widest) widest = $realtime - dn_rise;
 
-    always @(posedge en_pump) begin
+    always @(posedge dut.pump_on) begin
         close_steps.push_back(dut.sequence_control.align_steps);
         widest = 0.0;
         watching_close = 1'b1;
@@ -335,21 +395,44 @@ module logic_bench;
         return distance - best_distance < 1.0;
     endfunction
 
-    function automatic real trim_count(input int band_index, input int dac_code, input real celsius);
-        return ring_hz(band_index, dac_code * core.vdd / 64.0, celsius) / 8.0 * 256.0 * REFERENCE_PERIOD * 1e-12;
+    // Static current of one pump side, which a hold draws, and the resistance from vctrl to the DAC's held tap
+    function automatic real held_current(input int trim_code, input bit up_side);
+        return core.pump_current[trim_code] * (1.0 + (up_side ? 0.5 : -0.5) * core.pump_mismatch);
     endfunction
 
-    function automatic int trim_formula(input int low, input int high, input int target);
-        real value;
+    function automatic real hold_resistance();
+        return core.r1 * core.rspread + core.dac_resistance;
+    endfunction
+
+    // Divider edges that a 256-cycle trim window counts with vc1 at the code and one side held on
+    function automatic real hold_count(input int band_index, input int dac_code, input int trim_code,
+                                       input bit up_side, input real celsius);
+        real control;
+        control = dac_code * core.vdd / 64.0
+                  + (up_side ? 1.0 : -1.0) * held_current(trim_code, up_side) * hold_resistance();
+        return ring_hz(band_index, control, celsius) / 8.0 * 256.0 * REFERENCE_PERIOD * 1e-12;
+    endfunction
+
+    // The trim before its clamp: 8 + round(ln(target / delta) / ln 1.1)
+    function automatic int trim_unclamped(input int up, input int dn, input int target);
+        return 8 + $rtoi($floor($ln(real'(target) / real'(up - dn)) / $ln(1.1) + 0.5));
+    endfunction
+
+    function automatic int trim_formula(input int up, input int dn, input int target);
         int result;
-        value = $ln(real'(target) / real'(high - low)) / $ln(1.1);
-        result = 8 + $rtoi($floor(value + 0.5));
+        result = trim_unclamped(up, dn, target);
         return result < 0 ? 0 : (result > 15 ? 15 : result);
     endfunction
 
-    function automatic int code_formula(input int low, input int high);
+    // The preset code before its clamp: the code that brings the mean of the two counts to 384, at the nominal
+    // hold span
+    function automatic int code_unclamped(input int up, input int dn, input int preset_code);
+        return preset_code + $rtoi($floor(HOLD_SPAN * (768.0 - up - dn) / (8.0 * (up - dn)) + 0.5));
+    endfunction
+
+    function automatic int code_formula(input int up, input int dn, input int preset_code);
         int result;
-        result = $rtoi($floor(24.0 + 16.0 * (384.0 - low) / (high - low) + 0.5));
+        result = code_unclamped(up, dn, preset_code);
         return result < 20 ? 20 : (result > 44 ? 44 : result);
     endfunction
 
@@ -405,40 +488,69 @@ module logic_bench;
         reached = dut.sequence_control.state == state;
     endtask
 
-    // Band, counts, trim and code of the last calibration against the model's tables and the trim formula
+    task automatic read_limits(output bit trim_clamped, output bit preset_clamped, output bit ratio_refused,
+                               output int reruns);
+        logic [31:0] word;
+        read_register(LIMITS, word);
+        trim_clamped = word[0];
+        preset_clamped = word[1];
+        ratio_refused = word[2];
+        reruns = word[4:3];
+    endtask
+
+    // Band, counts, trim and its clamp bit of the last calibration against the model's tables and the trim
+    // formula. The count difference that the chosen trim gives in the model must then be near the target, which
+    // is what the trim is for.
     task automatic check_calibration(input int register_celsius, input real celsius, input int count_shift);
         status_t status;
         logic [31:0] counts;
-        int low, high;
-        real expected_low, expected_high;
+        int up, dn, preset_code, reruns, expected_trim;
+        real expected_up, expected_dn, trimmed;
+        bit trim_clamped, preset_clamped, ratio_refused;
         read_status(status);
         read_register(TRIM_COUNTS, counts);
-        low = counts[11:0];
-        high = counts[23:12];
-        expected_low = trim_count(status.band, 24, celsius);
-        expected_high = trim_count(status.band, 40, celsius) + count_shift;
-        $display("calibration: band %0d, counts %0d and %0d (model %.1f and %.1f), trim %0d, code %0d",
-                 status.band, low, high, expected_low, expected_high, status.trim, status.code);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        dn = counts[11:0];
+        up = counts[23:12];
+        preset_code = search_code(register_celsius);
+        expected_up = hold_count(status.band, preset_code, 8, 1'b1, celsius);
+        expected_dn = hold_count(status.band, preset_code, 8, 1'b0, celsius) + count_shift;
+        expected_trim = trim_formula(up, dn, TARGET_DEFAULT);
+        trimmed = hold_count(status.band, preset_code, status.trim, 1'b1, celsius)
+                  - hold_count(status.band, preset_code, status.trim, 1'b0, celsius);
+        $display({"calibration: band %0d, counts %0d and %0d (model %.1f and %.1f), trim %0d, code %0d, ",
+                  "%.1f counts at the trim"}, status.band, up, dn, expected_up, expected_dn, status.trim, status.code,
+                 trimmed);
         check(band_expected(status.band, register_celsius, celsius),
-              $sformatf("band %0d is the one nearest 3.75 GHz at preset code %0d", status.band,
-                        search_code(register_celsius)));
-        check(low - expected_low < 1.5 && expected_low - low < 1.5,
-              $sformatf("count at code 24 within 1.5 of the model's %.1f", expected_low));
-        check(high - expected_high < 1.5 && expected_high - high < 1.5,
-              $sformatf("count at code 40 within 1.5 of the model's %.1f", expected_high));
-        check(status.trim == trim_formula(low, high, 47),
-              $sformatf("trim %0d is the formula's %0d", status.trim, trim_formula(low, high, 47)));
+              $sformatf("band %0d is the one nearest 3.75 GHz at preset code %0d", status.band, preset_code));
+        check(up - expected_up < 1.5 && expected_up - up < 1.5,
+              $sformatf("count with up held within 1.5 of the model's %.1f", expected_up));
+        check(dn - expected_dn < 1.5 && expected_dn - dn < 1.5,
+              $sformatf("count with dn held within 1.5 of the model's %.1f", expected_dn));
+        check(status.trim == expected_trim, $sformatf("trim %0d is the formula's %0d", status.trim, expected_trim));
+        check(trim_clamped == (expected_trim != trim_unclamped(up, dn, TARGET_DEFAULT)),
+              $sformatf("trim clamp bit %0d", trim_clamped));
+        if (!trim_clamped)
+            check(trimmed > 0.9 * TARGET_DEFAULT && trimmed < 1.1 * TARGET_DEFAULT,
+                  $sformatf("the model's count difference at trim %0d is %.1f, within 10%% of the target %0d",
+                            status.trim, trimmed, TARGET_DEFAULT));
         check(dut.sequence_control.trim == status.trim && trim == status.trim, "trim register drives the pins");
     endtask
 
-    task automatic check_preset_code();
+    task automatic check_preset_code(input int register_celsius);
         logic [31:0] counts;
-        int low, high;
+        int up, dn, preset_code, expected, reruns;
+        bit trim_clamped, preset_clamped, ratio_refused;
         read_register(TRIM_COUNTS, counts);
-        low = counts[11:0];
-        high = counts[23:12];
-        check(dut.calculator.code == code_formula(low, high),
-              $sformatf("preset code %0d is the formula's %0d", dut.calculator.code, code_formula(low, high)));
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        dn = counts[11:0];
+        up = counts[23:12];
+        preset_code = search_code(register_celsius);
+        expected = code_formula(up, dn, preset_code);
+        check(dut.calculator.code == expected,
+              $sformatf("preset code %0d is the formula's %0d", dut.calculator.code, expected));
+        check(preset_clamped == (expected != code_unclamped(up, dn, preset_code)),
+              $sformatf("preset clamp bit %0d", preset_clamped));
     endtask
 
     task automatic check_frequency_at(input real when_ps, input real limit_ppm, input string what);
@@ -478,8 +590,8 @@ module logic_bench;
         wait_state(STANDBY_STATE, 1e6, reached);
         check(reached, "standby reached within 1 us");
         repeat (2) @(posedge ref_clk);
-        check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0 && preset === 1'b0,
-              "bias, oscillator, pump and preset off in standby");
+        check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0 && preset_vc1 === 1'b0 && preset_vctrl === 1'b0,
+              "bias, oscillator, pump and presets off in standby");
         read_status(status);
         stored = status.stored_code;
         residual = stored - control * 64.0 / core.vdd;
@@ -499,7 +611,7 @@ module logic_bench;
         wait_lock(8e6, locked);
         check(locked, $sformatf("lock asserted %.2f us after enable (limit 8)", ($realtime - enabled_at) / 1e6));
         check_calibration(25, 25.0, 0);
-        check_preset_code();
+        check_preset_code(25);
         check_offset();
         check_frequency_at(enabled_at + 5e6, 100.0, "cold start, 5 us after enable");
         check(calibrations == 1 && closes == 1, $sformatf("one calibration and one close (%0d, %0d)",
@@ -514,7 +626,7 @@ module logic_bench;
         check(locked, $sformatf("lock asserted %.2f us after enable (limit 8)", ($realtime - enabled_at) / 1e6));
         check(dut.sequence_control.search_code == 6'd35, "search preset code 35 for 110 C");
         check_calibration(110, 110.0, 0);
-        check_preset_code();
+        check_preset_code(110);
         check_frequency_at(enabled_at + 5e6, 100.0, "cold start hot, 5 us after enable");
         check(calibrations == 1 && !cal_fail, "one calibration and no cal_fail");
     endtask
@@ -641,9 +753,9 @@ module logic_bench;
         wait_state(FAIL_STATE, 20e6, reached);
         repeat (2) @(posedge ref_clk);
         check(reached && cal_fail, $sformatf("cal_fail %.2f us after enable", ($realtime - enabled_at) / 1e6));
-        check(calibrations == 2, $sformatf("the calibration ran twice (%0d)", calibrations));
+        check(calibrations == 3, $sformatf("the calibration ran three times, two of them reruns (%0d)", calibrations));
         #10e6;
-        check(calibrations == 2 && dut.sequence_control.state == FAIL_STATE, "no further rerun in 10 us");
+        check(calibrations == 3 && dut.sequence_control.state == FAIL_STATE, "no further rerun in 10 us");
         check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0, "analog blocks off after cal_fail");
         check(lock_rises == 0, "lock never asserted");
     endtask
@@ -664,11 +776,11 @@ module logic_bench;
     task automatic trim_count_off_by_one();
         bit reached, locked;
         logic [31:0] counts;
-        int low, high, preset_code;
+        int up, dn, preset_code, expected_trim, expected_code;
         status_t status;
         start_up(25, 0, 1'b1, 1'b0);
         wait_state(TRIM_COUNT_STATE, 5e6, reached);
-        while (reached && !dut.sequence_control.trim_high) begin
+        while (reached && !dut.sequence_control.trim_down) begin
             @(posedge ref_clk);
             wait_state(TRIM_COUNT_STATE, 5e6, reached);
         end
@@ -685,15 +797,15 @@ module logic_bench;
         check_calibration(25, 25.0, 1);
         read_register(TRIM_COUNTS, counts);
         read_status(status);
-        low = counts[11:0];
-        high = counts[23:12];
+        dn = counts[11:0];
+        up = counts[23:12];
         preset_code = dut.calculator.code;
-        check(status.trim - trim_formula(low, high - 1, 47) <= 1 && trim_formula(low, high - 1, 47) - status.trim <= 1,
-              $sformatf("trim %0d within one step of the true count's %0d", status.trim,
-                        trim_formula(low, high - 1, 47)));
-        check(preset_code - code_formula(low, high - 1) <= 1 && code_formula(low, high - 1) - preset_code <= 1,
-              $sformatf("preset code %0d within one of the true count's %0d", preset_code,
-                        code_formula(low, high - 1)));
+        expected_trim = trim_formula(up, dn - 1, TARGET_DEFAULT);
+        expected_code = code_formula(up, dn - 1, search_code(25));
+        check(status.trim - expected_trim <= 1 && expected_trim - status.trim <= 1,
+              $sformatf("trim %0d within one step of the true count's %0d", status.trim, expected_trim));
+        check(preset_code - expected_code <= 1 && expected_code - preset_code <= 1,
+              $sformatf("preset code %0d within one of the true count's %0d", preset_code, expected_code));
     endtask
 
     task automatic standby_in_calibration();
@@ -716,7 +828,8 @@ module logic_bench;
         check(reached, "search running again");
         standby = 1'b1;
         repeat (6) @(posedge ref_clk);
-        check(en === 1'b0 && en_vco === 1'b0 && preset === 1'b0, "analog blocks off within six cycles");
+        check(en === 1'b0 && en_vco === 1'b0 && preset_vc1 === 1'b0 && preset_vctrl === 1'b0,
+              "analog blocks off within six cycles");
         read_status(status);
         check(!status.cal_valid, "calibration not valid after standby in the search");
         read_register(STANDBY, standby_word);
@@ -731,8 +844,9 @@ module logic_bench;
     endtask
 
     task automatic near_rail_running();
-        bit locked;
-        real flagged_at;
+        bit locked, trim_clamped, preset_clamped, ratio_refused;
+        int reruns;
+        real flagged_at, locked_at;
         start_up(25, 0, 1'b1, 1'b0);
         wait_lock(8e6, locked);
         check(locked, "first lock");
@@ -745,8 +859,14 @@ module logic_bench;
         check(locked && calibrations == 2, $sformatf("rerun and lock again %.2f us later",
                                                       ($realtime - flagged_at) / 1e6));
         repeat (2) @(posedge ref_clk);
-        check(!cal_fail && !dut.sequence_control.rerun, "no cal_fail, rerun mark cleared by lock");
         check_calibration(25, 25.0, 0);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(!cal_fail && reruns == 1, $sformatf("no cal_fail, one rerun counted after the lock (%0d)", reruns));
+        locked_at = last_lock_rise;
+        wait (dut.sequence_control.reruns == 2'd0 || lock !== 1'b1);
+        check(lock === 1'b1 && $realtime - locked_at > 65535.0 * REFERENCE_PERIOD
+              && $realtime - locked_at < 65540.0 * REFERENCE_PERIOD,
+              $sformatf("the rerun count clears after 65536 cycles of lock (%.2f us)", ($realtime - locked_at) / 1e6));
     endtask
 
     task automatic lock_from_one_percent();
@@ -754,7 +874,7 @@ module logic_bench;
         real control, hold, step, error_at_lock;
         int band_index;
         start_up(25, 0, 1'b1, 1'b0);
-        @(posedge en_pump);
+        @(posedge dut.pump_on);
         band_index = band;
         core.sample(control, hold);
         step = control_step(band_index, control, -0.01, 25.0);
@@ -786,6 +906,161 @@ module logic_bench;
         check_frequency_at($realtime + 1e6, 100.0, "1 us after lock");
     endtask
 
+    // A pump far from its nominal current: the trim moves it back, so that the product of the currents, R1 and
+    // the ring's gain is near the target again
+    task automatic pump_off_nominal(input bit low_current);
+        status_t status;
+        cold_start();
+        read_status(status);
+        if (low_current) check(status.trim > 8, $sformatf("trim %0d above the middle for a weak pump", status.trim));
+        else check(status.trim < 6, $sformatf("trim %0d well below the middle for a strong pump", status.trim));
+    endtask
+
+    // The divider cut for the second half of the up count and the whole down count, so that both codes clamp.
+    // The close at code 44 fails and the rerun's trim clears both bits.
+    task automatic clamped_codes();
+        bit reached, locked, trim_clamped, preset_clamped, ratio_refused;
+        int reruns;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_state(TRIM_COUNT_STATE, 5e6, reached);
+        check(reached, "up count started");
+        repeat (128) @(posedge ref_clk);
+        divider_cut = 1'b1;
+        wait (dut.sequence_control.state == TRIM_CALC_STATE);
+        divider_cut = 1'b0;
+        wait (dut.sequence_control.state == APPROACH_STATE);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(trim_clamped && preset_clamped && trim == 4'd0 && code == 6'd44,
+              $sformatf("trim %0d and code %0d both clamped, and both bits set (%b%b)", trim, code, trim_clamped,
+                        preset_clamped));
+        check_preset_code(25);
+        wait_lock(12e6, locked);
+        check(locked && calibrations == 2, $sformatf("lock after a rerun (%0d calibrations)", calibrations));
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(!trim_clamped && !preset_clamped, "the rerun's trim clears both clamp bits");
+        check_calibration(25, 25.0, 0);
+        check_preset_code(25);
+    endtask
+
+    // A part trimmed away from 8 that reruns: the holds run at 8 again and find the same trim
+    task automatic rerun_from_trim();
+        bit locked;
+        int first_trim, first_up, first_dn, up, dn, counts_before;
+        logic [31:0] counts;
+        status_t status;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "first lock");
+        read_status(status);
+        read_register(TRIM_COUNTS, counts);
+        first_trim = status.trim;
+        first_dn = counts[11:0];
+        first_up = counts[23:12];
+        check(first_trim != 8, $sformatf("first trim %0d is not the middle one", first_trim));
+        #1e6;
+        counts_before = trim_counts_seen;
+        core.start_in_lock(0.15, 0.15);
+        repeat (16) @(posedge ref_clk);
+        check(lock === 1'b0, "lock dropped within 16 cycles of vctrl leaving the window");
+        wait_lock(8e6, locked);
+        check(locked && calibrations == 2, "rerun and lock");
+        check(trim_counts_seen > counts_before + 500, "the rerun's counts ran, at trim 8 with the holds as planned");
+        read_status(status);
+        read_register(TRIM_COUNTS, counts);
+        up = counts[23:12];
+        dn = counts[11:0];
+        check(status.trim == first_trim && up - first_up <= 1 && first_up - up <= 1 && dn - first_dn <= 1
+              && first_dn - dn <= 1,
+              $sformatf("the rerun finds trim %0d again (%0d) from counts %0d and %0d (%0d and %0d)", first_trim,
+                        status.trim, up, dn, first_up, first_dn));
+        check_calibration(25, 25.0, 0);
+    endtask
+
+    // Standby during the down hold: everything off at once, holds released and the matching loop tracking, and
+    // the whole calibration on the wake
+    task automatic standby_in_trim();
+        bit reached, locked;
+        status_t status;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_state(TRIM_COUNT_STATE, 5e6, reached);
+        while (reached && !dut.sequence_control.trim_down) begin
+            @(posedge ref_clk);
+            wait_state(TRIM_COUNT_STATE, 5e6, reached);
+        end
+        check(reached, "down count started");
+        repeat (100) @(posedge ref_clk);
+        standby = 1'b1;
+        repeat (6) @(posedge ref_clk);
+        check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0 && preset_vc1 === 1'b0 && preset_vctrl === 1'b0,
+              "bias, oscillator, pump and presets off within six cycles");
+        check(hold_up === 1'b0 && hold_dn === 1'b0 && track === 1'b1, "holds released and the matching loop tracking");
+        read_status(status);
+        check(!status.cal_valid && status.state == STANDBY_STATE, "standby, calibration not valid");
+        #1e6;
+        standby = 1'b0;
+        wait_state(PRESET_STATE, 1e6, reached);
+        check(reached && calibrations == 2, $sformatf("wake runs the whole calibration (%0d)", calibrations));
+        wait_lock(8e6, locked);
+        check(locked, "lock after the calibration");
+        check_calibration(25, 25.0, 0);
+        check_preset_code(25);
+    endtask
+
+    // vctrl forced out of the window 1 us after every lock: two reruns, then cal_fail
+    bit flag_every_lock = 1'b0;
+
+    always @(posedge lock) if (flag_every_lock) begin
+        #1e6;
+        if (lock === 1'b1) core.start_in_lock(0.15, 0.15);
+    end
+
+    task automatic flag_after_every_lock();
+        bit reached;
+        flag_every_lock = 1'b1;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_state(FAIL_STATE, 40e6, reached);
+        repeat (2) @(posedge ref_clk);
+        check(reached && cal_fail, $sformatf("cal_fail %.2f us after enable", ($realtime - enabled_at) / 1e6));
+        check(lock_rises == 3 && calibrations == 3,
+              $sformatf("three locks and three calibrations, two of them reruns (%0d, %0d)", lock_rises, calibrations));
+        #10e6;
+        check(calibrations == 3 && dut.sequence_control.state == FAIL_STATE, "no further rerun in 10 us");
+        check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0, "analog blocks off after cal_fail");
+    endtask
+
+    // RATIO writes outside 10.24 to 14.08 are refused in lock, and a legal one is taken and followed
+    task automatic ratio_writes();
+        bit locked, trim_clamped, preset_clamped, ratio_refused;
+        int reruns;
+        logic [31:0] word;
+        real hz, target, written_at;
+        real refused [5] = '{5.0, 10.2, 14.1, 28.5, 31.99};
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "lock at 12");
+        foreach (refused[index]) begin
+            write_register(RATIO, $rtoi(refused[index] * 16777216.0 + 0.5));
+            read_register(RATIO, word);
+            read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+            check(word == {5'd12, 24'd0} && ratio_refused && lock === 1'b1,
+                  $sformatf("ratio %.2f refused, 12 kept (%.6f), refusal bit %0d, lock held", refused[index],
+                            word * FRACTION_LSB, ratio_refused));
+        end
+        target = 12.25;
+        write_register(RATIO, $rtoi(target * 16777216.0));
+        written_at = $realtime;
+        read_register(RATIO, word);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(word == $rtoi(target * 16777216.0) && !ratio_refused,
+              $sformatf("ratio %.2f taken (%.6f), refusal bit cleared", target, word * FRACTION_LSB));
+        #(written_at + 5e6 - $realtime);
+        measure_frequency(64, hz);
+        hz = (hz / (target * 312.5e6) - 1.0) * 1e6;
+        check(lock === 1'b1 && hz < 100.0 && hz > -100.0,
+              $sformatf("lock and %.1f ppm from %.2f x 312.5 MHz 5 us after the write", hz, target));
+        check(calibrations == 1 && !cal_fail, "no rerun and no cal_fail");
+    endtask
+
     bit pinning = 1'b0;
     real pinned_control = 0.0;
 
@@ -807,7 +1082,7 @@ module logic_bench;
             check(locked, "lock before the control is pinned");
             #1e6;
         end else begin
-            @(posedge en_pump);
+            @(posedge dut.pump_on);
         end
         core.sample(control, hold);
         pinned_control = control + control_step(band, control, -0.01, 25.0);
@@ -927,6 +1202,13 @@ module logic_bench;
                 else if (case_name == "restart_late") cold_start();
                 else if (case_name == "pinned_in_lock") pinned_control_case(1'b1);
                 else if (case_name == "pinned_from_close") pinned_control_case(1'b0);
+                else if (case_name == "pump_weak") pump_off_nominal(1'b1);
+                else if (case_name == "pump_strong") pump_off_nominal(1'b0);
+                else if (case_name == "clamped_codes") clamped_codes();
+                else if (case_name == "rerun_from_trim") rerun_from_trim();
+                else if (case_name == "standby_in_trim") standby_in_trim();
+                else if (case_name == "flag_after_every_lock") flag_after_every_lock();
+                else if (case_name == "ratio_writes") ratio_writes();
                 else if (case_name == "spread") begin
                     spread();
                     check_profile();
@@ -944,6 +1226,7 @@ module logic_bench;
         // The slow ring of that case can't hold a phase, so its closes are not judged
         if (case_name != "cannot_calibrate") check_closes();
         check(unknown_samples == 0, $sformatf("no unknown output after reset (%0d samples)", unknown_samples));
+        check(protocol_errors == 0, $sformatf("trim pins and detector holds as planned (%0d off)", protocol_errors));
         check(range_errors == 0, $sformatf("modulator range held (%0d out)", range_errors));
         $display("failures = %0d", failures);
         $finish;
