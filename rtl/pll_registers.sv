@@ -60,7 +60,7 @@ module pll_registers (
     localparam logic [28:0] RATIO_DEFAULT = {5'd12, 24'd0};
     localparam logic [7:0] TEMPERATURE_DEFAULT = 8'd25;
     // Count difference of the two holds that gives the loop gain in the middle of its window
-    localparam logic [7:0] TRIM_TARGET_DEFAULT = 8'd41;
+    localparam logic [7:0] TRIM_TARGET_DEFAULT = 8'd46;
 
     // Ratios of 10.24 to 14.08, the output range over the reference. With the spread's 0.06 below and the
     // modulator's -3 to +4 every modulus stays within 7 to 18.

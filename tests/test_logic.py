@@ -214,3 +214,15 @@ def test_the_calculator_fails_on_a_difference_of_zero_or_less(calculator):
 def test_the_calculator_bench_refuses_a_missing_count(calculator):
     with pytest.raises(LogicBenchError):
         calculator(398, 348, 29)
+
+
+def test_the_linear_model_takes_the_same_choice_as_the_calculator(calculator):
+    from pllbench import linear
+    pairs = [(384 + delta // 2 + shift, 384 - delta + delta // 2 + shift) for delta in (9, 23, 38, 46, 55, 120)
+             for shift in (-30, 0, 45)]
+    for up, dn in pairs:
+        for preset in (29, 35):
+            rtl = calculator(up, dn, preset, linear.TRIM_TARGET)
+            model = linear.trim_code(up, dn, preset)
+            assert (rtl["trim"], rtl["code"], rtl["trim_clamped"], rtl["preset_clamped"]) == (
+                model.trim, model.code, int(model.trim_clamped), int(model.preset_clamped)), (up, dn, preset)

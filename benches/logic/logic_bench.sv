@@ -41,7 +41,7 @@ module logic_bench;
     localparam int TRIM_MATCH_STATE = 18;
 
     // Trim target at reset, and the calculator's nominal hold span in quarter codes
-    localparam int TARGET_DEFAULT = 41;
+    localparam int TARGET_DEFAULT = 46;
     localparam int HOLD_SPAN = 66;
 
     // Comparator offset of the offset cases

@@ -49,7 +49,7 @@ and to unused addresses are ignored, and unused addresses read 0.
 | Address | Name | Bits | Field | Reset | Access |
 |---|---|---|---|---|---|
 | 0x01 | RATIO | 28:0 | ratio, 5 integer and 24 fraction bits. A write outside 10.24 to 14.08 is refused and the ratio kept | 12.0 | RW |
-| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at | 41 | RW |
+| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at | 46 | RW |
 | 0x08 | STATUS | 3 | rerun: the rerun count is not zero | 0 | RO |
 | 0x09 | TRIM_COUNTS | 11:0 | divider edges with dn held on (count_dn) | 0 | RO |
 | | | 23:12 | divider edges with up held on (count_up) | 0 | RO |
@@ -59,8 +59,9 @@ and to unused addresses are ignored, and unused addresses read 0.
 | | | 4:3 | reruns since the last calibration started by reset or register | 0 | RO |
 
 TRIM_TARGET is the count difference that the pump's two holds at the chosen trim should give, with the same
-band, resistors and ring. Its default of 41 is a first value, to be replaced by the one that the linear model
-puts in the middle of the bandwidth window. It is the register's reset value (`TRIM_TARGET_DEFAULT` in
+band, resistors and ring. Its default of 46 is the middle of the loop gains that the bandwidth and phase margin
+rows allow over the passive spread, read through Rs / R1 = 1.071, so that a trim error of 18% either way still
+meets them (design note on the trim's holds). It is the register's reset value (`TRIM_TARGET_DEFAULT` in
 `pll_registers`), so that one line changes it.
 
 The ratio range is the output range of 3.2 to 4.4 GHz over the 312.5 MHz reference. Its lowest and highest words
