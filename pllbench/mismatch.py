@@ -218,18 +218,19 @@ def threshold_slopes(controls, frequencies, vdd):
 
 
 def checked_holds(holds, preset_voltage, resistance):
-    """The pump's holds as trim_holds returns them: currents in A into vctrl, so the down current is negative, and
-    vctrl at the end of each hold."""
+    """The pump's holds as trim_holds returns them: the up side's current into vctrl and the down side's out of it,
+    both in A, and vctrl at the end of each hold."""
     if not isinstance(holds, dict) or any(key not in holds for key in HOLD_KEYS):
         raise MeasureError(f"the trim's holds lack one of {', '.join(HOLD_KEYS)}")
     values = {key: holds[key] for key in HOLD_KEYS}
     if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values.values()):
         raise MeasureError("a value of the trim's holds is not a number")
-    if not (values["i_up"] > 0 > values["i_dn"] and values["v_up"] > preset_voltage > values["v_dn"]):
+    if not (values["i_up"] > 0 < values["i_dn"] and values["v_up"] > preset_voltage > values["v_dn"]):
         raise MeasureError(f"the holds moved vctrl to {values['v_up']:.4f} and {values['v_dn']:.4f} V with "
                            f"{values['i_up'] * 1e6:.3f} and {values['i_dn'] * 1e6:.3f} uA, not up and then down")
     for side in ("up", "dn"):
-        moved, expected = values[f"v_{side}"] - preset_voltage, values[f"i_{side}"] * resistance
+        sign = 1 if side == "up" else -1
+        moved, expected = values[f"v_{side}"] - preset_voltage, sign * values[f"i_{side}"] * resistance
         if abs(moved / expected - 1) > HOLD_AGREEMENT:
             raise MeasureError(f"the {side} hold moved vctrl {moved * 1e3:.2f} mV, not the {expected * 1e3:.2f} mV "
                                f"that its current gives through Rs")
@@ -296,7 +297,7 @@ def trim_line(seed, found):
     chosen, holds = found["chosen"], found["holds"]
     flags = [name for name in ("trim_clamped", "preset_clamped") if chosen[name]]
     return (f"# seed {seed}: holds up {holds['i_up'] * 1e6:.3f} uA to {holds['v_up']:.4f} V, down "
-            f"{-holds['i_dn'] * 1e6:.3f} uA to {holds['v_dn']:.4f} V; counts {chosen['count_up']} and "
+            f"{holds['i_dn'] * 1e6:.3f} uA to {holds['v_dn']:.4f} V; counts {chosen['count_up']} and "
             f"{chosen['count_dn']}, trim {chosen['trim']}, preset code {chosen['code']}"
             + "".join(f", {flag}" for flag in flags) + "; "
             + ", ".join(f"{name} {value['icp'] * 1e6:.3f} uA {value['bandwidth']:.3f} MHz {value['margin']:.1f} deg"

@@ -318,7 +318,7 @@ def test_threshold_slopes_are_the_segments_beside_each_threshold():
 
 def holds_of(up_ua=25.0, down_ua=25.0, preset=29, resistance=3.52e3):
     centre = preset / 64 * VDD
-    return {"i_up": up_ua * 1e-6, "i_dn": -down_ua * 1e-6, "v_up": centre + up_ua * 1e-6 * resistance,
+    return {"i_up": up_ua * 1e-6, "i_dn": down_ua * 1e-6, "v_up": centre + up_ua * 1e-6 * resistance,
             "v_dn": centre - down_ua * 1e-6 * resistance}
 
 
@@ -327,14 +327,14 @@ def test_holds_pass_with_the_down_current_out_of_vctrl():
     assert mismatch.checked_holds(holds, 29 / 64 * VDD, 3.52e3) == holds
 
 
-@pytest.mark.parametrize("garble", ["missing", "nan", "down_positive", "microamps", "swapped", "text"])
+@pytest.mark.parametrize("garble", ["missing", "nan", "down_negative", "microamps", "swapped", "text"])
 def test_garbled_holds_fail(garble):
     holds = holds_of(26.0, 24.0)
     if garble == "missing":
         del holds["v_dn"]
     elif garble == "nan":
         holds["i_up"] = float("nan")
-    elif garble == "down_positive":
+    elif garble == "down_negative":
         holds["i_dn"] = -holds["i_dn"]
     elif garble == "microamps":
         holds["i_up"] *= 1e6
