@@ -145,6 +145,19 @@ clean clone of commit b2426e0:
 | Spread depth (%) | 0.4996 | 0.4997 | 0.4991 | 0.45 to 0.55 |
 | Spread tracking error (%) | 0.0023 | 0.0024 | 0.0018 | 0.05 |
 
+The table above was made before the trim moved to the pump's holds. With the hold trim (48 more cycles for the
+matching loop, two more for the arithmetic) the test plans of `tests/cases`, which hold the plan's values and not
+the fitted schematic figures, give the figures below. They come from the model, in runs by hand of
+`python3 -m pllbench.model --parameters tests/cases/model_plan_tt.txt` and of the same with `model_plan_ss.txt`.
+
+| Figure | tt plan | ss plan | Specification |
+|---|---|---|---|
+| Cold start (us) | 4.05 | 4.25 | 5 |
+| Relock, worst stored code (us) | 0.672 | 0.863 | 1 |
+| Relock with search (us) | 4.65 | 4.30 | 5 |
+| Spread depth (%) | 0.4999 | 0.4999 | 0.45 to 0.55 |
+| Spread tracking error (%) | 0.0026 | 0.0028 | 0.05 |
+
 With the comparator's offset read in each calibration, the worst stored code is the one that the offset's
 fraction of a code and the spread put below vctrl, and every relock meets 1 us with at least 22% margin. Before
 the offset calibration the same cases took 0.721, 0.990 and 1.207 us (design note on the relock with the worst
