@@ -1,5 +1,7 @@
 """Reading the logic benches' output."""
 
+import random
+import subprocess
 import sys
 
 import pytest
@@ -7,6 +9,7 @@ from children import busy_child, printed_minutes
 
 from pllbench import logic
 from pllbench.logic import LogicBenchError
+from pllbench.model import read_parameters
 
 PASSING_CASE = """case cold_start
 pass: lock asserted 4.09 us after enable (limit 8)
@@ -142,7 +145,6 @@ def test_cpu_minutes_are_printed_when_the_bench_fails(monkeypatch, tmp_path, cap
 
 @pytest.mark.parametrize("name, factor", [("pump_weak", 0.6), ("pump_strong", 1.4)])
 def test_the_pump_cases_scale_every_current_and_nothing_else(tmp_path, name, factor):
-    from pllbench.model import read_parameters
     typical = read_parameters(logic.TYPICAL)
     derived = read_parameters(logic.derived_parameters(name, tmp_path))
     assert derived["pump_current"] == pytest.approx([value * factor for value in typical["pump_current"]], rel=1e-9)
@@ -166,7 +168,6 @@ def calculator_mirror(up, dn, preset, target, span=66):
 
 @pytest.fixture(scope="module")
 def calculator(tmp_path_factory):
-    import subprocess
     folder = tmp_path_factory.mktemp("calculator")
     image = folder / "calculator.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(logic.CASES_FOLDER / "trim_calculator_bench.sv"),
@@ -196,7 +197,6 @@ def test_the_calculator_gives_the_known_answers(calculator, up, dn, preset, targ
 
 
 def test_the_calculator_follows_its_arithmetic_bit_for_bit(calculator):
-    import random
     pick = random.Random(7)
     pairs = [(384 + delta // 2 + shift, 384 - delta + delta // 2 + shift) for delta in (1, 2, 17, 29, 41, 46, 63, 200)
              for shift in (-40, -3, 0, 5, 60)]
