@@ -56,7 +56,7 @@ and to unused addresses are ignored, and unused addresses read 0.
 | 0x0b | LIMITS | 0 | the last trim code was clamped, cleared when the next trim starts | 0 | RO |
 | | | 1 | the last preset code was clamped, cleared when the next trim starts | 0 | RO |
 | | | 2 | the last RATIO write was refused, cleared by the next accepted one | 0 | RO |
-| | | 4:3 | reruns since the last calibration started by reset or register | 0 | RO |
+| | | 4:3 | rerun count, cleared by 65536 cycles of lock or a calibration started by reset or register | 0 | RO |
 
 TRIM_TARGET is the count difference that the pump's two holds at the chosen trim should give, with the same
 band, resistors and ring. Its default of 41 is a first value, to be replaced by the one that the linear model
