@@ -921,8 +921,8 @@ def judge_transistor_runs(runs, comparison, vdd, sequence):
 
 # Parameters that a model run started in lock never reads: the bias is ready and the ring running from the start,
 # the DAC and the comparator stay idle, and the band, the trim and the temperature do not move
-IDLE_PARAMETERS = {"bias_ready_cold": 0.0, "bias_ready_wake": 0.0, "dac_tau": 10e-9, "comparator_offset": 0.0,
-                   "comparator_delay": 0.0, "ring_start_delay": 0.0}
+IDLE_PARAMETERS = {"bias_ready_cold": 0.0, "bias_ready_wake": 0.0, "dac_tau": 10e-9, "dac_resistance": 0.0,
+                   "comparator_offset": 0.0, "comparator_delay": 0.0, "ring_start_delay": 0.0}
 TRIM_RATIO = 1.1
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
