@@ -220,7 +220,7 @@ Every local net carries `{cwire}`, every resistor `{R*rspread}` and every capaci
 | `pfd` | vdd vss ref fb up upb dn dnb | two true single-phase flops with weak keepers, and a full-swing NOR reset followed by two inverters, so that the reset reaches the rail and lasts until the slower flop has cleared (27, 37 and 22 ps of reset overlap at tt, ss and ff, `model_overlap_ps` of the `loop` bench in the CI run of b2426e0) |
 | `charge_pump` | vdd vss en up upb dn dnb trim3..trim0 iref iamp vctrl | steered source and sink, a dump buffer that holds the dump node at vctrl while either side is steered, a replica loop that matches up and down, and a 4-bit geometric trim of 10% steps from 12 to 50 uA. `iamp` is left unconnected inside |
 | `loop_filter` | vctrl vc1 vss | R1 3.3 kohm, C1 50 pF, C2 2 pF |
-| `vdac` | vdd vss en code5..code0 preset vctrl vc1 vref vlo vhi | R-2R ladder, ratiometric to VDD, with preset switches to vctrl and vc1 and a separate string for vlo and vhi |
+| `vdac` | vdd vss en code5..code0 preset_vc1 preset_vctrl vctrl vc1 vref vlo vhi | R-2R ladder, ratiometric to VDD, with a preset switch to vc1 and one to vctrl, each with its own pin, and a separate string for vlo and vhi |
 | `window_comparator` | vdd vss clk en vctrl vlo vhi vref near_low near_high above | three sense latches on the reference edge, each followed by a set-reset latch |
 | `bias` | vdd vss en iref_pump ibias_vco ibias_amp | beta multiplier with start-up and a settling window, always on as the standby trickle, and a V/I amplifier that forces VDD/4 for the pump reference. `ibias_amp` is no longer loaded |
 | `vco` | vdd vss en vctrl ibias band3..band0 ring | three current-starved stages whose reference current is the sum of a copy of vctrl and a copy of VDD/2 across resistors of one kind, so that the gain is linear in vctrl and the fine range is the same fraction in every band. The ring and its control path run at eight times the current that the frequency alone needs, for the jitter |
@@ -245,11 +245,14 @@ The document on the logic has its ports, the sequences of a cold start, the clos
 wake, the comparator offset walk, the crossings and the results of its bench.
 
 A calibration turns the bias on, presets the control voltage from the temperature register, searches the band in
-four binary steps at a ratio of 12 over 64 cycles, trims the pump from two counts at a ratio of 8 over 256 cycles
-at codes 24 and 40, presets the interpolated code, reads the comparator's offset against it, and closes the loop
-with the divider restarted on a reference edge. Standby from lock stores the control code found by a six-step
-search less that offset; a wake presets the stored code plus the drift coefficient times the temperature change.
-A near-rail flag reruns the calibration, and a flag straight after a rerun sets cal_fail.
+four binary steps at a ratio of 12 over 64 cycles, and then trims the pump at a ratio of 8. For the trim, vc1 stays
+held at the search's preset while vctrl is freed, and the pump's up side and then its down side are held on at
+trim code 8 for 256 counted cycles each, so that the two counts differ by (Iup + Idn) Rs Kvco. The logic sets the
+trim that brings that product to its target, presets the code that the same counts interpolate, reads the
+comparator's offset against it, and closes the loop with the divider restarted on a reference edge. Standby from
+lock stores the control code found by a six-step search less that offset; a wake presets the stored code plus the
+drift coefficient times the temperature change. A near-rail flag reruns the calibration, at most twice before
+cal_fail.
 
 Registers (32 bits, written on the rising edge of ref_clk, read one cycle after the address):
 
@@ -259,30 +262,34 @@ Registers (32 bits, written on the rising edge of ref_clk, read one cycle after 
 | | | 1 | spread enable | 0 | RW |
 | | | 2 | LSB dither of the modulator | 0 | RW |
 | | | 3 | start: a whole calibration from the bias on, clears cal_fail | 0 | W, reads 0 |
-| 0x01 | RATIO | 28:24 | ratio, integer part | 12 | RW |
+| 0x01 | RATIO | 28:24 | ratio, integer part. A write outside 10.24 to 14.08 is refused and the ratio kept | 12 | RW |
 | | | 23:0 | ratio, fraction | 0 | RW |
 | 0x02 | TEMPERATURE | 7:0 | die temperature, whole degrees C | 25 | RW |
 | 0x03 | DRIFT | 7:0 | drift coefficient, signed, LSB 1/256 DAC code per degree C | 0 | RW |
 | 0x04 | SEED1 | 23:0 | modulator error seed 1 | 0 | RW |
 | 0x05 | SEED2 | 23:0 | modulator error seed 2 | 0 | RW |
 | 0x06 | SEED3 | 23:0 | modulator error seed 3 | 0 | RW |
-| 0x07 | TRIM_TARGET | 7:0 | count difference that trim 8 stands for | 47 | RW |
+| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at | 46 | RW |
 | 0x08 | STATUS | 0 | lock | 0 | RO |
 | | | 1 | cal_fail | 0 | RO |
 | | | 2 | cal_valid: a code was stored in lock and the band and trim are still the ones it was stored with | 0 | RO |
-| | | 3 | rerun: the running calibration is a rerun, cleared by lock | 0 | RO |
+| | | 3 | rerun: the rerun count is not zero | 0 | RO |
 | | | 7:4 | band | 8 | RO |
 | | | 11:8 | trim | 8 | RO |
 | | | 17:12 | stored control code | 32 | RO |
 | | | 23:18 | DAC code on the pins | 32 | RO |
 | | | 28:24 | sequencer state (table below) | 0 | RO |
-| 0x09 | TRIM_COUNTS | 11:0 | divider edges at code 24 | 0 | RO |
-| | | 23:12 | divider edges at code 40 | 0 | RO |
+| 0x09 | TRIM_COUNTS | 11:0 | divider edges with dn held on (count_dn) | 0 | RO |
+| | | 23:12 | divider edges with up held on (count_up) | 0 | RO |
 | 0x0a | STANDBY | 7:0 | temperature stored with the code | 0 | RO |
 | | | 13:8 | wake code | 32 | RO |
 | | | 14 | wake code inside the window (20 to 44) | 0 | RO |
 | | | 18:16 | comparator offset read by the last calibration, signed, in DAC codes | 0 | RO |
 | | | 19 | the offset walk reached its end (three codes), so the offset may be larger | 0 | RO |
+| 0x0b | LIMITS | 0 | the last trim code was clamped, cleared when the next trim starts | 0 | RO |
+| | | 1 | the last preset code was clamped, cleared when the next trim starts | 0 | RO |
+| | | 2 | the last RATIO write was refused, cleared by the next accepted one | 0 | RO |
+| | | 4:3 | rerun count, cleared by 65536 cycles of lock or a calibration started by reset or register | 0 | RO |
 
 ## Models
 

@@ -43,17 +43,22 @@ and the lowest band that ran fast has the count nearer 64, ties going to the low
 gives 66 counts in band 8, 51 in band 4, 58 in band 6 and 62 in band 7 ends with bands 7 and 8 both two counts from
 64, and band 7 is kept.
 
-The pump trim follows with the loop still open. The divider runs at 8 and counts 256 reference cycles at DAC code
-24 and then at code 40. With delta the difference of the two counts, the logic sets
+The pump trim follows with the loop still open and the divider at 8. The DAC keeps vc1 at the search's preset
+code P while its switch onto vctrl opens, and the pump, at trim code 8 whatever code it had before, is first held
+with its up side on and then with its down side on, each for 32 cycles of settling and 256 counted cycles. vctrl
+then sits at vc1 + Iup Rs and at vc1 - Idn Rs, Rs being R1 with the ladder's output resistance and the switch
+(Rs / R1 = 1.071), so the difference of the two counts reads (Iup + Idn) Rs Kvco, the product that sets the
+bandwidth, with the pump's mismatch, the resistor spread and the ring's gain in it. Before the holds the pump idles
+with both presets on so that its matching loop settles, and through the holds the sink's gate is held on its
+capacitor. With delta = count_up - count_dn and sum = count_up + count_dn, the logic sets
 
-    trim = clamp(8 + round(ln(TRIM_TARGET / delta) / ln 1.1), 0, 15)
-    code = clamp(round(24 + 16 (384 - count at 24) / delta), 20, 44)
+    trim = the number of steps s (0 to 14) with TRIM_TARGET >= delta x 1.1^(s - 7.5)
+    code = clamp(P + round(66 (768 - sum) / (8 delta)), 20, 44)
 
-so the pump current tracks the measured oscillator gain and the loop closes from the interpolated code. Because the
-two codes are fractions of VDD and the pump reference is a fraction of VDD across a resistor of the same kind as
-R1, the bandwidth no longer depends on the supply, the resistor spread or the gain, only on the trim's resolution
-and the curvature of the gain. The trim reads the oscillator's gain only, not the pump's own mismatch (see Unmet
-and stretch rows).
+where 66 is the nominal (Iup + Idn) Rs at trim 8 in quarter DAC codes, and the loop closes from that code. Either
+code that had to be clamped sets its bit in LIMITS. The target of 46 counts is the middle of the loop gains that
+the bandwidth and phase margin rows allow over the passive spread, so that the trim's whole error of 18% either way
+(counts, step, the gain's curvature, switch and matching) still meets them.
 
 Before the close, the DAC tap walks against the held filter to read the comparator's offset in whole codes, so that
 the code stored at standby is not moved by it. The divider is then restarted on a reference edge, one divider cycle
@@ -114,7 +119,10 @@ The two halves are joined by these nets.
 | en | en | logic to core | 1 | Enables the bias, DAC and comparator |
 | en_vco | en_vco | logic to core | 1 | Enables the ring, and holds div_clk low while it is low |
 | en_pump | en_pump | logic to core | 1 | Enables the pump. It changes on the falling edge of ref_clk |
-| preset | preset | logic to core | 1 | DAC drives vctrl and vc1 to its tap |
+| preset_vc1 | preset_vc1 | logic to core | 1 | DAC drives vc1 to its tap |
+| preset_vctrl | preset_vctrl | logic to core | 1 | DAC drives vctrl to its tap |
+| hold_up, hold_dn | hold_up, hold_dn | logic to core | 1 each | Detector input holds: 00 normal, 10 up held on, 01 dn held on, 11 idle |
+| track | track | logic to core | 1 | Pump's matching loop drives the sink's gate; low only through the trim's two holds |
 | code[5:0] | code5..code0 | logic to core | 6 | DAC code |
 | band[3:0] | band3..band0 | logic to core | 4 | Oscillator band |
 | trim[3:0] | trim3..trim0 | logic to core | 4 | Pump trim |
@@ -134,30 +142,34 @@ read-only registers and to unused addresses are ignored, and unused addresses an
 | | | 1 | spread enable | 0 | RW |
 | | | 2 | LSB dither of the modulator | 0 | RW |
 | | | 3 | start, a whole calibration from the bias on, which also clears cal_fail | 0 | W, reads 0 |
-| 0x01 | RATIO | 28:24 | ratio, integer part | 12 | RW |
+| 0x01 | RATIO | 28:24 | ratio, integer part. A write outside 10.24 to 14.08 is refused, the ratio kept and LIMITS bit 2 set | 12 | RW |
 | | | 23:0 | ratio, fraction | 0 | RW |
 | 0x02 | TEMPERATURE | 7:0 | die temperature in whole °C, which selects the search preset and sets the wake code | 25 | RW |
 | 0x03 | DRIFT | 7:0 | drift coefficient, signed, LSB 1/256 DAC code per °C | 0 | RW |
 | 0x04 | SEED1 | 23:0 | modulator error seed 1 | 0 | RW |
 | 0x05 | SEED2 | 23:0 | modulator error seed 2 | 0 | RW |
 | 0x06 | SEED3 | 23:0 | modulator error seed 3 | 0 | RW |
-| 0x07 | TRIM_TARGET | 7:0 | count difference that trim code 8 stands for | 47 | RW |
+| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at | 46 | RW |
 | 0x08 | STATUS | 0 | lock | 0 | RO |
 | | | 1 | cal_fail | 0 | RO |
 | | | 2 | cal_valid, set when a code was stored in lock and the band and trim are still the ones it was stored with | 0 | RO |
-| | | 3 | rerun, set while the running calibration is a rerun and cleared by lock | 0 | RO |
+| | | 3 | rerun, set while the rerun count is not zero | 0 | RO |
 | | | 7:4 | band | 8 | RO |
 | | | 11:8 | trim | 8 | RO |
 | | | 17:12 | stored control code | 32 | RO |
 | | | 23:18 | DAC code on the pins | 32 | RO |
 | | | 28:24 | sequencer state (table below) | 0 | RO |
-| 0x09 | TRIM_COUNTS | 11:0 | divider edges at code 24 | 0 | RO |
-| | | 23:12 | divider edges at code 40 | 0 | RO |
+| 0x09 | TRIM_COUNTS | 11:0 | divider edges with dn held on (count_dn) | 0 | RO |
+| | | 23:12 | divider edges with up held on (count_up) | 0 | RO |
 | 0x0a | STANDBY | 7:0 | temperature stored with the code | 0 | RO |
 | | | 13:8 | wake code | 32 | RO |
 | | | 14 | wake code inside the window (20 to 44) | 0 | RO |
 | | | 18:16 | comparator offset read by the last calibration, signed, in DAC codes | 0 | RO |
 | | | 19 | the offset walk reached its end (three codes), so the offset may be larger | 0 | RO |
+| 0x0b | LIMITS | 0 | the last trim code was clamped, cleared when the next trim starts | 0 | RO |
+| | | 1 | the last preset code was clamped, cleared when the next trim starts | 0 | RO |
+| | | 2 | the last RATIO write was refused, cleared by the next accepted one | 0 | RO |
+| | | 4:3 | rerun count, cleared by 65536 cycles of lock or by a calibration started by reset or register | 0 | RO |
 
 The sequencer state in STATUS bits 28:24 reads as follows.
 
@@ -169,11 +181,13 @@ The sequencer state in STATUS bits 28:24 reads as follows.
 | 3 | SEARCH_GUARD | 9 | HOLD | 15 | WAKE |
 | 4 | SEARCH_COUNT | 10 | CLOSE | 16 | FAIL |
 | 5 | TRIM_SETTLE | 11 | RUN | 17 | OFFSET |
+| 18 | TRIM_MATCH | | | | |
 
 The product's set-up writes TEMPERATURE and DRIFT, and RATIO and the seeds if it needs them, and then sets enable.
-The seeds must only change while the loop is open, because the modulator keeps its states XORed with them. RATIO
-writes are not range-checked yet, so software must keep every modulus inside 6 to 31 after the spread and the
-modulator's -3 to +4. Every figure in this datasheet was taken at a ratio of 12.0, with the spread where stated.
+The seeds must only change while the loop is open, because the modulator keeps its states XORed with them. A RATIO
+write outside 10.24 to 14.08 (words 171798692 to 236223201) is refused, so that every modulus stays inside the
+divider's 6 to 31 after the spread and the modulator's -3 to +4. The search and the trim aim at 3.75 GHz, so a
+ratio far from 12 is reached by the closed loop within the band that the calibration kept. Every figure in this datasheet was taken at a ratio of 12.0, with the spread where stated.
 
 ## Operating modes
 
@@ -181,13 +195,14 @@ modulator's -3 to +4. Every figure in this datasheet was taken at a ratio of 12.
 
 Setting enable in CONTROL starts the calibration, and every step runs on ref_clk.
 
-| Step | en, en_vco, preset | Divider | Reference cycles |
+| Step | en, en_vco, preset_vc1 (and preset_vctrl where it differs) | Divider | Reference cycles |
 |---|---|---|---|
 | Bias | 1, 0, 0 | | 32 |
 | Preset for the search | 1, 1, 1 | 12 | 32 and the acknowledge |
 | Band search, four steps | 1, 1, 1 | 12 | 4 x (8 + 64) |
-| Trim at code 24, then 40 | 1, 1, 1 | 8 | 2 x (32 + 256) |
-| Trim arithmetic | 1, 1, 1 | 8 | 26 |
+| Matching loop settles at trim 8, pump idle | 1, 1, 1 | 8 | 48 and the acknowledge |
+| Up held on, then down held on, vc1 preset only | 1, 1, 1 and 0 | 8 | 2 x (32 + 256) |
+| Trim arithmetic | 1, 1, 1 | 8 | 28 |
 | Preset of the interpolated code | 1, 1, 1 | 12 | 48 and the acknowledge |
 | Comparator offset walk, filter holding the code | 1, 1, 0 | 12 | 8 a step, 18 to 34 |
 | Hold, then restart on a reference edge | 1, 0 then 1, 1 then 0 | 12 | 2 |
@@ -209,7 +224,7 @@ with either high is a wide sample.
 | Lock lost | four wide samples in a row, a window two or more edges off 64, or a near-rail flag |
 | Near-rail flag | near_low or near_high on four rising reference edges in a row |
 
-A near-rail flag in closed loop, or a close that can't align, reruns the search and trim and sets the rerun bit.
+A near-rail flag in closed loop, or a close that can't align, reruns the search and trim and counts a rerun.
 The closed-loop `loop` bench of the CI run of commit f433d0c (schematic, behavioural
 oscillator and divider in the settling run) gave these operating points.
 
@@ -246,15 +261,16 @@ with the RTL).
 
 cal_fail is set, the core turned off and the sequencer stopped in FAIL when:
 
-- a second near-rail flag, or a second close that can't align, comes before lock has been regained after a rerun,
+- a third near-rail flag, or a third close that can't align, comes while the rerun count stands at two (the count
+  clears after 65536 cycles of lock, or on a calibration started by reset or register),
 - the trim's two counts differ by zero or less, which means an oscillator that does not tune,
 - the divider side does not acknowledge a word within 255 reference cycles (no div_clk).
 
 Only start or enable begin another calibration. The logic bench's `cannot_calibrate` case (every band at half
-speed) ends in cal_fail after one rerun, and its `no_divider` case ends in cal_fail without a rerun (the run of the
-logic bench around the real-number model with the architecture's first-cut parameters that the document Logic
-records in its section Verification). Note that a flag which returns after every lock still reruns the calibration
-without end, because lock clears the rerun mark (see Unmet and stretch rows).
+speed) ends in cal_fail after two reruns, its `flag_after_every_lock` case (a flag that returns after every lock)
+ends in cal_fail after two reruns, and its `no_divider` case ends in cal_fail without a rerun (the run of the logic
+bench around the real-number model with the architecture's first-cut parameters that the document Logic records in
+its section Verification).
 
 ## Electrical characteristics
 
