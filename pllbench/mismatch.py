@@ -253,7 +253,9 @@ def neighbours(code):
 
 
 def seed_loop(trim, currents, slopes, passives):
-    """Bandwidth (MHz) and phase margin at each threshold with the seed's mean of up and down at its code.
+    """Bandwidth (MHz) and phase margin at each threshold with the weaker of the seed's up and down currents at
+    its code. The static phase error puts the net charge's zero where the weaker side's pulse is the longer, so
+    a small phase change moves that side's pulse alone, and its current is the detector's gain there.
     currents: {(side, fraction, code): uA} at both thresholds and the code's neighbours, which must rise with
     the code."""
     r1, c1, c2 = passives
@@ -271,21 +273,42 @@ def seed_loop(trim, currents, slopes, passives):
         if np.any(np.diff(means) <= 0):
             raise MeasureError(f"the pump's current does not rise with the code around {trim} at the {name} "
                                f"threshold")
-        icp = 0.5 * (float(currents[("up", round(fraction, 6), trim)]) + float(currents[("dn", round(fraction, 6),
-                                                                                            trim)])) * 1e-6
+        icp = min(float(currents[(side, round(fraction, 6), trim)]) for side in ("up", "dn")) * 1e-6
         loop_model = linear.Loop(icp=icp, kvco=slopes[name], ratio=linear.RATIO, r1=r1, c1=c1, c2=c2)
         found[name] = {"icp": icp, "bandwidth": linear.bandwidth_hz(loop_model) / 1e6,
                        "margin": linear.phase_margin_deg(loop_model)}
     return found
 
 
+def static_holds(corner, name, setting, code=linear.TRIM_MIDDLE):
+    """The trim's two holds at code 8 from the pump's static currents: each side steered into vctrl held where
+    the nominal pump's holds put it, and vctrl then at the preset plus or minus that current through Rs. The
+    pump's matching loop acts on its replica, which the holds do not disturb, so a hold is the static state."""
+    preset, resistance, (upper, lower) = setting["preset_voltage"], setting["resistance"], setting["hold_points"]
+    currents = pump.static_currents(corner, name, points=(upper / corner.vdd, lower / corner.vdd), codes=(code,))
+    try:
+        up = float(currents[("up", round(upper / corner.vdd, 6), code)]) * 1e-6
+        down = float(currents[("dn", round(lower / corner.vdd, 6), code)]) * 1e-6
+    except KeyError as error:
+        raise MeasureError(f"no static current for the hold {error.args[0]}") from None
+    return {"i_up": up, "i_dn": down, "v_up": preset + up * resistance, "v_dn": preset - down * resistance}
+
+
+def nominal_hold_points(corner, preset, resistance, code=linear.TRIM_MIDDLE):
+    """vctrl in the nominal pump's up and down holds, from its static currents at the preset."""
+    currents = pump.static_currents(corner, "nominal_holds", points=(preset / corner.vdd,), codes=(code,))
+    key = round(preset / corner.vdd, 6)
+    up, down = (float(currents[(side, key, code)]) * 1e-6 for side in ("up", "dn"))
+    if not (up > 0 and down > 0):
+        raise MeasureError(f"the nominal pump drives {up * 1e6:.3f} and {down * 1e6:.3f} uA at code {code}")
+    return preset + up * resistance, preset - down * resistance
+
+
 def trim_run(corner, name, setting):
     """The trim of one seeded corner: the holds at code 8, the logic's choice, and the loop at both thresholds
     with the currents at that choice."""
-    if not hasattr(pump, "trim_holds"):
-        raise MeasureError("pllbench/pump.py has no trim_holds()")
-    holds = checked_holds(pump.trim_holds(corner, setting["preset_voltage"], setting["resistance"], name,
-                                          code=linear.TRIM_MIDDLE), setting["preset_voltage"], setting["resistance"])
+    holds = checked_holds(static_holds(corner, f"{name}_holds", setting), setting["preset_voltage"],
+                          setting["resistance"])
     chosen = seed_trim(setting["curve"], holds, setting["preset"])
     currents = pump.static_currents(corner, f"{name}_static", points=tuple(THRESHOLDS.values()),
                                     codes=neighbours(chosen["trim"]))
@@ -323,8 +346,9 @@ def trim_setting(corner):
     preset = oscillator.preset_code(corner.temp)
     resistance = passives[0] + blocks.measure_dac_resistance(corner, preset)
     band, curve = kept_curve(corner)
-    return {"passives": passives, "preset": preset, "preset_voltage": preset / 64 * corner.vdd,
-            "resistance": resistance, "band": band, "curve": curve,
+    voltage = preset / 64 * corner.vdd
+    return {"passives": passives, "preset": preset, "preset_voltage": voltage, "resistance": resistance,
+            "hold_points": nominal_hold_points(corner, voltage, resistance), "band": band, "curve": curve,
             "slopes": threshold_slopes(*curve, corner.vdd)}
 
 

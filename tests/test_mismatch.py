@@ -223,7 +223,7 @@ def test_a_larger_c1_in_the_netlist_moves_the_bandwidth(tmp_path):
         pytest.approx(3.65, abs=0.05)
 
 
-def test_the_bandwidth_follows_the_gain_and_the_mean_current():
+def test_the_bandwidth_follows_the_gain_and_the_weaker_current():
     def low(ua, slope, **sides):
         return mismatch.seed_loop(8, threshold_currents(ua, **sides), {"low": slope, "high": slope}, PLAN)["low"]
 
@@ -231,8 +231,9 @@ def test_the_bandwidth_follows_the_gain_and_the_mean_current():
     assert low(25.0, 2.6e9)["margin"] == pytest.approx(64.9, abs=0.1)
     assert low(25.0, 5.2e9)["bandwidth"] == pytest.approx(7.86, abs=0.05)
     assert low(12.5, 5.2e9)["bandwidth"] == pytest.approx(4.04, abs=0.05)
-    # the mean of 20 and 30 uA is 25
-    assert low(25.0, 2.6e9, up=0.8, down=1.2)["icp"] == pytest.approx(25e-6)
+    # the weaker of 20 and 30 uA, whichever side it is on
+    assert low(25.0, 2.6e9, up=0.8, down=1.2)["icp"] == pytest.approx(20e-6)
+    assert low(25.0, 2.6e9, up=1.2, down=0.8)["icp"] == pytest.approx(20e-6)
 
 
 def test_the_loop_takes_each_threshold_at_its_own_slope_and_code():
@@ -398,9 +399,13 @@ def test_the_setting_takes_rs_as_r1_and_the_dacs_own(tmp_path, monkeypatch):
     corner.temp = 110.0
     monkeypatch.setattr(mismatch.blocks, "measure_dac_resistance", lambda corner, code: 250.0 + code)
     monkeypatch.setattr(mismatch, "kept_curve", lambda corner: (9, line_curve()))
+    monkeypatch.setattr(mismatch.pump, "static_currents", lambda corner, name, points, codes: {
+        (side, round(points[0], 6), codes[0]): 25.0 for side in ("up", "dn")})
     setting = mismatch.trim_setting(corner)
     assert setting["preset"] == 35 and setting["resistance"] == pytest.approx(3.3e3 * 1.2 + 285.0)
     assert setting["preset_voltage"] == pytest.approx(35 / 64 * VDD) and setting["band"] == 9
+    assert setting["hold_points"] == pytest.approx((35 / 64 * VDD + 25e-6 * (3.3e3 * 1.2 + 285.0),
+                                                     35 / 64 * VDD - 25e-6 * (3.3e3 * 1.2 + 285.0)))
     assert setting["slopes"]["low"] == pytest.approx(2.6e9) and setting["slopes"]["high"] == pytest.approx(2.6e9)
 
 
@@ -514,7 +519,8 @@ def test_summary_takes_the_worst_seed_in_either_order(order):
 
 
 SETTING = {"passives": PLAN, "preset": 29, "preset_voltage": 29 / 64 * VDD, "resistance": 3.52e3, "band": 9,
-           "curve": line_curve(), "slopes": SLOPES}
+           "curve": line_curve(), "slopes": SLOPES,
+           "hold_points": (29 / 64 * VDD + 25e-6 * 3.52e3, 29 / 64 * VDD - 25e-6 * 3.52e3)}
 
 
 def seed_ua(name):
@@ -538,8 +544,8 @@ def bench(tmp_path, monkeypatch, errors, setting=lambda corner: SETTING, holds=s
             raise errors[name]
         return name
 
-    def trim_holds(corner, preset_voltage, resistance, name, code=8):
-        assert (preset_voltage, resistance, code) == (29 / 64 * VDD, 3.52e3, 8)
+    def static_holds(corner, name, setting, code=8):
+        assert (setting["preset_voltage"], setting["resistance"], code) == (29 / 64 * VDD, 3.52e3, 8)
         found = holds(name)
         if isinstance(found, Exception):
             raise found
@@ -555,7 +561,7 @@ def bench(tmp_path, monkeypatch, errors, setting=lambda corner: SETTING, holds=s
     monkeypatch.setattr(mismatch, "seeded", lambda corner, netlist, seed, name: corner)
     monkeypatch.setattr(mismatch, "run_points", run_points)
     monkeypatch.setattr(mismatch, "result", lambda name: {"error": errors[name] * 1e-12, "up": 24e-6, "down": 26e-6})
-    monkeypatch.setattr(mismatch.pump, "trim_holds", trim_holds, raising=False)
+    monkeypatch.setattr(mismatch, "static_holds", static_holds)
     monkeypatch.setattr(mismatch.pump, "static_currents", static_currents)
     monkeypatch.setattr(sys, "argv", ["mismatch"])
     return mismatch.main()
@@ -620,10 +626,25 @@ def test_a_seed_whose_trim_fails_keeps_the_static_error_and_fails_the_bench(tmp_
     assert re.search(r"(?m)^# bw_min_mhz over 19 seeds: ", printed.out)
 
 
-def test_a_pump_without_trim_holds_fails_every_seed(tmp_path, monkeypatch):
-    monkeypatch.delattr(mismatch.pump, "trim_holds", raising=False)
+def test_the_holds_put_vctrl_at_the_preset_plus_and_minus_each_current(monkeypatch):
+    upper, lower = SETTING["hold_points"]
+
+    def static_currents(corner, name, points, codes):
+        assert points == (upper / VDD, lower / VDD) and codes == (8,)
+        return {("up", round(upper / VDD, 6), 8): 30.0, ("dn", round(lower / VDD, 6), 8): 20.0,
+                ("up", round(lower / VDD, 6), 8): 99.0, ("dn", round(upper / VDD, 6), 8): 99.0}
+
+    monkeypatch.setattr(mismatch.pump, "static_currents", static_currents)
+    holds = mismatch.static_holds(SimpleNamespace(vdd=VDD), "seed01_holds", SETTING)
+    assert holds["i_up"] == pytest.approx(30e-6) and holds["i_dn"] == pytest.approx(20e-6)
+    assert holds["v_up"] == pytest.approx(29 / 64 * VDD + 30e-6 * 3.52e3)
+    assert holds["v_dn"] == pytest.approx(29 / 64 * VDD - 20e-6 * 3.52e3)
+
+
+def test_holds_without_their_static_currents_fail(monkeypatch):
+    monkeypatch.setattr(mismatch.pump, "static_currents", lambda corner, name, points, codes: {})
     with pytest.raises(MeasureError):
-        mismatch.trim_run(SimpleNamespace(folder=tmp_path), "seed01_trim", SETTING)
+        mismatch.static_holds(SimpleNamespace(vdd=VDD), "seed01_holds", SETTING)
 
 
 def test_a_failed_setting_keeps_the_static_error_and_fails_the_bench(tmp_path, monkeypatch, capsys):
