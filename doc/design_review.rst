@@ -284,19 +284,23 @@ run is named.
        phase error reaches 48.6 to 55.9 ps.
      - stretch row, and the bandwidth with 24
      - One mirror a side from the reference, unit devices, and the matching loop on the dump node.
-     - Pending (``static_phase_error_mismatch``, and the three ``*_mismatch`` rows). The ``mismatch`` bench
-       reads 55.9, 53.4 and 48.6 ps at tt, ss and ff over its 20 seeds at trim 8, and the up and down currents
-       spread 51 and 45% at tt (schematic).
+     - Pending (``static_phase_error_mismatch``, and the three ``*_mismatch`` rows). A pump of unit mirrors with
+       its amplifier on the dump node matched within 0.9% at two sigma and brought the static phase error to
+       17.1 ps over 10 seeds at tt, but its fast matching loop bent the characteristic and took the bandwidth rows
+       to 6.24 to 7.28 MHz, so it was not kept (design note on the matched pump's attempts). On the present pump
+       the ``mismatch`` bench read 95.5 ps over 19 seeds at tt (by hand on commit 75e8f9c, schematic).
    * - 24
      - The trim reads only the oscillator's gain, so the pump's spread passes to the bandwidth: 1.55 to 8.92 MHz
        at tt over 20 seeds at trim 8.
      - breaks the bandwidth rows on a real part
      - The trim counts with the up side and then the down side held on into R1 with vc1 held, which reads
        (Iup + Idn) R1 Kvco.
-     - Pending: ``bandwidth_low_mismatch``, ``bandwidth_high_mismatch`` and ``phase_margin_mismatch`` are not
-       built yet (``trim_measures_pump``). At trim 8 the seeds' bandwidth at the kept band's measured gain spreads
-       over 1.68 to 10.17 MHz at tt, 1.71 to 8.16 MHz at ss and 1.85 to 10.64 MHz at ff (``mismatch`` bench,
-       linear model on the schematic's currents).
+     - The trim counts the two holds, in the RTL, the model and the linear model, and ``tests/test_logic.py``
+       holds the linear model's choice against the calculator in Icarus. The ``mismatch`` bench now runs each
+       seed's holds, the logic's choice and the loop at both thresholds with the weaker side's current. On the
+       present pump 17 of 20 seeds at tt leave no trim (holds outside the kept band's curve, a current that does
+       not rise with the code), so the three rows stay pending with the matched pump (by hand on commit
+       75e8f9c, schematic).
    * - 25
      - The jitter estimate was made at one bandwidth (4.25 MHz at ss) and rises to 14.5 ps at 3 MHz, because the
        control path, the bias and the VDD/2 divider reach the ring through 2.7 GHz/V unfiltered.
@@ -358,7 +362,11 @@ run is named.
        reported; the modulator's reset is asynchronous.
      - a part that never settles, silently
      - At most two reruns before cal_fail, a clamp status bit, a synchronous clear.
-     - Pending (``logic_rerun_limit``).
+     - Built: the rerun count (LIMITS bits 4:3) allows two reruns and clears after 65536 cycles of lock; LIMITS
+       bits 0 and 1 flag a clamped trim or preset code; the modulator clears on div_clk; a RATIO write outside
+       10.24 to 14.08 is refused with LIMITS bit 2. The logic bench's cases ``flag_after_every_lock``,
+       ``clamped_codes`` and ``ratio_writes`` pass (``signoff sim ... logic --corner tt``, 29 cases, 0
+       failures).
    * - 33
      - An ``.ic`` on a missing node passed with a warning; the range rows took the first and last bands as the
        extremes; the ``mismatch`` bench had the gain and the filter typed in; a logic case with no checks passed;
@@ -375,24 +383,32 @@ run is named.
      - While the trim holds the pump's up side on, the matching amplifier runs to its rail and turns the sink off.
      - breaks the new trim
      - The matching loop settles with both sides idle, then holds the sink's gate through the two holds.
-     - Pending with the matched pump (``trim_measures_pump``).
+     - The sequence is built: the detector idles with both presets on and ``track`` high before the holds, and
+       ``track`` is low through them. The present pump leaves ``track`` unconnected, because its loop matches a
+       replica that the holds do not disturb. The pump whose own sink's gate is held is pending
+       (``trim_measures_pump``); its first attempt moved the held gate by 0.47 mV over a whole trim at tt.
    * - 35
      - One preset pin closes both DAC switches, so during the trim the DAC holds vctrl too and the pump current
        bypasses R1.
      - breaks the new trim
      - The preset is split into a vc1 control and a vctrl control.
-     - Pending with the matched pump (``trim_measures_pump``).
+     - Built: ``vdac`` has ``preset_vc1`` and ``preset_vctrl``, and ``pll_core`` and the sequencer carry both.
+       The ``blocks`` bench measures Rs - R1 at vc1 with only ``preset_vc1`` on: 233 ohm at tt, Rs / R1 = 1.071
+       (``signoff sim ... blocks --corner tt``, schematic).
    * - 36
      - The new trim's budget did not close at the top: counts within one each are ±2, and the ladder's output
        resistance was left out.
      - breaks ``bandwidth_high_mismatch``
      - Target at the middle of the allowed window, counts at ±2, the ladder's ratio in the target, ±18% in all.
-     - Pending with the matched pump (``trim_measures_pump``).
+     - Built: ``linear.trim_target`` puts the target at 46 counts, the middle of 35.2 to 55.8 with Rs / R1 in it,
+       and the budget books 17.3% (design note on the trim's holds). The plan's 41 would leave the window at the
+       bottom. Its share for matching holds only with the matched pump.
    * - 37
      - A rerun measured with the old trim applied while the calculator assumed code 8.
      - breaks the bandwidth after a rerun
      - The holds always run at code 8.
-     - Pending with the matched pump (``trim_measures_pump``).
+     - Built: the sequencer applies code 8 for the holds whatever code was in use, and the logic bench's case
+       ``rerun_from_trim`` passes.
    * - 38
      - The plan's 160 CPU minutes could not be met: the transistor runs cost 5.4 to 7.5 CPU minutes each against
        the plan's 1, and the revision adds grids, crossings and faults.

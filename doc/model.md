@@ -173,10 +173,10 @@ response). It fits the model's parameters itself: the retimer delay of its
 delay fit, the detector and pump characteristic at the trim with vc1 held at the window centre (gain, offset, dead
 zone and reset overlap), each side's static current at the lock voltage, and the filter's nominal values from
 `loop_filter` with the corner's spread. Every run of the bench, the characteristic and the model's pump current
-take the trim that the logic chooses for the kept band. The bench reads the counter at DAC codes 24 and 40 from
-the band's tuning curve and applies the trim calculator's rule, and prints the result as `trim`. The curves of
-the runs below read 374 and 427 at tt and 367 and 419 at ff, and `rtl/trim_calculator.sv` gives trim 7 for both
-pairs (run by hand with the unit tests' bench `tests/cases/trim_calculator_bench.sv`).
+take the trim that the logic chooses for the kept band. The bench measures Rs and the pump's static currents at
+code 8 at the voltages of the two holds, reads the counter from the band's tuning curve at each hold, applies the
+trim calculator's rule and prints the result as `trim`. `tests/test_logic.py` holds that rule, as
+`pllbench/linear.py` computes it, against `rtl/trim_calculator.sv` in Icarus.
 
 The ring's table is the kept band's tuning curve scaled through the point measured inside the core at the first
 guess of the lock voltage. The core's loads slow the ring by a nearly fixed ratio, so we scale the curve rather

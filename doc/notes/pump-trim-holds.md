@@ -74,6 +74,10 @@ paragraph "Trim") leaves the window at the bottom, because 41 less 18% is 33.6 c
 
 The window leaves 23.5% below 46 and 21.3% above, so the budget closes with a little room at the top.
 
+The matching share of 1% is the matched pump's. The present pump matches only its replica, so its weaker side,
+which sets the loop's gain at lock, can lie tens of percent below the mean that the holds read, and the budget does
+not close for it (design note on the matched pump's attempts).
+
 ## Run at tt
 
 The blocks bench at tt (`signoff sim signoff/fabric_pll.toml blocks --corner tt`, schematic blocks with the linear
@@ -98,8 +102,14 @@ preset should. With twice the wire load the run gave 3.67 to 4.23 MHz and 63.7 d
 
 ## Mismatch bench
 
-For every seed the bench runs the two holds on the seeded pump at code 8 into Rs, reads the kept band's curve
-at the two vctrl values, applies the arithmetic above, measures that seed's static currents at its code and the
-codes beside it at both thresholds, and judges the linear model with the mean of up and down at its code. The
-curve is measured once a corner from code 16 to 48. The pump's hold run is not in place yet, so the bench has only
-been run through its unit tests with stand-in pump functions.
+For every seed the bench takes the two holds at code 8 from the seeded pump's static currents into a vctrl held
+where the nominal pump's holds put it (the present pump's matching loop acts on its replica, which the holds do not
+disturb), reads the kept band's curve at the two vctrl values, applies the arithmetic above, measures that seed's
+static currents at its code and the codes beside it at both thresholds, and judges the linear model with the weaker
+side's current at its code. The curve is measured once a corner from code 16 to 48.
+
+Run by hand at tt over 20 seeds on the present pump (`python3 -m pllbench.mismatch --corner tt`, commit 75e8f9c,
+schematic), 3 seeds gave a trim and 17 did not: their holds left the kept band's curve (trim-8 currents of up to
+78.9 uA), their current did not rise with the code, or a static current did not settle. The three that trimmed gave
+3.20 to 5.12 MHz and at least 61.7 degrees, and the bench ended with an error, so it printed no bandwidth figure
+(design note on the matched pump's attempts).

@@ -1,0 +1,43 @@
+# Matched pump: attempts not kept
+
+## What the pump must do
+
+Under the specification's mismatch the present pump's up and down currents spread by 41 to 54% at one sigma,
+because four copies in a chain run near weak inversion and its matching loop corrects only a quarter-size replica.
+The trim now reads (Iup + Idn) Rs Kvco from the pump's two holds, but the loop's gain at lock is the weaker side's
+current, so a pump whose sides do not match still takes the bandwidth out of its rows. The pump that the plan asks
+for has one mirror a side of unit devices, and an amplifier that holds the dump node at vctrl by driving the
+sink's gate, so that it matches the real output devices. Its gate is held on a capacitor (`track` low) through the
+trim's holds. The detector's holds, the `track` pin, the split preset and the logic are in the tree. The pump
+itself is still the replica-matched one, because neither attempt below met the rows that the old one meets.
+
+## Attempt 1: unit mirrors, amplifier on the dump node, bootstrap to vctrl
+
+The up source was one mirror of 1-fin, 40 nm units: 13 diode units, and 31 output units with 4, 8 and 17 more
+switched at their gates by trim0 to trim2, while trim3 took 7 units out of the diode. The sink had the same 60
+units on a gate driven through a T switch by a symmetric amplifier (24 input units a side, tail three times
+`iamp`), with 18 kohm and 1 pF from the gate to ground as the hold capacitor and the loop's zero, and 6 pF from
+dump to vctrl. With `track` low the idle side was cut off from dump and dump was tied to vctrl.
+
+At tt (pump deck by hand, schematic, on the attempt's own branch) it gave 12.20, 26.13 and 50.10 uA at codes 0, 8
+and 15, a worst trim step 2.8% off 1.1, up and down held within 0.17% nominally and 0.9% at two sigma of the
+amplifier's offset (7.2 mV over 20 seeds), a dump node within 5.5 mV of vctrl during a 1.5 ns pulse at code 8, a
+matching loop that settled 99 to 108 ns after enable with no overshoot on a 5% step, and a held gate that moved
+0.47 mV over a whole trim. The mismatch bench's static phase error at tt fell to 17.1 ps over 10 seeds.
+
+It was not kept, for two reasons.
+
+- The matching loop balanced the charge into dump, not the current. Under a lasting phase error of width t a cycle
+  of T it raised the down current by T / (T - t), so the characteristic bent: 18.4% at tt and 25.5% at ss against
+  10% over 1.5 ns either side. The blocks bench fitted a detector gain of 1.61 and put the bandwidth rows at 6.24
+  to 7.28 MHz at tt against at most 5 MHz, and the spur deck refused its window because the ripple's fundamental
+  changed 6.8% between its halves (`signoff sim signoff/fabric_pll.toml blocks --corner tt` on the branch). The
+  bootstrap capacitor needs the fast loop, because it lends the sink's charge to vctrl until the loop returns it.
+- Its 250 devices and the settling of the loop in every deck cost 1032 CPU seconds in the blocks bench's detector
+  and pump part at tt, and 70 to 125 CPU seconds a trim deck, which the two-core CI budget cannot carry over three
+  corners and 20 seeds.
+
+## Status
+
+The mismatch rows, the trim's case in the design review and the static phase error stay in `signoff/pending`
+with the present pump's figures.
