@@ -9,7 +9,7 @@ current, so a pump whose sides do not match still takes the bandwidth out of its
 for has one mirror a side of unit devices, and an amplifier that holds the dump node at vctrl by driving the
 sink's gate, so that it matches the real output devices. Its gate is held on a capacitor (`track` low) through the
 trim's holds. The detector's holds, the `track` pin, the split preset and the logic are in the tree. The pump
-itself is still the replica-matched one, because neither attempt below met the rows that the old one meets.
+itself is still the replica-matched one, because neither attempt below is finished at every corner.
 
 ## Attempt 1: unit mirrors, amplifier on the dump node, bootstrap to vctrl
 
@@ -36,6 +36,31 @@ It was not kept, for two reasons.
 - Its 250 devices and the settling of the loop in every deck cost 1032 CPU seconds in the blocks bench's detector
   and pump part at tt, and 70 to 125 CPU seconds a trim deck, which the two-core CI budget cannot carry over three
   corners and 20 seeds.
+
+## Attempt 2: dump to ground, a slow loop with a boost after enable
+
+The second attempt kept the mirrors, grouped the units two fins to an instance (199 devices in place of 274), put
+dump's 4 pF to ground, and made the matching loop slow: a tail of about 10 nA charging 3 pF on the gate through
+5 kohm, a time constant near a microsecond. A boosted tail (about 30 uA) ran for about 170 ns whenever `en` and
+`track` were both high after either had been low, timed by 250 kohm and 1 pF inside the pump, and the hold
+capacitor and dump waited at vctrl while the pump was off.
+
+At tt (schematic, on the attempt's own branch) the blocks bench met its rows with it: bandwidth 3.99 to 4.55 MHz,
+phase margin 64.8 degrees, reference spur -71.7 dBc, detector gain 0.993, and 231 CPU seconds for the detector and
+pump part. The characteristic's linearity was 0.37%, and a whole trim of 32 + 256 cycles a hold moved the held
+gate by 0.06 mV and the down current by 0.09% at each of 20/64, 32/64 and 44/64 VDD. It was not kept, because it is
+not finished:
+
+- After the boost, dump crept 2.3 to 2.5 mV off vctrl within 300 ns and the slow loop took microseconds to pull it
+  back, so the pump deck's check of the matching loop after enable failed.
+- The held up and down currents differed by up to 1.23%, at the first code after trim3's step, where the static
+  run's idle ends before the boosted loop has settled.
+- A lasting phase error moves dump instead of the down current: 150 mV off vctrl at 1.5 ns, at a rail at 3 ns,
+  where a pulse carries 10.6 uA (the sign stays right).
+- Neither ss nor ff was run, nor the mismatch bench.
+
+Note also that the mismatch bench gives each instance one 10 mV draw whatever its fins, so 2-fin units overstate
+that pump's mismatch by about the square root of two against 1-fin units of the same area.
 
 ## Status
 
