@@ -3,8 +3,8 @@
 
 * input holds for the pump trim
 * hold_up alone stops fb, so up stays set; hold_dn alone stops ref, so dn stays set. Both together drive
-* both inputs high and hold the reset, so both outputs stay low. Both must be entered from one held side, so
-* that each input still sees a rising edge when it is let go.
+* both inputs high, which sets both flops once and lets the reset clear them. Both must be entered from one
+* held side, so that each input still sees a rising edge.
 Nhub_p hold_upb hold_up vdd vdd pmos_lvt nfin=1 l=20n $ static control, minimum
 Nhub_n hold_upb hold_up vss vss nmos_lvt nfin=1 l=20n $ static control, minimum
 Nhdb_p hold_dnb hold_dn vdd vdd pmos_lvt nfin=1 l=20n $ static control, minimum
@@ -29,15 +29,6 @@ Ngf7 gf3 hold_dn vdd vdd pmos_lvt nfin=3 l=20n $ same as the ref gate
 Ngf8 gf3 hold_up vdd vdd pmos_lvt nfin=3 l=20n $ same as the ref gate
 Ngf9 fbg fbgb vdd vdd pmos_lvt nfin=3 l=20n $ same as the ref gate
 Ngf10 fbg fbgb vss vss nmos_lvt nfin=2 l=20n $ same as the ref gate
-Nidb_n1 idleb hold_up idle_x vss nmos_lvt nfin=1 l=20n $ static control, minimum
-Nidb_n2 idle_x hold_dn vss vss nmos_lvt nfin=1 l=20n $ static control, minimum
-Nidb_p1 idleb hold_up vdd vdd pmos_lvt nfin=1 l=20n $ static control, minimum
-Nidb_p2 idleb hold_dn vdd vdd pmos_lvt nfin=1 l=20n $ static control, minimum
-Nid_p idle idleb vdd vdd pmos_lvt nfin=1 l=20n $ static control, minimum
-Nid_n idle idleb vss vss nmos_lvt nfin=1 l=20n $ static control, minimum
-Cw_idle_x idle_x vss {cwire}
-Cw_idleb idleb vss {cwire}
-Cw_idle idle vss {cwire}
 Cw_hold_upb hold_upb vss {cwire}
 Cw_hold_dnb hold_dnb vss {cwire}
 Cw_gr1 gr1 vss {cwire}
@@ -104,13 +95,8 @@ Cw_rn1 rn1 vss {cwire}
 Cw_rsn rsn vss {cwire}
 
 * reset delay, holds rst until the slower flop has cleared
-* Its first stage is a NOR with the idle hold, which keeps both flops reset. Without it their dynamic nodes leak
-* at ss and 110 C, and both outputs set together about every 40 ns of idle.
-Nrd1p rd1x rsn vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins in series drive as the former single fin
-Nrd1q rd1 idle rd1x vdd pmos_lvt nfin=2 l=20n $ 2 fins in series drive as the former single fin
+Nrd1p rd1 rsn vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, first stage of the reset delay
 Nrd1n rd1 rsn vss vss nmos_lvt nfin=1 l=20n $ 1 fin, first stage of the reset delay
-Nrd1m rd1 idle vss vss nmos_lvt nfin=1 l=20n $ holds the reset while idle
-Cw_rd1x rd1x vss {cwire}
 Nrd2p rst rd1 vdd vdd pmos_lvt nfin=2 l=20n $ drives the four 2-fin reset gates
 Nrd2n rst rd1 vss vss nmos_lvt nfin=2 l=20n $ drives the four 2-fin reset gates
 Cw_rd1 rd1 vss {cwire}

@@ -217,7 +217,7 @@ Every local net carries `{cwire}`, every resistor `{R*rspread}` and every capaci
 
 | Block | Ports | Design |
 |---|---|---|
-| `pfd` | vdd vss ref fb hold_up hold_dn up upb dn dnb | input gates that hold up or dn on, or both off with the reset held, for the trim; two true single-phase flops with weak keepers, and a full-swing NOR reset followed by two inverters, so that the reset reaches the rail and lasts until the slower flop has cleared (27, 37 and 22 ps of reset overlap at tt, ss and ff, `model_overlap_ps` of the `loop` bench in the CI run of b2426e0) |
+| `pfd` | vdd vss ref fb hold_up hold_dn up upb dn dnb | input gates that hold up or dn on, or both off, for the trim; two true single-phase flops with weak keepers, and a full-swing NOR reset followed by two inverters, so that the reset reaches the rail and lasts until the slower flop has cleared (27, 37 and 22 ps of reset overlap at tt, ss and ff, `model_overlap_ps` of the `loop` bench in the CI run of b2426e0) |
 | `charge_pump` | vdd vss en track up upb dn dnb trim3..trim0 iref iamp vctrl | steered source and sink, a dump buffer that holds the dump node at vctrl while either side is steered, a replica loop that matches up and down, and a 4-bit geometric trim of 10% steps from 12 to 50 uA. `iamp` and `track` are left unconnected inside: `track` is for the matched pump, which is not built yet |
 | `loop_filter` | vctrl vc1 vss | R1 3.3 kohm, C1 50 pF, C2 2 pF |
 | `vdac` | vdd vss en code5..code0 preset_vc1 preset_vctrl vctrl vc1 vref vlo vhi | R-2R ladder, ratiometric to VDD, with a preset switch to vc1 and one to vctrl, each with its own pin, and a separate string for vlo and vhi |
