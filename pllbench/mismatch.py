@@ -547,7 +547,7 @@ def main():
             else:
                 figure(name, value)
         if setting is not None and trims:
-            print(f"# loop at band {setting['band']}, N {linear.RATIO}, each seed's mean of up and down at its own "
+            print(f"# loop at band {setting['band']}, N {linear.RATIO}, each seed's weaker side at its own "
                   f"trim", flush=True)
             for name, value in loop_summary(trims).items():
                 if trim_failures:

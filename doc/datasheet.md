@@ -447,9 +447,9 @@ A binding row in this table keeps the block from release.
 | Row | Status | Best figure | Reason |
 |---|---|---|---|
 | `range_low_crossing` | not met | 4.111 GHz at 0 °C and 3.967 GHz at 110 °C against at most 3.2 GHz, and no band holds 3.75 GHz (CI run of commit f433d0c, `oscillator` bench, schematic) | The ring's current is a voltage across resistors, so it follows the resistor spread. At ss with the passives at 0.8 the lowest band starts too high. The fifth band bit for a span of about 3 : 1 is not built yet |
-| `bandwidth_low_mismatch`, `bandwidth_high_mismatch`, `phase_margin_mismatch` | not built yet | at trim 8 the seeds' bandwidth spreads over 1.68 to 10.17 MHz at tt, 1.71 to 8.16 MHz at ss and 1.85 to 10.64 MHz at ff (CI run of commit f433d0c, `mismatch` bench, linear model on the schematic's currents) | The trim reads the oscillator's gain alone. The matched pump and the trim that measures (Iup + Idn) R1 Kvco are not built yet |
+| `bandwidth_low_mismatch`, `bandwidth_high_mismatch`, `phase_margin_mismatch` | not met | no figure: MMFIG | The trim reads (Iup + Idn) Rs Kvco from the pump's two holds, but the pump matches only its replica, so under mismatch its currents at trim 8 spread over tens of microamps and many seeds leave no trim. Two attempts at the matched pump are recorded in the design note on the matched pump's attempts; neither is finished at every corner |
 | `jitter_low_bandwidth` | not built yet | no figure yet | The estimate with the loop gain scaled to 3 MHz comes with the oscillator's quieter control path and kicks sized to the present ring |
-| `static_phase_error` (stretch) | not met | 48.6 ps at ff, 53.4 ps at ss and 55.9 ps at tt against at most 30 ps (CI run of commit f433d0c, `mismatch` bench, schematic) | The pump's up and down copies run near weak inversion, where 10 mV moves a current by about 20%, and their mismatch flows through the reset overlap |
+| `static_phase_error` and `static_phase_error_double_wire` (stretch) | no figure | SPEFIG | The same pump: some seeds' pulses outlast a cycle, so the bench finds no quiet instant to measure their charge between |
 | `standby_power` (stretch) | met | 50.6 µW at ff and 110 °C against at most 100 µW (CI run of commit f433d0c, `standby` bench, schematic) | |
 | `logic_area` (stretch) | no limit | 2221 µm² (see Routed logic) | |
 | `*_double_wire` (stretch) | no limit | see Electrical characteristics | printed beside the rows at 0.15 fF a net to show the move with doubled wire loads |
@@ -460,12 +460,13 @@ These open items of the pending list limit the figures above without being rows 
 |---|---|
 | `spur_with_modulator` | The spur deck holds the modulus at 12, while the product's modulator moves the feedback edge by about 188 ps rms, so the spur and the pump's noise duty are understated |
 | `jitter_kick_size` | The impulse-sensitivity kicks were sized for the ring at an eighth of its present current, and the estimate has not been run with twice the kicks and phases |
-| `logic_rerun_limit` | A flag that returns after every lock reruns the calibration without end, a clamped trim or preset code sets no status bit, the modulator's reset is asynchronous, and a RATIO write outside 10.24 to 14.08 is accepted |
 | `window_drift_budget` | Supply drift has no budget yet, so the control window is not shown to hold every drift. A flag while running reruns the calibration |
 | `dac_ladder_enable` | The DAC ladder stays on in lock and draws 1.0 to 1.7 mW at tt (the `blocks` bench's walk of the codes, schematic). A separate ladder enable needs a `vdac` port, a `pll_core` pin and a logic output |
 | `bias_start_up_mismatch` | With 10 mV sigma on every bias device the power-up took 44 to 570 ns at tt and 53 to 474 ns at ss over ten seeds (bias deck run by hand, schematic), against the architecture's budget of 0.2 µs. The nominal schematic took 23 to 65 ns at every corner in the same deck |
 | `pump_trim_top_ss` | With an ideal 5 µA reference, trim code 15 gives 48.5 µA at ss against 50.1 µA, and the worst code is 5.4% off its geometric step at ff (code 5), from the pump deck run by hand (`python3 -m pllbench.pump`, schematic) |
 | `pump_sign_at_3ns` | At ss the -3 ns point of the detector and pump characteristic has the wrong sign (+1.35 µA, pump deck run by hand at ss, schematic), because divider wander puts feedback edges into the detector reset near a whole period. |
+| `detector_idle_leak` | With both holds high at ss and 110 °C the detector's flop nodes leak and both outputs set together about every 40 ns of idle. A NOR that held the reset through the idle broke the operating point of the detector and pump decks at ff and was taken out (design note on the detector's idle) |
+| `phase_margin_double_wire` at ss | With the wire loads doubled the detector and pump characteristic at ss no longer rises through zero exactly once within 1.5 ns since the detector gained its hold gates, so the `blocks` bench stops there. Not traced yet |
 | `crossing_dac_enable_droop` | At ss with the passives at 0.8 the DAC's vlo moves by 0.229 mV over the codes (crossings run, `make crossings`, schematic) against the 0.209 mV that the `blocks` bench allows, following a droop of en through the bench's driver |
 
 ## Planted faults
