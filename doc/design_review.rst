@@ -288,7 +288,8 @@ run is named.
        its amplifier on the dump node matched within 0.9% at two sigma and brought the static phase error to
        17.1 ps over 10 seeds at tt, but its fast matching loop bent the characteristic and took the bandwidth rows
        to 6.24 to 7.28 MHz, so it was not kept (design note on the matched pump's attempts). On the present pump
-       the ``mismatch`` bench read 95.5 ps over 19 seeds at tt (by hand on commit 75e8f9c, schematic).
+       the ``mismatch`` bench read 52.9 ps over 20 seeds at tt, and at ss 16 seeds gave no figure because their
+       pulses outlast a cycle (CI run of commit b275f55, schematic).
    * - 24
      - The trim reads only the oscillator's gain, so the pump's spread passes to the bandwidth: 1.55 to 8.92 MHz
        at tt over 20 seeds at trim 8.
@@ -298,9 +299,9 @@ run is named.
      - The trim counts the two holds, in the RTL, the model and the linear model, and ``tests/test_logic.py``
        holds the linear model's choice against the calculator in Icarus. The ``mismatch`` bench now runs each
        seed's holds, the logic's choice and the loop at both thresholds with the weaker side's current. On the
-       present pump 17 of 20 seeds at tt leave no trim (holds outside the kept band's curve, a current that does
-       not rise with the code), so the three rows stay pending with the matched pump (by hand on commit
-       75e8f9c, schematic).
+       present pump 10 of 20 seeds at tt, 8 at ss and 11 at ff leave no trim (holds outside the kept band's curve,
+       a current that does not rise with the code), and those that trimmed gave 2.60 to 6.68 MHz over the corners,
+       so the three rows stay pending with the matched pump (CI run of commit b275f55, schematic).
    * - 25
      - The jitter estimate was made at one bandwidth (4.25 MHz at ss) and rises to 14.5 ps at 3 MHz, because the
        control path, the bias and the VDD/2 divider reach the ring through 2.7 GHz/V unfiltered.
@@ -354,9 +355,10 @@ run is named.
      - The ``loop`` bench ran the pump at trim 8 while the logic chooses 7 at tt and ff.
      - rows judged off the product's setting
      - The ``loop`` bench takes the trim that the logic chooses.
-     - ``loop`` takes the trim from the counts of its own tuning curve by the logic's rule, runs every deck at it
-       and prints ``trim``: 7, 8 and 7 at tt, ss and ff. ``tests/test_loop.py`` runs ``trim_calculator`` in
-       Icarus on three count pairs and expects the same codes.
+     - ``loop`` takes the trim by the logic's rule from the counts of its own tuning curve at the two holds (its
+       own Rs and pump currents at code 8), runs every deck at it and prints ``trim``: 6, 7 and 6 at tt, ss and ff
+       (CI run of commit b275f55). ``tests/test_logic.py`` holds the rule against ``trim_calculator`` in
+       Icarus.
    * - 32
      - The rerun mark is cleared by any lock, so a flag after every lock reruns without end; a clamped code is not
        reported; the modulator's reset is asynchronous.
@@ -376,7 +378,8 @@ run is named.
      - An ``.ic`` on a missing node now fails the run (``tests/test_ngspice.py``, a real ngspice run). The range
        figures are the least and greatest over every band (``tests/test_oscillator.py``, a folded bank in both
        orders). The ``mismatch`` bench reads ``loop_filter`` from the cell netlist and measures the kept band's
-       gain between codes 24 and 40 in its own runs (band 5 at 2.945 GHz/V at tt, band 5 at 2.731 GHz/V at ss, band 3 at 2.803 GHz/V at ff). A logic case with no check line counts as a
+       tuning curve in its own runs (band 5 at 2.94 and 2.92 GHz/V at the low and high thresholds at tt, band 5
+       at 2.73 and 2.76 at ss, band 3 at 2.78 and 2.81 at ff, CI run of commit b275f55). A logic case with no check line counts as a
        failure (``tests/test_logic.py``). The circuit faults are now written (``vco_band3_leg`` and
        ``vco_buffer_input``, both caught by ``range_high_crossing``).
    * - 34

@@ -108,8 +108,8 @@ disturb), reads the kept band's curve at the two vctrl values, applies the arith
 static currents at its code and the codes beside it at both thresholds, and judges the linear model with the weaker
 side's current at its code. The curve is measured once a corner from code 16 to 48.
 
-Run by hand at tt over 20 seeds on the present pump (`python3 -m pllbench.mismatch --corner tt`, commit 75e8f9c,
-schematic), 3 seeds gave a trim and 17 did not: their holds left the kept band's curve (trim-8 currents of up to
-78.9 uA), their current did not rise with the code, or a static current did not settle. The three that trimmed gave
-3.20 to 5.12 MHz and at least 61.7 degrees, and the bench ended with an error, so it printed no bandwidth figure
-(design note on the matched pump's attempts).
+In the CI run of commit b275f55 (schematic) the present pump left 10 of 20 seeds at tt, 8 at ss and 11 at ff
+without a trim: their holds left the kept band's curve, their current did not rise with the code, or a static
+current did not settle. The seeds that trimmed gave 2.64 to 5.62 MHz at tt, 2.60 to 5.06 MHz at ss and 3.08 to
+6.68 MHz at ff, and the bench ended with an error at every corner, so it printed no bandwidth figure (design note on
+the matched pump's attempts).
