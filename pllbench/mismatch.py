@@ -281,27 +281,13 @@ def seed_loop(trim, currents, slopes, passives):
 
 
 def static_holds(corner, name, setting, code=linear.TRIM_MIDDLE):
-    """The trim's two holds at code 8 from the pump's static currents: each side steered into vctrl held where
-    the nominal pump's holds put it, and vctrl then at the preset plus or minus that current through Rs. The
-    pump's matching loop acts on its replica, which the holds do not disturb, so a hold is the static state."""
-    preset, resistance, (upper, lower) = setting["preset_voltage"], setting["resistance"], setting["hold_points"]
-    currents = pump.static_currents(corner, name, points=(upper / corner.vdd, lower / corner.vdd), codes=(code,))
-    try:
-        up = float(currents[("up", round(upper / corner.vdd, 6), code)]) * 1e-6
-        down = float(currents[("dn", round(lower / corner.vdd, 6), code)]) * 1e-6
-    except KeyError as error:
-        raise MeasureError(f"no static current for the hold {error.args[0]}") from None
-    return {"i_up": up, "i_dn": down, "v_up": preset + up * resistance, "v_dn": preset - down * resistance}
-
-
-def nominal_hold_points(corner, preset, resistance, code=linear.TRIM_MIDDLE):
-    """vctrl in the nominal pump's up and down holds, from its static currents at the preset."""
-    currents = pump.static_currents(corner, "nominal_holds", points=(preset / corner.vdd,), codes=(code,))
-    key = round(preset / corner.vdd, 6)
-    up, down = (float(currents[(side, key, code)]) * 1e-6 for side in ("up", "dn"))
-    if not (up > 0 and down > 0):
-        raise MeasureError(f"the nominal pump drives {up * 1e6:.3f} and {down * 1e6:.3f} uA at code {code}")
-    return preset + up * resistance, preset - down * resistance
+    """The trim's two holds at code 8, as the blocks and loop benches take them: the seeded pump's static currents
+    near each hold, and vctrl solved on them. The pump's matching loop acts on its replica, which the holds do not
+    disturb, so a hold is the static state."""
+    preset = setting["preset_voltage"]
+    fractions = tuple(round(voltage / corner.vdd, 6) for voltage in blocks.hold_estimate(preset, corner.vdd))
+    currents = pump.static_currents(corner, name, points=fractions, codes=(code,))
+    return blocks.hold_points(preset, setting["resistance"], currents, fractions, corner.vdd, code)
 
 
 def trim_run(corner, name, setting):
@@ -346,10 +332,8 @@ def trim_setting(corner):
     preset = oscillator.preset_code(corner.temp)
     resistance = passives[0] + blocks.measure_dac_resistance(corner, preset)
     band, curve = kept_curve(corner)
-    voltage = preset / 64 * corner.vdd
-    return {"passives": passives, "preset": preset, "preset_voltage": voltage, "resistance": resistance,
-            "hold_points": nominal_hold_points(corner, voltage, resistance), "band": band, "curve": curve,
-            "slopes": threshold_slopes(*curve, corner.vdd)}
+    return {"passives": passives, "preset": preset, "preset_voltage": preset / 64 * corner.vdd,
+            "resistance": resistance, "band": band, "curve": curve, "slopes": threshold_slopes(*curve, corner.vdd)}
 
 
 # Runs

@@ -399,13 +399,9 @@ def test_the_setting_takes_rs_as_r1_and_the_dacs_own(tmp_path, monkeypatch):
     corner.temp = 110.0
     monkeypatch.setattr(mismatch.blocks, "measure_dac_resistance", lambda corner, code: 250.0 + code)
     monkeypatch.setattr(mismatch, "kept_curve", lambda corner: (9, line_curve()))
-    monkeypatch.setattr(mismatch.pump, "static_currents", lambda corner, name, points, codes: {
-        (side, round(points[0], 6), codes[0]): 25.0 for side in ("up", "dn")})
     setting = mismatch.trim_setting(corner)
     assert setting["preset"] == 35 and setting["resistance"] == pytest.approx(3.3e3 * 1.2 + 285.0)
     assert setting["preset_voltage"] == pytest.approx(35 / 64 * VDD) and setting["band"] == 9
-    assert setting["hold_points"] == pytest.approx((35 / 64 * VDD + 25e-6 * (3.3e3 * 1.2 + 285.0),
-                                                     35 / 64 * VDD - 25e-6 * (3.3e3 * 1.2 + 285.0)))
     assert setting["slopes"]["low"] == pytest.approx(2.6e9) and setting["slopes"]["high"] == pytest.approx(2.6e9)
 
 
@@ -519,8 +515,7 @@ def test_summary_takes_the_worst_seed_in_either_order(order):
 
 
 SETTING = {"passives": PLAN, "preset": 29, "preset_voltage": 29 / 64 * VDD, "resistance": 3.52e3, "band": 9,
-           "curve": line_curve(), "slopes": SLOPES,
-           "hold_points": (29 / 64 * VDD + 25e-6 * 3.52e3, 29 / 64 * VDD - 25e-6 * 3.52e3)}
+           "curve": line_curve(), "slopes": SLOPES}
 
 
 def seed_ua(name):
@@ -627,12 +622,11 @@ def test_a_seed_whose_trim_fails_keeps_the_static_error_and_fails_the_bench(tmp_
 
 
 def test_the_holds_put_vctrl_at_the_preset_plus_and_minus_each_current(monkeypatch):
-    upper, lower = SETTING["hold_points"]
+    fractions = tuple(round(voltage / VDD, 6) for voltage in mismatch.blocks.hold_estimate(29 / 64 * VDD, VDD))
 
     def static_currents(corner, name, points, codes):
-        assert points == (upper / VDD, lower / VDD) and codes == (8,)
-        return {("up", round(upper / VDD, 6), 8): 30.0, ("dn", round(lower / VDD, 6), 8): 20.0,
-                ("up", round(lower / VDD, 6), 8): 99.0, ("dn", round(upper / VDD, 6), 8): 99.0}
+        assert points == fractions and codes == (8,)
+        return {(side, point, 8): value for side, value in (("up", 30.0), ("dn", 20.0)) for point in points}
 
     monkeypatch.setattr(mismatch.pump, "static_currents", static_currents)
     holds = mismatch.static_holds(SimpleNamespace(vdd=VDD), "seed01_holds", SETTING)
