@@ -300,8 +300,9 @@ run is named.
        holds the linear model's choice against the calculator in Icarus. The ``mismatch`` bench now runs each
        seed's holds, the logic's choice and the loop at both thresholds with the weaker side's current. On the
        present pump 10 of 20 seeds at tt, 8 at ss and 11 at ff leave no trim (holds outside the kept band's curve,
-       a current that does not rise with the code), and those that trimmed gave 2.60 to 6.68 MHz over the corners,
-       so the three rows stay pending with the matched pump (CI run of commit b275f55, schematic).
+       a current that does not rise with the code), and those that trimmed gave 2.60 to 5.62 MHz over the corners,
+       so the three rows stay pending with the matched pump (``mismatch`` bench under ``signoff sim`` on commit
+       b4d1942, schematic).
    * - 25
      - The jitter estimate was made at one bandwidth (4.25 MHz at ss) and rises to 14.5 ps at 3 MHz, because the
        control path, the bias and the VDD/2 divider reach the ring through 2.7 GHz/V unfiltered.

@@ -168,15 +168,16 @@ kickback).
 
 The `mismatch` bench (schematic, 20 seeds, 10 mV sigma on every transistor of the detector and pump; the trim's
 two holds at code 8 from each seed's static currents, the logic's choice from the kept band's own tuning curve, and
-the linear model at both window thresholds with the weaker side's current at the chosen code; same CI run):
+the linear model at both window thresholds with the weaker side's current at the chosen code; under `signoff sim`
+at tt, ss and ff on commit b4d1942, whose seeds' static phase errors are those of the CI run):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Static phase error, no mismatch (ps) | -4.61 | -5.38 | -4.81 |
 | Seeds with a static phase error, the worst of them (ps) | 20, 52.9 | 4, 12.5 | 19, 45.5 |
 | Seeds with a trim | 10 | 12 | 9 |
-| Bandwidth over the seeds with a trim (MHz) | 2.64 to 5.62 | 2.60 to 5.06 | 3.08 to 6.68 |
-| Least phase margin over the seeds with a trim (degrees) | 58.1 | 64.0 | 51.2 |
+| Bandwidth over the seeds with a trim (MHz) | 2.89 to 5.62 | 2.60 to 5.06 | 3.08 to 5.45 |
+| Least phase margin over the seeds with a trim (degrees) | 59.9 | 64.0 | 51.2 |
 | Kept band, its gain at the low and high thresholds (GHz/V) | 5, 2.94 and 2.92 | 5, 2.73 and 2.76 | 3, 2.78 and 2.81 |
 
 The trim reads (Iup + Idn) Rs Kvco, but the present pump matches only its replica, and its copying devices run near

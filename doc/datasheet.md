@@ -448,7 +448,7 @@ A binding row in this table keeps the block from release.
 | Row | Status | Best figure | Reason |
 |---|---|---|---|
 | `range_low_crossing` | not met | 4.111 GHz at 0 °C and 3.967 GHz at 110 °C against at most 3.2 GHz, and no band holds 3.75 GHz (CI run of commit b275f55, `oscillator` bench, schematic) | The ring's current is a voltage across resistors, so it follows the resistor spread. At ss with the passives at 0.8 the lowest band starts too high. The fifth band bit for a span of about 3 : 1 is not built yet |
-| `bandwidth_low_mismatch`, `bandwidth_high_mismatch`, `phase_margin_mismatch` | not met | no figure, because 10 of 20 seeds at tt, 8 at ss and 11 at ff leave no trim. The seeds that trimmed gave 2.64 to 5.62 MHz at tt, 2.60 to 5.06 MHz at ss and 3.08 to 6.68 MHz at ff, and at least 51.2 degrees (CI run of commit b275f55, `mismatch` bench, linear model on the schematic's currents) | The trim reads (Iup + Idn) Rs Kvco from the pump's two holds, but the pump matches only its replica, so under mismatch its currents at trim 8 spread over tens of microamps and many seeds leave no trim. Two attempts at the matched pump are recorded in the design note on the matched pump's attempts; neither is finished at every corner |
+| `bandwidth_low_mismatch`, `bandwidth_high_mismatch`, `phase_margin_mismatch` | not met | no figure, because 10 of 20 seeds at tt, 8 at ss and 11 at ff leave no trim. The seeds that trimmed gave 2.89 to 5.62 MHz at tt, 2.60 to 5.06 MHz at ss and 3.08 to 5.45 MHz at ff, and at least 51.2 degrees (`mismatch` bench under `signoff sim` on commit b4d1942, linear model on the schematic's currents) | The trim reads (Iup + Idn) Rs Kvco from the pump's two holds, but the pump matches only its replica, so under mismatch its currents at trim 8 spread over tens of microamps and many seeds leave no trim. Two attempts at the matched pump are recorded in the design note on the matched pump's attempts; neither is finished at every corner |
 | `jitter_low_bandwidth` | not built yet | no figure yet | The estimate with the loop gain scaled to 3 MHz comes with the oscillator's quieter control path and kicks sized to the present ring |
 | `static_phase_error` and `static_phase_error_double_wire` (stretch) | not met at tt, no figure at ss and ff | 52.9 ps at tt over 20 seeds against at most 30 ps. At ss 16 seeds and at ff 1 seed gave no figure (CI run of commit b275f55, `mismatch` bench, schematic) | The same pump: some seeds' pulses outlast a cycle, so the bench finds no quiet instant to measure their charge between |
 | `standby_power` (stretch) | met | 50.9 µW at ff and 110 °C against at most 100 µW (CI run of commit b275f55, `standby` bench, schematic) | |

@@ -108,8 +108,8 @@ disturb), reads the kept band's curve at the two vctrl values, applies the arith
 static currents at its code and the codes beside it at both thresholds, and judges the linear model with the weaker
 side's current at its code. The curve is measured once a corner from code 16 to 48.
 
-In the CI run of commit b275f55 (schematic) the present pump left 10 of 20 seeds at tt, 8 at ss and 11 at ff
+In the mismatch bench under `signoff sim` at tt, ss and ff on commit b4d1942 (schematic) the present pump left 10 of 20 seeds at tt, 8 at ss and 11 at ff
 without a trim: their holds left the kept band's curve, their current did not rise with the code, or a static
-current did not settle. The seeds that trimmed gave 2.64 to 5.62 MHz at tt, 2.60 to 5.06 MHz at ss and 3.08 to
-6.68 MHz at ff, and the bench ended with an error at every corner, so it printed no bandwidth figure (design note on
+current did not settle. The seeds that trimmed gave 2.89 to 5.62 MHz at tt, 2.60 to 5.06 MHz at ss and 3.08 to
+5.45 MHz at ff, and the bench ended with an error at every corner, so it printed no bandwidth figure (design note on
 the matched pump's attempts).
