@@ -232,19 +232,27 @@ def charge(time, current, start, stop):
     return measure.average(time, current, start, stop) * (stop - start)
 
 
-def point_average(time, current, quiet, reference, feedback, first, cycles, period=REFERENCE_PERIOD):
+def point_average(time, current, busy, reference, feedback, first, cycles, period=REFERENCE_PERIOD):
     """Average current and mean phase error of the comparisons of cycles first to first + cycles - 1.
 
-    The charge is taken between the last quiet instants before the first edge of the first cycle and before the
-    first edge of the cycle after, so that no pulse is cut, and divided by the cycles' time. Reference and
-    feedback edges are paired by count."""
-    quiet = np.asarray(quiet, float)
-    if min(reference.size, feedback.size) <= first + cycles:
-        raise MeasureError(f"the record holds {min(reference.size, feedback.size)} edge pairs, not "
-                           f"{first + cycles + 1}")
+    The charge is taken between the quiet instants that open the first cycle and the cycle after, so that no
+    pulse is cut, and divided by the cycles' time. A cycle opens at the quiet instant of the gap before the first
+    busy interval that has not ended by its first edge: the gap that holds the edge, whose quiet instant can lie
+    after the edge when the detector takes longer than the guard to start the cycle's pulses, or the gap before
+    a pulse that the edge falls in. Reference and feedback edges are paired by count."""
+    busy = np.asarray(busy, float).reshape(-1, 2)
+    quiet = quiet_instants(busy)
+    pairs = min(reference.size, feedback.size)
+    if pairs <= first + cycles:
+        raise MeasureError(f"the record holds {pairs} edge pairs, not {first + cycles + 1}")
     bounds = []
     for index in (first, first + cycles):
-        before = quiet[quiet <= min(reference[index], feedback[index])]
+        edge = min(reference[index], feedback[index])
+        following = min(reference[index + 1], feedback[index + 1]) if index + 1 < pairs else edge + period
+        pending = busy[busy[:, 1] > edge, 0]
+        if pending.size and pending[0] >= following:
+            raise MeasureError(f"no pulse between the first edges of cycles {index} and {index + 1}")
+        before = quiet[quiet < pending[0]] if pending.size else quiet
         if before.size == 0:
             raise MeasureError(f"no quiet instant before cycle {index}")
         bounds.append(before[-1])
@@ -507,13 +515,12 @@ def analyse(waves, vdd, firsts, cycles, phases):
     up = high_intervals(time, waves["v(up)"], level)
     down = high_intervals(time, waves["v(dn)"], level)
     busy = union(up, down)
-    quiet = quiet_instants(busy)
     current = waves["i(vmeter)"]
     departure = waves["v(xpump.dump)"] - waves["v(vctrl)"]
 
     points = []
     for phase, first in zip(np.asarray(phases, float) * 1e-12, firsts):
-        average, error, (begin, end) = point_average(time, current, quiet, reference, feedback, first, cycles)
+        average, error, (begin, end) = point_average(time, current, busy, reference, feedback, first, cycles)
         inside = (time >= begin) & (time <= end)
         both = overlap(up[(up[:, 1] > begin) & (up[:, 0] < end)], down[(down[:, 1] > begin) & (down[:, 0] < end)])
         points.append({"nominal": phase, "phase": error, "current": average,

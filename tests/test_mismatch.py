@@ -93,10 +93,10 @@ def test_schedule_holds_each_point_for_its_transition_and_measured_cycle():
 
 # Static phase error from a detector with known pulses
 
-def detector_record(folder, name, schedule, up_current, down_current, overlap, skew=0.0, step=1e-12):
+def detector_record(folder, name, schedule, up_current, down_current, overlap, skew=0.0, step=1e-12, delay=0.0):
     """A record as the characteristic deck writes it, from an ideal tristate detector. The pump current flows
     while up or dn is high, and both end overlap after the later of the reference edge and the feedback edge
-    delayed by skew."""
+    delayed by skew. Up and dn start delay after the edges that set them, and end delay later too."""
     reference, feedback, firsts, stop = schedule
     time = np.arange(0.0, stop + step / 2, step)
     edge = 10e-12
@@ -107,7 +107,7 @@ def detector_record(folder, name, schedule, up_current, down_current, overlap, s
 
     inner = feedback + skew
     reset = np.maximum(reference, inner) + overlap
-    up, down = pulses(reference, reset), pulses(inner, reset)
+    up, down = pulses(reference + delay, reset + delay), pulses(inner + delay, reset + delay)
     columns = [time, VDD * pulses(reference, reference + PERIOD / 2), VDD * pulses(feedback, feedback + PERIOD / 2),
                VDD * up, VDD * down, up_current * up - down_current * down, np.full(time.size, 0.35),
                np.full(time.size, 0.35)]
@@ -146,6 +146,22 @@ def test_static_error_takes_the_line_on_the_side_of_the_zero(up, down, kink, zer
     phase, current = line_pair(up, down, kink, zero_up)
     assert mismatch.static_error(phase, current) == pytest.approx(expected, abs=1e-15)
     assert mismatch.side_currents(phase, current, period=1.0) == pytest.approx((up, down))
+
+
+@pytest.mark.parametrize("delay", [39e-12, 41e-12, 60e-12])
+def test_a_detector_slower_than_the_quiet_guard_gives_the_same_error(tmp_path, delay):
+    # at ss the detector starts a pulse about 40 ps after its edge, as long as the guard, and mismatch can make it
+    # longer; the cycles must still be whole whichever input leads
+    corner, stop, firsts = detector_record(tmp_path, "run", mismatch.schedule(), 20e-6, 22e-6, 35e-12,
+                                           delay=delay)
+    points = mismatch.read_points(corner, "run", stop, firsts, mismatch.CYCLES, mismatch.PHASES_PS)
+    corner, stop, firsts = detector_record(tmp_path, "prompt", mismatch.schedule(), 20e-6, 22e-6, 35e-12)
+    prompt = mismatch.read_points(corner, "prompt", stop, firsts, mismatch.CYCLES, mismatch.PHASES_PS)
+    assert [point["current"] for point in points] == pytest.approx([point["current"] for point in prompt],
+                                                                  abs=1e-9)
+    found = mismatch.result(points)
+    assert found["error"] * 1e12 == pytest.approx(3.5, abs=0.05)
+    assert found["up"] == pytest.approx(20e-6, rel=1e-3) and found["down"] == pytest.approx(22e-6, rel=1e-3)
 
 
 def test_a_falling_characteristic_is_refused():

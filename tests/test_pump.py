@@ -214,15 +214,16 @@ def test_garbled_points_are_refused(phase, current):
 
 # Windows, pulses and averages
 
-def pulses(errors, gain=GAIN, step=2e-12, start=1e-9, reset=60e-12):
-    """Reference and feedback edges, up and dn logic levels and the pump current of a tristate detector."""
+def pulses(errors, gain=GAIN, step=2e-12, start=1e-9, reset=60e-12, delay=0.0):
+    """Reference and feedback edges, up and dn logic levels and the pump current of a tristate detector whose
+    pulses start and end delay after the edges that cause them."""
     count = len(errors)
     reference = start + np.arange(count) * PERIOD
     feedback = reference + np.asarray(errors, float)
     time = np.arange(0, reference[-1] + 2 * PERIOD, step)
     up = np.zeros(time.size)
     down = np.zeros(time.size)
-    for ref, fb in zip(reference, feedback):
+    for ref, fb in zip(reference + delay, feedback + delay):
         end = max(ref, fb) + reset
         up[(time >= ref) & (time < end)] = 1
         down[(time >= fb) & (time < end)] = 1
@@ -257,25 +258,48 @@ def test_a_window_of_dithered_pulses_gives_their_mean_current(mean):
     errors = mean + dither
     time, up, down, current, reference, feedback = pulses(errors)
     busy = pump.union(pump.high_intervals(time, up, 0.5), pump.high_intervals(time, down, 0.5))
-    quiet = pump.quiet_instants(busy)
-    average, phase, (first, last) = pump.point_average(time, current, quiet, reference, feedback, 3, 4)
+    average, phase, (first, last) = pump.point_average(time, current, busy, reference, feedback, 3, 4)
     assert phase == pytest.approx(np.mean(errors[3:7]), abs=1e-15)
     assert first < min(reference[3], feedback[3]) and last < min(reference[7], feedback[7])
     assert average == pytest.approx(GAIN * phase, abs=GAIN * 2e-12)
+
+
+@pytest.mark.parametrize("delay", [39e-12, 41e-12, 45e-12, 300e-12])
+def test_a_detector_slower_than_the_guard_still_gives_whole_cycles(delay):
+    # leads and lags in turn, so that a window a cycle early or a cycle short would change the mean
+    errors = np.array([-0.3, 0.1, -0.05, 0.2, -0.15, 0.05, 0.4, -0.1, 0.3, -0.2]) * 1e-9
+    time, up, down, current, reference, feedback = pulses(errors, delay=delay)
+    busy = pump.union(pump.high_intervals(time, up, 0.5), pump.high_intervals(time, down, 0.5))
+    average, phase, (first, last) = pump.point_average(time, current, busy, reference, feedback, 3, 4)
+    assert phase == pytest.approx(np.mean(errors[3:7]), abs=1e-15)
+    assert average == pytest.approx(GAIN * phase, abs=GAIN * 2e-12)
+    # each bound lies in the gap after the last cycle's pulses and before the opening cycle's own pulse
+    for bound, index in ((first, 3), (last, 7)):
+        earlier = min(reference[index], feedback[index])
+        assert max(reference[index - 1], feedback[index - 1]) + delay + 60e-12 < bound < earlier + delay
 
 
 def test_a_window_that_runs_past_the_record_fails():
     time, up, down, current, reference, feedback = pulses([0.1e-9] * 5)
     busy = pump.union(pump.high_intervals(time, up, 0.5), pump.high_intervals(time, down, 0.5))
     with pytest.raises(MeasureError):
-        pump.point_average(time, current, pump.quiet_instants(busy), reference, feedback, 2, 4)
+        pump.point_average(time, current, busy, reference, feedback, 2, 4)
 
 
 def test_a_window_without_quiet_instants_fails():
     reference = np.arange(8) * PERIOD + 1e-9
-    with pytest.raises(MeasureError):
-        pump.point_average(np.linspace(0, 30e-9, 31), np.zeros(31), np.array([25e-9]), reference,
-                           reference + 0.1e-9, 1, 4)
+    busy = np.array([[4.25e-9, 4.4e-9], [25e-9, 25.1e-9]])
+    with pytest.raises(MeasureError, match="no quiet instant before cycle 1"):
+        pump.point_average(np.linspace(0, 30e-9, 31), np.zeros(31), busy, reference, reference + 0.1e-9, 1, 4)
+
+
+def test_a_cycle_without_a_pulse_fails():
+    time, up, down, current, reference, feedback = pulses([0.1e-9] * 10, delay=45e-12)
+    missing = (time > reference[7] - 1e-9) & (time < reference[7] + 1e-9)
+    up[missing], down[missing] = 0, 0
+    busy = pump.union(pump.high_intervals(time, up, 0.5), pump.high_intervals(time, down, 0.5))
+    with pytest.raises(MeasureError, match="no pulse between the first edges of cycles 7 and 8"):
+        pump.point_average(time, current, busy, reference, feedback, 3, 4)
 
 
 @pytest.mark.parametrize("first, second", [(-8e-3, 5e-3), (5e-3, -8e-3)])
