@@ -9,7 +9,7 @@ current, so a pump whose sides do not match still takes the bandwidth out of its
 for has one mirror a side of unit devices, and an amplifier that holds the dump node at vctrl by driving the
 sink's gate, so that it matches the real output devices. Its gate is held on a capacitor (`track` low) through the
 trim's holds. The detector's holds, the `track` pin, the split preset and the logic are in the tree. The pump
-itself is still the replica-matched one, because neither attempt below is finished at every corner.
+itself is still the replica-matched one, because none of the three attempts below is finished at every corner.
 
 ## Attempt 1: unit mirrors, amplifier on the dump node, bootstrap to vctrl
 
@@ -61,6 +61,37 @@ not finished:
 
 Note also that the mismatch bench gives each instance one 10 mV draw whatever its fins, so 2-fin units overstate
 that pump's mismatch by about the square root of two against 1-fin units of the same area.
+
+## Attempt 3: unit mirrors with no matching loop
+
+The third attempt dropped the matching loop and matched the sides by units alone. The up source was one mirror
+of 1-fin, 40 nm lvt units from the reference diode (13 diode units, 6 with trim3 high, and 31 output units with
+4, 8 and 17 more switched at their gates by trim0 to trim2). The down side copied the reference through 23 pmos
+units into 24 nmos diode units (one fewer in the feed, for its higher drain voltage) and had the same 60 output
+units and trim groups as the up source. The dump buffer was kept, with its tail three times as large, 1 pF in
+place of 4 pF and 300 ohm in series with it. With 4 pF the buffer settled too slowly for a static segment at ss,
+and without the resistor the static deck's 10 ohm vctrl source and 100 ps steps rang at every step under the
+trapezoidal rule. A pull-up held the switched diode units' drain at the rail while trim3 was high, because the
+floating node stopped the operating point at ff.
+
+Figures (schematic, by hand and under `signoff sim` on the attempt's own branch):
+
+- Pump deck by hand: at tt 12.17, 25.85 and 49.56 uA up at codes 0, 8 and 15 with the down side within 2%, a
+  linearity of 0.11%, a reset overlap of 27 ps and a worst up/down mismatch of 8.5% nominal over the window,
+  from the sides' different output resistance. ss and ff gave the same picture, but at ss the dump check at code
+  15 and 44/64 VDD stopped with a time step too small.
+- Mismatch bench: the static phase error fell to 10.97 ps at tt (mismatch bench by hand) and 11.70 ps at ss
+  (`signoff sim` at ss) over all 20 seeds, against 52.9 ps on the present pump. The seeds that trimmed gave 3.66
+  to 4.22 MHz and at least 63.7 degrees at tt, and 3.53 to 4.09 MHz and at least 66.8 degrees at ss. But 4
+  seeds at tt and 3 at ss gave no trim: the down current at codes 7 and 8 still drifted by more than 0.1% at the
+  end of its static segment at the low threshold, and in two seeds the current did not rise from code 7 to code 8,
+  because trim3's step of 1.12 rests on only 7 switched diode units.
+- Blocks bench at tt (`signoff sim`): every row met, reference spur -71.95 dBc.
+- Loop bench: met at tt (analog power 3.30 mW, model agreement 2.67%), but the run at ss failed with a feedback
+  edge 1388 ps from its reference edge. That run was not read cycle by cycle, and ff was not run.
+
+It was not kept, because the loop fails at ss and some seeds leave no trim. The mismatch bench at ff was not run
+on it. Its netlist sits on branch wt-pump3 (commit 8d57f75) of this checkout.
 
 ## Status
 
