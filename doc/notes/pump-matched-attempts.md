@@ -77,16 +77,17 @@ floating node stopped the operating point at ff.
 Figures (schematic, by hand and under `signoff sim` on the attempt's own branch):
 
 - Pump deck by hand: at tt 12.17, 25.85 and 49.56 uA up at codes 0, 8 and 15 with the down side within 2%, a
-  linearity of 0.11%, a reset overlap of 27 ps and a worst up/down mismatch of 8.5% nominal over the window,
-  from the sides' different output resistance. ss and ff gave the same picture, but at ss the dump check at code
-  15 and 44/64 VDD stopped with a time step too small.
+  linearity of 0.13%, a reset overlap of 27 ps and a worst up/down mismatch of 8.5% nominal over the window,
+  from the sides' different output resistance. ss gave a linearity of 0.43% and a worst mismatch of 9.6%, ff
+  0.30% and 10.0%, and at ss the dump check at code 15 and 44/64 VDD stopped with a time step too small.
 - Mismatch bench: the static phase error fell to 10.97 ps at tt (mismatch bench by hand) and 11.70 ps at ss
   (`signoff sim` at ss) over all 20 seeds, against 52.9 ps on the present pump. The seeds that trimmed gave 3.66
   to 4.22 MHz and at least 63.7 degrees at tt, and 3.53 to 4.09 MHz and at least 66.8 degrees at ss. But 4
   seeds at tt and 3 at ss gave no trim: the down current at codes 7 and 8 still drifted by more than 0.1% at the
   end of its static segment at the low threshold, and in two seeds the current did not rise from code 7 to code 8,
   because trim3's step of 1.12 rests on only 7 switched diode units.
-- Blocks bench at tt (`signoff sim`): every row met, reference spur -71.95 dBc.
+- Blocks bench at tt (`signoff sim`): the ten rows that it judged there were met, reference spur -71.95 dBc; the
+  two jitter rows printed no value at tt.
 - Loop bench: met at tt (analog power 3.30 mW, model agreement 2.67%), but the run at ss failed with a feedback
   edge 1388 ps from its reference edge. That run was not read cycle by cycle, and ff was not run.
 
