@@ -250,9 +250,9 @@ def point_average(time, current, busy, reference, feedback, first, cycles, perio
         edge = min(reference[index], feedback[index])
         following = min(reference[index + 1], feedback[index + 1]) if index + 1 < pairs else edge + period
         pending = busy[busy[:, 1] > edge, 0]
-        if pending.size and pending[0] >= following:
+        if not pending.size or pending[0] >= following:
             raise MeasureError(f"no pulse between the first edges of cycles {index} and {index + 1}")
-        before = quiet[quiet < pending[0]] if pending.size else quiet
+        before = quiet[quiet < pending[0]]
         if before.size == 0:
             raise MeasureError(f"no quiet instant before cycle {index}")
         bounds.append(before[-1])

@@ -293,6 +293,16 @@ def test_a_window_without_quiet_instants_fails():
         pump.point_average(np.linspace(0, 30e-9, 31), np.zeros(31), busy, reference, reference + 0.1e-9, 1, 4)
 
 
+def test_a_closing_cycle_without_a_pulse_fails():
+    # the pulses stop before the edge that closes the window, so no gap after the last measured pulse is known
+    time, up, down, current, reference, feedback = pulses([0.1e-9] * 10)
+    late = time > reference[7] - 1e-9
+    up[late], down[late] = 0, 0
+    busy = pump.union(pump.high_intervals(time, up, 0.5), pump.high_intervals(time, down, 0.5))
+    with pytest.raises(MeasureError, match="no pulse between the first edges of cycles 7 and 8"):
+        pump.point_average(time, current, busy, reference, feedback, 3, 4)
+
+
 def test_a_cycle_without_a_pulse_fails():
     time, up, down, current, reference, feedback = pulses([0.1e-9] * 10, delay=45e-12)
     missing = (time > reference[7] - 1e-9) & (time < reference[7] + 1e-9)
