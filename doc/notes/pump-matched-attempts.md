@@ -92,7 +92,15 @@ Figures (schematic, by hand and under `signoff sim` on the attempt's own branch)
   edge 1388 ps from its reference edge. That run was not read cycle by cycle, and ff was not run.
 
 It was not kept, because the loop fails at ss and some seeds leave no trim. The mismatch bench at ff was not run
-on it. Its netlist sits on branch wt-pump3 (commit 8d57f75) of this checkout.
+on it.
+
+## Where the attempts' netlists are
+
+The three attempts were made on side branches of a working checkout (the first two on one branch, the third on
+another), and none of those branches reached the project's history. The checkout was not kept, so their netlists
+are lost: this note holds only their description and the figures that their runs printed, and none of them can be
+rerun. From now on every attempt at a block is committed to the main history, and reverted there if it is not
+kept, so that its note can cite a commit that exists.
 
 ## Status
 
