@@ -29,6 +29,10 @@ TRIM_TARGET = 46
 # Nominal (Iup + Idn) Rs at code 8 in quarter DAC codes, which scales the preset's interpolation
 TRIM_K = 66
 
+# RATIO register: 24 fraction bits, and the lowest and highest words it accepts (10.24 and 14.08 rounded inwards)
+RATIO_ONE = 1 << 24
+RATIO_WORDS = (171798692, 236223201)
+
 # Rs / R1: the ladder's own output resistance and the preset switch in series with R1 during the holds
 LADDER_RATIO = 1.071
 
@@ -178,25 +182,38 @@ class Trim:
     preset_clamped: bool
 
 
-def trim_code(count_up, count_dn, preset, target=TRIM_TARGET, k=TRIM_K):
-    """The logic's choice from the two holds' counts, in integers as the RTL does it: the trim code is the number
-    of steps s from 0 to 14 with 65536 T >= delta F(s), and the close's preset code moves from the search's
-    preset by round(K (768 - sum) / (8 delta)) codes."""
+def ratio_word(ratio):
+    """The RATIO register word nearest a ratio, refused outside the words that the register accepts."""
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, float, np.integer, np.floating)) \
+            or not math.isfinite(ratio):
+        raise LinearModelError(f"the ratio must be a number, not {ratio!r}")
+    word = int(math.floor(ratio * RATIO_ONE + 0.5))
+    if not RATIO_WORDS[0] <= word <= RATIO_WORDS[1]:
+        raise LinearModelError(f"the RATIO register refuses {ratio!r} (word {word})")
+    return word
+
+
+def trim_code(count_up, count_dn, preset, target=TRIM_TARGET, k=TRIM_K, ratio=RATIO):
+    """The logic's choice from the two holds' counts, in integers as the RTL does it. With R the ratio in steps of
+    1/256, the trim code is the number of steps s from 0 to 14 with 64 T R >= 3 delta F(s), which aims the count
+    difference at T x ratio / 12, and the close's preset code moves from the search's preset by
+    round(K (R - 4 sum) / (32 delta)) codes, which brings the sum to 768 at a ratio of 12."""
     for name, value in (("count_up", count_up), ("count_dn", count_dn), ("preset", preset), ("target", target),
                         ("k", k)):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
             raise LinearModelError(f"{name} must be a whole number of zero or more, not {value!r}")
     if not 0 <= preset <= 63:
         raise LinearModelError(f"the preset code {preset} lies outside the DAC's 0 to 63")
+    fine = ratio_word(ratio) >> 16
     delta = int(count_up) - int(count_dn)
     if delta <= 0:
         raise LinearModelError(f"the holds read a count difference of {delta}, so vctrl did not move the ring up")
-    scaled = TRIM_ONE * int(target)
-    trim = sum(1 for threshold in THRESHOLDS[1:TRIM_TOP + 1] if scaled >= delta * threshold)
-    trim_clamped = scaled < delta * THRESHOLDS[0] or scaled >= delta * THRESHOLDS[-1]
+    scaled = 64 * int(target) * fine
+    trim = sum(1 for threshold in THRESHOLDS[1:TRIM_TOP + 1] if scaled >= 3 * delta * threshold)
+    trim_clamped = scaled < 3 * delta * THRESHOLDS[0] or scaled >= 3 * delta * THRESHOLDS[-1]
 
     total = int(count_up) + int(count_dn)
-    offset = (2 * int(k) * (2 * 384 - total) + 8 * delta) // (16 * delta)
+    offset = (2 * int(k) * (fine - 4 * total) + 32 * delta) // (64 * delta)
     low, high = PRESET_CODES
     code = min(high, max(low, int(preset) + offset))
     return Trim(trim, trim_clamped, code, code != int(preset) + offset)
@@ -211,13 +228,13 @@ def hold_voltages(preset_voltage, resistance, up_current, dn_current):
     return preset_voltage + up_current * resistance, preset_voltage - dn_current * resistance
 
 
-def band_trim(controls, frequencies, holds, preset):
+def band_trim(controls, frequencies, holds, preset, ratio=RATIO):
     """The counts of a band's tuning curve at vctrl of the up hold and of the down hold, and the logic's choice."""
     up, down = holds
     if not up > down:
         raise LinearModelError(f"the up hold at {up!r} V is not above the down hold at {down!r} V")
     count_up, count_dn = (counter_reading(float(np.interp(level, controls, frequencies))) for level in holds)
-    return {"count_up": count_up, "count_dn": count_dn, **vars(trim_code(count_up, count_dn, preset))}
+    return {"count_up": count_up, "count_dn": count_dn, **vars(trim_code(count_up, count_dn, preset, ratio=ratio))}
 
 
 def quarter_codes(resistance, up_current, dn_current, vdd):

@@ -19,6 +19,7 @@ LOGIC_BENCH = ROOT / "benches" / "logic" / "logic_bench.sv"
 CASES_FOLDER = ROOT / "tests" / "cases"
 TYPICAL = CASES_FOLDER / "model_plan_tt.txt"
 SLOW_CORNER = CASES_FOLDER / "model_plan_ss.txt"
+FAST_CORNER = CASES_FOLDER / "model_plan_ff.txt"
 STRONG_DRIFT = CASES_FOLDER / "model_drift_15pct.txt"
 
 # Derived parameter files, written for each run from the typical one: every band below 3.75 GHz for the
@@ -66,7 +67,15 @@ CASES = [
     ("rerun_from_trim", TYPICAL),
     ("standby_in_trim", TYPICAL),
     ("flag_after_every_lock", TYPICAL),
+    ("standby_in_every_rerun", TYPICAL),
+    ("reruns_over_short_wakes", TYPICAL),
     ("ratio_writes", TYPICAL),
+    ("ratio_low_to_high", TYPICAL),
+    ("ratio_high_to_low", TYPICAL),
+    ("ratio_low_to_high_ss", SLOW_CORNER),
+    ("ratio_high_to_low_ss", SLOW_CORNER),
+    ("ratio_low_to_high_ff", FAST_CORNER),
+    ("ratio_high_to_low_ff", FAST_CORNER),
 ]
 
 ERROR_LINE = re.compile(r"^\s*(ERROR|FATAL|Error|Fatal|VVP ERROR|Internal error)\b")

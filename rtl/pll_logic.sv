@@ -156,7 +156,8 @@ module pll_logic (
     logic [5:0] calc_code;
     logic calc_trim_clamped, calc_preset_clamped;
 
-    // The DAC holds vc1 at the search's preset code through the trim, so code is that code here
+    // The DAC holds vc1 at the search's preset code through the trim, so code is that code here. RATIO enters in
+    // steps of 1/256, and its bit 28 is always clear because the register refuses ratios above 14.08.
     trim_calculator calculator (
         .clk(ref_clk),
         .rst_n(ref_rst_n),
@@ -165,6 +166,7 @@ module pll_logic (
         .count_dn(count_dn),
         .preset_code(code),
         .target(trim_target),
+        .ratio(ratio[27:16]),
         .done(calc_done),
         .fail(calc_fail),
         .trim(calc_trim),
@@ -231,6 +233,7 @@ module pll_logic (
         .start(start),
         .standby(standby_sync),
         .temperature(temperature),
+        .ratio(ratio),
         .count_start(count_start),
         .count_cycles(count_cycles),
         .count_done(count_done),

@@ -1,11 +1,12 @@
 // Start-up sequencer and standby control on ref_clk.
 // A calibration turns the bias on, presets the control voltage from the temperature register and searches the
-// band in four binary steps at a ratio of 12. The pump is then trimmed at code 8 from two counts at a ratio of 8,
-// with vc1 held at the preset and the pump's up side and then its down side held on into R1, and the interpolated
-// code is preset. With the loop open the comparator's offset is read against that code. The loop then closes with
-// the oscillator restarted on a reference edge and the divider stepped until each feedback edge pairs with its own
-// reference edge. Standby from lock stores the control code for the wake, and a near-rail flag reruns the
-// calibration at most twice before it sets cal_fail and stops.
+// band in four binary steps for 64 x RATIO / 12 counts at a ratio of 12. The pump is then trimmed at code 8 from
+// two counts at a ratio of 8, with vc1 held at the preset and the pump's up side and then its down side held on
+// into R1, and the interpolated code is preset. With the loop open the comparator's offset is read against that
+// code. The loop then closes with the oscillator restarted on a reference edge and the divider stepped until each
+// feedback edge pairs with its own reference edge. Standby from lock stores the control code for the wake, and a
+// near-rail flag reruns the calibration at most twice before it sets cal_fail and stops. The rerun count clears
+// after 65536 cycles of lock in all since the last rerun, counted across standby.
 `timescale 1ps/1fs
 
 module sequencer (
@@ -17,6 +18,7 @@ module sequencer (
     input  logic              start,
     input  logic              standby,
     input  logic [7:0]        temperature,
+    input  logic [28:0]       ratio,
 
     // frequency counter
     output logic              count_start,
@@ -102,7 +104,6 @@ module sequencer (
     localparam logic [4:0] ALIGN_STEPS = 5'd13;
     localparam logic [8:0] SEARCH_WINDOW = 9'd64;
     localparam logic [8:0] TRIM_WINDOW = 9'd256;
-    localparam logic [11:0] SEARCH_TARGET = 12'd64;
     localparam logic [3:0] TRIM_MIDDLE = 4'd8;
     localparam logic [1:0] RERUN_LIMIT = 2'd2;
 
@@ -156,6 +157,11 @@ module sequencer (
     logic pump_request;
     logic trim_pump;
     logic [15:0] lock_cycles;
+    logic [13:0] count_triple;
+    logic [12:0] pair_sum;
+    logic [14:0] pair_triple;
+    logic count_slow;
+    logic below_nearer;
     detector_mode_t detector_mode;
     logic [2:0] held_cycles;
 
@@ -172,11 +178,19 @@ module sequencer (
         else search_code = 6'd35;
     end
 
-    // Nearest of the two candidates. With none below, band 0 was measured as an extra step.
+    // Search target of 16 RATIO / 3 counts, compared exactly as 3 count x 2^20 against the RATIO word
+    assign count_triple = {2'b0, count} + {1'b0, count, 1'b0};
+    assign count_slow = {count_triple, 20'd0} <= {5'd0, ratio};
+
+    // Nearest of the two candidates, ties to the lower band. With none below, band 0 was measured as an extra step.
+    assign pair_sum = {1'b0, below_count} + {1'b0, above_count};
+    assign pair_triple = {2'b0, pair_sum} + {1'b0, pair_sum, 1'b0};
+    assign below_nearer = {pair_triple, 19'd0} >= {5'd0, ratio};
+
     always_comb begin
         if (!below_valid) best_band = above_band;
         else if (!above_valid) best_band = below_band;
-        else if (SEARCH_TARGET - below_count <= above_count - SEARCH_TARGET) best_band = below_band;
+        else if (below_nearer) best_band = below_band;
         else best_band = above_band;
     end
 
@@ -249,13 +263,6 @@ module sequencer (
         end
     end
 
-    // Lock that has held for 65536 cycles with no flag ends the count of reruns
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) lock_cycles <= '0;
-        else if (state == RUN && lock) lock_cycles <= lock_cycles == 16'hffff ? lock_cycles : lock_cycles + 1'b1;
-        else lock_cycles <= '0;
-    end
-
     // The pump turns on at the falling reference edge, half a cycle after the request, where the detector of a
     // loop near lock gives no pulse.
 
@@ -305,6 +312,7 @@ module sequencer (
             wide_seen <= 1'b0;
             count_up <= '0;
             count_dn <= '0;
+            lock_cycles <= '0;
         end else begin
             count_start <= 1'b0;
             calc_start <= 1'b0;
@@ -313,6 +321,9 @@ module sequencer (
             commit <= 1'b0;
             clear_valid <= 1'b0;
             wait_count <= wait_count == 8'hff ? wait_count : wait_count + 1'b1;
+
+            // Lock in all since the last rerun, kept through standby, ends the count of reruns
+            if (state == RUN && lock && lock_cycles != 16'hffff) lock_cycles <= lock_cycles + 1'b1;
             if (lock_cycles == 16'hffff) reruns <= '0;
 
             if (!enable && state != IDLE) begin
@@ -326,6 +337,7 @@ module sequencer (
                 closed <= 1'b0;
                 cal_fail <= 1'b0;
                 reruns <= '0;
+                lock_cycles <= '0;
                 clear_valid <= 1'b1;
             end else if (start && state != IDLE) begin
                 // Calibration from the start, asked for through the control register
@@ -339,6 +351,7 @@ module sequencer (
                 closed <= 1'b0;
                 cal_fail <= 1'b0;
                 reruns <= '0;
+                lock_cycles <= '0;
             end else if (standby && calibrating) begin
                 // Standby before lock: nothing is stored, and cal_valid stays as the last commit left it
                 state <= STANDBY;
@@ -356,6 +369,7 @@ module sequencer (
                     state <= PRESET;
                     wait_count <= '0;
                     reruns <= reruns + 1'b1;
+                    lock_cycles <= '0;
                     preset_vc1 <= 1'b1;
                     preset_vctrl <= 1'b1;
                     code <= search_code;
@@ -376,6 +390,7 @@ module sequencer (
                         en <= 1'b1;
                         cal_fail <= 1'b0;
                         reruns <= '0;
+                        lock_cycles <= '0;
                     end
 
                     BIAS: if (wait_count == BIAS_CYCLES - 1) begin
@@ -416,7 +431,7 @@ module sequencer (
                     end
 
                     SEARCH_COUNT: if (count_done) begin
-                        if (count <= SEARCH_TARGET) begin
+                        if (count_slow) begin
                             below_valid <= 1'b1;
                             below_band <= band;
                             below_count <= count;
@@ -431,8 +446,8 @@ module sequencer (
                             // next binary step
                             state <= SEARCH_GUARD;
                             search_mask <= search_mask >> 1;
-                            band <= (count <= SEARCH_TARGET ? band : search_base) | (search_mask >> 1);
-                        end else if (!search_extra && !below_valid && count > SEARCH_TARGET) begin
+                            band <= (count_slow ? band : search_base) | (search_mask >> 1);
+                        end else if (!search_extra && !below_valid && !count_slow) begin
                             // every step ran fast, so band 0 itself is measured
                             state <= SEARCH_GUARD;
                             search_extra <= 1'b1;
@@ -589,15 +604,13 @@ module sequencer (
                         preset_vctrl <= 1'b0;
                     end
 
+                    // A wake without cal_valid calibrates again but keeps the rerun count, because standby can
+                    // interrupt a rerun
                     STANDBY: if (!standby) begin
                         wait_count <= '0;
                         en <= 1'b1;
-                        if (cal_valid) begin
-                            state <= WAKE;
-                        end else begin
-                            state <= BIAS;
-                            reruns <= '0;
-                        end
+                        if (cal_valid) state <= WAKE;
+                        else state <= BIAS;
                     end
 
                     WAKE: begin
@@ -618,6 +631,7 @@ module sequencer (
                                 state <= BIAS;
                                 wait_count <= '0;
                                 reruns <= reruns + 1'b1;
+                                lock_cycles <= '0;
                             end
                         end else if (wait_count == WAKE_CYCLES - 1) begin
                             state <= HOLD;

@@ -1,8 +1,9 @@
 // Pump trim and preset code from the counts with the pump's up side and then its down side held on.
-// With delta = count_up - count_dn the trim is the number of steps s (0 to 14) with 65536 target >= delta F(s),
-// F(s) = round(65536 x 1.1^(s - 7.5)), and the code is the search's preset code plus the voltage that brings the
-// count mean to 384, clamped to 20 to 44. Neither needs a logarithm or a divider: one trim step and one code are
-// tested a cycle, and either result that had to be clamped is flagged.
+// With delta = count_up - count_dn and R the ratio in steps of 1/256, the trim is the number of steps s (0 to 14)
+// with 64 target R >= 3 delta F(s), F(s) = round(65536 x 1.1^(s - 7.5)), which aims the count difference at
+// target x RATIO / 12. The code is the search's preset code plus the voltage that brings the sum of the counts to
+// R / 4 (768 at a ratio of 12), clamped to 20 to 44. Neither needs a logarithm or a divider: one trim step and one
+// code are tested a cycle, and either result that had to be clamped is flagged.
 `timescale 1ps/1fs
 
 module trim_calculator (
@@ -13,6 +14,7 @@ module trim_calculator (
     input  logic [11:0] count_dn,
     input  logic [5:0]  preset_code,
     input  logic [7:0]  target,
+    input  logic [11:0] ratio,
     output logic        done,
     output logic        fail,
     output logic [3:0]  trim,
@@ -38,33 +40,34 @@ module trim_calculator (
     logic signed [12:0] delta;
     logic signed [23:0] numerator;
     logic signed [24:0] threshold;
-    logic [17:0] factor;
-    logic [29:0] scaled_delta;
+    logic [18:0] factor;
+    logic [19:0] scaled_target;
+    logic [30:0] scaled_delta;
     logic [3:0] trim_count;
     logic [4:0] code_count;
     logic trim_low, trim_high, code_low, code_high;
 
-    // F(index - 1), 1.1^(index - 8.5) with 16 fraction bits
+    // 3 F(index - 1), three times 1.1^(index - 8.5) with 16 fraction bits
     always_comb begin
         case (index)
-            5'd0:    factor = 18'd29150;
-            5'd1:    factor = 18'd32065;
-            5'd2:    factor = 18'd35272;
-            5'd3:    factor = 18'd38799;
-            5'd4:    factor = 18'd42679;
-            5'd5:    factor = 18'd46947;
-            5'd6:    factor = 18'd51641;
-            5'd7:    factor = 18'd56806;
-            5'd8:    factor = 18'd62486;
-            5'd9:    factor = 18'd68735;
-            5'd10:   factor = 18'd75608;
-            5'd11:   factor = 18'd83169;
-            5'd12:   factor = 18'd91486;
-            5'd13:   factor = 18'd100635;
-            5'd14:   factor = 18'd110698;
-            5'd15:   factor = 18'd121768;
-            5'd16:   factor = 18'd133945;
-            default: factor = 18'h3ffff;
+            5'd0:    factor = 19'd87450;
+            5'd1:    factor = 19'd96195;
+            5'd2:    factor = 19'd105816;
+            5'd3:    factor = 19'd116397;
+            5'd4:    factor = 19'd128037;
+            5'd5:    factor = 19'd140841;
+            5'd6:    factor = 19'd154923;
+            5'd7:    factor = 19'd170418;
+            5'd8:    factor = 19'd187458;
+            5'd9:    factor = 19'd206205;
+            5'd10:   factor = 19'd226824;
+            5'd11:   factor = 19'd249507;
+            5'd12:   factor = 19'd274458;
+            5'd13:   factor = 19'd301905;
+            5'd14:   factor = 19'd332094;
+            5'd15:   factor = 19'd365304;
+            5'd16:   factor = 19'd401835;
+            default: factor = 19'h7ffff;
         endcase
     end
 
@@ -73,7 +76,7 @@ module trim_calculator (
     logic trim_pass;
     logic code_pass;
 
-    assign trim_pass = {target, 16'd0} >= scaled_delta;
+    assign trim_pass = {5'd0, scaled_target, 6'd0} >= scaled_delta;
     assign code_pass = 25'(numerator) >= threshold;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -81,6 +84,7 @@ module trim_calculator (
             phase <= IDLE;
             index <= '0;
             delta <= '0;
+            scaled_target <= '0;
             numerator <= '0;
             threshold <= '0;
             trim_count <= '0;
@@ -100,9 +104,11 @@ module trim_calculator (
             case (phase)
                 IDLE: if (start) begin
                     delta <= $signed({1'b0, count_up}) - $signed({1'b0, count_dn});
-                    // 2 HOLD_SPAN (768 - sum) + 8 delta
-                    numerator <= 24'(2 * HOLD_SPAN * (768 - $signed({2'b0, count_up}) - $signed({2'b0, count_dn}))
-                                     + 8 * ($signed({1'b0, count_up}) - $signed({1'b0, count_dn})));
+                    scaled_target <= target * ratio;
+                    // 2 HOLD_SPAN (R - 4 sum) + 32 delta
+                    numerator <= 24'(2 * HOLD_SPAN * ($signed({1'b0, ratio}) - 4 * $signed({2'b0, count_up})
+                                                      - 4 * $signed({2'b0, count_dn}))
+                                     + 32 * ($signed({1'b0, count_up}) - $signed({1'b0, count_dn})));
                     phase <= SETUP;
                 end
 
@@ -110,8 +116,8 @@ module trim_calculator (
                     index <= '0;
                     trim_count <= '0;
                     code_count <= '0;
-                    // (20 - P) x 16 delta, the threshold of the lowest code
-                    threshold <= 25'((20 - $signed({1'b0, preset_code})) * 16 * delta);
+                    // (20 - P) x 64 delta, the threshold of the lowest code
+                    threshold <= 25'((20 - $signed({1'b0, preset_code})) * 64 * delta);
                     fail <= delta <= 0;
                     if (delta <= 0) begin
                         done <= 1'b1;
@@ -133,7 +139,7 @@ module trim_calculator (
                     if (index == 5'd0) code_low <= !code_pass;
                     else if (index < LAST_CODE_STEP) code_count <= code_count + code_pass;
 
-                    threshold <= threshold + 25'(16 * delta);
+                    threshold <= threshold + 25'(64 * delta);
                     index <= index + 1'b1;
                     if (index == LAST_CODE_STEP) begin
                         trim <= trim_count;

@@ -154,14 +154,19 @@ def test_the_pump_cases_scale_every_current_and_nothing_else(tmp_path, name, fac
 
 # The trim calculator against its arithmetic, written out here
 
-def calculator_mirror(up, dn, preset, target, span=66):
+TWELVE = 12 << 24
+RATIO_ENDS = (171798692, 236223201)
+
+
+def calculator_mirror(up, dn, preset, target, ratio=TWELVE, span=66):
     delta = up - dn
     if delta <= 0:
         return {"fail": 1}
-    factors = [round(65536 * 1.1 ** (step - 7.5)) for step in range(-1, 16)]
-    trim = sum(65536 * target >= delta * factors[step + 1] for step in range(15))
-    trim_clamped = 65536 * target < delta * factors[0] or 65536 * target >= delta * factors[16]
-    code = preset + (2 * span * (768 - up - dn) + 8 * delta) // (16 * delta)
+    fine = ratio >> 16
+    factors = [3 * round(65536 * 1.1 ** (step - 7.5)) for step in range(-1, 16)]
+    trim = sum(64 * target * fine >= delta * factors[step + 1] for step in range(15))
+    trim_clamped = 64 * target * fine < delta * factors[0] or 64 * target * fine >= delta * factors[16]
+    code = preset + (2 * span * (fine - 4 * (up + dn)) + 32 * delta) // (64 * delta)
     return {"fail": 0, "trim": trim, "trim_clamped": int(trim_clamped), "code": min(max(code, 20), 44),
             "preset_clamped": int(not 20 <= code <= 44)}
 
@@ -174,7 +179,7 @@ def calculator(tmp_path_factory):
                     str(logic.ROOT / "rtl" / "trim_calculator.sv")], check=True)
 
     def run(*arguments):
-        names = ("up", "dn", "preset", "target")
+        names = ("up", "dn", "preset", "target", "ratio")
         done = subprocess.run(["vvp", "-n", str(image), *(f"+{name}={value}" for name, value in
                                                           zip(names, arguments))], capture_output=True, text=True)
         words = done.stdout.split("\n")[0].split()
@@ -185,15 +190,20 @@ def calculator(tmp_path_factory):
     return run
 
 
-@pytest.mark.parametrize("up, dn, preset, target, expected", [
-    (398, 348, 29, 41, {"trim": 6, "code": 33, "trim_clamped": 0, "preset_clamped": 0}),
-    (394, 364, 29, 41, {"trim": 11, "code": 32, "trim_clamped": 0, "preset_clamped": 0}),
-    (199, 0, 29, 41, {"trim": 0, "code": 44, "trim_clamped": 1, "preset_clamped": 1}),
-    (400, 390, 35, 41, {"trim": 15, "code": 20, "trim_clamped": 1, "preset_clamped": 1}),
+@pytest.mark.parametrize("up, dn, preset, target, ratio, expected", [
+    (398, 348, 29, 41, TWELVE, {"trim": 6, "code": 33, "trim_clamped": 0, "preset_clamped": 0}),
+    (394, 364, 29, 41, TWELVE, {"trim": 11, "code": 32, "trim_clamped": 0, "preset_clamped": 0}),
+    (199, 0, 29, 41, TWELVE, {"trim": 0, "code": 44, "trim_clamped": 1, "preset_clamped": 1}),
+    (400, 390, 35, 41, TWELVE, {"trim": 15, "code": 20, "trim_clamped": 1, "preset_clamped": 1}),
+    # The same ring at 10.24 and 14.08: the counts aim at 655.36 and 901.12, the difference at 39.3 and 54.0
+    (398, 348, 29, 46, RATIO_ENDS[0], {"trim": 5, "code": 20, "trim_clamped": 0, "preset_clamped": 1}),
+    (398, 348, 29, 46, RATIO_ENDS[1], {"trim": 9, "code": 44, "trim_clamped": 0, "preset_clamped": 1}),
+    (350, 305, 29, 46, RATIO_ENDS[0], {"trim": 7, "code": 29, "trim_clamped": 0, "preset_clamped": 0}),
+    (475, 425, 29, 46, RATIO_ENDS[1], {"trim": 9, "code": 29, "trim_clamped": 0, "preset_clamped": 0}),
 ])
-def test_the_calculator_gives_the_known_answers(calculator, up, dn, preset, target, expected):
-    assert calculator(up, dn, preset, target) == {"fail": 0, **expected}
-    assert calculator_mirror(up, dn, preset, target) == {"fail": 0, **expected}
+def test_the_calculator_gives_the_known_answers(calculator, up, dn, preset, target, ratio, expected):
+    assert calculator(up, dn, preset, target, ratio) == {"fail": 0, **expected}
+    assert calculator_mirror(up, dn, preset, target, ratio) == {"fail": 0, **expected}
 
 
 def test_the_calculator_follows_its_arithmetic_bit_for_bit(calculator):
@@ -202,27 +212,42 @@ def test_the_calculator_follows_its_arithmetic_bit_for_bit(calculator):
              for shift in (-40, -3, 0, 5, 60)]
     pairs += [(pick.randrange(0, 4096), pick.randrange(0, 4096)) for _ in range(20)]
     for up, dn in pairs:
-        for preset, target in ((29, 41), (35, 47), (0, 255)):
-            assert calculator(up, dn, preset, target) == calculator_mirror(up, dn, preset, target), (up, dn, preset)
+        for preset, target, ratio in ((29, 41, TWELVE), (35, 47, RATIO_ENDS[0]), (0, 255, RATIO_ENDS[1]),
+                                      (63, 255, RATIO_ENDS[0]), (20, 46, 206045184)):
+            assert calculator(up, dn, preset, target, ratio) == calculator_mirror(up, dn, preset, target, ratio), (
+                up, dn, preset, ratio)
 
 
 def test_the_calculator_fails_on_a_difference_of_zero_or_less(calculator):
-    assert calculator(350, 350, 29, 41) == {"fail": 1}
-    assert calculator(348, 398, 29, 41) == {"fail": 1}
+    assert calculator(350, 350, 29, 41, TWELVE) == {"fail": 1}
+    assert calculator(348, 398, 29, 41, TWELVE) == {"fail": 1}
 
 
 def test_the_calculator_bench_refuses_a_missing_count(calculator):
     with pytest.raises(LogicBenchError):
         calculator(398, 348, 29)
+    with pytest.raises(LogicBenchError):
+        calculator(398, 348, 29, 41)
 
 
-def test_the_linear_model_takes_the_same_choice_as_the_calculator(calculator):
+@pytest.mark.parametrize("ratio", [10.24, 12, 14.08])
+def test_the_linear_model_takes_the_same_choice_as_the_calculator(calculator, ratio):
     from pllbench import linear
-    pairs = [(384 + delta // 2 + shift, 384 - delta + delta // 2 + shift) for delta in (9, 23, 38, 46, 55, 120)
+    middle = round(32 * ratio)
+    pairs = [(middle + delta // 2 + shift, middle - delta + delta // 2 + shift) for delta in (9, 23, 38, 46, 55, 120)
              for shift in (-30, 0, 45)]
     for up, dn in pairs:
         for preset in (29, 35):
-            rtl = calculator(up, dn, preset, linear.TRIM_TARGET)
-            model = linear.trim_code(up, dn, preset)
+            rtl = calculator(up, dn, preset, linear.TRIM_TARGET, linear.ratio_word(ratio))
+            model = linear.trim_code(up, dn, preset, ratio=ratio)
             assert (rtl["trim"], rtl["code"], rtl["trim_clamped"], rtl["preset_clamped"]) == (
                 model.trim, model.code, int(model.trim_clamped), int(model.preset_clamped)), (up, dn, preset)
+
+
+def test_the_ratio_words_of_the_mirror_are_the_registers_bounds():
+    from pllbench import linear
+    assert linear.ratio_word(10.24) == RATIO_ENDS[0] and linear.ratio_word(14.08) == RATIO_ENDS[1]
+    assert linear.ratio_word(12) == TWELVE
+    for refused in (10.2399999, 14.0800001, float("nan"), "12"):
+        with pytest.raises(linear.LinearModelError):
+            linear.ratio_word(refused)

@@ -5,7 +5,7 @@
 module logic_bench;
 
     localparam real REFERENCE_PERIOD = 3200.0;
-    localparam real TARGET_HZ = 3.75e9;
+    localparam real REFERENCE_HZ = 312.5e6;
     localparam real FRACTION_LSB = 1.0 / 16777216.0;
     localparam real CASE_LIMIT = 300e6;
 
@@ -21,6 +21,11 @@ module logic_bench;
     localparam logic [4:0] STANDBY = 5'h0a;
     localparam logic [4:0] LIMITS = 5'h0b;
     localparam logic [4:0] TRIM_TARGET = 5'h07;
+
+    // RATIO words: 12.0, and the lowest and highest that the register accepts (10.24 and 14.08)
+    localparam logic [31:0] RATIO_TWELVE = {5'd12, 24'd0};
+    localparam logic [31:0] RATIO_LOWEST = 32'd171798692;
+    localparam logic [31:0] RATIO_HIGHEST = 32'd236223201;
 
     localparam logic [31:0] ENABLE = 32'h1;
     localparam logic [31:0] SPREAD = 32'h2;
@@ -82,6 +87,10 @@ module logic_bench;
     string case_name;
     int failures = 0;
     real enabled_at = 0.0;
+
+    // Ratio that the bench expects the logic to follow, and the word that start_up writes before enable
+    real ratio_value = 12.0;
+    logic [31:0] ratio_at_start = RATIO_TWELVE;
 
     // Checks
 
@@ -341,8 +350,12 @@ module logic_bench;
                / ((divider_times[last] - divider_times[last - count]) * 1e-12);
     endfunction
 
+    function automatic real target_hz();
+        return ratio_value * REFERENCE_HZ;
+    endfunction
+
     function automatic real ppm(input real hz);
-        return (hz / TARGET_HZ - 1.0) * 1e6;
+        return (hz / target_hz() - 1.0) * 1e6;
     endfunction
 
     // The model's ring, computed here from its own tables
@@ -374,14 +387,16 @@ module logic_bench;
                * 64.0 * REFERENCE_PERIOD * 1e-12;
     endfunction
 
-    // The band nearest the target at the preset, or its neighbour when their counts are equally near within one
+    // The band nearest the target of 64 x ratio / 12 counts at the preset, or its neighbour when their counts are
+    // equally near within one
     function automatic bit band_expected(input int found, input int register_celsius, input real celsius);
         int best;
-        real distance, best_distance;
+        real distance, best_distance, target;
         best = 0;
         best_distance = 1e9;
+        target = 64.0 * ratio_value / 12.0;
         for (int index = 0; index < 16; index += 1) begin
-            distance = search_count(index, register_celsius, celsius) - 64.0;
+            distance = search_count(index, register_celsius, celsius) - target;
             if (distance < 0.0) distance = -distance;
             if (distance < best_distance) begin
                 best_distance = distance;
@@ -390,7 +405,7 @@ module logic_bench;
         end
         if (found == best) return 1'b1;
         if (found != best - 1 && found != best + 1) return 1'b0;
-        distance = search_count(found, register_celsius, celsius) - 64.0;
+        distance = search_count(found, register_celsius, celsius) - target;
         if (distance < 0.0) distance = -distance;
         return distance - best_distance < 1.0;
     endfunction
@@ -413,9 +428,13 @@ module logic_bench;
         return ring_hz(band_index, control, celsius) / 8.0 * 256.0 * REFERENCE_PERIOD * 1e-12;
     endfunction
 
-    // The trim before its clamp: 8 + round(ln(target / delta) / ln 1.1)
+    // The trim before its clamp: 8 + round(ln(target / delta) / ln 1.1), the target scaled by ratio / 12
+    function automatic real scaled_target(input int target);
+        return target * ratio_value / 12.0;
+    endfunction
+
     function automatic int trim_unclamped(input int up, input int dn, input int target);
-        return 8 + $rtoi($floor($ln(real'(target) / real'(up - dn)) / $ln(1.1) + 0.5));
+        return 8 + $rtoi($floor($ln(scaled_target(target) / real'(up - dn)) / $ln(1.1) + 0.5));
     endfunction
 
     function automatic int trim_formula(input int up, input int dn, input int target);
@@ -424,10 +443,10 @@ module logic_bench;
         return result < 0 ? 0 : (result > 15 ? 15 : result);
     endfunction
 
-    // The preset code before its clamp: the code that brings the mean of the two counts to 384, at the nominal
-    // hold span
+    // The preset code before its clamp: the code that brings the mean of the two counts to 32 x ratio (384 at 12),
+    // at the nominal hold span
     function automatic int code_unclamped(input int up, input int dn, input int preset_code);
-        return preset_code + $rtoi($floor(HOLD_SPAN * (768.0 - up - dn) / (8.0 * (up - dn)) + 0.5));
+        return preset_code + $rtoi($floor(HOLD_SPAN * (64.0 * ratio_value - up - dn) / (8.0 * (up - dn)) + 0.5));
     endfunction
 
     function automatic int code_formula(input int up, input int dn, input int preset_code);
@@ -440,7 +459,7 @@ module logic_bench;
     function automatic real control_step(input int band_index, input real control, input real share, input real celsius);
         real slope;
         slope = (ring_hz(band_index, control + 0.005, celsius) - ring_hz(band_index, control - 0.005, celsius)) / 0.01;
-        return share * TARGET_HZ / slope;
+        return share * target_hz() / slope;
     endfunction
 
     // Drift register that compensates the model's tempco at the band's lock voltage (LSB 1/256 code per C)
@@ -470,6 +489,7 @@ module logic_bench;
             write_register(SEED2, 32'h9e0c57);
             write_register(SEED3, 32'h21f6d3);
         end
+        if (ratio_at_start != RATIO_TWELVE) write_register(RATIO, ratio_at_start);
         write_register(CONTROL, spread ? (ENABLE | SPREAD) : ENABLE);
         enabled_at = $realtime;
     endtask
@@ -522,7 +542,8 @@ module logic_bench;
                   "%.1f counts at the trim"}, status.band, up, dn, expected_up, expected_dn, status.trim, status.code,
                  trimmed);
         check(band_expected(status.band, register_celsius, celsius),
-              $sformatf("band %0d is the one nearest 3.75 GHz at preset code %0d", status.band, preset_code));
+              $sformatf("band %0d is the one nearest %.3f GHz at preset code %0d", status.band, target_hz() / 1e9,
+                        preset_code));
         check(up - expected_up < 1.5 && expected_up - up < 1.5,
               $sformatf("count with up held within 1.5 of the model's %.1f", expected_up));
         check(dn - expected_dn < 1.5 && expected_dn - dn < 1.5,
@@ -531,9 +552,9 @@ module logic_bench;
         check(trim_clamped == (expected_trim != trim_unclamped(up, dn, TARGET_DEFAULT)),
               $sformatf("trim clamp bit %0d", trim_clamped));
         if (!trim_clamped)
-            check(trimmed > 0.9 * TARGET_DEFAULT && trimmed < 1.1 * TARGET_DEFAULT,
-                  $sformatf("the model's count difference at trim %0d is %.1f, within 10%% of the target %0d",
-                            status.trim, trimmed, TARGET_DEFAULT));
+            check(trimmed > 0.9 * scaled_target(TARGET_DEFAULT) && trimmed < 1.1 * scaled_target(TARGET_DEFAULT),
+                  $sformatf("the model's count difference at trim %0d is %.1f, within 10%% of the target %.1f",
+                            status.trim, trimmed, scaled_target(TARGET_DEFAULT)));
         check(dut.sequence_control.trim == status.trim && trim == status.trim, "trim register drives the pins");
     endtask
 
@@ -846,7 +867,7 @@ module logic_bench;
     task automatic near_rail_running();
         bit locked, trim_clamped, preset_clamped, ratio_refused;
         int reruns;
-        real flagged_at, locked_at;
+        real flagged_at;
         start_up(25, 0, 1'b1, 1'b0);
         wait_lock(8e6, locked);
         check(locked, "first lock");
@@ -862,11 +883,6 @@ module logic_bench;
         check_calibration(25, 25.0, 0);
         read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
         check(!cal_fail && reruns == 1, $sformatf("no cal_fail, one rerun counted after the lock (%0d)", reruns));
-        locked_at = last_lock_rise;
-        wait (dut.sequence_control.reruns == 2'd0 || lock !== 1'b1);
-        check(lock === 1'b1 && $realtime - locked_at > 65535.0 * REFERENCE_PERIOD
-              && $realtime - locked_at < 65540.0 * REFERENCE_PERIOD,
-              $sformatf("the rerun count clears after 65536 cycles of lock (%.2f us)", ($realtime - locked_at) / 1e6));
     endtask
 
     task automatic lock_from_one_percent();
@@ -916,28 +932,85 @@ module logic_bench;
         else check(status.trim < 6, $sformatf("trim %0d well below the middle for a strong pump", status.trim));
     endtask
 
-    // The divider cut for the second half of the up count and the whole down count, so that both codes clamp.
-    // The close at code 44 fails and the rerun's trim clears both bits.
-    task automatic clamped_codes();
-        bit reached, locked, trim_clamped, preset_clamped, ratio_refused;
-        int reruns;
-        start_up(25, 0, 1'b1, 1'b0);
-        wait_state(TRIM_COUNT_STATE, 5e6, reached);
-        check(reached, "up count started");
-        repeat (128) @(posedge ref_clk);
+    // The divider clock into the logic replaced for the first cycles of one hold count, by the bench's own clock
+    // of the given period or, for a period of 0, by no edges at all
+    task automatic alter_count(input bit down_count, input int cycles, input real period);
+        bit reached;
+        real ends_at;
+        wait_state(TRIM_COUNT_STATE, 8e6, reached);
+        while (reached && dut.sequence_control.trim_down != down_count) begin
+            @(posedge ref_clk);
+            wait_state(TRIM_COUNT_STATE, 8e6, reached);
+        end
+        check(reached, $sformatf("%s count started", down_count ? "down" : "up"));
+        ends_at = $realtime + cycles * REFERENCE_PERIOD;
         divider_cut = 1'b1;
-        wait (dut.sequence_control.state == TRIM_CALC_STATE);
+        if (period > 0.0) begin
+            while ($realtime + period / 2.0 < ends_at) #(period / 2.0) glitch = !glitch;
+        end
+        if ($realtime < ends_at) #(ends_at - $realtime);
+        glitch = 1'b0;
         divider_cut = 1'b0;
+    endtask
+
+    // The trim's result after altered counts: exactly the expected clamp bits, the clamped ends, and the formulas
+    task automatic check_clamps(input string what, input bit trim_expected, input bit preset_expected);
+        bit trim_clamped, preset_clamped, ratio_refused;
+        int reruns, up, dn;
+        logic [31:0] counts;
         wait (dut.sequence_control.state == APPROACH_STATE);
         read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
-        check(trim_clamped && preset_clamped && trim == 4'd0 && code == 6'd44,
-              $sformatf("trim %0d and code %0d both clamped, and both bits set (%b%b)", trim, code, trim_clamped,
+        read_register(TRIM_COUNTS, counts);
+        dn = counts[11:0];
+        up = counts[23:12];
+        $display("%s: counts %0d and %0d, trim %0d, code %0d", what, up, dn, trim, code);
+        check(trim_clamped == trim_expected && preset_clamped == preset_expected && !ratio_refused,
+              $sformatf("%s: trim clamp bit %0d and preset clamp bit %0d, refusal bit clear", what, trim_clamped,
                         preset_clamped));
+        if (trim_expected)
+            check(trim == (trim_unclamped(up, dn, TARGET_DEFAULT) < 0 ? 4'd0 : 4'd15),
+                  $sformatf("%s: trim %0d at its end", what, trim));
+        else
+            check(trim == trim_formula(up, dn, TARGET_DEFAULT), $sformatf("%s: trim %0d is the formula's", what, trim));
+        check(trim_clamped == (trim_formula(up, dn, TARGET_DEFAULT) != trim_unclamped(up, dn, TARGET_DEFAULT)),
+              $sformatf("%s: the formula clamps the trim as the logic does", what));
         check_preset_code(25);
-        wait_lock(12e6, locked);
-        check(locked && calibrations == 2, $sformatf("lock after a rerun (%0d calibrations)", calibrations));
+    endtask
+
+    // Each clamp alone, in each direction, then a calibration that clears both bits. The counts are altered at
+    // the logic's divider input: the down count cut for 64 cycles (trim low), most of both counts replaced by a
+    // 457 MHz clock (trim high), both counts sped up or cut for 64 cycles (preset low, preset high).
+    task automatic clamped_codes();
+        bit locked, trim_clamped, preset_clamped, ratio_refused;
+        int reruns;
+        start_up(25, 0, 1'b1, 1'b0);
+        alter_count(1'b1, 64, 0.0);
+        check_clamps("trim low", 1'b1, 1'b0);
+        check(trim == 4'd0, "trim low: trim 0");
+
+        write_register(CONTROL, ENABLE | START);
+        alter_count(1'b0, 192, 2190.0);
+        alter_count(1'b1, 192, 2190.0);
+        check_clamps("trim high", 1'b1, 1'b0);
+        check(trim == 4'd15, "trim high: trim 15");
+
+        write_register(CONTROL, ENABLE | START);
+        alter_count(1'b0, 64, 810.0);
+        alter_count(1'b1, 64, 810.0);
+        check_clamps("preset low", 1'b0, 1'b1);
+        check(code == 6'd20, $sformatf("preset low: code %0d", code));
+
+        write_register(CONTROL, ENABLE | START);
+        alter_count(1'b0, 64, 0.0);
+        alter_count(1'b1, 64, 0.0);
+        check_clamps("preset high", 1'b0, 1'b1);
+        check(code == 6'd44, $sformatf("preset high: code %0d", code));
+
+        write_register(CONTROL, ENABLE | START);
+        wait_lock(8e6, locked);
+        check(locked && calibrations == 5, $sformatf("lock after the fifth calibration (%0d)", calibrations));
         read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
-        check(!trim_clamped && !preset_clamped, "the rerun's trim clears both clamp bits");
+        check(!trim_clamped && !preset_clamped, "a clean trim clears both clamp bits");
         check_calibration(25, 25.0, 0);
         check_preset_code(25);
     endtask
@@ -976,18 +1049,28 @@ module logic_bench;
         check_calibration(25, 25.0, 0);
     endtask
 
-    // Standby during the down hold: everything off at once, holds released and the matching loop tracking, and
-    // the whole calibration on the wake
+    // Standby during the down hold of a rerun, after a standby from lock has set cal_valid: everything off at once,
+    // holds released and the matching loop tracking, cal_valid cleared and the whole calibration on the wake
     task automatic standby_in_trim();
         bit reached, locked;
+        int stored;
         status_t status;
         start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "first lock");
+        enter_standby(stored);
+        standby = 1'b0;
+        wait_lock(2e6, locked);
+        read_status(status);
+        check(locked && status.cal_valid, "lock after the wake, calibration valid");
+
+        core.start_in_lock(0.15, 0.15);
         wait_state(TRIM_COUNT_STATE, 5e6, reached);
         while (reached && !dut.sequence_control.trim_down) begin
             @(posedge ref_clk);
             wait_state(TRIM_COUNT_STATE, 5e6, reached);
         end
-        check(reached, "down count started");
+        check(reached && calibrations == 2, "down count of the rerun started");
         repeat (100) @(posedge ref_clk);
         standby = 1'b1;
         repeat (6) @(posedge ref_clk);
@@ -999,7 +1082,7 @@ module logic_bench;
         #1e6;
         standby = 1'b0;
         wait_state(PRESET_STATE, 1e6, reached);
-        check(reached && calibrations == 2, $sformatf("wake runs the whole calibration (%0d)", calibrations));
+        check(reached && calibrations == 3, $sformatf("wake runs the whole calibration (%0d)", calibrations));
         wait_lock(8e6, locked);
         check(locked, "lock after the calibration");
         check_calibration(25, 25.0, 0);
@@ -1028,36 +1111,163 @@ module logic_bench;
         check(en === 1'b0 && en_vco === 1'b0 && en_pump === 1'b0, "analog blocks off after cal_fail");
     endtask
 
-    // RATIO writes outside 10.24 to 14.08 are refused in lock, and a legal one is taken and followed
-    task automatic ratio_writes();
+    // Standby for 1 us in the search of every rerun, which then runs the whole calibration on the wake
+    bit standby_every_rerun = 1'b0;
+    int rerun_standbys = 0;
+
+    always @(dut.sequence_control.reruns) if (standby_every_rerun && dut.sequence_control.reruns != 2'd0) begin
+        wait (dut.sequence_control.state == SEARCH_COUNT_STATE);
+        standby = 1'b1;
+        rerun_standbys += 1;
+        #1e6;
+        standby = 1'b0;
+    end
+
+    task automatic standby_in_every_rerun();
+        bit reached;
+        int trim_clamped, preset_clamped, ratio_refused, reruns;
+        flag_every_lock = 1'b1;
+        standby_every_rerun = 1'b1;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_state(FAIL_STATE, 60e6, reached);
+        repeat (2) @(posedge ref_clk);
+        check(reached && cal_fail, $sformatf("cal_fail %.2f us after enable", ($realtime - enabled_at) / 1e6));
+        check(lock_rises == 3 && rerun_standbys == 2 && calibrations == 5,
+              $sformatf("three locks, a standby in each of the two reruns, five calibrations (%0d, %0d, %0d)",
+                        lock_rises, rerun_standbys, calibrations));
+        #10e6;
+        check(calibrations == 5 && dut.sequence_control.state == FAIL_STATE, "no further rerun in 10 us");
+    endtask
+
+    // Reference cycles with lock asserted and no standby asked for, counted from each rerun
+    bit counting_lock = 1'b0;
+    int lock_count = 0;
+    int count_at_clear = -1;
+
+    always @(posedge ref_clk) if (counting_lock) begin
+        if (lock === 1'b1 && standby === 1'b0) lock_count += 1;
+        if (dut.sequence_control.reruns == 2'd0 && count_at_clear < 0) count_at_clear = lock_count;
+    end
+
+    // A tile woken for 55 us at a time: the lock of its wakes adds up to 65536 cycles and clears the rerun count,
+    // so the reruns that follow start a new allowance of two
+    task automatic reruns_over_short_wakes();
+        bit locked, reached, trim_clamped, preset_clamped, ratio_refused;
+        int reruns, wakes;
+        start_up(25, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, "first lock");
+        core.start_in_lock(0.15, 0.15);
+        repeat (16) @(posedge ref_clk);
+        lock_count = 0;
+        counting_lock = 1'b1;
+        wait_lock(8e6, locked);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(locked && reruns == 1, $sformatf("lock after the first rerun, one rerun counted (%0d)", reruns));
+
+        wakes = 0;
+        while (count_at_clear < 0 && wakes < 6) begin
+            #55e6;
+            standby = 1'b1;
+            wait_state(STANDBY_STATE, 1e6, reached);
+            #1e6;
+            standby = 1'b0;
+            wakes += 1;
+            wait_lock(2e6, locked);
+            check(locked, $sformatf("lock after wake %0d", wakes));
+        end
+        counting_lock = 1'b0;
+        check(count_at_clear > 65536 - 16 && count_at_clear < 65536 + 16 && wakes >= 3,
+              $sformatf("the rerun count clears after %0d cycles of lock over %0d wakes", count_at_clear, wakes));
+
+        core.start_in_lock(0.15, 0.15);
+        repeat (16) @(posedge ref_clk);
+        wait_lock(8e6, locked);
+        check(locked, "lock after the second rerun");
+        #1e6;
+        core.start_in_lock(0.15, 0.15);
+        repeat (16) @(posedge ref_clk);
+        wait_lock(8e6, locked);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(locked && !cal_fail && reruns == 2 && calibrations == 4,
+              $sformatf("lock after the third rerun, two counted and no cal_fail (%0d reruns, %0d calibrations)",
+                        reruns, calibrations));
+    endtask
+
+    // Cold start at one end of the accepted ratios, then the other end written in lock. The write takes vctrl to
+    // a rail, and the near-rail flag reruns the calibration at the new ratio.
+    task automatic ratio_ends(input logic [31:0] first_word, input logic [31:0] second_word);
         bit locked, trim_clamped, preset_clamped, ratio_refused;
+        int celsius, reruns;
+        real written_at;
+        celsius = $rtoi(core.temperature);
+        ratio_at_start = first_word;
+        ratio_value = first_word * FRACTION_LSB;
+        start_up(celsius, 0, 1'b1, 1'b0);
+        wait_lock(8e6, locked);
+        check(locked, $sformatf("lock at %.2f asserted %.2f us after enable at %0d C (limit 8)", ratio_value,
+                                ($realtime - enabled_at) / 1e6, celsius));
+        check_calibration(celsius, celsius, 0);
+        check_preset_code(celsius);
+        check_frequency_at(enabled_at + 5e6, 100.0, $sformatf("ratio %.2f, 5 us after enable", ratio_value));
+        check(calibrations == 1 && !cal_fail, "one calibration and no cal_fail");
+
+        write_register(RATIO, second_word);
+        ratio_value = second_word * FRACTION_LSB;
+        written_at = $realtime;
+        while (lock === 1'b1 && $realtime < written_at + 2e6) @(posedge ref_clk);
+        check(lock !== 1'b1, $sformatf("lock dropped %.3f us after %.2f was written", ($realtime - written_at) / 1e6,
+                                       ratio_value));
+        wait_lock(10e6, locked);
+        check(locked, $sformatf("lock at %.2f, %.2f us after the write", ratio_value, ($realtime - written_at) / 1e6));
+        repeat (2) @(posedge ref_clk);
+        check_calibration(celsius, celsius, 0);
+        check_preset_code(celsius);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(calibrations == 2 && reruns == 1 && !cal_fail,
+              $sformatf("one rerun at the new ratio and no cal_fail (%0d calibrations)", calibrations));
+        check_frequency_at($realtime + 1e6, 100.0, $sformatf("ratio %.2f, 1 us after lock", ratio_value));
+    endtask
+
+    task automatic check_ratio_write(input logic [31:0] written, input logic [31:0] kept, input bit refused);
+        bit trim_clamped, preset_clamped, ratio_refused;
         int reruns;
         logic [31:0] word;
+        write_register(RATIO, written);
+        read_register(RATIO, word);
+        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
+        check(word == kept && ratio_refused == refused,
+              $sformatf("RATIO word %0d (%.8f) %s, %0d read back, refusal bit %0d", written, written * FRACTION_LSB,
+                        refused ? "refused" : "taken", word, ratio_refused));
+    endtask
+
+    // The words either side of each bound before enable, then refusals in lock with the lock held, and a legal
+    // write in lock that the loop follows
+    task automatic ratio_writes();
+        bit locked;
         real hz, target, written_at;
-        real refused [5] = '{5.0, 10.2, 14.1, 28.5, 31.99};
+        logic [31:0] refused [5] = '{RATIO_LOWEST - 1, RATIO_HIGHEST + 1, 32'd83886080, 32'd478150656, 32'hffffffff};
+        reset_logic();
+        check_ratio_write(RATIO_LOWEST - 1, RATIO_TWELVE, 1'b1);
+        check_ratio_write(RATIO_LOWEST, RATIO_LOWEST, 1'b0);
+        check_ratio_write(RATIO_HIGHEST + 1, RATIO_LOWEST, 1'b1);
+        check_ratio_write(RATIO_HIGHEST, RATIO_HIGHEST, 1'b0);
+
         start_up(25, 0, 1'b1, 1'b0);
         wait_lock(8e6, locked);
         check(locked, "lock at 12");
         foreach (refused[index]) begin
-            write_register(RATIO, $rtoi(refused[index] * 16777216.0 + 0.5));
-            read_register(RATIO, word);
-            read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
-            check(word == {5'd12, 24'd0} && ratio_refused && lock === 1'b1,
-                  $sformatf("ratio %.2f refused, 12 kept (%.6f), refusal bit %0d, lock held", refused[index],
-                            word * FRACTION_LSB, ratio_refused));
+            check_ratio_write(refused[index], RATIO_TWELVE, 1'b1);
+            check(lock === 1'b1, "lock held");
         end
         target = 12.25;
-        write_register(RATIO, $rtoi(target * 16777216.0));
+        check_ratio_write($rtoi(target * 16777216.0), $rtoi(target * 16777216.0), 1'b0);
         written_at = $realtime;
-        read_register(RATIO, word);
-        read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
-        check(word == $rtoi(target * 16777216.0) && !ratio_refused,
-              $sformatf("ratio %.2f taken (%.6f), refusal bit cleared", target, word * FRACTION_LSB));
+        ratio_value = target;
         #(written_at + 5e6 - $realtime);
         measure_frequency(64, hz);
-        hz = (hz / (target * 312.5e6) - 1.0) * 1e6;
-        check(lock === 1'b1 && hz < 100.0 && hz > -100.0,
-              $sformatf("lock and %.1f ppm from %.2f x 312.5 MHz 5 us after the write", hz, target));
+        check(lock === 1'b1 && ppm(hz) < 100.0 && ppm(hz) > -100.0,
+              $sformatf("lock and %.1f ppm from %.2f x 312.5 MHz 5 us after the write", ppm(hz), target));
         check(calibrations == 1 && !cal_fail, "no rerun and no cal_fail");
     endtask
 
@@ -1209,6 +1419,14 @@ module logic_bench;
                 else if (case_name == "standby_in_trim") standby_in_trim();
                 else if (case_name == "flag_after_every_lock") flag_after_every_lock();
                 else if (case_name == "ratio_writes") ratio_writes();
+                else if (case_name == "standby_in_every_rerun") standby_in_every_rerun();
+                else if (case_name == "reruns_over_short_wakes") reruns_over_short_wakes();
+                else if (case_name == "ratio_low_to_high" || case_name == "ratio_low_to_high_ss"
+                         || case_name == "ratio_low_to_high_ff")
+                    ratio_ends(RATIO_LOWEST, RATIO_HIGHEST);
+                else if (case_name == "ratio_high_to_low" || case_name == "ratio_high_to_low_ss"
+                         || case_name == "ratio_high_to_low_ff")
+                    ratio_ends(RATIO_HIGHEST, RATIO_LOWEST);
                 else if (case_name == "spread") begin
                     spread();
                     check_profile();

@@ -1,4 +1,5 @@
-// Trim calculator on one pair of hold counts (+up, +dn, +preset, +target), printing its results on one line
+// Trim calculator on one pair of hold counts (+up, +dn, +preset, +target, +ratio as the RATIO word), printing
+// its results on one line
 `timescale 1ps/1fs
 
 module trim_calculator_bench;
@@ -9,6 +10,7 @@ module trim_calculator_bench;
     logic [11:0] count_up, count_dn;
     logic [5:0] preset_code;
     logic [7:0] target;
+    logic [31:0] ratio_word;
     logic done, fail, trim_clamped, preset_clamped;
     logic [3:0] trim;
     logic [5:0] code;
@@ -16,16 +18,16 @@ module trim_calculator_bench;
 
     trim_calculator calculator (
         .clk(clk), .rst_n(rst_n), .start(start), .count_up(count_up), .count_dn(count_dn),
-        .preset_code(preset_code), .target(target), .done(done), .fail(fail), .trim(trim), .code(code),
-        .trim_clamped(trim_clamped), .preset_clamped(preset_clamped)
+        .preset_code(preset_code), .target(target), .ratio(ratio_word[27:16]), .done(done), .fail(fail),
+        .trim(trim), .code(code), .trim_clamped(trim_clamped), .preset_clamped(preset_clamped)
     );
 
     always #500 clk = ~clk;
 
     initial begin
         if (!$value$plusargs("up=%d", up) || !$value$plusargs("dn=%d", dn) || !$value$plusargs("preset=%d", preset)
-            || !$value$plusargs("target=%d", target_count))
-            $fatal(1, "no +up, +dn, +preset or +target");
+            || !$value$plusargs("target=%d", target_count) || !$value$plusargs("ratio=%d", ratio_word))
+            $fatal(1, "no +up, +dn, +preset, +target or +ratio");
         count_up = up[11:0];
         count_dn = dn[11:0];
         preset_code = preset[5:0];
