@@ -1,6 +1,8 @@
 """Reading the logic benches' output."""
 
 import random
+import re
+import shutil
 import subprocess
 import sys
 
@@ -114,6 +116,31 @@ def test_a_run_that_exits_non_zero_is_refused(tmp_path):
     logic.build([source], "stops.vvp", tmp_path)
     with pytest.raises(LogicBenchError):
         logic.simulate("stops.vvp", {}, tmp_path, "stops.log")
+
+
+# Deliberate test bugs: the case that guards each behaviour fails on a copy of the project with its patch
+
+PLANTED = [
+    ("ratio_lowest_word.patch", "ratio_writes", "FAIL: RATIO word 171798691"),
+    ("limits_bits_swapped.patch", "clamped_codes", "FAIL: trim low: trim clamp bit 0 and preset clamp bit 1"),
+    ("rerun_keeps_cal_valid.patch", "standby_in_trim", "FAIL: standby, calibration not valid"),
+]
+
+
+@pytest.mark.parametrize("patch, case, failure", PLANTED)
+def test_a_case_fails_on_its_planted_bug(tmp_path, patch, case, failure):
+    copy = tmp_path / "project"
+    for folder in ("rtl", "benches", "model", "pllbench", "tests/cases"):
+        shutil.copytree(logic.ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    source = logic.CASES_FOLDER / patch
+    assert source.read_text().startswith("Deliberate test bug:")
+    subprocess.run(["patch", "-p1", "--forward", "--quiet", "-i", str(source)], cwd=copy, check=True)
+    done = subprocess.run([sys.executable, "-m", "pllbench.logic", "--folder", str(tmp_path / "run"), "--only", case],
+                          cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert re.search(rf"^case {case}: [1-9]\d* failed", done.stdout, re.MULTILINE), done.stdout
+    assert logic.single_count(done.stdout, "failures") > 0
+    assert failure in (tmp_path / "run" / f"{case}.log").read_text()
 
 
 # CPU time of the children
