@@ -942,7 +942,8 @@ module logic_bench;
             @(posedge ref_clk);
             wait_state(TRIM_COUNT_STATE, 8e6, reached);
         end
-        check(reached, $sformatf("%s count started", down_count ? "down" : "up"));
+        if (down_count) check(reached, "down count started");
+        else check(reached, "up count started");
         ends_at = $realtime + cycles * REFERENCE_PERIOD;
         divider_cut = 1'b1;
         if (period > 0.0) begin
@@ -1166,7 +1167,7 @@ module logic_bench;
         check(locked && reruns == 1, $sformatf("lock after the first rerun, one rerun counted (%0d)", reruns));
 
         wakes = 0;
-        while (count_at_clear < 0 && wakes < 6) begin
+        while (count_at_clear < 0 && wakes < 4) begin
             #55e6;
             standby = 1'b1;
             wait_state(STANDBY_STATE, 1e6, reached);
@@ -1237,7 +1238,7 @@ module logic_bench;
         read_register(RATIO, word);
         read_limits(trim_clamped, preset_clamped, ratio_refused, reruns);
         check(word == kept && ratio_refused == refused,
-              $sformatf("RATIO word %0d (%.8f) %s, %0d read back, refusal bit %0d", written, written * FRACTION_LSB,
+              $sformatf("RATIO word %0d (%.8f) %0s, %0d read back, refusal bit %0d", written, written * FRACTION_LSB,
                         refused ? "refused" : "taken", word, ratio_refused));
     endtask
 

@@ -249,14 +249,15 @@ The document on the logic has its ports, the sequences of a cold start, the clos
 wake, the comparator offset walk, the crossings and the results of its bench.
 
 A calibration turns the bias on, presets the control voltage from the temperature register, searches the band in
-four binary steps at a ratio of 12 over 64 cycles, and then trims the pump at a ratio of 8. For the trim, vc1 stays
+four binary steps at a ratio of 12 over 64 cycles for 64 x RATIO / 12 counts, and then trims the pump at a ratio
+of 8. For the trim, vc1 stays
 held at the search's preset while vctrl is freed, and the pump's up side and then its down side are held on at
 trim code 8 for 256 counted cycles each, so that the two counts differ by (Iup + Idn) Rs Kvco. The logic sets the
-trim that brings that product to its target, presets the code that the same counts interpolate, reads the
+trim that brings that product to its target times RATIO / 12, so that the bandwidth holds at every ratio, presets the code that the same counts interpolate, reads the
 comparator's offset against it, and closes the loop with the divider restarted on a reference edge. Standby from
 lock stores the control code found by a six-step search less that offset; a wake presets the stored code plus the
 drift coefficient times the temperature change. A near-rail flag reruns the calibration, at most twice before
-cal_fail.
+cal_fail, and the rerun count clears after 65536 cycles of lock in all since the last rerun, standby included.
 
 Registers (32 bits, written on the rising edge of ref_clk, read one cycle after the address):
 
@@ -266,14 +267,14 @@ Registers (32 bits, written on the rising edge of ref_clk, read one cycle after 
 | | | 1 | spread enable | 0 | RW |
 | | | 2 | LSB dither of the modulator | 0 | RW |
 | | | 3 | start: a whole calibration from the bias on, clears cal_fail | 0 | W, reads 0 |
-| 0x01 | RATIO | 28:24 | ratio, integer part. A write outside 10.24 to 14.08 is refused and the ratio kept | 12 | RW |
+| 0x01 | RATIO | 28:24 | ratio, integer part. A write outside 10.24 to 14.08 is refused and the ratio kept. The calibration aims at RATIO x 312.5 MHz | 12 | RW |
 | | | 23:0 | ratio, fraction | 0 | RW |
 | 0x02 | TEMPERATURE | 7:0 | die temperature, whole degrees C | 25 | RW |
 | 0x03 | DRIFT | 7:0 | drift coefficient, signed, LSB 1/256 DAC code per degree C | 0 | RW |
 | 0x04 | SEED1 | 23:0 | modulator error seed 1 | 0 | RW |
 | 0x05 | SEED2 | 23:0 | modulator error seed 2 | 0 | RW |
 | 0x06 | SEED3 | 23:0 | modulator error seed 3 | 0 | RW |
-| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at | 46 | RW |
+| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at, at a ratio of 12 (scaled by RATIO / 12) | 46 | RW |
 | 0x08 | STATUS | 0 | lock | 0 | RO |
 | | | 1 | cal_fail | 0 | RO |
 | | | 2 | cal_valid: a code was stored in lock and the band and trim are still the ones it was stored with | 0 | RO |
@@ -293,7 +294,7 @@ Registers (32 bits, written on the rising edge of ref_clk, read one cycle after 
 | 0x0b | LIMITS | 0 | the last trim code was clamped, cleared when the next trim starts | 0 | RO |
 | | | 1 | the last preset code was clamped, cleared when the next trim starts | 0 | RO |
 | | | 2 | the last RATIO write was refused, cleared by the next accepted one | 0 | RO |
-| | | 4:3 | rerun count, cleared by 65536 cycles of lock or a calibration started by reset or register | 0 | RO |
+| | | 4:3 | rerun count, cleared by 65536 cycles of lock in all since the last rerun (standby included) or a calibration started by reset or register | 0 | RO |
 
 ## Models
 

@@ -52,10 +52,11 @@ bandwidth, with the pump's mismatch, the resistor spread and the ring's gain in 
 with both presets on so that its matching loop settles, and through the holds the sink's gate is held on its
 capacitor. With delta = count_up - count_dn and sum = count_up + count_dn, the logic sets
 
-    trim = the number of steps s (0 to 14) with TRIM_TARGET >= delta x 1.1^(s - 7.5)
-    code = clamp(P + round(66 (768 - sum) / (8 delta)), 20, 44)
+    trim = the number of steps s (0 to 14) with TRIM_TARGET x RATIO / 12 >= delta x 1.1^(s - 7.5)
+    code = clamp(P + round(66 (64 RATIO - sum) / (8 delta)), 20, 44)
 
-where 66 is the nominal (Iup + Idn) Rs at trim 8 in quarter DAC codes, and the loop closes from that code. Either
+where 66 is the nominal (Iup + Idn) Rs at trim 8 in quarter DAC codes, and the loop closes from that code. At a
+ratio of 12 the sum aims at 768. The logic takes RATIO to 1/256 in both. Either
 code that had to be clamped sets its bit in LIMITS. The target of 46 counts is the middle of the loop gains that
 the bandwidth and phase margin rows allow over the passive spread, so that the trim's whole error of 18% either way
 (counts, step, the gain's curvature, switch and matching) still meets them.
@@ -142,14 +143,14 @@ read-only registers and to unused addresses are ignored, and unused addresses an
 | | | 1 | spread enable | 0 | RW |
 | | | 2 | LSB dither of the modulator | 0 | RW |
 | | | 3 | start, a whole calibration from the bias on, which also clears cal_fail | 0 | W, reads 0 |
-| 0x01 | RATIO | 28:24 | ratio, integer part. A write outside 10.24 to 14.08 is refused, the ratio kept and LIMITS bit 2 set | 12 | RW |
+| 0x01 | RATIO | 28:24 | ratio, integer part. A write outside 10.24 to 14.08 is refused, the ratio kept and LIMITS bit 2 set. The calibration aims at RATIO x 312.5 MHz | 12 | RW |
 | | | 23:0 | ratio, fraction | 0 | RW |
 | 0x02 | TEMPERATURE | 7:0 | die temperature in whole °C, which selects the search preset and sets the wake code | 25 | RW |
 | 0x03 | DRIFT | 7:0 | drift coefficient, signed, LSB 1/256 DAC code per °C | 0 | RW |
 | 0x04 | SEED1 | 23:0 | modulator error seed 1 | 0 | RW |
 | 0x05 | SEED2 | 23:0 | modulator error seed 2 | 0 | RW |
 | 0x06 | SEED3 | 23:0 | modulator error seed 3 | 0 | RW |
-| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at | 46 | RW |
+| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at, at a ratio of 12 (scaled by RATIO / 12) | 46 | RW |
 | 0x08 | STATUS | 0 | lock | 0 | RO |
 | | | 1 | cal_fail | 0 | RO |
 | | | 2 | cal_valid, set when a code was stored in lock and the band and trim are still the ones it was stored with | 0 | RO |
@@ -169,7 +170,7 @@ read-only registers and to unused addresses are ignored, and unused addresses an
 | 0x0b | LIMITS | 0 | the last trim code was clamped, cleared when the next trim starts | 0 | RO |
 | | | 1 | the last preset code was clamped, cleared when the next trim starts | 0 | RO |
 | | | 2 | the last RATIO write was refused, cleared by the next accepted one | 0 | RO |
-| | | 4:3 | rerun count, cleared by 65536 cycles of lock or by a calibration started by reset or register | 0 | RO |
+| | | 4:3 | rerun count, cleared by 65536 cycles of lock in all since the last rerun (standby included) or by a calibration started by reset or register | 0 | RO |
 
 The sequencer state in STATUS bits 28:24 reads as follows.
 
@@ -186,8 +187,12 @@ The sequencer state in STATUS bits 28:24 reads as follows.
 The product's set-up writes TEMPERATURE and DRIFT, and RATIO and the seeds if it needs them, and then sets enable.
 The seeds must only change while the loop is open, because the modulator keeps its states XORed with them. A RATIO
 write outside 10.24 to 14.08 (words 171798692 to 236223201) is refused, so that every modulus stays inside the
-divider's 6 to 31 after the spread and the modulator's -3 to +4. The search and the trim aim at 3.75 GHz, so a
-ratio far from 12 is reached by the closed loop within the band that the calibration kept. Every figure in this datasheet was taken at a ratio of 12.0, with the spread where stated.
+divider's 6 to 31 after the spread and the modulator's -3 to +4. The search aims at 64 x RATIO / 12 counts, the
+preset at RATIO x 312.5 MHz and the trim at TRIM_TARGET x RATIO / 12, so every accepted ratio calibrates and locks
+with the loop gain of 12.0. A RATIO write in lock that the band can't follow takes vctrl to a rail and reruns the
+calibration, which counts as a rerun. Setting start after such a write calibrates at once and clears the count.
+Every figure in this datasheet was taken at a ratio of 12.0, with the spread where stated, except the logic bench's
+cases at 10.24 and 14.08 (document Logic, section Ratios).
 
 ## Operating modes
 
@@ -262,7 +267,8 @@ with the RTL).
 cal_fail is set, the core turned off and the sequencer stopped in FAIL when:
 
 - a third near-rail flag, or a third close that can't align, comes while the rerun count stands at two (the count
-  clears after 65536 cycles of lock, or on a calibration started by reset or register),
+  clears after 65536 cycles of lock in all since the last rerun, counted across standby and wake, or on a
+  calibration started by reset or register),
 - the trim's two counts differ by zero or less, which means an oscillator that does not tune,
 - the divider side does not acknowledge a word within 255 reference cycles (no div_clk).
 

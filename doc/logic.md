@@ -48,15 +48,15 @@ and to unused addresses are ignored, and unused addresses read 0.
 
 | Address | Name | Bits | Field | Reset | Access |
 |---|---|---|---|---|---|
-| 0x01 | RATIO | 28:0 | ratio, 5 integer and 24 fraction bits. A write outside 10.24 to 14.08 is refused and the ratio kept | 12.0 | RW |
-| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at | 46 | RW |
+| 0x01 | RATIO | 28:0 | ratio, 5 integer and 24 fraction bits. A write outside 10.24 to 14.08 is refused and the ratio kept. The search, the preset and the trim follow it | 12.0 | RW |
+| 0x07 | TRIM_TARGET | 7:0 | count difference of the two holds that the trim aims at, at a ratio of 12 | 46 | RW |
 | 0x08 | STATUS | 3 | rerun: the rerun count is not zero | 0 | RO |
 | 0x09 | TRIM_COUNTS | 11:0 | divider edges with dn held on (count_dn) | 0 | RO |
 | | | 23:12 | divider edges with up held on (count_up) | 0 | RO |
 | 0x0b | LIMITS | 0 | the last trim code was clamped, cleared when the next trim starts | 0 | RO |
 | | | 1 | the last preset code was clamped, cleared when the next trim starts | 0 | RO |
 | | | 2 | the last RATIO write was refused, cleared by the next accepted one | 0 | RO |
-| | | 4:3 | rerun count, cleared by 65536 cycles of lock or a calibration started by reset or register | 0 | RO |
+| | | 4:3 | rerun count, cleared by 65536 cycles of lock in all since the last rerun (standby included) or a calibration started by reset or register | 0 | RO |
 
 TRIM_TARGET is the count difference that the pump's two holds at the chosen trim should give, with the same
 band, resistors and ring. Its default of 46 is the middle of the loop gains that the bandwidth and phase margin
@@ -67,8 +67,7 @@ meets them (design note on the trim's holds). It is the register's reset value (
 The ratio range is the output range of 3.2 to 4.4 GHz over the 312.5 MHz reference. Its lowest and highest words
 are 171798692 and 236223201 (10.24 and 14.08 rounded inwards). With the spread's offset of up to 0.06 below the
 ratio and the modulator's step of -3 to +4, every modulus then lies within 7 to 18, inside the divider's 6 to 31.
-Note that the search and the trim still aim at 3.75 GHz, so a ratio far from 12 is reached by the closed loop
-within the band that the calibration kept.
+The calibration aims at RATIO x 312.5 MHz, as the section on ratios below explains.
 
 The product's set-up writes TEMPERATURE, DRIFT and, if it wants them, the seeds and RATIO, and then sets enable.
 The seeds must only change while the loop is open, because the modulator keeps its states XORed with them. The
@@ -114,11 +113,11 @@ cycle later, and so does track.
 
 The search preset comes from the temperature register: code 29 below 28 C, 31 below 55 C, 33 below 83 C and 35
 above, one code for each quarter of 0 to 110 C. At that preset the search tries band 8, then adds 4, 2 and 1,
-keeping a bit whenever the count over 64 cycles is at most the target of 64 (3.75 GHz). It then keeps whichever
-of the last band kept and the lowest band that ran too fast has the count nearer 64, with ties going to the lower
-band. If every step ran fast, band 0 is measured as a fifth step. For example, the plan's oscillator at tt and
-code 29 gives 66 counts in band 8, 51 in band 4, 58 in band 6 and 62 in band 7. Bands 7 and 8 are both two counts
-from 64, and band 7 is kept.
+keeping a bit whenever the count over 64 cycles is at most the target of 64 x RATIO / 12 (64 at 12.0, which is
+3.75 GHz). It then keeps whichever of the last band kept and the lowest band that ran too fast has the count nearer
+the target, with ties going to the lower band. If every step ran fast, band 0 is measured as a fifth step. For
+example, the plan's oscillator at tt and code 29 gives 66 counts in band 8, 51 in band 4, 58 in band 6 and 62 in
+band 7 at 12.0. Bands 7 and 8 are both two counts from 64, and band 7 is kept.
 
 The trim measures the product that sets the loop's bandwidth, (Iup + Idn) Rs Kvco, with the pump itself. After
 the search the loop stays open, the divider counts at 8 and the pump runs at the middle trim code 8, whatever code
@@ -130,25 +129,57 @@ same follows with dn held on, where vctrl sits at vc1 - Idn Rs (count_dn). Rs is
 DAC's held tap: R1 (3.3 kohm), the ladder's output resistance and the switch, about 3.53 kohm in all at nominal
 resistors. The detector then idles again, both switches close and track rises before the arithmetic runs.
 
-At 3.75 GHz a count of 384 means the target frequency, and at tt with the plan's oscillator the two counts are
-about 398 and 348. The calculator works on delta = count_up - count_dn and sum = count_up + count_dn. With the
-factors F(s) = round(65536 x 1.1^(s - 7.5)) for s from -1 to 15 and T the TRIM_TARGET register,
+At 3.75 GHz and a ratio of 12 a count of 384 means the target frequency, and at tt with the plan's oscillator the
+two counts are about 398 and 348. The calculator works on delta = count_up - count_dn and sum = count_up +
+count_dn, and takes the ratio as R = floor(256 x RATIO), RATIO bits 27:16 (3072 at 12.0). With the factors
+F(s) = round(65536 x 1.1^(s - 7.5)) for s from -1 to 15 and T the TRIM_TARGET register,
 
-    trim = the number of s from 0 to 14 with 65536 T >= delta F(s)
-    trim clamped when 65536 T < delta F(-1) or 65536 T >= delta F(15)
+    trim = the number of s from 0 to 14 with 64 T R >= 3 delta F(s)
+    trim clamped when 64 T R < 3 delta F(-1) or 64 T R >= 3 delta F(15)
 
-which is clamp(8 + round(ln(T / delta) / ln 1.1), 0, 15) without a logarithm. The preset code of the close moves
-vctrl from P to where the mean of the two counts would be 384, with K = 66 the nominal (Iup + Idn) Rs at trim 8
-in quarter DAC codes (`HOLD_SPAN` in `trim_calculator`):
+which is clamp(8 + round(ln(T' / delta) / ln 1.1), 0, 15) with T' = T x RATIO / 12, without a logarithm. At 12.0
+the rule reads 65536 T >= delta F(s). The preset code of the close moves vctrl from P to where the sum of the two
+counts would be R / 4 (768 at 12.0), with K = 66 the nominal (Iup + Idn) Rs at trim 8 in quarter DAC codes
+(`HOLD_SPAN` in `trim_calculator`):
 
-    offset = floor((2 K (768 - sum) + 8 delta) / (16 delta))
+    offset = floor((2 K (R - 4 sum) + 32 delta) / (64 delta))
     code = clamp(P + offset, 20, 44), preset clamped when the clamp acted
 
-that is P + round(K (768 - sum) / (8 delta)) with halves rounded up. Neither needs a divider: each of the 26
-cycles tests one trim step s and one code k from 20 to 45 against the threshold (k - P) 16 delta, and the outer
+that is P + round(K (R / 4 - sum) / (8 delta)) with halves rounded up. Neither needs a divider: each of the 26
+cycles tests one trim step s and one code k from 20 to 45 against the threshold (k - P) 64 delta, and the outer
 ones decide the clamps. A delta of zero or less means an oscillator that does not tune, and sets cal_fail. For
 the example above, delta is 50, the trim 6 and the code 29 + 4 = 33. Both clamp bits are kept in LIMITS until
 the next trim starts.
+
+## Ratios
+
+Every ratio that the register accepts calibrates and locks, because the search, the preset and the trim all aim
+at RATIO x 312.5 MHz. We keep the divider at 12 for the search and scale the count target to 64 x RATIO / 12
+rather than run the search at the programmed ratio. The open loop has no modulator (its clear is held until the
+close), so a fractional ratio could not be divided there, and the nearest whole modulus would still need a
+fractional target. The sequencer compares a count with the target exactly, as 3 x count x 2^20 against the RATIO
+word, with one small adder, and the nearer of the two candidate bands the same way from the sum of their counts.
+At 10.24 the target is 54.6 counts, where one count is 1.8% and a band step 6.6%, so the search still keeps the
+band nearest the target.
+
+The trim's holds still count at a ratio of 8, so the count difference reads Icp Rs Kvco whatever the ratio. The
+loop gain goes as Icp R1 Kvco / N, so the trim aims the difference at TRIM_TARGET x RATIO / 12, and the bandwidth
+stays where it is at 12.0. With TRIM_TARGET at 46 that is 39.3 counts at 10.24 and 54.0 at 14.08. The preset aims
+the sum of the counts at 64 x RATIO (655.4 and 901.1). The calculator takes RATIO to 1/256, which moves the trim's
+target by at most 0.04% and the sum's target by a quarter of a count. The whole calculation stays in integers, and
+`linear.trim_code` (with its ratio argument) gives exactly the RTL's results.
+
+| Ratio, output | Band, counts, trim and code at tt | Band, trim, code at ss (110 C) | Band, trim, code at ff (0 C) |
+|---|---|---|---|
+| 10.24, 3.2 GHz | 5, 350 and 307, 7, 29 | 5, 5, 35 | 5, 9, 27 |
+| 14.08, 4.4 GHz | 10, 481 and 422, 7, 29 | 10, 5, 35 | 10, 9, 27 |
+
+These are the calibrations of the cases `ratio_low_to_high` and `ratio_high_to_low` and their ss and ff versions
+in the run of the logic bench that the section on verification names (real-number model with the RTL).
+
+A RATIO write in lock that the band can't follow takes vctrl to a rail. The near-rail flag then reruns the
+calibration at the new ratio, which counts as one rerun. Software that changes the ratio by more than a few
+percent can set start after the write, so that the calibration starts at once and the rerun count is cleared.
 
 ## Comparator offset
 
@@ -217,11 +248,19 @@ If it lies outside 20 to 44, the search and trim rerun straight away. Otherwise 
 it for 0.1 us, and the loop closes as above. In the relock case of the bench below, the ring restarts 0.12 us and
 the pump turns on 0.16 us after standby is released.
 
+## Reruns
+
 A near-rail flag in the closed loop, or a close that can't align, reruns the search and the trim from the preset
 and counts a rerun, and so does a wake code outside the window. A flag that returns after every lock therefore
-reruns the calibration twice, and the third sets cal_fail, turns the core off and stops. The count clears when
-lock has held for 65536 reference cycles (210 us) with no flag, and when a calibration starts by reset, enable,
-the start bit or a wake without cal_valid. Only start or enable begin another calibration after cal_fail.
+reruns the calibration twice, and the third sets cal_fail, turns the core off and stops. Only start or enable begin
+another calibration after cal_fail.
+
+The rerun count clears after 65536 reference cycles (210 us) of lock in all since the last rerun, or when a
+calibration starts by reset, enable or the start bit. The sequencer counts the cycles in RUN with lock asserted,
+keeps the count through standby and wake, and clears it only on a flag or a rerun. A tile that is woken for short spells
+therefore earns its allowance back after a few wakes, while a flag after every lock still ends in
+cal_fail. A wake without cal_valid runs the whole calibration but leaves the rerun count alone, because standby can
+interrupt a rerun and the wake must not reset the limit.
 
 ## Crossings
 
