@@ -148,7 +148,7 @@ counts would be R / 4 (768 at 12.0), with K = 66 the nominal (Iup + Idn) Rs at t
 that is P + round(K (R / 4 - sum) / (8 delta)) with halves rounded up. Neither needs a divider: each of the 26
 cycles tests one trim step s and one code k from 20 to 45 against the threshold (k - P) 64 delta, and the outer
 ones decide the clamps. A delta of zero or less means an oscillator that does not tune, and sets cal_fail. For
-the example above, delta is 50, the trim 6 and the code 29 + 4 = 33. Both clamp bits are kept in LIMITS until
+the example above, delta is 50, the trim 7 and the code 29 + 4 = 33. Both clamp bits are kept in LIMITS until
 the next trim starts.
 
 ## Ratios
@@ -291,42 +291,53 @@ cycles, and checks the modulator's range on every divider cycle. `python3 -m pll
 run folder, runs every case and prints `failures` (failed checks plus any error line) and
 `reset_unknown_outputs`.
 
-The results below are from the model with the parameter files of `tests/cases` (the plan's values, with a DAC
-resistance of 230 ohm times rspread) and files derived from them in the run folder, in one run of the `logic`
-bench under `signoff sim` (the case logs of its run folder). The reset test found 0 unknown output bits. Every
-case also checks, on every reference cycle, the pins of the trim (trim 8, the pump on, vc1 alone held, track low,
-a ratio of 8 and the held output high in each count), an idle detector in the search and the offset walk, no
-preset in standby, no hold in the closed loop, and that idle is entered only from one side held for two cycles.
+The results below are from the model with the parameter files of `tests/cases` (the plan's values at tt, ss and
+ff, with a DAC resistance of 230 ohm times rspread) and files derived from them in the run folder, in the run of
+`signoff sim signoff/fabric_pll.toml logic` on commit f2041ef pinned to one core (the case logs of its run folder,
+2.15 CPU minutes in all). The reset test found 0 unknown output bits. Every case also checks, on every reference
+cycle, the pins of the trim (trim 8, the pump on, vc1 alone held, track low, a ratio of 8 and the held output high
+in each count), an idle detector in the search and the offset walk, no preset in standby, no hold in the closed
+loop, and that idle is entered only from one side held for two cycles. The ratio is 12.0 unless a case says
+otherwise.
 
 | Case | Parameters | What it shows | Result |
 |---|---|---|---|
-| cold_start | tt | lock, band, counts, trim, code and offset as expected, 100 ppm at 5 us | lock at 4.38 us, band 7, counts 398 and 348, trim 6, code 33, offset 0, 16.7 ppm at 5 us |
-| cold_start_hot | ss, register 110 C | search preset 35, the same checks | lock at 4.38 us, band 7, trim 5, code 38, 12.7 ppm |
+| cold_start | tt | lock, band, counts, trim, code and offset as expected, 100 ppm at 5 us | lock at 4.38 us, band 7, counts 398 and 348, trim 7, code 33, offset 0, 18.5 ppm at 5 us |
+| cold_start_hot | ss, register 110 C | search preset 35, the same checks | lock at 4.38 us, band 7, trim 6, code 38, 14.2 ppm |
 | silent_seeds | tt, seeds 0 | modulus 12 on every closed-loop cycle | 889 cycles, none other |
-| relock | tt | stored code, core off in standby, no search on wake, 100 ppm 1 us after wake | code 33, lock 0.984 us after wake, -12.0 ppm |
+| relock | tt | stored code, core off in standby, no search on wake, 100 ppm 1 us after wake | code 33, lock 0.984 us after wake, -13.4 ppm |
 | offset_plus, offset_minus | tt, comparator offset +20 and -20 mV | the walk reads the offset, and the stored code is still the one below vctrl | +1 and -2 codes read, code 33 stored both times |
 | offset_beyond | tt, offset +60 and -60 mV | the walk stops at its end and the loop still locks | +3 and -3 codes, lock both times |
-| relock_drift | tt, 25 to 85 C | wake code with the drift coefficient, no search | 33 + 4 = 37, lock 0.984 us after wake, -13.1 ppm |
+| relock_drift | tt, 25 to 85 C | wake code with the drift coefficient, no search | 33 + 4 = 37, lock 0.984 us after wake, -13.8 ppm |
 | warmed_standby | drift -15%, 0 to 110 C, DRIFT 0 | close on the stored code fails to align, one rerun, lock | rerun 0.683 us, lock 4.917 us after wake |
 | warmed_standby_compensated | drift -15%, DRIFT 44 | wake code outside the window, rerun without a close | rerun 0.123 us, lock 4.357 us after wake, band 9 |
 | cannot_calibrate | every band at half speed | cal_fail after two reruns, nothing more in 10 us | cal_fail at 10.45 us, three calibrations |
 | no_divider | tt, no div_clk | cal_fail, no rerun | cal_fail at 0.93 us |
-| trim_count_off_by_one | tt, one extra edge in the down count | trim and code within one of the true count's, lock | trim 6 (6), code 33 (33) |
+| trim_count_off_by_one | tt, one extra edge in the down count | trim and code within one of the true count's, lock | trim 7, code 33 |
 | standby_in_calibration | tt | cal_valid cleared, stored code kept, whole calibration on wake | as expected, lock |
-| near_rail_running | tt, vctrl forced to 0.15 V | lock drops, one rerun, lock, the rerun count clears after 65536 cycles of lock | lock again 4.26 us later, count cleared 209.72 us after lock |
-| lock_from_one_percent | tt, 1% slow at pump on | lock only once the frequency is right | -30 ppm over 64 cycles before lock |
-| close_fast | ss, 0.4% fast at restart | clean close high in the window | lock, no rerun, 9.8 ppm 1 us after lock |
-| restart_early, restart_late | tt, first ring edge at once or 1.5 ns late | alignment whatever the restart delay | widest pulses 572 and 381 ps, after 1 and 5 divider steps |
+| near_rail_running | tt, vctrl forced to 0.15 V | lock drops, one rerun, lock, one rerun counted | lock again 4.26 us later |
+| lock_from_one_percent | tt, 1% slow at pump on | lock only once the frequency is right | -18 ppm over 64 cycles before lock |
+| close_fast | ss, 0.4% fast at restart | clean close high in the window | lock, no rerun, 10.8 ppm 1 us after lock |
+| restart_early, restart_late | tt, first ring edge at once or 1.5 ns late | alignment whatever the restart delay | widest pulses 569 and 383 ps, after 1 and 5 divider steps |
 | pinned_in_lock, pinned_from_close | tt, vctrl held 1% slow | lock drops or never asserts, no rerun | dropped 0.174 us after pinning, never asserted |
-| spread | tt, spread on | depth, triangle, lock held, modulator range | 11.93994 reached, 4096 cycles a half, 0.492% on the output |
-| pump_weak | tt, pump currents 40% low | the trim brings the count difference at its code back near the target | counts 388 and 358, trim 11, 39.3 counts at trim 11, lock at 4.38 us |
-| pump_strong | tt, pump currents 40% high | the same the other way | counts 408 and 339, trim 3, 42.8 counts at trim 3 |
-| clamped_codes | tt, divider cut for the second half of the up count and all of the down count | both codes clamped and flagged, the close fails, the rerun clears both bits | trim 0 and code 44 flagged, lock after one rerun with trim 6 and code 33 |
-| rerun_from_trim | tt, vctrl forced to 0.15 V after lock | a part trimmed to 6 reruns its holds at 8 and keeps 6 | counts 397 and 348 against 398 and 348, trim 6 again |
-| standby_in_trim | tt, standby in the down count | core off, holds released and track high within six cycles, whole calibration on wake | as expected, lock |
+| spread | tt, spread on | depth, triangle, lock held, modulator range | 11.93994 reached, 4096 cycles a half, 0.4915% on the output |
+| pump_weak | tt, pump currents 40% low | the trim brings the count difference at its code back near the target | counts 388 and 358, trim 12, 43.2 counts at trim 12 |
+| pump_strong | tt, pump currents 40% high | the same the other way | counts 408 and 339, trim 4, 47.1 counts at trim 4 |
+| clamped_codes | tt, counts altered at the logic's divider input: down count cut for 64 cycles, both counts mostly at 457 MHz, both sped up or cut for 64 cycles | each clamp bit set alone in each direction with the other clear, then a clean trim clears both | trim 0 (counts 398 and 261), trim 15 (381 and 370), code 20 (552 and 515), code 44 (299 and 261), then lock with trim 7 and code 33 |
+| rerun_from_trim | tt, vctrl forced to 0.15 V after lock | a part trimmed away from 8 reruns its holds at 8 and keeps its trim | counts 397 and 348 against 398 and 348, trim 7 again |
+| standby_in_trim | tt, standby from lock and a wake, then standby in the down count of a rerun | core off, holds released and track high within six cycles, cal_valid cleared, whole calibration on wake | as expected, lock |
 | flag_after_every_lock | tt, vctrl forced to 0.15 V 1 us after every lock | two reruns, then cal_fail and nothing more | three locks, cal_fail at 15.92 us |
-| ratio_writes | tt, RATIO 5, 10.2, 14.1, 28.5, 31.99, then 12.25 in lock | each refused with 12 kept, the bit set and lock held, then 12.25 taken | 13.5 ppm from 12.25 x 312.5 MHz 5 us after the write |
+| standby_in_every_rerun | tt, as flag_after_every_lock with 1 us of standby in the search of each rerun | standby does not reset the rerun limit | three locks, five calibrations, cal_fail at 18.40 us |
+| reruns_over_short_wakes | tt, one rerun, wakes of 55 us of lock, then two more reruns | the count clears after 65536 cycles of lock in all, and the next two reruns lock without cal_fail | cleared over 4 wakes (65528 cycles as the bench counts them, which stops 2 cycles a standby early), then two reruns counted |
+| ratio_writes | tt, the words either side of each bound before enable, refused words in lock, then 12.25 | 171798691 and 236223202 refused with the ratio kept and the bit set, 171798692 and 236223201 taken, lock held through each refusal | as expected, 13.6 ppm from 12.25 x 312.5 MHz 5 us after the write |
+| ratio_low_to_high | tt, 10.24 from cold, then 14.08 written in lock | lock, band, counts, trim and code at the ratio, then lock after one rerun at the other end | lock at 4.38 us, 13.9 ppm at 5 us, then lock 4.80 us after the write, 16.4 ppm |
+| ratio_high_to_low | tt, 14.08 from cold, then 10.24 | the same | lock at 4.42 us, -3.9 ppm, then 4.50 us after the write, -4.8 ppm |
+| ratio_low_to_high_ss, ratio_high_to_low_ss | ss, register 110 C | the same | lock at 4.38 and 4.46 us, then 4.62 and 4.96 us after the write |
+| ratio_low_to_high_ff, ratio_high_to_low_ff | ff, register 0 C | the same | lock at 4.38 and 4.46 us, then 4.75 and 4.40 us after the write |
 
 Every case passed (failures = 0). The widest detector pulse over the first 16 cycles of a close was 204 to
-1254 ps. The planted fault `tests/faults/logic_endless_rerun.patch`, which never takes the
-branch to cal_fail, is caught by cannot_calibrate and flag_after_every_lock.
+1245 ps. The planted fault `tests/faults/logic_endless_rerun.patch`, which never takes the branch to cal_fail, is
+caught by cannot_calibrate and flag_after_every_lock. Three deliberate test bugs in `tests/cases` show that the
+cases which guard the ratio bounds, the clamp bits and cal_valid can fail: `tests/test_logic.py` applies each to a
+copy of the project and runs its case alone, and ratio_writes fails on a lowest word one LSB low, clamped_codes on
+the two clamp bits swapped in LIMITS, and standby_in_trim on a rerun that leaves cal_valid set.
