@@ -249,15 +249,15 @@ The document on the logic has its ports, the sequences of a cold start, the clos
 wake, the comparator offset walk, the crossings and the results of its bench.
 
 A calibration turns the bias on, presets the control voltage from the temperature register, searches the band in
-four binary steps at a ratio of 12 over 64 cycles for 64 x RATIO / 12 counts, and then trims the pump at a ratio
-of 8. For the trim, vc1 stays
-held at the search's preset while vctrl is freed, and the pump's up side and then its down side are held on at
-trim code 8 for 256 counted cycles each, so that the two counts differ by (Iup + Idn) Rs Kvco. The logic sets the
-trim that brings that product to its target times RATIO / 12, so that the bandwidth holds at every ratio, presets the code that the same counts interpolate, reads the
-comparator's offset against it, and closes the loop with the divider restarted on a reference edge. Standby from
-lock stores the control code found by a six-step search less that offset; a wake presets the stored code plus the
-drift coefficient times the temperature change. A near-rail flag reruns the calibration, at most twice before
-cal_fail, and the rerun count clears after 65536 cycles of lock in all since the last rerun, standby included.
+four binary steps at a ratio of 12 over 64 cycles for 64 x RATIO / 12 counts, and then trims the pump at a
+ratio of 8. For the trim, vc1 stays held at the search's preset while vctrl is freed, and the pump's up side and then its
+down side are held on at trim code 8 for 256 counted cycles each, so that the two counts differ by (Iup + Idn) Rs
+Kvco. The logic sets the trim that brings that product to its target times RATIO / 12, so that the bandwidth holds
+at every ratio, presets the code that the same counts interpolate, reads the comparator's offset against it, and
+closes the loop with the divider restarted on a reference edge. Standby from lock stores the control code found by a
+six-step search less that offset; a wake presets the stored code plus the drift coefficient times the temperature
+change. A near-rail flag reruns the calibration, at most twice before cal_fail, and the rerun count clears after
+65536 cycles of lock in all since the last rerun, standby included.
 
 Registers (32 bits, written on the rising edge of ref_clk, read one cycle after the address):
 

@@ -167,7 +167,7 @@ loop gain goes as Icp R1 Kvco / N, so the trim aims the difference at TRIM_TARGE
 stays where it is at 12.0. With TRIM_TARGET at 46 that is 39.3 counts at 10.24 and 54.0 at 14.08. The preset aims
 the sum of the counts at 64 x RATIO (655.4 and 901.1). The calculator takes RATIO to 1/256, which moves the trim's
 target by at most 0.04% and the sum's target by a quarter of a count. The whole calculation stays in integers, and
-`linear.trim_code` (with its ratio argument) gives exactly the RTL's results.
+`linear.trim_code` (with its ratio argument) gives the RTL's results bit for bit.
 
 | Ratio, output | Band, counts, trim and code at tt | Band, trim, code at ss (110 C) | Band, trim, code at ff (0 C) |
 |---|---|---|---|
