@@ -562,20 +562,28 @@ PUMP_PHASES_PS = (-1500, -1000, -100, -20, 0, 20, 100, 1000, 1500)
 PUMP_CYCLES = 2
 
 
+# Ends of the ratios that the RATIO register accepts, where the linear model is judged besides 12
+RATIO_ENDS = {"ratio_low": 10.24, "ratio_high": 14.08}
+
+
 def trims_in_use(controls, table, trim):
-    """The trim code that the logic gives each band in the output range, from the tuning grid at the holds as
-    linear.over_bands reads it. A band that the linear model can't judge is left to it to report, and with no
-    band at all the edges are measured at trim 8."""
+    """The trim code that the logic gives each band in the output range at a ratio of 12, and each band that holds
+    an end of the accepted ratios at that ratio, from the tuning grid at the holds as linear.over_bands reads it.
+    A band that the linear model can't judge is left to it to report, and with no band at all the edges are
+    measured at trim 8."""
     trims = set()
     for frequencies in np.asarray(table, float):
         if not np.all(np.isfinite(frequencies)):
             continue
         if not (frequencies.min() <= linear.OUTPUT_RANGE_HZ[1] and frequencies.max() >= linear.OUTPUT_RANGE_HZ[0]):
             continue
-        try:
-            trims.add(linear.band_trim(controls, frequencies, trim["holds"], trim["preset"])["trim"])
-        except LinearModelError:
-            continue
+        ratios = [linear.RATIO] + [ratio for ratio in RATIO_ENDS.values()
+                                   if linear.holds_frequency(controls, frequencies, ratio * linear.REFERENCE_HZ)]
+        for ratio in ratios:
+            try:
+                trims.add(linear.band_trim(controls, frequencies, trim["holds"], trim["preset"], ratio=ratio)["trim"])
+            except LinearModelError:
+                continue
     return sorted(trims) or [8]
 
 
@@ -938,6 +946,21 @@ def loop_figures(controls, table, trim, dac, currents, filter_values, edge_codes
                           f"{row['phase_margin_deg']:.1f} deg" for row in mine), flush=True)
     for name, value in linear.summary(rows).items():
         figure(name, value)
+
+    # The same at each end of the accepted ratios, over the bands that hold it, with the trim's target scaled.
+    # No row judges these, so an end that no band reaches is printed as such and the bench goes on.
+    for prefix, ratio in RATIO_ENDS.items():
+        try:
+            rows = checked_rows(linear.over_bands(controls, table, trim["holds"], trim["preset"], currents,
+                                                  *filter_values, points, ratio=ratio, holding=True), edge_codes)
+        except (LinearModelError, MeasureError) as error:
+            print(f"# ratio {ratio}: no figure: {error}", flush=True)
+            continue
+        print(f"# ratio {ratio}: " + "; ".join(
+            f"band {row['band']} trim {row['trim']} {row['point']} {row['bandwidth_hz'] / 1e6:.2f} MHz "
+            f"{row['phase_margin_deg']:.1f} deg" for row in rows), flush=True)
+        for name, value in linear.summary(rows).items():
+            figure(f"{prefix}_{name}", value)
 
 
 def lock_setting(corner, controls, table, trim, currents, filter_values, fitted, nodeset):

@@ -310,8 +310,16 @@ def band_slopes(controls, frequencies):
     return np.concatenate(([segments[0]], 0.5 * (segments[:-1] + segments[1:]), [segments[-1]]))
 
 
-def over_bands(controls, table, holds, preset, currents, r1, c1, c2, points, ratio=RATIO):
-    """Loop figures of every band whose range meets the output range, at each named control voltage.
+def holds_frequency(controls, frequencies, frequency):
+    """True where a band's tuning curve reaches the frequency within the grid."""
+    frequencies = np.asarray(frequencies, float)
+    return bool(np.all(np.isfinite(frequencies)) and frequencies[0] <= frequency <= frequencies[-1])
+
+
+def over_bands(controls, table, holds, preset, currents, r1, c1, c2, points, ratio=RATIO, holding=False):
+    """Loop figures of every band whose range meets the output range, at each named control voltage, with the trim
+    that the logic chooses at the ratio. With holding, only the bands that reach ratio x the reference within the
+    grid are judged, as at the ends of the ratios that the register accepts.
 
     controls: grid of control voltages (V, rising); table: frequency per band and grid point (Hz), nan where the
     ring does not run; holds: vctrl during the trim's up and down holds (V); preset: the search's preset code;
@@ -344,12 +352,14 @@ def over_bands(controls, table, holds, preset, currents, r1, c1, c2, points, rat
             continue
         if not (frequencies[running].min() <= OUTPUT_RANGE_HZ[1] and frequencies[running].max() >= OUTPUT_RANGE_HZ[0]):
             continue
+        if holding and not holds_frequency(controls, frequencies, ratio * REFERENCE_HZ):
+            continue
         if not running.all():
             raise LinearModelError(f"band {band} meets the output range but stops at part of the window")
         if np.any(np.diff(frequencies) <= 0):
             raise LinearModelError(f"band {band} does not tune upwards over the window")
 
-        chosen = band_trim(controls, frequencies, holds, preset)
+        chosen = band_trim(controls, frequencies, holds, preset, ratio=ratio)
         slopes = band_slopes(controls, frequencies)
         for name, voltage in points.items():
             voltage = min(max(voltage, controls[0]), controls[-1])
@@ -358,7 +368,8 @@ def over_bands(controls, table, holds, preset, currents, r1, c1, c2, points, rat
             rows.append({"band": band, "point": name, "vctrl": voltage, **chosen, "icp": loop.icp, "kvco": loop.kvco,
                          **figures(loop)})
     if not rows:
-        raise LinearModelError("no band meets the output range")
+        raise LinearModelError(f"no band holds {ratio * REFERENCE_HZ / 1e9:.3f} GHz" if holding
+                               else "no band meets the output range")
     return rows
 
 

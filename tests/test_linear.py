@@ -189,6 +189,31 @@ def test_a_weak_band_gets_a_high_trim():
     assert rows[0]["bandwidth_hz"] < linear.bandwidth_hz(CENTRE)
 
 
+def test_the_ends_of_the_ratios_keep_the_bandwidth():
+    table = [straight_band(3.2e9, 2.6e9), straight_band(4.4e9, 2.6e9)]
+    for ratio, band, moved in ((10.24, 0, -1), (14.08, 1, +1)):
+        rows = linear.over_bands(CONTROLS, table, HOLDS, PRESET, CURRENTS, 3.3e3, 50e-12, 2e-12, POINTS,
+                                 ratio=ratio, holding=True)
+        assert {row["band"] for row in rows} == {band}
+        # log(14.08 / 12) / log(1.1) = 1.68 steps, and 10.24 is as far below
+        assert {math.copysign(1, row["trim"] - 8) for row in rows} == {moved}
+        assert all(1 <= abs(row["trim"] - 8) <= 2 for row in rows)
+        for row in rows:
+            assert close(row["bandwidth_hz"], 4.04e6, 0.06)
+        unscaled = linear.bandwidth_hz(Loop(icp=CURRENTS[8], kvco=2.6e9, ratio=ratio, r1=3.3e3, c1=50e-12, c2=2e-12))
+        assert not close(unscaled, 4.04e6, 0.06)
+
+
+def test_holding_leaves_out_the_bands_that_miss_the_ratio():
+    table = [straight_band(3.75e9, 2.6e9), straight_band(4.4e9, 2.6e9)]
+    rows = linear.over_bands(CONTROLS, table, HOLDS, PRESET, CURRENTS, 3.3e3, 50e-12, 2e-12, POINTS, ratio=14.08,
+                             holding=True)
+    assert {row["band"] for row in rows} == {1}
+    with pytest.raises(LinearModelError, match="no band holds 3.200 GHz"):
+        linear.over_bands(CONTROLS, table, HOLDS, PRESET, CURRENTS, 3.3e3, 50e-12, 2e-12, POINTS, ratio=10.24,
+                          holding=True)
+
+
 def test_slope_of_a_curved_band_comes_from_its_segments():
     a, b, c = 2.0e9, 2.0e9, 2.0e9
     rows = run([a + b * CONTROLS + c * CONTROLS ** 2])
