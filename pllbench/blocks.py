@@ -555,9 +555,10 @@ CENTRE = 32 / 64
 POINT_FRACTIONS = {"low": 20 / 64, "centre": 32 / 64, "high": 44 / 64}
 
 # The characteristic's points for the model: the gain and offset come from a line through the points within
-# 1.5 ns, the dead zone from the points 20 ps apart at zero, and the reset overlap from those within 0.2 ns. The
-# points at 1 ns keep the line wide enough where the wander puts a 1.5 ns point's mean just outside the span. Two
-# cycles a point are enough, because the schedule centres the modulator's wander on each point's own cycles.
+# 1.5 ns, and the reset overlap from those within 0.2 ns. The points at 1 ns keep the line wide enough where the
+# wander puts a 1.5 ns point's mean just outside the span. Two cycles a point are enough, because the schedule
+# centres the modulator's wander on each point's own cycles. The dead zone has a run of its own at static
+# offsets, because the wander moves every edge of these points by more than 100 ps.
 PUMP_PHASES_PS = (-1500, -1000, -100, -20, 0, 20, 100, 1000, 1500)
 PUMP_CYCLES = 2
 
@@ -635,19 +636,27 @@ def measure_holds(corner, dac, r1):
 
 def detector_terms(summary, static_ua, mismatch):
     """The model's detector parameters from the characteristic at trim 8 (summary: effective current, offset,
-    dead zone and reset overlap), the mean static current of both sides at the window centre (uA) and the pump's
-    mismatch. The characteristic's effective current over the static one is the detector's gain. The model makes
-    an offset of its own from mismatch during the overlap, so that part is taken out; a positive detector_offset
-    delays the model's feedback input, which moves the zero the other way."""
+    dead zone width and reset overlap), the mean static current of both sides at the window centre (uA) and the
+    pump's mismatch. The characteristic's effective current over the static one is the detector's gain. The model
+    makes an offset of its own from mismatch during the overlap, so that part is taken out; a positive
+    detector_offset delays the model's feedback input, which moves the zero the other way.
+
+    The model's switches pass a pulse only once it has lasted dead_zone, and every pulse lasts the overlap, so a
+    dead zone of width W in the characteristic takes dead_zone = overlap + W/2. The overlap then passes no
+    charge and the model makes no offset from mismatch. With no dead zone, dead_zone is 0."""
     names = ["icp_effective_ua", "offset_ps", "dead_zone_ps", "reset_overlap_ps"]
     if any(name not in summary or not math.isfinite(summary[name]) for name in names):
         raise MeasureError("the pump characteristic lacks one of " + ", ".join(names))
     gain = summary["icp_effective_ua"] / static_ua
     if not 0.5 < gain < 2:
         raise MeasureError(f"the characteristic's current is {gain:.3g} times the static one at its trim")
+    if summary["dead_zone_ps"] < 0:
+        raise MeasureError(f"the dead zone of {summary['dead_zone_ps']:.4g} ps is negative")
     overlap = summary["reset_overlap_ps"] * 1e-12
-    return {"detector_gain": gain, "detector_overlap": overlap, "dead_zone": summary["dead_zone_ps"] * 1e-12,
-            "detector_offset": -summary["offset_ps"] * 1e-12 - mismatch * overlap}
+    width = summary["dead_zone_ps"] * 1e-12
+    dead, own = (overlap + width / 2, 0.0) if width > 0 else (0.0, mismatch * overlap)
+    return {"detector_gain": gain, "detector_overlap": overlap, "dead_zone": dead,
+            "detector_offset": -summary["offset_ps"] * 1e-12 - own}
 
 
 def pump_fit(summary, currents, edge_codes=tuple(range(16))):
@@ -902,10 +911,11 @@ def own_blocks(corner):
 
 
 def detector_and_pump(corner, edge_codes):
-    """The characteristic at the model's points, every trim code at the window centre, and the codes that the
-    bands use at the window's edges."""
+    """The characteristic at the model's points, the dead zone at static offsets, every trim code at the window
+    centre, and the codes that the bands use at the window's edges."""
     summary = sibling("pump", "summary")(sibling("pump", "characteristic")(corner, phases=PUMP_PHASES_PS,
                                                                              cycles=PUMP_CYCLES))
+    summary["dead_zone_ps"] = measure_dead_zone(corner, summary["gain_ua_per_ns"] * 1e3)
     static = sibling("pump", "static_currents")
     currents = static(corner, "static_centre", points=(CENTRE,), codes=tuple(range(16)))
     currents.update(static(corner, "static_edges", points=(POINT_FRACTIONS["low"], POINT_FRACTIONS["high"]),
@@ -915,7 +925,21 @@ def detector_and_pump(corner, edge_codes):
     figure("detector_gain", fitted["detector_gain"])
     figure("detector_offset_ps", fitted["detector_offset"] * 1e12)
     figure("detector_overlap_ps", fitted["detector_overlap"] * 1e12)
+    figure("dead_zone_ps", summary["dead_zone_ps"])
     return per_point, fitted
+
+
+def measure_dead_zone(corner, gain):
+    """Dead zone in ps from the charge per cycle at static offsets, with the characteristic's gain (A/s). Each
+    offset's charges and the run's CPU time are printed as comment lines."""
+    before = measure.children_cpu_seconds()
+    points = sibling("pump", "offset_charges")(corner)
+    for point in points:
+        print(f"# dead zone at {point['offset'] * 1e12:+4.0f} ps: {point['phase'] * 1e12:+7.2f} ps measured, "
+              + ", ".join(f"{charge * 1e15:+.4f}" for charge in point["charges"]) + " fC a cycle", flush=True)
+    width = sibling("pump", "dead_zone_of")(points, gain)
+    print(f"# CPU time of the dead zone: {measure.children_cpu_seconds() - before:.1f} s", flush=True)
+    return width * 1e12
 
 
 def trim_note(chosen):

@@ -37,6 +37,11 @@ QUIET_GUARD = 40e-12
 DEAD_SPAN = 0.3e-9
 PULSE = 1.5e-9
 
+# Dead zone: static offsets in ps with the modulus held, cycles read at each after one cycle of transition
+DEAD_ZONE_OFFSETS_PS = (-80, -40, -20, -10, -5, 0, 5, 10, 20, 40, 80)
+DEAD_ZONE_CYCLES = 3
+SETTLED_PS = 1.0
+
 START_FAILURE = re.compile(r"initial timepoint|Transient op failed|operating point could not|gmin stepping failed|"
                            r"source stepping failed")
 START_OPTIONS = "rshunt=1e10"
@@ -127,6 +132,71 @@ def dead_zone(phase, current, gain, span=DEAD_SPAN):
     while high < flat.size - 1 and flat[high + 1]:
         high += 1
     return float(phase[high + 1] - phase[low])
+
+
+def static_dead_zone(phase, current, gain):
+    """Width of the dead zone from points at static offsets near zero: the gap at zero current between the two
+    branches of the characteristic.
+
+    The run of segments at the zero crossing whose slope is under half the gain marks the dead zone. Each edge is
+    where a line of the characteristic's gain through the first point beyond the run reaches zero, so a hard dead
+    zone reads its own width and a soft one the phase that its branches lose. A dead zone that leaves no segment
+    that flat, one as narrow as the spacing of the points at zero, reads 0."""
+    phase, current = sorted_points(phase, current)
+    if not (math.isfinite(gain) and gain > 0):
+        raise MeasureError(f"the gain {gain!r} is not a positive number")
+    if phase.size < 5:
+        raise MeasureError("fewer than five offsets for the dead zone")
+    if not current[0] < 0 < current[-1]:
+        raise MeasureError("the current does not rise through zero over the offsets")
+    slope = np.diff(current) / np.diff(phase)
+    if np.any(slope <= -gain / 2):
+        index = int(np.argmin(slope))
+        raise MeasureError(f"the current falls between {phase[index] * 1e12:.0f} and {phase[index + 1] * 1e12:.0f} ps")
+
+    # segments from the last negative point before zero to the first positive one after it
+    flat = slope < gain / 2
+    first = int(np.argmax(current >= 0)) - 1
+    last = int(np.nonzero(current <= 0)[0][-1])
+    runs = first + np.nonzero(flat[first:last + 1])[0]
+    if runs.size == 0:
+        return 0.0
+    low, high = runs.min(), runs.max()
+    if not np.all(flat[low:high + 1]):
+        raise MeasureError("the current crosses zero more than once outside a flat run")
+
+    while low > 0 and flat[low - 1]:
+        low -= 1
+    while high < flat.size - 1 and flat[high + 1]:
+        high += 1
+    if low == 0 or high == flat.size - 1:
+        raise MeasureError(f"the dead zone reaches the outermost offset, {phase[0] * 1e12:.0f} or "
+                           f"{phase[-1] * 1e12:.0f} ps")
+    below = phase[low - 1] - current[low - 1] / gain
+    above = phase[high + 2] - current[high + 2] / gain
+    return float(max(above - below, 0.0))
+
+
+def dead_zone_of(points, gain, offsets=DEAD_ZONE_OFFSETS_PS, settled=SETTLED_PS, period=REFERENCE_PERIOD):
+    """Dead zone from the points of the static offsets. Every offset must be there once, its measured phase
+    error within a picosecond of it, and its cycles' charges within the charge of settled ps of each other."""
+    found = sorted(round(point["offset"] * 1e12, 3) for point in points)
+    if found != sorted(float(offset) for offset in offsets):
+        raise MeasureError(f"the dead zone needs a point at each of {list(offsets)} ps, not {found}")
+    scale = gain * period * settled * 1e-12
+    for point in points:
+        charges = np.asarray(point["charges"], float)
+        if charges.size < 2 or not np.all(np.isfinite(charges)) or not math.isfinite(point["phase"]):
+            raise MeasureError(f"the point at {point['offset'] * 1e12:+.0f} ps needs two or more cycles of charge")
+        if abs(point["phase"] - point["offset"]) > 1e-12:
+            raise MeasureError(f"the point at {point['offset'] * 1e12:+.0f} ps was measured at "
+                               f"{point['phase'] * 1e12:+.2f} ps")
+        if np.ptp(charges) > scale:
+            raise MeasureError(f"the charge at {point['offset'] * 1e12:+.0f} ps has not settled: "
+                               + ", ".join(f"{charge * 1e15:.4f}" for charge in charges) + " fC")
+    phase = [point["phase"] for point in points]
+    current = [np.mean(point["charges"]) / period for point in points]
+    return static_dead_zone(phase, current, gain)
 
 
 def linearity(phase, current, gain, intercept, span=LINEAR_SPAN):
@@ -482,6 +552,24 @@ def halves(phases=PHASES_PS):
             "positive": sorted(phase for phase in phases if phase >= 0)}
 
 
+def offset_schedule(offsets=DEAD_ZONE_OFFSETS_PS, cycles=DEAD_ZONE_CYCLES, settle=SETTLE_CYCLES):
+    """Reference and feedback edge times for static offsets, and the first measured cycle of each offset.
+
+    The divider's modulus is held, so every feedback edge sits exactly its offset from its reference edge. The
+    run settles at the first offset and ends with a tail at the last."""
+    offsets = np.asarray(offsets, float) * 1e-12
+    total = settle + offsets.size * (1 + cycles) + TAIL_CYCLES
+    error = np.full(total, offsets[-1])
+    error[:settle] = offsets[0]
+    firsts = []
+    for index, offset in enumerate(offsets):
+        begin = settle + index * (1 + cycles)
+        error[begin:begin + 1 + cycles] = offset
+        firsts.append(begin + 1)
+    reference = START + np.arange(total) * REFERENCE_PERIOD
+    return reference, reference + error, firsts
+
+
 def characteristic(corner, phases=PHASES_PS, cycles=CYCLES, name="characteristic", step=None, trim=TRIM_CODE):
     """Average pump current against phase error, with the modulator's wander on every feedback edge."""
     points = []
@@ -489,22 +577,27 @@ def characteristic(corner, phases=PHASES_PS, cycles=CYCLES, name="characteristic
         if not members:
             continue
         reference_times, feedback_times, firsts = schedule(members, cycles)
-        stop = reference_times[-1] + REFERENCE_PERIOD
         run = f"{name}_{half}"
-        try:
-            ngspice.run(characteristic_deck(corner, reference_times, feedback_times, stop, f"{run}.txt", step,
-                                            trim=trim),
-                        corner.folder, run)
-        except SimulationError as error:
-            # slow and cold, the deck's operating point can fail to converge; 10 Gohm to ground lets source
-            # stepping through and loads no node measurably
-            if not START_FAILURE.search(str(error)):
-                raise
-            print(f"# {run}: no operating point, run again with {START_OPTIONS}", flush=True)
-            ngspice.run(characteristic_deck(corner, reference_times, feedback_times, stop, f"{run}.txt", step,
-                                            START_OPTIONS, trim=trim), corner.folder, run)
-        points += analyse(record_of(corner, run, CHARACTERISTIC, stop), corner.vdd, firsts, cycles, members)
+        waves = run_characteristic(corner, reference_times, feedback_times, run, step, trim)
+        points += analyse(waves, corner.vdd, firsts, cycles, members)
     return sorted(points, key=lambda point: point["nominal"])
+
+
+def run_characteristic(corner, reference, feedback, run, step=None, trim=TRIM_CODE):
+    """The characteristic deck on the given edges, and its record."""
+    stop = reference[-1] + REFERENCE_PERIOD
+    try:
+        ngspice.run(characteristic_deck(corner, reference, feedback, stop, f"{run}.txt", step, trim=trim),
+                    corner.folder, run)
+    except SimulationError as error:
+        # slow and cold, the deck's operating point can fail to converge; 10 Gohm to ground lets source
+        # stepping through and loads no node measurably
+        if not START_FAILURE.search(str(error)):
+            raise
+        print(f"# {run}: no operating point, run again with {START_OPTIONS}", flush=True)
+        ngspice.run(characteristic_deck(corner, reference, feedback, stop, f"{run}.txt", step, START_OPTIONS,
+                                        trim=trim), corner.folder, run)
+    return record_of(corner, run, CHARACTERISTIC, stop)
 
 
 def analyse(waves, vdd, firsts, cycles, phases):
@@ -529,6 +622,31 @@ def analyse(waves, vdd, firsts, cycles, phases):
     return points
 
 
+def offset_points(waves, vdd, firsts, cycles, offsets):
+    """Charge of each measured cycle and the mean phase error at each static offset."""
+    time = waves["time"]
+    level = vdd / 2
+    reference = measure.crossings(time, waves["v(ref)"], level)
+    feedback = measure.crossings(time, waves["v(fb)"], level)
+    busy = union(high_intervals(time, waves["v(up)"], level), high_intervals(time, waves["v(dn)"], level))
+    current = waves["i(vmeter)"]
+
+    points = []
+    for offset, first in zip(np.asarray(offsets, float) * 1e-12, firsts):
+        charges = [point_average(time, current, busy, reference, feedback, first + cycle, 1)[0] * REFERENCE_PERIOD
+                   for cycle in range(cycles)]
+        error = float(np.mean(feedback[first:first + cycles] - reference[first:first + cycles]))
+        points.append({"offset": offset, "phase": error, "charges": charges})
+    return points
+
+
+def offset_charges(corner, offsets=DEAD_ZONE_OFFSETS_PS, cycles=DEAD_ZONE_CYCLES, name="dead_zone", trim=TRIM_CODE):
+    """Charge per cycle at each static offset, in one run of the characteristic deck with the modulus held."""
+    reference, feedback, firsts = offset_schedule(offsets, cycles)
+    waves = run_characteristic(corner, reference, feedback, name, trim=trim)
+    return offset_points(waves, corner.vdd, firsts, cycles, offsets)
+
+
 def summary(points):
     """The figures of a characteristic."""
     phase = np.array([point["phase"] for point in points])
@@ -545,6 +663,8 @@ def summary(points):
         "icp_effective_ua": gain * REFERENCE_PERIOD * 1e6,
         "kpd_ua_per_rad": gain * REFERENCE_PERIOD / (2 * math.pi) * 1e6,
         "offset_ps": offset * 1e12,
+        # the wander keeps every point over 100 ps from zero, so this misses a dead zone narrower than that;
+        # dead_zone_of reads one from static offsets
         "dead_zone_ps": dead_zone(phase, current, gain) * 1e12,
         "linearity_pct": linearity(phase, current, gain, intercept),
         "wrong_sign_points": wrong_signs(phase, current, offset),
@@ -616,7 +736,13 @@ def main():
         for point in points:
             print(f"# {point['nominal'] * 1e12:+7.0f} ps nominal, {point['phase'] * 1e12:+8.1f} ps mean, "
                   f"{point['current'] * 1e6:+8.3f} uA, dump {point['dump_mv']:.2f} mV", flush=True)
-        for key, value in summary(points).items():
+        figures = summary(points)
+        offsets = offset_charges(corner)
+        for point in offsets:
+            print(f"# {point['offset'] * 1e12:+4.0f} ps static, {point['phase'] * 1e12:+7.2f} ps measured, "
+                  + ", ".join(f"{charge * 1e15:+.4f}" for charge in point["charges"]) + " fC a cycle", flush=True)
+        figures["dead_zone_ps"] = dead_zone_of(offsets, figures["gain_ua_per_ns"] * 1e3) * 1e12
+        for key, value in figures.items():
             figure(f"pump_{key}", value)
 
         currents = static_currents(corner)

@@ -342,6 +342,51 @@ def test_pump_fit_refuses_an_edge_code_that_was_not_measured():
         blocks.pump_fit(summary, currents, edge_codes=(6, 7))
 
 
+@pytest.mark.parametrize("width, dead, offset", [(0.0, 0.0, -4e-12 - 0.02 * 60e-12), (20.0, 70e-12, -4e-12),
+                                                  (60.0, 90e-12, -4e-12)])
+def test_a_dead_zone_sets_the_switches_past_the_overlap(width, dead, offset):
+    summary, currents = pump_tables()
+    summary["dead_zone_ps"] = width
+    _, fitted = blocks.pump_fit(summary, currents)
+    assert fitted["dead_zone"] == pytest.approx(dead, abs=1e-18)
+    assert fitted["detector_offset"] == pytest.approx(offset, abs=1e-18)
+
+
+def test_a_negative_dead_zone_is_refused():
+    summary, currents = pump_tables()
+    summary["dead_zone_ps"] = -3.0
+    with pytest.raises(MeasureError):
+        blocks.pump_fit(summary, currents)
+
+
+def dead_zone_bench(monkeypatch, width):
+    """detector_and_pump on stand-ins for the runs: a characteristic whose own dead zone reads 0, and static
+    offsets with a dead zone of the given width."""
+    from pllbench import pump
+    summary, currents = pump_tables()
+    gain = summary["icp_effective_ua"] * 1e-6 / pump.REFERENCE_PERIOD
+    offsets = np.array(pump.DEAD_ZONE_OFFSETS_PS, float) * 1e-12
+    charge = gain * pump.REFERENCE_PERIOD * np.sign(offsets) * np.maximum(np.abs(offsets) - width / 2, 0)
+    stand_ins = {
+        "characteristic": lambda corner, **options: [],
+        "summary": lambda points: {**summary, "gain_ua_per_ns": gain * 1e-3},
+        "offset_charges": lambda corner: [{"offset": offset, "phase": offset, "charges": [value] * 3}
+                                          for offset, value in zip(offsets, charge)],
+        "dead_zone_of": pump.dead_zone_of,
+        "static_currents": lambda corner, name, points, codes: currents,
+    }
+    monkeypatch.setattr(blocks, "sibling", lambda module, function: stand_ins[function])
+    return blocks.detector_and_pump(None, (8,))
+
+
+@pytest.mark.parametrize("width", [0.0, 40e-12])
+def test_the_model_takes_the_dead_zone_of_the_static_offsets(monkeypatch, capsys, width):
+    _, fitted = dead_zone_bench(monkeypatch, width)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["dead_zone_ps"]) == pytest.approx(width * 1e12, abs=1e-6)
+    assert fitted["dead_zone"] == pytest.approx(60e-12 + width / 2 if width else 0.0, abs=1e-18)
+
+
 @pytest.mark.parametrize("trims", [(6, 9), (9, 6)])
 def test_rows_with_a_trim_not_measured_at_the_edges_are_refused(trims):
     rows = [{"band": band, "trim": trim} for band, trim in enumerate(trims)]

@@ -492,3 +492,168 @@ def test_characteristic_sets_the_trim_it_is_given_in_both_decks(tmp_path, monkey
     pump.characteristic(corner, phases=(0,), cycles=1, trim=trim)
     assert len(decks) == 2
     assert all(f"xpump vdd 0 vdd vdd up upb dn dnb {pins} iref_pump" in deck for deck in decks)
+
+
+# Dead zone at static offsets
+
+OFFSETS = np.array(pump.DEAD_ZONE_OFFSETS_PS, float) * 1e-12
+
+
+def with_dead_zone(phase, width, centre=0.0, gain=GAIN):
+    """A characteristic that passes no current within width/2 of centre and has the gain outside."""
+    shifted = np.asarray(phase, float) - centre
+    return gain * np.sign(shifted) * np.maximum(np.abs(shifted) - width / 2, 0)
+
+
+def test_offset_schedule_holds_every_feedback_edge_at_its_offset():
+    reference, feedback, firsts = pump.offset_schedule((-20, 0, 40), cycles=3, settle=2)
+    error = feedback - reference
+    assert firsts == [3, 7, 11]
+    assert reference.size == 2 + 3 * 4 + pump.TAIL_CYCLES
+    assert np.all(np.diff(reference) == pytest.approx(PERIOD))
+    for offset, first in zip((-20e-12, 0.0, 40e-12), firsts):
+        assert error[first - 1:first + 3] == pytest.approx([offset] * 4, abs=1e-18)
+    assert error[:2] == pytest.approx([-20e-12] * 2, abs=1e-18)
+    assert error[-pump.TAIL_CYCLES:] == pytest.approx([40e-12] * pump.TAIL_CYCLES, abs=1e-18)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_60_ps_dead_zone_reads_60_ps(order):
+    current = with_dead_zone(OFFSETS, 60e-12)
+    assert pump.static_dead_zone(OFFSETS[::order], current[::order], GAIN) == pytest.approx(60e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("centre", [-15e-12, 7e-12, 15e-12])
+def test_a_dead_zone_off_centre_reads_its_width(centre):
+    current = with_dead_zone(OFFSETS, 60e-12, centre)
+    assert pump.static_dead_zone(OFFSETS, current, GAIN) == pytest.approx(60e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("offset, slope", [(0.0, 1.0), (-5.5e-12, 1.1), (12e-12, 0.8)])
+def test_a_line_through_zero_has_no_dead_zone(offset, slope):
+    current = slope * GAIN * (OFFSETS - offset)
+    assert pump.static_dead_zone(OFFSETS, current, GAIN) == 0.0
+
+
+@pytest.mark.parametrize("width, expected", [(4e-12, 0.0), (5e-12, 0.0), (6e-12, 6e-12), (25e-12, 25e-12),
+                                             (100e-12, 100e-12)])
+def test_a_dead_zone_reads_0_up_to_the_spacing_at_zero_and_its_width_above(width, expected):
+    current = with_dead_zone(OFFSETS, width)
+    assert pump.static_dead_zone(OFFSETS, current, GAIN) == pytest.approx(expected, abs=1e-15)
+
+
+def test_a_noisy_dead_zone_reads_within_a_picosecond():
+    noise = GAIN * 0.3e-12 * np.array([1, -1, 0.5, -0.5, 1, -1, 0.3, 1, -0.7, 0.2, -1])
+    current = with_dead_zone(OFFSETS, 60e-12) + noise
+    assert pump.static_dead_zone(OFFSETS, current, GAIN) == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_a_soft_dead_zone_reads_the_phase_its_branches_lose():
+    # a quarter of the gain within +-20 ps loses 30 of those 40 ps
+    current = np.where(np.abs(OFFSETS) <= 20e-12, 0.25 * GAIN * OFFSETS,
+                       GAIN * (OFFSETS - np.sign(OFFSETS) * 15e-12))
+    assert pump.static_dead_zone(OFFSETS, current, GAIN) == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_a_dead_zone_is_read_against_the_gain_given():
+    current = with_dead_zone(OFFSETS, 60e-12)
+    assert pump.static_dead_zone(OFFSETS, current, 2 * GAIN) != pytest.approx(60e-12, abs=5e-12)
+
+
+@pytest.mark.parametrize("curve", ["above", "below", "falling", "zigzag", "wide", "few"])
+def test_a_curve_without_one_rise_through_zero_fails(curve):
+    phase, current = OFFSETS, GAIN * OFFSETS
+    if curve == "above":
+        current = current - current.min() + 1e-9
+    elif curve == "below":
+        current = current - current.max() - 1e-9
+    elif curve == "falling":
+        current = -current
+    elif curve == "zigzag":
+        current = current.copy()
+        current[OFFSETS == 10e-12] = -GAIN * 10e-12
+    elif curve == "wide":
+        current = with_dead_zone(OFFSETS, 130e-12)
+    elif curve == "few":
+        phase, current = OFFSETS[4:8], current[4:8]
+    with pytest.raises(MeasureError):
+        pump.static_dead_zone(phase, current, GAIN)
+
+
+@pytest.mark.parametrize("gain", [0.0, -GAIN, math.nan])
+def test_a_dead_zone_needs_a_positive_gain(gain):
+    with pytest.raises(MeasureError):
+        pump.static_dead_zone(OFFSETS, GAIN * OFFSETS, gain)
+
+
+def offset_points_of(current, phase=None, spread=0.0):
+    """Points as offset_points gives them, each with three cycles whose charges spread by the given charge."""
+    phase = OFFSETS if phase is None else phase
+    return [{"offset": offset, "phase": measured, "charges": [value * PERIOD, value * PERIOD + spread,
+                                                              value * PERIOD - spread / 2]}
+            for offset, measured, value in zip(OFFSETS, phase, current)]
+
+
+def test_dead_zone_of_points_reads_60_ps():
+    points = offset_points_of(with_dead_zone(OFFSETS, 60e-12), spread=0.9 * GAIN * PERIOD * 0.5e-12)
+    assert pump.dead_zone_of(points[::-1], GAIN) == pytest.approx(60e-12, abs=2e-13)
+
+
+@pytest.mark.parametrize("garble", ["missing", "repeated", "moved", "unsettled", "one_cycle", "nan"])
+def test_dead_zone_of_garbled_points_fails(garble):
+    points = offset_points_of(with_dead_zone(OFFSETS, 60e-12))
+    if garble == "missing":
+        del points[3]
+    elif garble == "repeated":
+        points[3] = dict(points[4])
+    elif garble == "moved":
+        points[6]["phase"] += 1.5e-12
+    elif garble == "unsettled":
+        points[8]["charges"][2] += 1.1 * GAIN * PERIOD * 1e-12
+    elif garble == "one_cycle":
+        points[2]["charges"] = points[2]["charges"][:1]
+    elif garble == "nan":
+        points[5]["charges"][1] = math.nan
+    with pytest.raises(MeasureError):
+        pump.dead_zone_of(points, GAIN)
+
+
+def switched_waves(offsets, cycles, reset, dead, current=GAIN * PERIOD, step=1e-12, vdd=0.7):
+    """Record of a tristate detector on the static schedule, whose pump passes a pulse only once it has lasted
+    dead. Its characteristic has a dead zone of 2 (dead - reset)."""
+    reference, feedback, firsts = pump.offset_schedule(offsets, cycles)
+    # samples half a step off the whole picoseconds, so that every edge crosses and integrates exactly
+    time = (np.arange(round((reference[-1] + PERIOD) / step)) + 0.5) * step
+    levels = {name: np.zeros(time.size) for name in ("v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vmeter)")}
+    for ref, fb in zip(reference, feedback):
+        end = max(ref, fb) + reset
+        levels["v(ref)"][(time >= ref) & (time < ref + PERIOD / 2)] = vdd
+        levels["v(fb)"][(time >= fb) & (time < fb + PERIOD / 2)] = vdd
+        levels["v(up)"][(time >= ref) & (time < end)] = vdd
+        levels["v(dn)"][(time >= fb) & (time < end)] = vdd
+        levels["i(vmeter)"][(time >= ref + dead) & (time < end)] += current
+        levels["i(vmeter)"][(time >= fb + dead) & (time < end)] -= current
+    return {"time": time, **levels}, firsts
+
+
+@pytest.mark.parametrize("dead, width", [(10e-12, 0.0), (40e-12, 60e-12)])
+def test_a_switched_pump_reads_its_dead_zone_from_its_record(dead, width):
+    waves, firsts = switched_waves(pump.DEAD_ZONE_OFFSETS_PS, 3, reset=10e-12, dead=dead)
+    points = pump.offset_points(waves, 0.7, firsts, 3, pump.DEAD_ZONE_OFFSETS_PS)
+    for point in points:
+        assert point["phase"] == pytest.approx(point["offset"], abs=1e-15)
+    assert pump.dead_zone_of(points, GAIN) == pytest.approx(width, abs=1e-15)
+
+
+def test_a_garbled_dead_zone_record_fails(tmp_path, monkeypatch):
+    from pllbench.corner import Corner
+
+    def run(deck, folder, name):
+        rows = "".join(f"{index * 1e-10:.6e} 0 0 0 0 {'x' if index == 50 else 0} 0.35 0.35\n" for index in range(2000))
+        (folder / f"{name}.txt").write_text(" ".join(pump.CHARACTERISTIC) + "\n" + rows)
+        return ""
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    corner = Corner(tmp_path / "h", tmp_path / "n", tmp_path, 0.7, 25, "tt")
+    with pytest.raises(MeasureError):
+        pump.offset_charges(corner)
