@@ -45,7 +45,7 @@ repeated name, an unknown name, a wrong count or a field that is not a whole num
 | dac_tau | 1 | s | DAC preset run (the time from 0 V to within VDD/128 of code 32 is dac_tau ln 64) |
 | dac_resistance | 1 | ohm | DAC block run: the ladder's output resistance and the vc1 switch, from vc1 to the held tap at the corner, with rspread in it |
 | comparator_offset, comparator_delay | 1 each | V, s | comparator run |
-| detector_offset, detector_overlap, detector_gain, dead_zone | 1 each | s, s, , s | detector and pump run |
+| detector_offset, detector_overlap, detector_gain, dead_zone | 1 each | s, s, , s | detector and pump run. dead_zone comes from the `blocks` bench's run at static offsets (`dead_zone_ps`, the width W of the characteristic's dead zone): W above 0 gives `detector_overlap` + W/2, because every pulse lasts the overlap before a switch can pass it, and W of 0 gives 0 |
 | pump_current | 16, trim 0 to 15 | A | pump run |
 | pump_mismatch | 1 | | pump run, (up - down)/Icp |
 | retimer_delay, ring_start_delay | 1 each | s | divider and oscillator runs |
