@@ -558,7 +558,8 @@ POINT_FRACTIONS = {"low": 20 / 64, "centre": 32 / 64, "high": 44 / 64}
 # 1.5 ns, and the reset overlap from those within 0.2 ns. The points at 1 ns keep the line wide enough where the
 # wander puts a 1.5 ns point's mean just outside the span. Two cycles a point are enough, because the schedule
 # centres the modulator's wander on each point's own cycles. The dead zone has a run of its own at static
-# offsets, because the wander moves every edge of these points by more than 100 ps.
+# offsets, because the wander puts each point's comparisons on both sides of zero, where a dead zone's losses
+# cancel.
 PUMP_PHASES_PS = (-1500, -1000, -100, -20, 0, 20, 100, 1000, 1500)
 PUMP_CYCLES = 2
 

@@ -152,7 +152,8 @@ def static_dead_zone(phase, current, gain):
     slope = np.diff(current) / np.diff(phase)
     if np.any(slope <= -gain / 2):
         index = int(np.argmin(slope))
-        raise MeasureError(f"the current falls between {phase[index] * 1e12:.0f} and {phase[index + 1] * 1e12:.0f} ps")
+        raise MeasureError(f"the current falls between {phase[index] * 1e12:.0f} and "
+                           f"{phase[index + 1] * 1e12:.0f} ps")
 
     # segments from the last negative point before zero to the first positive one after it
     flat = slope < gain / 2
@@ -640,7 +641,8 @@ def offset_points(waves, vdd, firsts, cycles, offsets):
     return points
 
 
-def offset_charges(corner, offsets=DEAD_ZONE_OFFSETS_PS, cycles=DEAD_ZONE_CYCLES, name="dead_zone", trim=TRIM_CODE):
+def offset_charges(corner, offsets=DEAD_ZONE_OFFSETS_PS, cycles=DEAD_ZONE_CYCLES, name="dead_zone",
+                   trim=TRIM_CODE):
     """Charge per cycle at each static offset, in one run of the characteristic deck with the modulus held."""
     reference, feedback, firsts = offset_schedule(offsets, cycles)
     waves = run_characteristic(corner, reference, feedback, name, trim=trim)
@@ -663,8 +665,8 @@ def summary(points):
         "icp_effective_ua": gain * REFERENCE_PERIOD * 1e6,
         "kpd_ua_per_rad": gain * REFERENCE_PERIOD / (2 * math.pi) * 1e6,
         "offset_ps": offset * 1e12,
-        # the wander keeps every point over 100 ps from zero, so this misses a dead zone narrower than that;
-        # dead_zone_of reads one from static offsets
+        # The wander puts each point's comparisons on both sides of zero, where a dead zone's losses cancel, so
+        # this misses most dead zones. dead_zone_of reads one from static offsets.
         "dead_zone_ps": dead_zone(phase, current, gain) * 1e12,
         "linearity_pct": linearity(phase, current, gain, intercept),
         "wrong_sign_points": wrong_signs(phase, current, offset),
@@ -737,11 +739,11 @@ def main():
             print(f"# {point['nominal'] * 1e12:+7.0f} ps nominal, {point['phase'] * 1e12:+8.1f} ps mean, "
                   f"{point['current'] * 1e6:+8.3f} uA, dump {point['dump_mv']:.2f} mV", flush=True)
         figures = summary(points)
-        offsets = offset_charges(corner)
-        for point in offsets:
+        static_points = offset_charges(corner)
+        for point in static_points:
             print(f"# {point['offset'] * 1e12:+4.0f} ps static, {point['phase'] * 1e12:+7.2f} ps measured, "
                   + ", ".join(f"{charge * 1e15:+.4f}" for charge in point["charges"]) + " fC a cycle", flush=True)
-        figures["dead_zone_ps"] = dead_zone_of(offsets, figures["gain_ua_per_ns"] * 1e3) * 1e12
+        figures["dead_zone_ps"] = dead_zone_of(static_points, figures["gain_ua_per_ns"] * 1e3) * 1e12
         for key, value in figures.items():
             figure(f"pump_{key}", value)
 

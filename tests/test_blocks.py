@@ -360,7 +360,7 @@ def test_a_negative_dead_zone_is_refused():
 
 
 def dead_zone_bench(monkeypatch, width):
-    """detector_and_pump on stand-ins for the runs: a characteristic whose own dead zone reads 0, and static
+    """detector_and_pump on stand-ins for the runs: a characteristic whose own dead zone reads 15 ps, and static
     offsets with a dead zone of the given width."""
     from pllbench import pump
     summary, currents = pump_tables()
@@ -369,7 +369,7 @@ def dead_zone_bench(monkeypatch, width):
     charge = gain * pump.REFERENCE_PERIOD * np.sign(offsets) * np.maximum(np.abs(offsets) - width / 2, 0)
     stand_ins = {
         "characteristic": lambda corner, **options: [],
-        "summary": lambda points: {**summary, "gain_ua_per_ns": gain * 1e-3},
+        "summary": lambda points: {**summary, "gain_ua_per_ns": gain * 1e-3, "dead_zone_ps": 15.0},
         "offset_charges": lambda corner: [{"offset": offset, "phase": offset, "charges": [value] * 3}
                                           for offset, value in zip(offsets, charge)],
         "dead_zone_of": pump.dead_zone_of,
