@@ -51,6 +51,11 @@ characteristic or a little more at every segment:
 | Charge a cycle (fC) | -1.934 | -0.915 | -0.401 | -0.136 | 0.006 | 0.148 | 0.283 | 0.409 | 0.660 | 1.167 | 2.191 |
 
 The slope between -10 and +5 ps is 27 to 29 uA of effective current against the characteristic's 25.5 uA, so the
-27 ps reset overlap leaves no dead zone at tt. Every other figure of that run is unchanged. The dead-zone run took
-31.5 s of CPU at tt and 46.1 s with the wire loads doubled, and the whole `signoff sim` at tt took 538 s of user
-time against 502 s before.
+27 ps reset overlap leaves no dead zone at tt. The same bench at ss also prints `dead_zone_ps = 0`. Its charges
+settle most slowly there, and the three cycles at -40 ps spread by 0.007 fC against the 0.022 fC that 1 ps at the
+gain allows. Every other figure of both runs is unchanged.
+
+| Corner | Dead-zone run (CPU s) | Same with the wire loads doubled (CPU s) | Whole `signoff sim`, before (user s) | After (user s) |
+|---|---|---|---|---|
+| tt | 31.5 | 46.1 | 502 | 538 |
+| ss | 31.9 | 38.4 | 579 | 639 |
