@@ -26,5 +26,7 @@ export ASAP7_USE_VT   = RVT LVT
 
 # Hold repair aims 20 ps past zero, for the gap between the flow's estimated parasitics and the extracted ones
 export HOLD_SLACK_MARGIN = 20
-export SETUP_SLACK_MARGIN = 0
+# Setup repair aims 40 ps past zero, because the global router's estimate of the modulator's loop on div_clk
+# came within 4 ps of zero either side from one change of the RTL to the next
+export SETUP_SLACK_MARGIN = 40
 export SKIP_LAST_GASP = 1
