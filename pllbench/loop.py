@@ -43,9 +43,9 @@ SETTLING_STEPS = (REFERENCE_PERIOD / 100, 1 / TARGET_HZ / OSCILLATOR_STEPS)
 SEEN_WITHIN = 200e-12
 TIME_STEP_STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
-# A pair of opposite steps: half their difference is the response to one step, with the phase lead and the
-# drift that both runs share taken out, as a third run with no step did at half again the cost
-TRANSISTOR_STEPS = (-100e-12, 100e-12)
+# Each stepped run is judged against the run with no step. Half the difference of two opposite steps would hide a
+# side that barely acts behind the other side's correction.
+TRANSISTOR_STEPS = (-100e-12, 0.0, 100e-12)
 TRANSISTOR_CYCLES = 10
 LOCKED_WAKE = 1.5e-9
 CORRECTION_FLOOR = 20e-6
@@ -834,12 +834,12 @@ def locked_runs(corner, band, code, vlock, bias, sequence):
     and the state they started from."""
     state = {"vctrl": vlock, "vc1": vlock}
     state["ring"] = oscillator_state(corner, band, vlock, corner.folder)
-    results, response = transistor_runs(corner, band, code, state, bias, sequence)
-    return state, results, response
+    results, errors = transistor_runs(corner, band, code, state, bias, sequence)
+    return state, results, errors
 
 
 def transistor_runs(corner, band, code, state, bias, sequence):
-    """Two runs of the whole core, started in lock, with the reference leading by each of TRANSISTOR_STEPS."""
+    """Three runs of the whole core, started in lock, with the reference leading by each of TRANSISTOR_STEPS."""
     vdd = corner.vdd
     times = {"wake": LOCKED_WAKE, "reset": LOCKED_WAKE - 0.5e-9, "pump": 10.0, "preset": False, "bias": bias,
              "reference": 0.5e-9}
@@ -869,52 +869,58 @@ def transistor_runs(corner, band, code, state, bias, sequence):
                         dict(times, reference=first_reference_delay(comparison - step, inverter)),
                         stop, step_name(step))) for step in TRANSISTOR_STEPS]
     runs = dict(zip(TRANSISTOR_STEPS, side_by_side(jobs)))
-    cpu = probe_cpu + sum(run[2] for run in runs.values())
-    results, response = judge_transistor_runs({step: run[:2] for step, run in runs.items()}, comparison, vdd, sequence)
+    results, errors = judge_transistor_runs({step: run[:2] for step, run in runs.items()}, comparison, vdd, sequence)
     results["core_ring_offset_ppm"] = measure.offset_ppm(ring, TARGET_HZ)
     results["core_ring_vctrl_v"] = held
-    results["transistor_cpu_s"] = cpu
-    return results, response
+    for step, (_, _, cpu) in runs.items():
+        results[f"transistor_cpu_min_{step_tag(step)}"] = cpu / 60
+    results["transistor_cpu_s"] = probe_cpu + sum(run[2] for run in runs.values())
+    return results, errors
+
+
+def step_tag(step):
+    return f"{'m' if step < 0 else 'p' if step > 0 else ''}{abs(step) * 1e12:.0f}ps"
 
 
 def step_name(step):
-    return f"step_{'m' if step < 0 else 'p'}{abs(step) * 1e12:.0f}ps"
+    return f"step_{step_tag(step)}"
 
 
 def judge_transistor_runs(runs, comparison, vdd, sequence):
-    """Figures of the pair of transistor runs: {step: (waves, events)} for opposite steps, and the first
-    comparison, which both runs share."""
-    if sorted(runs) != sorted(-step for step in runs) or 0.0 in runs:
-        raise MeasureError(f"the transistor runs need a pair of opposite steps, not {sorted(runs)}")
-    miscounted = cycles = 0
-    errors, level, power = {}, {}, []
+    """Figures of the transistor runs, {step: (waves, events)} with the run with no step among them, and the phase
+    errors of each run from the first comparison on, which every run shares."""
+    if 0.0 not in runs or len(runs) < 2:
+        raise MeasureError(f"the transistor runs need a run with no step and a stepped run, not steps {sorted(runs)}")
     start = comparison - REFERENCE_PERIOD / 4
-    for step, (waves, events) in runs.items():
+    end = min(waves["time"][-1] for waves, _ in runs.values())
+    results = {"miscounted_cycles": 0, "counted_cycles": 0}
+    errors, level, power = {}, {}, []
+    for step, (waves, events) in sorted(runs.items()):
         wrong, total, _ = core_counts(waves, events, vdd, sequence, start)
-        miscounted += wrong
-        cycles += total
+        results["miscounted_cycles"] += wrong
+        results["counted_cycles"] += total
+        results[f"miscounted_cycles_{step_tag(step)}"] = wrong
+        results[f"counted_cycles_{step_tag(step)}"] = total
+
         time = waves["time"]
         edges = measure.crossings(time, waves["v(ref)"], vdd / 2)
         fb = measure.crossings(time, waves["v(div_clk)"], vdd / 2)
         errors[step] = measure.phase_errors(edges, fb, comparison - step - REFERENCE_PERIOD / 4, TRANSISTOR_CYCLES + 1)
-        level[step] = measure.average(time, waves["v(xcore.vctrl)"], time[-1] - REFERENCE_PERIOD, time[-1])
-        power.append(-measure.average(time, waves["i(vdda)"], start, time[-1]) * vdd * 1e3)
+        level[step] = measure.average(time, waves["v(xcore.vctrl)"], end - REFERENCE_PERIOD, end)
+        power.append(-measure.average(time, waves["i(vdda)"], start, end) * vdd * 1e3)
 
-    changes = {step: (level[step] - level[-step]) / 2 for step in runs}
-    response = {step: (errors[step] - errors[-step]) / 2 for step in runs}
-    results = {
-        "miscounted_cycles": miscounted,
-        "counted_cycles": cycles,
-        "wrong_sign_corrections": measure.wrong_sign_corrections(changes, CORRECTION_FLOOR),
+    changes = measure.against_unstepped(level)
+    response = measure.against_unstepped(errors)
+    results.update({
+        "wrong_sign_corrections": measure.wrong_sign_corrections(level, CORRECTION_FLOOR),
         "power_mw": float(np.mean(power)),
-        "transistor_stop_ns": min(waves["time"][-1] for waves, _ in runs.values()) * 1e9,
-        "lead_s": float(np.mean([errors[step][0] for step in runs])),
-    }
-    for step in changes:
-        tag = step_name(step)[5:]
-        results[f"vctrl_change_{tag}_uv"] = changes[step] * 1e6
-        results[f"phase_correction_{tag}"] = (response[step][0] - response[step][-1]) * 1e12
-    return results, response
+        "transistor_stop_ns": end * 1e9,
+        "lead_s": float(errors[0.0][0]),
+    })
+    for step in sorted(changes):
+        results[f"vctrl_change_{step_tag(step)}_uv"] = float(changes[step]) * 1e6
+        results[f"phase_correction_{step_tag(step)}"] = (response[step][0] - response[step][-1]) * 1e12
+    return results, errors
 
 
 # The model against the transistor runs
@@ -1020,19 +1026,18 @@ def ring_table(controls, frequencies, lock):
     return oscillator_table(controls, scaled)
 
 
-def compare_with_model(parameters, band, trim, state, lead, response, folder):
-    """model_error_pct, and the model's response to each step (half the difference of its runs with the step and
-    with the opposite one, as for the transistors), from the model run with the same seeds from the same state.
-    The model delays its reference by its step, where a positive step of the transistor runs makes the reference
-    lead, so it takes each step with the opposite sign."""
-    def errors(step, name):
+def compare_with_model(parameters, band, trim, state, lead, transistors, folder):
+    """model_error_pct, and the model's response to each step (its stepped run less its run with no step, as for
+    the transistors), from model runs with the same seeds from the same state. transistors maps each step, 0
+    among them, to the phase errors of that transistor run. The model delays its reference by its step, where a
+    positive step of the transistor runs makes the reference lead, so it takes each step with the opposite sign."""
+    def errors(step):
         run = model.run_from_state(parameters, state["vctrl"], state["vc1"], band, trim, step=-step, lead=lead,
-                                   cycles=TRANSISTOR_CYCLES, folder=folder, name=name)
+                                   cycles=TRANSISTOR_CYCLES, folder=folder, name=step_name(step))
         return run["phase_error"]
 
-    runs = {step: errors(step, step_name(step)) for step in response}
-    modelled = {step: (runs[step] - runs[-step]) / 2 for step in response}
-    return measure.model_error_pct(modelled, response), modelled
+    runs = {step: errors(step) for step in transistors}
+    return measure.model_error_pct(runs, transistors), measure.against_unstepped(runs)
 
 
 def compare_settling(parameters, band, trim, cycles, folder):
@@ -1167,14 +1172,14 @@ def main():
         figure("model_icp_ua", parameters["pump_current"][trim] * parameters["detector_gain"] * 1e6)
         figure("model_overlap_ps", parameters["detector_overlap"] * 1e12)
         if args.run == "both":
-            (state, results, response), = others
+            (state, results, errors), = others
             lead = results.pop("lead_s")
             for name, value in results.items():
                 figure(name, value)
-            agreement, modelled = compare_with_model(parameters, band, trim, state, lead, response,
+            agreement, modelled = compare_with_model(parameters, band, trim, state, lead, errors,
                                                      corner.folder / "model")
-            for step, values in modelled.items():
-                figure(f"model_correction_{step_name(step)[5:]}", (values[0] - values[-1]) * 1e12)
+            for step, values in sorted(modelled.items()):
+                figure(f"model_correction_{step_tag(step)}", (values[0] - values[-1]) * 1e12)
             figure("model_error_pct", agreement)
 
         settling_error, _ = compare_settling(parameters, band, trim, cycles, corner.folder / "model")

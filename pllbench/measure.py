@@ -228,19 +228,39 @@ def mismatches(seen, expected):
     return np.nonzero(seen != expected)[0]
 
 
-def wrong_sign_corrections(changes, floor):
-    """Stepped runs whose control voltage moves the wrong way or less than floor.
+def against_unstepped(runs):
+    """Each stepped run less the run with no step, at the same instants.
 
-    changes maps each reference phase step (s, positive when the reference leads) to the change of the control
-    voltage that it caused (V), half the difference from the run with the opposite step. A leading reference
-    gives up pulses, so the control voltage must rise."""
-    if not changes:
+    runs maps each reference phase step (s, positive when the reference leads, 0 for the run with no step) to a
+    value or a sequence of values of that run. Returns the same map without the run with no step."""
+    if 0.0 not in runs:
+        raise MeasureError("no run without a step to judge the stepped runs against")
+    still = np.asarray(runs[0.0], float)
+    differences = {}
+    for step, values in runs.items():
+        if step == 0:
+            continue
+        values = np.asarray(values, float)
+        if not math.isfinite(step) or values.shape != still.shape:
+            raise MeasureError(f"can't set the run with a step of {step} s against the run with no step")
+        if not (np.all(np.isfinite(values)) and np.all(np.isfinite(still))):
+            raise MeasureError(f"step {step}: a value is not a number")
+        differences[step] = values - still
+    if not differences:
         raise MeasureError("no stepped run to judge")
+    return differences
+
+
+def wrong_sign_corrections(levels, floor):
+    """Stepped runs whose control voltage, against the run with no step, moves the wrong way or less than floor.
+
+    levels maps each reference phase step (s, 0 for the run with no step) to the control voltage of that run at
+    the same instant (V). A leading reference gives up pulses, so the control voltage must rise."""
     wrong = 0
-    for step, change in changes.items():
-        if step == 0 or not math.isfinite(step) or not math.isfinite(change):
-            raise MeasureError(f"can't judge a step of {step} s with a change of {change} V")
-        if math.copysign(1, step) * change <= floor:
+    for step, change in against_unstepped(levels).items():
+        if change.ndim != 0:
+            raise MeasureError(f"step {step}: one control voltage a run is needed")
+        if math.copysign(1, step) * float(change) <= floor:
             wrong += 1
     return wrong
 
@@ -249,17 +269,17 @@ def model_error_pct(model, transistors):
     """Largest difference between model and transistors of the response to a phase step, cycle by cycle, as a
     share of the correction that the transistors made over the same cycles; worst over the steps.
 
-    Both map each step to its response at each comparison after the step (s): half the difference of the phase
-    errors of the run with the step and the run with the opposite one."""
+    Both map each step (s, 0 for the run with no step) to the phase error of that run at each comparison from the
+    step on (s). The response to a step is its run less the run with no step."""
     if not transistors or set(model) != set(transistors):
         raise MeasureError("model and transistors must cover the same steps")
+    measured_responses = against_unstepped(transistors)
+    modelled_responses = against_unstepped(model)
     worst = 0.0
-    for step, measured in transistors.items():
-        measured, modelled = np.asarray(measured, float), np.asarray(model[step], float)
-        if measured.shape != modelled.shape or measured.size < 2:
+    for step, measured in measured_responses.items():
+        modelled = modelled_responses[step]
+        if measured.shape != modelled.shape or measured.ndim != 1 or measured.size < 2:
             raise MeasureError(f"step {step}: {modelled.size} model cycles against {measured.size}")
-        if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
-            raise MeasureError(f"step {step}: a phase error is not a number")
         correction = abs(measured[0] - measured[-1])
         if correction < 1e-3 * abs(measured[0]) or correction == 0:
             raise MeasureError(f"step {step}: the transistors made no correction to compare against")

@@ -385,22 +385,55 @@ def test_model_parameters_refuse_a_corner_without_spread():
         loop.model_parameters(corner, band_table(), 266e-12, PUMP, (3300.0, 50e-12, 2e-12), 7)
 
 
-def test_compare_with_model_turns_the_step_round(monkeypatch):
-    lead, rate = 3e-12, 0.05
+def model_runs(rate, drift=0.0):
     cycles = np.arange(loop.TRANSISTOR_CYCLES + 1)
 
+    # the model delays its reference by step, which takes the same amount off the phase error
     def run_from_state(parameters, vctrl, vc1, band, trim, step, lead, cycles, folder, name):
-        # the model delays its reference by step, which takes the same amount off the phase error
-        return {"phase_error": lead - step * np.exp(-rate * np.arange(cycles + 1))}
+        count = np.arange(cycles + 1)
+        return {"phase_error": lead + drift * count - step * np.exp(-rate * count)}
+
+    return run_from_state, cycles
+
+
+def transistor_errors(lead, rate, drift=0.0):
+    cycles = np.arange(loop.TRANSISTOR_CYCLES + 1)
+    still = lead + drift * cycles
+    return {step: still + step * np.exp(-rate * cycles) for step in (-100e-12, 0.0, 100e-12)}
+
+
+def test_compare_with_model_turns_the_step_round(monkeypatch):
+    lead, rate = 3e-12, 0.05
+    transistors = transistor_errors(lead, rate, drift=0.5e-12)
+    run_from_state, _ = model_runs(rate, drift=-1e-12)
+    monkeypatch.setattr(loop.model, "run_from_state", run_from_state)
+    error, modelled = loop.compare_with_model({}, 7, 8, {"vctrl": 0.3, "vc1": 0.3}, lead, transistors, None)
+    assert error == pytest.approx(0, abs=1e-9)
+    assert set(modelled) == {-100e-12, 100e-12}
+    assert modelled[100e-12][0] == pytest.approx(100e-12)
+    assert modelled[-100e-12][0] == pytest.approx(-100e-12)
+
+    monkeypatch.setattr(loop.model, "run_from_state", model_runs(2 * rate)[0])
+    assert loop.compare_with_model({}, 7, 8, {"vctrl": 0.3, "vc1": 0.3}, lead, transistors, None)[0] > 30
+
+
+def test_compare_with_model_takes_each_step_against_the_model_run_with_no_step(monkeypatch):
+    lead, rate = 3e-12, 0.05
+    transistors = transistor_errors(lead, rate)
+    names = []
+
+    def run_from_state(parameters, vctrl, vc1, band, trim, step, lead, cycles, folder, name):
+        names.append(name)
+        count = np.arange(cycles + 1)
+        # the model's -100 ps run barely corrects
+        response = -step * np.exp(-(rate if step < 0 else 0.0) * count)
+        return {"phase_error": lead + response}
 
     monkeypatch.setattr(loop.model, "run_from_state", run_from_state)
-    response = {step: step * np.exp(-rate * cycles) for step in (-100e-12, 100e-12)}
-    error, modelled = loop.compare_with_model({}, 7, 8, {"vctrl": 0.3, "vc1": 0.3}, lead, response, None)
-    assert error == pytest.approx(0, abs=1e-9)
-    assert modelled[100e-12][0] == pytest.approx(100e-12)
-    monkeypatch.setattr(loop.model, "run_from_state", lambda *args, **kwargs: {
-        "phase_error": kwargs["lead"] - kwargs["step"] * np.exp(-2 * rate * cycles)})
-    assert loop.compare_with_model({}, 7, 8, {"vctrl": 0.3, "vc1": 0.3}, lead, response, None)[0] > 30
+    error, modelled = loop.compare_with_model({}, 7, 8, {"vctrl": 0.3, "vc1": 0.3}, lead, transistors, None)
+    assert sorted(names) == ["step_0ps", "step_m100ps", "step_p100ps"]
+    assert error == pytest.approx(100, rel=1e-9)
+    assert modelled[100e-12] == pytest.approx(transistors[100e-12] - lead, abs=1e-18)
 
 
 def settling_cycles(count=313, step=300e-12):
@@ -596,7 +629,66 @@ def measure_crossings(time, wave):
     return loop.measure.crossings(time, wave, 0.35)
 
 
-@pytest.mark.parametrize("steps", [(-100e-12, 0.0, 100e-12), (100e-12,), (-100e-12, 50e-12)])
-def test_transistor_runs_are_judged_as_a_pair_of_opposite_steps(steps):
-    with pytest.raises(loop.MeasureError, match="pair of opposite steps"):
+def clock(time, rises, vdd=0.7, edge=10e-12):
+    points = []
+    for rise in rises:
+        points += [(rise - edge, 0.0), (rise + edge, vdd), (rise + loop.REFERENCE_PERIOD / 2 - edge, vdd),
+                   (rise + loop.REFERENCE_PERIOD / 2 + edge, 0.0)]
+    instants, levels = zip(*points)
+    return np.interp(time, instants, levels)
+
+
+def locked_run(step, vctrl_change, miscounted=0, comparison=2e-9, lead=4e-12, rate=0.1, supply=2e-3):
+    """A transistor run whose phase error is lead + step exp(-rate k) at the k-th comparison and whose vctrl
+    ramps by vctrl_change from 0.3 V over the first nine cycles, then holds."""
+    period = loop.REFERENCE_PERIOD
+    stop = comparison + (loop.TRANSISTOR_CYCLES + 0.5) * period
+    time = np.arange(0, stop, 0.5e-12)
+    cycles = np.arange(-1, loop.TRANSISTOR_CYCLES + 2)
+    reference = comparison - step + cycles * period
+    feedback = reference + lead + step * np.exp(-rate * np.maximum(cycles, 0))
+    return {"time": time, "v(ref)": clock(time, reference), "v(div_clk)": clock(time, feedback),
+            "v(xcore.vctrl)": 0.3 + vctrl_change * np.clip((time - comparison) / (9 * period), 0, 1), "i(vdda)": np.full_like(time, -supply),
+            "miscounted": miscounted}
+
+
+def judge(monkeypatch, runs):
+    monkeypatch.setattr(loop, "core_counts", lambda waves, events, vdd, sequence, after: (waves["miscounted"], 10, None))
+    return loop.judge_transistor_runs({step: (waves, None) for step, waves in runs.items()}, 2e-9, 0.7, None)
+
+
+def test_each_stepped_run_is_judged_against_the_run_with_no_step(monkeypatch):
+    # the run with no step drifts up by 400 uV
+    runs = {0.0: locked_run(0.0, 400e-6, supply=1e-3), 100e-12: locked_run(100e-12, 400e-6 + 1800e-6, miscounted=2),
+            -100e-12: locked_run(-100e-12, 400e-6 - 5e-6, supply=3e-3)}
+    results, errors = judge(monkeypatch, runs)
+    assert results["vctrl_change_p100ps_uv"] == pytest.approx(1800, rel=1e-6)
+    assert results["vctrl_change_m100ps_uv"] == pytest.approx(-5, rel=1e-6)
+    assert results["wrong_sign_corrections"] == 1
+    assert results["miscounted_cycles"] == 2 and results["miscounted_cycles_p100ps"] == 2
+    assert results["counted_cycles"] == 30 and results["counted_cycles_0ps"] == 10
+    correction = 100 * (1 - math.exp(-0.1 * loop.TRANSISTOR_CYCLES))
+    assert results["phase_correction_p100ps"] == pytest.approx(correction, abs=0.05)
+    assert results["phase_correction_m100ps"] == pytest.approx(-correction, abs=0.05)
+    assert results["power_mw"] == pytest.approx(1.4, rel=1e-6)
+    assert results["lead_s"] == pytest.approx(4e-12, abs=0.05e-12)
+    assert set(errors) == {-100e-12, 0.0, 100e-12}
+    assert errors[100e-12][0] - errors[0.0][0] == pytest.approx(100e-12, abs=0.05e-12)
+
+
+def test_a_stepped_run_that_moves_the_wrong_way_is_caught_on_either_side(monkeypatch):
+    for plus, minus in ((-1800e-6, -1800e-6), (1800e-6, 1800e-6)):
+        runs = {0.0: locked_run(0.0, 0.0), 100e-12: locked_run(100e-12, plus), -100e-12: locked_run(-100e-12, minus)}
+        assert judge(monkeypatch, runs)[0]["wrong_sign_corrections"] == 1
+    runs = {0.0: locked_run(0.0, 0.0), 100e-12: locked_run(100e-12, 1800e-6), -100e-12: locked_run(-100e-12, -1800e-6)}
+    assert judge(monkeypatch, runs)[0]["wrong_sign_corrections"] == 0
+
+
+@pytest.mark.parametrize("steps", [(-100e-12, 100e-12), (100e-12,), (0.0,), ()])
+def test_transistor_runs_need_a_run_with_no_step_and_a_stepped_run(steps):
+    with pytest.raises(loop.MeasureError, match="run with no step and a stepped run"):
         loop.judge_transistor_runs({step: (None, None) for step in steps}, 2e-9, 0.7, [12] * 20)
+
+
+def test_the_bench_runs_a_step_each_way_and_none():
+    assert sorted(loop.TRANSISTOR_STEPS) == [-100e-12, 0.0, 100e-12]

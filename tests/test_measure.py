@@ -337,18 +337,52 @@ def test_mismatches_find_each_differing_place_and_refuse_unequal_lengths():
 
 # sign of the correction
 
+def levels(plus, minus, still=0.300):
+    return {0.0: still, 100e-12: still + plus, -100e-12: still + minus}
+
+
+def test_stepped_runs_are_set_against_the_run_with_no_step():
+    changes = measure.against_unstepped({0.0: [1.0, 2.0], 100e-12: [1.5, 2.25], -100e-12: [0.0, 2.0]})
+    assert set(changes) == {100e-12, -100e-12}
+    assert list(changes[100e-12]) == pytest.approx([0.5, 0.25])
+    assert list(changes[-100e-12]) == pytest.approx([-1.0, 0.0])
+
+
 def test_wrong_sign_corrections_follow_the_step():
-    assert measure.wrong_sign_corrections({100e-12: 300e-6, -100e-12: -280e-6}, 20e-6) == 0
-    assert measure.wrong_sign_corrections({100e-12: -300e-6, -100e-12: -280e-6}, 20e-6) == 1
-    assert measure.wrong_sign_corrections({-100e-12: -280e-6, 100e-12: -300e-6}, 20e-6) == 1
-    assert measure.wrong_sign_corrections({100e-12: -300e-6, -100e-12: 280e-6}, 20e-6) == 2
+    assert measure.wrong_sign_corrections(levels(300e-6, -280e-6), 20e-6) == 0
+    assert measure.wrong_sign_corrections(levels(-300e-6, -280e-6), 20e-6) == 1
+    assert measure.wrong_sign_corrections(levels(300e-6, 280e-6), 20e-6) == 1
+    assert measure.wrong_sign_corrections(levels(-300e-6, 280e-6), 20e-6) == 2
+
+
+def test_a_side_that_barely_acts_is_a_wrong_sign_correction():
+    assert measure.wrong_sign_corrections(levels(1800e-6, -5e-6), 20e-6) == 1
+    assert measure.wrong_sign_corrections(levels(5e-6, -1800e-6), 20e-6) == 1
+
+
+def test_wrong_sign_corrections_read_the_same_in_either_order():
+    first = {-100e-12: 0.3018, 0.0: 0.3000, 100e-12: 0.2995}
+    second = {100e-12: 0.2995, 0.0: 0.3000, -100e-12: 0.3018}
+    assert measure.wrong_sign_corrections(first, 20e-6) == 2
+    assert measure.wrong_sign_corrections(second, 20e-6) == 2
+    assert measure.wrong_sign_corrections({-100e-12: 0.2982, 0.0: 0.3000, 100e-12: 0.2995}, 20e-6) == 1
+    assert measure.wrong_sign_corrections({100e-12: 0.3018, 0.0: 0.3000, -100e-12: 0.3005}, 20e-6) == 1
+
+
+def test_wrong_sign_corrections_take_the_change_from_the_run_with_no_step():
+    # the run with no step drifts up by 3 mV, so the +100 ps run's rise of 1.8 mV is a fall against it
+    assert measure.wrong_sign_corrections({0.0: 0.3030, 100e-12: 0.3018, -100e-12: 0.2990}, 20e-6) == 1
+    assert measure.wrong_sign_corrections({0.0: 0.3010, 100e-12: 0.3018, -100e-12: 0.2990}, 20e-6) == 0
 
 
 def test_a_correction_below_the_floor_counts_as_wrong():
-    assert measure.wrong_sign_corrections({100e-12: 5e-6, -100e-12: -280e-6}, 20e-6) == 1
+    assert measure.wrong_sign_corrections(levels(19e-6, -280e-6), 20e-6) == 1
+    assert measure.wrong_sign_corrections(levels(21e-6, -280e-6), 20e-6) == 0
 
 
-@pytest.mark.parametrize("changes", [{}, {0.0: 1e-3}, {100e-12: math.nan}])
+@pytest.mark.parametrize("changes", [
+    {}, {0.0: 0.3}, {100e-12: 0.3018, -100e-12: 0.2982}, {0.0: 0.3, 100e-12: math.nan},
+    {0.0: math.nan, 100e-12: 0.3018}, {0.0: 0.3, math.inf: 0.3018}, {0.0: [0.3, 0.3], 100e-12: [0.31, 0.31]}])
 def test_wrong_sign_corrections_refuse_what_they_cannot_judge(changes):
     with pytest.raises(MeasureError):
         measure.wrong_sign_corrections(changes, 20e-6)
@@ -360,37 +394,73 @@ def response(step, rate, cycles=11):
     return step * np.exp(-rate * np.arange(cycles))
 
 
+def stepped_runs(rate, lead=3e-12, drift=0.8e-12, steps=(100e-12, -100e-12)):
+    still = lead + drift * np.arange(11)
+    return {0.0: still, **{step: still + response(step, rate) for step in steps}}
+
+
 def test_model_error_is_the_largest_difference_over_the_correction():
-    transistors = {100e-12: response(100e-12, 0.05), -100e-12: response(-100e-12, 0.05)}
-    model = {step: values + np.where(np.arange(11) == 4, 3e-12, 0) for step, values in transistors.items()}
+    transistors = stepped_runs(0.05)
+    model = {step: values + np.where((np.arange(11) == 4) & (step != 0), 3e-12, 0)
+             for step, values in transistors.items()}
     correction = 100e-12 * (1 - math.exp(-0.5))
     assert measure.model_error_pct(model, transistors) == pytest.approx(3e-12 / correction * 100, rel=1e-9)
 
 
+def test_model_error_counts_a_difference_in_the_run_with_no_step_against_each_step():
+    transistors = stepped_runs(0.05)
+    model = {step: values.copy() for step, values in transistors.items()}
+    model[0.0][4] += 3e-12
+    correction = 100e-12 * (1 - math.exp(-0.5))
+    assert measure.model_error_pct(model, transistors) == pytest.approx(3e-12 / correction * 100, rel=1e-9)
+
+
+def test_model_error_ignores_a_lead_and_drift_that_every_run_shares():
+    transistors = stepped_runs(0.05)
+    assert measure.model_error_pct(stepped_runs(0.05, lead=-20e-12, drift=-2e-12), transistors) == pytest.approx(0, abs=1e-9)
+
+
 def test_model_error_takes_the_worse_step_in_either_order():
-    transistors = {100e-12: response(100e-12, 0.05), -100e-12: response(-100e-12, 0.05)}
+    transistors = stepped_runs(0.05)
     small, large = 1e-12, 6e-12
-    first = {100e-12: transistors[100e-12] + small, -100e-12: transistors[-100e-12] - large}
-    second = {100e-12: transistors[100e-12] + large, -100e-12: transistors[-100e-12] - small}
+    first = {0.0: transistors[0.0], 100e-12: transistors[100e-12] + small, -100e-12: transistors[-100e-12] - large}
+    second = {0.0: transistors[0.0], 100e-12: transistors[100e-12] + large, -100e-12: transistors[-100e-12] - small}
     expected = large / (100e-12 * (1 - math.exp(-0.5))) * 100
     assert measure.model_error_pct(first, transistors) == pytest.approx(expected, rel=1e-9)
     assert measure.model_error_pct(second, transistors) == pytest.approx(expected, rel=1e-9)
 
 
 def test_model_error_tells_a_model_twice_as_fast():
-    transistors = {100e-12: response(100e-12, 0.05)}
-    assert measure.model_error_pct({100e-12: response(100e-12, 0.10)}, transistors) > 50
+    transistors = stepped_runs(0.05, steps=(100e-12,))
+    assert measure.model_error_pct(stepped_runs(0.10, steps=(100e-12,)), transistors) > 50
 
 
-@pytest.mark.parametrize("model", [{}, {100e-12: response(100e-12, 0.05)[:5]}, {100e-12: np.full(11, math.nan)}])
+def test_model_error_tells_a_model_whose_one_side_barely_acts():
+    # half the difference of two opposite steps would read 50% here
+    transistors = stepped_runs(0.05)
+    model = {**transistors, -100e-12: transistors[0.0] + response(-100e-12, 0.0)}
+    assert measure.model_error_pct(model, transistors) == pytest.approx(100, rel=1e-9)
+
+
+@pytest.mark.parametrize("model", [
+    {}, {0.0: np.zeros(11)}, {100e-12: response(100e-12, 0.05)},
+    {0.0: np.zeros(5), 100e-12: response(100e-12, 0.05)[:5]},
+    {0.0: np.zeros(11), 100e-12: np.full(11, math.nan)}, {0.0: np.full(11, math.nan), 100e-12: np.zeros(11)}])
 def test_model_error_refuses_missing_or_garbled_runs(model):
     with pytest.raises(MeasureError):
-        measure.model_error_pct(model, {100e-12: response(100e-12, 0.05)})
+        measure.model_error_pct(model, {0.0: np.zeros(11), 100e-12: response(100e-12, 0.05)})
+
+
+def test_model_error_refuses_transistor_runs_without_the_run_with_no_step():
+    transistors = {100e-12: response(100e-12, 0.05), -100e-12: response(-100e-12, 0.05)}
+    with pytest.raises(MeasureError):
+        measure.model_error_pct(dict(transistors), transistors)
 
 
 def test_model_error_refuses_a_transistor_run_without_correction():
+    runs = {0.0: np.zeros(11), 100e-12: np.full(11, 100e-12)}
     with pytest.raises(MeasureError):
-        measure.model_error_pct({100e-12: np.full(11, 100e-12)}, {100e-12: np.full(11, 100e-12)})
+        measure.model_error_pct(runs, runs)
 
 
 def settling_trace(step=300e-12, cycles=312, tau=40):
