@@ -312,7 +312,7 @@ read, in its own run folder, and prints the CPU minutes of its simulations as `c
 |---|---|---|
 | `oscillator` | `oscillator_core`: 16 bands at codes 20, 24, 40 and 44 at both temperatures, the band search, drift, and `pll_core` once at the lock voltage. Where the passives or the wire load are not the corner's own (the crossings, the doubled wire) it simulates codes 20 and 44 alone and prints the range and `target_bands`, the number of bands that hold 3.75 GHz | `range_low`, `range_high`, `band_overlap`, `range_low_crossing`, `range_high_crossing`, `range_*_double_wire` |
 | `blocks` | the filter, DAC, comparator, bias, detector and pump decks and its own oscillator grid (16 bands at codes 20, 24, 32, 40 and 44, the points that the linear model and the trim read), fitted into the model's parameters; the real-number model with the RTL for the cold start, relocks and spread; the linear model over every band at both window thresholds and the centre; the reference spur from the detector, pump, filter and every load on vctrl in lock; at ss the jitter estimate. At a wire load other than the corner's own it stops after the linear model | `bandwidth_*`, `phase_margin`, `cold_start`, `relock`, `relock_with_search`, `spread_*`, `reference_spur`, `jitter` |
-| `loop` | the trim that the logic's rule gives the counts of the kept band's two holds (its own pump currents at code 8 and Rs), used in every run; the settling run (`d_osc` with the kept band's tuning curve scaled through the point measured in the core, and the divider in SystemVerilog beside the modulator, every other block transistors, 1.2 us from the DAC code nearest the lock voltage with a 300 ps step), then two runs of the whole transistor core started in lock with steps of -100 and +100 ps, half of whose difference is the response to one step; the model from the transistor runs' state over ten cycles, judged on the same half difference and from the settling run's state over the first microsecond after the close | `lock_typical`, `lock`, `lock_transistor_count`, `lock_transistor_correction`, `analog_power`, `model_agreement`, `model_agreement_settling` |
+| `loop` | the trim that the logic's rule gives the counts of the kept band's two holds (its own pump currents at code 8 and Rs), used in every run; the settling run (`d_osc` with the kept band's tuning curve scaled through the point measured in the core, and the divider in SystemVerilog beside the modulator, every other block transistors, 1.2 us from the DAC code nearest the lock voltage with a 300 ps step), then three runs of the whole transistor core started in lock with no step and with steps of -100 and +100 ps, each stepped run judged against the run with no step; the model from the transistor runs' state over ten cycles, each of its stepped runs less its own run with no step, and from the settling run's state over the first microsecond after the close | `lock_typical`, `lock`, `lock_transistor_count`, `lock_transistor_correction`, `analog_power`, `model_agreement`, `model_agreement_settling` |
 | `mismatch` | the kept band's tuning curve from its own oscillator runs (its slope at both window thresholds), the filter from the cell netlist, Rs from the DAC deck, and over seeds 1 to 20, every transistor of `pfd` and `charge_pump` given a `delvtrand` of sigma 10 mV: the detector and pump characteristic deck at trim 8 and the zero of the net pump charge a cycle; the trim's two holds from the seed's static currents at code 8, the counts and the logic's choice; the seed's currents at the chosen code and its neighbours at both thresholds; and the linear model's bandwidth and phase margin there with the weaker side's current | `bandwidth_low_mismatch`, `bandwidth_high_mismatch`, `phase_margin_mismatch`, `static_phase_error`, `static_phase_error_double_wire` |
 | `standby` | `pll_core` in standby (en, en_vco, en_pump and preset low, the codes held on the pins, the reference running), the supply power over whole reference cycles and each block's share | `standby_power` |
 | `logic` | the logic's self-checking bench around the model and the reset test, in Icarus | `logic_bench`, `logic_reset` |

@@ -166,10 +166,11 @@ stored code).
 ## Against the transistor runs
 
 The `loop` bench runs the model from the state of its transistor runs (vctrl, vc1, the band, the trim, and how
-far the first feedback edge sits from its reference edge) with the same seeds, once with each of the two
-opposite steps, and compares half the difference of the two runs' phase errors cycle by cycle with the same half
-difference of the transistor runs (`model_error_pct`, the largest difference over the largest transistor
-response). It fits the model's parameters itself: the retimer delay of its
+far the first feedback edge sits from its reference edge) with the same seeds, once with no step and once with
+each of the steps of -100 and +100 ps. The model's response to a step is its stepped run's phase error less that of
+its run with no step, cycle by cycle, and it is compared with the transistors' response to the same step, taken
+the same way (`model_error_pct`, the largest difference over the transistors' correction, worst step). A model
+whose -100 ps run does not correct at all reads 100% against transistors that correct both ways alike. It fits the model's parameters itself: the retimer delay of its
 delay fit, the detector and pump characteristic at the trim with vc1 held at the window centre (gain, offset, dead
 zone and reset overlap), each side's static current at the lock voltage, and the filter's nominal values from
 `loop_filter` with the corner's spread. Every run of the bench, the characteristic and the model's pump current

@@ -233,7 +233,7 @@ Three ways to take that time back out of the `loop` bench were tried:
 |---|---|
 | The ten-cycle runs at ngspice's own trtol of 7 (`.option trtol=7` with `pre_set xtrtol=7`, so that the XSPICE devices don't bring it down to 1) | At tt the run with the -100 ps step stopped at 35.41 ns of 38 with a time step too small (6.7e-24 s). Not kept |
 | The settling run's first step cap at 16 ps in place of 32 ps | At tt it stopped at 43.199 ns, where the 32 ps cap had stopped at 43.203 ns, so the cap is not what sets that stop. Not kept |
-| Two transistor runs with steps of -100 and +100 ps in place of three with -100, 0 and +100 ps | Kept, below |
+| Two transistor runs with steps of -100 and +100 ps in place of three with -100, 0 and +100 ps | Kept for a time, below, then given up |
 
 The settling run's stop at tt sits 50 ps after a falling edge of ref, "trouble with node ref", as at ss. A 60 ns
 piece of the deck reproduced it in 6 s, and reference edges of 10 and 30 ps in place of 20 ps moved it by under
@@ -257,7 +257,9 @@ at both steps, taken the same way) are judged as before. The `loop` bench was ru
 | `transistor_cpu_s`, the probe and the stepped runs | 328 | 262 | 373 | |
 | `cpu_min`, the whole bench | 16.2 | 14.5 | 12.6 | 39.4, 34.3, 33.9 on two cores |
 
-That takes out a third of the ten-cycle runs, about ten CPU minutes.
+That takes out a third of the ten-cycle runs, about ten CPU minutes. The pair was later given up and the run with
+no step restored, because half the difference of opposite steps hides a side of the loop that barely acts (design
+note on the loop bench's settling run and three transistor runs, section on why the run with no step came back).
 
 ## Measured on two cores with the flow
 

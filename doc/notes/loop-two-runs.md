@@ -69,11 +69,13 @@ and each run lasts ten reference cycles after the first comparison.
 | Figure | Meaning |
 |---|---|
 | `miscounted_cycles` | divider cycles from the first comparison on, over all three runs, whose oscillator edges differ from the word the modulator set one cycle before |
-| `wrong_sign_corrections` | stepped runs whose vctrl over the last reference cycle, against the run with no step, moves the wrong way or by less than 20 uV |
-| `power_mw` | analog supply power of the run with no step, from the first comparison to the end |
+| `miscounted_cycles_*`, `counted_cycles_*` | the same for each run (`m100ps`, `0ps`, `p100ps`), and the cycles it counted |
+| `wrong_sign_corrections` | stepped runs whose vctrl over the last reference cycle, against the run with no step over the same cycle, moves the wrong way or by less than 20 uV |
+| `power_mw` | analog supply power from the first comparison to the end, the mean of the three runs |
 | `core_ring_offset_ppm`, `core_ring_vctrl_v` | `pll_core`'s ring against 3.75 GHz in the first run, pump off, and the vctrl it held |
-| `vctrl_change_*_uv`, `phase_correction_*` | each stepped run against the one with no step: vctrl at the end, and the phase error taken off in ten cycles (ps) |
-| `model_error_pct` | the model from the same state and seeds, stepped minus unstepped phase error, largest difference over the eleven comparisons as a share of the transistors' correction, worst step |
+| `vctrl_change_*_uv`, `phase_correction_*` | each stepped run less the one with no step: vctrl over the last reference cycle, and the phase error taken off in ten cycles (ps) |
+| `transistor_cpu_min_*`, `transistor_cpu_s` | CPU time of each run, and of the first run with the pump off and the three runs together |
+| `model_error_pct` | the model from the same state and seeds, each stepped run less its own run with no step, against the same difference of the transistor runs: largest difference over the eleven comparisons as a share of the transistors' correction, worst step |
 
 The cycle that the ring's start cuts short is not counted, because the divider's first edge after wake comes
 from its start-up state. In the first transistor runs at tt that cycle held 13 edges for a word of 12.
@@ -136,6 +138,17 @@ runs were not made at these corners.
 | `stop_ns` | 1326.35 | 1326.35 |
 | `cpu_s` | 1259 | 1456 |
 
-The run with no step was later dropped: the bench now runs the pair with opposite steps and judges half their
-difference, which takes out the phase lead and drift as the run with no step did (design note on the loop bench's run
-time).
+## Why the run with no step came back
+
+For a while the bench ran only the two stepped runs and judged half their difference, to save a third of the
+ten-cycle runs, about ten CPU minutes a corner (design note on the loop bench's run time). Half the difference
+does take out the phase lead and the drift that both runs share, but it is odd in the step by construction, so a
+side of the loop that barely acts is hidden behind the other side. Say the +100 ps run moves vctrl by +1800 uV and
+the -100 ps run by -5 uV. Half the difference reads +902 and -902 uV and no wrong sign, where the -100 ps run has
+in fact hardly corrected at all. The model's agreement had the same blind spot: a model whose -100 ps run does
+not correct reads 50% against symmetric transistors, not 100%.
+
+So the run with no step is back, and each stepped run is judged against it at the same instants: vctrl over the
+same last reference cycle, and the phase error at the same comparisons. The model runs the same three steps from
+the same state, and its response to a step is likewise its stepped run less its own run with no step. The count is
+judged on all three runs.
