@@ -108,12 +108,17 @@ The closed loop, `loop` bench in the same CI run (schematic):
 | Settling to 100 ppm after the close with the 300 ps step (ns) | 526 | 481 | 394 |
 | Moduli of the modulator in the settling run | 9 to 15 | 9 to 15 | 9 to 15 |
 | Ring in `pll_core` at the lock voltage against 3.75 GHz (ppm) | +1363 | +1410 | +692 |
-| vctrl moved by -100 / +100 ps over ten cycles, half the difference of the pair (uV) | -1679 / +1679 | -1808 / +1808 | -1785 / +1785 |
-| Phase error taken off in ten cycles, -100 / +100 ps, transistors (ps) | -42.5 / +42.5 | -36.1 / +36.1 | -46.4 / +46.4 |
+| vctrl moved by -100 / +100 ps over ten cycles, each run against the run with no step (uV) | -1680 / +1678 | -1818 / +1799 | -1788 / +1783 |
+| Phase error taken off in ten cycles, -100 / +100 ps, each run against the run with no step, transistors (ps) | -42.4 / +42.5 | -35.7 / +36.5 | -46.6 / +46.2 |
 | The same from the model (ps) | -42.3 / +42.3 | -39.7 / +39.7 | -47.5 / +47.5 |
 | Reset overlap of the detector in the model (ps) | 27.4 | 36.8 | 21.8 |
 | Step cap the settling run finished at (ps) | 32 | 5.33 | 32 |
-| CPU time: settling run, the transistor pair, whole bench (s) | 577, 619, 1327 | 991, 507, 1631 | 612, 696, 1445 |
+| CPU time: settling run, the transistor runs, whole bench (s) | 452, 671, 1230 | 838, 561, 1511 | 488, 761, 1379 |
+
+The two rows of the stepped runs, the model's row and the CPU row come from `signoff sim signoff/fabric_pll.toml
+loop` at tt, ss and ff on commit 23927a6, which runs the three transistor runs, pinned to four cores. Every other
+figure of those runs matched the CI run. In the CI run the bench judged half the difference of the two stepped
+runs, which reads alike both ways by construction (1679, 1808 and 1785 uV).
 
 ![Lock transient of the settling run at tt](doc/plots/lock_tt.png)
 

@@ -145,10 +145,35 @@ ten-cycle runs, about ten CPU minutes a corner (design note on the loop bench's 
 does take out the phase lead and the drift that both runs share, but it is odd in the step by construction, so a
 side of the loop that barely acts is hidden behind the other side. Say the +100 ps run moves vctrl by +1800 uV and
 the -100 ps run by -5 uV. Half the difference reads +902 and -902 uV and no wrong sign, where the -100 ps run has
-in fact hardly corrected at all. The model's agreement had the same blind spot: a model whose -100 ps run does
-not correct reads 50% against symmetric transistors, not 100%.
+in fact hardly corrected at all. The model's agreement had the same blind spot. A model whose -100 ps run does
+not correct read 50% against transistors that correct alike both ways, where it is 100% off.
 
 So the run with no step is back, and each stepped run is judged against it at the same instants: vctrl over the
 same last reference cycle, and the phase error at the same comparisons. The model runs the same three steps from
 the same state, and its response to a step is likewise its stepped run less its own run with no step. The count is
 judged on all three runs.
+
+The run with no step is not a flat line either. At tt its vctrl over the last reference cycle sits 4.1 mV below
+the lock voltage it started from, more than either step moves it, so a stepped run can only be judged against a
+run that shares that wander.
+
+The bench was run with the three runs under `signoff sim signoff/fabric_pll.toml loop` at each corner on commit
+23927a6, pinned to four cores (schematic). Every loop row was met at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `miscounted_cycles`, of those counted | 0 of 30 | 0 of 30 | 0 of 30 |
+| `wrong_sign_corrections` | 0 | 0 | 0 |
+| `vctrl_change_*_uv`, -100 / +100 ps | -1680 / +1678 | -1818 / +1799 | -1788 / +1783 |
+| `phase_correction_*`, -100 / +100 ps (ps) | -42.4 / +42.5 | -35.7 / +36.5 | -46.6 / +46.2 |
+| `model_correction_*`, -100 / +100 ps (ps) | -42.3 / +42.3 | -39.7 / +39.7 | -47.5 / +47.5 |
+| `model_error_pct` | 2.82 | 10.75 | 2.98 |
+| `power_mw` | 3.294 | 2.627 | 4.345 |
+| `transistor_cpu_min_*`, -100 / 0 / +100 ps | 3.37 / 3.52 / 3.48 | 3.04 / 2.73 / 2.86 | 3.89 / 3.90 / 3.88 |
+| `transistor_cpu_s`, with the first run | 671 | 561 | 761 |
+| settling run `cpu_s` | 452 | 838 | 488 |
+| `cpu_min`, the whole bench | 20.5 | 25.2 | 23.0 |
+
+With the pair, `model_error_pct` read 2.61, 9.72 and 2.47 in the CI run of commit b275f55 on the same circuits, and
+the transistors' correction at ss read 36.1 ps both ways. Taken against the run with no step, the ss transistors
+take 35.7 ps off after -100 ps and 36.5 ps after +100 ps, while the model takes 39.7 ps both ways.
