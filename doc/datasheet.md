@@ -336,8 +336,8 @@ time a corner. The settling run has every block as transistors except the oscill
 behavioural and fitted at that corner, and runs 1.2 µs from the DAC preset with a 300 ps phase step. The transistor
 runs start the whole transistor core in lock three times, with no step and with phase steps of -100 and +100 ps,
 and run ten reference cycles. Each stepped run is judged against the run with no step at the same instants, which
-takes out the phase lead and drift that the runs share. The whole transistor loop of 1.2 µs from the preset was run once at tt, outside CI (`make
-loop-transistors CORNER=tt`, schematic), on the circuits of commit 0e3ead8, before the oscillator was scaled and
+takes out the phase lead and drift that the runs share. The whole transistor loop of 1.2 µs from the preset was
+run once at tt, outside CI (`make loop-transistors CORNER=tt`, schematic), on the circuits of commit 0e3ead8, before the oscillator was scaled and
 the detector's reset redrawn. It locked to 1.82 ppm over the last 64 reference cycles with no miscounted divider
 cycle. It has not been run on the present circuits.
 

@@ -170,9 +170,10 @@ far the first feedback edge sits from its reference edge) with the same seeds, o
 each of the steps of -100 and +100 ps. The model's response to a step is its stepped run's phase error less that of
 its run with no step, cycle by cycle, and it is compared with the transistors' response to the same step, taken
 the same way (`model_error_pct`, the largest difference over the transistors' correction, worst step). A model
-whose -100 ps run does not correct at all reads 100% against transistors that correct both ways alike. It fits the model's parameters itself: the retimer delay of its
-delay fit, the detector and pump characteristic at the trim with vc1 held at the window centre (gain, offset, dead
-zone and reset overlap), each side's static current at the lock voltage, and the filter's nominal values from
+whose -100 ps run does not correct at all reads 100% against transistors that correct both ways alike.
+
+The bench fits the model's parameters itself: the retimer delay of its delay fit, the detector and pump
+characteristic at the trim with vc1 held at the window centre (gain, offset, dead zone and reset overlap), each side's static current at the lock voltage, and the filter's nominal values from
 `loop_filter` with the corner's spread. Every run of the bench, the characteristic and the model's pump current
 take the trim that the logic chooses for the kept band. The bench measures Rs and the pump's static currents at
 code 8 at the voltages of the two holds, reads the counter from the band's tuning curve at each hold, applies the

@@ -260,6 +260,7 @@ at both steps, taken the same way) are judged as before. The `loop` bench was ru
 That takes out a third of the ten-cycle runs, about ten CPU minutes. The pair was later given up and the run with
 no step restored, because half the difference of opposite steps hides a side of the loop that barely acts (design
 note on the loop bench's settling run and three transistor runs, section on why the run with no step came back).
+That run puts back 2.7 to 3.9 CPU minutes a corner.
 
 ## Measured on two cores with the flow
 
