@@ -69,11 +69,13 @@ and each run lasts ten reference cycles after the first comparison.
 | Figure | Meaning |
 |---|---|
 | `miscounted_cycles` | divider cycles from the first comparison on, over all three runs, whose oscillator edges differ from the word the modulator set one cycle before |
-| `wrong_sign_corrections` | stepped runs whose vctrl over the last reference cycle, against the run with no step, moves the wrong way or by less than 20 uV |
-| `power_mw` | analog supply power of the run with no step, from the first comparison to the end |
+| `miscounted_cycles_*`, `counted_cycles_*` | the same for each run (`m100ps`, `0ps`, `p100ps`), and the cycles it counted |
+| `wrong_sign_corrections` | stepped runs whose vctrl over the last reference cycle, against the run with no step over the same cycle, moves the wrong way or by less than 20 uV |
+| `power_mw` | analog supply power from the first comparison to the end, the mean of the three runs |
 | `core_ring_offset_ppm`, `core_ring_vctrl_v` | `pll_core`'s ring against 3.75 GHz in the first run, pump off, and the vctrl it held |
-| `vctrl_change_*_uv`, `phase_correction_*` | each stepped run against the one with no step: vctrl at the end, and the phase error taken off in ten cycles (ps) |
-| `model_error_pct` | the model from the same state and seeds, stepped minus unstepped phase error, largest difference over the eleven comparisons as a share of the transistors' correction, worst step |
+| `vctrl_change_*_uv`, `phase_correction_*` | each stepped run less the one with no step: vctrl over the last reference cycle, and the phase error taken off in ten cycles (ps) |
+| `transistor_cpu_min_*`, `transistor_cpu_s` | CPU time of each run, and of the first run with the pump off and the three runs together |
+| `model_error_pct` | the model from the same state and seeds, each stepped run less its own run with no step, against the same difference of the transistor runs: largest difference over the eleven comparisons as a share of the transistors' correction, worst step |
 
 The cycle that the ring's start cuts short is not counted, because the divider's first edge after wake comes
 from its start-up state. In the first transistor runs at tt that cycle held 13 edges for a word of 12.
@@ -136,6 +138,42 @@ runs were not made at these corners.
 | `stop_ns` | 1326.35 | 1326.35 |
 | `cpu_s` | 1259 | 1456 |
 
-The run with no step was later dropped: the bench now runs the pair with opposite steps and judges half their
-difference, which takes out the phase lead and drift as the run with no step did (design note on the loop bench's run
-time).
+## Why the run with no step came back
+
+For a while the bench ran only the two stepped runs and judged half their difference, to save a third of the
+ten-cycle runs, about ten CPU minutes a corner (design note on the loop bench's run time). Half the difference
+does take out the phase lead and the drift that both runs share, but it is odd in the step by construction, so a
+side of the loop that barely acts is hidden behind the other side. Say the +100 ps run moves vctrl by +1800 uV and
+the -100 ps run by -5 uV. Half the difference reads +902 and -902 uV and no wrong sign, where the -100 ps run has
+in fact hardly corrected at all. The model's agreement had the same blind spot. A model whose -100 ps run does
+not correct read 50% against transistors that correct alike both ways, where it is 100% off.
+
+So the run with no step is back, and each stepped run is judged against it at the same instants: vctrl over the
+same last reference cycle, and the phase error at the same comparisons. The model runs the same three steps from
+the same state, and its response to a step is likewise its stepped run less its own run with no step. The count is
+judged on all three runs.
+
+The run with no step is not a flat line either. At tt its vctrl over the last reference cycle sits 4.1 mV below
+the lock voltage it started from, more than either step moves it, so a stepped run can only be judged against a
+run that shares that wander.
+
+The bench was run with the three runs under `signoff sim signoff/fabric_pll.toml loop` at each corner on commit
+23927a6, pinned to four cores (schematic). Every loop row was met at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `miscounted_cycles`, of those counted | 0 of 30 | 0 of 30 | 0 of 30 |
+| `wrong_sign_corrections` | 0 | 0 | 0 |
+| `vctrl_change_*_uv`, -100 / +100 ps | -1680 / +1678 | -1818 / +1799 | -1788 / +1783 |
+| `phase_correction_*`, -100 / +100 ps (ps) | -42.4 / +42.5 | -35.7 / +36.5 | -46.6 / +46.2 |
+| `model_correction_*`, -100 / +100 ps (ps) | -42.3 / +42.3 | -39.7 / +39.7 | -47.5 / +47.5 |
+| `model_error_pct` | 2.82 | 10.75 | 2.98 |
+| `power_mw` | 3.294 | 2.627 | 4.345 |
+| `transistor_cpu_min_*`, -100 / 0 / +100 ps | 3.37 / 3.52 / 3.48 | 3.04 / 2.73 / 2.86 | 3.89 / 3.90 / 3.88 |
+| `transistor_cpu_s`, with the first run | 671 | 561 | 761 |
+| settling run `cpu_s` | 452 | 838 | 488 |
+| `cpu_min`, the whole bench | 20.5 | 25.2 | 23.0 |
+
+With the pair, `model_error_pct` read 2.61, 9.72 and 2.47 in the CI run of commit b275f55 on the same circuits, and
+the transistors' correction at ss read 36.1 ps both ways. Taken against the run with no step, the ss transistors
+take 35.7 ps off after -100 ps and 36.5 ps after +100 ps, while the model takes 39.7 ps both ways.
