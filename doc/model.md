@@ -173,7 +173,8 @@ the same way (`model_error_pct`, the largest difference over the transistors' co
 whose -100 ps run does not correct at all reads 100% against transistors that correct both ways alike.
 
 The bench fits the model's parameters itself: the retimer delay of its delay fit, the detector and pump
-characteristic at the trim with vc1 held at the window centre (gain, offset, dead zone and reset overlap), each side's static current at the lock voltage, and the filter's nominal values from
+characteristic at the trim with vc1 held at the window centre (gain, offset and reset overlap), the dead zone
+from the same deck at static offsets with the modulus held, at the same trim, each side's static current at the lock voltage, and the filter's nominal values from
 `loop_filter` with the corner's spread. Every run of the bench, the characteristic and the model's pump current
 take the trim that the logic chooses for the kept band. The bench measures Rs and the pump's static currents at
 code 8 at the voltages of the two holds, reads the counter from the band's tuning curve at each hold, applies the
