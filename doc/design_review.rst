@@ -444,3 +444,162 @@ run is named.
        time for the flow and the three faults. With the flow and all four faults, ``signoff run --release``
        pinned to two cores on a clean clone of commit 5d9a978 took 5652 s (94.2 minutes), so ``.ci/run`` comes
        to about 96 minutes with its unit tests (design note on the loop bench's run time).
+
+Fourth review: the pump attempts, the trim and its logic
+--------------------------------------------------------
+
+Three attempts at the matched pump were recorded and none was kept. The fourth review read the pump, its
+attempts, the trim's logic and its bench cases, and the benches' measurement code, working the pump's matching
+with small operating points of the kit's unit devices, running the logic bench with added cases, and feeding known
+characteristics through the benches' schedules. It found 41 to 53, and a reading of the revised plan (architecture,
+"Revision after the pump attempts") found 54 to 58. The pump becomes a replica branch of unit arrays, each written
+as one instance with a multiplier, and its trim a law of unit counts. Findings 41 to 44, 47, 51, 52, 55 to 57 wait
+for that pump and name their row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - 41
+     - The planned matching loop held the dump node at vctrl, which balances the charge into dump and not the
+       current, so a lasting phase error t of a period T moves the down current by T/(T - t). The first attempt
+       bent the characteristic by 18.4% at tt and 25.5% at ss and put the bandwidth at 6.24 to 7.28 MHz.
+     - breaks the bandwidth rows
+     - The replica branch: unit arrays for the sources, a replica of the same unit always on outside the steering
+       path, its amplifier driving the gate shared with the main sink. Nothing held through the trim, and the
+       ``track`` pin goes.
+     - Pending (``replica_pump`` and the three ``*_mismatch`` rows).
+   * - 42
+     - Trim code 8 switched part of the reference diode while codes 0 to 7 switched output units, so the 7-to-8
+       step had a sigma of about 7.5% and fell in 2 of 20 seeds of the third attempt.
+     - breaks the trim on some parts
+     - A fixed diode and codes that only add unit output devices, with the logic holding the table of counts.
+     - Pending (``replica_pump``).
+   * - 43
+     - The trim budget left out the pump's current across the window (9 to 11% at ss) and the weaker side that
+       the loop runs on while the trim reads the sum (3.5% below the mean, 8.8% at the worst seed).
+     - breaks the mismatch rows at the window ends
+     - Both terms in the budget, with the target moved by the weaker side's mean.
+     - Pending (``trim_budget_terms``).
+   * - 44
+     - The logic failed the trim only for a count difference of zero or less, so a hold past the band's linear
+       range trimmed from the bent end of the curve with no flag.
+     - a wrong trim with no status
+     - Holds checked against the band's linear range, refused with a status bit.
+     - Pending (``trim_hold_range``).
+   * - 45
+     - RATIO accepted 10.24 to 14.08, but the search and the preset aimed at 3.75 GHz whatever the ratio, so a
+       part written 14.08 or 10.24 searched band 7 three times and set cal_fail at 11.8 to 11.9 us, and a write of
+       14.08 in lock failed after two reruns.
+     - a legal register value that never locks
+     - The search's and the preset's targets follow RATIO.
+     - Built: the search aims at 64 x RATIO / 12 counts at its divider of 12 and the close's preset at the ratio's
+       own count sum. The logic bench's cases ``ratio_low_to_high`` and ``ratio_high_to_low`` lock at 10.24 and
+       14.08 from cold and again after a write of the other end in lock, each with the tt, ss and ff parameter
+       files (lock at 4.38 to 4.46 us from cold, run of the logic bench on commit f2041ef, real-number model with
+       the RTL). A write that the kept band cannot follow reaches the new ratio through one near-rail rerun.
+   * - 46
+     - Standby during a rerun cleared the rerun count, so a flag after every lock with a standby in each rerun
+       gave 25 calibrations in 80 us and no cal_fail.
+     - endless recalibration
+     - The rerun count clears only after lock in all since the last rerun, or on a calibration started by reset
+       or a register write.
+     - Built: a wake without cal_valid calibrates again and keeps the rerun count. The case
+       ``standby_in_every_rerun`` (a flag after every lock, 1 us of standby in each rerun) ends in cal_fail at
+       18.40 us after two reruns (same run).
+   * - 47
+     - The close's preset was interpolated with the nominal hold span, so a pump 40% weak closed at code 35
+       (3.813 GHz) where the model's ring gives 3.754 GHz at code 33, and the bench's check used the same formula.
+     - starts the close up to 1.7% off
+     - A slope that the pump does not set, and the bench judges the preset against the model ring's code.
+     - Pending (``close_preset_slope``).
+   * - 48
+     - ``ratio_writes`` never wrote the words beside 10.24 and 14.08, so bounds of 12.0 to 12.25 passed, and
+       ``clamped_codes`` set and cleared both clamp bits by one event, so swapped LIMITS bits passed.
+     - cases that cannot fail
+     - Boundary words either side of each bound, and each clamp alone in each direction.
+     - Built: ``ratio_writes`` writes the words either side of each bound (171798691 and 171798692, 236223201
+       and 236223202) and checks the ratio kept and the refused bit, and ``clamped_codes`` sets each clamp bit
+       alone in each direction with the others clear. Each of these and ``standby_in_trim`` fails on a copy of
+       the project with a deliberate test bug (``tests/test_logic.py``).
+   * - 49
+     - The ten-cycle transistor runs had become a pair with opposite steps judged by half their difference, which
+       is odd by construction: a down side that barely acts read as a good correction.
+     - a gate eased
+     - Three runs again, each stepped run judged against the unstepped one.
+     - Built: three runs again, with no step and with -100 and +100 ps, each stepped run's vctrl and phase error
+       taken against the run with no step, and the model judged the same way. A known-answer test with a side
+       that barely acts (+1800 and -5 uV) reads one wrong sign. At tt, ss and ff no cycle was miscounted in 30
+       and no correction had the wrong sign, with vctrl moved -1680 / +1678, -1818 / +1799 and -1788 / +1783 uV
+       and the model within 2.82, 10.75 and 2.98% (``loop`` under ``signoff sim`` on commit 23927a6, schematic).
+   * - 50
+     - The dead zone read 0 for any dead zone up to 200 ps, because every point of the schedule sat more than
+       113 ps from zero once the modulator's wander was on it.
+     - a figure that is not measured
+     - Static offsets of 5 to 40 ps either side with no wander, and a known-answer test with a dead zone.
+     - Built: the ``blocks`` bench holds the modulus and reads the charge a cycle at static offsets of 0, 5,
+       10, 20, 40 and 80 ps either side, and the model takes that width. A known-answer test with a 60 ps dead
+       zone reads it exactly, centred and off centre. It reads 0 at tt and ss (``blocks`` under ``signoff sim``
+       on commit e5ff76d, schematic; design note on the dead zone).
+   * - 51
+     - The ``mismatch`` bench took the loop's current as the weaker side's static current (a detector gain of 1),
+       while the ``blocks`` bench took the mean of the sides times the measured gain. The first attempt's gain of
+       1.61 would have passed the mismatch rows.
+     - rows that cannot see a bent pump
+     - One rule in both benches: the weaker side's static current times the measured gain.
+     - Pending (``mismatch_bench_rules``).
+   * - 52
+     - The ``mismatch`` bench refused seeds for faults the product does not have (a static current settled to
+       0.1% where the holds resolve about 4%, codes the loop never uses), its hold agreement check could not
+       fail, and its draws went in netlist order.
+     - seeds lost to the bench
+     - Criteria sized to what the rows need, a check that can fail, draws per device name.
+     - Pending (``mismatch_bench_rules``).
+   * - 53
+     - The third pump attempt's netlist sat on a branch that did not land, so its note cited a commit that the
+       project lacks.
+     - an attempt that cannot be rerun
+     - Every attempt lands in the project's history, reverted there if not kept.
+     - The three attempts' netlists were lost with the checkout that held them, and the design note on the
+       matched pump's attempts says so. Every attempt since is a commit in the main history.
+   * - 54
+     - The holds count at a ratio of 8 whatever RATIO holds, so a perfect trim fixes Icp Kvco and the loop gain
+       goes as 12/N: 4.86 MHz at 10.24 at ff and 3.31 MHz at 14.08 at ss.
+     - breaks the bandwidth at the ends of the accepted ratios
+     - The trim's target scaled by RATIO/12.
+     - Built: the trim aims the count difference at TRIM_TARGET x RATIO / 12 in integers, in the RTL and in
+       the linear model, held against each other in Icarus at 10.24, 12 and 14.08. The ``blocks`` bench prints
+       the linear model's bandwidth and phase margin at both ends over the bands that hold them (at tt 3.81 to 4.12 MHz and at least 64.2 degrees at 10.24, 3.68 to 4.13 MHz and at least 63.7 degrees
+       at 14.08, ``blocks`` under ``signoff sim`` at tt on commit 7ab9d03, linear model fitted to the schematic).
+   * - 55
+     - Added as magnitudes, as rows over every seed require, the budget's terms reach 35.7%, and at ss the worst
+       seed gives 2.95 MHz.
+     - breaks ``bandwidth_low_mismatch``
+     - Terms of one sign added linearly, the target raised by the weaker side's mean, half steps within 2.5%.
+     - Pending (``trim_budget_terms``).
+   * - 56
+     - The holds centred on the temperature preset, so at tt the down hold sat 6.7 mV above vlo, and redoing
+       both holds would take the cold start to 6.07 us.
+     - breaks the cold start or sets cal_fail
+     - vc1 held at code 32 for the holds, and a hold past the linear range fails the calibration with a status
+       bit.
+     - Pending (``trim_hold_range``).
+   * - 57
+     - A pump of about 300 unit instances at the first attempt's cost would add about 300 minutes to CI on two
+       cores.
+     - breaks CI on two cores
+     - Unit arrays as one instance with ``m=N``, expanded only by the ``mismatch`` bench.
+     - Pending (``replica_pump``).
+   * - 58
+     - A rerun count that clears only after 65536 consecutive cycles of lock outlives a tile's short wakes, so a
+       tile that reruns twice in its life fails at its third rerun.
+     - a working part stops
+     - The lock count kept through standby and cleared only by a flag or a rerun.
+     - Built: the lock count is kept through standby and cleared only by a flag, a rerun or a new calibration.
+       The case ``reruns_over_short_wakes`` clears the count over four wakes of 55 us and then locks after two
+       more reruns without cal_fail (run of the logic bench on commit f2041ef).
