@@ -15,8 +15,12 @@ flow_make() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" WORK_HOME="$work" "$@"
 }
 
+# Threads by the CPU affinity. signoff sets OMP_NUM_THREADS to 1 for a bench, and nproc follows that, but the flow
+# runs last and alone in CI, so the detailed router takes every core that the run was given.
+cores=$(python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
+
 orfs() {
-    flow_make NUM_CORES="$(nproc)" "$1" >> "$work/orfs.log" 2>&1 || {
+    flow_make NUM_CORES="$cores" "$1" >> "$work/orfs.log" 2>&1 || {
         tail -n 40 "$work/orfs.log"
         echo "flow: the stock flow stopped in $1, see $work/orfs.log" >&2
         exit 1
