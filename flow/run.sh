@@ -16,7 +16,7 @@ flow_make() {
 }
 
 # Threads by the CPU affinity. signoff sets OMP_NUM_THREADS to 1 for a bench, and nproc follows that, but the flow
-# runs last and alone in CI, so the detailed router takes every core that the run was given.
+# starts last in CI and mostly runs alone there, so the detailed router takes every core that the run was given.
 cores=$(python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 orfs() {
