@@ -21,10 +21,6 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN    = 1
 export PLACE_DENSITY  = 0.55
 
-# Signals route on M2 to M5 and the clock on M4 and M5. M6 and M7 carried about 15 um of wire, and their
-# tracks (64 nm pitch) enlarge every detailed-routing grid that spans them.
-export MAX_ROUTING_LAYER = M5
-
 # LVT cells beside RVT. With RVT alone the modulator's loop missed div_clk by 192 ps at the slow corner.
 export ASAP7_USE_VT   = RVT LVT
 
