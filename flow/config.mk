@@ -21,6 +21,10 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN    = 1
 export PLACE_DENSITY  = 0.55
 
+# One empty site each side of every cell in detailed placement. Abutting cells crowd their M1 pins' access
+# on M2, which left most of the detailed router's first-pass violations.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # LVT cells beside RVT. With RVT alone the modulator's loop missed div_clk by 192 ps at the slow corner.
 export ASAP7_USE_VT   = RVT LVT
 
