@@ -25,6 +25,10 @@ export PLACE_DENSITY  = 0.55
 # on M2, which left most of the detailed router's first-pass violations.
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Signals route on M2 to M5 and the clock on M4 and M5. M6 and M7 carried about 15 um of wire, and their
+# tracks (64 nm pitch) enlarge every detailed-routing grid that spans them.
+export MAX_ROUTING_LAYER = M5
+
 # LVT cells beside RVT. With RVT alone the modulator's loop missed div_clk by 192 ps at the slow corner.
 export ASAP7_USE_VT   = RVT LVT
 
