@@ -21,12 +21,12 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN    = 1
 export PLACE_DENSITY  = 0.55
 
-# One empty site each side of every cell in detailed placement. Abutting cells crowd their M1 pins' access
-# on M2, which left most of the detailed router's first-pass violations.
+# One empty site each side of every cell in detailed placement, so that pin access works on single cells. On
+# rows of abutting cells it took about 2.5 minutes at each of its two calls, against 0.4 padded.
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Signals route on M2 to M5 and the clock on M4 and M5. M6 and M7 carried about 15 um of wire, and their
-# tracks (64 nm pitch) enlarge every detailed-routing grid that spans them.
+# Signals route on M2 to M5 and the clock on M4 and M5. M6 and M7 carried about 15 um of wire, but their 64 nm
+# tracks sat in the detailed router's grid in every pass.
 export MAX_ROUTING_LAYER = M5
 
 # LVT cells beside RVT. With RVT alone the modulator's loop missed div_clk by 192 ps at the slow corner.
