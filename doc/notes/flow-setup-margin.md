@@ -21,9 +21,13 @@ the hold margin beside it). No constraint, derate or check changed.
 | margin 40, one core (commit 00a7794) | +0.0371 | +0.1068 / +0.7314 | +0.0723 / +0.0173 | 0 | 2640.2 | 30.3 | 30 |
 | margin 40, signals on M2 to M5 (as commit 0e26ae1) | +0.0405 | +0.1102 / +0.7602 | +0.0702 / +0.0174 | 0 | 2640.2 | 30.7 | 30 |
 | margin 40, two cores (commit 5a77fbf) | +0.0371 | +0.1068 / +0.7314 | +0.0723 / +0.0173 | 0 | 2640.2 | 30.6 | 18 |
+| the same with cells padded by a site and signals on M2 to M5 (commit 096b0d1 merged on 522fbc0) | +0.0487 | +0.1186 / +0.7624 | +0.0723 / +0.0170 | 0 | 2640.2 | 27.1 | 16 |
 
 The repair added buffers and upsized cells, so the die grew from 2469 to 2640 um2 (extracted layout of the routed
-logic, stock flow). Routing on M2 to M5 alone saved no time and was not kept.
+logic, stock flow). Routing on M2 to M5 alone saved no time, but with every cell padded by one site in detailed
+placement it took the flow from 30.6 to 27.1 CPU minutes, and that setting is kept (section "Cutting the flow's
+CPU time" of the note on the flow's route time). The last run shared the machine with a CI run on two other
+cores, so its CPU time may read a little high.
 
 ## Threads
 
