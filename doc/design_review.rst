@@ -575,7 +575,9 @@ for that pump and name their row in ``signoff/pending``.
      - Built: the trim aims the count difference at TRIM_TARGET x RATIO / 12 in integers, in the RTL and in
        the linear model, held against each other in Icarus at 10.24, 12 and 14.08. The ``blocks`` bench prints
        the linear model's bandwidth and phase margin at both ends over the bands that hold them (at tt 3.81 to 4.12 MHz and at least 64.2 degrees at 10.24, 3.68 to 4.13 MHz and at least 63.7 degrees
-       at 14.08, ``blocks`` under ``signoff sim`` at tt on commit 7ab9d03, linear model fitted to the schematic).
+       at 14.08 at tt, 3.84 to 4.25 MHz and 67.3 degrees and 3.70 to 4.32 MHz and 67.1 degrees at ss, 4.15 to
+       4.40 MHz and 58.2 degrees and 4.10 to 4.53 MHz and 57.9 degrees at ff, ``.ci/run`` pinned to two cores on
+       a clean clone of commit 522fbc0, linear model fitted to the schematic).
    * - 55
      - Added as magnitudes, as rows over every seed require, the budget's terms reach 35.7%, and at ss the worst
        seed gives 2.95 MHz.

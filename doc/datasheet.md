@@ -493,11 +493,11 @@ added, apart from the logic fault, which was remade on the new sequencer.
 ## CI time and release
 
 CI must finish within 110 minutes on two cores and aims at 30 minutes on eight. The CI run of commit b275f55 on
-eight cores took 3793 s (63.2 minutes), because the flow starts last and takes about 34 minutes on its one core. The benches
-printed 200 CPU minutes before the four faults of CPU time in that run. The last measurement on two cores, `signoff run --release` pinned to two
-cores on a clean clone of commit 5d9a978, took 5652 s (94.2 minutes), and since then the `loop` bench has grown
-from 16.7 to 22.1 CPU minutes at tt and the flow from 25.5 to 36.2, so the two-core budget is at risk and stands in
-the pending list (`ci_two_cores_budget`) until it is measured again.
+eight cores took 3793 s (63.2 minutes), because the flow starts last and then took about 34 minutes on one thread.
+The flow now threads by the CPU affinity. `.ci/run` pinned to two cores on a clean clone of commit 522fbc0, with
+the three transistor runs, took 6128 s (102.1 minutes) and ended SIGNOFF OPEN, with 179 CPU minutes printed by the
+benches before the four faults (design note on the loop bench's run time). The last release run on two cores,
+`signoff run --release` on a clean clone of commit 5d9a978, took 5652 s (94.2 minutes).
 
 That release run ended SIGNOFF FAIL, as it must while rows are open. The rows passed 27 of 32 and the faults 4 of
 4. The block is not released: `range_low_crossing` is missed, the three mismatch rows have no figure, and

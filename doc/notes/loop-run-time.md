@@ -274,3 +274,30 @@ not twice them as in the earlier two-core run. `.ci/run` adds the unit tests (51
 to that, so it comes to about 96 minutes on two cores. `.ci/run` itself was not run again pinned to two cores. The
 CI run of f433d0c on eight cores took 2544 s, above the 30 minutes that CI aims at, because the flow starts last
 and takes 25 minutes.
+
+## Two cores with three transistor runs and the threaded flow
+
+`.ci/run` was run once on a clean clone of commit 522fbc0 pinned to two cores (`taskset -c 6,7`, empty HOME,
+CI=true), with the three transistor runs, the measured dead zone, the logic's ratio rules and the flow threaded by
+the CPU affinity. It exited 0 in 6128 s (102.1 minutes), within the 110 that two cores allow: 6 s of install, 95.5
+s of unit tests, 5576 s for the rows and 449 s for the four faults, and the verdict was SIGNOFF OPEN with 27 of 32
+rows met and the five others pending, and 4 of 4 faults caught. The rows are judged in the order of the locked
+limits, so the flow started 77 minutes in and took 17 minutes of wall time on both cores. Another flow run by hand
+shared the machine on two other cores for about 20 minutes of it.
+
+CPU minutes as each bench printed them in that run (schematic, and the routed layout for the flow):
+
+| Bench | tt | ss | ff | Other runs | Sum |
+|---|---|---|---|---|---|
+| `loop` | 21.4 | 26.2 | 25.4 | | 73.1 |
+| `blocks` | 4.9 | 5.7 | 5.9 | 11.7 at the doubled wire load | 28.2 |
+| `mismatch` | 4.2 | 4.5 | 4.7 | 13.3 at the doubled wire load | 26.7 |
+| `oscillator` | 3.6 | 3.8 | 3.9 | 6.1 at the crossings and the doubled wire load | 17.3 |
+| `standby` | 0.7 | 0.7 | 0.7 | | 2.1 |
+| `logic` | | | | 2.1 | 2.1 |
+| `flow` | | | | 29.9 | 29.9 |
+
+That is 179 CPU minutes before the faults. Each of the loop bench's transistor runs took 3.0 to 4.6 CPU minutes
+(-100 ps, no step and +100 ps: 3.68, 3.74, 3.46 at tt; 2.96, 3.00, 3.01 at ss; 4.63, 4.57, 3.85 at ff). The
+flow's padded placement on M2 to M5 came after this run (note on the flow's setup margin) and took the flow from
+30.6 to 27.1 CPU minutes by hand, so the head needs a little less than this run did.
