@@ -938,11 +938,11 @@ def detector_and_pump(corner, edge_codes):
     return per_point, fitted
 
 
-def measure_dead_zone(corner, gain):
+def measure_dead_zone(corner, gain, trim=linear.TRIM_MIDDLE):
     """Dead zone in ps from the charge per cycle at static offsets, with the characteristic's gain (A/s). Each
     offset's charges and the run's CPU time are printed as comment lines."""
     before = measure.children_cpu_seconds()
-    points = sibling("pump", "offset_charges")(corner)
+    points = sibling("pump", "offset_charges")(corner, trim=trim)
     for point in points:
         print(f"# dead zone at {point['offset'] * 1e12:+4.0f} ps: {point['phase'] * 1e12:+7.2f} ps measured, "
               + ", ".join(f"{charge * 1e15:+.4f}" for charge in point["charges"]) + " fC a cycle", flush=True)

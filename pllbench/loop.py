@@ -966,9 +966,7 @@ def pump_for_model(corner, vctrl, trim):
     summary = pump.summary(pump.characteristic(here, phases=blocks.PUMP_PHASES_PS, cycles=blocks.PUMP_CYCLES,
                                                trim=trim))
 
-    # The characteristic's points carry the modulator's wander, so the dead zone comes from static offsets
-    points = pump.offset_charges(here, trim=trim)
-    summary["dead_zone_ps"] = pump.dead_zone_of(points, summary["gain_ua_per_ns"] * 1e3) * 1e12
+    summary["dead_zone_ps"] = blocks.measure_dead_zone(here, summary["gain_ua_per_ns"] * 1e3, trim=trim)
     print(f"# dead zone at trim {trim}: {summary['dead_zone_ps']:.1f} ps", flush=True)
     lock = round(vctrl / corner.vdd, 6)
     currents = pump.static_currents(here, "static", points=(pump.MIDDLE, lock), codes=(trim,))

@@ -370,7 +370,7 @@ def dead_zone_bench(monkeypatch, width):
     stand_ins = {
         "characteristic": lambda corner, **options: [],
         "summary": lambda points: {**summary, "gain_ua_per_ns": gain * 1e-3, "dead_zone_ps": 15.0},
-        "offset_charges": lambda corner: [{"offset": offset, "phase": offset, "charges": [value] * 3}
+        "offset_charges": lambda corner, trim: [{"offset": offset, "phase": offset, "charges": [value] * 3}
                                           for offset, value in zip(offsets, charge)],
         "dead_zone_of": pump.dead_zone_of,
         "static_currents": lambda corner, name, points, codes: currents,
