@@ -544,8 +544,8 @@ for that pump and name their row in ``signoff/pending``.
      - Static offsets of 5 to 40 ps either side with no wander, and a known-answer test with a dead zone.
      - Built: the ``blocks`` bench holds the modulus and reads the charge a cycle at static offsets of 0, 5,
        10, 20, 40 and 80 ps either side, and the model takes that width. A known-answer test with a 60 ps dead
-       zone reads it exactly, centred and off centre. It reads 0 at tt and ss (``blocks`` under ``signoff sim``
-       on commit e5ff76d, schematic; design note on the dead zone).
+       zone reads it exactly, centred and off centre. It reads 0 at tt, ss and ff (``.ci/run`` pinned to two
+       cores on a clean clone of commit 522fbc0, schematic; design note on the dead zone).
    * - 51
      - The ``mismatch`` bench took the loop's current as the weaker side's static current (a detector gain of 1),
        while the ``blocks`` bench took the mean of the sides times the measured gain. The first attempt's gain of

@@ -7,8 +7,8 @@ aad74be, one core) stopped after global routing with a setup slack of -0.0038 ns
 and `logic_setup_slack` would have failed. The path was not one that the change touched: it runs from the
 control-word crossing (`word_crossing.div_word[83]`) through the modulator's adders into `modulator.step[1]`, on
 div_clk at 1.6 ns, and arrived at 1655.15 ps against 1651.36 ps required at the slow corner. On the RTL before the
-change the same path had left +0.0039 ns and +0.0020 ns in two runs, so it has sat within 4 ps of zero for some
-time, and the new cells on ref_clk only moved the placement.
+change global routing had left +0.0039 ns (note on the flow bench's time-out) and +0.0020 ns with signals on M2
+to M5 (note on the flow's route time), so the worst path has sat within 4 ps of zero for some time, and the new cells on ref_clk only moved the placement.
 
 ## Fix
 
