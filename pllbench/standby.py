@@ -1,4 +1,5 @@
-"""The analog core in standby with its codes held: supply power at one corner, printed as 'name = number'."""
+"""The analog core in standby with its codes held, settled: supply power at one corner, printed as
+'name = number'."""
 import argparse
 import sys
 from pathlib import Path
@@ -18,9 +19,25 @@ PARENTS = ("oscillator_core", "divider", "pll_core")
 # Lock setting held on the pins: DAC code, band, trim and modulus
 CODE, BAND, TRIM, MODULUS = 32, 7, 8, 12
 
-# The run starts with uic from a set state, because no operating point of the whole core in standby converges:
-# gmin stepping, source stepping and the transient fallback all fail, with or without a node set from a power-up
-# run. The settling cycles cover the nodes that start away from their standby level.
+# No operating point of the whole core in standby converges from its nodes alone: gmin stepping, source stepping
+# and the transient fallback all fail, with or without a node set from a power-up run. So a settling run starts
+# with uic from a set state, with the reference held, and runs until the supply power has stopped moving. The
+# measured run takes every node voltage that the settling run ends on as .ic, without uic: its operating point
+# then has only the devices' internal nodes to solve, and converges. With uic those internal nodes would start
+# at 0 V and kick the floating nodes at the first step (vcas by 75 mV and oc by 1 mV at ff and 110 C), which
+# starts the drift again.
+# The settling run is long because the oscillator's two amplifier outputs (oc, of) float in standby, their tails
+# off, and only leakage moves them: at 110 C the supply power rises with a time constant of 200 to 350 ns and
+# is within 0.1% after 2 us. Its steps of up to 1 ns keep it cheap and leave those nodes where steps of 100 ps
+# do; the power itself is read only in the measured run, at 100 ps.
+SETTLING_TIME = 3e-6
+SETTLING_STEP = 1e-9
+SETTLING_SAVED = 500e-9
+DRIFT_WINDOW = 100e-9
+DRIFT_GAP = 300e-9
+DRIFT_TOLERANCE = 2e-3
+
+# The measured run: the reference runs, and the settling cycles cover the nodes that it moves
 MAX_STEP = 100e-12
 SETTLE_CYCLES = 10
 AVERAGE_CYCLES = 6
@@ -77,7 +94,8 @@ def metered_parents(cells, parents):
     through a 0 V source, so that each leaf's supply current can be read. Each parent is renamed NAME_metered.
 
     cells is the leaf netlist and parents maps each parent's name to its text, children before their parents.
-    Returns the text and the meters of the last parent as (source path, instance path, cell), paths below it."""
+    Returns the text and the meters of the last parent as (source path, instance path, cell, fed net), paths
+    below it; the fed net is the leaf's own supply net behind its meter."""
     ports = subcircuit_ports(cells)
     for text in parents.values():
         ports |= subcircuit_ports(text)
@@ -100,7 +118,8 @@ def metered_parents(cells, parents):
             if cell in parents:
                 if cell not in inside:
                     raise MeasureError(f"{parent} uses {cell} before it is defined")
-                meters += [(f"{instance}.{source}", f"{instance}.{path}", leaf) for source, path, leaf in inside[cell]]
+                meters += [(f"{instance}.{source}", f"{instance}.{path}", leaf, f"{instance}.{net}")
+                           for source, path, leaf, net in inside[cell]]
                 lines.append(" ".join([words[0], *nodes, f"{cell}_metered"]))
                 continue
             if cell not in ports:
@@ -114,7 +133,7 @@ def metered_parents(cells, parents):
             source, fed = f"vmeter_{instance}", f"{nodes[pin]}_{instance}"
             lines.append(f"{source} {nodes[pin]} {fed} 0")
             lines.append(" ".join([words[0], *nodes[:pin], fed, *nodes[pin + 1:], cell]))
-            meters.append((source, instance, cell))
+            meters.append((source, instance, cell, fed))
         if not defined:
             raise MeasureError(f"the netlist of {parent} holds no .subckt {parent}")
         inside[parent] = meters
@@ -174,12 +193,15 @@ vdrive vdd_drive 0 {vdd}
 """
 
 
-def start_state(corner, lock, bias):
-    """Initial voltages: the filter at the lock voltage, the bias block at its operating point, and the nodes that
-    standby leaves on a slow leak at their standby level. The supplies get theirs too, because with uic ngspice
-    takes a node without one as 0 V when it charges a capacitor to vdd."""
+def start_state(corner, lock, bias, meters):
+    """Initial voltages of the settling run: the filter at the lock voltage, the bias block at its operating
+    point, and the nodes that standby leaves on a slow leak at their standby level. The supplies get theirs too,
+    each leaf's own supply net behind its meter among them, because with uic ngspice takes a node without one as
+    0 V when it charges a capacitor to vdd, and a capacitor to a supply net that starts at 0 V puts its other node
+    at twice vdd once that net reaches vdd."""
     vdd = corner.vdd
     state = {"vdda": vdd, "vdd_drive": vdd, "xcore.vctrl": lock, "xcore.vc1": lock}
+    state |= {f"xcore.{fed}": vdd for *_, fed in meters}
     state |= {f"xcore.xbias.{node}": value for node, value in bias.items()}
     state |= {f"xcore.{node}": vdd for node in ("vref", "vlo", "vhi")}
     state |= {f"xcore.xoscillator.xvco.{node}": vdd for node in ("oc", "of", "mc", "mf", "vcas")}
@@ -187,17 +209,39 @@ def start_state(corner, lock, bias):
     return state
 
 
+def initial_conditions(state):
+    """.ic lines for every node of the state, six a line."""
+    names = sorted(state)
+    return "".join(f"{'.ic' if index == 0 else '+'} " + " ".join(f"v({name})={state[name]:.9g}" for name in
+                   names[index:index + 6]) + "\n" for index in range(0, len(names), 6))
+
+
+def settling_deck(corner, parents, state, stop):
+    """The metered pll_core in standby with the reference held at its low level, from the set state. It writes
+    every vector over its last SETTLING_SAVED as a binary raw file: the drift check reads the supply current
+    there, and the measured run starts from the last point."""
+    held_reference = f"vreference ref_in 0 {corner.vdd}\n"
+    return f"""* analog core in standby settling, reference held, code {CODE}, band {BAND}, trim {TRIM}, modulus {MODULUS}
+{core(corner, parents, STEADY_SUPPLIES, held_reference)}
+{initial_conditions(state)}.tran 1p {stop:.6e} {stop - SETTLING_SAVED:.6e} {SETTLING_STEP:.1e} uic
+.control
+run
+set filetype=binary
+write settling.raw
+.endc
+.end
+"""
+
+
 def standby_deck(corner, parents, vectors, state, stop):
     """pll_core with a 0 V meter in each leaf block's supply pin, and otherwise exactly as netlist/ has it."""
     vdd = corner.vdd
     train = (f"vreference ref_in 0 pulse({vdd} 0 {REFERENCE_PERIOD / 4:.6e} {EDGE:.3e} {EDGE:.3e} "
              f"{REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})\n")
-    initial = " ".join(f"v({node})={value:.6g}" for node, value in sorted(state.items()))
     return f"""* analog core in standby, code {CODE}, band {BAND}, trim {TRIM}, modulus {MODULUS}
 {core(corner, parents, STEADY_SUPPLIES, train)}
-.ic {initial}
-.save {" ".join(vectors)}
-.tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic
+{initial_conditions(state)}.save {" ".join(vectors)}
+.tran 1p {stop:.6e} 0 {MAX_STEP:.1e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -238,6 +282,73 @@ def check_settled(halves, tolerance=SETTLED, floor=SETTLED_FLOOR):
                            "not settled")
 
 
+def check_drift(time, current, vdd, end, window=DRIFT_WINDOW, gap=DRIFT_GAP, tolerance=DRIFT_TOLERANCE,
+                floor=SETTLED_FLOOR):
+    """The supply power (W) over the last window before end, after the check that it agrees with the power over
+    the same window gap earlier, within the tolerance or within floor (W). A drift with a time constant of
+    hundreds of nanoseconds passes the two halves of a short window but not this."""
+    late = mean_power(time, current, vdd, (end - window, end))
+    early = mean_power(time, current, vdd, (end - gap - window, end - gap))
+    if not (np.isfinite(early) and np.isfinite(late)):
+        raise MeasureError("the power is not a number")
+    if abs(late - early) > max(tolerance * max(abs(early), abs(late)), floor):
+        raise MeasureError(f"{early * 1e6:.4g} uW then {late * 1e6:.4g} uW {gap * 1e9:.0f} ns later, not settled")
+    return late
+
+
+def check_oscillator_kept(held, measured, tolerance=SETTLED, floor=SETTLED_FLOOR):
+    """The oscillator, whose ring is held, draws the same with the reference held as with it running, so its
+    share in the measured window must agree with its share at the end of the settling run: a measured run that
+    did not start from the settled state moves it."""
+    if not (np.isfinite(held) and np.isfinite(measured)):
+        raise MeasureError("the oscillator's power is not a number")
+    if abs(measured - held) > max(tolerance * max(abs(held), abs(measured)), floor):
+        raise MeasureError(f"the oscillator draws {measured * 1e6:.4g} uW in the window and {held * 1e6:.4g} uW at "
+                           "the end of the settling run")
+
+
+def read_raw(path):
+    """{vector: samples} of a binary raw file of real vectors that ngspice wrote, and {vector: type}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    lines = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":")[0]: line.split(":", 1)[1].strip() for line in lines if ":" in line}
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split() for index in range(count)]
+        if fields["Flags"] != "real" or any(len(name) != 3 or int(name[0]) != index
+                                            for index, name in enumerate(names)):
+            raise ValueError
+        values = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+        if values.size != count * points or points < 2:
+            raise ValueError
+    except (KeyError, ValueError, IndexError):
+        raise MeasureError(f"{path} is not a whole raw file of real vectors") from None
+    values = values.reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path} holds a value that is not a number")
+    return ({name[1].lower(): values[:, index] for index, name in enumerate(names)},
+            {name[1].lower(): name[2] for name in names})
+
+
+def final_state(vectors, types, stop):
+    """{node: V} at the last point of a transient read by read_raw, without internal device nodes, whose names
+    .ic can't take. The last point must be at stop."""
+    if "time" not in vectors or abs(vectors["time"][-1] - stop) > 1e-6 * stop:
+        raise MeasureError(f"the settling run does not end at {stop * 1e9:.3f} ns")
+    found = {name[2:-1]: float(values[-1]) for name, values in vectors.items()
+             if types[name] == "voltage" and name.startswith("v(") and name.endswith(")") and "#" not in name}
+    if not found:
+        raise MeasureError("the settling run holds no node voltage")
+    return found
+
+
 def parts(powers, cells):
     """Power summed by part (PARTS), from the meters' powers and their cells in the same order."""
     if len(powers) != len(cells) or not cells:
@@ -257,7 +368,7 @@ def standby_figures(waves, meters, vdd, period, start, count=AVERAGE_CYCLES):
     middle = (window[0] + window[1]) / 2
     check_settled([mean_power(time, waves["i(vdda)"], vdd, part) for part in ((window[0], middle),
                                                                                (middle, window[1]))])
-    by_meter = [mean_power(time, waves[meter_vector(source)], vdd, window, sign=1) for source, _, _ in meters]
+    by_meter = [mean_power(time, waves[meter_vector(source)], vdd, window, sign=1) for source, *_ in meters]
     if abs(sum(by_meter) - total) > SUM_TOLERANCE * abs(total) + 1e-10:
         raise MeasureError(f"the meters add up to {sum(by_meter) * 1e6:.4g} uW of {total * 1e6:.4g} uW")
 
@@ -270,7 +381,7 @@ def standby_figures(waves, meters, vdd, period, start, count=AVERAGE_CYCLES):
         raise MeasureError(f"clk_out has {edges.size} rising edges in standby")
     if not np.min(waves["v(xcore.xbias.gate_n)"]) > 0.1 * vdd:
         raise MeasureError("the beta multiplier is not running in standby")
-    return {"power": total, "meters": by_meter, "parts": parts(by_meter, [cell for _, _, cell in meters]),
+    return {"power": total, "meters": by_meter, "parts": parts(by_meter, [cell for _, _, cell, _ in meters]),
             "window": window}
 
 
@@ -285,6 +396,39 @@ def drift(time, voltage, window):
 
 # Bench
 
+def simulate(deck, folder, name):
+    """Run a deck, with the log's failing line in the error."""
+    try:
+        ngspice.run(deck, folder, name)
+    except SimulationError as error:
+        log = Path(folder) / f"{name}.log"
+        line = ngspice.failure_line(log.read_text(errors="replace")) if log.is_file() else None
+        raise SimulationError(f"{error} ({line})" if line else str(error)) from None
+
+
+def stopped_early(waves, stop, name):
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"the {name} run stopped at {waves['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+
+
+def settle(corner, folder, parents, meters, state):
+    """The settling run: the state it ends on, and its supply power and oscillator power (W) over its last
+    DRIFT_WINDOW, after the check that the power has stopped moving."""
+    oscillator = [meter_vector(source) for source, _, cell, _ in meters if PARTS.get(cell) == "oscillator"]
+    if not oscillator:
+        raise MeasureError("no meter on the oscillator")
+    simulate(settling_deck(corner, parents, state, SETTLING_TIME), folder, "settling")
+    waves, types = read_raw(Path(folder) / "settling.raw")
+    missing = [name for name in ["i(vdda)", *oscillator] if name not in waves]
+    if missing:
+        raise MeasureError(f"the settling run has no vector {', '.join(missing)}")
+    stopped_early(waves, SETTLING_TIME, "settling")
+    power = check_drift(waves["time"], waves["i(vdda)"], corner.vdd, SETTLING_TIME)
+    window = (SETTLING_TIME - DRIFT_WINDOW, SETTLING_TIME)
+    share = sum(mean_power(waves["time"], waves[vector], corner.vdd, window, sign=1) for vector in oscillator)
+    return final_state(waves, types, SETTLING_TIME), power, share
+
+
 def run(corner):
     folder = corner.folder / "standby"
     parents, meters = metered_parents(Path(corner.netlist).read_text(),
@@ -292,18 +436,17 @@ def run(corner):
     lock = CODE / 64 * corner.vdd
 
     bias = loop.bias_state(corner, folder)
+    state, held_power, held_oscillator = settle(corner, folder, parents, meters,
+                                                start_state(corner, lock, bias, meters))
     stop = (SETTLE_CYCLES + AVERAGE_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
-    vectors = RECORD + list(FLOATING.values()) + [meter_vector(source) for source, _, _ in meters]
-    try:
-        ngspice.run(standby_deck(corner, parents, vectors, start_state(corner, lock, bias), stop), folder, "standby")
-    except SimulationError as error:
-        line = ngspice.failure_line((folder / "standby.log").read_text(errors="replace"))
-        raise SimulationError(f"{error} ({line})" if line else str(error)) from None
+    vectors = RECORD + list(FLOATING.values()) + [meter_vector(source) for source, *_ in meters]
+    simulate(standby_deck(corner, parents, vectors, state, stop), folder, "standby")
     waves = measure.read_table(folder / "standby.txt", ["time", *vectors])
-    if waves["time"][-1] < stop * (1 - 1e-6):
-        raise SimulationError(f"the standby run stopped at {waves['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    stopped_early(waves, stop, "standby")
 
     result = standby_figures(waves, meters, corner.vdd, REFERENCE_PERIOD, SETTLE_CYCLES * REFERENCE_PERIOD)
+    check_oscillator_kept(held_oscillator, result["parts"]["oscillator"])
+    result["held_power"], result["held_oscillator"] = held_power, held_oscillator
     result["floating"] = {name: measure.average(waves["time"], waves[vector], *result["window"])
                           for name, vector in FLOATING.items()}
     result["vc1_drift"] = drift(waves["time"], waves["v(xcore.vc1)"], result["window"])
@@ -320,12 +463,14 @@ def report(corner):
 
     print(f"# {corner.name}, {corner.temp:g} C, {corner.vdd:g} V: code {CODE}, band {BAND}, trim {TRIM}, "
           f"modulus {MODULUS}")
-    for (_, instance, cell), power in zip(result["instances"], result["meters"]):
+    for (_, instance, cell, _), power in zip(result["instances"], result["meters"]):
         print(f"# {instance} ({cell}) {power * 1e6:.4g} uW")
     for name, level in result["floating"].items():
         figure(f"{name}_v", level)
         if FLOATING_BAND * corner.vdd < level < (1 - FLOATING_BAND) * corner.vdd:
             print(f"# {name} sits between the rails, so the figures depend on where its charge was left")
+    print(f"# settling run, reference held: {result['held_power'] * 1e6:.4g} uW, of which the oscillator "
+          f"{result['held_oscillator'] * 1e6:.4g} uW")
     figure("power_uw", result["power"] * 1e6)
     for name in PART_ORDER:
         figure(f"{name}_uw", result["parts"][name] * 1e6)

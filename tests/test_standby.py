@@ -38,7 +38,8 @@ xchild vdd vss b y child
 
 def test_every_leaf_supply_gets_its_meter():
     text, meters = standby.metered_parents(CELLS, {"child": CHILD, "top": TOP})
-    assert meters == [("vmeter_xleaf", "xleaf", "leaf"), ("xchild.vmeter_x1", "xchild.x1", "leaf")]
+    assert meters == [("vmeter_xleaf", "xleaf", "leaf", "vdd_xleaf"),
+                      ("xchild.vmeter_x1", "xchild.x1", "leaf", "xchild.vdd_x1")]
     lines = text.splitlines()
     assert ".subckt top_metered vdd vss a y" in lines
     assert "vmeter_xleaf vdd vdd_xleaf 0" in lines
@@ -66,7 +67,7 @@ def test_the_core_netlists_are_metered_whole():
     cells = "".join(path.read_text() for path in sorted((ROOT / "analog").glob("*.sp")))
     parents = {name: (ROOT / "netlist" / f"{name}.sp").read_text() for name in standby.PARENTS}
     text, meters = standby.metered_parents(cells, parents)
-    instances = [instance for _, instance, _ in meters]
+    instances = [instance for _, instance, _, _ in meters]
     assert {"xbias", "xdac", "xcomparator", "xpfd", "xpump", "xoscillator.xvco", "xdivider.x1"} <= set(instances)
     assert "xfilter" not in instances
     assert text.count("vmeter_") == len(meters)
@@ -143,7 +144,7 @@ def standby_waves(cycles=10, split=(3e-6, 7e-6)):
             "i(v.xcore.vmeter_xdac)": -current * share[1]}
 
 
-METERS = [("vmeter_xbias", "xbias", "bias"), ("vmeter_xdac", "xdac", "vdac")]
+METERS = [("vmeter_xbias", "xbias", "bias", "vdd_xbias"), ("vmeter_xdac", "xdac", "vdac", "vdd_xdac")]
 
 
 def test_standby_figures_give_the_total_and_its_parts():
@@ -190,6 +191,115 @@ def test_standby_figures_refuse_a_drifting_supply_current():
         standby.standby_figures(waves, METERS, VDD, PERIOD, 2 * PERIOD)
 
 
+# settling
+
+def settling_current(end, start_uw=50.87, settled_uw=64.49, tau=216e-9, step=1e-9):
+    """A supply current (negative, as ngspice gives a supply) whose power approaches settled_uw from start_uw
+    with the time constant tau, the way the core at ff and 110 C leaves its set state."""
+    time = np.arange(0, end + step / 2, step)
+    power = (settled_uw - (settled_uw - start_uw) * np.exp(-time / tau)) * 1e-6
+    return time, -power / VDD
+
+
+def test_the_drift_check_refuses_a_slow_rise_that_the_window_halves_pass():
+    time, current = settling_current(16.5 * PERIOD)
+    window = standby.whole_cycles(10 * PERIOD, time[-1], PERIOD, 6)
+    middle = sum(window) / 2
+    standby.check_settled([standby.mean_power(time, current, VDD, part) for part in ((window[0], middle),
+                                                                                     (middle, window[1]))])
+    time, current = settling_current(600e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        standby.check_drift(time, current, VDD, 600e-9)
+
+
+def test_the_drift_check_passes_a_settled_run_and_gives_its_power():
+    time, current = settling_current(standby.SETTLING_TIME)
+    power = standby.check_drift(time, current, VDD, standby.SETTLING_TIME)
+    assert power == pytest.approx(64.49e-6, rel=1e-4)
+
+
+def test_the_drift_check_refuses_a_fall_as_well():
+    time, current = settling_current(600e-9, start_uw=80.0)
+    with pytest.raises(MeasureError):
+        standby.check_drift(time, current, VDD, 600e-9)
+
+
+def test_the_drift_check_needs_the_record_before_its_early_window():
+    time, current = settling_current(300e-9)
+    with pytest.raises(MeasureError):
+        standby.check_drift(time, current, VDD, 300e-9)
+
+
+def test_the_oscillator_must_keep_its_settled_power():
+    standby.check_oscillator_kept(58.52e-6, 58.53e-6)
+    with pytest.raises(MeasureError):
+        standby.check_oscillator_kept(58.52e-6, 57.72e-6)
+
+
+def test_the_start_state_holds_every_metered_supply_net():
+    state = standby.start_state(Hand("."), 0.35, {"gate_n": 0.26}, METERS + [
+        ("xoscillator.vmeter_xvco", "xoscillator.xvco", "vco", "xoscillator.vdd_xvco")])
+    for net in ("xcore.vdd_xbias", "xcore.vdd_xdac", "xcore.xoscillator.vdd_xvco", "vdda"):
+        assert state[net] == VDD
+    assert state["xcore.vctrl"] == 0.35
+
+
+def test_initial_conditions_name_every_node_once():
+    state = {f"n{index}": index / 10 for index in range(14)}
+    lines = standby.initial_conditions(state).splitlines()
+    assert lines[0].startswith(".ic ") and all(line.startswith("+ ") for line in lines[1:])
+    assert len(lines) == 3
+    text = " ".join(lines)
+    assert all(text.count(f"v(n{index})=") == 1 for index in range(14))
+    assert "v(n13)=1.3" in text
+
+
+# raw files
+
+def write_raw(path, names, rows, flags="real", points=None, cut=0):
+    """A binary raw file as ngspice writes it: names are (name, type), rows the points."""
+    head = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    head += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(names)]
+    data = np.asarray(rows, dtype="<f8").tobytes()
+    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data[:len(data) - cut])
+
+
+RAW_NAMES = [("time", "time"), ("v(vdda)", "voltage"), ("v(xcore.vctrl)", "voltage"),
+             ("v(n.xcore.xbias.ncore_n1#di)", "voltage"), ("i(vdda)", "current")]
+
+
+def test_a_raw_file_reads_by_name(tmp_path):
+    write_raw(tmp_path / "a.raw", RAW_NAMES, [[0, 0.7, 0.35, 0.1, -1e-5], [1e-9, 0.7, 0.36, 0.2, -2e-5]])
+    vectors, types = standby.read_raw(tmp_path / "a.raw")
+    assert list(vectors["v(xcore.vctrl)"]) == [0.35, 0.36]
+    assert list(vectors["i(vdda)"]) == [-1e-5, -2e-5]
+    assert types["i(vdda)"] == "current"
+
+
+def test_a_cut_raw_file_fails(tmp_path):
+    write_raw(tmp_path / "a.raw", RAW_NAMES, [[0, 0.7, 0.35, 0.1, -1e-5], [1e-9, 0.7, 0.36, 0.2, -2e-5]], cut=8)
+    with pytest.raises(MeasureError, match="whole raw"):
+        standby.read_raw(tmp_path / "a.raw")
+
+
+def test_a_complex_or_missing_raw_file_fails(tmp_path):
+    write_raw(tmp_path / "a.raw", RAW_NAMES, [[0, 0.7, 0.35, 0.1, -1e-5], [1e-9, 0.7, 0.36, 0.2, -2e-5]],
+              flags="complex")
+    with pytest.raises(MeasureError):
+        standby.read_raw(tmp_path / "a.raw")
+    with pytest.raises(MeasureError, match="missing"):
+        standby.read_raw(tmp_path / "b.raw")
+
+
+def test_the_final_state_is_the_last_point_without_internal_nodes(tmp_path):
+    write_raw(tmp_path / "a.raw", RAW_NAMES, [[0, 0.7, 0.35, 0.1, -1e-5], [1e-9, 0.7, 0.36, 0.2, -2e-5]])
+    state = standby.final_state(*standby.read_raw(tmp_path / "a.raw"), 1e-9)
+    assert state == {"vdda": 0.7, "xcore.vctrl": 0.36}
+    with pytest.raises(MeasureError, match="does not end"):
+        standby.final_state(*standby.read_raw(tmp_path / "a.raw"), 2e-9)
+
+
 def test_drift_of_a_known_slope():
     time = np.linspace(0, 20e-9, 201)
     assert standby.drift(time, 0.35 - 150.0 * time, (5e-9, 20e-9)) == pytest.approx(-150.0)
@@ -208,6 +318,15 @@ class Hand:
         return ".include header.spice\n"
 
 
+def settled_raw(path):
+    """The raw file of a settling run that ends settled at SETTLING_TIME."""
+    end = standby.SETTLING_TIME
+    time = np.linspace(end - standby.SETTLING_SAVED, end, 501)
+    rows = [[instant, VDD, 0.35, -40e-6, 30e-6] for instant in time]
+    write_raw(path, [("time", "time"), ("v(vdda)", "voltage"), ("v(xcore.vctrl)", "voltage"),
+                     ("i(vdda)", "current"), ("i(v.xcore.xoscillator.vmeter_xvco)", "current")], rows)
+
+
 def fake_run(monkeypatch, tmp_path, writer):
     cells = "".join(path.read_text() for path in sorted((ROOT / "analog").glob("*.sp")))
     (tmp_path / "cells.spice").write_text(cells)
@@ -217,7 +336,10 @@ def fake_run(monkeypatch, tmp_path, writer):
 
     def simulate(deck, folder, name):
         Path(folder).mkdir(parents=True, exist_ok=True)
-        writer(Path(folder) / "standby.txt", deck)
+        if name == "settling":
+            settled_raw(Path(folder) / "settling.raw")
+        else:
+            writer(Path(folder) / "standby.txt", deck)
         return ""
 
     monkeypatch.setattr(standby.ngspice, "run", simulate)
@@ -248,6 +370,24 @@ def test_a_record_that_stops_early_fails(monkeypatch, tmp_path):
 
     corner = fake_run(monkeypatch, tmp_path, short)
     with pytest.raises(SimulationError):
+        standby.run(corner)
+
+
+def test_a_settling_run_that_stops_early_fails(monkeypatch, tmp_path):
+    corner = fake_run(monkeypatch, tmp_path, lambda path, deck: None)
+    original = settled_raw
+
+    def short(path):
+        original(path)
+        vectors, _ = standby.read_raw(path)
+        names = [("time", "time"), ("v(vdda)", "voltage"), ("v(xcore.vctrl)", "voltage"), ("i(vdda)", "current"),
+                 ("i(v.xcore.xoscillator.vmeter_xvco)", "current")]
+        rows = np.column_stack([vectors[name] for name, _ in names])
+        rows[:, 0] -= 1e-9
+        write_raw(path, names, rows)
+
+    monkeypatch.setitem(globals(), "settled_raw", short)
+    with pytest.raises(SimulationError, match="settling run stopped"):
         standby.run(corner)
 
 
