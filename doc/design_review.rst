@@ -605,3 +605,8 @@ for that pump and name their row in ``signoff/pending``.
      - Built: the lock count is kept through standby and cleared only by a flag, a rerun or a new calibration.
        The case ``reruns_over_short_wakes`` clears the count over four wakes of 55 us and then locks after two
        more reruns without cal_fail (run of the logic bench on commit f2041ef).
+   * - 59
+     - Ten cycles do not settle the oscillator's floating amplifier outputs (2 us at 110 C).
+     - understates ``standby_power``
+     - A 3 us settling run, checked against 300 ns earlier.
+     - Built: 64.67 uW at ff, 110 C (``signoff sim``, fe43b3b).

@@ -38,3 +38,6 @@ On a copy of the cells with the clamps of the other note, the operating point co
 a run from it by hand (schematic) reads 6.19 uW at tt and 25 C against 6.26 uW from the set state (the DAC reads
 0.023 uW from the operating point and 0.16 uW from the set state). Once the clamps are in, the bench can start from
 the operating point instead.
+
+The bench has since changed: it settles the core for 3 us before it reads it, and the measured run starts from
+the settled state without `uic` (design note on the standby bench reading an unsettled core).
