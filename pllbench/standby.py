@@ -27,7 +27,7 @@ CODE, BAND, TRIM, MODULUS = 32, 7, 8, 12
 # at 0 V and kick the floating nodes at the first step (vcas by 75 mV and oc by 1 mV at ff and 110 C), which
 # starts the drift again.
 # The settling run is long because the oscillator's two amplifier outputs (oc, of) float in standby, their tails
-# off, and only leakage moves them: at 110 C the supply power rises with a time constant of 200 to 350 ns and
+# off, and only leakage moves them: at 110 C the supply power rises with a time constant of 200 to 400 ns and
 # is within 0.1% after 2 us. Its steps of up to 1 ns keep it cheap and leave those nodes where steps of 100 ps
 # do; the power itself is read only in the measured run, at 100 ps.
 SETTLING_TIME = 3e-6

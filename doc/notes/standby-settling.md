@@ -22,7 +22,7 @@ held low, steps of up to 1 ns, and the oscillator's amplifier nodes recorded. Po
   vdd, and vcas at 1.23 V.
 - In standby the amplifiers' tails are off (ibias_vco is switched off with en), so oc and of float on Coc and Cof, 4 pF
   each, and only leakage moves them. At 110 C they settle about 20 mV below vdd, where the output devices that
-  they drive conduct more, and xf rises with them. The power rises with a time constant of 200 to 350 ns: from 28.0
+  they drive conduct more, and xf rises with them. The power rises with a time constant of 200 to 400 ns: from 28.0
   to 33.2 uW at ss and from 39.1 to 45.5 uW at tt between 200 ns and 3 us.
 - At 0 C the power moved by 0.12% or less between 200 ns and 3.8 us at every corner, although oc stayed above vdd.
 
@@ -49,10 +49,10 @@ Commit fe43b3b.
   1 us at ff and 110 C, and the power is read only in the measured run, at 100 ps.
 - The measured run takes every node voltage of the settling run's last point as `.ic`, without `uic`. Its
   operating point then solves only the devices' internal nodes, which `.ic` can't name, and it converged at every
-  corner. The first version kept `uic`: those internal nodes started at 0 V and kicked the floating nodes at the
-  first step (vcas from 0.719 to 0.794 V, xf from 7.5 to 221 mV, oc by 0.9 mV at ff and 110 C), and the
-  oscillator drew 57.4 to 59.2 uW in successive six-cycle windows over 300 ns, against 58.52 uW at the end of the
-  settling run. Without `uic` it drew 58.53 uW in every window over 300 ns.
+  corner. A measured run from the same `.ic` with `uic` (its deck run by hand for 300 ns at ff and 110 C) started
+  those internal nodes at 0 V, and they kicked the floating nodes at the first step: vcas from 0.719 to 0.794 V,
+  xf from 7.5 to 221 mV, oc by 0.9 mV. The oscillator then drew 57.4 to 59.2 uW in successive six-cycle windows,
+  against 58.52 uW at the end of the settling run. Without `uic` it drew 58.53 uW in every window over 300 ns.
 - The bench checks that the oscillator's share in the measured window is within 1% of its share at the end of the
   settling run; the ring is held, so the running reference does not move it.
 
