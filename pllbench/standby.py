@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corners, loop, measure, ngspice
+from . import corner as corners, jitter, loop, measure, ngspice
 from .measure import MeasureError
 from .ngspice import SimulationError
 
@@ -218,7 +218,7 @@ def initial_conditions(state):
 
 def settling_deck(corner, parents, state, stop):
     """The metered pll_core in standby with the reference held at its low level, from the set state. It writes
-    every vector over its last SETTLING_SAVED as a binary raw file: the drift check reads the supply current
+    every vector over its last SETTLING_SAVED as an ASCII raw file: the drift check reads the supply current
     there, and the measured run starts from the last point."""
     held_reference = f"vreference ref_in 0 {corner.vdd}\n"
     return f"""* analog core in standby settling, reference held, code {CODE}, band {BAND}, trim {TRIM}, modulus {MODULUS}
@@ -226,7 +226,7 @@ def settling_deck(corner, parents, state, stop):
 {initial_conditions(state)}.tran 1p {stop:.6e} {stop - SETTLING_SAVED:.6e} {SETTLING_STEP:.1e} uic
 .control
 run
-set filetype=binary
+set filetype=ascii
 write settling.raw
 .endc
 .end
@@ -272,12 +272,17 @@ def mean_power(time, current, vdd, window, sign=-1):
     return sign * measure.average(time, current, *window) * vdd
 
 
+def apart(first, second, tolerance, floor):
+    """Whether two powers (W) differ by more than the tolerance of the larger and more than floor."""
+    if not (np.isfinite(first) and np.isfinite(second)):
+        raise MeasureError("the power is not a number")
+    return abs(second - first) > max(tolerance * max(abs(first), abs(second)), floor)
+
+
 def check_settled(halves, tolerance=SETTLED, floor=SETTLED_FLOOR):
     """The means over the two halves of the window must agree within the tolerance, or within floor (W)."""
     early, late = halves
-    if not (np.isfinite(early) and np.isfinite(late)):
-        raise MeasureError("the power is not a number")
-    if abs(late - early) > max(tolerance * max(abs(early), abs(late)), floor):
+    if apart(early, late, tolerance, floor):
         raise MeasureError(f"{early * 1e6:.4g} uW then {late * 1e6:.4g} uW over the two halves of the window, "
                            "not settled")
 
@@ -289,9 +294,7 @@ def check_drift(time, current, vdd, end, window=DRIFT_WINDOW, gap=DRIFT_GAP, tol
     hundreds of nanoseconds passes the two halves of a short window but not this."""
     late = mean_power(time, current, vdd, (end - window, end))
     early = mean_power(time, current, vdd, (end - gap - window, end - gap))
-    if not (np.isfinite(early) and np.isfinite(late)):
-        raise MeasureError("the power is not a number")
-    if abs(late - early) > max(tolerance * max(abs(early), abs(late)), floor):
+    if apart(early, late, tolerance, floor):
         raise MeasureError(f"{early * 1e6:.4g} uW then {late * 1e6:.4g} uW {gap * 1e9:.0f} ns later, not settled")
     return late
 
@@ -300,50 +303,16 @@ def check_oscillator_kept(held, measured, tolerance=SETTLED, floor=SETTLED_FLOOR
     """The oscillator, whose ring is held, draws the same with the reference held as with it running, so its
     share in the measured window must agree with its share at the end of the settling run: a measured run that
     did not start from the settled state moves it."""
-    if not (np.isfinite(held) and np.isfinite(measured)):
-        raise MeasureError("the oscillator's power is not a number")
-    if abs(measured - held) > max(tolerance * max(abs(held), abs(measured)), floor):
+    if apart(held, measured, tolerance, floor):
         raise MeasureError(f"the oscillator draws {measured * 1e6:.4g} uW in the window and {held * 1e6:.4g} uW at "
                            "the end of the settling run")
 
 
-def read_raw(path):
-    """{vector: samples} of a binary raw file of real vectors that ngspice wrote, and {vector: type}."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasureError(f"{path} is not a binary raw file")
-    lines = data[:marker].decode(errors="replace").splitlines()
-    fields = {line.split(":")[0]: line.split(":", 1)[1].strip() for line in lines if ":" in line}
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split() for index in range(count)]
-        if fields["Flags"] != "real" or any(len(name) != 3 or int(name[0]) != index
-                                            for index, name in enumerate(names)):
-            raise ValueError
-        values = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
-        if values.size != count * points or points < 2:
-            raise ValueError
-    except (KeyError, ValueError, IndexError):
-        raise MeasureError(f"{path} is not a whole raw file of real vectors") from None
-    values = values.reshape(points, count)
-    if not np.all(np.isfinite(values)):
-        raise MeasureError(f"{path} holds a value that is not a number")
-    return ({name[1].lower(): values[:, index] for index, name in enumerate(names)},
-            {name[1].lower(): name[2] for name in names})
-
-
-def final_state(vectors, types, stop):
-    """{node: V} at the last point of a transient read by read_raw, without internal device nodes, whose names
-    .ic can't take. The last point must be at stop."""
-    if "time" not in vectors or abs(vectors["time"][-1] - stop) > 1e-6 * stop:
-        raise MeasureError(f"the settling run does not end at {stop * 1e9:.3f} ns")
+def final_state(vectors):
+    """{node: V} at the last point of a transient's vectors, without internal device nodes, whose names .ic
+    can't take."""
     found = {name[2:-1]: float(values[-1]) for name, values in vectors.items()
-             if types[name] == "voltage" and name.startswith("v(") and name.endswith(")") and "#" not in name}
+             if name.startswith("v(") and name.endswith(")") and "#" not in name}
     if not found:
         raise MeasureError("the settling run holds no node voltage")
     return found
@@ -418,7 +387,7 @@ def settle(corner, folder, parents, meters, state):
     if not oscillator:
         raise MeasureError("no meter on the oscillator")
     simulate(settling_deck(corner, parents, state, SETTLING_TIME), folder, "settling")
-    waves, types = read_raw(Path(folder) / "settling.raw")
+    waves = jitter.read_raw(Path(folder) / "settling.raw")
     missing = [name for name in ["i(vdda)", *oscillator] if name not in waves]
     if missing:
         raise MeasureError(f"the settling run has no vector {', '.join(missing)}")
@@ -426,7 +395,7 @@ def settle(corner, folder, parents, meters, state):
     power = check_drift(waves["time"], waves["i(vdda)"], corner.vdd, SETTLING_TIME)
     window = (SETTLING_TIME - DRIFT_WINDOW, SETTLING_TIME)
     share = sum(mean_power(waves["time"], waves[vector], corner.vdd, window, sign=1) for vector in oscillator)
-    return final_state(waves, types, SETTLING_TIME), power, share
+    return final_state(waves), power, share
 
 
 def run(corner):

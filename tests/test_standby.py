@@ -254,50 +254,33 @@ def test_initial_conditions_name_every_node_once():
     assert "v(n13)=1.3" in text
 
 
-# raw files
+# the settled state
 
-def write_raw(path, names, rows, flags="real", points=None, cut=0):
-    """A binary raw file as ngspice writes it: names are (name, type), rows the points."""
-    head = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
-            f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+def write_raw(path, names, rows):
+    """An ASCII raw file of one real plot as ngspice writes it: names are (name, type), rows the points."""
+    head = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
     head += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(names)]
-    data = np.asarray(rows, dtype="<f8").tobytes()
-    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data[:len(data) - cut])
+    values = []
+    for point, row in enumerate(rows):
+        values.append(f" {point}\t{row[0]:.15e}")
+        values += [f"\t{value:.15e}" for value in row[1:]]
+    Path(path).write_text("\n".join(head + ["Values:"] + values) + "\n")
 
 
 RAW_NAMES = [("time", "time"), ("v(vdda)", "voltage"), ("v(xcore.vctrl)", "voltage"),
              ("v(n.xcore.xbias.ncore_n1#di)", "voltage"), ("i(vdda)", "current")]
 
 
-def test_a_raw_file_reads_by_name(tmp_path):
-    write_raw(tmp_path / "a.raw", RAW_NAMES, [[0, 0.7, 0.35, 0.1, -1e-5], [1e-9, 0.7, 0.36, 0.2, -2e-5]])
-    vectors, types = standby.read_raw(tmp_path / "a.raw")
-    assert list(vectors["v(xcore.vctrl)"]) == [0.35, 0.36]
-    assert list(vectors["i(vdda)"]) == [-1e-5, -2e-5]
-    assert types["i(vdda)"] == "current"
-
-
-def test_a_cut_raw_file_fails(tmp_path):
-    write_raw(tmp_path / "a.raw", RAW_NAMES, [[0, 0.7, 0.35, 0.1, -1e-5], [1e-9, 0.7, 0.36, 0.2, -2e-5]], cut=8)
-    with pytest.raises(MeasureError, match="whole raw"):
-        standby.read_raw(tmp_path / "a.raw")
-
-
-def test_a_complex_or_missing_raw_file_fails(tmp_path):
-    write_raw(tmp_path / "a.raw", RAW_NAMES, [[0, 0.7, 0.35, 0.1, -1e-5], [1e-9, 0.7, 0.36, 0.2, -2e-5]],
-              flags="complex")
-    with pytest.raises(MeasureError):
-        standby.read_raw(tmp_path / "a.raw")
-    with pytest.raises(MeasureError, match="missing"):
-        standby.read_raw(tmp_path / "b.raw")
-
-
 def test_the_final_state_is_the_last_point_without_internal_nodes(tmp_path):
     write_raw(tmp_path / "a.raw", RAW_NAMES, [[0, 0.7, 0.35, 0.1, -1e-5], [1e-9, 0.7, 0.36, 0.2, -2e-5]])
-    state = standby.final_state(*standby.read_raw(tmp_path / "a.raw"), 1e-9)
+    state = standby.final_state(standby.jitter.read_raw(tmp_path / "a.raw"))
     assert state == {"vdda": 0.7, "xcore.vctrl": 0.36}
-    with pytest.raises(MeasureError, match="does not end"):
-        standby.final_state(*standby.read_raw(tmp_path / "a.raw"), 2e-9)
+
+
+def test_a_settling_run_without_node_voltages_fails():
+    with pytest.raises(MeasureError, match="no node voltage"):
+        standby.final_state({"time": np.array([0.0, 1e-9]), "i(vdda)": np.array([-1e-5, -2e-5])})
 
 
 def test_drift_of_a_known_slope():
@@ -379,7 +362,7 @@ def test_a_settling_run_that_stops_early_fails(monkeypatch, tmp_path):
 
     def short(path):
         original(path)
-        vectors, _ = standby.read_raw(path)
+        vectors = standby.jitter.read_raw(path)
         names = [("time", "time"), ("v(vdda)", "voltage"), ("v(xcore.vctrl)", "voltage"), ("i(vdda)", "current"),
                  ("i(v.xcore.xoscillator.vmeter_xvco)", "current")]
         rows = np.column_stack([vectors[name] for name, _ in names])
